@@ -1,0 +1,114 @@
+div2: three stages from a kit-inverter clock, division and swing at 6 GHz and 300 MHz
+.param fin=6g tedge={min(15p, 0.2/fin)}
+vdd vdd 0 {vdd}
+vddck vddck 0 {vdd}
+vck ck0 0 pulse(0 {vdd} 0 {tedge} {tedge} {0.5/fin-tedge} {1/fin})
+xdrv1 0 vddck ck0 ckb INVx2_ASAP7_75t_L
+xdrv2 0 vddck ckb ck INVx2_ASAP7_75t_L
+
+* chain under test, then a fourth stage as the load on the driver supply
+xd1 ck d1 d1b vdd 0 div2
+xd2 d1 d2 d2b vdd 0 div2
+xd3 d2 d3 d3b vdd 0 div2
+xload d3 d4 d4b vddck 0 div2
+cw1 d1 0 {1f*wscale}
+cw2 d2 0 {1f*wscale}
+cw3 d3 0 {1f*wscale}
+cw4 d1b 0 {1f*wscale}
+cw5 d2b 0 {1f*wscale}
+cw6 d3b 0 {1f*wscale}
+
+* the flip-flops have no dc operating point, so every run starts with uic
+.tran 0.5p 4n uic
+
+.control
+set nodes = ( ck d1 d1b d2 d2b d3 d3b )
+let ok_all = 1
+
+* window of 4 periods of the last stage after 16 input cycles
+foreach f 6e9 300e6
+  alterparam fin = $f
+  reset
+  let tstart = 16/$f
+  let tstop = tstart + 32/$f
+  set tstop = "$&tstop"
+  let tstep = 0.5e-12*(6e9/$f)^0.25
+  set tstep = "$&tstep"
+  tran $tstep $tstop 0 $tstep uic
+  let ok = 1
+  let vs = v(vdd)[length(time) - 1]
+  let counts = vector(7)
+  let k = 0
+  foreach nd $nodes
+    let above = v($nd) gt vs/2
+    let n = length(above)
+    let rises = pos(above[1,n-1] - above[0,n-2]) * (time[1,n-1] ge tstart)
+    let counts[k] = mean(rises)*length(rises)
+    let win = time ge tstart
+    let hi = vecmax(v($nd)*win)
+    let lo = -vecmax(-v($nd)*win - vs*(1 - win))
+    if hi lt 0.9*vs
+      let ok = 0
+    end
+    if lo gt 0.1*vs
+      let ok = 0
+    end
+    let k = k + 1
+  end
+  * each stage must rise exactly half as often as its clock
+  if abs(counts[1] - counts[0]/2) gt 0.5 | abs(counts[3] - counts[1]/2) gt 0.5 | abs(counts[5] - counts[3]/2) gt 0.5
+    let ok = 0
+  end
+  if abs(counts[2] - counts[1]) gt 0.5 | abs(counts[4] - counts[3]) gt 0.5 | abs(counts[6] - counts[5]) gt 0.5
+    let ok = 0
+  end
+  if counts[0] lt 31
+    let ok = 0
+  end
+  echo "rises at $f Hz: $&counts"
+  let ok_all = ok_all*ok
+  set okall = "$&ok_all"
+  if $f gt 1e9
+    let p = -v(vdd)*i(vdd)
+    set tstart = "$&tstart"
+    meas tran pavg avg p from=$tstart to=$tstop
+    let pw = 1e6*pavg
+    set power = "$&pw"
+  end
+end
+* highest clock that the first stage still divides, by bisection
+set flo = 6e9
+set fhi = 40e9
+repeat 6
+  let fmid = ($flo + $fhi)/2
+  set fmid = "$&fmid"
+  alterparam fin = $fmid
+  reset
+  let tstart = 16/$fmid
+  let tstop = tstart + 32/$fmid
+  set tstop = "$&tstop"
+  tran 0.2p $tstop 0 0.2p uic
+  let vs = v(vdd)[length(time) - 1]
+  let win = time ge tstart
+  let n = length(time)
+  let ab0 = v(ck) gt vs/2
+  let ab1 = v(d1) gt vs/2
+  let r0 = mean(pos(ab0[1,n-1] - ab0[0,n-2])*win[1,n-1])*(n - 1)
+  let r1 = mean(pos(ab1[1,n-1] - ab1[0,n-2])*win[1,n-1])*(n - 1)
+  let hi = vecmax(v(d1)*win)
+  let lo = -vecmax(-v(d1)*win - vs*(1 - win))
+  if abs(r1 - r0/2) lt 0.5 & r0 gt 31 & hi gt 0.9*vs & lo lt 0.1*vs
+    set flo = $fmid
+  else
+    set fhi = $fmid
+  end
+end
+let fmax_ghz = $flo/1e9
+print fmax_ghz
+
+let div_ok = $okall
+let power_uw = $power
+print div_ok
+print power_uw
+.endc
+.end

@@ -1,0 +1,61 @@
+.subckt pfd ref fb up upb dn dnb vdd vss
+xref ref rst ua up upb vdd vss pfd_half
+xfb fb rst da dn dnb vdd vss pfd_half
+
+* reset: and of both sides through a delay longer than the pump switches' turn-on
+mra1 rn ua vdd vdd pmos_lvt l=20n nfin=1
+mra2 rn da vdd vdd pmos_lvt l=20n nfin=1
+mra3 rn ua ra vss nmos_lvt l=20n nfin=2
+mra4 ra da vss vss nmos_lvt l=20n nfin=2
+mrd1 r1 rn vdd vdd pmos_lvt l=60n nfin=1
+mrd2 r1 rn vss vss nmos_lvt l=60n nfin=1
+mrd3 r2 r1 vdd vdd pmos_lvt l=60n nfin=1
+mrd4 r2 r1 vss vss nmos_lvt l=60n nfin=1
+mrd5 rst r2 vdd vdd pmos_lvt l=20n nfin=2
+mrd6 rst r2 vss vss nmos_lvt l=20n nfin=2
+
+cw1 rn vss {0.15f*wscale}
+cw2 r1 vss {0.15f*wscale}
+cw3 r2 vss {0.15f*wscale}
+cw4 rst vss {0.15f*wscale}
+.ends
+
+.subckt pfd_half clk rst a out outb vdd vss
+
+* precharge node x, cleared by reset
+mp1 n1 clk vdd vdd pmos_lvt l=20n nfin=2
+mp2 x rst n1 vdd pmos_lvt l=20n nfin=2
+mn1 x rst vss vss nmos_lvt l=20n nfin=2
+mxi1 xb x vdd vdd pmos_lvt l=20n nfin=1
+mxi2 xb x vss vss nmos_lvt l=20n nfin=1
+* keepers hold x and y through a whole slow cycle at 125 C, where leakage would flip them
+mxk1 x xb vdd vdd pmos_lvt l=80n nfin=1
+mxk2 x xb vss vss nmos_lvt l=80n nfin=1
+
+* y falls on the clock edge while x is high
+mp3 y x vdd vdd pmos_lvt l=20n nfin=2
+mn3 y clk n2 vss nmos_lvt l=20n nfin=3
+mn4 n2 x vss vss nmos_lvt l=20n nfin=3
+mai1 a y vdd vdd pmos_lvt l=20n nfin=2
+mai2 a y vss vss nmos_lvt l=20n nfin=2
+myk1 y a vdd vdd pmos_lvt l=80n nfin=1
+myk2 y a vss vss nmos_lvt l=80n nfin=1
+
+* complement through a pass gate that matches the inverter delay
+mtg1 y vdd b vss nmos_lvt l=20n nfin=1
+mtg2 y vss b vdd pmos_lvt l=20n nfin=1
+
+* drivers
+mo1 out b vdd vdd pmos_lvt l=20n nfin=4
+mo2 out b vss vss nmos_lvt l=20n nfin=4
+mo3 outb a vdd vdd pmos_lvt l=20n nfin=4
+mo4 outb a vss vss nmos_lvt l=20n nfin=4
+
+cw1 x vss {0.15f*wscale}
+cw2 y vss {0.15f*wscale}
+cw3 a vss {0.15f*wscale}
+cw4 b vss {0.15f*wscale}
+cw5 n1 vss {0.15f*wscale}
+cw6 n2 vss {0.15f*wscale}
+cw7 xb vss {0.15f*wscale}
+.ends
