@@ -127,4 +127,7 @@ Second review
        limits, and ``vctrl`` can run out of its window and lose the clock.
      - Drift is budgeted in the gain and control windows. Codes found at each temperature end are checked
        for lock range, bandwidth and phase margin at the other.
-     - Pending (``temperature-drift``).
+     - Partly checked: in the vco bench runs at -40 and 125 C of each process corner made while the ring was
+       designed (schematic), the band chosen at one temperature end locks 3.0, 3.5 and 4.0 GHz between 0.35
+       and 0.43 V at the other end, inside the control window. Bandwidth and phase margin are pending
+       (``temperature-drift``).

@@ -26,10 +26,12 @@ SETTLE_CYCLES = 320
 WINDOW_CYCLES = 32
 
 CYCLES = 10
+CYCLES_BEFORE = 10
 LEAD = 50e-12
 DRIVER_DELAY = 30e-12
-FIRST_EDGE_SEARCH = 4e-9
-CORRECTION_THRESHOLD = 2e-12
+FIRST_EDGE_AFTER = 2e-9
+FIRST_EDGE_SEARCH = 5e-9
+CORRECTION_THRESHOLD = 10e-12
 CYCLE_COLUMNS = ("time", "v(ref)", "v(xpll.fb)", "v(clkp)", "v(xpll.vctrl)", "v(xpll.vmid)", "i(vsup)")
 
 
@@ -126,27 +128,32 @@ def settle(folder, vdd, band, frequency, conductance):
 
 
 def first_feedback_edge(folder, vdd, band, vlock, vmid):
-    """With the reference held low, the first feedback edge is the same as in the run that follows."""
+    """With the reference held low, the feedback edges are the same as in the run that follows until it starts.
+
+    The first edge after the supply ramp is taken, so that the reference starts more than half a period into the run.
+    """
     parameters = {"fref": REFERENCE_HZ, "band": band, "trim": TRIM, "vlock": vlock, "vmidlock": vmid,
                   "tref": 1.0, "tstop": FIRST_EDGE_SEARCH}
     simulate(folder, "cycles_start", "cycles.sp", parameters, "cycles.dat", FIRST_EDGE_SEARCH)
     table = clock.read_table(folder / "cycles.dat", CYCLE_COLUMNS)
     edges = clock.rising_edges(table["time"], table["v(xpll.fb)"], vdd / 2)
+    edges = edges[edges > FIRST_EDGE_AFTER]
     if len(edges) == 0:
-        raise SimulationError(f"no feedback edge in the first {FIRST_EDGE_SEARCH * 1e9:g} ns")
+        raise SimulationError(f"no feedback edge between {FIRST_EDGE_AFTER * 1e9:g} and {FIRST_EDGE_SEARCH * 1e9:g} ns")
     (folder / "cycles.dat").rename(folder / "cycles_start.dat")
     return float(edges[0])
 
 
-def cycles(folder, vdd, band, vlock, vmid):
+def cycles(folder, vdd, band, vlock, vmid, lock_error):
+    """Ten cycles judged after ten more that let the start-up of the supply and the dividers die out."""
     first = first_feedback_edge(folder, vdd, band, vlock, vmid)
     tref = first - LEAD - DRIVER_DELAY
-    stop = tref + (CYCLES + 0.25) / REFERENCE_HZ
+    stop = tref + (CYCLES_BEFORE + CYCLES + 0.25) / REFERENCE_HZ
     parameters = {"fref": REFERENCE_HZ, "band": band, "trim": TRIM, "vlock": vlock, "vmidlock": vmid,
                   "tref": tref, "tstop": stop}
     simulate(folder, "cycles", "cycles.sp", parameters, "cycles.dat", stop)
     table = clock.read_table(folder / "cycles.dat", CYCLE_COLUMNS)
-    figures = lock_figures.cycle_figures(table, vdd, DIVIDE, CYCLES, CORRECTION_THRESHOLD)
+    figures = lock_figures.cycle_figures(table, vdd, DIVIDE, CYCLES, CORRECTION_THRESHOLD, lock_error, CYCLES_BEFORE)
     figures["cpu_s"] = clock.read_cpu_seconds(folder / "cycles.log")
     figures["sim_time_ns"] = table["time"][-1] * 1e9
     return figures
@@ -172,7 +179,7 @@ def main():
         for name, value in settled.items():
             print(f"settle_{name} = {value:.6g}")
 
-        transistor = cycles(folder, vdd, band, settled["vctrl_v"], settled["vmid_v"])
+        transistor = cycles(folder, vdd, band, settled["vctrl_v"], settled["vmid_v"], settled["phase_error_ps"] * 1e-12)
         for name, value in transistor.items():
             print(f"cycles_{name} = {value:.6g}")
     except (SimulationError, clock.InputError) as error:

@@ -88,40 +88,40 @@ def lock_figures(folder, vdd, divide, cycles):
     return figures, problems
 
 
-def cycle_figures(table, vdd, divide, cycles, threshold, tail=8):
-    """Count and correction sign over a short run started in lock.
+def cycle_figures(table, vdd, divide, cycles, threshold, lock_error, skip=0, tail=8):
+    """Count and correction over cycles of a short run started near lock, after the first skip cycles.
 
-    Each reference edge is paired with its nearest feedback edge (error positive when the feedback lags).
-    The net charge that the pump puts on C1 around that edge has the sign of the integral of vctrl - vmid
-    over the half reference periods either side, so a lagging feedback must give a positive integral.
+    Each reference edge is paired with its nearest feedback edge (error positive when the feedback lags). The count
+    is the number of output edges between the feedback edges of successive reference edges, so a feedback edge that
+    is missing, doubled or a cycle away shows as a wrong count. A cycle whose error lies at least threshold away from
+    lock_error, the static error of the settled loop, is judged: the next error must lie closer to lock_error.
     """
     time = table["time"]
     ref = clock.rising_edges(time, table["v(ref)"], vdd / 2)
     fb = clock.rising_edges(time, table["v(xpll.fb)"], vdd / 2)
     out = clock.rising_edges(time, table["v(clkp)"], vdd / 2)
-    if len(ref) < cycles + 1:
-        raise clock.InputError(f"the run holds {max(len(ref) - 1, 0)} full reference cycles, it needs {cycles}")
+    if len(ref) < skip + cycles + 1:
+        raise clock.InputError(f"the run holds {max(len(ref) - 1, 0)} full reference cycles, it needs {skip + cycles}")
     if len(fb) == 0 or len(out) == 0:
         raise clock.InputError("the feedback or output clock has no rising edge")
     if cycles < tail:
         raise clock.InputError(f"{cycles} cycles leave no window of {tail} for the spur and power")
-    ref = ref[:cycles + 1]
+    ref = ref[skip:skip + cycles + 1]
     period = float(np.mean(np.diff(ref)))
-    if ref[0] - period / 2 < time[0]:
-        raise clock.InputError("the first reference edge comes less than half a period after the start of the run")
 
-    counts = clock.edge_counts(out, clock.count_boundaries(ref, out))
-    errors = clock.nearest_offsets(fb, ref[:-1])
-    across = table["v(xpll.vctrl)"] - table["v(xpll.vmid)"]
-    charges = np.array([clock.mean_value(time, across, edge - period / 2, edge + period / 2) for edge in ref[:-1]])
-    judged = np.abs(errors) >= threshold
-    agree = np.sign(charges[judged]) == np.sign(errors[judged])
+    errors = clock.nearest_offsets(fb, ref)
+    paired = ref + errors
+    apart = np.all(np.abs(errors) < period / 2)
+    counts = clock.edge_counts(out, paired)
+    offsets = errors - lock_error
+    judged = np.abs(offsets[:-1]) >= threshold
+    agree = (np.abs(offsets[1:]) < np.abs(offsets[:-1]))[judged]
 
     start, stop = ref[-(tail + 1)], ref[-1]
     return {
         "count_min": int(counts.min()),
         "count_max": int(counts.max()),
-        "count_ok": int(np.all(counts == divide)),
+        "count_ok": int(bool(apart) and bool(np.all(counts == divide))),
         "error_first_ps": float(errors[0]) * 1e12,
         "error_last_ps": float(errors[-1]) * 1e12,
         "corrections_judged": int(np.sum(judged)),

@@ -22,6 +22,17 @@ def clock_wave(rises, falls, vdd):
     return np.array(times), np.array(values)
 
 
+def edit_edges(rises, falls, position, divide, out_period, drop=(), extra=()):
+    """Drop output edge divide*j + slot for each (j, slot) in drop, and add a short glitch after each in extra."""
+    removed = [position[divide * j + slot] for j, slot in drop]
+    keep_rises = np.delete(rises, removed)
+    keep_falls = np.delete(falls, [n - 1 for n in removed])
+    glitches = [rises[position[divide * j + slot]] for j, slot in extra]
+    keep_rises = np.concatenate((keep_rises, [t + 0.6 * out_period for t in glitches]))
+    keep_falls = np.concatenate((keep_falls, [t + 0.8 * out_period for t in glitches]))
+    return keep_rises, keep_falls
+
+
 def write_run(
     folder,
     *,
@@ -63,12 +74,7 @@ def write_run(
     if fb_offsets is not None:
         fb = fb + np.asarray(fb_offsets)[: len(fb)]
 
-    removed = [position[divide * j + slot] for j, slot in drop]
-    keep_rises = np.delete(rises, removed)
-    keep_falls = np.delete(falls, [n - 1 for n in removed])
-    glitches = [rises[position[divide * j + slot]] for j, slot in extra]
-    keep_rises = np.concatenate((keep_rises, [t + 0.6 * out_period for t in glitches]))
-    keep_falls = np.concatenate((keep_falls, [t + 0.8 * out_period for t in glitches]))
+    keep_rises, keep_falls = edit_edges(rises, falls, position, divide, out_period, drop, extra)
 
     waves = {
         "v(ref)": clock_wave(ref, ref + period / 2, vdd),

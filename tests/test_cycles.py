@@ -10,35 +10,27 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
 
 import clock  # noqa: E402
 import lock_figures  # noqa: E402
-from synthetic_lock import DELAY, clock_wave  # noqa: E402
+from synthetic_lock import DELAY, clock_wave, edit_edges  # noqa: E402
 
 FREF = 400e6
 PERIOD = 1 / FREF
 OUT_PERIOD = PERIOD / 8
-PUMP = 20e-3
-EDGE = 1e-12
+PS = 1e-12
 
 
-def decaying(cycles=10, first=30e-12, last=5e-12):
-    return first * (last / first) ** (np.arange(cycles + 1) / (cycles - 1))
-
-
-def trapezoid(start, stop, height):
-    times = np.array([start - EDGE / 2, start + EDGE / 2, stop - EDGE / 2, stop + EDGE / 2])
-    return times, np.array([0.0, height, height, 0.0])
+def settling(lock=20.0, first=60.0, ratio=0.7, edges=11):
+    return (lock + (first - lock) * ratio ** np.arange(edges)) * PS
 
 
 def cycle_table(
     errors,
     *,
-    first_edge=2e-9,
     vdd=0.7,
-    pulses=None,
-    doublet=0.0,
     delay=DELAY,
     out_offsets=0.0,
     drop=(),
     extra=(),
+    fb_drop=(),
     beta=0.0,
     modulated_until=np.inf,
     current=lambda t: np.full_like(t, -5e-3),
@@ -46,9 +38,9 @@ def cycle_table(
     seed=1,
 ):
     errors = np.asarray(errors, dtype=float)
-    ref = first_edge + PERIOD * np.arange(len(errors))
+    ref = 2e-9 + PERIOD * np.arange(len(errors))
     end = ref[-1] + 0.52 * PERIOD
-    fb = ref + errors
+    fb = np.delete(ref + errors, list(fb_drop))
 
     # output edge 8*j + slot belongs to reference edge j and drives feedback edge j
     first = -int((ref[0] - 0.2e-9) / OUT_PERIOD)
@@ -62,12 +54,7 @@ def cycle_table(
     falls = rises + OUT_PERIOD / 2
 
     position = {k: n for n, k in enumerate(index)}
-    removed = [position[8 * j + slot] for j, slot in drop]
-    keep_rises = np.delete(rises, removed)
-    keep_falls = np.delete(falls, [n - 1 for n in removed])
-    glitches = [rises[position[8 * j + slot]] for j, slot in extra]
-    keep_rises = np.concatenate((keep_rises, [t + 0.6 * OUT_PERIOD for t in glitches]))
-    keep_falls = np.concatenate((keep_falls, [t + 0.8 * OUT_PERIOD for t in glitches]))
+    keep_rises, keep_falls = edit_edges(rises, falls, position, 8, OUT_PERIOD, drop, extra)
 
     waves = {
         "v(ref)": clock_wave(ref, ref + PERIOD / 2, vdd),
@@ -75,41 +62,24 @@ def cycle_table(
         "v(clkp)": clock_wave(keep_rises, keep_falls, vdd),
     }
 
-    # vctrl - vmid: one pump pulse between the ref and fb edges, up when fb lags
-    if pulses is None:
-        pulses = PUMP * np.sign(errors)
-    pieces = []
-    for edge, error, height in zip(ref, errors, pulses):
-        if height != 0 and abs(error) >= 2 * EDGE:
-            pieces.append(trapezoid(min(edge, edge + error), max(edge, edge + error), height))
-        if doublet:
-            pieces.append(trapezoid(edge, edge + 15e-12, -doublet))
-            pieces.append(trapezoid(edge + 15e-12, edge + 30e-12, doublet))
-
     generator = np.random.default_rng(seed)
     fill = np.cumsum(generator.uniform(8e-12, 60e-12, int(end / 8e-12)))
-    marks = [times for times, _ in waves.values()] + [times for times, _ in pieces]
-    grid = np.concatenate([fill[fill < end], [0.0, end]] + marks)
+    grid = np.concatenate([fill[fill < end], [0.0, end]] + [times for times, _ in waves.values()])
     time = np.unique(grid[(grid >= 0) & (grid <= end)])
-
-    across = np.zeros_like(time)
-    for times, values in pieces:
-        across += np.interp(time, times, values, left=0.0, right=0.0)
-    vmid = 0.4 + 2e-3 * time / 1e-9
 
     table = {"time": time}
     for name, (times, values) in waves.items():
         table[name] = np.interp(time, times, values)
     for name, level in (stuck or {}).items():
         table[name] = np.full_like(time, level)
-    table["v(xpll.vctrl)"] = vmid + across
-    table["v(xpll.vmid)"] = vmid
+    table["v(xpll.vctrl)"] = np.full_like(time, 0.4)
+    table["v(xpll.vmid)"] = np.full_like(time, 0.4)
     table["i(vsup)"] = current(time)
-    return table, SimpleNamespace(ref=ref, fb=fb)
+    return table, SimpleNamespace(ref=ref, fb=fb, rises=np.sort(keep_rises))
 
 
-def figures(table, vdd=0.7, cycles=10, threshold=10e-12, tail=8):
-    return lock_figures.cycle_figures(table, vdd, 8, cycles, threshold, tail=tail)
+def figures(table, vdd=0.7, cycles=10, threshold=10 * PS, lock_error=20 * PS, skip=0, tail=8):
+    return lock_figures.cycle_figures(table, vdd, 8, cycles, threshold, lock_error, skip=skip, tail=tail)
 
 
 # boundaries for counting output edges
@@ -173,173 +143,285 @@ def test_shift_bounded_for_random_edges():
         assert np.all(np.abs(shift) <= edge_period / 2 * (1 + 1e-12))
 
 
-# phase error and the sign of each correction
+# phase error and its correction toward the lock error
 
-def test_lagging_feedback_corrected():
-    table, _ = cycle_table(decaying())
+def test_lagging_error_settles_to_lock_error():
+    # offsets 40, 28, 19.6, 13.7, 9.6 ps: four cycles at or above 10 ps
+    table, _ = cycle_table(settling())
     result = figures(table)
-    assert result["error_first_ps"] == pytest.approx(30.0, abs=1e-3)
-    assert result["error_last_ps"] == pytest.approx(5.0, abs=1e-3)
-    assert result["corrections_judged"] == 6
+    assert result["error_first_ps"] == pytest.approx(60.0, abs=1e-3)
+    assert result["error_last_ps"] == pytest.approx(20 + 40 * 0.7**10, abs=1e-3)
+    assert result["corrections_judged"] == 4
     assert result["correction_ok"] == 1
     assert (result["count_min"], result["count_max"], result["count_ok"]) == (8, 8, 1)
 
 
-def test_lagging_feedback_wrong_sign():
-    errors = decaying()
-    table, _ = cycle_table(errors, pulses=-PUMP * np.sign(errors))
+def test_lagging_error_grows_from_lock_error():
+    table, _ = cycle_table(settling(first=32.0, ratio=1.1))
     result = figures(table)
-    assert result["error_first_ps"] == pytest.approx(30.0, abs=1e-3)
-    assert result["corrections_judged"] == 6
+    assert result["error_first_ps"] == pytest.approx(32.0, abs=1e-3)
+    assert result["error_last_ps"] == pytest.approx(20 + 12 * 1.1**10, abs=1e-3)
+    assert result["corrections_judged"] == 10
     assert result["correction_ok"] == 0
+    assert result["count_ok"] == 1
 
 
-def test_leading_feedback_corrected():
-    table, _ = cycle_table(-decaying())
-    result = figures(table)
-    assert result["error_first_ps"] == pytest.approx(-30.0, abs=1e-3)
-    assert result["error_last_ps"] == pytest.approx(-5.0, abs=1e-3)
-    assert result["corrections_judged"] == 6
+def test_leading_error_settles_to_lock_error():
+    table, _ = cycle_table(settling(lock=-20.0, first=-60.0))
+    result = figures(table, lock_error=-20 * PS)
+    assert result["error_first_ps"] == pytest.approx(-60.0, abs=1e-3)
+    assert result["error_last_ps"] == pytest.approx(-20 - 40 * 0.7**10, abs=1e-3)
+    assert result["corrections_judged"] == 4
     assert result["correction_ok"] == 1
 
 
-def test_leading_feedback_wrong_sign():
-    errors = -decaying()
-    table, _ = cycle_table(errors, pulses=-PUMP * np.sign(errors))
-    result = figures(table)
-    assert result["error_first_ps"] == pytest.approx(-30.0, abs=1e-3)
+def test_leading_error_grows_from_lock_error():
+    table, _ = cycle_table(settling(lock=-20.0, first=-32.0, ratio=1.1))
+    result = figures(table, lock_error=-20 * PS)
+    assert result["error_first_ps"] == pytest.approx(-32.0, abs=1e-3)
+    assert result["corrections_judged"] == 10
     assert result["correction_ok"] == 0
 
 
-def test_ringing_error_corrected():
-    # the sign flips every cycle, so a window wider or off centre takes in a neighbour's opposite pulse
-    errors = 30e-12 * (-0.85) ** np.arange(11)
-    table, _ = cycle_table(errors)
-    result = figures(table)
-    assert result["error_first_ps"] == pytest.approx(30.0, abs=1e-3)
-    assert result["error_last_ps"] == pytest.approx(-30 * 0.85**9, abs=1e-3)
-    assert result["corrections_judged"] == 7
-    assert result["correction_ok"] == 1
-
-
-@pytest.mark.parametrize("cycle, height, correct", [(3, -PUMP, 0), (3, 0.0, 0), (8, -PUMP, 1), (0, -PUMP, 0)])
-def test_one_cycle_out_of_sign(cycle, height, correct):
-    # cycles 0 to 5 are judged at 10 ps, cycle 8 (6.1 ps) is not
-    errors = decaying()
-    pulses = PUMP * np.sign(errors)
-    pulses[cycle] = height
-    table, _ = cycle_table(errors, pulses=pulses)
-    result = figures(table)
-    assert result["corrections_judged"] == 6
+@pytest.mark.parametrize("lock_error, judged, correct", [(20, 4, 1), (-20, 9, 0), (0, 7, 0)])
+def test_error_rising_through_zero(lock_error, judged, correct):
+    # errors -20, -8, 0.4, 6.3, ... settle at +20 ps, so the offsets only shrink measured from +20 ps
+    table, _ = cycle_table(settling(lock=20.0, first=-20.0))
+    result = figures(table, lock_error=lock_error * PS)
+    assert result["error_first_ps"] == pytest.approx(-20.0, abs=1e-3)
+    assert result["corrections_judged"] == judged
     assert result["correction_ok"] == correct
 
 
-@pytest.mark.parametrize("threshold, judged", [(10e-12, 6), (12e-12, 5), (25e-12, 1), (31e-12, 0)])
+@pytest.mark.parametrize("lock_error, judged", [(20, 0), (0, 10), (-20, 10)])
+def test_steady_error_against_lock_error(lock_error, judged):
+    table, _ = cycle_table(np.full(11, 25 * PS))
+    result = figures(table, lock_error=lock_error * PS)
+    assert result["corrections_judged"] == judged
+    assert result["correction_ok"] == 0
+
+
+@pytest.mark.parametrize("second, correct", [(-5.0, 1), (-30.0, 0), (45.0, 1), (65.0, 0)])
+def test_overshoot(second, correct):
+    # the first offset is 40 ps, and the second lands 25 or 50 ps from the lock error on either side
+    errors = np.array([60.0, second, 32.0, 15.0, 22.0, 20.0, 20.0, 20.0, 20.0, 20.0, 20.0]) * PS
+    table, _ = cycle_table(errors)
+    result = figures(table)
+    assert result["error_first_ps"] == pytest.approx(60.0, abs=1e-3)
+    assert result["corrections_judged"] == 3
+    assert result["correction_ok"] == correct
+
+
+def test_ringing_error_settles():
+    errors = (20 + 40 * (-0.85) ** np.arange(11)) * PS
+    table, _ = cycle_table(errors)
+    result = figures(table)
+    assert result["error_last_ps"] == pytest.approx(20 + 40 * 0.85**10, abs=1e-3)
+    assert result["corrections_judged"] == 9
+    assert result["correction_ok"] == 1
+
+
+@pytest.mark.parametrize("cycle", [None, 0, 4, 9])
+def test_one_cycle_grows(cycle):
+    # offsets fall from 40 to 9.3 ps over the ten judged cycles, one of them grows by 5 %
+    offsets = 40 * 0.85 ** np.arange(11)
+    if cycle is not None:
+        offsets[cycle + 1] = 1.05 * offsets[cycle]
+    table, _ = cycle_table((20 + offsets) * PS)
+    result = figures(table, threshold=5 * PS)
+    assert result["corrections_judged"] == 10
+    assert result["correction_ok"] == int(cycle is None)
+
+
+def test_growth_below_threshold_ignored():
+    offsets = 40 * 0.7 ** np.arange(11)
+    offsets[6] = 1.05 * offsets[5]
+    table, _ = cycle_table((20 + offsets) * PS)
+    result = figures(table)
+    assert result["corrections_judged"] == 4
+    assert result["correction_ok"] == 1
+
+
+def test_growth_after_last_edge_ignored():
+    # edge 10 is the last one used with 10 cycles, edge 11 lies outside
+    offsets = np.full(12, 40.0)
+    offsets[:11] = 40 * 0.85 ** np.arange(11)
+    table, _ = cycle_table((20 + offsets) * PS)
+    assert figures(table, cycles=10, threshold=5 * PS)["correction_ok"] == 1
+    result = figures(table, cycles=11, threshold=5 * PS)
+    assert result["corrections_judged"] == 11
+    assert result["correction_ok"] == 0
+
+
+@pytest.mark.parametrize("threshold, judged", [(10, 4), (14, 3), (30, 1), (41, 0)])
 def test_threshold(threshold, judged):
-    table, _ = cycle_table(decaying())
-    result = figures(table, threshold=threshold)
+    table, _ = cycle_table(settling())
+    result = figures(table, threshold=threshold * PS)
     assert result["corrections_judged"] == judged
     assert result["correction_ok"] == int(judged > 0)
 
 
 @pytest.mark.parametrize("sign", [1, -1])
-def test_small_errors_not_judged(sign):
-    table, _ = cycle_table(sign * np.full(11, 4e-12))
-    result = figures(table)
-    assert result["error_first_ps"] == pytest.approx(sign * 4.0, abs=1e-3)
+def test_small_offsets_not_judged(sign):
+    errors = sign * (20 + 8 * 0.7 ** np.arange(11)) * PS
+    table, _ = cycle_table(errors)
+    result = figures(table, lock_error=sign * 20 * PS)
+    assert result["error_first_ps"] == pytest.approx(sign * 28.0, abs=1e-3)
     assert result["corrections_judged"] == 0
     assert result["correction_ok"] == 0
 
 
-@pytest.mark.parametrize("sign", [1, -1])
-def test_charge_not_peak(sign):
-    # a zero-area doublet five times the pump pulse, negative first, rides on every reference edge
-    table, _ = cycle_table(sign * decaying(), doublet=5 * PUMP)
-    result = figures(table)
-    assert result["corrections_judged"] == 6
-    assert result["correction_ok"] == 1
+# cycles skipped at the start
+
+@pytest.mark.parametrize("skip", [1, 2, 3])
+def test_skip_moves_first_error(skip):
+    table, _ = cycle_table(settling(edges=14))
+    result = figures(table, skip=skip)
+    assert result["error_first_ps"] == pytest.approx(20 + 40 * 0.7**skip, abs=1e-3)
+    assert result["error_last_ps"] == pytest.approx(20 + 40 * 0.7 ** (skip + 10), abs=1e-3)
+    assert result["corrections_judged"] == 4 - skip
+
+
+@pytest.mark.parametrize("cycle, correct", [(0, 1), (1, 1), (2, 0)])
+def test_skip_growth(cycle, correct):
+    offsets = 40 * 0.85 ** np.arange(13)
+    offsets[cycle + 1] = 1.05 * offsets[cycle]
+    table, _ = cycle_table((20 + offsets) * PS)
+    result = figures(table, skip=2, threshold=5 * PS)
+    assert result["correction_ok"] == correct
+
+
+@pytest.mark.parametrize("cycle, ok", [(0, 1), (1, 1), (2, 0), (9, 0), (10, 1)])
+def test_skip_count(cycle, ok):
+    table, _ = cycle_table(settling(edges=13), drop=[(cycle, 3)])
+    result = figures(table, cycles=8, skip=2)
+    assert result["count_ok"] == ok
+    assert result["count_min"] == 7 + ok
 
 
 # output edges per reference cycle
 
 def test_output_edges_on_reference_edges():
-    jitter = np.where(np.arange(11) % 2 == 0, 1e-12, -1e-12)
-    table, _ = cycle_table(np.zeros(11), delay=0.0, out_offsets=jitter)
-    result = figures(table)
+    # output edge 8*j lands 1 ps after reference edge j when j is even and 1 ps before it when j is odd
+    jitter = np.where(np.arange(11) % 2 == 0, 1.0, -1.0) * PS
+    table, run = cycle_table(DELAY + jitter)
+    assert np.array_equal(clock.edge_counts(run.rises, run.ref), np.tile([9, 7], 5))
+    result = figures(table, lock_error=DELAY)
+    assert result["error_first_ps"] == pytest.approx(41.0, abs=1e-3)
     assert (result["count_min"], result["count_max"], result["count_ok"]) == (8, 8, 1)
 
 
 def test_missing_output_edge():
-    table, _ = cycle_table(decaying(), drop=[(4, 3)])
+    table, _ = cycle_table(settling(), drop=[(4, 3)])
     result = figures(table)
     assert (result["count_min"], result["count_max"], result["count_ok"]) == (7, 8, 0)
     assert result["correction_ok"] == 1
 
 
 def test_extra_output_edge():
-    table, _ = cycle_table(decaying(), extra=[(6, 5)])
+    table, _ = cycle_table(settling(), extra=[(6, 5)])
     result = figures(table)
     assert (result["count_min"], result["count_max"], result["count_ok"]) == (8, 9, 0)
 
 
 @pytest.mark.parametrize("drop, extra", [((2, 2), (7, 4)), ((7, 4), (2, 2))])
 def test_count_extremes_either_order(drop, extra):
-    table, _ = cycle_table(decaying(), drop=[drop], extra=[extra])
+    table, _ = cycle_table(settling(), drop=[drop], extra=[extra])
     result = figures(table)
     assert (result["count_min"], result["count_max"], result["count_ok"]) == (7, 9, 0)
 
 
 @pytest.mark.parametrize("cycle, ok", [(0, 0), (7, 0), (8, 1), (9, 1)])
 def test_only_requested_cycles_counted(cycle, ok):
-    table, _ = cycle_table(decaying(), drop=[(cycle, 3)])
+    table, _ = cycle_table(settling(), drop=[(cycle, 3)])
     result = figures(table, cycles=8)
     assert result["count_ok"] == ok
     assert result["count_min"] == 7 + ok
 
 
+@pytest.mark.parametrize("missing", [0, 5, 10])
+def test_missing_feedback_edge(missing):
+    # the reference edge without its own feedback edge pairs with its neighbour's
+    table, _ = cycle_table(settling(), fb_drop=[missing])
+    result = figures(table)
+    assert result["count_ok"] == 0
+    assert result["count_min"] == 0
+
+
+def test_missing_feedback_edge_after_window():
+    table, _ = cycle_table(settling(edges=12), fb_drop=[11])
+    result = figures(table)
+    assert result["count_ok"] == 1
+    assert result["error_last_ps"] == pytest.approx(20 + 40 * 0.7**10, abs=1e-3)
+
+
+def test_feedback_slips_a_cycle():
+    # the divider slips, so feedback edge 5 comes 1.5 output periods after the output edge that should drive it
+    slip = np.zeros(11)
+    slip[5] = 1.5 * OUT_PERIOD
+    table, _ = cycle_table(settling() + slip, out_offsets=-slip)
+    result = figures(table)
+    assert result["error_first_ps"] == pytest.approx(60.0, abs=1e-3)
+    assert result["count_ok"] == 0
+    assert (result["count_min"], result["count_max"]) == (7, 9)
+
+
+@pytest.mark.parametrize("lag, ok", [(0.45, 1), (0.6, 0)])
+def test_last_feedback_edge_half_period_late(lag, ok):
+    # the output stalls before edge 80, so the last cycle still holds 8 edges and only the error can flag it
+    errors = np.concatenate((np.full(10, 20 * PS), [lag * PERIOD, lag * PERIOD]))
+    table, _ = cycle_table(errors)
+    result = figures(table)
+    assert result["error_last_ps"] == pytest.approx(lag * PERIOD / PS, abs=1e-3)
+    assert (result["count_min"], result["count_max"], result["count_ok"]) == (8, 8, ok)
+
+
 # spur and power over the last cycles
 
 def test_spur_known_beta():
-    table, _ = cycle_table(np.full(11, 12e-12), beta=0.02)
+    table, _ = cycle_table(np.full(11, 20 * PS), beta=0.02)
     single = figures(table)["spur_dbc"]
     assert single == pytest.approx(20 * math.log10(0.01), abs=0.5)
 
-    table, _ = cycle_table(np.full(11, 12e-12), beta=0.04)
+    table, _ = cycle_table(np.full(11, 20 * PS), beta=0.04)
     assert figures(table)["spur_dbc"] - single == pytest.approx(6.02, abs=0.1)
 
 
 def test_clean_clock_has_no_spur():
-    table, _ = cycle_table(np.full(11, 12e-12))
+    table, _ = cycle_table(np.full(11, 20 * PS))
     assert figures(table)["spur_dbc"] < -150
 
 
-def test_spur_over_tail_only():
-    errors = np.full(11, 12e-12)
-    until = 2e-9 + 2 * PERIOD - OUT_PERIOD
-    table, _ = cycle_table(errors, beta=0.05, modulated_until=until)
-    assert figures(table, tail=8)["spur_dbc"] < -150
-    assert figures(table, tail=10)["spur_dbc"] > -60
+@pytest.mark.parametrize("edges, skip, tail, clean", [(11, 0, 8, True), (11, 0, 10, False), (13, 2, 8, True),
+                                                      (13, 1, 8, False)])
+def test_spur_over_tail_only(edges, skip, tail, clean):
+    # the modulation stops one output period before the clean cases start their tail
+    until = 2e-9 + 4 * PERIOD - OUT_PERIOD if edges == 13 else 2e-9 + 2 * PERIOD - OUT_PERIOD
+    table, _ = cycle_table(np.full(edges, 20 * PS), beta=0.05, modulated_until=until)
+    spur = figures(table, skip=skip, tail=tail)["spur_dbc"]
+    assert (spur < -150) if clean else (spur > -60)
 
 
 @pytest.mark.parametrize("vdd, milliwatts", [(0.7, 3.5), (0.665, 3.325), (0.735, 3.675)])
 def test_power_constant_current(vdd, milliwatts):
-    table, _ = cycle_table(decaying(), vdd=vdd)
+    table, _ = cycle_table(settling(), vdd=vdd)
     result = figures(table, vdd=vdd)
     assert result["power_mw"] == pytest.approx(milliwatts, abs=1e-6)
     assert result["correction_ok"] == 1
 
 
-@pytest.mark.parametrize("length, cycles, tail", [(10, 10, 8), (10, 10, 4), (13, 10, 8), (13, 12, 3)])
-def test_power_over_tail_only(length, cycles, tail):
-    settle = 2e-9 + (cycles - tail - 0.5) * PERIOD
+@pytest.mark.parametrize("edges, cycles, skip, tail", [(11, 10, 0, 8), (11, 10, 0, 4), (14, 10, 0, 8), (14, 12, 0, 3),
+                                                      (14, 10, 3, 8), (14, 8, 2, 5)])
+def test_power_over_tail_only(edges, cycles, skip, tail):
+    settle = 2e-9 + (skip + cycles - tail - 0.5) * PERIOD
 
     def current(t):
         step = np.where(t < settle, -40e-3, 0.0)
         return step - 2e-3 - 4e-3 * t / 30e-9
 
-    table, run = cycle_table(decaying(length), current=current)
-    result = figures(table, cycles=cycles, tail=tail)
-    middle = (run.ref[cycles - tail] + run.ref[cycles]) / 2
+    table, run = cycle_table(settling(edges=edges), current=current)
+    result = figures(table, cycles=cycles, skip=skip, tail=tail)
+    middle = (run.ref[skip + cycles - tail] + run.ref[skip + cycles]) / 2
     expected = (2e-3 + 4e-3 * middle / 30e-9) * 0.7 * 1e3
     assert result["power_mw"] == pytest.approx(expected, abs=1e-6)
 
@@ -347,14 +429,21 @@ def test_power_over_tail_only(length, cycles, tail):
 # missing input
 
 def test_too_few_cycles():
-    table, _ = cycle_table(decaying())
+    table, _ = cycle_table(settling())
     assert figures(table, cycles=10)["count_ok"] == 1
-    with pytest.raises(clock.InputError, match="10 full reference cycles"):
+    with pytest.raises(clock.InputError, match="10 full reference cycles, it needs 11"):
         figures(table, cycles=11)
 
 
+def test_too_few_cycles_after_skip():
+    table, _ = cycle_table(settling(edges=12))
+    assert figures(table, cycles=10, skip=1)["count_ok"] == 1
+    with pytest.raises(clock.InputError, match="11 full reference cycles, it needs 12"):
+        figures(table, cycles=10, skip=2)
+
+
 def test_no_reference():
-    table, _ = cycle_table(decaying(), stuck={"v(ref)": 0.0})
+    table, _ = cycle_table(settling(), stuck={"v(ref)": 0.0})
     with pytest.raises(clock.InputError, match="0 full reference cycles"):
         figures(table)
 
@@ -362,18 +451,13 @@ def test_no_reference():
 @pytest.mark.parametrize("name", ["v(xpll.fb)", "v(clkp)"])
 @pytest.mark.parametrize("level", [0.0, 0.7])
 def test_dead_clock(name, level):
-    table, _ = cycle_table(decaying(), stuck={name: level})
+    table, _ = cycle_table(settling(), stuck={name: level})
     with pytest.raises(clock.InputError, match="no rising edge"):
         figures(table)
 
 
-def test_first_window_before_data():
-    table, _ = cycle_table(decaying(), first_edge=1e-9)
-    with pytest.raises(clock.InputError):
-        figures(table)
-
-
 def test_window_longer_than_run():
-    table, _ = cycle_table(decaying())
+    table, _ = cycle_table(settling())
+    assert figures(table, cycles=8, tail=8)["count_ok"] == 1
     with pytest.raises(clock.InputError, match="no window"):
-        lock_figures.cycle_figures(table, 0.7, 8, 6, 10e-12, tail=8)
+        figures(table, cycles=7, tail=8)

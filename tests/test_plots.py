@@ -78,3 +78,17 @@ def test_lock_plot_missing_data(tmp_path, capsys):
     code = plot_lock.main([str(tmp_path / "lock.dat"), "--vdd", "0.7", "--run", "synthetic", "-o", str(tmp_path / "l.png")])
     assert code != 0
     assert "cannot read" in capsys.readouterr().err
+
+
+def test_settling_run_traces(tmp_path):
+    names = ["time", "v(ref)", "v(fb)", "v(clkp)", "v(vctrl)", "i(vsup)"]
+    write_run(tmp_path, phase_error=12e-12, names=names)
+    _, _, _, errors, _ = plot_lock.lock_traces(tmp_path / "lock.dat", 0.7, 32)
+    assert errors[-1] == pytest.approx(12e-12, abs=0.01e-12)
+
+
+def test_lock_plot_without_feedback(tmp_path, capsys):
+    write_run(tmp_path, names=["time", "v(ref)", "v(other)", "v(clkp)", "v(xpll.vctrl)", "i(vsup)"])
+    code = plot_lock.main([str(tmp_path / "lock.dat"), "--vdd", "0.7", "--run", "synthetic", "-o", str(tmp_path / "l.png")])
+    assert code != 0
+    assert "lacks v(xpll.fb)" in capsys.readouterr().err

@@ -18,7 +18,39 @@ runs on the reference clock.
 
 ## Results
 
-RESULTS_TABLE
+All figures below come from the schematic (no layout is drawn) at the typical corner, tt_0p70v_25c, from the runs
+named in the last column (`signoff sim signoff/pll.toml BENCH --corner tt_0p70v_25c`). Every corner of every row
+is judged by `make test`; rows that are not met yet are listed in `signoff/pending`.
+
+| Figure | Value | Limit | Run |
+|---|---|---|---|
+| lowest frequency of any band, 0.30 to 0.50 V | 0.67 GHz (-40 C), 1.30 GHz (125 C) | at most 3.0 GHz | vco, schematic |
+| highest frequency of any band | 12.1 GHz (-40 C), 11.2 GHz (125 C) | at least 4.0 GHz | vco, schematic |
+| least overlap of adjacent bands in 3.0 to 4.0 GHz | 100 % | at least 10 % | vco, schematic |
+| ring gain at 0.40 V, bands 0 to 7 (25 C) | 49.1, 40.9, 34.6, 29.8, 26.2, 23.2, 21.0, 19.1 GHz/V | | vco, schematic |
+| supply pushing, control held at 0.40 V | 0.0022 %/% | at most 0.05 %/% (stretch) | vco, schematic |
+| regulator bandwidth, ring running | 271 MHz | at least 100 MHz | ldo, schematic |
+| regulator peaking | 0 dB | under 1 dB | ldo, schematic |
+| regulator supply rejection, DC to 1 GHz | -39.7 dB | at most -12 dB | ldo, schematic |
+| regulator offset at 0.40 V / quiescent current | 0.39 mV / 358 uA | | ldo, schematic |
+LOCK_ROWS
+
+
+## Regulator
+
+The regulator is the replica-compensated structure of "Replica Compensated Linear Regulators for Supply-Regulated
+Phase-Locked Loops" (Alon et al., Sections III and IV). Two NMOS pairs share one PMOS mirror referred to `vdd`. The
+main pair compares `vin` with `vreg`, and the replica pair compares `vin` with the output of a replica pass device
+loaded by a diode-connected NMOS and PMOS. Three things differ from the 90 nm SOI original, which ran from 1.5 V:
+
+| Item | This design |
+|---|---|
+| dropout | `vreg` tops out at 0.50 V from a 0.665 V supply, so the 960-fin pass device works with 165 mV across it, and the input pairs and mirror run near weak inversion to fit between 0.30 and 0.50 V |
+| replica ratio | M is 960/96 = 10 in whole fins; the replica load of 13 NMOS and 13 PMOS fins carries 1/M of the running ring's current within about 5 % over corners |
+| gain split | k is 20/50 = 0.4 in tail and pair fins, above the value that keeps all three poles real at every corner and across the control window, with margin for replica mismatch |
+
+The regulator rows are measured with the ring oscillating, because at its DC trip point the ring draws a small part
+of its running current and the replica no longer matches it.
 
 ## Commands
 
@@ -40,25 +72,31 @@ listed, with its reason, in `signoff/pending`.
 ## Lock bench
 
 The whole loop on transistors needs about 8 ms of CPU for each 1 ps step at typical, so settling from a phase error
-would take well over an hour for each corner. The lock bench therefore makes the two runs that the specification
-allows, and every figure that it prints carries the name of its run:
+would take well over an hour for each corner. The lock bench (`scripts/lock_bench.py`, decks in `benches/lock/`)
+therefore makes the two runs that the specification allows, and every figure that it prints carries the name of
+its run:
 
-1. `ringfit`: the ring, buffer and dividers on transistors from a fixed ring supply, for each band at 0.40 V and
-   for the chosen band at 0.34, 0.40 and 0.46 V. The band nearest 3.5 GHz at 0.40 V is chosen, as the band search
-   would choose it, and its frequency and supply conductance are fitted.
+1. `ring_*`: the ring, buffer and dividers on transistors from a fixed ring supply, for each band at 0.40 V until a
+   band falls below 3.5 GHz, and for the chosen band at 0.34, 0.40 and 0.46 V. The band nearest 3.5 GHz at 0.40 V
+   is chosen, as the band search would choose it, and its frequency and supply conductance are fitted.
 2. `settle_*`: the phase detector, pump, filter, regulator and current reference on transistors, with the ring,
-   buffer and dividers replaced by the phase-domain model fitted in the first step. It starts from the 0.40 V tap
-   and a 100 ps reference phase error and runs for 320 reference cycles.
-3. `cycles_*`: the whole loop on transistors for ten reference cycles, started at the settled control voltage with
-   the reference 50 ps ahead of the first feedback edge.
+   buffer and dividers replaced by the phase-domain model fitted in the first step, which emits only the feedback
+   edge. It starts from the 0.40 V tap with the reference 100 ps ahead of the feedback and runs for 320 reference
+   cycles at 2 ps steps.
+3. `cycles_*`: the whole loop on transistors, started at the settled control voltage with the reference 50 ps ahead
+   of the first feedback edge after the supply ramp. Ten cycles let the start-up of the supply and the dividers die
+   out, and the next ten are judged.
 
 `locked` is 1 only when both runs pass. The settling run must hold exactly one feedback edge in each of its last 32
 reference periods, keep the phase error within 25 ps at every one of them, and move it by no more than 5 ps between
-the first and last eight. The transistor run must count exactly 8 output edges in each of its ten reference periods
-and give, in every cycle whose phase error exceeds 2 ps, a net pump charge of the sign that reduces that error. The
-reference spur and the power come from the last eight cycles of the transistor run.
+the first and last eight. In the ten judged cycles of the transistor run, every feedback period must hold exactly 8
+output edges with one feedback edge for each reference edge, and in every cycle whose phase error lies 10 ps or more
+from the settled error of the first run, the next error must lie closer to it. The reference spur and the power
+come from the last eight judged cycles.
 
-The pump code is held at its middle value until the gain calibration of the control logic exists.
+The pump code is held at 3 (5.5 uA at typical) until the gain calibration of the control logic exists. Both runs
+start from a supply ramp with `uic`, because no operating point converges with the phase detector's latches and the
+TSPC dividers in one deck.
 
 ## Layout of the repository
 

@@ -22,3 +22,80 @@ transistor run is kept as `make lock-full`.
 The phase-domain ring first drew its fitted supply current as a fixed current from `vreg`. During the operating
 point search the regulator could not supply it at low `vreg`, and the search failed. The load is now written as a
 conductance fitted at the corner, so its current falls to zero with `vreg`.
+
+## Operating point of the whole loop
+
+No operating point converged for the loop runs: gmin and source stepping both failed once the kit's reference
+inverters, the latches of the phase detector and the TSPC dividers were in one deck, and the dividers' dynamic
+nodes have no DC solution of their own. The loop runs now start from zero with `uic`, the macro supply ramps up in
+1 ns, and the feedback of the settling run is held low until half a cycle before the first reference edge.
+
+## Time steps above 2 ps stall ngspice
+
+With a maximum step of 3 ps or more, ngspice stopped with "timestep too small" at an edge of the phase detector's
+inputs, with the kit inverters or resistors as drivers, and with a static NAND phase detector tried in its place.
+A lone inverter did not show it. The settling run and the pump bench are limited to 2 ps steps, and the runs with
+the ring to 1 ps.
+
+## Ring current too small for the jitter budget
+
+The first ring drew 0.67 mA at 0.40 V. Its current did not change with band, which looked like crowbar current,
+but runs with fixed capacitors showed that the charge per cycle accounts for it, so current over frequency is
+fixed by the node capacitance. The devices and capacitors were scaled to 576 fins and 100 fF fixed with 50, 100 and
+200 fF switched, for 1.52 mA at 0.40 V at typical.
+
+## Regulator feedback of the wrong sign
+
+In the first regulator `vin` drove the diode side of the PMOS mirror, and `vreg` went to 0.68 V. The `vin` devices
+were moved to the mirror's output side, which drives the pass gates.
+
+## Regulator offset from a small mirror
+
+With 12-fin mirror devices the diode node sat at 0.25 V at the slow corner, which pushed the feedback devices into
+triode at 0.50 V and gave 48 mV of offset. The mirror is now 96 fins a side in weak inversion, which holds that node
+near 0.39 V.
+
+## Regulator measured at the ring's trip point
+
+An AC analysis holds the ring at its DC trip point, where it draws 33 to 487 uA against 1.35 to 1.85 mA when it
+runs. The replica is sized for the running ring, so the AC operating point sat 37 to 49 mV high and showed 1.05 dB
+of peaking at the fast corner that the running loop does not have. The regulator rows are measured in a transient
+with the ring oscillating, and the AC figures are printed for reference only.
+
+## Regulator k margin
+
+With the first amplifier the smallest gain split that keeps the three poles real was 0.345 at the fast corner and
+0.50 V, too close to the chosen 0.4. Doubling the amplifier current and fins at the same density doubled its pole
+and brought the bound to 0.25.
+
+## Regulator output left floating when disabled
+
+With `en` low the ring stops conducting and `vreg` floated near 0.2 V. An 8-fin switch now discharges it.
+
+## Pump currents mismatched
+
+Plain mirrors gave 8 to 12 % up/down mismatch at `vctrl` of 0.50 V, because longer devices gave no less
+drain-induced barrier lowering in these model cards. A half-size replica branch with its midpoint held at `vctrl`
+now slaves the up bias to the down current, for 0.5 % at typical and 2.5 % at the slow corner.
+
+## Pump code steps too small
+
+Trim segments switched in their sources gave steps of 1.21, because of source degeneration in weak inversion. The
+segments are now switched at their gates, with ratios a little above the nominal steps, for steps of 1.245 to 1.257.
+
+## Preset tap settling
+
+The tap follower's turn-on kicked a 300 kOhm ladder tap, which took more than 50 ns to recover. The ladder is now
+140 kOhm, switched on only during preset, with no capacitor on the tap.
+
+## Buffer oscillated with no input
+
+Closing the buffer's bias resistor from the complement output made five inverters into a ring oscillator whenever
+the ring stopped, which would have clocked the dividers and hidden a dead count clock. The resistor now closes
+around the first inverter only. Its duty correction was worth less than 0.2 %.
+
+## Phase detector reset delay over corners
+
+The reset delay spans 26.9 ps (fast) to 49.6 ps (slow), a ratio of 1.85, which cannot fit the 30 to 50 ps window.
+The slow corner was kept inside and the fast corner is 3 ps short, where the pump switches are fastest and the
+dead-zone test still passes. This stays open.
