@@ -40,8 +40,9 @@ First review
        every search window and the band comparisons tie.
      - While ``preset`` is high both pump currents go to the dummy node, and both ends of R1 are driven from
        a low-impedance tap.
-     - Row ``preset_hold`` of the cp bench (feedback 10 % slow, then 10 % fast). The logic case with a target
-       between two bands is pending (``logic``).
+     - Row ``preset_hold`` of the cp bench (feedback 10 % slow, then 10 % fast), met at the typical and slow
+       corners; at the fast corner the bench's operating point does not converge and the row is pending. The
+       logic case with a target between two bands is pending (``logic``).
    * - DR4
      - serious
      - ``vreg`` follows ``vctrl`` and never exceeds 0.50 V, so a top band sized for a higher supply misses

@@ -144,6 +144,27 @@ def first_feedback_edge(folder, vdd, band, vlock, vmid):
     return float(edges[0])
 
 
+SCALES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+
+
+def filter_capacitors(netlist):
+    """Capacitance from vctrl and from vmid to ground in the lf cell, without the corner's common scale factor."""
+    text = Path(netlist).read_text(errors="replace")
+    found = re.search(r"(?ims)^\.subckt\s+lf\s+(\S+)\s+(\S+)\s+(\S+)\s*$(.*?)^\.ends", text)
+    if not found:
+        raise SimulationError("the netlist has no lf cell")
+    control, middle, ground, body = found.groups()
+    totals = {control.lower(): 0.0, middle.lower(): 0.0}
+    for first, second, number, suffix in re.findall(r"(?im)^c\w*\s+(\S+)\s+(\S+)\s+\{?([\d.]+)([fpnum])", body):
+        nodes = {first.lower(), second.lower()}
+        for node in totals:
+            if nodes == {node, ground.lower()}:
+                totals[node] += float(number) * SCALES[suffix.lower()]
+    if not all(totals.values()):
+        raise SimulationError("the lf cell has no capacitor from vctrl or vmid to ground")
+    return totals[control.lower()], totals[middle.lower()]
+
+
 def cycles(folder, vdd, band, vlock, vmid, lock_error):
     """Ten cycles judged after ten more that let the start-up of the supply and the dividers die out."""
     first = first_feedback_edge(folder, vdd, band, vlock, vmid)
@@ -153,7 +174,9 @@ def cycles(folder, vdd, band, vlock, vmid, lock_error):
                   "tref": tref, "tstop": stop}
     simulate(folder, "cycles", "cycles.sp", parameters, "cycles.dat", stop)
     table = clock.read_table(folder / "cycles.dat", CYCLE_COLUMNS)
-    figures = lock_figures.cycle_figures(table, vdd, DIVIDE, CYCLES, CORRECTION_THRESHOLD, lock_error, CYCLES_BEFORE)
+    capacitors = filter_capacitors(os.environ["SIGNOFF_NETLIST"])
+    figures = lock_figures.cycle_figures(table, vdd, DIVIDE, CYCLES, CORRECTION_THRESHOLD, lock_error, capacitors,
+                                         CYCLES_BEFORE)
     figures["cpu_s"] = clock.read_cpu_seconds(folder / "cycles.log")
     figures["sim_time_ns"] = table["time"][-1] * 1e9
     return figures

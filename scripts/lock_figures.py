@@ -88,13 +88,15 @@ def lock_figures(folder, vdd, divide, cycles):
     return figures, problems
 
 
-def cycle_figures(table, vdd, divide, cycles, threshold, lock_error, skip=0, tail=8):
+def cycle_figures(table, vdd, divide, cycles, threshold, lock_error, capacitors, skip=0, tail=8):
     """Count and correction over cycles of a short run started near lock, after the first skip cycles.
 
     Each reference edge is paired with its nearest feedback edge (error positive when the feedback lags). The count
     is the number of output edges between the feedback edges of successive reference edges, so a feedback edge that
-    is missing, doubled or a cycle away shows as a wrong count. A cycle whose error lies at least threshold away from
-    lock_error, the static error of the settled loop, is judged: the next error must lie closer to lock_error.
+    is missing, doubled or a cycle away shows as a wrong count. The filter charge of a cycle is taken from vctrl and
+    vmid at successive reference edges, weighted by capacitors (on vctrl, on vmid). A cycle whose error lies at
+    least threshold away from lock_error, the static error of the settled loop, is judged: its charge must have the
+    sign of that offset, as the pump then works against the error and against the leakage that sets lock_error.
     """
     time = table["time"]
     ref = clock.rising_edges(time, table["v(ref)"], vdd / 2)
@@ -110,12 +112,14 @@ def cycle_figures(table, vdd, divide, cycles, threshold, lock_error, skip=0, tai
     period = float(np.mean(np.diff(ref)))
 
     errors = clock.nearest_offsets(fb, ref)
-    paired = ref + errors
     apart = np.all(np.abs(errors) < period / 2)
-    counts = clock.edge_counts(out, paired)
-    offsets = errors - lock_error
-    judged = np.abs(offsets[:-1]) >= threshold
-    agree = (np.abs(offsets[1:]) < np.abs(offsets[:-1]))[judged]
+    counts = clock.edge_counts(out, ref + errors)
+    on_control, on_middle = capacitors
+    charges = (on_control * np.diff(np.interp(ref, time, table["v(xpll.vctrl)"]))
+               + on_middle * np.diff(np.interp(ref, time, table["v(xpll.vmid)"])))
+    offsets = errors[:-1] - lock_error
+    judged = np.abs(offsets) >= threshold
+    agree = (np.sign(charges) == np.sign(offsets))[judged]
 
     start, stop = ref[-(tail + 1)], ref[-1]
     return {

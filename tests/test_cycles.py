@@ -36,6 +36,9 @@ def cycle_table(
     current=lambda t: np.full_like(t, -5e-3),
     stuck=None,
     seed=1,
+    lock=20 * PS,
+    charges=None,
+    control=None,
 ):
     errors = np.asarray(errors, dtype=float)
     ref = 2e-9 + PERIOD * np.arange(len(errors))
@@ -72,14 +75,21 @@ def cycle_table(
         table[name] = np.interp(time, times, values)
     for name, level in (stuck or {}).items():
         table[name] = np.full_like(time, level)
-    table["v(xpll.vctrl)"] = np.full_like(time, 0.4)
-    table["v(xpll.vmid)"] = np.full_like(time, 0.4)
+    # vmid steps by 1 uV for each ps of offset from the lock error unless charges says otherwise
+    steps = (errors[:-1] - lock) / PS * 1e-6 if charges is None else np.asarray(charges, dtype=float)
+    middle = 0.4 + np.concatenate(([0.0], np.cumsum(steps)))
+    table["v(xpll.vmid)"] = np.interp(time, ref, middle)
+    extra_control = np.zeros(len(ref)) if control is None else np.concatenate(([0.0], np.cumsum(control)))
+    table["v(xpll.vctrl)"] = np.interp(time, ref, middle + extra_control)
     table["i(vsup)"] = current(time)
     return table, SimpleNamespace(ref=ref, fb=fb, rises=np.sort(keep_rises))
 
 
-def figures(table, vdd=0.7, cycles=10, threshold=10 * PS, lock_error=20 * PS, skip=0, tail=8):
-    return lock_figures.cycle_figures(table, vdd, 8, cycles, threshold, lock_error, skip=skip, tail=tail)
+CAPACITORS = (1.33e-12, 40e-12)
+
+
+def figures(table, vdd=0.7, cycles=10, threshold=10 * PS, lock_error=20 * PS, skip=0, tail=8, capacitors=CAPACITORS):
+    return lock_figures.cycle_figures(table, vdd, 8, cycles, threshold, lock_error, capacitors, skip=skip, tail=tail)
 
 
 # boundaries for counting output edges
@@ -143,7 +153,7 @@ def test_shift_bounded_for_random_edges():
         assert np.all(np.abs(shift) <= edge_period / 2 * (1 + 1e-12))
 
 
-# phase error and its correction toward the lock error
+# phase error and the sign of the filter charge
 
 def test_lagging_error_settles_to_lock_error():
     # offsets 40, 28, 19.6, 13.7, 9.6 ps: four cycles at or above 10 ps
@@ -156,18 +166,16 @@ def test_lagging_error_settles_to_lock_error():
     assert (result["count_min"], result["count_max"], result["count_ok"]) == (8, 8, 1)
 
 
-def test_lagging_error_grows_from_lock_error():
-    table, _ = cycle_table(settling(first=32.0, ratio=1.1))
+def test_lagging_error_with_charge_of_wrong_sign():
+    errors = settling()
+    table, _ = cycle_table(errors, charges=-(errors[:-1] - 20 * PS) / PS * 1e-6)
     result = figures(table)
-    assert result["error_first_ps"] == pytest.approx(32.0, abs=1e-3)
-    assert result["error_last_ps"] == pytest.approx(20 + 12 * 1.1**10, abs=1e-3)
-    assert result["corrections_judged"] == 10
+    assert result["corrections_judged"] == 4
     assert result["correction_ok"] == 0
-    assert result["count_ok"] == 1
 
 
 def test_leading_error_settles_to_lock_error():
-    table, _ = cycle_table(settling(lock=-20.0, first=-60.0))
+    table, _ = cycle_table(settling(lock=-20.0, first=-60.0), lock=-20 * PS)
     result = figures(table, lock_error=-20 * PS)
     assert result["error_first_ps"] == pytest.approx(-60.0, abs=1e-3)
     assert result["error_last_ps"] == pytest.approx(-20 - 40 * 0.7**10, abs=1e-3)
@@ -175,82 +183,39 @@ def test_leading_error_settles_to_lock_error():
     assert result["correction_ok"] == 1
 
 
-def test_leading_error_grows_from_lock_error():
-    table, _ = cycle_table(settling(lock=-20.0, first=-32.0, ratio=1.1))
+def test_leading_error_with_charge_of_wrong_sign():
+    errors = settling(lock=-20.0, first=-60.0)
+    table, _ = cycle_table(errors, charges=-(errors[:-1] + 20 * PS) / PS * 1e-6)
     result = figures(table, lock_error=-20 * PS)
-    assert result["error_first_ps"] == pytest.approx(-32.0, abs=1e-3)
-    assert result["corrections_judged"] == 10
-    assert result["correction_ok"] == 0
-
-
-@pytest.mark.parametrize("lock_error, judged, correct", [(20, 4, 1), (-20, 9, 0), (0, 7, 0)])
-def test_error_rising_through_zero(lock_error, judged, correct):
-    # errors -20, -8, 0.4, 6.3, ... settle at +20 ps, so the offsets only shrink measured from +20 ps
-    table, _ = cycle_table(settling(lock=20.0, first=-20.0))
-    result = figures(table, lock_error=lock_error * PS)
-    assert result["error_first_ps"] == pytest.approx(-20.0, abs=1e-3)
-    assert result["corrections_judged"] == judged
-    assert result["correction_ok"] == correct
-
-
-@pytest.mark.parametrize("lock_error, judged", [(20, 0), (0, 10), (-20, 10)])
-def test_steady_error_against_lock_error(lock_error, judged):
-    table, _ = cycle_table(np.full(11, 25 * PS))
-    result = figures(table, lock_error=lock_error * PS)
-    assert result["corrections_judged"] == judged
-    assert result["correction_ok"] == 0
-
-
-@pytest.mark.parametrize("second, correct", [(-5.0, 1), (-30.0, 0), (45.0, 1), (65.0, 0)])
-def test_overshoot(second, correct):
-    # the first offset is 40 ps, and the second lands 25 or 50 ps from the lock error on either side
-    errors = np.array([60.0, second, 32.0, 15.0, 22.0, 20.0, 20.0, 20.0, 20.0, 20.0, 20.0]) * PS
-    table, _ = cycle_table(errors)
-    result = figures(table)
-    assert result["error_first_ps"] == pytest.approx(60.0, abs=1e-3)
-    assert result["corrections_judged"] == 3
-    assert result["correction_ok"] == correct
-
-
-def test_ringing_error_settles():
-    errors = (20 + 40 * (-0.85) ** np.arange(11)) * PS
-    table, _ = cycle_table(errors)
-    result = figures(table)
-    assert result["error_last_ps"] == pytest.approx(20 + 40 * 0.85**10, abs=1e-3)
-    assert result["corrections_judged"] == 9
-    assert result["correction_ok"] == 1
-
-
-@pytest.mark.parametrize("cycle", [None, 0, 4, 9])
-def test_one_cycle_grows(cycle):
-    # offsets fall from 40 to 9.3 ps over the ten judged cycles, one of them grows by 5 %
-    offsets = 40 * 0.85 ** np.arange(11)
-    if cycle is not None:
-        offsets[cycle + 1] = 1.05 * offsets[cycle]
-    table, _ = cycle_table((20 + offsets) * PS)
-    result = figures(table, threshold=5 * PS)
-    assert result["corrections_judged"] == 10
-    assert result["correction_ok"] == int(cycle is None)
-
-
-def test_growth_below_threshold_ignored():
-    offsets = 40 * 0.7 ** np.arange(11)
-    offsets[6] = 1.05 * offsets[5]
-    table, _ = cycle_table((20 + offsets) * PS)
-    result = figures(table)
     assert result["corrections_judged"] == 4
-    assert result["correction_ok"] == 1
-
-
-def test_growth_after_last_edge_ignored():
-    # edge 10 is the last one used with 10 cycles, edge 11 lies outside
-    offsets = np.full(12, 40.0)
-    offsets[:11] = 40 * 0.85 ** np.arange(11)
-    table, _ = cycle_table((20 + offsets) * PS)
-    assert figures(table, cycles=10, threshold=5 * PS)["correction_ok"] == 1
-    result = figures(table, cycles=11, threshold=5 * PS)
-    assert result["corrections_judged"] == 11
     assert result["correction_ok"] == 0
+
+
+def test_lock_error_sets_the_sign():
+    # errors near 0 ps with charges that hold them at +20 ps are judged against +20 ps, not against 0
+    errors = np.full(11, 0.0)
+    table, _ = cycle_table(errors)
+    assert figures(table, lock_error=20 * PS)["correction_ok"] == 1
+    assert figures(table, lock_error=-20 * PS)["correction_ok"] == 0
+
+
+@pytest.mark.parametrize("cycle, correct", [(None, 1), (0, 0), (3, 0), (4, 1), (9, 1)])
+def test_one_cycle_of_wrong_sign(cycle, correct):
+    # cycles 0 to 3 are judged; a wrong sign in a cycle below the threshold is not
+    errors = settling()
+    steps = (errors[:-1] - 20 * PS) / PS * 1e-6
+    if cycle is not None:
+        steps[cycle] = -steps[cycle]
+    table, _ = cycle_table(errors, charges=steps)
+    assert figures(table)["correction_ok"] == correct
+
+
+@pytest.mark.parametrize("control, correct", [(-100e-6, 0), (-10e-6, 1)])
+def test_charge_on_vctrl_counts(control, correct):
+    # 40 pF times 1 uV on vmid against 1.33 pF times the step on vctrl
+    errors = np.full(11, 40 * PS)
+    table, _ = cycle_table(errors, charges=np.full(10, 1e-6), control=np.full(10, control))
+    assert figures(table)["correction_ok"] == correct
 
 
 @pytest.mark.parametrize("threshold, judged", [(10, 4), (14, 3), (30, 1), (41, 0)])
@@ -264,7 +229,7 @@ def test_threshold(threshold, judged):
 @pytest.mark.parametrize("sign", [1, -1])
 def test_small_offsets_not_judged(sign):
     errors = sign * (20 + 8 * 0.7 ** np.arange(11)) * PS
-    table, _ = cycle_table(errors)
+    table, _ = cycle_table(errors, lock=sign * 20 * PS)
     result = figures(table, lock_error=sign * 20 * PS)
     assert result["error_first_ps"] == pytest.approx(sign * 28.0, abs=1e-3)
     assert result["corrections_judged"] == 0
@@ -283,10 +248,11 @@ def test_skip_moves_first_error(skip):
 
 
 @pytest.mark.parametrize("cycle, correct", [(0, 1), (1, 1), (2, 0)])
-def test_skip_growth(cycle, correct):
-    offsets = 40 * 0.85 ** np.arange(13)
-    offsets[cycle + 1] = 1.05 * offsets[cycle]
-    table, _ = cycle_table((20 + offsets) * PS)
+def test_skip_wrong_sign(cycle, correct):
+    errors = (20 + 40 * 0.85 ** np.arange(13)) * PS
+    steps = (errors[:-1] - 20 * PS) / PS * 1e-6
+    steps[cycle] = -steps[cycle]
+    table, _ = cycle_table(errors, charges=steps)
     result = figures(table, skip=2, threshold=5 * PS)
     assert result["correction_ok"] == correct
 

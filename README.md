@@ -33,6 +33,8 @@ is judged by `make test`; rows that are not met yet are listed in `signoff/pendi
 | regulator peaking | 0 dB | under 1 dB | ldo, schematic |
 | regulator supply rejection, DC to 1 GHz | -39.7 dB | at most -12 dB | ldo, schematic |
 | regulator offset at 0.40 V / quiescent current | 0.39 mV / 358 uA | | ldo, schematic |
+| shift of `vctrl` while preset holds it, feedback 10 % slow then fast | 0.23 mV | at most 3 mV (own row) | cp, schematic |
+| preset taps / source resistance at the 0.40 V tap | 342.6, 401.2, 459.4 mV / 684 ohm | 0.34, 0.40, 0.46 V / 1 kOhm | cp, schematic |
 LOCK_ROWS
 
 
