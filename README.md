@@ -35,7 +35,17 @@ is judged by `make test`; rows that are not met yet are listed in `signoff/pendi
 | regulator offset at 0.40 V / quiescent current | 0.39 mV / 358 uA | | ldo, schematic |
 | shift of `vctrl` while preset holds it, feedback 10 % slow then fast | 0.23 mV | at most 3 mV (own row) | cp, schematic |
 | preset taps / source resistance at the 0.40 V tap | 342.6, 401.2, 459.4 mV / 684 ohm | 0.34, 0.40, 0.46 V / 1 kOhm | cp, schematic |
-LOCK_ROWS
+| locked (both runs of the lock bench) | 1 | 1 | lock, settling run and transistor run |
+| band chosen at 0.40 V, its frequency there and gain | 3, 3.73 GHz, 29.9 GHz/V | | lock, ring fit (schematic) |
+| settled control voltage / static phase error / drift over the last 32 cycles | 0.3916 V / 19.5 ps / 0.19 ps | / within 25 ps / within 5 ps | lock, settling run (phase-domain ring) |
+| output edges in each feedback period, ten judged cycles | 8 | 8 | lock, transistor run |
+| reference spur, last eight cycles | -65.1 dBc | at most -32 dBc | lock, transistor run |
+| supply power of every transistor block | 1.38 mW | at most 12 mW | lock, transistor run |
+| CPU time: settling run / transistor run | 1627 s / 571 s | | lock |
+
+The settling run ends with a static phase error of 19.5 ps, the feedback lagging. The pump holds it against the
+current that leaks from `vctrl`, whose sources have not been measured separately. At the slow corner the same run
+settles at -45.8 ps, outside the 25 ps of the lock criterion, so lock at the slow and fast corners stays open.
 
 
 ## Regulator
