@@ -99,3 +99,20 @@ around the first inverter only. Its duty correction was worth less than 0.2 %.
 The reset delay spans 26.9 ps (fast) to 49.6 ps (slow), a ratio of 1.85, which cannot fit the 30 to 50 ps window.
 The slow corner was kept inside and the fast corner is 3 ps short, where the pump switches are fastest and the
 dead-zone test still passes. This stays open.
+
+## Transistor run not started in lock
+
+The first transistor run of the lock bench put its first reference edge 50 ps ahead of the first feedback edge after
+the supply ramp. The dividers had already sent two feedback edges during the ramp, so the pump ran down for 2.7 ns,
+`vctrl` fell by 7.5 mV and the phase error reached 234 ps before the loop pulled it back. Judged from its first
+cycle, the run failed both the count between reference edges and the correction test. The run now has ten more
+cycles for the start-up to die out, counts output edges between feedback edges, and judges the sign of the
+filter charge in each cycle against the offset from the settled error, because the loop's overshoot in those
+cycles is normal and a test of shrinking error would fail it.
+
+## Static phase error at the slow corner
+
+The settling run at the slow corner settles with the feedback 45.8 ps ahead of the reference, against 19.5 ps
+behind at typical. The drift over the last 32 cycles is 0.5 ps, so the loop is settled, but the error is outside
+the 25 ps of the lock criterion. A current leaking onto `vctrl` at 125 C is the likely cause and has not been
+measured separately. This stays open with lock at the slow corner.
