@@ -48,6 +48,10 @@ current that leaks from `vctrl`, whose sources have not been measured separately
 settles at -45.8 ps, outside the 25 ps of the lock criterion, so lock at the slow and fast corners stays open.
 
 
+`doc/tuning_curves.png` shows the bands over the control window at 25, -40 and 125 C (vco bench, typical,
+schematic). `doc/lock_transient.png` shows `vctrl` and the phase error of the settling run of the lock bench at
+typical. Both come from `make plots`.
+
 ## Regulator
 
 The regulator is the replica-compensated structure of "Replica Compensated Linear Regulators for Supply-Regulated
