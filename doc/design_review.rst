@@ -40,8 +40,7 @@ First review
        every search window and the band comparisons tie.
      - While ``preset`` is high both pump currents go to the dummy node, and both ends of R1 are driven from
        a low-impedance tap.
-     - Row ``preset_hold`` of the cp bench (feedback 10 % slow, then 10 % fast), met at the typical and slow
-       corners; at the fast corner the bench's operating point does not converge and the row is pending. The
+     - Row ``preset_hold`` of the cp bench (feedback 10 % slow, then 10 % fast), met at every corner. The
        logic case with a target between two bands is pending (``logic``).
    * - DR4
      - serious
@@ -82,7 +81,8 @@ First review
      - A settling run with the ring, buffer and dividers in the phase domain, fitted at the corner, plus ten
        reference cycles on transistors started in lock.
      - The lock bench (two runs, each figure named by its run). Run times are printed by the bench and listed
-       in the README.
+       in the README. The settling run still needs 2 ps steps, so CI took 43 minutes on 8 cores, over its
+       30-minute aim.
 
 Second review
 -------------

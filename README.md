@@ -76,7 +76,8 @@ of its running current and the replica no longer matches it.
 | `make test` | the check that CI runs: the script tests, then `signoff run` whole on each configuration in `signoff/` |
 | `make lock-full` | the whole loop on transistors at typical until settled (over an hour), writing `doc/runs/` and the lock plot |
 
-`.ci/run` installs the Python packages of `requirements.txt` and calls `make test`.
+`.ci/run` installs the Python packages of `requirements.txt` and calls `make test`. A whole run took 43 minutes on
+8 cores, most of it in the settling runs of the lock bench.
 
 ## Sign-off
 

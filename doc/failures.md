@@ -116,3 +116,10 @@ The settling run at the slow corner settles with the feedback 45.8 ps ahead of t
 behind at typical. The drift over the last 32 cycles is 0.5 ps, so the loop is settled, but the error is outside
 the 25 ps of the lock criterion. A current leaking onto `vctrl` at 125 C is the likely cause and has not been
 measured separately. This stays open with lock at the slow corner.
+
+## Pump current runs without an operating point at the fast corner
+
+The pump bench first measured the current of every code after the preset test, in the same deck. At the fast corner
+the operating points of those runs did not converge, which voided the whole bench and with it the preset row. The
+current runs now form a bench of their own (`cp_currents`), which no row uses yet, and the preset row is met at
+every corner.
