@@ -16,7 +16,7 @@ lock-full:
 	mkdir -p doc/runs
 	$(SIGNOFF) sim signoff/pll.toml lock_full --corner $(TYPICAL) | tee doc/runs/lock_full_$(TYPICAL).txt
 	$(PYTHON) scripts/plot_lock.py $(FULL_RUN)/lock.dat --vdd 0.70 \
-		--run "lock_full, $(TYPICAL), whole loop on transistors (schematic)" --output doc/lock_transient.png
+		--run "lock_full, $(TYPICAL), whole loop on transistors (schematic)" --output doc/lock_full_transient.png
 
 # the committed plots: tuning curves at typical over temperature, and the settling run of the lock bench
 VCO_RUN := build/signoff/vco_$(TYPICAL)/spec/vco

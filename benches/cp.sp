@@ -5,7 +5,7 @@ cp: preset hold with the pump active, settling onto the taps, preset source resi
 .control
 
 * preset rises at 2 ns with vctrl at 0.30 V and the 0.46 V tap selected; from 200 ns the feedback
-* runs 10 % slow, then from 280 ns 10 % fast. the kit cells' parasitics need steps of 4 ps or less
+* runs 10 % slow, then from 280 ns 10 % fast. the kit cells' parasitics need steps of 2 ps or less
 tran 1p 360n 0 2p
 meas tran vtap avg v(vctrl) from=180n to=200n
 meas tran vend avg v(vctrl) from=350n to=360n

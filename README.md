@@ -74,7 +74,7 @@ of its running current and the replica no longer matches it.
 |---|---|
 | `make` | runs the lock bench at the typical corner and prints its figures |
 | `make test` | the check that CI runs: the script tests, then `signoff run` whole on each configuration in `signoff/` |
-| `make lock-full` | the whole loop on transistors at typical until settled (over an hour), writing `doc/runs/` and the lock plot |
+| `make lock-full` | the whole loop on transistors at typical until settled (over an hour), writing `doc/runs/` and `doc/lock_full_transient.png` |
 
 `.ci/run` installs the Python packages of `requirements.txt` and calls `make test`. A whole run took 43 minutes on
 8 cores, most of it in the settling runs of the lock bench.
