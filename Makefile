@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TYPICAL := tt_0p70v_25c
 
-.PHONY: all lock lock-full plots test pytest signoff pending clean
+.PHONY: all lock lock-full plots rtl logic test pytest signoff pending clean
 
 all: lock
 
@@ -31,7 +31,32 @@ plots:
 		--run "lock bench settling run, $(TYPICAL), phase-domain ring on transistor pump and regulator" \
 		--output doc/lock_transient.png
 
-test: pytest signoff
+# control logic: the d_cosim library and the closed-loop model
+RTL := rtl/pll_counter.sv rtl/pll_window.sv rtl/pll_ctrl.sv
+MODEL := model/pll_params.sv model/reference_clock.sv model/phase_detector.sv model/charge_pump.sv \
+	model/loop_filter.sv model/regulator.sv model/ring_oscillator.sv model/clock_divider.sv model/pll_model.sv
+
+rtl: build/rtl/pll_ctrl_cosim.so build/rtl/pll_model
+
+# vlnggen names the library after its first .v argument and exits 0 on a failed build
+build/rtl/pll_ctrl_cosim.so: rtl/pll_ctrl_cosim.sv $(RTL)
+	rm -rf $@ build/rtl/pll_ctrl_cosim_obj_dir
+	mkdir -p build/rtl
+	ln -sf ../../rtl/pll_ctrl_cosim.sv build/rtl/pll_ctrl_cosim.v
+	cd build/rtl && ngspice vlnggen -- --build-jobs 1 -Wall --top-module pll_ctrl_cosim pll_ctrl_cosim.v \
+		$(addprefix ../../,$(RTL)) > vlnggen.log 2>&1
+	@test -f $@ || { tail -20 build/rtl/vlnggen.log; exit 1; }
+
+build/rtl/pll_model: $(MODEL) $(RTL) model/pll_model_main.cpp
+	verilator --cc --exe --build --build-jobs 1 --timing -O3 -Wno-fatal -Wno-lint -Wno-style \
+		--top-module pll_model --Mdir build/rtl/pll_model_obj -o ../pll_model \
+		$(MODEL) $(RTL) model/pll_model_main.cpp > build/rtl/pll_model.log 2>&1 \
+		|| { tail -20 build/rtl/pll_model.log; exit 1; }
+
+logic: rtl
+	$(PYTHON) scripts/logic_bench.py
+
+test: rtl pytest signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests

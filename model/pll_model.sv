@@ -1,0 +1,535 @@
+module pll_model (
+    input  logic step,
+    output int   exit_code
+);
+
+    import pll_params::*;
+
+    // options
+    string test_case;
+    string params_path;
+    real   fref_hz;
+    real   fref_after_hz;
+    real   limit_us;
+    real   jitter_ps;
+    real   stop_count_us;
+    real   reset_at_us;
+    int    seed;
+    int    calibrate_band;
+    int    hold_windows;
+    int    warm_start;
+    int    band_strap;
+    int    trim_strap;
+
+    // time
+    longint steps = 0;
+    logic   timed_out = 1'b0;
+    longint limit_steps = 0;
+
+    always @(step) begin
+        steps <= steps + 1;
+        if (limit_steps != 0 && steps >= limit_steps)
+            timed_out <= 1'b1;
+    end
+
+    function automatic real now_us();
+        return real'(steps) * STEP_S * 1e6;
+    endfunction
+
+    // loop
+    logic       ref_clk;
+    logic       ring_clk;
+    logic       fb_clk;
+    logic       cnt_clk;
+    logic       up;
+    logic       dn;
+    logic       preload = 1'b1;
+    real        preload_volts = 0.0;
+    real        i_ctrl;
+    real        i_mid;
+    real        vctrl;
+    real        vmid;
+    real        vreg;
+    real        ring_hz;
+    real        fb_delay_s;
+    real        cnt_delay_s;
+    real        cnt_jitter_s;
+    logic       cnt_freeze = 1'b0;
+    int         overlap_errors;
+
+    logic       rst_n = 1'b0;
+    logic       warm = 1'b0;
+    logic       reg_we = 1'b0;
+    logic [2:0] reg_addr = 3'd0;
+    logic [7:0] reg_wdata = 8'd0;
+    logic [7:0] reg_rdata;
+    logic [2:0] band_reset = 3'd3;
+    logic [2:0] trim_reset = 3'd3;
+    logic [2:0] band;
+    logic [2:0] trim;
+    logic       preset;
+    logic [1:0] sel;
+    logic       ldo_en;
+    logic       lock;
+    logic       lol;
+    logic       search_fail;
+
+    reference_clock reference (
+        .step        (step),
+        .frequency_hz(fref_hz),
+        .clock       (ref_clk)
+    );
+
+    phase_detector detector (
+        .step          (step),
+        .reference     (ref_clk),
+        .feedback      (fb_clk),
+        .up            (up),
+        .dn            (dn),
+        .overlap_errors(overlap_errors)
+    );
+
+    charge_pump pump (
+        .enable(ldo_en),
+        .up    (up),
+        .dn    (dn),
+        .trim  (trim),
+        .preset(preset),
+        .sel   (sel),
+        .vctrl (vctrl),
+        .vmid  (vmid),
+        .i_ctrl(i_ctrl),
+        .i_mid (i_mid)
+    );
+
+    loop_filter filter (
+        .step         (step),
+        .preload      (preload),
+        .preload_volts(preload_volts),
+        .i_ctrl       (i_ctrl),
+        .i_mid        (i_mid),
+        .vctrl        (vctrl),
+        .vmid         (vmid)
+    );
+
+    regulator ldo (
+        .step   (step),
+        .enable (ldo_en),
+        .preload(preload),
+        .vin    (vctrl),
+        .vreg   (vreg)
+    );
+
+    ring_oscillator ring (
+        .step        (step),
+        .vreg        (vreg),
+        .band        (band),
+        .clock       (ring_clk),
+        .frequency_hz(ring_hz)
+    );
+
+    clock_divider #(.RATIO(8)) feedback_divider (
+        .step    (step),
+        .clock   (ring_clk),
+        .freeze  (1'b0),
+        .delay_s (fb_delay_s),
+        .jitter_s(0.0),
+        .seed    (1),
+        .divided (fb_clk)
+    );
+
+    clock_divider #(.RATIO(4)) count_divider (
+        .step    (step),
+        .clock   (fb_clk),
+        .freeze  (cnt_freeze),
+        .delay_s (cnt_delay_s),
+        .jitter_s(cnt_jitter_s),
+        .seed    (seed),
+        .divided (cnt_clk)
+    );
+
+    pll_ctrl control (
+        .ref_clk    (ref_clk),
+        .rst_n      (rst_n),
+        .cnt_clk    (cnt_clk),
+        .warm       (warm),
+        .reg_we     (reg_we),
+        .reg_addr   (reg_addr),
+        .reg_wdata  (reg_wdata),
+        .reg_rdata  (reg_rdata),
+        .band_reset (band_reset),
+        .trim_reset (trim_reset),
+        .band       (band),
+        .trim       (trim),
+        .preset     (preset),
+        .sel        (sel),
+        .ldo_en     (ldo_en),
+        .lock       (lock),
+        .lol        (lol),
+        .search_fail(search_fail)
+    );
+
+    // assertions
+    int  window_errors = 0;
+    int  range_errors = 0;
+    int  capture_violations = 0;
+    real vctrl_low = 1.0;
+    real vctrl_high = 0.0;
+    longint launch_step = -1000000;
+    longint count_edge_step = -1000000;
+    logic   launch_last = 1'b0;
+    logic   count_last = 1'b0;
+    localparam longint CAPTURE_STEPS = 25;
+
+    always @(step) begin
+        if (lock) begin
+            if (vctrl < vctrl_low)
+                vctrl_low = vctrl;
+            if (vctrl > vctrl_high)
+                vctrl_high = vctrl;
+            if (vctrl < 0.30 || vctrl > 0.50) begin
+                if (window_errors == 0)
+                    $display("assertion failed: vctrl %.4f V outside 0.30 to 0.50 V in lock at %.3f us", vctrl, now_us());
+                window_errors++;
+            end
+        end
+
+        // the ring counts only inside its fitted range, at the taps and in lock
+        if ((preset && control.window.busy) || lock) begin
+            if (vreg < ring_volts[0] - 0.005 || vreg > ring_volts[POINTS - 1] + 0.005) begin
+                if (range_errors == 0)
+                    $display("assertion failed: vreg %.4f V outside the ring fit while counting at %.3f us", vreg, now_us());
+                range_errors++;
+            end
+        end
+
+        // count launch away from the cnt_clk edges that sample it
+        if (control.window.run_launch != launch_last) begin
+            launch_step = steps;
+            if (lock && steps - count_edge_step < CAPTURE_STEPS)
+                capture_violations++;
+        end
+        if (cnt_clk && !count_last) begin
+            count_edge_step = steps;
+            if (lock && steps - launch_step < CAPTURE_STEPS)
+                capture_violations++;
+        end
+        launch_last = control.window.run_launch;
+        count_last = cnt_clk;
+    end
+
+    // sequencer trace
+    logic trace = 1'b0;
+
+    always @(control.state or control.step or control.window.done)
+        if (trace)
+            $display("trace %.4f us: state %0d step %0d band %0d sel %0d count %0d vctrl %.4f", now_us(),
+                     control.state, control.step, band, sel, control.count, vctrl);
+
+    // register port, driven away from the rising edge
+    task automatic write_register(input logic [2:0] address, input logic [7:0] data);
+        @(negedge ref_clk);
+        reg_we = 1'b1;
+        reg_addr = address;
+        reg_wdata = data;
+        @(negedge ref_clk);
+        reg_we = 1'b0;
+    endtask
+
+    task automatic read_register(input logic [2:0] address, output logic [7:0] data);
+        @(negedge ref_clk);
+        reg_addr = address;
+        @(negedge ref_clk);
+        data = reg_rdata;
+    endtask
+
+    task automatic wait_reference(input int cycles);
+        repeat (cycles) @(posedge ref_clk);
+    endtask
+
+    function automatic logic [7:0] reference_code(real hz);
+        return 8'($rtoi(hz / 2.5e6 + 0.5));
+    endfunction
+
+    task automatic start_up();
+        rst_n = 1'b0;
+        wait_reference(8);
+        rst_n = 1'b1;
+        write_register(3'd4, reference_code(fref_hz));
+    endtask
+
+    task automatic wait_done();
+        wait (lock || search_fail || timed_out);
+    endtask
+
+    task automatic report_common();
+        $display("band = %0d", band);
+        $display("trim = %0d", trim);
+        $display("locked = %0d", lock);
+        $display("search_fail = %0d", search_fail);
+        $display("lol = %0d", lol);
+        $display("vctrl_volts = %.4f", vctrl);
+        $display("ring_hz = %.6g", ring_hz);
+    endtask
+
+    // cases
+    real    release_us;
+    real    done_us;
+    logic [7:0] value;
+    int     errors;
+    int     off_target;
+    int     drops;
+    int     counted;
+    logic   codes_changed;
+
+    task automatic check_register(input logic [2:0] address, input logic [7:0] expected, input string what);
+        read_register(address, value);
+        if (value != expected) begin
+            errors++;
+            $display("register %s: read %0d, expected %0d", what, value, expected);
+        end
+    endtask
+
+    task automatic check_output(input logic condition, input string what);
+        if (!condition) begin
+            errors++;
+            $display("output check failed: %s", what);
+        end
+    endtask
+
+    initial begin
+        int found;
+
+        exit_code = 0;
+        if (!$value$plusargs("case=%s", test_case))
+            test_case = "coldstart";
+        if (!$value$plusargs("params=%s", params_path)) begin
+            $display("model error: no parameter file given");
+            exit_code = 2;
+            $finish;
+        end
+        if (!$value$plusargs("fref=%f", fref_hz))
+            fref_hz = 437.5e6;
+        if (!$value$plusargs("fref_after=%f", fref_after_hz))
+            fref_after_hz = fref_hz;
+        if (!$value$plusargs("limit_us=%f", limit_us))
+            limit_us = 40.0;
+        if (!$value$plusargs("jitter_ps=%f", jitter_ps))
+            jitter_ps = 0.0;
+        if (!$value$plusargs("stop_count_us=%f", stop_count_us))
+            stop_count_us = 1.0;
+        if (!$value$plusargs("reset_at_us=%f", reset_at_us))
+            reset_at_us = 1.5;
+        if (!$value$plusargs("seed=%d", seed))
+            seed = 1;
+        if (!$value$plusargs("band=%d", calibrate_band))
+            calibrate_band = 3;
+        if (!$value$plusargs("windows=%d", hold_windows))
+            hold_windows = 100;
+        if (!$value$plusargs("band_reset=%d", band_strap))
+            band_strap = 3;
+        if (!$value$plusargs("trim_reset=%d", trim_strap))
+            trim_strap = 3;
+        warm_start = test_case == "warm" ? 1 : 0;
+        trace = $test$plusargs("trace");
+
+        found = load(params_path);
+        if (found < 0) begin
+            $display("model error: can't read the parameter file %s", params_path);
+            exit_code = 2;
+            $finish;
+        end else if (found < NEEDED) begin
+            $display("model error: %0d of the %0d needed keys are missing from %s", NEEDED - found, NEEDED, params_path);
+            exit_code = 2;
+            $finish;
+        end
+
+        fb_delay_s = 3.0 * div_delay_s;
+        cnt_delay_s = 2.0 * div_delay_s;
+        cnt_jitter_s = jitter_ps * 1e-12;
+        band_reset = 3'(band_strap);
+        trim_reset = 3'(trim_strap);
+        warm = warm_start != 0;
+        preload_volts = warm ? tap_volts[1] : 0.0;
+        limit_steps = $rtoi(limit_us * 1e-6 / STEP_S);
+        $display("case = %s", test_case);
+        $display("fref_hz = %.6g", fref_hz);
+
+        @(step);
+        @(step);
+        preload = 1'b0;
+
+        errors = 0;
+        start_up();
+        release_us = now_us();
+
+        case (test_case)
+            "coldstart", "hold", "step": begin
+                wait_done();
+                done_us = now_us();
+                report_common();
+                if (lock)
+                    $display("coldstart_us = %.4f", done_us - release_us + 8.0 / fref_hz * 1e6);
+                if (test_case == "hold" && lock) begin
+                    off_target = 0;
+                    drops = 0;
+                    counted = 0;
+                    while (counted < hold_windows && !timed_out) begin
+                        @(posedge control.window.done or negedge lock or posedge timed_out);
+                        if (!lock) begin
+                            drops++;
+                            wait (lock || search_fail || timed_out);
+                            if (!lock)
+                                break;
+                        end else if (control.window.done) begin
+                            counted++;
+                            if (control.count != control.target)
+                                off_target++;
+                        end
+                    end
+                    $display("hold_windows = %0d", counted);
+                    $display("hold_off_target = %0d", off_target);
+                    $display("hold_lock_drops = %0d", drops);
+                    $display("capture_violations = %0d", capture_violations);
+                    $display("locked_after_hold = %0d", lock);
+                end
+                if (test_case == "step" && lock) begin
+                    wait_reference(300);
+                    fref_hz = fref_after_hz;
+                    write_register(3'd4, reference_code(fref_hz));
+                    done_us = now_us();
+                    wait (lol || timed_out);
+                    $display("lol_us = %.4f", now_us() - done_us);
+                    wait (lock || search_fail || timed_out);
+                    $display("relocked = %0d", lock);
+                    $display("relock_us = %.4f", now_us() - done_us);
+                    $display("band_after = %0d", band);
+                    $display("fref_after_hz = %.6g", fref_hz);
+                end
+            end
+
+            "calibrate": begin
+                write_register(3'd2, 8'(calibrate_band));
+                write_register(3'd1, 8'd1);
+                wait (sel == 2'd2 || timed_out);
+                wait (sel == 2'd1 || timed_out);
+                wait_reference(2);
+                $display("band = %0d", band);
+                $display("trim = %0d", trim);
+                $display("count_low = %0d", control.gain_low);
+                $display("count_high = %0d", control.count);
+                $display("gain_hz_per_v = %.6g", real'(int'(control.count) - int'(control.gain_low)) * 32.0 * fref_hz
+                         / real'(control.gain_length) / (tap_volts[2] - tap_volts[0]));
+                $display("ring_gain_hz_per_v = %.6g", (ring_frequency(calibrate_band, tap_volts[2])
+                         - ring_frequency(calibrate_band, tap_volts[0])) / (tap_volts[2] - tap_volts[0]));
+            end
+
+            "count_stop": begin
+                wait (now_us() >= stop_count_us || timed_out);
+                cnt_freeze = 1'b1;
+                done_us = now_us();
+                wait (search_fail || lock || timed_out);
+                report_common();
+                $display("fail_after_stop_us = %.4f", now_us() - done_us);
+            end
+
+            "warm": begin
+                codes_changed = 1'b0;
+                fork
+                    begin
+                        wait (lock || search_fail || timed_out);
+                    end
+                    begin
+                        forever begin
+                            @(band or trim);
+                            codes_changed = 1'b1;
+                        end
+                    end
+                join_any
+                disable fork;
+                report_common();
+                $display("preset_after_release = %0d", preset);
+                $display("codes_changed = %0d", codes_changed);
+                if (lock)
+                    $display("lock_us = %.4f", now_us() - release_us);
+            end
+
+            "reset": begin
+                wait (now_us() >= reset_at_us || timed_out);
+                $display("state_before_reset = %0d", control.state);
+                rst_n = 1'b0;
+                wait_reference(4);
+                check_output(band == band_reset, "band holds its strap in reset");
+                check_output(trim == trim_reset, "trim holds its strap in reset");
+                check_output(preset == 1'b1 && sel == 2'd1, "preset at the middle tap in reset");
+                check_output(ldo_en == 1'b0, "ldo_en low in reset");
+                check_output(!lock && !lol && !search_fail, "status low in reset");
+                check_output(reg_addr != 3'd4 || reg_rdata == 8'd175, "reference register at its reset value");
+                wait_reference(4);
+                rst_n = 1'b1;
+                write_register(3'd4, reference_code(fref_hz));
+                wait_done();
+                report_common();
+                $display("reset_output_errors = %0d", errors);
+            end
+
+            "registers": begin
+                check_register(3'd4, reference_code(fref_hz), "reference");
+                write_register(3'd4, 8'd150);
+                check_register(3'd4, 8'd150, "reference written");
+                write_register(3'd4, reference_code(fref_hz));
+                check_register(3'd5, 8'd2, "window reset value");
+                write_register(3'd5, 8'd1);
+                check_register(3'd5, 8'd1, "window written");
+                write_register(3'd5, 8'd3);
+                check_register(3'd5, 8'd2, "window limited");
+                check_register(3'd6, 8'd32, "lock timeout reset value");
+                write_register(3'd6, 8'd40);
+                check_register(3'd6, 8'd40, "lock timeout written");
+                write_register(3'd2, 8'd5);
+                write_register(3'd3, 8'd6);
+                write_register(3'd1, 8'd3);
+                wait_reference(2);
+                check_output(band == 3'd5, "band forced to 5");
+                check_output(trim == 3'd6, "trim forced to 6");
+                check_register(3'd1, 8'd3, "control");
+                check_register(3'd2, 8'd5, "band readback");
+                check_register(3'd3, 8'd6, "trim readback");
+                write_register(3'd2, 8'd1);
+                wait_reference(2);
+                check_output(band == 3'd1, "band forced to 1");
+                check_register(3'd0, {3'd0, preset, ldo_en, search_fail, lol, lock}, "status");
+                write_register(3'd1, 8'd0);
+                check_register(3'd1, 8'd0, "control cleared");
+                write_register(3'd1, 8'd4);
+                wait_reference(2);
+                check_output(preset && sel == 2'd1, "restart presets the middle tap");
+                wait_done();
+                check_register(3'd7, control.count[8] ? 8'hff : control.count[7:0], "count");
+                check_register(3'd2, {5'd0, band}, "band after the search");
+                report_common();
+                $display("register_errors = %0d", errors);
+            end
+
+            default: begin
+                $display("model error: unknown case %s", test_case);
+                exit_code = 2;
+                $finish;
+            end
+        endcase
+
+        $display("finished = %0d", timed_out ? 0 : 1);
+        $display("end_us = %.4f", now_us());
+        $display("pfd_overlap_errors = %0d", overlap_errors);
+        $display("vctrl_window_errors = %0d", window_errors);
+        $display("ring_range_errors = %0d", range_errors);
+        if (vctrl_high > 0.0) begin
+            $display("vctrl_locked_low = %.4f", vctrl_low);
+            $display("vctrl_locked_high = %.4f", vctrl_high);
+        end
+        if (overlap_errors != 0 || window_errors != 0 || range_errors != 0)
+            exit_code = 1;
+        $finish;
+    end
+
+endmodule

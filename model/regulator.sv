@@ -1,0 +1,24 @@
+module regulator (
+    input  logic step,
+    input  logic enable,
+    input  logic preload,
+    input  real  vin,
+    output real  vreg
+);
+
+    import pll_params::*;
+
+    real rate;
+
+    initial vreg = 0.0;
+
+    // one pole at the closed-loop bandwidth; vreg falls to ground while disabled
+    always @(step) begin
+        rate = 2.0 * 3.141592653589793 * ldo_bw_hz * STEP_S;
+        if (preload)
+            vreg = vin;
+        else
+            vreg = vreg + rate * ((enable ? vin : 0.0) - vreg);
+    end
+
+endmodule
