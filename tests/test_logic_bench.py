@@ -1,0 +1,85 @@
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
+
+import logic_bench  # noqa: E402
+
+
+def write_params(path, drop=None, extra=""):
+    lines = ["# test parameters"]
+    volts = [0.30, 0.34, 0.40, 0.46, 0.50]
+    for n, v in enumerate(volts):
+        lines.append(f"ring_volts_{n} {v}")
+    for b in range(8):
+        for n, v in enumerate(volts):
+            # 3.5 GHz at 0.40 V and 20 GHz/V in every band, band b slower by b * 100 MHz
+            lines.append(f"ring_hz_{b}_{n} {3.5e9 + 20e9 * (v - 0.40) - b * 1e8:.6g}")
+    for t in range(8):
+        lines.append(f"pump_amps_{t} {5.5e-6 * 1.25 ** (t - 3):.6g}")
+    for k, v in enumerate((0.34, 0.40, 0.46)):
+        lines.append(f"tap_volts_{k} {v}")
+    lines.append("unknown_key 7")
+    lines = [line for line in lines if drop is None or not line.startswith(drop + " ")]
+    path.write_text("\n".join(lines) + "\n" + extra)
+    return path
+
+
+def test_read_params(tmp_path):
+    params = logic_bench.read_params(write_params(tmp_path / "p.txt"))
+    assert params["ring_hz_2_2"] == pytest.approx(3.3e9)
+    assert params["pump_amps_3"] == pytest.approx(5.5e-6)
+    assert params["unknown_key"] == 7
+
+
+def test_missing_key_fails(tmp_path):
+    with pytest.raises(logic_bench.BenchError, match="ring_hz_7_4"):
+        logic_bench.read_params(write_params(tmp_path / "p.txt", drop="ring_hz_7_4"))
+
+
+def test_garbled_line_fails(tmp_path):
+    with pytest.raises(logic_bench.BenchError, match="not a key and a value"):
+        logic_bench.read_params(write_params(tmp_path / "p.txt", extra="ldo_bw_hz 2.7e8 Hz\n"))
+    with pytest.raises(logic_bench.BenchError, match="not a key and a value"):
+        logic_bench.read_params(write_params(tmp_path / "q.txt", extra="r1_ohm two\n"))
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(logic_bench.BenchError, match="missing parameter file"):
+        logic_bench.read_params(tmp_path / "model_params_tt_0p70v_25c.txt")
+
+
+def test_ring_frequency(tmp_path):
+    params = logic_bench.read_params(write_params(tmp_path / "p.txt"))
+    assert logic_bench.ring_frequency(params, 0, 0.43) == pytest.approx(4.1e9)
+    assert logic_bench.ring_frequency(params, 3, 0.37) == pytest.approx(2.6e9)
+    # outside the fitted points along the end segments, never below zero
+    assert logic_bench.ring_frequency(params, 0, 0.56) == pytest.approx(6.7e9)
+    assert logic_bench.ring_frequency(params, 0, 0.25) == pytest.approx(0.5e9)
+    assert logic_bench.ring_frequency(params, 0, 0.0) == 0.0
+
+
+def test_parse_output():
+    text = "case = hold\nband = 3\n  trim =  5\ncase hold: pass\nlocked = 1 extra\nring_hz = 3.5e+09\n"
+    values = logic_bench.parse_output(text)
+    assert values == {"case": "hold", "band": 3.0, "trim": 5.0, "ring_hz": 3.5e9}
+
+
+def test_need():
+    values = {"locked": 1.0, "search_fail": 1.0}
+    assert logic_bench.need(values, locked=1) == []
+    reasons = logic_bench.need(values, locked=1, search_fail=0, band=2)
+    assert reasons == ["search_fail = 1, expected 0", "no band"]
+
+
+@pytest.mark.parametrize("products", [(100.0, 124.0), (124.0, 100.0)])
+def test_within_one_step(products):
+    assert logic_bench.within_one_step(products, 1.25)
+    assert not logic_bench.within_one_step(products, 1.2)
+
+
+@pytest.mark.parametrize("products", [(100.0, 126.0), (126.0, 100.0), (0.0, 100.0), (100.0,)])
+def test_outside_one_step(products):
+    assert not logic_bench.within_one_step(products, 1.25)

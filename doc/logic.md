@@ -1,0 +1,182 @@
+# Control logic
+
+`pll_ctrl` (`rtl/pll_ctrl.sv`) runs on the reference clock. At a cold start it enables the current reference and the
+regulator, holds `vctrl` at a preset tap, picks the ring band by counting the divided output against the reference,
+measures the ring gain at two taps to choose the pump code, releases the loop and reports lock. The count itself runs
+in the `cnt_clk` domain (`rtl/pll_window.sv`, `rtl/pll_counter.sv`). Every flip-flop has an asynchronous reset, and
+the release of `rst_n` is synchronised to `ref_clk` by two flip-flops.
+
+## Ports
+
+| Port | Dir | Width | Meaning |
+|---|---|---|---|
+| `ref_clk` | in | 1 | reference clock, 375 to 500 MHz |
+| `rst_n` | in | 1 | asynchronous reset, active low, synchronised release |
+| `cnt_clk` | in | 1 | output frequency over 32, counted in its own domain |
+| `warm` | in | 1 | sampled at the reset release: start in the lock monitor from the strap codes |
+| `reg_we`, `reg_addr`, `reg_wdata` | in | 1, 3, 8 | register write port, sampled on the rising edge of `ref_clk` |
+| `reg_rdata` | out | 8 | register read port, combinational from `reg_addr` |
+| `band_reset`, `trim_reset` | in | 3 each | straps: band and trim while `rst_n` is low and until the release is synchronised |
+| `band` | out | 3 | ring band, 0 fastest |
+| `trim` | out | 3 | pump current code, 0 smallest |
+| `preset`, `sel` | out | 1, 2 | hold `vctrl` at a tap, and which tap (0: 0.34 V, 1: 0.40 V, 2: 0.46 V) |
+| `ldo_en` | out | 1 | enables the current reference and the regulator |
+| `lock`, `lol`, `search_fail` | out | 1 each | status |
+
+In reset `band` and `trim` equal the straps, `preset` is high with `sel` at the middle tap, and `ldo_en`, `lock`,
+`lol` and `search_fail` are low.
+
+## Registers
+
+| Address | Name | Access | Reset | Content |
+|---|---|---|---|---|
+| 0 | status | read, bit 1 write 1 to clear | 0 | bit 0 `lock`, 1 `lol`, 2 `search_fail`, 3 `ldo_en`, 4 `preset` |
+| 1 | control | read and write | 0 | bit 0 force band, bit 1 force trim, bit 2 restart (write only, reads 0) |
+| 2 | band | read and write | 0 | read: `band`. write: the forced band |
+| 3 | trim | read and write | 0 | read: `trim`. write: the forced trim |
+| 4 | reference | read and write | 175 | reference frequency in steps of 2.5 MHz (175 is 437.5 MHz) |
+| 5 | window | read and write | 2 | count window of 32, 64 or 128 reference cycles for 0, 1, 2 (3 is taken as 2) |
+| 6 | lock timeout | read and write | 32 | windows of lock wait before `search_fail` (0 means 256) |
+| 7 | count | read | 0 | last count, 255 when it is larger |
+
+A forced band or trim drives the output at once and stays until the force bit is cleared. With the band forced the
+band search is skipped and calibration runs at the forced band; with the trim forced the calibration result is
+discarded. Restart begins a cold start from the preset at the middle tap, and clears `lock` and `search_fail`.
+Software must write the reference register whenever the reference frequency differs from 437.5 MHz, because the gain
+calibration scales by it.
+
+## Sequence
+
+| Step | `preset`, `sel` | Duration (reference cycles) |
+|---|---|---|
+| enable reference and regulator, settle at the middle tap | 1, 1 | 256 |
+| band search: trial band, settle then count | 1, 1 | 16 + W for each window |
+| gain calibration at the low tap, then at the high tap | 1, 0 then 1, 2 | 128 + 2W each |
+| return to the middle tap | 1, 1 | 128 |
+| lock wait and lock monitor, back-to-back windows | 0 | W + about 5 for each window |
+
+W is the window of register 5, 128 reference cycles after reset. The target count is W/4 (32), because `cnt_clk`
+runs at eight times the reference over 32, so one count is 3.1 % of the output frequency against a band step near
+12 %. A search window lasts 293 ns at 437.5 MHz.
+
+The band search is binary over the three bits, starting at band 4. A trial band whose count reaches the target is
+fast enough, so its bit is kept and the search moves to slower bands. The result is the slowest band that still
+reaches the target at the middle tap. The result and the next slower band are then counted if they were not counted
+during the search, and the band whose count is nearest the target is kept. Of two bands equally far from the
+target, the one further towards it is kept. A kept band other than 0 and 7 whose count is more than W/32 (12.5 %)
+from the target sets `search_fail`. In the end bands 0 and 7 this test is not made, because the target may still be
+reached away from the middle tap, and the lock timeout decides.
+
+The gain calibration counts over 2W cycles at the 0.34 V and 0.46 V taps. The difference of the two counts is
+proportional to the ring gain over the reference frequency, so it is multiplied by the reference register before
+`trim` is chosen. This holds pump current times ring gain, rather than gain over reference, near 157 uA GHz/V. With
+the pump currents in steps of 1.25 (5.5 uA at code 3) the code boundaries lie at the gains below, for taps 0.12 V
+apart; the constants in `pll_ctrl` are these gains expressed as the product of count difference and reference code
+for a window of 256 cycles.
+
+| Code boundary | 0/1 | 1/2 | 2/3 | 3/4 | 4/5 | 5/6 | 6/7 |
+|---|---|---|---|---|---|---|---|
+| ring gain, GHz/V | 49.9 | 39.9 | 31.9 | 25.5 | 20.4 | 16.3 | 13.1 |
+| difference times reference code | 19150 | 15320 | 12256 | 9805 | 7844 | 6275 | 5020 |
+
+Lock is reported after four successive windows whose count equals the target. In lock a window that is off by 2 or
+more clears `lock`, sets `lol` and restarts from the band search. `lol` stays set until it is cleared through the
+status register. If lock is not reached within the lock timeout, `search_fail` is set.
+
+With `warm` high at the release, the sequencer sets `ldo_en`, clears `preset` and goes straight to the lock wait
+with the strap codes, so the transistor loop runs can start locked.
+
+## Count and its timeouts
+
+The sequencer raises a run request for exactly W (or 2W) reference cycles. A flip-flop on the falling edge of
+`ref_clk` launches it into the `cnt_clk` domain, half a reference period away from both edges of `cnt_clk`, which in
+lock follow the rising reference edges by the divider delays. Two flip-flops on `cnt_clk` synchronise it, and the
+counter counts the `cnt_clk` cycles for which the synchronised request is high, so start and stop see the same
+latency. The synchronised request returns as the acknowledgement, sampled first on the falling edge of `ref_clk` and
+then on the rising edge. The count is read only after the acknowledgement has been seen high and then low, so it no
+longer changes. If the acknowledgement does not come back low within 256 reference cycles of the stop (a stopped
+`cnt_clk`), `search_fail` is set and the best band measured so far is kept.
+
+| Timeout | Value |
+|---|---|
+| stop acknowledgement | 256 reference cycles after the stop |
+| lock wait | 32 windows (register 6) |
+
+## Failure
+
+`search_fail` is set by the one-step test in a middle band, by a stop that is not acknowledged, or by the lock
+timeout. The sequencer then releases `preset`, keeps the band nearest the target of those counted, and waits for a
+restart or a reset.
+
+## Model
+
+The real-number models under `model/` close the loop around the same `pll_ctrl` with a fixed time step of 2 ps and
+read the model parameter file of a corner. Each block is one module.
+
+| Module | Equation |
+|---|---|
+| `reference_clock` | phase accumulator at the reference frequency |
+| `phase_detector` | up and dn set by the rising edges after `pfd_delay_s`, both cleared `pfd_reset_s` after both are high |
+| `charge_pump` | `pump_amps_T` up, `(1 - pump_mismatch)` of it down. Up fades to zero from 0.50 to 0.56 V and down from 0.10 to 0.04 V. With `preset` both ends of R1 go to `tap_volts_N` through `preset_ohm` |
+| `loop_filter` | C2 dvctrl/dt = i - (vctrl - vmid)/R1, C1 dvmid/dt = (vctrl - vmid)/R1 |
+| `regulator` | one pole at `ldo_bw_hz`, output to ground while `ldo_en` is low |
+| `ring_oscillator` | `ring_hz_B_N` interpolated linearly over `ring_volts_N`, along the end segments outside them |
+| `clock_divider` | by 8 to the phase detector after 3 `div_delay_s`, by 4 more to `cnt_clk` after 2 `div_delay_s` and an optional uniform jitter |
+
+Its assertions, each of which makes `build/rtl/pll_model` exit with 1: up and dn both high for longer than the reset
+delay and two steps, `vctrl` outside 0.30 to 0.50 V in lock, and `vreg` outside the fitted points of the ring while a
+count runs at a tap or in lock. In lock it also counts the launches of the run request that fall within 50 ps of a
+rising edge of `cnt_clk` (`capture_violations`).
+
+`make rtl` builds the model into `build/rtl/pll_model` and the co-simulation library into
+`build/rtl/pll_ctrl_cosim.so`:
+
+    build/rtl/pll_model --params tests/cases/model_params_tt_0p70v_25c.txt --fref 437.5e6 --case coldstart
+    build/rtl/pll_model --params FILE --fref 375e6 --case calibrate --band 3
+
+Other cases of the model serve the bench (`hold`, `step`, `warm`, `reset`, `registers`, `count_stop`). `--trace 1`
+prints every change of the sequencer state.
+
+## Co-simulation
+
+`pll_ctrl_cosim` puts the ports on one input and one output vector for `d_cosim`, because `vlnggen` reorders the
+ports of a top.
+
+| Bits | Input `din` | Bits | Output `dout` |
+|---|---|---|---|
+| 0 | `ref_clk` | 2:0 | `band` |
+| 1 | `rst_n` | 5:3 | `trim` |
+| 2 | `cnt_clk` | 6 | `preset` |
+| 3 | `warm` | 8:7 | `sel` |
+| 4 | `reg_we` | 9 | `ldo_en` |
+| 7:5 | `reg_addr` | 10 | `lock` |
+| 15:8 | `reg_wdata` | 11 | `lol` |
+| 18:16 | `band_reset` | 12 | `search_fail` |
+| 21:19 | `trim_reset` | | |
+
+The `d_cosim` shim maps the first node of each vector to its most significant bit, so a deck lists `din` from bit 21
+down to bit 0. `tests/cases/cosim_warm.sp` is an example with every bridge delay set.
+
+## Bench
+
+The logic bench (`scripts/logic_bench.py`, bench `logic`, also `make logic`) builds the RTL, runs each case on
+`build/rtl/pll_model` with the corner parameter files `tests/cases/model_params_<corner>.txt`, prints
+`case NAME: pass` or `case NAME: FAIL` with the reason, and then runs the reset test in Icarus
+(`benches/logic/pll_ctrl_reset.sv`). It fails when a parameter file is missing or can't be read.
+
+| Case | Run | Passes when |
+|---|---|---|
+| `coldstart_<f>ghz_<corner>` | cold start at 3.0, 3.5 and 4.0 GHz (375, 437.5, 500 MHz) at each corner | locked, no `search_fail` |
+| `unreachable_far`, `unreachable_near` | typical, ring slowed until 4.0 GHz lies 25 % and 3 % beyond band 0 at 0.56 V | `search_fail`, no lock, band 0 kept |
+| `count_stop` | `cnt_clk` stopped 1 us after the release | `search_fail` within 2 us of the stop |
+| `end_band` | slow corner, target at band 0 and 0.47 V | lock in band 0 without `search_fail` |
+| `reference_scale` | calibration in band 3 at 375 and 500 MHz | pump current times gain of the two codes within one trim step |
+| `locked_jitter` | 500 MHz, `cnt_clk` edges delayed by a uniform 0 to 60 ps (seed 7) | 100 locked windows at the target, no capture violation |
+| `reference_step` | lock at 375 MHz, reference stepped to 500 MHz | `lol` and lock again |
+| `warm_start` | straps at the band nearest 3.5 GHz and trim 3 | `preset` released, lock, codes unchanged |
+| `registers` | writes, reads, forcing and restart | no register error, lock after the restart |
+| `reset_search` | reset 1 us into the search | outputs at their reset values, then lock |
+| `target_sweep` | 8 targets drawn over 3.0 to 4.0 GHz (seed 11) | lock at every target |
+
+The bench prints `failures`, `cases`, `reset_unknown_bits` (output bits left X or Z at any sample, in reset and for
+400 cycles after it, with every register address read) and its CPU seconds.
