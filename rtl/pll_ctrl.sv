@@ -270,10 +270,11 @@ module pll_ctrl (
                     end
                 end
 
+                // a window still running after a restart must end before the next one starts
                 SETTLE:
                     if (timer != '0) begin
                         timer <= timer - 9'd1;
-                    end else begin
+                    end else if (!window_busy) begin
                         case (step)
                             STEP_START:
                                 if (force_band) begin

@@ -123,3 +123,24 @@ The pump bench first measured the current of every code after the preset test, i
 the operating points of those runs did not converge, which voided the whole bench and with it the preset row. The
 current runs now form a bench of their own (`cp_currents`), which no row uses yet, and the preset row is met at
 every corner.
+
+## Control logic
+
+### Stop acknowledgement timed out on a slow count clock
+
+The first count window waited 32 reference cycles for the stop to come back from the `cnt_clk` domain. The
+round trip through both synchronisers takes up to three `cnt_clk` cycles, which at the slowest band and the low tap
+is longer than 32 cycles of a fast reference, so a live counter was reported as stopped. The limit is now 256
+reference cycles.
+
+### Band search kept a middle band when no band reached the target
+
+With a target above every band, bands 0 and 1 gave the same count, the first one counted was kept, and the one-step
+test failed the middle band 1 before the end-band rule could apply. Of two bands equally far from the target the one
+further towards it is now kept. The same run showed that the step that chooses the band started a needless window,
+which was removed.
+
+### Unpacked parameter array in Icarus
+
+Icarus does not take an unpacked array as a parameter, so the reset test did not compile. The code boundaries of the
+gain calibration are now a function with a case statement.
