@@ -39,9 +39,9 @@ module pll_ctrl (
     localparam logic [8:0] SETTLE_TAP = 9'd127;
     localparam logic [8:0] SETTLE_BAND = 9'd15;
 
-    // Boundaries between pump codes on the product of count difference and reference code, for a calibration
-    // window of 256 cycles. Boundary k lies at a gain of 157 uA GHz/V over the geometric mean of the currents of
-    // codes k and k+1 (5.5 uA at code 3, steps of 1.25), with taps 0.12 V apart and 2.5 MHz a reference code.
+    // boundaries between pump codes as count difference times reference code, for a calibration window of 256
+    // cycles. boundary k is the gain at which 157 uA GHz/V meets the geometric mean of the currents of codes k and
+    // k+1 (5.5 uA at code 3, steps of 1.25), with the taps 0.12 V apart and 2.5 MHz a reference code.
     function automatic logic [16:0] gain_limit(input int k);
         case (k)
             0: gain_limit = 17'd19150;

@@ -43,8 +43,7 @@ module pll_ctrl_reset;
         samples = samples + 1;
     endtask
 
-    // every register address is read in reset and after the release
-    // reset asserted before the first clock edge, every input known from the start
+    // reset asserted before the first clock edge, then every register address read in reset and after the release
     initial begin
         #10 rst_n = 1'b0;
         #10;
