@@ -168,14 +168,14 @@ The logic bench (`scripts/logic_bench.py`, bench `logic`, also `make logic`) bui
 |---|---|---|
 | `coldstart_<f>ghz_<corner>` | cold start at 3.0, 3.5 and 4.0 GHz (375, 437.5, 500 MHz) at each corner | locked, no `search_fail` |
 | `unreachable_far`, `unreachable_near` | typical, ring slowed until 4.0 GHz lies 25 % and 3 % beyond band 0 at 0.56 V | `search_fail`, no lock, band 0 kept |
-| `count_stop` | `cnt_clk` stopped 1 us after the release | `search_fail` within 2 us of the stop |
+| `count_stop` | `cnt_clk` stopped 1 us after the start, during the band search | `search_fail` within 2 us of the stop |
 | `end_band` | slow corner, target at band 0 and 0.47 V | lock in band 0 without `search_fail` |
 | `reference_scale` | calibration in band 3 at 375 and 500 MHz | pump current times gain of the two codes within one trim step |
 | `locked_jitter` | 500 MHz, `cnt_clk` edges delayed by a uniform 0 to 60 ps (seed 7) | 100 locked windows at the target, no capture violation |
 | `reference_step` | lock at 375 MHz, reference stepped to 500 MHz | `lol` and lock again |
 | `warm_start` | straps at the band nearest 3.5 GHz and trim 3 | `preset` released, lock, codes unchanged |
 | `registers` | writes, reads, forcing and restart | no register error, lock after the restart |
-| `reset_search` | reset 1 us into the search | outputs at their reset values, then lock |
+| `reset_search` | reset 1 us after the start, during the band search | outputs at their reset values, then lock |
 | `target_sweep` | 8 targets drawn over 3.0 to 4.0 GHz (seed 11) | lock at every target |
 
 The bench prints `failures`, `cases`, `reset_unknown_bits` (output bits left X or Z at any sample, in reset and for
