@@ -20,6 +20,7 @@ COLD_STARTS = ((375e6, "3p0"), (437.5e6, "3p5"), (500e6, "4p0"))
 PUMP_LIMIT_VOLTS = 0.56
 END_BAND_VOLTS = 0.47
 CALIBRATION_BAND = 3
+PRODUCT_TARGET = 157e-6 * 1e9
 HOLD_WINDOWS = 100
 JITTER_PS = 30
 SWEEP_TARGETS = 8
@@ -181,6 +182,31 @@ def reference_scale(params_path, params):
             f"{products[1] * 1e-3:.1f} uA GHz/V"]
 
 
+def product_in_window(product, step, code):
+    """True when pump current times gain is within one trim step of the target, or past it at an end code."""
+    ratio = product / PRODUCT_TARGET
+    if code == 0 and ratio > 1:
+        return True
+    if code == 7 and ratio < 1:
+        return True
+    return 1 / step <= ratio <= step
+
+
+def calibration_codes(paths, params):
+    # the fastest band at the fast corner has the highest gain, the slowest band at the slow corner the lowest
+    reasons = []
+    for corner, band in ((CORNERS[2], 0), (SLOW, 7)):
+        values = run_model(paths[corner], "calibrate", fref=437.5e6, band=band)
+        if "trim" not in values or "ring_gain_hz_per_v" not in values:
+            return ["no trim or gain printed"]
+        code = int(values["trim"])
+        product = params[corner][f"pump_amps_{code}"] * values["ring_gain_hz_per_v"]
+        step = params[corner]["pump_amps_4"] / params[corner]["pump_amps_3"]
+        if not product_in_window(product, step, code):
+            reasons.append(f"band {band} at {corner}: code {code} gives {product * 1e-3:.1f} uA GHz/V")
+    return reasons
+
+
 def locked_jitter(params_path):
     values = run_model(params_path, "hold", fref=500e6, jitter_ps=float(JITTER_PS), seed=7, windows=HOLD_WINDOWS,
                        limit_us=60.0)
@@ -210,7 +236,10 @@ def registers(params_path):
 
 def reset_search(params_path):
     values = run_model(params_path, "reset", fref=437.5e6, reset_at_us=1.0, band_reset=6, trim_reset=1)
-    return need(values, reset_output_errors=0, locked=1)
+    reasons = need(values, reset_output_errors=0, locked=1)
+    if values.get("state_before_reset") not in (1, 2, 3):
+        reasons.append("the reset did not fall in the band search")
+    return reasons
 
 
 def target_sweep(params_path):
@@ -254,6 +283,7 @@ def cases(params_dir):
         ("count_stop", lambda: count_stop(typical)),
         ("end_band", lambda: end_band(paths[SLOW], params[SLOW])),
         ("reference_scale", lambda: reference_scale(typical, params[TYPICAL])),
+        ("calibration_codes", lambda: calibration_codes(paths, params)),
         ("locked_jitter", lambda: locked_jitter(typical)),
         ("reference_step", lambda: reference_step(typical)),
         ("warm_start", lambda: warm_start(typical, params[TYPICAL])),

@@ -83,3 +83,16 @@ def test_within_one_step(products):
 @pytest.mark.parametrize("products", [(100.0, 126.0), (126.0, 100.0), (0.0, 100.0), (100.0,)])
 def test_outside_one_step(products):
     assert not logic_bench.within_one_step(products, 1.25)
+
+
+def test_product_in_window():
+    target = logic_bench.PRODUCT_TARGET
+    assert logic_bench.product_in_window(target * 1.2, 1.25, 3)
+    assert logic_bench.product_in_window(target / 1.2, 1.25, 3)
+    assert not logic_bench.product_in_window(target * 1.3, 1.25, 3)
+    assert not logic_bench.product_in_window(target / 1.3, 1.25, 3)
+    # past the target at an end code only in the direction that code can't correct
+    assert logic_bench.product_in_window(target * 2, 1.25, 0)
+    assert not logic_bench.product_in_window(target / 2, 1.25, 0)
+    assert logic_bench.product_in_window(target / 2, 1.25, 7)
+    assert not logic_bench.product_in_window(target * 2, 1.25, 7)

@@ -171,6 +171,7 @@ The logic bench (`scripts/logic_bench.py`, bench `logic`, also `make logic`) bui
 | `count_stop` | `cnt_clk` stopped 1 us after the start, during the band search | `search_fail` within 2 us of the stop |
 | `end_band` | slow corner, target at band 0 and 0.47 V | lock in band 0 without `search_fail` |
 | `reference_scale` | calibration in band 3 at 375 and 500 MHz | pump current times gain of the two codes within one trim step |
+| `calibration_codes` | calibration at 437.5 MHz in band 0 at the fast corner and band 7 at the slow corner | pump current times gain within one trim step of 157 uA GHz/V, or beyond it at code 0 or 7 in the direction that code can't correct |
 | `locked_jitter` | 500 MHz, `cnt_clk` edges delayed by a uniform 0 to 60 ps (seed 7) | 100 locked windows at the target, no capture violation |
 | `reference_step` | lock at 375 MHz, reference stepped to 500 MHz | `lol` and lock again |
 | `warm_start` | straps at the band nearest 3.5 GHz and trim 3 | `preset` released, lock, codes unchanged |
