@@ -399,7 +399,8 @@ module pll_model (
                     write_register(3'd4, reference_code(fref_hz));
                     done_us = now_us();
                     wait (lol || timed_out);
-                    $display("lol_us = %.4f", now_us() - done_us);
+                    if (lol)
+                        $display("lol_us = %.4f", now_us() - done_us);
                     wait (lock || search_fail || timed_out);
                     $display("relocked = %0d", lock);
                     $display("relock_us = %.4f", now_us() - done_us);

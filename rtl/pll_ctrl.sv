@@ -215,12 +215,12 @@ module pll_ctrl (
     logic [2:0] neighbour;
 
     assign keep = count >= target;
+    assign decided = keep ? result | trial_bit : result;
+    assign neighbour = result + 3'd1;
 
     // of two bands equally far from the target, keep the one further towards it
     logic better_tie;
     assign better_tie = count < target ? band_q < best_band : band_q > best_band;
-    assign decided = keep ? result | trial_bit : result;
-    assign neighbour = result + 3'd1;
 
     always_ff @(posedge ref_clk or negedge rst_n) begin
         if (!rst_n) begin
