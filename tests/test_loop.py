@@ -1,0 +1,224 @@
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
+
+import loop  # noqa: E402
+
+VOLTS = (0.30, 0.34, 0.40, 0.46, 0.50)
+
+
+def parameters(gain=25e9, pump=6.28e-6, r1=2.6e3, c1=40e-12, c2=1.33e-12, poles=(0, 0, 0), ldo_bw=1e15,
+               centre=3.5e9, gains=None):
+    """A linear tuning curve through centre at 0.40 V for every band, unless gains gives one a band."""
+    params = {f"ring_volts_{n}": v for n, v in enumerate(VOLTS)}
+    for band in range(8):
+        slope = gains[band] if gains else gain
+        for n, v in enumerate(VOLTS):
+            params[f"ring_hz_{band}_{n}"] = centre + slope * (v - 0.40)
+    for trim in range(8):
+        params[f"pump_amps_{trim}"] = pump * 1.25 ** (trim - 3)
+    params.update(r1_ohm=r1, c1_farad=c1, c2_farad=c2, ldo_bw_hz=ldo_bw, ldo_pole_1_hz=poles[0],
+                  ldo_pole_2_hz=poles[1], ldo_pole_3_hz=poles[2])
+    return params
+
+
+def write(path, params, extra=""):
+    path.write_text("# generated for a test\n" + "".join(f"{key} {value!r}\n" for key, value in params.items()) + extra)
+    return path
+
+
+def second_order(pump, gain, r1, c1):
+    """Crossover, phase margin and -3 dB bandwidth of the loop with R1 and C1 alone, by the textbook formulas."""
+    a = pump * gain * r1 / loop.DIVIDE
+    b = pump * gain / (loop.DIVIDE * c1)
+    w_cross = math.sqrt((a * a + math.sqrt(a ** 4 + 4 * b * b)) / 2)
+    margin = math.degrees(math.atan(w_cross * r1 * c1))
+    w_n = math.sqrt(b)
+    zeta = a / (2 * w_n)
+    w_3db = w_n * math.sqrt(1 + 2 * zeta ** 2 + math.sqrt((1 + 2 * zeta ** 2) ** 2 + 1))
+    return w_cross / (2 * math.pi), margin, w_3db / (2 * math.pi)
+
+
+# R1 and C1 alone: C2 negligible, regulator and sampling delay out of reach
+IDEAL = dict(c2=1e-21, ldo_bw=1e15)
+IDEAL_FREF = 1e12 / loop.DIVIDE
+
+
+@pytest.mark.parametrize("pump, gain", [(6.28e-6, 25e9), (12.56e-6, 25e9), (6.28e-6, 50e9), (3e-6, 12e9)])
+def test_second_order_by_hand(pump, gain):
+    params = parameters(gain=gain, pump=pump, centre=1e12, **IDEAL)
+    model = loop.Loop(params, 3, 3, IDEAL_FREF, 0.40)
+    cross, margin, bandwidth = second_order(pump, gain, 2.6e3, 40e-12)
+    assert model.crossover_hz() == pytest.approx(cross, rel=2e-3)
+    assert model.phase_margin_deg() == pytest.approx(margin, abs=0.1)
+    assert model.bandwidth_hz() == pytest.approx(bandwidth, rel=2e-3)
+
+
+def test_pump_and_gain_enter_as_a_product():
+    one = loop.Loop(parameters(gain=25e9, pump=6.28e-6), 3, 3, 437.5e6, 0.40)
+    two = loop.Loop(parameters(gain=12.5e9, pump=12.56e-6), 3, 3, 437.5e6, 0.40)
+    assert one.bandwidth_hz() == pytest.approx(two.bandwidth_hz(), rel=1e-6)
+    double = loop.Loop(parameters(gain=50e9, pump=6.28e-6), 3, 3, 437.5e6, 0.40)
+    assert double.bandwidth_hz() > 1.6 * one.bandwidth_hz()
+
+
+def test_plan_hand_check():
+    """R1 2.6 kOhm, C1 40 pF, C2 1.33 pF, 157 uA GHz/V: crossover near 7.7 MHz, about 12 MHz closed loop."""
+    model = loop.Loop(parameters(gain=25e9, pump=6.28e-6, ldo_bw=200e6), 3, 3, 437.5e6, 0.40)
+    assert 7.0e6 < model.crossover_hz() < 8.5e6
+    assert 11.0e6 < model.bandwidth_hz() < 13.5e6
+    assert 50 < model.phase_margin_deg() < 70
+
+
+def test_phase_terms_by_hand():
+    """Margin at the crossover from the filter zero and pole, one regulator pole and half a period of delay."""
+    model = loop.Loop(parameters(ldo_bw=200e6), 3, 3, 437.5e6, 0.40)
+    f = model.crossover_hz()
+    w = 2 * math.pi * f
+    c = 40e-12 * 1.33e-12 / (40e-12 + 1.33e-12)
+    expected = math.degrees(math.atan(w * 2.6e3 * 40e-12) - math.atan(w * 2.6e3 * c) - math.atan(f / 200e6)
+                            - w / 437.5e6 / 2)
+    assert model.phase_margin_deg() == pytest.approx(expected, abs=1e-6)
+    assert math.degrees(np.angle(model.open_loop(f))) == pytest.approx(expected - 180, abs=1e-6)
+
+
+def test_sampling_delay_costs_margin():
+    slow = loop.Loop(parameters(ldo_bw=200e6), 3, 3, 375e6, 0.40)
+    fast = loop.Loop(parameters(ldo_bw=200e6), 3, 3, 500e6, 0.40)
+    delay = math.degrees(math.pi * slow.crossover_hz() * (1 / 375e6 - 1 / 500e6))
+    assert slow.phase_margin_deg() == pytest.approx(fast.phase_margin_deg() - delay, abs=1e-6)
+
+
+def test_three_regulator_poles_replace_the_bandwidth():
+    one = loop.Loop(parameters(ldo_bw=150e6), 3, 3, 437.5e6, 0.40)
+    three = loop.Loop(parameters(ldo_bw=150e6, poles=(150e6, 1e9, 2e9)), 3, 3, 437.5e6, 0.40)
+    f = one.crossover_hz()
+    extra = math.degrees(math.atan(f / 1e9) + math.atan(f / 2e9))
+    assert three.poles == [150e6, 1e9, 2e9]
+    assert one.poles == [150e6]
+    assert three.phase_margin_deg() == pytest.approx(one.phase_margin_deg() - extra, abs=0.05)
+
+
+@pytest.mark.parametrize("slow, fast", [(2, 5), (5, 2)])
+def test_band_gain_is_the_named_band(slow, fast):
+    gains = [25e9] * 8
+    gains[slow] = 12e9
+    gains[fast] = 40e9
+    params = parameters(gains=gains)
+    assert loop.Loop(params, slow, 3, 437.5e6, 0.40).gain == pytest.approx(12e9, rel=1e-9)
+    assert loop.Loop(params, fast, 3, 437.5e6, 0.40).gain == pytest.approx(40e9, rel=1e-9)
+
+
+@pytest.mark.parametrize("low, high", [(1, 6), (6, 1)])
+def test_pump_current_is_the_named_trim(low, high):
+    params = parameters()
+    params[f"pump_amps_{low}"] = 3e-6
+    params[f"pump_amps_{high}"] = 9e-6
+    assert loop.Loop(params, 3, low, 437.5e6, 0.40).pump == 3e-6
+    assert loop.Loop(params, 3, high, 437.5e6, 0.40).pump == 9e-6
+
+
+def test_gain_is_the_slope_at_the_operating_point():
+    params = parameters()
+    for n, v in enumerate(VOLTS):
+        params[f"ring_hz_3_{n}"] = 1e9 + 2e10 * v + 5e10 * v * v
+    for v in (0.34, 0.40, 0.46):
+        assert loop.Loop(params, 3, 3, 437.5e6, v).gain == pytest.approx(2e10 + 1e11 * v, rel=1e-6)
+
+
+def test_lock_point():
+    params = parameters(gain=25e9, centre=3.5e9)
+    assert loop.lock_volts(params, 3, 3.75e9 / 8) == pytest.approx(0.41, abs=1e-9)
+    assert loop.lock_volts(params, 3, 3.25e9 / 8) == pytest.approx(0.39, abs=1e-9)
+    assert loop.lock_volts(params, 3, 6.5e9 / 8) is None
+
+
+def test_read_params(tmp_path):
+    params = parameters()
+    read = loop.read_params(write(tmp_path / "good.txt", params, "unknown_key 4\n"))
+    assert read["r1_ohm"] == 2.6e3
+    assert read["unknown_key"] == 4
+    assert read["pump_amps_5"] == pytest.approx(6.28e-6 * 1.25 ** 2)
+
+
+@pytest.mark.parametrize("extra", ["r1_ohm 2.6k\n", "c2_farad\n", "tap_volts_0 0.34 0.40\n", "ldo_bw_hz nan\n"])
+def test_garbled_file_fails(tmp_path, extra):
+    params = parameters()
+    params.pop("r1_ohm")
+    params.pop("c2_farad")
+    with pytest.raises(loop.ParameterError):
+        loop.read_params(write(tmp_path / "bad.txt", params, extra))
+
+
+def test_repeated_key_fails(tmp_path):
+    with pytest.raises(loop.ParameterError, match="repeats"):
+        loop.read_params(write(tmp_path / "bad.txt", parameters(), "r1_ohm 3000\n"))
+
+
+def test_missing_file_and_key_fail(tmp_path):
+    with pytest.raises(loop.ParameterError):
+        loop.read_params(tmp_path / "absent.txt")
+    params = parameters()
+    params.pop("pump_amps_4")
+    with pytest.raises(loop.ParameterError, match="pump_amps_4"):
+        loop.Loop(params, 3, 4, 437.5e6, 0.40)
+    loop.Loop(params, 3, 3, 437.5e6, 0.40)
+
+
+def test_dead_band_fails():
+    params = parameters()
+    for n in range(5):
+        params[f"ring_hz_6_{n}"] = 0.0 if n < 3 else 1e9
+    with pytest.raises(loop.ParameterError, match="band 6"):
+        loop.Loop(params, 6, 3, 437.5e6, 0.40)
+
+
+# cycle-by-cycle loop: R1 and C1 alone, the regulator out of reach, so each pulse moves the feedback edge
+# at once by a = K Icp R1 T / N of its own width and the charge on C1 adds b = K Icp T^2 / (N C1) a cycle
+def proportional_errors(step, cycles, pump, gain, fref, r1, c1):
+    t = 1 / fref
+    a = gain * pump * r1 * t / loop.DIVIDE
+    b = gain * pump * t * t / (loop.DIVIDE * c1)
+    errors = []
+    pending = step
+    charge = 0.0
+    for _ in range(cycles):
+        width = pending / (1 + a)
+        errors.append(width)
+        charge += width
+        pending = width - b * charge
+    return np.array(errors)
+
+
+@pytest.mark.parametrize("pump, gain", [(6.28e-6, 25e9), (12.56e-6, 25e9), (6.28e-6, 50e9)])
+def test_phase_step_by_hand(pump, gain):
+    params = parameters(gain=gain, pump=pump, c1=10e-12, c2=1e-18)
+    model = loop.Loop(params, 3, 3, 437.5e6, 0.40)
+    errors = model.phase_step(50e-12, 6)
+    expected = proportional_errors(50e-12, 6, pump, gain, 437.5e6, 2.6e3, 10e-12)
+    assert errors == pytest.approx(expected, rel=0.02, abs=0.05e-12)
+
+
+def test_phase_step_sign_and_symmetry():
+    model = loop.Loop(parameters(ldo_bw=200e6), 3, 3, 437.5e6, 0.40)
+    lag = model.phase_step(20e-12, 8)
+    lead = model.phase_step(-20e-12, 8)
+    assert lag[0] > 0 and lead[0] < 0
+    assert lag == pytest.approx(-lead, rel=1e-3, abs=1e-15)
+    assert abs(lag[-1]) < lag[0]
+
+
+def test_settling_from_a_stated_state():
+    model = loop.Loop(parameters(ldo_bw=200e6), 3, 3, 437.5e6, 0.40)
+    errors = model.settle(100e-12, 400, 0.40, 0.40)
+    assert errors[0] > 50e-12
+    assert abs(errors[-1]) < 0.5e-12
+
+    # started 10 mV high the ring runs fast, so the feedback moves ahead of the reference first
+    high = model.settle(0.0, 20, 0.41, 0.41)
+    assert high[1] < -10e-12
