@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TYPICAL := tt_0p70v_25c
 
-.PHONY: all lock lock-full plots test pytest signoff pending clean
+.PHONY: all lock lock-full plots model-params test pytest signoff pending clean
 
 all: lock
 
@@ -30,6 +30,19 @@ plots:
 	$(PYTHON) scripts/plot_lock.py $(LOCK_RUN)/settle.dat --vdd 0.70 \
 		--run "lock bench settling run, $(TYPICAL), phase-domain ring on transistor pump and regulator" \
 		--output doc/lock_transient.png
+
+# parameter files of the loop model, one a corner, from the model bench; committed under tests/cases.
+# The bench writes the file before it looks for the control logic's model, so a run that stops there still
+# leaves a whole file.
+CORNERS := tt_0p70v_25c ss_0p665v_125c ff_0p735v_m40c
+model-params:
+	@for corner in $(CORNERS); do \
+		run=build/model_params/$$corner/spec/model/$$corner; \
+		rm -f $$run/model_params.txt; \
+		$(SIGNOFF) sim signoff/pll.toml model --corner $$corner --out build/model_params/$$corner; \
+		test -s $$run/model_params.txt || { echo "no parameter file from the model bench at $$corner"; exit 1; }; \
+		cp $$run/model_params.txt tests/cases/model_params_$$corner.txt; \
+	done
 
 test: pytest signoff
 

@@ -2,18 +2,32 @@ import math
 from pathlib import Path
 
 import numpy as np
-from scipy.linalg import expm
 from scipy.optimize import brentq
 
 DIVIDE = 8
 RING_POINTS = 5
 BANDS = 8
 TRIMS = 8
-SUBSTEPS = 128
+SUBSTEPS = 32
 
 
 class ParameterError(Exception):
     pass
+
+
+def expm(matrix):
+    """Matrix exponential by scaling, a Taylor series and squaring; the matrices here are a few states wide."""
+    norm = np.max(np.sum(np.abs(matrix), axis=1))
+    squarings = max(0, int(math.ceil(math.log2(norm / 0.25)))) if norm > 0.25 else 0
+    scaled = matrix / 2 ** squarings
+    result = np.eye(len(matrix))
+    term = np.eye(len(matrix))
+    for k in range(1, 14):
+        term = term @ scaled / k
+        result = result + term
+    for _ in range(squarings):
+        result = result @ result
+    return result
 
 
 def read_params(path):

@@ -1,0 +1,80 @@
+* pump current of every code at 0.40 V, up and down apart, and the preset taps
+vsup vdd 0 {vdd}
+ven en 0 {vdd}
+vup up 0 0
+vupb upb 0 {vdd}
+vdn dn 0 0
+vdnb dnb 0 {vdd}
+vtrim0 trim0 0 0
+vtrim1 trim1 0 0
+vtrim2 trim2 0 0
+vpreset preset 0 0
+vsel0 sel0 0 0
+vsel1 sel1 0 0
+
+xiref ibias_cp ibias_amp ibias_ldo en vdd 0 iref
+xcp up upb dn dnb vctrl vmid ibias_cp trim0 trim1 trim2 preset sel0 sel1 vdd 0 cp
+xlf vctrl vmid 0 lf
+nload_amp ibias_amp ibias_amp 0 0 nmos_lvt l=40n nfin=2
+nload_ldo ibias_ldo ibias_ldo 0 0 nmos_lvt l=40n nfin=2
+cw_vctrl vctrl 0 {1f*wscale}
+cw_vmid vmid 0 {1f*wscale}
+cw_icp ibias_cp 0 {1f*wscale}
+
+* vctrl held at 0.40 V for the currents, released for the taps; itest loads the tap
+rforce vctrl held 1m
+vhold held 0 0.40
+itest vctrl 0 0
+
+.csparam vd={vdd}
+.control
+foreach code 0 1 2 3 4 5 6 7
+  let b0 = vd*($code % 2)
+  let b1 = vd*(floor($code/2) % 2)
+  let b2 = vd*floor($code/4)
+  alter vtrim0 dc = $&b0
+  alter vtrim1 dc = $&b1
+  alter vtrim2 dc = $&b2
+
+  alter vup dc = $&vd
+  alter vupb dc = 0
+  alter vdn dc = 0
+  alter vdnb dc = $&vd
+  op
+  let current = i(vhold)
+  echo "pump_up_$code = $&current"
+
+  alter vup dc = 0
+  alter vupb dc = $&vd
+  alter vdn dc = $&vd
+  alter vdnb dc = 0
+  op
+  let current = -i(vhold)
+  echo "pump_down_$code = $&current"
+end
+
+* taps, pump idle
+alter vdn dc = 0
+alter vdnb dc = $&vd
+alter rforce = 1e12
+alter vpreset dc = $&vd
+foreach tap 0 1 2
+  alter vsel0 dc = 0
+  alter vsel1 dc = 0
+  if $tap = 1
+    alter vsel0 dc = $&vd
+  end
+  if $tap = 2
+    alter vsel1 dc = $&vd
+  end
+  op
+  let volts = v(vctrl)
+  echo "tap_$tap = $&volts"
+end
+alter vsel0 dc = $&vd
+alter vsel1 dc = 0
+alter itest dc = 10u
+op
+let volts = v(vctrl)
+echo "tap_loaded = $&volts"
+.endc

@@ -1,0 +1,40 @@
+* ring and buffer, every band over the control window
+.param band=0 settle=4n first=3n dwell=1n window=1.5n tstep=100p
+.param v0=0.30 v1=0.34 v2=0.40 v3=0.46 v4=0.50
+.param t1={settle+first} t2={t1+dwell+window} t3={t2+dwell+window} t4={t3+dwell+window}
+.param tstop={t4+dwell+window}
+
+* ring supply held at each point in turn, the macro supply ramped because nothing here has an operating point
+vring vreg 0 pwl(0 {v0} {t1} {v0} {t1+tstep} {v1} {t2} {v1} {t2+tstep} {v2} {t3} {v2} {t3+tstep} {v3}
++ {t4} {v3} {t4+tstep} {v4})
+vsup vdd 0 pwl(0 0 0.5n {vdd})
+vband0 band0 0 {vdd*(band-2*floor(band/2))}
+vband1 band1 0 {vdd*(floor(band/2)-2*floor(band/4))}
+vband2 band2 0 {vdd*floor(band/4)}
+
+xring vreg band0 band1 band2 ring_out 0 ring
+xbuf ring_out clkp clkn clkdiv vdd 0 buf
+cring ring_out 0 {1f*wscale}
+cdiv clkdiv 0 {1f*wscale}
+
+* the divider's clock input as its 8 gate fins: with a TSPC stage on the tap, the run stopped on a
+* time step too small at the fast corner at -40 C
+nclkn 0 clkdiv 0 0 nmos_lvt l=20n nfin=4
+nclkp vdd clkdiv vdd vdd pmos_lvt l=20n nfin=4
+cclkp clkp 0 10f
+cclkn clkn 0 10f
+
+* one stage node away from the others, so the ring starts at once
+.ic v(ring_out)=0 v(xring.n2)={v0} v(xring.n3)=0
+.options klu
+.tran 1p {tstop} 0 2p uic
+.control
+set wr_singlescale
+set wr_vecnames
+foreach b 0 1 2 3 4 5 6 7
+  alterparam band = $b
+  reset
+  run
+  wrdata ring_b{$b}.dat v(clkp) i(vring)
+end
+.endc

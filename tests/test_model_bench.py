@@ -1,0 +1,307 @@
+import math
+import os
+import stat
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
+
+import characterise  # noqa: E402
+import codes  # noqa: E402
+import model_bench  # noqa: E402
+from codes import loop  # noqa: E402
+from test_loop import parameters, write  # noqa: E402
+
+
+# ring windows
+def square_wave(frequency, vdd=0.7, stop=10e-9, step=1e-12, duty=0.5):
+    time = np.arange(0, stop, step)
+    phase = (time * frequency) % 1
+    return time, np.where(phase < duty, vdd, 0.0) + 0.0 * time
+
+
+@pytest.mark.parametrize("frequency", [1.2e9, 3.7e9, 7.1e9])
+def test_ring_point_frequency_and_current(frequency):
+    time, output = square_wave(frequency)
+    # the current of the ring's source is negative, and rises with the output
+    current = -1.5e-3 - 0.2e-3 * output / 0.7
+    hertz, amps = characterise.ring_point(time, output, current, 4e-9, 7e-9, 0.7)
+    assert hertz == pytest.approx(frequency, rel=1e-3)
+    assert amps == pytest.approx(-1.6e-3, rel=2e-3)
+
+
+def test_ring_point_stopped_or_small_swing():
+    time = np.arange(0, 10e-9, 1e-12)
+    assert characterise.ring_point(time, np.full(len(time), 0.35), -np.ones(len(time)), 4e-9, 7e-9, 0.7) == (0, 0)
+    _, output = square_wave(3e9)
+    assert characterise.ring_point(time, 0.3 + output / 7, -np.ones(len(time)), 4e-9, 7e-9, 0.7) == (0, 0)
+
+
+def test_ring_windows_follow_the_deck():
+    windows = characterise.ring_windows()
+    assert len(windows) == 5
+    assert windows[0] == pytest.approx((4e-9, 7e-9))
+    assert windows[1] == pytest.approx((8e-9, 9.5e-9))
+    assert windows[4][1] == pytest.approx(17e-9)
+
+
+# regulator
+def test_tone_response_of_a_known_filter():
+    tones = np.array(characterise.LDO_TONES_MHZ) * 1e6
+    pole = 250e6
+    time = np.arange(0, 40e-9, 1e-12)
+    inp = 0.4 + sum(1e-3 * np.sin(2 * np.pi * f * time + n) for n, f in enumerate(tones))
+    expected = 1 / (1 + 1j * tones / pole)
+    out = 0.4 + sum(1e-3 * abs(h) * np.sin(2 * np.pi * f * time + n + np.angle(h))
+                    for n, (f, h) in enumerate(zip(tones, expected)))
+    response = characterise.tone_response(time, inp, out, 8e-9, 25e-9, tones)
+    assert np.abs(response) == pytest.approx(np.abs(expected), rel=1e-3)
+    assert np.angle(response) == pytest.approx(np.angle(expected), abs=1e-3)
+
+
+def test_tone_response_needs_the_window():
+    time = np.arange(0, 20e-9, 1e-12)
+    with pytest.raises(characterise.CharacterisationError):
+        characterise.tone_response(time, time, time, 8e-9, 25e-9, [40e6])
+
+
+@pytest.mark.parametrize("pole", [150e6, 300e6])
+def test_bandwidth_of_one_pole(pole):
+    tones = np.array(characterise.LDO_TONES_MHZ) * 1e6
+    response = 1 / (1 + 1j * tones / pole)
+    # the -3 dB point is taken against the lowest tone and interpolated in log frequency, which is 3 %
+    # short between tones 120 and 200 MHz apart
+    expected = pole * math.sqrt(1 + 2 * (tones[0] / pole) ** 2)
+    assert characterise.bandwidth_from_tones(tones, response) == pytest.approx(expected, rel=0.05)
+
+
+def test_bandwidth_past_the_top_tone():
+    tones = np.array(characterise.LDO_TONES_MHZ) * 1e6
+    response = 1 / (1 + 1j * tones / 2e9)
+    assert characterise.bandwidth_from_tones(tones, response) == pytest.approx(2e9, rel=0.01)
+    with pytest.raises(characterise.CharacterisationError):
+        characterise.bandwidth_from_tones(tones, np.ones(len(tones)))
+
+
+def test_poles_resolved():
+    tones = np.array(characterise.LDO_TONES_MHZ) * 1e6
+    single = characterise.pole_model(tones, 0.98, [250e6])
+    gain, poles, _ = characterise.resolve_poles(tones, single)
+    assert gain == pytest.approx(0.98, rel=1e-3)
+    assert poles[0] == pytest.approx(250e6, rel=1e-3)
+    assert poles[1:] == [0.0, 0.0]
+
+    double = characterise.pole_model(tones, 1.0, [1.2e9, 200e6])
+    _, poles, _ = characterise.resolve_poles(tones, double)
+    assert poles[:2] == pytest.approx([200e6, 1.2e9], rel=1e-2)
+    assert poles[2] == 0.0
+
+
+# filter
+NETLIST = """.subckt lf vctrl vmid vss
+r1 vctrl vmid {2.6k*rscale}
+c1 vmid vss {40p*cscale}
+c2 vctrl vss {1.33p*cscale}
+cw1 vctrl vss {0.15f*wscale}
+cw2 vmid vss {0.15f*wscale}
+.ends
+"""
+
+
+@pytest.mark.parametrize("rscale, cscale", [(1.2, 0.8), (0.8, 1.2)])
+def test_filter_values(tmp_path, rscale, cscale):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(NETLIST)
+    values = characterise.filter_values(netlist, {"rscale": rscale, "cscale": cscale, "wscale": 2.0})
+    assert values["r1_ohm"] == pytest.approx(2.6e3 * rscale)
+    assert values["c1_farad"] == pytest.approx(40e-12 * cscale + 0.3e-15)
+    assert values["c2_farad"] == pytest.approx(1.33e-12 * cscale + 0.3e-15)
+
+
+def test_filter_values_missing(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(NETLIST.replace("r1 vctrl vmid", "r1 vctrl vx"))
+    with pytest.raises(characterise.CharacterisationError):
+        characterise.filter_values(netlist, {"rscale": 1, "cscale": 1, "wscale": 1})
+    with pytest.raises(characterise.CharacterisationError):
+        characterise.filter_values(tmp_path / "absent.spice", {"rscale": 1, "cscale": 1, "wscale": 1})
+    with pytest.raises(characterise.CharacterisationError):
+        characterise.element_value("{2.6k*zscale}", {"rscale": 1})
+
+
+def test_log_errors():
+    characterise.check_log("deck", "No. of Data Rows : 10\n", 0)
+    for text in ("doAnalyses: TRAN:  Timestep too small; time = 1e-9\n", "run simulation(s) aborted\n",
+                 "Error on line 4\n"):
+        with pytest.raises(characterise.CharacterisationError):
+            characterise.check_log("deck", text, 0)
+    with pytest.raises(characterise.CharacterisationError):
+        characterise.check_log("deck", "", 1)
+
+
+def test_logged_value():
+    assert characterise.logged("pump_up_3 = 5.49847E-06\npump_up_30 = 1\n", "pump_up_3") == 5.49847e-06
+    with pytest.raises(characterise.CharacterisationError):
+        characterise.logged("pump_up_3 = nan\n", "pump_up_3")
+    with pytest.raises(characterise.CharacterisationError):
+        characterise.logged("pump_up_4 = 1\n", "pump_up_3")
+
+
+def test_written_params_read_back(tmp_path):
+    params = parameters()
+    params.update({f"ring_amps_{n}": 1e-3 for n in range(5)}, pump_mismatch=0.01, preset_ohm=680, tap_volts_0=0.34,
+                  tap_volts_1=0.40, tap_volts_2=0.46, pfd_reset_s=60e-12, pfd_delay_s=20e-12, div_delay_s=18e-12,
+                  vdd_volts=0.7, temp_c=25)
+    path = tmp_path / "model_params.txt"
+    characterise.write_params(path, params, "model bench, corner tt_0p70v_25c")
+    text = path.read_text()
+    assert text.startswith("# model bench, corner tt_0p70v_25c: generated by scripts/model_bench.py")
+    read = loop.read_params(path)
+    assert read["pump_amps_3"] == pytest.approx(6.28e-6, rel=1e-5)
+    params.pop("div_delay_s")
+    with pytest.raises(characterise.CharacterisationError, match="div_delay_s"):
+        characterise.write_params(path, params, "run")
+
+
+# codes
+def calibration_params():
+    params = parameters(gain=25e9, centre=3.5e9)
+    params.update(tap_volts_0=0.34, tap_volts_1=0.40, tap_volts_2=0.46)
+    return params
+
+
+@pytest.mark.parametrize("gain, trim", [(28.7e9, 3), (57.4e9, 0), (14.35e9, 6)])
+def test_stand_in_trim(gain, trim):
+    params = calibration_params()
+    for n, v in enumerate((0.30, 0.34, 0.40, 0.46, 0.50)):
+        params[f"ring_hz_2_{n}"] = 3.5e9 + gain * (v - 0.40)
+    # code 3 is designed for 5.47 uA, so 28.7 GHz/V gives 157 uA GHz/V whatever the measured current
+    params["pump_amps_3"] = 20e-6
+    assert codes.StandIn(params).calibrate(2, 437.5e6) == trim
+
+
+def test_stand_in_count_scales_with_the_reference():
+    params = calibration_params()
+    standin = codes.StandIn(params)
+    assert standin.count(3, 0.404, 437.5e6) == 65
+    assert standin.count(3, 0.404, 375e6) == 76
+    assert standin.calibrate(3, 375e6) == standin.calibrate(3, 500e6) == 4
+
+
+def test_stand_in_search():
+    params = calibration_params()
+    for band in range(8):
+        for n, v in enumerate((0.30, 0.34, 0.40, 0.46, 0.50)):
+            params[f"ring_hz_{band}_{n}"] = 5e9 / 1.15 ** band + 25e9 * (v - 0.40)
+    band, vlock = codes.StandIn(params).search(437.5e6)
+    assert band == 3
+    assert vlock == pytest.approx(0.40 + (3.5e9 - 5e9 / 1.15 ** 3) / 25e9, abs=1e-6)
+
+
+def fake_model(tmp_path, body):
+    path = tmp_path / "pll_model"
+    path.write_text("#!/bin/sh\n" + body)
+    path.chmod(path.stat().st_mode | stat.S_IEXEC)
+    return path
+
+
+def test_control_model_missing(tmp_path):
+    with pytest.raises(codes.CodeError, match="does not exist"):
+        codes.ControlModel(tmp_path / "params.txt", tmp_path / "absent")
+
+
+def test_control_model_output(tmp_path):
+    executable = fake_model(tmp_path, 'echo "$@" > args.txt\necho "band = 4"\necho "trim = 2"\necho "locked = 1"\n'
+                                      'echo "search_fail = 0"\necho "coldstart_us = 1.25"\n')
+    model = codes.ControlModel(tmp_path / "params.txt", executable)
+    result = model.coldstart(437.5e6)
+    assert result == {"band": 4, "trim": 2, "locked": 1, "search_fail": 0, "coldstart_us": 1.25}
+    assert model.calibrate(5, 375e6) == 2
+
+
+def test_control_model_failures(tmp_path):
+    model = codes.ControlModel(tmp_path / "params.txt", fake_model(tmp_path, 'echo "trim = 2"\nexit 3\n'))
+    with pytest.raises(codes.CodeError, match="exited with 3"):
+        model.calibrate(3, 437.5e6)
+    model = codes.ControlModel(tmp_path / "params.txt", fake_model(tmp_path, 'echo "band = 4"\n'))
+    with pytest.raises(codes.CodeError, match="trim"):
+        model.coldstart(437.5e6)
+    model = codes.ControlModel(tmp_path / "params.txt", fake_model(tmp_path, 'echo "trim = x"\n'))
+    with pytest.raises(codes.CodeError):
+        model.calibrate(3, 437.5e6)
+
+
+def bench_params():
+    params = calibration_params()
+    params.update({f"ring_amps_{n}": 1.5e-3 for n in range(5)}, pump_mismatch=0.01, pump_offset_amps=1e-9,
+                  preset_ohm=680, pfd_reset_s=60e-12, pfd_delay_s=20e-12, div_delay_s=18e-12, vdd_volts=0.7, temp_c=25,
+                  ldo_bw_hz=250e6)
+    return params
+
+
+@pytest.mark.parametrize("stand_in", [False, True])
+def test_bench_needs_the_control_model(tmp_path, monkeypatch, capsys, stand_in):
+    """With no pll_model the bench exits non-zero and says why, unless the stand-in is chosen."""
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt_0p70v_25c")
+    monkeypatch.setattr(characterise, "characterise",
+                        lambda folder: (bench_params(), {"ldo_gain_db": 0, "ldo_vreg_v": 0.4}, {"ring": 1.0}))
+    arguments = ["--pll-model", str(tmp_path / "absent")] + (["--stand-in"] if stand_in else [])
+    code = model_bench.main(arguments)
+    captured = capsys.readouterr()
+    assert (tmp_path / "model_params.txt").exists()
+    if stand_in:
+        assert code == 0
+        assert "bw_min_mhz = " in captured.out and "coldstart_us = " in captured.out
+    else:
+        assert code == 1
+        assert "absent does not exist" in captured.err
+        assert "bw_min_mhz" not in captured.out
+
+
+# loop rows
+def row(band, trim, fref, bw, pm):
+    return {"band": band, "trim": trim, "fref": fref, "vctrl": 0.4, "gain": 25e9, "bw": bw, "pm": pm}
+
+
+def test_extremes_in_both_orders():
+    rows = [row(1, 2, 375e6, 9e6, 60), row(6, 5, 500e6, 16e6, 52), row(3, 3, 437.5e6, 12e6, 58)]
+    for ordered in (rows, rows[::-1]):
+        worst = model_bench.extremes(ordered)
+        assert (worst["bw_min"]["band"], worst["bw_min"]["trim"], worst["bw_min"]["fref"]) == (1, 2, 375e6)
+        assert (worst["bw_max"]["band"], worst["bw_max"]["trim"], worst["bw_max"]["fref"]) == (6, 5, 500e6)
+        assert worst["pm_min"]["band"] == 6
+    rows[0]["pm"] = 51
+    for ordered in (rows, rows[::-1]):
+        assert model_bench.extremes(ordered)["pm_min"]["band"] == 1
+    with pytest.raises(model_bench.BenchError):
+        model_bench.extremes([])
+
+
+def test_longest_coldstart_in_both_orders():
+    results = {375e6: {"band": 5, "trim": 4, "locked": 1, "search_fail": 0, "coldstart_us": 1.8},
+               500e6: {"band": 3, "trim": 3, "locked": 0, "search_fail": 1, "coldstart_us": 1.2}}
+    for ordered in (results, dict(reversed(list(results.items())))):
+        fref, result, locked, failed = model_bench.longest_coldstart(ordered)
+        assert fref == 375e6 and result["band"] == 5
+        assert locked == 0 and failed == 1
+
+
+def test_loop_rows_cover_reachable_bands():
+    params = calibration_params()
+    for band in range(8):
+        for n, v in enumerate((0.30, 0.34, 0.40, 0.46, 0.50)):
+            params[f"ring_hz_{band}_{n}"] = 7e9 / 1.25 ** band + 10e9 * (v - 0.40)
+    seen = []
+    rows = model_bench.loop_rows(params, lambda band, fref: seen.append((band, fref)) or 3)
+    # bands reach 8 times the reference only inside 0.30 to 0.50 V (1 GHz of span)
+    for one in rows:
+        low = 7e9 / 1.25 ** one["band"] - 1e9
+        assert low <= 8 * one["fref"] <= low + 2e9
+        assert 0.30 <= one["vctrl"] <= 0.50
+    assert {(one["band"], one["fref"]) for one in rows} == set(seen)
+    assert {one["band"] for one in rows} == {2, 3, 4, 5}
+    assert len(rows) == 8
