@@ -214,12 +214,15 @@ def test_control_model_missing(tmp_path):
 
 
 def test_control_model_output(tmp_path):
-    executable = fake_model(tmp_path, 'echo "$@" > args.txt\necho "band = 4"\necho "trim = 2"\necho "locked = 1"\n'
+    executable = fake_model(tmp_path, 'echo "$@" >> "$(dirname "$0")/args.txt"\necho "band = 4"\necho "trim = 2"\necho "locked = 1"\n'
                                       'echo "search_fail = 0"\necho "coldstart_us = 1.25"\n')
     model = codes.ControlModel(tmp_path / "params.txt", executable)
     result = model.coldstart(437.5e6)
     assert result == {"band": 4, "trim": 2, "locked": 1, "search_fail": 0, "coldstart_us": 1.25}
     assert model.calibrate(5, 375e6) == 2
+    calls = (tmp_path / "args.txt").read_text().splitlines()
+    assert calls[0] == f"--params {tmp_path / 'params.txt'} --fref 437500000 --case coldstart"
+    assert calls[1] == f"--params {tmp_path / 'params.txt'} --fref 375000000 --case calibrate --band 5"
 
 
 def test_control_model_failures(tmp_path):
