@@ -392,6 +392,11 @@ def characterise(folder):
     return params, extra, cpu
 
 
+def parameters(folder):
+    """The parameter dict alone, for benches that run the loop model after their own runs."""
+    return characterise(folder)[0]
+
+
 PARAM_ORDER = (["ring_volts_%d" % n for n in range(len(RING_VOLTS))]
                + ["ring_hz_%d_%d" % (b, n) for b in range(BANDS) for n in range(len(RING_VOLTS))]
                + ["ring_amps_%d" % n for n in range(len(RING_VOLTS))]

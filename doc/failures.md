@@ -123,3 +123,25 @@ The pump bench first measured the current of every code after the preset test, i
 the operating points of those runs did not converge, which voided the whole bench and with it the preset row. The
 current runs now form a bench of their own (`cp_currents`), which no row uses yet, and the preset row is met at
 every corner.
+
+## Model bench
+
+### Ring run stopped at the fast corner
+
+The first ring deck of the model bench carried a TSPC divider on the buffer's divider tap. At the fast corner at
+-40 C every band stopped with a time step too small at a ring node, after warnings of a singular matrix at the
+divider's floating series node. Steps of 1.5 ps got through, at half again the CPU time. The tap now carries the
+divider's eight clock gate fins as transistors with no dynamic node, and the run keeps its 2 ps steps.
+
+### Ring run at longer steps
+
+Steps of 3 and 4 ps stopped the ring run with a time step too small at every corner tried, so the ring runs keep a
+2 ps limit, as the lock bench's do.
+
+### Pump up and down currents at the slow corner
+
+At the slow corner (125 C) the up current of every code exceeds the down current by the same 0.34 uA, 10.3 % of
+the smallest code (model bench, pump deck, operating points at 0.40 V). A difference that does not scale with the
+code is a current of about 0.17 uA flowing onto `vctrl` from outside the pump's sources. Held against code 3, it
+would need about 58 ps of net down pulse a cycle at 437.5 MHz, close to the static phase error of -45.8 ps that the
+lock bench's settling run shows at that corner, with the feedback ahead. Its path has not been found yet.

@@ -1,0 +1,76 @@
+# Loop model and model bench
+
+## Loop model
+
+`model/loop.py` writes the loop as the product of its blocks' transfer functions, with s = j2πf:
+
+| Block | Transfer function |
+|---|---|
+| phase detector and pump | Icp / 2π, in amperes per radian, with Icp the up current of the code at 0.40 V |
+| filter | (R1 + 1/sC1) in parallel with 1/sC2 |
+| regulator | product of 1 / (1 + s/2πp) over its fitted poles p, unity gain at DC; its closed-loop bandwidth as one pole where no pole was fitted |
+| ring | 2πK / s, with K the slope of the band's fitted tuning curve at the operating control voltage |
+| divider | 1/8 |
+| sampling | exp(-sT/2), T the reference period |
+
+The tuning curve of a band is a least-squares cubic through the points where the ring runs (a quadratic with four
+points, none with fewer than three). The closed loop is output phase over reference phase, 8G/(1 + G). Its
+bandwidth is the lowest frequency at which it falls 3 dB below its low-frequency gain, and the phase margin is taken
+at the unity crossing of G.
+
+`Loop.phase_step` and `Loop.settle` give the phase error, feedback edge minus reference edge, at each reference edge
+of a cycle-by-cycle run. The phase detector is tri-state with no dead zone and no reset width. Each pump pulse lasts
+from the first of the two edges to the second, and the filter and regulator are propagated exactly for a constant
+current between events, together with the integral of the ring supply. The feedback phase advances by the tuning
+curve at the mean supply of each step, 32 steps a reference period, and each feedback edge is found by a bracketed
+secant search on the exact propagation. `phase_step(step, cycles)` starts from lock with the reference edges moved earlier by the
+step, so the first error is close to +step. `settle(error, cycles, vctrl, vmid)` starts from a stated phase error
+and filter voltages, with the regulator settled at `vctrl`.
+
+## Model bench
+
+The model bench (`scripts/model_bench.py`, decks in `benches/model/`) characterises the blocks at the corner, writes
+the parameter file into its run folder, and runs the loop model with the codes that the control logic chooses.
+`scripts/characterise.py` holds the characterisation, so that the lock bench can import it.
+
+| Deck | Blocks | Measured |
+|---|---|---|
+| `ring.sp` | ring and buffer from a fixed ring supply, clock outputs at 10 fF and the divider tap at the divider's clock gates | output frequency at `clkp` and ring supply current at 0.30, 0.34, 0.40, 0.46 and 0.50 V, every band |
+| `pump.sp` | current reference, pump and filter, operating points | up and down current of every code at 0.40 V, the three preset taps and the source resistance of the middle one |
+| `ldo.sp` | current reference, regulator and ring in band 3 | gain from control input to ring supply at eight tones from 40 MHz to 1 GHz, ring running |
+| `edges.sp` | phase detector loaded by the pump, two divider stages | reset pulse and delay of the phase detector with aligned inputs, divider clock to output |
+
+The ring run starts from a supply ramp with `uic` and holds each supply point in turn. The first window starts after
+4 ns, once the buffer's self-bias has settled, and each later one after 1 ns at the new supply. A point where the
+output does not swing rail to rail, or shows fewer than two rising edges in its window, is written as 0 Hz. The
+regulator's gain at each tone comes from a Hann-windowed transform over 25 ns that starts 8 ns into the run. Poles
+are fitted to the complex gain one at a time, and a further pole is kept only when it halves the residual and lies
+below 4 GHz; a pole that is not resolved is written 0.
+
+The codes come from the control logic's closed-loop model, `build/rtl/pll_model`. Where it is missing the bench
+fails. The option `--stand-in` replaces it by the same calibration rule in Python (counts over 256 reference cycles
+at the low and high taps, and the code whose design current, 2.8 uA times 1.25 to the code, times the measured gain
+lies nearest 157 uA GHz/V), which serves the script tests and development and is never used by a configuration.
+
+The loop is judged for every band that reaches into 3.0 to 4.0 GHz over the control window, at 375, 437.5 and
+500 MHz wherever the band reaches eight times the reference inside the window, at that control voltage, with the
+code that the calibration chooses for that band and reference.
+
+## Parameter file
+
+One file a corner, `tests/cases/model_params_<corner>.txt`, is written by `make model-params`. Its first line names
+the run. Each further line holds a key and a value in SI units, and readers ignore keys they do not know.
+
+| Key | Meaning |
+|---|---|
+| `ring_volts_N` | ring supply of point N, 0.30, 0.34, 0.40, 0.46 and 0.50 V |
+| `ring_hz_B_N` | output frequency of band B at point N, 0 where the ring does not run |
+| `ring_amps_N` | ring supply current at point N, band 3 |
+| `pump_amps_T` | pump up current of code T at a control voltage of 0.40 V |
+| `pump_mismatch` | largest difference of up and down current over the codes, as a share of their mean |
+| `r1_ohm`, `c1_farad`, `c2_farad` | filter with the corner's scale and wire loads |
+| `preset_ohm`, `tap_volts_0..2` | source resistance of the middle tap, and the three taps |
+| `ldo_bw_hz`, `ldo_pole_1_hz` to `ldo_pole_3_hz` | regulator closed-loop bandwidth with the ring running, and its fitted poles |
+| `pfd_reset_s`, `pfd_delay_s` | phase detector output pulse with aligned inputs, and reference edge to `up` |
+| `div_delay_s` | divider clock to output, both output edges |
+| `vdd_volts`, `temp_c` | the corner |
