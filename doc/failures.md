@@ -140,8 +140,9 @@ Steps of 3 and 4 ps stopped the ring run with a time step too small at every cor
 
 ### Pump up and down currents at the slow corner
 
-At the slow corner (125 C) the up current of every code exceeds the down current by the same 0.34 uA, 10.3 % of
-the smallest code (model bench, pump deck, operating points at 0.40 V). A difference that does not scale with the
-code is a current of about 0.17 uA flowing onto `vctrl` from outside the pump's sources. Held against code 3, it
-would need about 58 ps of net down pulse a cycle at 437.5 MHz, close to the static phase error of -45.8 ps that the
-lock bench's settling run shows at that corner, with the feedback ahead. Its path has not been found yet.
+At the slow corner (125 C) the up current of every code exceeds the down current, by 0.35 uA at code 0 (10.3 % of
+that code) and 0.34 uA at code 3, falling to 0.19 uA at code 7 (model bench, pump deck, operating points at
+0.40 V). A difference that hardly changes over the lower codes points to a current of about 0.17 uA flowing onto
+`vctrl` from outside the pump's sources. Held against code 3 (6.6 uA), it would need about 58 ps of net down pulse
+a cycle at 437.5 MHz, close to the static phase error of -45.8 ps that the lock bench's settling run shows at that
+corner, with the feedback ahead. Its path has not been found yet.
