@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TYPICAL := tt_0p70v_25c
 
-.PHONY: all lock lock-full plots model-params test pytest signoff pending clean
+.PHONY: all lock lock-full plots model-params drift test pytest signoff pending clean
 
 all: lock
 
@@ -43,6 +43,10 @@ model-params:
 		test -s $$run/model_params.txt || { echo "no parameter file from the model bench at $$corner"; exit 1; }; \
 		cp $$run/model_params.txt tests/cases/model_params_$$corner.txt; \
 	done
+
+# codes from a cold start at one temperature end, the loop judged at the other; writes doc/drift.md
+drift:
+	$(PYTHON) scripts/drift.py
 
 test: pytest signoff
 
