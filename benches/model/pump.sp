@@ -53,10 +53,11 @@ foreach code 0 1 2 3 4 5 6 7
   echo "pump_down_$code = $&current"
 end
 
-* taps, pump idle
+* taps, pump idle. vctrl stays on the holding source through 1 Mohm, because with it open no operating
+* point converged at the slow corner at -40 C; the tap moves by under 1 uV
 alter vdn dc = 0
 alter vdnb dc = $&vd
-alter rforce = 1e12
+alter rforce = 1e6
 alter vpreset dc = $&vd
 foreach tap 0 1 2
   alter vsel0 dc = 0
