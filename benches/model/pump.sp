@@ -54,7 +54,7 @@ foreach code 0 1 2 3 4 5 6 7
 end
 
 * taps, pump idle. vctrl stays on the holding source through 1 Mohm, because with it open no operating
-* point converged at the slow corner at -40 C; the tap moves by under 1 uV
+* point converged at the slow corner at -40 C; the outer taps move by about 0.04 mV
 alter vdn dc = 0
 alter vdnb dc = $&vd
 alter rforce = 1e6
