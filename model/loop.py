@@ -221,7 +221,7 @@ class Loop:
         return float(brentq(lambda v: self.curve(v) - target, self.vctrl - span, self.vctrl + span, xtol=1e-12))
 
     def settle(self, error_s, cycles, vctrl_volts, vmid_volts):
-        """Phase error (feedback minus reference, seconds) at each of `cycles` reference edges.
+        """Phase error (nearest feedback edge minus reference edge, seconds) at each of `cycles` reference edges.
 
         The run starts at the first reference edge with the feedback edge error_s later, the filter at the given
         voltages and the regulator settled at vctrl_volts. Pump pulses last from the first of the two edges to the
@@ -261,7 +261,7 @@ class Loop:
         up = down = False
         next_reference = 0.0
 
-        while len(reference_edges) < cycles or len(feedback_edges) < cycles:
+        while len(reference_edges) < cycles or not feedback_edges or feedback_edges[-1] < reference_edges[cycles - 1]:
             if t > (cycles + 2) * self.period:
                 break
             current = self.pump * (int(up) - int(down))
@@ -303,7 +303,14 @@ class Loop:
             phase += gained
             t += duration
 
-        count = min(cycles, len(reference_edges), len(feedback_edges))
-        if count < cycles:
-            raise ParameterError(f"the feedback gave {len(feedback_edges)} edges in {cycles} reference cycles")
-        return np.array(feedback_edges[:count]) - np.array(reference_edges[:count])
+        # each reference edge against the nearest feedback edge, so that a slipped cycle shows as a jump of a period
+        if len(reference_edges) < cycles or not feedback_edges:
+            raise ParameterError(f"the run ended with {len(reference_edges)} reference and {len(feedback_edges)} "
+                                 f"feedback edges")
+        reference = np.array(reference_edges[:cycles])
+        feedback = np.array(feedback_edges)
+        index = np.clip(np.searchsorted(feedback, reference), 1, len(feedback) - 1) if len(feedback) > 1 else \
+            np.zeros(cycles, dtype=int)
+        before = feedback[index - 1] - reference if len(feedback) > 1 else feedback[index] - reference
+        after = feedback[index] - reference
+        return np.where(np.abs(before) <= np.abs(after), before, after)

@@ -113,7 +113,11 @@ class StandIn:
         # preset settling, binary search, neighbour and two calibration windows, then the loop from the middle tap
         middle = loop.need(self.params, "tap_volts_1")
         cycles = 64 + (3 + 1 + 2) * COUNT_WINDOW
-        errors = loop.Loop(self.params, band, trim, fref_hz, vlock).settle(0.0, 800, middle, middle)
+        try:
+            errors = loop.Loop(self.params, band, trim, fref_hz, vlock).settle(0.0, 800, middle, middle)
+        except loop.ParameterError:
+            # the feedback slipped a cycle, so the loop did not lock in the run
+            return {"band": band, "trim": trim, "locked": 0, "search_fail": 0, "coldstart_us": 0.0}
         outside = [n for n, error in enumerate(errors) if abs(error) > LOCK_ERROR]
         settled = outside[-1] + 1 if outside else 0
         if settled >= len(errors):

@@ -222,3 +222,14 @@ def test_settling_from_a_stated_state():
     # started 10 mV high the ring runs fast, so the feedback moves ahead of the reference first
     high = model.settle(0.0, 20, 0.41, 0.41)
     assert high[1] < -10e-12
+
+
+def test_settling_through_slipped_cycles():
+    """Started 50 mV high the ring runs 1.25 GHz fast, slips cycles and still settles."""
+    model = loop.Loop(parameters(ldo_bw=200e6), 3, 3, 437.5e6, 0.40)
+    errors = model.settle(0.0, 1500, 0.45, 0.45)
+    assert len(errors) == 1500
+    # the nearest feedback edge lies within about half a period, feedback periods being unequal while slipping
+    assert np.max(np.abs(errors)) < 0.6 / 437.5e6
+    assert np.max(np.abs(errors[:200])) > 0.4 / 437.5e6
+    assert abs(errors[-1]) < 1e-12

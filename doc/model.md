@@ -18,8 +18,8 @@ points, none with fewer than three). The closed loop is output phase over refere
 bandwidth is the lowest frequency at which it falls 3 dB below its low-frequency gain, and the phase margin is taken
 at the unity crossing of G.
 
-`Loop.phase_step` and `Loop.settle` give the phase error, feedback edge minus reference edge, at each reference edge
-of a cycle-by-cycle run. The phase detector is tri-state with no dead zone and no reset width. Each pump pulse lasts
+`Loop.phase_step` and `Loop.settle` give the phase error, nearest feedback edge minus reference edge, at each
+reference edge of a cycle-by-cycle run. The phase detector is tri-state with no dead zone and no reset width. Each pump pulse lasts
 from the first of the two edges to the second, and the filter and regulator are propagated exactly for a constant
 current between events, together with the integral of the ring supply. The feedback phase advances by the tuning
 curve at the mean supply of each step, 32 steps a reference period, and each feedback edge is found by a bracketed
