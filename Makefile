@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TYPICAL := tt_0p70v_25c
 
-.PHONY: all lock lock-full plots rtl logic test pytest signoff pending clean
+.PHONY: all lock lock-full plots rtl logic model-params drift test pytest signoff pending clean
 
 all: lock
 
@@ -55,6 +55,23 @@ build/rtl/pll_model: $(MODEL) $(RTL) model/pll_model_main.cpp
 
 logic: rtl
 	$(PYTHON) scripts/logic_bench.py
+
+# parameter files of the loop model, one a corner, from the model bench; committed under tests/cases.
+# The bench writes the file before it looks for the control logic's model, so a run that stops there still
+# leaves a whole file.
+CORNERS := tt_0p70v_25c ss_0p665v_125c ff_0p735v_m40c
+model-params: rtl
+	@for corner in $(CORNERS); do \
+		run=build/model_params/$$corner/spec/model/$$corner; \
+		rm -f $$run/model_params.txt; \
+		$(SIGNOFF) sim signoff/pll.toml model --corner $$corner --out build/model_params/$$corner; \
+		test -s $$run/model_params.txt || { echo "no parameter file from the model bench at $$corner"; exit 1; }; \
+		cp $$run/model_params.txt tests/cases/model_params_$$corner.txt; \
+	done
+
+# codes from a cold start at one temperature end, the loop judged at the other; writes doc/drift.md
+drift: rtl
+	$(PYTHON) scripts/drift.py
 
 test: rtl pytest signoff
 

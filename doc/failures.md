@@ -144,3 +144,26 @@ which was removed.
 
 Icarus does not take an unpacked array as a parameter, so the reset test did not compile. The code boundaries of the
 gain calibration are now a function with a case statement.
+
+## Model bench
+
+### Ring run stopped at the fast corner
+
+The first ring deck of the model bench carried a TSPC divider on the buffer's divider tap. At the fast corner at
+-40 C every band stopped with a time step too small at a ring node, after warnings of a singular matrix at the
+divider's floating series node. Steps of 1.5 ps got through, at half again the CPU time. The tap now carries the
+divider's eight clock gate fins as transistors with no dynamic node, and the run keeps its 2 ps steps.
+
+### Ring run at longer steps
+
+Steps of 3 and 4 ps stopped the ring run with a time step too small at every corner tried, so the ring runs keep a
+2 ps limit, as the lock bench's do.
+
+### Pump up and down currents at the slow corner
+
+At the slow corner (125 C) the up current of every code exceeds the down current, by 0.35 uA at code 0 (10.3 % of
+that code) and 0.34 uA at code 3, falling to 0.19 uA at code 7 (model bench, pump deck, operating points at
+0.40 V). A difference that hardly changes over the lower codes points to a current of about 0.17 uA flowing onto
+`vctrl` from outside the pump's sources. Held against code 3 (6.6 uA), it would need about 58 ps of net down pulse
+a cycle at 437.5 MHz, close to the static phase error of -45.8 ps that the lock bench's settling run shows at that
+corner, with the feedback ahead. Its path has not been found yet.
