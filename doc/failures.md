@@ -144,3 +144,26 @@ which was removed.
 
 Icarus does not take an unpacked array as a parameter, so the reset test did not compile. The code boundaries of the
 gain calibration are now a function with a case statement.
+
+## Co-simulated logic in the loop decks
+
+### Logic never reset when the reset was released before the reference started
+
+The first include held `rst_n` low from time 0 and released it at 0.5 ns, before the first reference edge. The
+flip-flops reset only on a falling `rst_n` or on a reference edge while `rst_n` is low, so none of them was ever
+reset. They started at Verilator's initial zeros: `preset` was low and `sel` was 0 during reset, and the lock monitor
+reported lock after 410 ns instead of after four windows (1.29 us). `rst_n` now starts high and falls at 20 to 40 ps.
+
+### Library path and a library that does not load
+
+ngspice does not expand `$ROOT` in the `simulation` parameter of `d_cosim`, and when `dlopen` fails it runs on with
+every output low and exits with 0. The only trace is the line `d_cosim failed to load simulation binary` in the log.
+signoff substitutes `$ROOT` in a deck bench and its includes and voids the run on that line. A script that writes
+its own deck must substitute `$ROOT` itself and fail on that line.
+
+### Transient run twice
+
+The first `logic_loop` deck held `.meas` lines, a `.tran` and a `.control` block with `run`. Under `ngspice -b` the
+`.control` block runs first, and with `.meas` lines in the netlist the `.tran` then runs once more after it, so every
+measure was printed twice and the run took 406 s of CPU, twice that of one run. A deck without `.meas` lines, such as
+the loop decks that write their data with `wrdata`, runs once. The deck now has no `.control` block.

@@ -157,6 +157,50 @@ ports of a top.
 The `d_cosim` shim maps the first node of each vector to its most significant bit, so a deck lists `din` from bit 21
 down to bit 0. `tests/cases/cosim_warm.sp` is an example with every bridge delay set.
 
+### In the loop decks
+
+`benches/lock/logic.sp` places the co-simulated logic in a loop deck. It reads the nets `ref` and `cnt`, and drives
+the code nets of the `pll` top through one kit inverter a bit (`INVx2_ASAP7_75t_L` on `preset`, `INVx1_ASAP7_75t_L`
+on the others), each with a wire load. The output bridge swaps its levels so that the inverter restores the sense.
+The inverters run from the macro supply `vdd`, as the logic does, so the codes follow the supply ramp. The status
+outputs come from a plain bridge and load nothing.
+
+| Net | Direction | Meaning |
+|---|---|---|
+| `ref`, `cnt` | in | reference and count clock, read at `vdd/2` |
+| `vdd` | in | macro supply of the drivers |
+| `band0`..`band2`, `trim0`..`trim2`, `preset`, `sel0`, `sel1`, `en` | out | codes to the blocks (`en` is `ldo_en`) |
+| `lock`, `lol`, `search_fail` | out | status |
+
+| Parameter | Default | Meaning |
+|---|---|---|
+| `band`, `trim` | none, the deck sets them | strap codes on `band_reset` and `trim_reset` |
+| `trst` | 0.5 ns | release of `rst_n` |
+| `vdd`, `wscale` | from the corner | logic level and wire loads |
+
+`warm` is tied high, so the sequencer sets `ldo_en` and clears `preset` on the third rising edge of `ref` after the
+release, and then waits for lock with the strap codes. `rst_n` starts high and falls at 20 to 40 ps, because the
+flip-flops reset only on a falling `rst_n` or on a reference edge, and the release comes before the first reference
+edge. Bridge delays are 1 ps into the logic, 10 ps out of `d_cosim` and 10 ps of ramp out of the bridges.
+
+The library is given as `$ROOT/build/rtl/pll_ctrl_cosim.so`. signoff puts the project root in place of `$ROOT` in
+a deck bench and in the files that it includes. A script that writes its own deck must do the same, because ngspice
+does not expand `$ROOT`. When the library can't be loaded, ngspice runs on with every logic output low and exits
+with 0, and only the line `d_cosim failed to load simulation binary` in the log tells, so every script that runs
+such a deck must fail on that line.
+
+`benches/lock/cnt_model.sp` makes `cnt` for the settling run, where the ring and dividers are in the phase domain
+and only `fb` exists. It divides `fb` by 4 in an XSPICE divider whose delay `cntdelay` (30 ps) stands for the two
+`div2` stages.
+
+When XSPICE devices are present, ngspice lowers `trtol` from 7 to 1 for the whole circuit. At a largest step of
+1 ps this added 7 steps to the 24160 of the `logic_loop` run. `set xtrtol=7` in the `.control` block, before the
+analysis, keeps the default where a run takes larger steps.
+
+`tests/cases/logic_drive.sp` runs the include on stand-in inverters (`tests/test_logic_drive.py`).
+`benches/lock/logic_check.sp` (bench `logic_loop`) runs it on the whole `pll` top on transistors for ten reference
+cycles from a warm start and prints the codes 10 ns after the start and at the end.
+
 ## Bench
 
 The logic bench (`scripts/logic_bench.py`, bench `logic`, also `make logic`) builds the RTL, runs each case on
