@@ -1,8 +1,8 @@
 * control logic in the loop, co-simulated through d_cosim, warm start from the strap codes
 .param trst=0.5n
 
-* reset asserted by a falling edge, because the flip-flops reset only on one or on a reference edge, and released
-* before the first reference edge; warm high, register port idle
+* rst_n falls at 20 ps, because the flip-flops reset only on its falling edge or on a reference edge, and rises at
+* trst, ahead of the first reference edge. warm high, register port idle
 vlogic_rst logic_rstn 0 pwl(0 {vdd} 20p {vdd} 40p 0 {trst} 0 {trst+20p} {vdd})
 vlogic_high logic_high 0 {vdd}
 vlogic_low logic_low 0 0

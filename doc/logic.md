@@ -160,10 +160,10 @@ down to bit 0. `tests/cases/cosim_warm.sp` is an example with every bridge delay
 ### In the loop decks
 
 `benches/lock/logic.sp` places the co-simulated logic in a loop deck. It reads the nets `ref` and `cnt`, and drives
-the code nets of the `pll` top through one kit inverter a bit (`INVx2_ASAP7_75t_L` on `preset`, `INVx1_ASAP7_75t_L`
-on the others), each with a wire load. The output bridge swaps its levels so that the inverter restores the sense.
-The inverters run from the macro supply `vdd`, as the logic does, so the codes follow the supply ramp. The status
-outputs come from a plain bridge and load nothing.
+the code nets of the `pll` top through one kit inverter a bit, each with a wire load: `INVx2_ASAP7_75t_L` on
+`preset`, which switches into about 200 fins of gate, and `INVx1_ASAP7_75t_L` on the others. The output bridge
+swaps its levels so that the inverter restores the sense. The inverters run from the macro supply `vdd`, as the
+logic does, so the codes follow the supply ramp. The status outputs come from a plain bridge and load nothing.
 
 | Net | Direction | Meaning |
 |---|---|---|
@@ -194,8 +194,8 @@ and only `fb` exists. It divides `fb` by 4 in an XSPICE divider whose delay `cnt
 `div2` stages.
 
 When XSPICE devices are present, ngspice lowers `trtol` from 7 to 1 for the whole circuit. At a largest step of
-1 ps this added 7 steps to the 24160 of the `logic_loop` run. `set xtrtol=7` in the `.control` block, before the
-analysis, keeps the default where a run takes larger steps.
+1 ps this added 7 steps to the 24160 of the first `logic_loop` run. `set xtrtol=7` in the `.control` block, before
+the analysis, keeps the default where a run takes larger steps.
 
 `tests/cases/logic_drive.sp` runs the include on stand-in inverters (`tests/test_logic_drive.py`).
 `benches/lock/logic_check.sp` (bench `logic_loop`) runs it on the whole `pll` top on transistors for ten reference
