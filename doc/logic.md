@@ -199,7 +199,10 @@ the analysis, keeps the default where a run takes larger steps.
 
 `tests/cases/logic_drive.sp` runs the include on stand-in inverters (`tests/test_logic_drive.py`).
 `benches/lock/logic_check.sp` (bench `logic_loop`) runs it on the whole `pll` top on transistors for ten reference
-cycles from a warm start and prints the codes 10 ns after the start and at the end.
+cycles from a warm start and prints the codes 10 ns after the start and at the end. At those instants the band
+code read from the three nets lies within 0.1 of the strap at every corner (schematic, `logic_loop` at tt, ss and
+ff). The ring's swing couples into the band nets through the band switches, and an `INVx2_ASAP7_75t_L` driver on
+them changed the reading by less than 0.03.
 
 ## Bench
 
