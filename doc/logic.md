@@ -202,7 +202,7 @@ the analysis, keeps the default where a run takes larger steps.
 cycles from a warm start and prints the codes 10 ns after the start and at the end. At those instants the band
 code read from the three nets lies within 0.1 of the strap at every corner (schematic, `logic_loop` at tt, ss and
 ff). The ring's swing couples into the band nets through the band switches, and an `INVx2_ASAP7_75t_L` driver on
-them changed the reading by less than 0.03.
+them changed the reading by at most 0.04.
 
 ## Bench
 
