@@ -88,7 +88,7 @@ def lock_figures(folder, vdd, divide, cycles):
     return figures, problems
 
 
-def cycle_figures(table, vdd, divide, cycles, threshold, lock_error, capacitors, skip=0, tail=8):
+def cycle_figures(table, vdd, divide, cycles, threshold, lock_error, capacitors, skip=0, tail=8, hold=None):
     """Count and correction over cycles of a short run started near lock, after the first skip cycles.
 
     Each reference edge is paired with its nearest feedback edge (error positive when the feedback lags). The count
@@ -97,6 +97,7 @@ def cycle_figures(table, vdd, divide, cycles, threshold, lock_error, capacitors,
     vmid at successive reference edges, weighted by capacitors (on vctrl, on vmid). A cycle whose error lies at
     least threshold away from lock_error, the static error of the settled loop, is judged: its charge must have the
     sign of that offset, as the pump then works against the error and against the leakage that sets lock_error.
+    With hold given, every error must also lie within hold of lock_error.
     """
     time = table["time"]
     ref = clock.rising_edges(time, table["v(ref)"], vdd / 2)
@@ -122,7 +123,7 @@ def cycle_figures(table, vdd, divide, cycles, threshold, lock_error, capacitors,
     agree = (np.sign(charges) == np.sign(offsets))[judged]
 
     start, stop = ref[-(tail + 1)], ref[-1]
-    return {
+    figures = {
         "count_min": int(counts.min()),
         "count_max": int(counts.max()),
         "count_ok": int(bool(apart) and bool(np.all(counts == divide))),
@@ -133,6 +134,11 @@ def cycle_figures(table, vdd, divide, cycles, threshold, lock_error, capacitors,
         "spur_dbc": clock.sideband_dbc(out, start, stop, tail / (stop - start)),
         "power_mw": -clock.mean_value(time, table["i(vsup)"], start, stop) * vdd * 1e3,
     }
+    if hold is not None:
+        offset = float(np.max(np.abs(errors - lock_error)))
+        figures["hold_max_ps"] = offset * 1e12
+        figures["hold_ok"] = int(bool(apart) and offset <= hold)
+    return figures
 
 
 FORMATS = {

@@ -1,7 +1,8 @@
 * loop settling with the ring, buffer and dividers in the phase domain
 .include stimulus.sp
-.param vstart=0.40 error0=100p tstop=700n
+.param vstart=0.40 error0=100p tstop=700n tmax=5p
 .param vfit=0.40 f0=3.5g f1=0 f2=0 g0=4m g1=0 g2=0
+.param trelease={tref+error0-0.25/fref}
 
 xiref ibias_cp ibias_amp ibias_ldo en vdd 0 iref
 xpfd ref fb up upb dn dnb vdd 0 pfd
@@ -9,13 +10,26 @@ xcp up upb dn dnb vctrl vmid ibias_cp trim0 trim1 trim2 preset sel0 sel1 vdd 0 c
 xlf vctrl vmid 0 lf
 xldo vctrl vreg en ibias_ldo vdd 0 ldo
 
-* phase-domain ring: supply conductance and frequency fitted at this corner, only the feedback edge emitted
+* phase-domain ring: supply conductance and frequency fitted at this corner
 bring vreg 0 i=v(vreg)*(g0+g1*(v(vreg)-vfit)+g2*(v(vreg)-vfit)^2)
-* the phase is counted from the moment the feedback is released
-bphase 0 phase i=time<tref-0.5/fref ? 0 : max(f0+f1*(v(vreg)-vfit)+f2*(v(vreg)-vfit)^2,0)-8*fref
-cphase phase 0 1
-* the feedback is held low until half a cycle before the first reference edge, as the supply comes up
-bfb fbsrc 0 v=time<tref-0.5/fref ? 0 : vdd/2*(1+tanh(20*sin(6.283185307*(fref*(time-tref-error0)+v(phase)/8))))
+
+* feedback frequency in GHz, the reference until release and the fitted ring over 8 after it
+vrelease released 0 pwl(0 0 {trelease} 0 {trelease+10p} 1)
+bfreq fbfreq 0 v=(1-v(released))*fref/1g+v(released)*max(f0+f1*(v(vreg)-vfit)+f2*(v(vreg)-vfit)^2,0)/8g
+
+* the oscillator is an event source, so the time step lands on each feedback edge. Under uic it starts
+* on a rising edge with init_phase at 180 (at 0 it never starts), so tref+error0 must be a whole number of periods for
+* the first feedback edge to come error0 after the first reference edge. It is gated off until a quarter
+* period before that edge, so that the phase detector sees no feedback edge while the supply ramps.
+afbosc fbfreq fbrun fbosc
+.model fbosc d_osc(cntl_array=[0.1 10] freq_array=[0.1g 10g] duty_cycle=0.5 init_phase=180
++ rise_delay=1p fall_delay=1p)
+aenable [released] [fbenable] enadc
+.model enadc adc_bridge(in_low=0.5 in_high=0.5 rise_delay=1p fall_delay=1p)
+afbgate [fbrun fbenable] fbgated fbgate
+.model fbgate d_and(rise_delay=1p fall_delay=1p)
+afbdac [fbgated] [fbsrc] fbdac
+.model fbdac dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1p t_rise={tedge} t_fall={tedge})
 
 * feedback through the same kit inverters as the reference
 xfbdrv1 0 vdrv fbsrc fbb INVx1_ASAP7_75t_L
@@ -31,10 +45,9 @@ cw_vctrl vctrl 0 {1f*wscale}
 cw_vmid vmid 0 {1f*wscale}
 cw_vreg vreg 0 {1f*wscale}
 
-.ic v(vctrl)={vstart} v(vmid)={vstart} v(phase)=0
-* steps above 2 ps stall ngspice at the phase detector's edges
-.options klu
-.tran 1p {tstop} 0 2p uic
+.ic v(vctrl)={vstart} v(vmid)={vstart}
+.options klu method=trap
+.tran 1p {tstop} 0 {tmax} uic
 .control
 run
 set wr_singlescale

@@ -1,0 +1,49 @@
+* regulator, ring, buffer and dividers at a fixed control voltage, as they run in the loop
+.param band=3 vlock=0.40 tramp=1n tstop=8n
+
+vlock vctrl 0 {vlock}
+vsup vdd 0 pwl(0 0 {tramp} {vdd})
+vband0 band0 0 {vdd*(band-2*floor(band/2))}
+vband1 band1 0 {vdd*(floor(band/2)-2*floor(band/4))}
+vband2 band2 0 {vdd*floor(band/4)}
+ven en 0 {vdd}
+
+xiref ibias_cp ibias_amp ibias_ldo en vdd 0 iref
+xldo vctrl vreg en ibias_ldo vdd 0 ldo
+xring vreg band0 band1 band2 ring_out 0 ring
+xbuf ring_out clkp clkn clkdiv vdd 0 buf
+xdiv1 clkdiv d2 d2b vdd 0 div2
+xdiv2 d2 d4 d4b vdd 0 div2
+xdiv3 d4 fb fbb vdd 0 div2
+xdiv4 fb c2 c2b vdd 0 div2
+xdiv5 c2 cnt cntb vdd 0 div2
+
+* phase detector as the feedback's load, reference held low
+xpfd 0 fb up upb dn dnb vdd 0 pfd
+
+cw_vreg vreg 0 {1f*wscale}
+cw_ring ring_out 0 {1f*wscale}
+cw_clkdiv clkdiv 0 {1f*wscale}
+cw_d2 d2 0 {1f*wscale}
+cw_d4 d4 0 {1f*wscale}
+cw_fb fb 0 {1f*wscale}
+cw_c2 c2 0 {1f*wscale}
+cw_cnt cnt 0 {1f*wscale}
+cw_up up 0 {1f*wscale}
+cw_upb upb 0 {1f*wscale}
+cw_dn dn 0 {1f*wscale}
+cw_dnb dnb 0 {1f*wscale}
+cclkp clkp 0 10f
+cclkn clkn 0 10f
+ccnt cnt 0 1f
+
+.ic v(vreg)={vlock} v(ring_out)=0 v(xbuf.a)={vdd/2-vlock/2}
+.options klu
+.tran 1p {tstop} 0 1p uic
+.control
+run
+set wr_singlescale
+set wr_vecnames
+wrdata lockpoint.dat v(clkp) v(vreg)
+rusage all
+.endc

@@ -90,30 +90,53 @@ listed, with its reason, in `signoff/pending`.
 
 The whole loop on transistors needs about 8 ms of CPU for each 1 ps step at typical, so settling from a phase error
 would take well over an hour for each corner. The lock bench (`scripts/lock_bench.py`, decks in `benches/lock/`)
-therefore makes the two runs that the specification allows, and every figure that it prints carries the name of
-its run:
+therefore makes the two runs that the specification allows, with the short characterisation runs that they need,
+and every figure that it prints carries the name of its run:
 
-1. `ring_*`: the ring, buffer and dividers on transistors from a fixed ring supply, for each band at 0.40 V until a
-   band falls below 3.5 GHz, and for the chosen band at 0.34, 0.40 and 0.46 V. The band nearest 3.5 GHz at 0.40 V
-   is chosen, as the band search would choose it, and its frequency and supply conductance are fitted.
-2. `settle_*`: the phase detector, pump, filter, regulator and current reference on transistors, with the ring,
-   buffer and dividers replaced by the phase-domain model fitted in the first step, which emits only the feedback
-   edge. It starts from the 0.40 V tap with the reference 100 ps ahead of the feedback and runs for 320 reference
-   cycles at 2 ps steps.
-3. `cycles_*`: the whole loop on transistors, started at the settled control voltage with the reference 50 ps ahead
-   of the first feedback edge after the supply ramp. Ten cycles let the start-up of the supply and the dividers die
-   out, and the next ten are judged.
+| Prefix | Run | Circuit |
+|---|---|---|
+| `ring_` | ring fit | ring, buffer and the five dividers on transistors from a fixed ring supply |
+| `pump_` | pump current | current reference and pump, up held on into `vctrl` forced at 0.40 V |
+| `settle_` | settling run | phase detector, pump, filter, regulator and current reference on transistors, ring, buffer and dividers in the phase domain |
+| `lockpoint_` | lock point | current reference, regulator, ring, buffer and dividers on transistors at a fixed `vctrl`, the phase detector as load |
+| `cycles_` | transistor run | the whole loop on transistors, started in lock |
+
+The ring fit runs each band at 0.40 V until a band falls below 3.5 GHz and chooses the band nearest 3.5 GHz, as the
+band search would, then runs that band at 0.34 and 0.46 V and fits frequency and supply conductance with
+quadratics. Its frequency is counted over whole periods from 2.5 to 5 ns. The buffer's coupling capacitor starts
+charged to its running level (the slicer at half of `vdd`, the ring output at half of its supply), because its
+self-bias of 300 kOhm and 20 fF would otherwise drift for about 20 ns and hold the frequency 0.2 % high in the first
+4 ns.
+
+The settling run starts from the 0.40 V tap with the reference about 100 ps ahead of the feedback (the run prints
+the start error it got). Its feedback edge comes from an XSPICE controlled digital oscillator, whose frequency is
+the fitted ring frequency over 8, through a `dac_bridge` with 30 ps edges and the same kit inverters as the
+reference. Each edge is an event that the time step lands on, so the run takes steps of up to 5 ps. Its length is
+computed at each corner: six times the slowest time constant of the loop, from the fitted gain, the measured pump
+current and the filter at the corner's spread, then the 32 judged cycles. Six time constants are needed because
+the start from the tap is a frequency error that swings the phase by about 1 ns before it decays.
+
+The lock point is the control voltage at which the transistor regulator, ring, buffer and dividers run at eight
+times the reference. The settled control voltage of the settling run is run first, and the difference from the
+fit's prediction at the settled `vreg` is printed as `lockpoint_fit_error_ppm`. Then the voltage is corrected by
+the fitted gain (`lockpoint_correction_1_mv`, and a second correction if the first leaves more than 100 ppm). The
+frequency is counted from 6 to 12 ns, after the regulator's start-up tail.
+
+The transistor run starts at the lock point, with `vmid` offset from it as in the settling run, `vreg` and the
+buffer's coupling capacitor preset, and the reference placed at the settled phase error from the first feedback
+edge after the supply ramp. Two cycles let the start-up die out and the next ten are judged.
 
 `locked` is 1 only when both runs pass. The settling run must hold exactly one feedback edge in each of its last 32
 reference periods, keep the phase error within 25 ps at every one of them, and move it by no more than 5 ps between
 the first and last eight. In the ten judged cycles of the transistor run, every feedback period must hold exactly 8
-output edges with one feedback edge for each reference edge, and in every cycle whose phase error lies 10 ps or more
-from the settled error of the first run, the next error must lie closer to it. The reference spur and the power
-come from the last eight judged cycles.
+output edges with one feedback edge for each reference edge, every phase error must lie within 25 ps of the settled
+error of the first run (`cycles_hold_max_ps`), and in every cycle whose error lies 10 ps or more from the settled
+error the filter charge must have the sign that pulls it back. The reference spur and the power come from the last
+eight judged cycles. The CPU seconds of every run are printed (`*_cpu_s`) with their sum (`cpu_s`).
 
-The pump code is held at 3 (5.5 uA at typical) until the gain calibration of the control logic exists. Both runs
-start from a supply ramp with `uic`, because no operating point converges with the phase detector's latches and the
-TSPC dividers in one deck.
+The pump code is held at 3 until the gain calibration of the control logic exists. Every run starts from a supply
+ramp with `uic`, because no operating point converges with the phase detector's latches and the TSPC dividers in
+one deck, and at the fast corner not even for the ring, buffer and dividers alone.
 
 ## Layout of the repository
 

@@ -123,3 +123,46 @@ The pump bench first measured the current of every code after the preset test, i
 the operating points of those runs did not converge, which voided the whole bench and with it the preset row. The
 current runs now form a bench of their own (`cp_currents`), which no row uses yet, and the preset row is met at
 every corner.
+
+## Lock bench: ring fit and settling run
+
+### Ring fit without an operating point at the fast corner
+
+The ring fit asked for an operating point of the ring, buffer and three TSPC dividers, which have none of their
+own. At the fast corner it stopped with "timestep too small" before the loop ran. The ring fit now ramps the
+ring supply and `vdd` from zero with `uic`, as the loop runs do.
+
+### Ring fit measured while the buffer bias settled
+
+The ring fit counted five periods within the first 4 ns, while the buffer's self-bias (300 kOhm and 20 fF) was
+still charging its coupling capacitor. At typical, band 3 and 0.40 V, the count gave 3.770 GHz against 3.761 GHz
+once settled, 0.23 % high, which moved the band choice and left the transistor run off the fitted ring. The
+coupling capacitor now starts charged to its running level and the frequency is counted from 2.5 to 5 ns, where it
+is within 0.01 % of its value at 30 ns.
+
+### Regulator start-up tail in the lock-point run
+
+Started at a fixed `vctrl`, the regulator, ring, buffer and dividers still moved their frequency by 0.06 % between
+4 and 8 ns and reached their final value only after about 15 ns, with `vreg` preset. The lock point is counted from
+6 to 12 ns, and the transistor run judges its cycles from about 7 ns on.
+
+### Settling run limited to 5 ps steps
+
+With the feedback edge made an XSPICE event, the settling run still stopped with "timestep too small" when its
+largest step was 8 ps or more: in the kit reference inverter during the supply ramp, at the first feedback edge
+("cause unrecorded"), or at a reference edge, with trap and with gear, and also with gmin or rshunt raised. Gear
+failed at 5 ps as well. The run uses trap with steps up to 5 ps, which costs about 0.75 s of CPU for each ns at
+typical against 2.05 s with the smooth feedback edge at 2 ps.
+
+### Controlled oscillator under uic
+
+Under `uic` the XSPICE `d_osc` ignores its initial phase: at 0 degrees it never starts, and at 90 or 180 degrees it
+starts on a rising edge. The settling deck sets 180 degrees and places the reference so that the first feedback
+edge falls a whole number of reference periods after the start, and the bench prints the start error that the run
+actually got.
+
+### Settling run stopped at its last step
+
+A settling run that ended exactly half a reference period after a reference edge stopped with "timestep too small"
+at its final time, because the reference's falling edge began there. The runs now end a quarter period after the
+last reference edge.
