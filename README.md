@@ -122,9 +122,17 @@ fit's prediction at the settled `vreg` is printed as `lockpoint_fit_error_ppm`. 
 the fitted gain (`lockpoint_correction_1_mv`, and a second correction if the first leaves more than 100 ppm). The
 frequency is counted from 6 to 12 ns, after the regulator's start-up tail.
 
-The transistor run starts at the lock point, with `vmid` offset from it as in the settling run, `vreg` and the
-buffer's coupling capacitor preset, and the reference placed at the settled phase error from the first feedback
-edge after the supply ramp. Two cycles let the start-up die out and the next ten are judged.
+The transistor run starts at the lock point, with `vmid` offset from it as in the settling run and with `vreg` and
+the buffer's coupling capacitor preset. Three runs of the whole loop place it in lock:
+
+1. With the reference held low for 4.5 ns, the first feedback edge after 2 ns is found. The reference will start
+   one period before it, so that its first edge clears the phase detector of the edges that the dividers send
+   during the supply ramp.
+2. The ramp couples charge out of `vctrl`, which then relaxes towards `vmid` through the filter resistor. `vctrl`
+   starts higher by what would be left of that at the first reference edge (`cycles_start_raise_mv`), and a short
+   run measures the phase error at the second reference edge. The reference is moved by its offset from the
+   settled error (`cycles_start_align_ps`).
+3. The judged run: two reference edges let the start-up die out and the next ten cycles are judged.
 
 `locked` is 1 only when both runs pass. The settling run must hold exactly one feedback edge in each of its last 32
 reference periods, keep the phase error within 25 ps at every one of them, and move it by no more than 5 ps between

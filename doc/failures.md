@@ -166,3 +166,20 @@ actually got.
 A settling run that ended exactly half a reference period after a reference edge stopped with "timestep too small"
 at its final time, because the reference's falling edge began there. The runs now end a quarter period after the
 last reference edge.
+
+### Ring fit at 0.34 V in the fast corner's top band
+
+At the fast corner (-40 C) every band runs above 3.35 GHz at 0.40 V, so band 7 is chosen. At 0.34 V that band's
+ring oscillates with only 36 mV of swing around 0.17 V, which the buffer cannot slice, so the fit point at 0.34 V
+had no output edge. The fit points are now 0.37, 0.40 and 0.43 V, which span the settling run's excursion.
+
+### Transistor run pulled out of lock by its own start
+
+With the reference placed at the settled error from the first feedback edge after 2 ns, the transistor run at
+typical started 20 ps from the settled error and then moved to 265 ps. Two things pulled `vctrl` down before the
+first reference edge: the supply ramp couples about 6 mV out of it (it then relaxes towards `vmid` through the
+filter resistor with a time constant of 3.4 ns), and the dividers' start-up edge at 1.47 ns set the phase
+detector's down output, which the first reference edge only cleared, so the next feedback edge held the pump down
+for a whole period. The reference now starts one period earlier, `vctrl` starts higher by the coupled charge that
+would be left at the first reference edge, and a short run aligns the reference to the settled error. At typical
+the judged errors then stay between 19 and 41 ps against a settled error of 20.8 ps.
