@@ -102,8 +102,9 @@ and every figure that it prints carries the name of its run:
 | `cycles_` | transistor run | the whole loop on transistors, started in lock |
 
 The ring fit runs each band at 0.40 V until a band falls below 3.5 GHz and chooses the band nearest 3.5 GHz, as the
-band search would, then runs that band at 0.34 and 0.46 V and fits frequency and supply conductance with
-quadratics. Its frequency is counted over whole periods from 2.5 to 5 ns. The buffer's coupling capacitor starts
+band search would, then runs that band at 0.42 and 0.44 V and fits frequency and supply conductance with
+quadratics. The points lie above the tap because at the fast corner the top band gives no clock at 0.37 V and below,
+and every lock point lies within 10 mV of the tap. Its frequency is counted over whole periods from 2.5 to 5 ns. The buffer's coupling capacitor starts
 charged to its running level (the slicer at half of `vdd`, the ring output at half of its supply), because its
 self-bias of 300 kOhm and 20 fF would otherwise drift for about 20 ns and hold the frequency 0.2 % high in the first
 4 ns.

@@ -170,8 +170,9 @@ last reference edge.
 ### Ring fit at 0.34 V in the fast corner's top band
 
 At the fast corner (-40 C) every band runs above 3.35 GHz at 0.40 V, so band 7 is chosen. At 0.34 V that band's
-ring oscillates with only 36 mV of swing around 0.17 V, which the buffer cannot slice, so the fit point at 0.34 V
-had no output edge. The fit points are now 0.37, 0.40 and 0.43 V, which span the settling run's excursion.
+ring oscillates with only 36 mV of swing around 0.17 V, which the buffer cannot slice, and at 0.37 V the buffer gives
+no edge either. The fit points are now 0.40, 0.42 and 0.44 V, because every lock point found lies within 10 mV of
+the 0.40 V tap. This stays open: the gain calibration counts at the 0.34 V tap, where this band gives no clock.
 
 ### Transistor run pulled out of lock by its own start
 
