@@ -21,9 +21,19 @@ bfreq fbfreq 0 v=(1-v(released))*fref/1g+v(released)*max(f0+f1*(v(vreg)-vfit)+f2
 * on a rising edge with init_phase at 180 (at 0 it never starts), so tref+error0 must be a whole number of periods for
 * the first feedback edge to come error0 after the first reference edge. It is gated off until a quarter
 * period before that edge, so that the phase detector sees no feedback edge while the supply ramps.
-afbosc fbfreq fbrun fbosc
+afbosc fbheld fbrun fbosc
 .model fbosc d_osc(cntl_array=[0.1 10] freq_array=[0.1g 10g] duty_cycle=0.5 init_phase=180
 + rise_delay=1p fall_delay=1p)
+* the frequency is handed on through two holds, the first tracking while the oscillator is high and the
+* second while it is low, because a control input that moves while an edge is due shifts the event by less
+* than the smallest step and ngspice stops with a step too small
+afbclock [fbrun] [fbphase] fbclockdac
+.model fbclockdac dac_bridge(out_low=0 out_high=1 out_undef=0.5 input_load=1e-15 t_rise=1p t_fall=1p)
+bfbmaster 0 fbmaster i=2e11*v(fbphase)*(v(fbfreq)-v(fbmaster))
+cfbmaster fbmaster 0 1
+bfbheld 0 fbheld i=2e11*(1-v(fbphase))*(v(fbmaster)-v(fbheld))
+cfbheld fbheld 0 1
+
 aenable [released] [fbenable] enadc
 .model enadc adc_bridge(in_low=0.5 in_high=0.5 rise_delay=1p fall_delay=1p)
 afbgate [fbrun fbenable] fbgated fbgate
@@ -45,7 +55,7 @@ cw_vctrl vctrl 0 {1f*wscale}
 cw_vmid vmid 0 {1f*wscale}
 cw_vreg vreg 0 {1f*wscale}
 
-.ic v(vctrl)={vstart} v(vmid)={vstart}
+.ic v(vctrl)={vstart} v(vmid)={vstart} v(fbmaster)={fref/1g} v(fbheld)={fref/1g}
 .options klu method=trap
 .tran 1p {tstop} 0 {tmax} uic
 .control

@@ -154,6 +154,14 @@ largest step was 8 ps or more: in the kit reference inverter during the supply r
 failed at 5 ps as well. The run uses trap with steps up to 5 ps, which costs about 0.75 s of CPU for each ns at
 typical against 2.05 s with the smooth feedback edge at 2 ps.
 
+### Controlled oscillator stopped the settling run at the fast corner
+
+At the fast corner the settling run stopped at 16 ns with "timestep too small, cause unrecorded". The `d_osc`
+model computes its next edge again at every call from its control input, so an input that moves while an edge is
+due shifts the event by less than the smallest step the simulator can take. The frequency now reaches the
+oscillator through two holds, the first tracking while the oscillator is high and the second while it is low, so it
+is constant whenever an edge is due. The same run then passed 40 ns and started within 1 ps of its intended error.
+
 ### Controlled oscillator under uic
 
 Under `uic` the XSPICE `d_osc` ignores its initial phase: at 0 degrees it never starts, and at 90 or 180 degrees it
