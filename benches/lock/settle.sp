@@ -56,7 +56,9 @@ cw_vmid vmid 0 {1f*wscale}
 cw_vreg vreg 0 {1f*wscale}
 
 .ic v(vctrl)={vstart} v(vmid)={vstart} v(fbmaster)={fref/1g} v(fbheld)={fref/1g}
-.options klu method=trap
+* 0.01 fF on every node, because the kit inverters' extracted nodes have almost none and stop trap with a step
+* too small at some reference edge when the steps between edges grow to 5 ps
+.options klu method=trap cshunt=1e-17
 .tran 1p {tstop} 0 {tmax} uic
 .control
 run

@@ -151,8 +151,11 @@ Started at a fixed `vctrl`, the regulator, ring, buffer and dividers still moved
 With the feedback edge made an XSPICE event, the settling run still stopped with "timestep too small" when its
 largest step was 8 ps or more: in the kit reference inverter during the supply ramp, at the first feedback edge
 ("cause unrecorded"), or at a reference edge, with trap and with gear, and also with gmin or rshunt raised. Gear
-failed at 5 ps as well. The run uses trap with steps up to 5 ps, which costs about 0.75 s of CPU for each ns at
-typical against 2.05 s with the smooth feedback edge at 2 ps.
+failed at 5 ps as well. With 5 ps the same stop came later, at 14 ns at typical and at 222 ns at the fast corner,
+in an extracted internal node of the kit reference inverter, which has almost no capacitance of its own. A shunt
+of 0.01 fF on every node (`cshunt`) took the typical run past that point. The run uses trap with steps up to 5 ps
+and the shunt, which costs about 0.9 s of CPU for each ns at typical against 2.05 s with the smooth feedback edge
+at 2 ps.
 
 ### Controlled oscillator stopped the settling run at the fast corner
 
