@@ -112,7 +112,8 @@ self-bias of 300 kOhm and 20 fF would otherwise drift for about 20 ns and hold t
 The settling run starts from the 0.40 V tap with the reference about 100 ps ahead of the feedback (the run prints
 the start error it got). Its feedback edge comes from an XSPICE controlled digital oscillator, whose frequency is
 the fitted ring frequency over 8, through a `dac_bridge` with 30 ps edges and the same kit inverters as the
-reference. Each edge is an event that the time step lands on, so the run takes steps of up to 5 ps. The frequency
+reference. Each edge is an event that the time step lands on, so the run takes steps of up to 5 ps, with a shunt
+of 0.01 fF on every node that keeps trap from stopping in the kit inverters' extracted nodes. The frequency
 reaches the oscillator through two holds that track in alternate halves of its period, so it is constant whenever
 an edge is due and changes once a period, half a period to a period after `vreg` moves. Its length is
 computed at each corner: six times the slowest time constant of the loop, from the fitted gain, the measured pump
