@@ -153,7 +153,9 @@ largest step was 8 ps or more: in the kit reference inverter during the supply r
 ("cause unrecorded"), or at a reference edge, with trap and with gear, and also with gmin or rshunt raised. Gear
 failed at 5 ps as well. With 5 ps the same stop came later, at 14 ns at typical and at 222 ns at the fast corner,
 in an extracted internal node of the kit reference inverter, which has almost no capacitance of its own. A shunt
-of 0.01 fF on every node (`cshunt`) took the typical run past that point. The run uses trap with steps up to 5 ps
+of 0.01 fF on every node (`cshunt`) took the typical run past that point and through its 600 ns, but at the fast
+corner the run with the shunt stopped in the same node at 4.6 ns. This stays open at the fast corner; a 2 ps step
+(the old bench's, never reached at that corner) or a driver without extracted nodes are the next things to try. The run uses trap with steps up to 5 ps
 and the shunt, which costs about 0.9 s of CPU for each ns at typical against 2.05 s with the smooth feedback edge
 at 2 ps.
 
