@@ -156,8 +156,8 @@ in an extracted internal node of the kit reference inverter, which has almost no
 of 0.01 fF on every node (`cshunt`) took the typical run past that point and through its 600 ns, but at the fast
 corner the run with the shunt stopped in the same node at 4.6 ns. This stays open at the fast corner; a 2 ps step
 (the old bench's, never reached at that corner) or a driver without extracted nodes are the next things to try. The run uses trap with steps up to 5 ps
-and the shunt, which costs about 0.9 s of CPU for each ns at typical against 2.05 s with the smooth feedback edge
-at 2 ps.
+and the shunt, which cost 1.1 s of CPU for each ns at typical (673 s for 602 ns) against 2.05 s with the smooth feedback
+edge at 2 ps.
 
 ### Controlled oscillator stopped the settling run at the fast corner
 
@@ -196,4 +196,5 @@ filter resistor with a time constant of 3.4 ns), and the dividers' start-up edge
 detector's down output, which the first reference edge only cleared, so the next feedback edge held the pump down
 for a whole period. The reference now starts one period earlier, `vctrl` starts higher by the coupled charge that
 would be left at the first reference edge, and a short run aligns the reference to the settled error. At typical
-the judged errors then stay between 19 and 41 ps against a settled error of 20.8 ps.
+the judged errors then stay between 19.6 and 41.0 ps against a settled error of 21.8 ps. The swing comes from
+about 0.3 mV that `vctrl` still lacks in the first cycles.
