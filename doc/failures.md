@@ -190,3 +190,78 @@ The first `logic_loop` deck held `.meas` lines, a `.tran` and a `.control` block
 `.control` block runs first, and with `.meas` lines in the netlist the `.tran` then runs once more after it, so every
 measure was printed twice and the run took 406 s of CPU, twice that of one run. A deck without `.meas` lines, such as
 the loop decks that write their data with `wrdata`, runs once. The deck now has no `.control` block.
+
+## Lock bench: ring fit and settling run
+
+### Ring fit without an operating point at the fast corner
+
+The ring fit asked for an operating point of the ring, buffer and three TSPC dividers, which have none of their
+own. At the fast corner it stopped with "timestep too small" before the loop ran. The ring fit now ramps the
+ring supply and `vdd` from zero with `uic`, as the loop runs do.
+
+### Ring fit measured while the buffer bias settled
+
+The ring fit counted five periods within the first 4 ns, while the buffer's self-bias (300 kOhm and 20 fF) was
+still charging its coupling capacitor. At typical, band 3 and 0.40 V, the count gave 3.770 GHz against 3.761 GHz
+once settled, 0.23 % high, which moved the band choice and left the transistor run off the fitted ring. The
+coupling capacitor now starts charged to its running level and the frequency is counted from 2.5 to 5 ns, where it
+is within 0.01 % of its value at 30 ns.
+
+### Regulator start-up tail in the lock-point run
+
+Started at a fixed `vctrl`, the regulator, ring, buffer and dividers still moved their frequency by 0.06 % between
+4 and 8 ns and reached their final value only after about 15 ns, with `vreg` preset. The lock point is counted from
+6 to 12 ns, and the transistor run judges its cycles from about 7 ns on.
+
+### Settling run limited to 5 ps steps
+
+With the feedback edge made an XSPICE event, the settling run still stopped with "timestep too small" when its
+largest step was 8 ps or more: in the kit reference inverter during the supply ramp, at the first feedback edge
+("cause unrecorded"), or at a reference edge, with trap and with gear, and also with gmin or rshunt raised. Gear
+failed at 5 ps as well. With 5 ps the same stop came later, at 14 ns at typical and at 222 ns at the fast corner,
+in an extracted internal node of the kit reference inverter, which has almost no capacitance of its own. A shunt
+of 0.01 fF on every node (`cshunt`) took the typical run past that point and through its 600 ns, but at the fast
+corner the run with the shunt stopped in the same node at 4.6 ns. This stays open at the fast corner; a 2 ps step
+(the old bench's, never reached at that corner) or a driver without extracted nodes are the next things to try. The run uses trap with steps up to 5 ps
+and the shunt, which cost 1.1 s of CPU for each ns at typical (673 s for 602 ns) against 2.05 s with the smooth feedback
+edge at 2 ps.
+
+### Controlled oscillator stopped the settling run at the fast corner
+
+At the fast corner the settling run stopped at 16 ns with "timestep too small, cause unrecorded". The `d_osc`
+model computes its next edge again at every call from its control input, so an input that moves while an edge is
+due shifts the event by less than the smallest step the simulator can take. The frequency now reaches the
+oscillator through two holds, the first tracking while the oscillator is high and the second while it is low, so it
+is constant whenever an edge is due. The same run then passed 40 ns and started within 1 ps of its intended error.
+
+### Controlled oscillator under uic
+
+Under `uic` the XSPICE `d_osc` ignores its initial phase: at 0 degrees it never starts, and at 90 or 180 degrees it
+starts on a rising edge. The settling deck sets 180 degrees and places the reference so that the first feedback
+edge falls a whole number of reference periods after the start, and the bench prints the start error that the run
+actually got.
+
+### Settling run stopped at its last step
+
+A settling run that ended exactly half a reference period after a reference edge stopped with "timestep too small"
+at its final time, because the reference's falling edge began there. The runs now end a quarter period after the
+last reference edge.
+
+### Ring fit at 0.34 V in the fast corner's top band
+
+At the fast corner (-40 C) every band runs above 3.35 GHz at 0.40 V, so band 7 is chosen. At 0.34 V that band's
+ring oscillates with only 36 mV of swing around 0.17 V, which the buffer cannot slice, and at 0.37 V the buffer gives
+no edge either. The fit points are now 0.40, 0.42 and 0.44 V, because every lock point found lies within 10 mV of
+the 0.40 V tap. This stays open: the gain calibration counts at the 0.34 V tap, where this band gives no clock.
+
+### Transistor run pulled out of lock by its own start
+
+With the reference placed at the settled error from the first feedback edge after 2 ns, the transistor run at
+typical started 20 ps from the settled error and then moved to 265 ps. Two things pulled `vctrl` down before the
+first reference edge: the supply ramp couples about 6 mV out of it (it then relaxes towards `vmid` through the
+filter resistor with a time constant of 3.4 ns), and the dividers' start-up edge at 1.47 ns set the phase
+detector's down output, which the first reference edge only cleared, so the next feedback edge held the pump down
+for a whole period. The reference now starts one period earlier, `vctrl` starts higher by the coupled charge that
+would be left at the first reference edge, and a short run aligns the reference to the settled error. At typical
+the judged errors then stay between 19.6 and 41.0 ps against a settled error of 21.8 ps. The swing comes from
+about 0.3 mV that `vctrl` still lacks in the first cycles.
