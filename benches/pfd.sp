@@ -1,11 +1,19 @@
-pfd: reset pulse, output alignment, dead zone
-.param dt=0
+pfd: reset pulse, output alignment, pump switch turn-on and dead zone
 .param tper=2.2857n
+.param e0=0.5n
 vdd vdd 0 {vdd}
 
-* clocks through kit inverters; fb leads ref by dt
-vrs refs 0 pulse({vdd} 0 {0.5n+dt} 15p 15p {tper/2} {tper})
-vfs fbs 0 pulse({vdd} 0 0.5n 15p 15p {tper/2} {tper})
+* fb is regular. ref is aligned for three cycles, then leads by 5 ps, lags by 5 ps, leads by
+* 300 ps and lags by 300 ps, one cycle each; both are inverted by kit inverters
+vfs fbs 0 pulse({vdd} 0 {e0} 15p 15p {tper/2} {tper})
+vrs refs 0 pwl(0 {vdd}
++ {e0} {vdd} {e0+15p} 0 {e0+tper/2} 0 {e0+tper/2+15p} {vdd}
++ {e0+tper} {vdd} {e0+tper+15p} 0 {e0+1.5*tper} 0 {e0+1.5*tper+15p} {vdd}
++ {e0+2*tper} {vdd} {e0+2*tper+15p} 0 {e0+2.5*tper} 0 {e0+2.5*tper+15p} {vdd}
++ {e0+3*tper-5p} {vdd} {e0+3*tper+10p} 0 {e0+3.5*tper} 0 {e0+3.5*tper+15p} {vdd}
++ {e0+4*tper+5p} {vdd} {e0+4*tper+20p} 0 {e0+4.5*tper} 0 {e0+4.5*tper+15p} {vdd}
++ {e0+5*tper-300p} {vdd} {e0+5*tper-285p} 0 {e0+5.5*tper} 0 {e0+5.5*tper+15p} {vdd}
++ {e0+6*tper+300p} {vdd} {e0+6*tper+315p} 0 {e0+6.5*tper} 0 {e0+6.5*tper+15p} {vdd})
 xir 0 vdd refs ref INVx2_ASAP7_75t_L
 xif 0 vdd fbs fb INVx2_ASAP7_75t_L
 cwr ref 0 {1f*wscale}
@@ -17,30 +25,35 @@ cw2 upb 0 {1f*wscale}
 cw3 dn 0 {1f*wscale}
 cw4 dnb 0 {1f*wscale}
 
-* pump and filter as load, middle code, preset low
+* pump and filter as load, middle code, preset low; vprobe reads the pump's output current
 ib vdd ibias 10u
-xcp up upb dn dnb vctrl vmid ibias 0 0 vdd 0 0 0 vdd 0 cp
+xcp up upb dn dnb vcp vmid ibias 0 0 vdd 0 0 0 vdd 0 cp
+vprobe vcp vctrl 0
 xlf vctrl vmid 0 lf
+cw5 vctrl 0 {1f*wscale}
+cw6 vmid 0 {1f*wscale}
 .ic v(vctrl)=0.4 v(vmid)=0.4
 
-.tran 0.5p 6n
+.tran 0.5p 15.6n
 .control
 option maxstep=0.5p
-* aligned clocks: reset pulse and alignment
 run
 let hv = 0.5*v(vdd)[0]
 set hv = "$&hv"
-meas tran t_ur when v(up)=$hv rise=1 td=4.9n
-meas tran t_uf when v(up)=$hv fall=1 td=4.9n
-meas tran t_bf when v(upb)=$hv fall=1 td=4.9n
-meas tran t_br when v(upb)=$hv rise=1 td=4.9n
-meas tran t_dr when v(dn)=$hv rise=1 td=4.9n
-meas tran t_df when v(dn)=$hv fall=1 td=4.9n
-meas tran t_ef when v(dnb)=$hv fall=1 td=4.9n
-meas tran t_er when v(dnb)=$hv rise=1 td=4.9n
-meas tran t_a when v(xdut.ua)=$hv rise=1 td=4.9n
-meas tran t_d when v(xdut.da)=$hv rise=1 td=4.9n
-meas tran t_r when v(xdut.rst)=$hv rise=1 td=4.9n
+let ipump = i(vprobe)
+
+* aligned cycle: reset pulse and alignment
+meas tran t_ur when v(up)=$hv rise=1 td=5n
+meas tran t_uf when v(up)=$hv fall=1 td=5n
+meas tran t_bf when v(upb)=$hv fall=1 td=5n
+meas tran t_br when v(upb)=$hv rise=1 td=5n
+meas tran t_dr when v(dn)=$hv rise=1 td=5n
+meas tran t_df when v(dn)=$hv fall=1 td=5n
+meas tran t_ef when v(dnb)=$hv fall=1 td=5n
+meas tran t_er when v(dnb)=$hv rise=1 td=5n
+meas tran t_a when v(xdut.ua)=$hv rise=1 td=5n
+meas tran t_d when v(xdut.da)=$hv rise=1 td=5n
+meas tran t_r when v(xdut.rst)=$hv rise=1 td=5n
 let reset_ps = 0.5*((t_uf - t_ur) + (t_df - t_dr))*1e12
 let delay_ps = (t_r - max(t_a, t_d))*1e12
 let s1 = abs(t_ur - t_bf)
@@ -49,37 +62,34 @@ let s3 = abs(t_dr - t_ef)
 let s4 = abs(t_df - t_er)
 let skew_ps = max(max(s1, s2), max(s3, s4))*1e12
 print reset_ps delay_ps skew_ps
-let sk_up_rise_ps = (t_ur - t_bf)*1e12
-let sk_up_fall_ps = (t_uf - t_br)*1e12
-print sk_up_rise_ps sk_up_fall_ps
 
-* ref leads by 5 ps
-alterparam dt=-5p
-reset
-run
-meas tran p_ur when v(up)=$hv rise=1 td=4.9n
-meas tran p_uf when v(up)=$hv fall=1 td=4.9n
-meas tran p_dr when v(dn)=$hv rise=1 td=4.9n
-meas tran p_df when v(dn)=$hv fall=1 td=4.9n
-meas tran p_umax max v(up) from=4.9n to=5.4n
-let lead_ps = ((p_uf - p_ur) - (p_df - p_dr))*1e12
-set lead = "$&lead_ps"
-let full = p_umax/v(vdd)[0]
-set full = "$&full"
+* switch turn-on: from the switch input crossing half supply until the pump current stays
+* within 10 % of its value 180 to 260 ps later
+meas tran t_on_up when v(up)=$hv rise=1 td=11.5n
+meas tran i_up avg ipump from={t_on_up+180p} to={t_on_up+260p}
+let window = (time gt t_on_up - 20p) & (time lt t_on_up + 180p)
+let off = abs(ipump - i_up) gt 0.1*abs(i_up)
+let up_on_ps = (vecmax(time*window*off) - t_on_up)*1e12
+meas tran t_on_dn when v(dn)=$hv rise=1 td=13.8n
+meas tran i_dn avg ipump from={t_on_dn+180p} to={t_on_dn+260p}
+let window = (time gt t_on_dn - 20p) & (time lt t_on_dn + 180p)
+let off = abs(ipump - i_dn) gt 0.1*abs(i_dn)
+let dn_on_ps = (vecmax(time*window*off) - t_on_dn)*1e12
+let turn_on_ps = max(up_on_ps, dn_on_ps)
+let margin = delay_ps/turn_on_ps
+let i_up_ua = i_up*1e6
+let i_dn_ua = -i_dn*1e6
+print up_on_ps dn_on_ps turn_on_ps margin i_up_ua i_dn_ua
 
-* fb leads by 5 ps
-alterparam dt=5p
-reset
-run
-meas tran q_ur when v(up)=$hv rise=1 td=4.9n
-meas tran q_uf when v(up)=$hv fall=1 td=4.9n
-meas tran q_dr when v(dn)=$hv rise=1 td=4.9n
-meas tran q_df when v(dn)=$hv fall=1 td=4.9n
-let lag_ps = ((q_uf - q_ur) - (q_df - q_dr))*1e12
-let lead_ps = $lead
-let gain_ps = 0.5*(lead_ps - lag_ps)
-let full = $full
-let deadzone_ok = (abs(gain_ps - 5) lt 1.5) & (full gt 0.9)
-print lead_ps lag_ps gain_ps full deadzone_ok
+* dead zone: pump charge of the 5 ps lead and lag cycles against the aligned one, as time at
+* the pump current
+meas tran q_zero integ ipump from=5.0n to=6.6n
+meas tran q_lead integ ipump from=7.3n to=8.9n
+meas tran q_lag integ ipump from=9.6n to=11.2n
+let lead_ps = (q_lead - q_zero)/i_up*1e12
+let lag_ps = (q_zero - q_lag)/(-i_dn)*1e12
+let deadzone_error_pct = max(abs(lead_ps - 5), abs(lag_ps - 5))/5*100
+let zero_charge_ps = q_zero/(0.5*(i_up - i_dn))*1e12
+print lead_ps lag_ps deadzone_error_pct zero_charge_ps
 .endc
 .end

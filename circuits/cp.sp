@@ -122,6 +122,11 @@ mnv vp preset vctrl vss nmos_lvt l=20n nfin=48
 mpm vp presetb vmid vdd pmos_lvt l=20n nfin=48
 mnm vp preset vmid vss nmos_lvt l=20n nfin=48
 
+* vp held at the dummy node while preset is low, so no voltage lies across the off tap gates. the
+* off mtbp2 leaks up to 0.2 uA onto vp at 125 c, which would otherwise reach the filter through them
+mcn vp presetb dummy vss nmos_lvt l=20n nfin=4
+mcp vp preset dummy vdd pmos_lvt l=20n nfin=4
+
 cw1 su vss {0.15f*wscale}
 cw2 sd vss {0.15f*wscale}
 cw3 po vss {0.15f*wscale}

@@ -7,10 +7,15 @@ mra1 rn ua vdd vdd pmos_lvt l=20n nfin=1
 mra2 rn da vdd vdd pmos_lvt l=20n nfin=1
 mra3 rn ua ra vss nmos_lvt l=20n nfin=2
 mra4 ra da vss vss nmos_lvt l=20n nfin=2
-mrd1 r1 rn vdd vdd pmos_lvt l=60n nfin=1
-mrd2 r1 rn vss vss nmos_lvt l=60n nfin=1
-mrd3 r2 r1 vdd vdd pmos_lvt l=60n nfin=1
-mrd4 r2 r1 vss vss nmos_lvt l=60n nfin=1
+mrd1 r1 rn vdd vdd pmos_lvt l=20n nfin=1
+mrd2 r1 rn vss vss nmos_lvt l=20n nfin=1
+* the rising edge passes an nmos with its gate at vdd, which slows as its threshold rises, as the
+* pump's nmos switches do, so the delay follows their turn-on over process and temperature where a
+* chain of plain inverters slows at 125 c and the switches do not. two fins, because r1p is slow
+* and one fin gave 33 ps for each fF of wire on it
+mrp r1 vdd r1p vss nmos_lvt l=20n nfin=2
+mrd3 r2 r1p vdd vdd pmos_lvt l=20n nfin=2
+mrd4 r2 r1p vss vss nmos_lvt l=20n nfin=2
 mrd5 rst r2 vdd vdd pmos_lvt l=20n nfin=2
 mrd6 rst r2 vss vss nmos_lvt l=20n nfin=2
 
@@ -18,6 +23,7 @@ cw1 rn vss {0.15f*wscale}
 cw2 r1 vss {0.15f*wscale}
 cw3 r2 vss {0.15f*wscale}
 cw4 rst vss {0.15f*wscale}
+cw5 r1p vss {0.15f*wscale}
 .ends
 
 .subckt pfd_half clk rst a out outb vdd vss

@@ -123,3 +123,30 @@ The pump bench first measured the current of every code after the preset test, i
 the operating points of those runs did not converge, which voided the whole bench and with it the preset row. The
 current runs now form a bench of their own (`cp_currents`), which no row uses yet, and the preset row is met at
 every corner.
+
+## Tap node leaking onto the filter
+
+The settling run of the lock bench settled with the feedback 45.8 ps early at the slow corner. The leak bench
+(DC, pump idle, `preset` low) showed 164 to 183 nA flowing onto `vctrl` and `vmid` at the slow corner and up to
+309 nA at the fast process at 125 C, all of it through the off preset gates. With `preset` low the tap follower
+is off, and its 96-fin output device `mtbp2`, with its gate near `vdd`, pulled the floating node `vp` to within
+30 to 70 mV of the supply. The four 48-fin gates between `vp` and both ends of R1 then had 0.2 to 0.4 V across
+them. At -40 C the same current is below 0.3 nA, which is why only the hot runs showed it. Two 4-fin switches now
+hold `vp` at the dummy node, which the pump's amplifier keeps at `vctrl`, whenever `preset` is low. The net
+current is now under 0.3 nA at every corner and both temperature ends, and the preset source resistance and hold
+are unchanged.
+
+## Phase detector left out of the leak bench
+
+The leak bench first contained the phase detector with both clocks held low. Its operating point settled with
+`up` and `dn` at 0.37 V, a metastable point of the reset loop, and no nodeset moved it. The pump's switch inputs
+are now held by kit inverters in that DC bench.
+
+## Reset delay slowed at 125 C while the switches did not
+
+The reset delay was a chain of plain inverters (two of them 60 nm long) and ran from 26.9 ps (fast, -40 C) to
+49.6 ps (slow, 125 C). The pump switches' turn-on, which the delay must outlast, hardly moves with temperature
+(14.3 to 23.5 ps, slowest at the slow corner at -40 C), because the switches run with their sources near 0.4 V and
+little gate overdrive. The chain now passes its rising edge through an NMOS with its gate at `vdd`, which slows
+at low temperature as the switches do. A single-fin pass device gave 33 ps of delay for each fF on its output,
+so it has two fins.
