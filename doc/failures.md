@@ -150,3 +150,19 @@ The reset delay was a chain of plain inverters (two of them 60 nm long) and ran 
 little gate overdrive. The chain now passes its rising edge through an NMOS with its gate at `vdd`, which slows
 at low temperature as the switches do. A single-fin pass device gave 33 ps of delay for each fF on its output,
 so it has two fins.
+
+## Pump current bench without an operating point at typical
+
+After the reset delay was changed, two of the twelve runs of the pump current bench (0.50 V and code 3) found no
+operating point at the typical corner. The phase detector's reset loop gives the operating point a metastable
+solution, so convergence depended on small changes anywhere in the deck. The bench now drives the pump's switch
+inputs from kit inverters with the phase detector left out, and every run converges at all three corners.
+
+## Charge of an aligned cycle
+
+With the leak removed, the pump still delivers a net charge in every cycle with the clocks aligned, and the loop
+offsets its phase until the widths of `up` and `dn` cancel it. The pfd bench prints it as time at the pump current
+(`zero_charge_ps`): -17.1 ps at typical, -12.3 ps at the slow corner (125 C) and -22.8 ps at the fast corner
+(-40 C), always toward `dn`. It accounts for the 19.5 ps by which the feedback lags in the settling run at
+typical. It comes from the switches' edges: when `up` and `dn` rise together, `sd` dips by 70 mV and `su` rises by
+40 mV before both settle, and the filter refills `sd` (typical, 25 C). This stays open.
