@@ -265,3 +265,46 @@ for a whole period. The reference now starts one period earlier, `vctrl` starts 
 would be left at the first reference edge, and a short run aligns the reference to the settled error. At typical
 the judged errors then stay between 19.6 and 41.0 ps against a settled error of 21.8 ps. The swing comes from
 about 0.3 mV that `vctrl` still lacks in the first cycles.
+
+## Tap node leaking onto the filter
+
+The settling run of the lock bench settled with the feedback 45.8 ps early at the slow corner. The leak bench
+(DC, pump idle, `preset` low) showed 164 to 183 nA flowing onto `vctrl` and `vmid` at the slow corner and up to
+309 nA at the fast process at 125 C, all of it through the off preset gates. With `preset` low the tap follower
+is off, and its 96-fin output device `mtbp2`, with its gate near `vdd`, pulled the floating node `vp` to within
+30 to 70 mV of the supply. The four 48-fin gates between `vp` and both ends of R1 then had 0.2 to 0.4 V across
+them. At -40 C the same current is below 0.3 nA, which is why only the hot runs showed it. Two 4-fin switches now
+hold `vp` at the dummy node, which the pump's amplifier keeps at `vctrl`, whenever `preset` is low. The net
+current is now under 0.3 nA at every corner and both temperature ends, and the preset source resistance and hold
+are unchanged.
+
+## Phase detector left out of the leak bench
+
+The leak bench first contained the phase detector with both clocks held low. Its operating point settled with
+`up` and `dn` at 0.37 V, a metastable point of the reset loop, and no nodeset moved it. The pump's switch inputs
+are now held by kit inverters in that DC bench.
+
+## Reset delay slowed at 125 C while the switches did not
+
+The reset delay was a chain of plain inverters (two of them 60 nm long) and ran from 26.9 ps (fast, -40 C) to
+49.6 ps (slow, 125 C). The pump switches' turn-on, which the delay must outlast, hardly moves with temperature
+(14.3 to 23.5 ps, slowest at the slow corner at -40 C), because the switches run with their sources near 0.4 V and
+little gate overdrive. The chain now passes its rising edge through an NMOS with its gate at `vdd`, which slows
+at low temperature as the switches do. A single-fin pass device gave 33 ps of delay for each fF on its output,
+so it has two fins.
+
+## Pump current bench without an operating point at typical
+
+After the reset delay was changed, two of the twelve runs of the pump current bench (0.50 V and code 3) found no
+operating point at the typical corner. The phase detector's reset loop gives the operating point a metastable
+solution, so convergence depended on small changes anywhere in the deck. The bench now drives the pump's switch
+inputs from kit inverters with the phase detector left out, and every run converges at all three corners.
+
+## Charge of an aligned cycle
+
+With the leak removed, the pump still delivers a net charge in every cycle with the clocks aligned, and the loop
+offsets its phase until the widths of `up` and `dn` cancel it. The pfd bench prints it as time at the pump current
+(`zero_charge_ps`): -17.1 ps at typical, -12.3 ps at the slow corner (125 C) and -22.8 ps at the fast corner
+(-40 C), always toward `dn`. At typical it is close to the 19.5 ps by which the feedback lags in the settling
+run, which has not been rerun since the leak was removed. It comes from the switches' edges: when `up` and `dn` rise together, `sd` dips by 70 mV and `su` rises by
+40 mV before both settle, and the filter refills `sd` (typical, 25 C). This stays open.
