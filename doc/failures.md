@@ -163,6 +163,7 @@ inputs from kit inverters with the phase detector left out, and every run conver
 With the leak removed, the pump still delivers a net charge in every cycle with the clocks aligned, and the loop
 offsets its phase until the widths of `up` and `dn` cancel it. The pfd bench prints it as time at the pump current
 (`zero_charge_ps`): -17.1 ps at typical, -12.3 ps at the slow corner (125 C) and -22.8 ps at the fast corner
-(-40 C), always toward `dn`. At typical it is close to the 19.5 ps by which the feedback lags in the settling
-run, which has not been rerun since the leak was removed. It comes from the switches' edges: when `up` and `dn` rise together, `sd` dips by 70 mV and `su` rises by
+(-40 C), always toward `dn`. At typical it is close to the 19.5 ps by which the feedback lagged in the settling
+run, which has not been rerun there since the leak was removed. At the slow corner the settling run now settles
+with the feedback 14.7 ps late and a drift of 0.45 ps, against 45.8 ps early before (lock bench, settling run). It comes from the switches' edges: when `up` and `dn` rise together, `sd` dips by 70 mV and `su` rises by
 40 mV before both settle, and the filter refills `sd` (typical, 25 C). This stays open.
