@@ -12,9 +12,9 @@ moff_o vreg enb vss vss nmos_lvt l=20n nfin=8    $ empties the decap within abou
 mbias ibias ibias vss vss nmos_lvt l=40n nfin=2  $ terminates the 10 uA from iref
 
 * gain split, k = 20 / 50 in tail and pair fins
-* with the ring running the three poles stay real for k above 0.13 (ss) to 0.25 (ff at
-* vreg 0.50 V), and the replica pole at 40 GHz or more sets no upper bound. the bandwidth falls
-* as 1/k, so 0.4 leaves a factor 1.6 for replica mismatch and still gives 150 MHz at ss
+* the three poles stay real for k above about 0.27 at ff with vreg at 0.50 V, where the output
+* pole is highest, and the replica pole at 30 GHz or more sets no upper bound. the bandwidth falls
+* as 1/k, so 0.4 leaves a factor 1.5 for replica mismatch
 mtail_m tm ibias vss vss nmos_lvt l=40n nfin=30  $ about 150 uA
 mtail_r tr ibias vss vss nmos_lvt l=40n nfin=20  $ about 100 uA
 
@@ -41,7 +41,7 @@ mrl_n vrep vrep vss vss nmos_lvt l=40n nfin=13   $ the running ring draws 124 to
 mrl_p vss vss vrep vrep pmos_lvt l=40n nfin=13
 
 * decap
-cdec vreg vss {25p*cscale}                       $ output pole 70 to 210 MHz at 0.40 V against 40 to 85 ohm of ring
+cdec vreg vss {15p*cscale}                       $ sets the bandwidth at ss and 0.30 V, where the ring draws least
 
 cw_enb enb vss {0.15f*wscale}
 cw_gate gate vss {0.15f*wscale}

@@ -123,3 +123,26 @@ The pump bench first measured the current of every code after the preset test, i
 the operating points of those runs did not converge, which voided the whole bench and with it the preset row. The
 current runs now form a bench of their own (`cp_currents`), which no row uses yet, and the preset row is met at
 every corner.
+
+## Regulator over the control window, and the crossings
+
+### Regulator rows judged at 0.40 V alone
+
+The regulator rows read the 0.40 V segment of the ldo bench, while the loop may lock anywhere from 0.30 to
+0.50 V. The segments at 0.30 and 0.50 V carried control tones only, and the supply tones and the 10 mV supply
+step sat in the 0.40 V segment. At the slow corner the bandwidth at 0.30 V was 100.05 MHz, taken against the
+40 MHz tone. Each of the three segments now carries both sets of tones and its own supply step, and the rows take
+the least bandwidth and the greatest peaking and rejection over the three points. The ring draws least current at
+0.30 V, so the output pole is lowest there, and the bandwidth goes as that pole over k. The decap was cut from
+25 to 15 pF, which gives 132 MHz at the slow corner and 0.30 V. A cut in k would have bought the same bandwidth
+at a smaller margin against complex poles at the fast corner and 0.50 V, because the bound on k rises only as the
+square root of the output pole.
+
+### Settling of a control step read as a tone
+
+Measured with a plain rectangular window 8 ns after the 100 mV control step, the 0.30 V segment at the slow
+corner read -1.15 dB at the 20 MHz tone and a supply rejection of -30.9 dB at 60 MHz. With the supply tones cut to
+a third, the 60 MHz reading stayed near 80 uV, so it did not come from the supply. It was the slow part of the
+settling after the step leaking into the lowest bins. The tone windows now carry a Hann window, under which tones
+two bins apart stay orthogonal. The 0.40 V figures moved by less than 1 %, and at 0.30 V the same circuit reads
+82 MHz against its 20 MHz gain.
