@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TYPICAL := tt_0p70v_25c
 
-.PHONY: all lock lock-full plots test pytest signoff pending clean
+.PHONY: all lock lock-full plots crossings test pytest signoff pending clean
 
 all: lock
 
@@ -30,6 +30,10 @@ plots:
 	$(PYTHON) scripts/plot_lock.py $(LOCK_RUN)/settle.dat --vdd 0.70 \
 		--run "lock bench settling run, $(TYPICAL), phase-domain ring on transistor pump and regulator" \
 		--output doc/lock_transient.png
+
+# shortest bench of each block at the corner crossings, two simulations at a time; writes doc/crossings.rst
+crossings:
+	$(PYTHON) scripts/crossings.py --jobs 2 --signoff $(SIGNOFF) --output doc/crossings.rst
 
 test: pytest signoff
 
