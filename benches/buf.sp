@@ -158,6 +158,14 @@ print power_uw
 print cin_ff
 let in_duty_pct = mid_in_duty_pct
 print in_duty_pct
+
+* worst of the two outputs at the nominal input
+let swing_min_pct = swing_p_pct*(swing_p_pct le swing_n_pct) + swing_n_pct*(swing_n_pct lt swing_p_pct)
+let dep = abs(duty_p_pct - 50)
+let den = abs(duty_n_pct - 50)
+let duty_error_pct = dep*(dep ge den) + den*(den gt dep)
+print swing_min_pct
+print duty_error_pct
 foreach case high low fast
   print {$case}_f_ghz
   print {$case}_duty_p_pct

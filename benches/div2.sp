@@ -32,7 +32,10 @@ foreach f 6e9 300e6
   let tstart = 16/$f
   let tstop = tstart + 32/$f
   set tstop = "$&tstop"
-  let tstep = 0.5e-12*(6e9/$f)^0.25
+  let tstep = 0.5e-12*(6e9/$f)^0.5
+  if tstep > 2e-12
+    let tstep = 2e-12
+  end
   set tstep = "$&tstep"
   tran $tstep $tstop 0 $tstep uic
   let ok = 1

@@ -53,18 +53,18 @@ print startup_ns
 print power_uw
 print ramp_i_cp_ua
 
-* compliance: shift the amp output to 0.25 V and 0.40 V
+* compliance: shift the amp output to 0.25 V and 0.40 V, 60 ns each
 let vlow = 0.25 - vdiode
 let vhigh = 0.40 - vdiode
 set vlow = "$&vlow"
 set vhigh = "$&vhigh"
 set inom = "$&iamp"
 alter vmamp dc = $vlow
-run
+tran 5p 60n
 meas tran ilow find i(vmamp) at=59n
 set ilow = "$&ilow"
 alter vmamp dc = $vhigh
-run
+tran 5p 60n
 meas tran ihigh find i(vmamp) at=59n
 let compliance_pct = 100*($ilow - ihigh)/$inom
 print compliance_pct
