@@ -1,6 +1,7 @@
 import argparse
 import os
 import re
+import shutil
 import subprocess
 import sys
 import threading
@@ -94,23 +95,44 @@ def parse_output(bench, text):
 
 
 def run_case(bench, case, folder, signoff="signoff"):
-    folder.mkdir(parents=True, exist_ok=True)
+    """Runs one bench at one case, and leaves its output and CPU time in the folder."""
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
     command = [signoff, "sim", CONFIG, bench, "--corner", case.corner, "--out", str(folder / "run")]
     for item in case.at:
         command += ["--at", item]
-    log = folder / "sim.txt"
-    with open(log, "w") as handle:
+    with open(folder / "sim.txt", "w") as handle:
         process = subprocess.Popen(command, stdout=handle, stderr=subprocess.STDOUT)
         _, status, usage = os.wait4(process.pid, 0)
-    process.returncode = os.waitstatus_to_exitcode(status)
-    outcome = Outcome(bench, case.name, process.returncode, cpu_s=usage.ru_utime + usage.ru_stime)
+    code = os.waitstatus_to_exitcode(status)
+    (folder / "exit.txt").write_text(f"{code} {usage.ru_utime + usage.ru_stime:.1f}\n")
+    return load_case(bench, case.name, folder)
+
+
+def load_case(bench, case, folder):
+    code, cpu = (folder / "exit.txt").read_text().split()
+    outcome = Outcome(bench, case, int(code), cpu_s=float(cpu))
     try:
-        outcome.fault, outcome.figures, outcome.rows = parse_output(bench, log.read_text())
+        outcome.fault, outcome.figures, outcome.rows = parse_output(bench, (folder / "sim.txt").read_text())
     except OutputError as error:
         outcome.fault = str(error)
-    if not outcome.fault and process.returncode and all(row.met for row in outcome.rows):
-        outcome.fault = f"signoff sim exited with {process.returncode} and no missed row"
+    if not outcome.fault and outcome.code and all(row.met for row in outcome.rows):
+        outcome.fault = f"signoff sim exited with {outcome.code} and no missed row"
     return outcome
+
+
+def collect(folder):
+    """Every finished case under the folder; a case that was started and never finished is a failed run."""
+    outcomes = []
+    for bench, _ in BENCHES:
+        for case in CASES:
+            place = folder / bench / case.name
+            if (place / "exit.txt").exists():
+                outcomes.append(load_case(bench, case.name, place))
+            elif place.exists():
+                outcomes.append(Outcome(bench, case.name, -1, fault="the run did not finish"))
+    return outcomes
 
 
 def limit_of(result):
@@ -187,37 +209,46 @@ def render(outcomes, cases=CASES, benches=BENCHES):
 def main(argv=None):
     parser = argparse.ArgumentParser()
     parser.add_argument("--jobs", type=int, default=2)
+    parser.add_argument("--bench", action="append", help="run these benches alone; the others keep their last runs")
+    parser.add_argument("--render-only", action="store_true", help="write the document from the runs in the folder")
     parser.add_argument("--folder", default="build/crossings")
     parser.add_argument("--output", default="doc/crossings.rst")
     parser.add_argument("--signoff", default="signoff")
     args = parser.parse_args(argv)
+    folder = Path(args.folder)
+    names = [bench for bench, _ in BENCHES]
+    if unknown := set(args.bench or []) - set(names):
+        parser.error(f"no bench {', '.join(sorted(unknown))}; the benches are {', '.join(names)}")
 
-    # longest testbench first, so that two jobs finish together
-    order = [(bench, case) for bench, _ in BENCHES for case in CASES]
-    order.sort(key=lambda item: item[0] != "vco")
-    outcomes = []
-    lock = threading.Lock()
+    if not args.render_only:
+        chosen = args.bench or names
+        if not args.bench and folder.exists():
+            shutil.rmtree(folder)
 
-    def worker():
-        while True:
-            with lock:
-                if not order:
-                    return
-                bench, case = order.pop(0)
-            started = time.time()
-            outcome = run_case(bench, case, Path(args.folder) / bench / case.name, args.signoff)
-            with lock:
-                outcomes.append(outcome)
+        # longest bench first, so that the jobs finish together
+        order = [(bench, case) for bench in sorted(chosen, key=lambda name: name != "vco") for case in CASES]
+        lock = threading.Lock()
+
+        def worker():
+            while True:
+                with lock:
+                    if not order:
+                        return
+                    bench, case = order.pop(0)
+                started = time.time()
+                outcome = run_case(bench, case, folder / bench / case.name, args.signoff)
                 state = "failed" if outcome.fault else f"{sum(not row.met for row in outcome.rows)} missed"
-                print(f"{bench} {case.name}: {state}, {outcome.cpu_s:.0f} s CPU, "
-                      f"{time.time() - started:.0f} s", flush=True)
+                with lock:
+                    print(f"{bench} {case.name}: {state}, {outcome.cpu_s:.0f} s CPU, "
+                          f"{time.time() - started:.0f} s", flush=True)
 
-    threads = [threading.Thread(target=worker) for _ in range(max(1, args.jobs))]
-    for thread in threads:
-        thread.start()
-    for thread in threads:
-        thread.join()
+        threads = [threading.Thread(target=worker) for _ in range(max(1, args.jobs))]
+        for thread in threads:
+            thread.start()
+        for thread in threads:
+            thread.join()
 
+    outcomes = collect(folder)
     Path(args.output).write_text(render(outcomes) + "\n")
     faults = [outcome for outcome in outcomes if outcome.fault]
     for outcome in faults:

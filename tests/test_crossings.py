@@ -82,3 +82,36 @@ def test_render_lists_misses_and_failures():
         assert f"{bench} (" in text
     missing = len(crossings.BENCHES) * len(crossings.CASES) - 3
     assert text.count("     - not run\n") == 2 * missing
+
+
+def test_collect_and_render_only(tmp_path):
+    folder = tmp_path / "runs"
+    done = folder / "ldo" / "slow_cold"
+    done.mkdir(parents=True)
+    (done / "sim.txt").write_text((CASES / "ldo_missed.txt").read_text())
+    (done / "exit.txt").write_text("1 151.5\n")
+    (folder / "iref" / "fast_hot_low").mkdir(parents=True)
+
+    outcomes = crossings.collect(folder)
+    assert [(outcome.bench, outcome.case) for outcome in outcomes] == [("ldo", "slow_cold"), ("iref", "fast_hot_low")]
+    assert outcomes[0].fault == "" and outcomes[0].cpu_s == 151.5
+    assert outcomes[1].fault == "the run did not finish"
+
+    output = tmp_path / "crossings.rst"
+    code = crossings.main(["--render-only", "--folder", str(folder), "--output", str(output)])
+    assert code == 1
+    text = output.read_text()
+    assert "- Run failed: iref in fast_hot_low: the run did not finish" in text
+    assert "- Missed: ``reg_peaking`` in slow_cold (ldo)" in text
+
+
+def test_nonzero_exit_with_every_row_met_is_a_failure(tmp_path):
+    (tmp_path / "sim.txt").write_text((CASES / "ldo_met.txt").read_text())
+    (tmp_path / "exit.txt").write_text("1 10.0\n")
+    outcome = crossings.load_case("ldo", "slow_cold", tmp_path)
+    assert outcome.fault == "signoff sim exited with 1 and no missed row"
+
+
+def test_unknown_bench_is_refused(tmp_path):
+    with pytest.raises(SystemExit):
+        crossings.main(["--bench", "nokit", "--folder", str(tmp_path), "--output", str(tmp_path / "x.rst")])
