@@ -90,7 +90,8 @@ def parse_output(bench, text):
         figures = re.findall(r"(?:^|, )[\w.]+=(?:-?[\d.]+(?:e[-+]?\d+)?|none)", summary)
         if not figures or len(figures) != summary.count("="):
             return summary, 0, rows
-        count += len(figures)
+        more = re.search(r" and (\d+) more$", summary)
+        count += len(figures) + (int(more.group(1)) if more else 0)
     return "", count, rows
 
 

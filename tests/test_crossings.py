@@ -43,6 +43,11 @@ def test_bench_without_rows():
     assert (fault, figures, rows) == ("", 3, [])
 
 
+def test_figures_left_off_the_summary_are_counted():
+    text = "vco tt_0p70v_25c: f_b0_300mv_ghz=1.2, tband=3.0e-09..1.4e-08 and 36 more\nNot a sign-off.\n"
+    assert crossings.parse_output("vco", text) == ("", 38, [])
+
+
 def test_summary_of_another_bench_is_not_taken():
     with pytest.raises(crossings.OutputError):
         parse("ldo_met.txt", "cp")
