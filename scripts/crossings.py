@@ -74,6 +74,8 @@ ROW_LINE = re.compile(r"^row (\S+), ([^:]+): (.*)$")
 def parse_output(bench, text):
     """The run's fault, its count of figures and its rows, from what 'signoff sim' printed for one bench."""
     lines = text.rstrip().splitlines()
+    if refusal := [line for line in lines if line.startswith("SIGNOFF ERROR")]:
+        return refusal[0], 0, []
     if not lines or not lines[-1].startswith("Not a sign-off."):
         raise OutputError(f"the output of signoff sim for bench {bench} stops before its last line")
     summaries = []

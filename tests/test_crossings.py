@@ -5,6 +5,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "crossings"
+FIXTURES = ROOT / "tests" / "fixtures" / "crossings"
 sys.path.insert(0, str(ROOT / "scripts"))
 
 import crossings  # noqa: E402
@@ -120,3 +121,9 @@ def test_nonzero_exit_with_every_row_met_is_a_failure(tmp_path):
 def test_unknown_bench_is_refused(tmp_path):
     with pytest.raises(SystemExit):
         crossings.main(["--bench", "nokit", "--folder", str(tmp_path), "--output", str(tmp_path / "x.rst")])
+
+
+def test_refused_run_keeps_the_reason():
+    fault, figures, rows = crossings.parse_output("vco", (FIXTURES / "vco_refused.txt").read_text())
+    assert fault.startswith("SIGNOFF ERROR: the deck of bench vco never uses {cscale}")
+    assert (figures, rows) == (0, [])
