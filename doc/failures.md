@@ -146,3 +146,25 @@ a third, the 60 MHz reading stayed near 80 uV, so it did not come from the suppl
 settling after the step leaking into the lowest bins. The tone windows now carry a Hann window, under which tones
 two bins apart stay orthogonal. The 0.40 V figures moved by less than 1 %, and at 0.30 V the same circuit reads
 82 MHz against its 20 MHz gain.
+
+### Reference current at the crossings
+
+The reference sets n Vt ln 8 across its resistor, so its current rises with temperature and falls as the resistor
+grows. The sign-off corners pair 125 C with resistors 20 % high and -40 C with resistors 20 % low, and the two
+cancel: the pump's branch carries 9.9 to 11.4 uA there. At the crossings it carries 6.4 uA (ss, -40 C) and
+17.2 uA (ff, 125 C, 0.665 V), outside the 8 to 13 uA of its own row (`make crossings`, schematic). The pump
+current and the regulator's amplifier current follow it. Holding it inside the window needs a share of current
+that falls with temperature in the reference, which moves every consumer's bias, so it was not done here and the
+two cases stay listed as misses.
+
+### Regulator bandwidth cold at the slow corner
+
+At the slow corner and -40 C the ring draws only 154 uA at 0.30 V, and the regulator's bandwidth there is
+101.1 MHz against the 100 MHz of its row (`make crossings`, schematic). The row is met with 1 % to spare.
+
+### Passives crossings refused
+
+`signoff sim` with `--at rscale=0.8 --at cscale=0.8` refuses every bench with "the deck of bench ... never uses
+{cscale}, which this row or its corners set". The designed resistors and capacitors sit in the cells, and the tool
+reads the bench deck alone, so the two cases of passives against transistors are listed as failed runs in
+`doc/crossings.rst`.
