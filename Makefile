@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TYPICAL := tt_0p70v_25c
 
-.PHONY: all lock lock-full plots rtl logic model-params drift test pytest signoff pending clean
+.PHONY: all lock lock-full plots rtl logic model-params drift crossings test pytest signoff pending clean
 
 all: lock
 
@@ -72,6 +72,10 @@ model-params: rtl
 # codes from a cold start at one temperature end, the loop judged at the other; writes doc/drift.md
 drift: rtl
 	$(PYTHON) scripts/drift.py
+
+# shortest bench of each block at the corner crossings, two simulations at a time; writes doc/crossings.rst
+crossings:
+	$(PYTHON) scripts/crossings.py --jobs 2 --signoff $(SIGNOFF) --output doc/crossings.rst
 
 test: rtl pytest signoff
 

@@ -309,3 +309,48 @@ offsets its phase until the widths of `up` and `dn` cancel it. The pfd bench pri
 run, which has not been rerun there since the leak was removed. At the slow corner the settling run now settles
 with the feedback 14.7 ps late and a drift of 0.45 ps, against 45.8 ps early before (lock bench, settling run). It comes from the switches' edges: when `up` and `dn` rise together, `sd` dips by 70 mV and `su` rises by
 40 mV before both settle, and the filter refills `sd` (typical, 25 C). This stays open.
+
+## Regulator over the control window, and the crossings
+
+### Regulator rows judged at 0.40 V alone
+
+The regulator rows read the 0.40 V segment of the ldo bench, while the loop may lock anywhere from 0.30 to
+0.50 V. The segments at 0.30 and 0.50 V carried control tones only, and the supply tones and the 10 mV supply
+step sat in the 0.40 V segment. At the slow corner the bandwidth at 0.30 V was 100.05 MHz, taken against the
+40 MHz tone. Each of the three segments now carries both sets of tones and its own supply step, and the rows take
+the least bandwidth and the greatest peaking and rejection over the three points. The ring draws least current at
+0.30 V, so the output pole is lowest there, and the bandwidth goes as that pole over k. The decap was cut from
+25 to 15 pF, which gives 132 MHz at the slow corner and 0.30 V. A cut in k would have bought the same bandwidth
+at a smaller margin against complex poles at the fast corner and 0.50 V, because the bound on k rises only as the
+square root of the output pole.
+
+### Settling of a control step read as a tone
+
+Measured with a plain rectangular window 8 ns after the 100 mV control step, the 0.30 V segment at the slow
+corner read -1.15 dB at the 20 MHz tone and a supply rejection of -30.9 dB at 60 MHz. With the supply tones cut to
+a third, the 60 MHz reading stayed near 80 uV, so it did not come from the supply. It was the slow part of the
+settling after the step leaking into the lowest bins. The tone windows now carry a Hann window, under which tones
+two bins apart stay orthogonal. The 0.40 V figures moved by less than 1 %, and at 0.30 V the same circuit reads
+82 MHz against its 20 MHz gain.
+
+### Reference current at the crossings
+
+The reference sets n Vt ln 8 across its resistor, so its current rises with temperature and falls as the resistor
+grows. The sign-off corners pair 125 C with resistors 20 % high and -40 C with resistors 20 % low, and the two
+cancel: the pump's branch carries 9.9 to 11.4 uA there. At the crossings it carries 6.4 uA (ss, -40 C) and
+17.2 uA (ff, 125 C, 0.665 V), outside the 8 to 13 uA of its own row (`make crossings`, schematic). The pump
+current and the regulator's amplifier current follow it. Holding it inside the window needs a share of current
+that falls with temperature in the reference, which moves every consumer's bias, so it was not done here and the
+two cases stay listed as misses.
+
+### Regulator bandwidth cold at the slow corner
+
+At the slow corner and -40 C the ring draws only 154 uA at 0.30 V, and the regulator's bandwidth there is
+101.1 MHz against the 100 MHz of its row (`make crossings`, schematic). The row is met with 1 % to spare.
+
+### Passives crossings refused
+
+`signoff sim` with `--at rscale=0.8 --at cscale=0.8` refuses every bench with "the deck of bench ... never uses
+{cscale}, which this row or its corners set". The designed resistors and capacitors sit in the cells, and the tool
+reads the bench deck alone, so the two cases of passives against transistors are listed as failed runs in
+`doc/crossings.rst`.
