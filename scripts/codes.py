@@ -28,7 +28,7 @@ def parse_output(text, needed):
     values = {}
     for line in text.splitlines():
         found = re.fullmatch(r"\s*(\w+)\s*=\s*(\S+)\s*", line)
-        if found:
+        if found and found.group(1) != "case":
             try:
                 values[found.group(1)] = float(found.group(2))
             except ValueError:
