@@ -7,8 +7,22 @@ rs rs vss {6k*rscale} $ 10 uA typical, and the current goes as 1/r
 mpa vn pb vdd vdd pmos_lvt l=80n nfin=16 $ long for output resistance, vsg near 0.3 V
 mpb pb pb vdd vdd pmos_lvt l=80n nfin=16 $ same as mpa
 
-* outputs
-mpcp ibias_cp pb vdd vdd pmos_lvt l=80n nfin=16 $ 1:1 copy of mpb
+* gate-source voltage over a resistor
+* mvgs runs from a copy of the core current, so its vgs needs no loop of its own to start.
+* mfol closes a local loop that holds that vgs across rc.
+mpv vg_d pb vdd vdd pmos_lvt l=80n nfin=4 $ 2.5 uA, the current enters vgs only through its log
+mvgs vg_d vg vss vss nmos_lvt l=40n nfin=96 $ deep weak inversion, vgs 0.17 V typical, falling 0.5 mV/K
+rc vg vss {54k*rscale} $ same type as rs, 3.1 uA typical
+mfol ctat vg_d vg vss nmos_lvt l=40n nfin=8 $ vds still 0.14 V at the slow corner, -40 C
+mpc ctat ctat vdd vdd pmos_lvt l=80n nfin=8 $ half of mpcc, to save current
+
+* pump branch
+* the ctat part outweighs the ptat part a little, so the sum falls about 6 % from -40 to 125 C
+* and offsets the rise of the pump's own mirrors over the same range.
+mpcp ibias_cp pb vdd vdd pmos_lvt l=80n nfin=6 $ 6/16 of the core, 3.8 uA typical
+mpcc ibias_cp ctat vdd vdd pmos_lvt l=80n nfin=16 $ 2x mpc, 6.2 uA typical
+
+* other outputs
 mpamp ibias_amp pb vdd vdd pmos_lvt l=80n nfin=16 $ 1:1 copy of mpb
 mpldo ibias_ldo pb vdd vdd pmos_lvt l=80n nfin=16 $ 1:1 copy of mpb
 
@@ -17,6 +31,8 @@ mie enb en vss vss nmos_lvt l=20n nfin=1 $ minimum
 mip enb en vdd vdd pmos_lvt l=20n nfin=1 $ minimum
 mdp pb en vdd vdd pmos_lvt l=20n nfin=2 $ holds the mirrors off
 mdn vn enb vss vss nmos_lvt l=20n nfin=2 $ holds the core off
+mdg vg_d enb vss vss nmos_lvt l=20n nfin=1 $ keeps mfol off
+mdc ctat en vdd vdd pmos_lvt l=20n nfin=1 $ holds mpc and mpcc off
 
 * start-up
 * mup is a permanent pull-up while enabled. msense must outrun it at every corner,
@@ -31,4 +47,7 @@ cw2 pb vss {0.15f*wscale}
 cw3 rs vss {0.15f*wscale}
 cw4 ns vss {0.15f*wscale}
 cw5 enb vss {0.15f*wscale}
+cw6 vg_d vss {0.15f*wscale}
+cw7 vg vss {0.15f*wscale}
+cw8 ctat vss {0.15f*wscale}
 .ends
