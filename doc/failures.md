@@ -167,3 +167,33 @@ that code) and 0.34 uA at code 3, falling to 0.19 uA at code 7 (model bench, pum
 `vctrl` from outside the pump's sources. Held against code 3 (6.6 uA), it would need about 58 ps of net down pulse
 a cycle at 437.5 MHz, close to the static phase error of -45.8 ps that the lock bench's settling run shows at that
 corner, with the feedback ahead. Its path has not been found yet.
+
+## Reference
+
+### Pump current proportional to absolute temperature
+
+The beta multiplier's current is n VT ln 8 / R, so with the calibration normalising the ring's gain alone the pump
+current times R1 at code 3 came out 1.45 times its typical value at the slow corner and 0.79 times at the fast
+corner (model bench, schematic). The model bench then gave a greatest bandwidth of 25.6 MHz at the slow corner
+(band 3, trim 6, 500 MHz reference) and a least bandwidth of 7.74 MHz at the fast corner (band 3, trim 0, 375 MHz).
+The pump branch now adds a gate-source voltage over a resistor of the same type to part of the core current. The
+gate-source voltage comes from a wide device run from a copy of the core current, so the new branch has no second
+stable state and needs no start-up of its own. The regulator and amplifier branches keep the core current.
+
+### Pump mirrors rise with temperature
+
+A pump branch current made flat with temperature still left the pump current times R1 at 1.10 times typical at the
+slow corner and 1.16 times at the fast process at 125 C, because the pump's own mirrors give about 12 % more
+current at 125 C than at 25 C for the same input (pump deck of the model bench at the temperature ends). The slow corner's
+greatest bandwidth was 20.36 MHz. The weights now let the branch current fall about 6 % from -40 to 125 C, and
+the slow corner's greatest bandwidth is 19.7 MHz.
+
+### Loaded tap operating point at -40 C
+
+The pump deck of the model bench solves its last operating point (the middle tap loaded with 10 uA) from scratch.
+At typical process and -40 C gmin and source stepping fail there with the old reference too, and the run then
+depends on the transient operating point. With the flat version of the pump branch the transient operating point
+failed at the fast corner. With the present one the deck, run by hand at the temperature ends, fails at typical and
+slow process at -40 C, which no row runs, and passes at the three corners of the specification. The old reference
+with the new devices present but feeding nothing into the pump fails at slow process and -40 C as well, so the
+fallback is sensitive to small changes of the load on the core. This stays open with the model bench.
