@@ -25,23 +25,27 @@ First review
      - The loop is sized from the measured gain. The pump has a 3-bit geometric code (steps of about 1.25),
        chosen at every start by a gain calibration.
      - The vco bench prints the gain of each band at 0.40 V at both temperature ends of each corner. The
-       calibration cases of the logic bench and the model rows are pending (``logic``, ``model``).
+       logic bench's ``calibration_codes`` case (fast corner band 0, slow corner band 7) and the model rows
+       ``loop_bw_low``, ``loop_bw_high`` and ``loop_phase_margin`` at every corner, with the codes that the
+       model's cold start and calibration choose.
    * - DR2
      - serious
      - A 9 MHz crossover with the zero a factor of 4 below it gives a closed-loop bandwidth near 14 MHz, and
        the spread of pump current times ring gain then pushes it past 20 MHz.
      - Crossover 7.7 MHz with R1 2.6 kOhm, C1 40 pF and C2 1.33 pF as first values, every spread budgeted
        against a 1.9:1 window.
-     - Pending (``model``): model rows at every corner, and unit tests of the loop equations at both ends of
-       the window.
+     - Model rows at every corner, with the regulator pole fitted by the model bench, and the unit tests of
+       ``model/loop.py`` (exact second-order cases at four pump currents and gains, a factor of 2 caught).
    * - DR3
      - serious
      - With ``preset`` high the pump keeps driving ``vctrl`` through a weak switch, so the loop locks inside
        every search window and the band comparisons tie.
      - While ``preset`` is high both pump currents go to the dummy node, and both ends of R1 are driven from
        a low-impedance tap.
-     - Row ``preset_hold`` of the cp bench (feedback 10 % slow, then 10 % fast), met at every corner. The
-       logic case with a target between two bands is pending (``logic``).
+     - Row ``preset_hold`` of the cp bench (feedback 10 % slow, then 10 % fast) at every corner. The logic
+       bench's ``target_sweep`` case (eight targets drawn over 3.0 to 4.0 GHz, most between two bands) and its
+       cold starts at each corner, in a model whose pump drives both ends of R1 to the tap through the measured
+       source resistance.
    * - DR4
      - serious
      - ``vreg`` follows ``vctrl`` and never exceeds 0.50 V, so a top band sized for a higher supply misses
@@ -55,21 +59,24 @@ First review
      - Reset is the only start state of the logic, so a transistor run meant to start from preset codes
        becomes a cold start of several microseconds.
      - A ``warm`` input sampled at reset release skips the search and calibration.
-     - The lock bench starts from preset codes and a preset control voltage. Printing ``ldo_en``, ``preset``
-       and ``band`` from the co-simulated logic is pending (``logic``).
+     - The logic bench's ``warm_start`` case. Both runs of the lock bench start warm through the co-simulated
+       logic and print ``ldo_en``, ``preset`` and ``band`` 10 ns after the start and at the end.
    * - DR6
      - serious
      - A coarse count window ends the band search on an unreachable band for a few percent of targets, and
        the sequencer then hangs with no status raised.
      - A last window on the neighbouring band keeps the nearer one. Timeouts on the count's stop and on the
        lock wait set ``search_fail``.
-     - Pending (``logic``): target sweep over 3.0 to 4.0 GHz, and a case with ``cnt_clk`` held low.
+     - The logic bench's ``target_sweep``, ``count_stop`` (``cnt_clk`` stopped during the search),
+       ``unreachable_far`` and ``unreachable_near`` cases.
    * - DR7
      - minor
      - In lock ``cnt_clk`` moves within a few tens of picoseconds of the reference edge, so every start and
        stop of a count is a race.
      - The counter's start and stop are launched away from the coincident edges (see R3 below).
-     - Pending (``logic``): capture-timing assertion with the divider delays from the div2 bench.
+     - The model counts launches of the count request within 50 ps of a ``cnt_clk`` edge
+       (``capture_violations``), with the divider delays of the model bench. The logic bench's
+       ``locked_jitter`` case requires none in 100 locked windows with 0 to 60 ps of random edge delay.
    * - DR8
      - minor
      - The jitter shares were optimistic; the ring alone approaches the 5 ps limit at a 5 MHz flicker corner.
@@ -103,7 +110,8 @@ Second review
        ``search_fail`` for a reachable target. No binding row runs the search at the slow corner.
      - In the two end bands the one-step test is dropped and the lock timeout decides failure. Cold start at
        3.0 and 4.0 GHz is checked at every corner with the model fitted there.
-     - Pending (``search-end-bands``).
+     - The logic bench's ``end_band`` case (slow corner, target in band 0 at 0.47 V) and its cold starts at
+       3.0 and 4.0 GHz at every corner with the model fitted there.
    * - R2
      - serious
      - The gain calibration counts against the reference, so the count difference scales with gain over
@@ -111,7 +119,8 @@ Second review
        up most of the 1.9:1 window.
      - A register holds the reference frequency, and the count difference is scaled by it before ``trim`` is
        chosen. The loop rows use the codes that the logic selects at 375 and 500 MHz.
-     - Pending (``calibration-reference-scale``).
+     - The logic bench's ``reference_scale`` case (one gain at 375 and 500 MHz, products within one trim
+       step). The model rows use the codes chosen at 375, 437.5 and 500 MHz.
    * - R3
      - minor
      - Both edges of ``cnt_clk`` follow feedback edges, which the loop aligns with rising reference edges, so
@@ -120,7 +129,9 @@ Second review
      - Start and stop are launched from the falling edge of ``ref_clk``, half a reference cycle from both
        ``cnt_clk`` edges, and that path is constrained. The locked case of the logic bench adds random edge
        jitter.
-     - Pending (``count-launch-falling-edge``).
+     - The logic bench's ``locked_jitter`` case (100 locked windows at the target with seeded random delay on
+       ``cnt_clk``). The constraint of the launch path in the logic's flow is not written yet
+       (``count-launch-falling-edge``).
    * - R4
      - serious
      - The codes are found once at start-up. A chip that starts at -40 C and warms to 125 C keeps its band
@@ -132,3 +143,86 @@ Second review
        designed (schematic), the band chosen at one temperature end locks 3.0, 3.5 and 4.0 GHz between 0.35
        and 0.43 V at the other end, inside the control window. Bandwidth and phase margin are pending
        (``temperature-drift``).
+
+Review of the first loop
+------------------------
+
+The first closed loop was read against its own runs. Each entry below is a fault that those runs showed, with the
+repair and the run or test that now covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 34 30 22
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - F1
+     - serious
+     - The settling run held a static phase error of 19.5 ps at typical and -45.8 ps at the slow corner. With
+       ``preset`` low the tap node ``vp`` floated, and the off 96-fin tap device pulled it near ``vdd``, so
+       0.2 to 0.4 V lay across the four off preset gates and up to 309 nA reached the filter at 125 C.
+     - Two 4-fin switches hold ``vp`` at the pump's dummy node while ``preset`` is low, so no voltage lies
+       across the off gates. The net current onto the filter is now under 0.3 nA at every corner and
+       temperature end.
+     - The leak bench (row ``pump_leak``, net current onto ``vctrl`` and ``vmid`` split by contributor, every
+       corner at -40 and 125 C). The settling run of the lock bench at every corner (``lock_corners``).
+   * - F2
+     - serious
+     - The ring fit asked for an operating point of the ring, buffer and TSPC dividers, which have none, and
+       stopped at the fast corner before the loop ran.
+     - Every run with the ring starts from a supply ramp with ``uic``, as the loop runs do.
+     - The lock bench and the model bench at every corner in CI, and ``make drift`` at both temperature ends of
+       every process corner.
+   * - F3
+     - serious
+     - CI took 160 minutes of CPU on 8 cores, most of it in settling runs held to a fixed 2 ps step by a smooth
+       behavioural feedback edge, which leaves no room on a 2-core machine.
+     - The settling run's feedback edge is an XSPICE oscillator event that the time step lands on, and the run
+       is as long as the loop's slowest time constant needs. The block benches were trimmed to the windows
+       that their rows need.
+     - The CPU seconds that the lock bench prints for each run, and the CPU total of a whole ``signoff run``
+       in the README.
+   * - F4
+     - serious
+     - The lock bench chose the band in Python and held the pump code at 3.
+     - The codes of both loop runs come from the model's cold start at the corner, and the co-simulated
+       ``pll_ctrl`` drives them.
+     - The lock bench prints ``band``, ``trim``, ``lock`` and ``lol`` as the co-simulated logic drove them, and
+       ``locked`` needs the logic to hold its codes with ``lol`` low.
+   * - F5
+     - serious
+     - The transistor run drifted from +26.9 to -61.0 ps at typical across its judged cycles. The ring fit
+       counted periods while the buffer's self-bias was still settling, 0.2 % fast.
+     - Ring data come from a settled window. A run of the transistor regulator, ring, buffer and dividers at
+       the settled ``vctrl`` gives the fit's error and corrects ``vctrl`` to eight times the reference, and the
+       reference starts at the settled phase error.
+     - ``lockpoint_fit_error_ppm`` and ``cycles_hold_max_ps`` of the lock bench. Every judged error must lie
+       within 25 ps of the settled error for ``locked``.
+   * - F6
+     - serious
+     - The reset delay of two inverter chains spanned 26.9 to 49.6 ps over corners, and the chain slowed at
+       125 C while the pump switches do not.
+     - The rising edge of the reset chain passes an NMOS with its gate at ``vdd``, which slows with threshold
+       as the pump's NMOS switches do. The delay is 23.3 to 42.6 ps and exceeds the slower switch turn-on by
+       1.64 times or more.
+     - Rows ``reset_delay``, ``reset_margin``, ``dead_zone`` and ``pfd_alignment`` of the pfd bench at every
+       corner at -40 and 125 C.
+   * - F7
+     - serious
+     - The regulator rows were judged at ``vin`` 0.40 V alone. At the slow corner the bandwidth at 0.30 V had
+       no margin, and the supply tones never reached the 0.50 V point, where the pass device has least
+       headroom.
+     - The control and supply tones and the supply step run at 0.30, 0.40 and 0.50 V, and each row takes the
+       worst point. The output capacitor went from 25 to 15 pF, which raises the 0.30 V bandwidth at the slow
+       corner from 82 to 132 MHz with the three poles still real for k above about 0.27.
+     - Rows ``reg_bandwidth``, ``reg_peaking`` and ``reg_supply_rejection`` at every corner.
+   * - F8
+     - minor
+     - The pfd, div2, buf, iref and cp_currents benches had no row, so CI never ran them.
+     - Each has rows of the project's own.
+     - Rows ``reset_delay``, ``reset_margin``, ``dead_zone``, ``pfd_alignment`` (pfd), ``div2_speed``,
+       ``div2_state`` (div2), ``buf_swing``, ``buf_duty`` (buf), ``iref_startup``, ``iref_pump_current``
+       (iref), ``pump_mismatch``, ``pump_code_span``, ``pump_code_step`` (cp_currents).
