@@ -64,25 +64,33 @@ loaded by a diode-connected NMOS and PMOS. Three things differ from the 90 nm SO
 | dropout | `vreg` tops out at 0.50 V from a 0.665 V supply, so the 960-fin pass device works with 165 mV across it, and the input pairs and mirror run near weak inversion to fit between 0.30 and 0.50 V |
 | replica ratio | M is 960/96 = 10 in whole fins; the replica load of 13 NMOS and 13 PMOS fins carries 1/M of the running ring's current within about 5 % over corners |
 | gain split | k is 20/50 = 0.4 in tail and pair fins, above the value that keeps all three poles real at every corner and across the control window, with margin for replica mismatch |
+| output capacitor | 15 pF, so that the output pole over k puts the bandwidth at 0.30 V, where the ring draws least, above 130 MHz at the slow corner, while the poles stay real for k above about 0.27 |
 
 The regulator rows are measured with the ring oscillating, because at its DC trip point the ring draws a small part
-of its running current and the replica no longer matches it.
+of its running current and the replica no longer matches it. Each row takes the worst of the control voltages 0.30,
+0.40 and 0.50 V, each with its own control tones, supply tones and 10 mV supply step.
 
 ## Commands
 
 | Command | What it does |
 |---|---|
 | `make` | runs the lock bench at the typical corner and prints its figures |
-| `make test` | the check that CI runs: the script tests, then `signoff run` whole on each configuration in `signoff/` |
+| `make rtl` | builds the control logic's co-simulation library and the closed-loop model `build/rtl/pll_model` with Verilator |
+| `make logic` | runs the logic bench: every case of the control logic around the model, then the Icarus reset test |
+| `make test` | the check that CI runs: builds the logic, runs the script tests, then `signoff run` whole on each configuration in `signoff/` |
+| `make model-params` | runs the model bench at the three corners and writes the parameter files `tests/cases/model_params_*.txt` that the logic bench reads |
+| `make drift` | codes found at one temperature end of each process corner, the loop judged at the other, written to `doc/drift.md` |
+| `make crossings` | each block's shortest bench at the corner crossings, written to `doc/crossings.rst` |
+| `make plots` | the tuning curves and the settling run's transient under `doc/` |
 | `make lock-full` | the whole loop on transistors at typical until settled (over an hour), writing `doc/runs/` and `doc/lock_full_transient.png` |
 
-`.ci/run` installs the Python packages of `requirements.txt` and calls `make test`. A whole run took 43 minutes on
-8 cores, most of it in the settling runs of the lock bench.
+`.ci/run` installs the Python packages of `requirements.txt`, and Verilator and Icarus Verilog where they are
+missing, and calls `make test`. CPU_TOTAL_LINE
 
 ## Sign-off
 
 The project needs `signoff`, the sign-off tool installed on the design machines, together with ngspice 45 with its
-OSDI BSIM-CMG model and the ASAP7 kit under `$PDK_ROOT`. Only a run whose last line is SIGNOFF PASS is signed
+OSDI BSIM-CMG model and XSPICE `d_cosim`, Verilator 5, Icarus Verilog and the ASAP7 kit under `$PDK_ROOT`. Only a run whose last line is SIGNOFF PASS is signed
 off. While rows or parts of the specification are still open, the run ends in SIGNOFF OPEN, and every open item is
 listed, with its reason, in `signoff/pending`.
 
@@ -155,8 +163,10 @@ one deck, and at the fast corner not even for the ring, buffer and dividers alon
 | Path | Contents |
 |---|---|
 | `circuits/` | one subcircuit a block, and the analog top `pll.sp` |
-| `benches/` | the ngspice benches, with the three runs of the lock bench in `benches/lock/` |
-| `scripts/` | the lock bench, the measurement library and the plot generators |
+| `rtl/` | the control logic `pll_ctrl` and its co-simulation wrapper (described in `doc/logic.md`) |
+| `model/` | real-number models of the blocks around `pll_ctrl`, and the loop's equations `loop.py` (described in `doc/model.md`) |
+| `benches/` | the ngspice benches, with the runs of the lock bench in `benches/lock/` and of the model bench in `benches/model/` |
+| `scripts/` | the lock, model and logic benches, the measurement library, the sweeps and the plot generators |
 | `signoff/` | the sign-off configuration, the specification's locked limits and the pending list |
-| `tests/` | tests of the measurement scripts on synthetic waveforms |
-| `doc/` | design review, design failures, plots and recorded long runs |
+| `tests/` | tests of the scripts on synthetic waveforms, test inputs in `tests/cases/`, planted faults in `tests/faults/` |
+| `doc/` | design review, design failures, logic and model descriptions, crossings, plots and recorded long runs |
