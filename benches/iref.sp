@@ -22,18 +22,19 @@ nmlcpr cpdr cpdr 0 0 nmos_lvt l=40n nfin=4
 nmlampr ampr ampr 0 0 nmos_lvt l=40n nfin=4
 nmlldor ldor ldor 0 0 nmos_lvt l=40n nfin=4
 
-.tran 5p 150n
+.tran 5p 12n
 
 .control
+* start-up and currents
+* the core settles within 2 ns of en, so the currents are read 10 ns after it
 run
-meas tran icp find i(vmcp) at=59n
-meas tran iamp find i(vmamp) at=59n
-meas tran ildo find i(vmldo) at=59n
+meas tran icp find i(vmcp) at=11.9n
+meas tran iamp find i(vmamp) at=11.9n
+meas tran ildo find i(vmldo) at=11.9n
 meas tran ioff find i(vmcp) at=1.9n
-meas tran vdiode find v(cp) at=59n
+meas tran vdiode find v(cp) at=11.9n
 let psup = -v(vdd)*i(vdd)
-meas tran pavg avg psup from=50n to=59n
-meas tran icpr find i(vmcpr) at=149n
+meas tran pavg avg psup from=10n to=11.9n
 let i90 = 0.9*icp
 meas tran t90 when i(vmcp)=i90 rise=1
 let i_cp_ua = icp*1e6
@@ -43,7 +44,6 @@ let off_na = ioff*1e9
 let vdiode_mv = vdiode*1e3
 let startup_ns = t90*1e9 - 2
 let power_uw = pavg*1e6
-let ramp_i_cp_ua = icpr*1e6
 print i_cp_ua
 print i_amp_ua
 print i_ldo_ua
@@ -51,22 +51,27 @@ print off_na
 print vdiode_mv
 print startup_ns
 print power_uw
-print ramp_i_cp_ua
 
-* compliance: shift the amp output to 0.25 V and 0.40 V, 60 ns each
+* compliance: shift the amp output to 0.25 V and 0.40 V
 let vlow = 0.25 - vdiode
 let vhigh = 0.40 - vdiode
 set vlow = "$&vlow"
 set vhigh = "$&vhigh"
 set inom = "$&iamp"
-alter vmamp dc = $vlow
-tran 5p 60n
-meas tran ilow find i(vmamp) at=59n
-set ilow = "$&ilow"
 alter vmamp dc = $vhigh
-tran 5p 60n
-meas tran ihigh find i(vmamp) at=59n
-let compliance_pct = 100*($ilow - ihigh)/$inom
+tran 5p 12n
+meas tran ihigh find i(vmamp) at=11.9n
+set ihigh = "$&ihigh"
+
+* supply ramp, with the low compliance point on the first copy
+* the first copy starts again here, and a step much above 20 ps loses it at its start-up
+alter vmamp dc = $vlow
+tran 5p 150n 0 20p
+meas tran ilow find i(vmamp) at=149n
+meas tran icpr find i(vmcpr) at=149n
+let compliance_pct = 100*(ilow - $ihigh)/$inom
+let ramp_i_cp_ua = icpr*1e6
 print compliance_pct
+print ramp_i_cp_ua
 .endc
 .end
