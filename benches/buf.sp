@@ -19,7 +19,8 @@ cwd clkdiv 0 {1f*wscale}
 xdiv clkdiv d2 d2b vdl 0 div2
 
 * slicer input started near its settled bias
-* from zero it settles through 300 kohm on 20 fF, 8.6 ns at the slow corner, too slowly for a short run
+* it settles through 300 kohm on 20 fF (8.6 ns at the slow corner), too slowly to start from zero.
+* it starts 0.19 V, the mean of the running ring, below vdd/2 while the ring node starts at zero.
 .ic v(ring)=0 v(xdut.a)={vdd/2 - 0.19}
 .tran 1p 14n uic
 

@@ -384,3 +384,19 @@ failed at the fast corner. With the present one the deck, run by hand at the tem
 slow process at -40 C, which no row runs, and passes at the three corners of the specification. The old reference
 with the new devices present but feeding nothing into the pump fails at slow process and -40 C as well, so the
 fallback is sensitive to small changes of the load on the core. This stays open with the model bench.
+
+## Bench run time
+
+### Buffer duty read before the bias settled
+
+The buffer bench started its slicer input at zero and read the duty from 24 ns. The input settles through
+300 kohm on 20 fF, which is 8.6 ns at the slow corner with resistors and capacitors 20 % high. There the clkn duty
+read 50.81 % at 24 ns and 50.73 % at 42 ns (band 3 alone, run by hand to 44 ns, schematic). The bench now starts
+the slicer input near its settled bias with `.ic` and reads the duty from 12 ns. Runs by hand to 18 ns moved the
+duty by less than 0.01 % after 12 ns at the three corners.
+
+### Large steps at clock edges
+
+A 10 ps largest step in the divider bench at 300 MHz, and 4 ps at the fast corner, stopped the run with a time step
+too small at the clock driver's edges. In the reference bench a 200 ps largest step in the supply ramp run did the
+same at the start-up of the enabled copy. The divider keeps 2 ps at 300 MHz and the reference 20 ps.
