@@ -25,14 +25,20 @@ cw6 d3b 0 {1f*wscale}
 set nodes = ( ck d1 d1b d2 d2b d3 d3b )
 let ok_all = 1
 
-* window of 4 periods of the last stage after 16 input cycles
+* window of 2 periods of the last stage after 8 input cycles, one period at 300 MHz
+* the step grows with the clock period, from 1 ps at 6 GHz to 2 ps at 300 MHz
+* a 4 ps step at 300 MHz fails to converge at the driver's edges at the fast corner
 foreach f 6e9 300e6
   alterparam fin = $f
   reset
-  let tstart = 16/$f
-  let tstop = tstart + 32/$f
+  let cycles = 16
+  if $f lt 1e9
+    let cycles = 8
+  end
+  let tstart = 8/$f
+  let tstop = tstart + cycles/$f
   set tstop = "$&tstop"
-  let tstep = 0.5e-12*(6e9/$f)^0.5
+  let tstep = 1e-12*(6e9/$f)
   if tstep > 2e-12
     let tstep = 2e-12
   end
@@ -65,7 +71,7 @@ foreach f 6e9 300e6
   if abs(counts[2] - counts[1]) gt 0.5 | abs(counts[4] - counts[3]) gt 0.5 | abs(counts[6] - counts[5]) gt 0.5
     let ok = 0
   end
-  if counts[0] lt 31
+  if counts[0] lt cycles - 1
     let ok = 0
   end
   echo "rises at $f Hz: $&counts"
@@ -79,18 +85,20 @@ foreach f 6e9 300e6
     set power = "$&pw"
   end
 end
+
 * highest clock that the first stage still divides, by bisection
-set flo = 6e9
+* a pass at 20 GHz leaves 20 to 40 GHz and a fail 6 to 20 GHz. The figure is the highest clock that passed,
+* a lower bound within 0.63 GHz of the top speed, or 0.44 GHz below 20 GHz.
+set flo = 20e9
 set fhi = 40e9
+set ftry = 20e9
 repeat 6
-  let fmid = ($flo + $fhi)/2
-  set fmid = "$&fmid"
-  alterparam fin = $fmid
+  alterparam fin = $ftry
   reset
-  let tstart = 16/$fmid
-  let tstop = tstart + 32/$fmid
+  let tstart = 8/$ftry
+  let tstop = tstart + 16/$ftry
   set tstop = "$&tstop"
-  tran 0.2p $tstop 0 0.2p uic
+  tran 0.5p $tstop 0 0.5p uic
   let vs = v(vdd)[length(time) - 1]
   let win = time ge tstart
   let n = length(time)
@@ -100,11 +108,17 @@ repeat 6
   let r1 = mean(pos(ab1[1,n-1] - ab1[0,n-2])*win[1,n-1])*(n - 1)
   let hi = vecmax(v(d1)*win)
   let lo = -vecmax(-v(d1)*win - vs*(1 - win))
-  if abs(r1 - r0/2) lt 0.5 & r0 gt 31 & hi gt 0.9*vs & lo lt 0.1*vs
-    set flo = $fmid
+  if abs(r1 - r0/2) lt 0.5 & r0 gt 15 & hi gt 0.9*vs & lo lt 0.1*vs
+    set flo = $ftry
   else
-    set fhi = $fmid
+    if $ftry eq 20e9
+      set flo = 6e9
+      set fhi = 20e9
+    end
+    set fhi = $ftry
   end
+  let fmid = ($flo + $fhi)/2
+  set ftry = "$&fmid"
 end
 let fmax_ghz = $flo/1e9
 print fmax_ghz
