@@ -400,3 +400,8 @@ duty by less than 0.01 % after 12 ns at the three corners.
 A 10 ps largest step in the divider bench at 300 MHz, and 4 ps at the fast corner, stopped the run with a time step
 too small at the clock driver's edges. In the reference bench a 200 ps largest step in the supply ramp run did the
 same at the start-up of the enabled copy. The divider keeps 2 ps at 300 MHz and the reference 20 ps.
+
+### Divider window at 300 MHz
+
+Four input cycles before the 300 MHz window were too few at the typical corner: the last stage rose twice in a
+window of eight cycles and the division check failed. The bench keeps eight cycles before the window.
