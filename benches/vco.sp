@@ -1,6 +1,6 @@
 vco tuning curves, band gains and supply pushing of the regulated ring
 
-.param vc=0.40 supply=1 sweep=1 code=0 trel=3n
+.param vc=0.40 supply=1 sweep=1 code=0 trel=2n
 .param bit0={code-2*floor(code/2)} bit1={floor(code/2)-2*floor(code/4)} bit2={floor(code/4)}
 
 * supplies and control
@@ -82,22 +82,22 @@ adone [wrap] [done] dac_done
 belapsed elapsed 0 v=time*1e9
 
 .options klu
-.tran 1p 60n
+.tran 2p 60n
 
 * start from the operating point with one node held low, so the ring starts at once
 .ic v(ring_out)=0
 
 .control
-* results: frequency of band b at control point m sits at index 7*b+m, -1 where the
+* results: frequency of band b at control point m sits at index 5*b+m, -1 where the
 * run ended before the band did (the ring is too slow near 0.30 V when cold); such
 * points are not printed
 setplot const
-let freq = vector(56)*0 - 1
+let freq = vector(40)*0 - 1
 let pfreq = vector(2)*0 - 1
 
 * tuning: every band at each control voltage, fastest band first
 set mi = 0
-foreach mv 300 350 380 400 420 450 500
+foreach mv 300 380 400 420 500
   let vcv = $mv/1000
   alterparam vc = $&vcv
   alterparam sweep = 1
@@ -105,15 +105,11 @@ foreach mv 300 350 380 400 420 450 500
   delete all
   stop when v(done) gt 0.9
   if $mv < 340
-    stop when v(elapsed) gt 17
+    stop when v(elapsed) gt 16
   else
-    if $mv < 360
-      stop when v(elapsed) gt 20
-    else
-      stop when v(elapsed) gt 40
-    end
+    stop when v(elapsed) gt 40
   end
-  tran 1p 60n
+  tran 2p 60n
   let vth = vcv/2
   let bandhalf = v(vdd)[0]/2
   let last = length(time)-1
@@ -138,7 +134,7 @@ foreach mv 300 350 380 400 420 450 500
       end
       meas tran trise1 when v(ring_out)=$&vth rise=1 td=$&tband
       meas tran trise2 when v(ring_out)=$&vth rise=2 td=$&tband
-      let k = 7*$b+$mi
+      let k = 5*$b+$mi
       let const.freq[k] = 1/(trise2-trise1)/1e9
     end
   end
@@ -151,7 +147,7 @@ let flow = 1e3
 let fhigh = 0
 let k = 0
 foreach b 0 1 2 3 4 5 6 7
-  foreach mv 300 350 380 400 420 450 500
+  foreach mv 300 380 400 420 500
     let x = const.freq[k]
     if x > 0
       echo "f_b{$b}_{$mv}mv_ghz = $&x"
@@ -169,15 +165,15 @@ if fhigh > 0
   echo "f_low_ghz = $&flow"
   echo "f_high_ghz = $&fhigh"
 end
-let x = const.freq[6]
+let x = const.freq[4]
 if x > 0
   echo "f_b0_500mv_ghz = $&x"
 end
 
 * gain at 0.40 V from the points at 0.38 and 0.42 V
 foreach b 0 1 2 3 4 5 6 7
-  let fa = const.freq[7*$b+2]
-  let fb = const.freq[7*$b+4]
+  let fa = const.freq[5*$b+1]
+  let fb = const.freq[5*$b+3]
   if (fa > 0) & (fb > 0)
     let kvco = (fb-fa)/0.04
     echo "kvco_b{$b}_ghz_per_v = $&kvco"
@@ -193,18 +189,18 @@ let pairs = 0
 foreach b 0 1 2 3 4 5 6
   let loa = -1
   let lob = -1
-  foreach m 6 5 4 3 2 1 0
-    let x = const.freq[7*$b+$m]
+  foreach m 4 3 2 1 0
+    let x = const.freq[5*$b+$m]
     if x > 0
       let loa = x
     end
-    let x = const.freq[7*$b+7+$m]
+    let x = const.freq[5*$b+5+$m]
     if x > 0
       let lob = x
     end
   end
-  let hia = const.freq[7*$b+6]
-  let hib = const.freq[7*$b+13]
+  let hia = const.freq[5*$b+4]
+  let hib = const.freq[5*$b+9]
   if (hia > 0) & (hib > 0) & (loa > 0) & (lob > 0)
     if hia > 4
       let hia = 4
@@ -248,7 +244,7 @@ end
 let pband = -1
 let best = 1e3
 foreach b 0 1 2 3 4 5 6 7
-  let x = const.freq[7*$b+3]
+  let x = const.freq[5*$b+2]
   if (x > 0) & (abs(x-3.5) < best)
     let best = abs(x-3.5)
     let pband = $b
@@ -256,8 +252,8 @@ foreach b 0 1 2 3 4 5 6 7
 end
 if pband >= 0
   set pb = $&pband
-  let kp = 7*pband+3
-  let hold = 3+10/const.freq[kp]
+  let kp = 5*pband+2
+  let hold = 2+6/const.freq[kp]
   set tpush = $&hold
   set j = 0
   foreach scale 0.95 1.05
@@ -268,10 +264,10 @@ if pband >= 0
     reset
     delete all
     stop when v(elapsed) gt $tpush
-    tran 1p 60n
-    meas tran trise1 when v(ring_out)=0.2 rise=1 td=3n
-    meas tran trise2 when v(ring_out)=0.2 rise=9 td=3n
-    let const.pfreq[$j] = 8/(trise2-trise1)/1e9
+    tran 2p 60n
+    meas tran trise1 when v(ring_out)=0.2 rise=1 td=2n
+    meas tran trise2 when v(ring_out)=0.2 rise=5 td=2n
+    let const.pfreq[$j] = 4/(trise2-trise1)/1e9
     set j = 1
   end
   let flo = const.pfreq[0]
