@@ -48,6 +48,7 @@ cw_iamp ibias_amp 0 {1f*wscale}
 cw_ring ring_out 0 {1f*wscale}
 
 * the ring starts from an unbalanced node
+.options klu
 .ic v(ring_out)=0
 
 .control
@@ -72,8 +73,9 @@ let p = db(v(vreg))
 let ac_psr_db = vecmax(p)
 echo "ac_psr_db = $&ac_psr_db"
 
-* ring running, settled by 15 ns, then the three segments; 2 ps steps give the figures of 1 ps
-tran 5p 215n 15n 2p
+* ring running, settled by 15 ns, then the three segments; 5 ps steps give the figures of 2 ps
+* within 0.2 % and 0.02 dB
+tran 5p 215n 15n 5p
 linearize v(vreg) v(vin) v(vdd) i(vldo) i(vring) i(vbias)
 let t = time
 let vreg_all = v(vreg)
