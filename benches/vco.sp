@@ -253,7 +253,7 @@ end
 if pband >= 0
   set pb = $&pband
   let kp = 5*pband+2
-  let hold = 2+6/const.freq[kp]
+  let hold = 3+10/const.freq[kp]
   set tpush = $&hold
   set j = 0
   foreach scale 0.95 1.05
@@ -265,9 +265,9 @@ if pband >= 0
     delete all
     stop when v(elapsed) gt $tpush
     tran 2p 60n
-    meas tran trise1 when v(ring_out)=0.2 rise=1 td=2n
-    meas tran trise2 when v(ring_out)=0.2 rise=5 td=2n
-    let const.pfreq[$j] = 4/(trise2-trise1)/1e9
+    meas tran trise1 when v(ring_out)=0.2 rise=1 td=3n
+    meas tran trise2 when v(ring_out)=0.2 rise=9 td=3n
+    let const.pfreq[$j] = 8/(trise2-trise1)/1e9
     set j = 1
   end
   let flo = const.pfreq[0]
