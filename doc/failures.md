@@ -390,21 +390,22 @@ fallback is sensitive to small changes of the load on the core. This stays open 
 ### Ring benches over the CI budget
 
 One `signoff run` summed to about 210 minutes of CPU against the 120 that CI allows, and the vco bench alone took
-about 550 s a corner for its three temperature runs. It held the step to 1 ps, gave every run 3 ns to settle before
-the band counter started, and took the tuning curves at seven control voltages. The rows read the points at 0.30,
-0.40 and 0.50 V, and the band gains read 0.38 and 0.42 V. The bench now runs at 2 ps, starts the counter after
-2 ns and drops the points at 0.35 and 0.45 V, which only the tuning-curve plot used. Every tuning point stayed
-within 0.6 % of the old run at typical and both temperature ends, and within 1.4 % at the slow corner. Band 0 at
-0.30 V, which is read first after the shorter settling, moved most. The 0.30 V runs keep their 14 ns after the counter starts. The pushing
-runs keep their 3 ns of settling and 8 periods, because the ring supply is still moving at 2 ns at the slow corner.
-Over 4 periods from 2 ns they read 0.0201 %/% there against 0.0177 %/%.
+576 to 729 s a corner for its three temperature runs (`signoff sim`, user CPU on a busy machine). It held the step
+to 1 ps, gave every run 3 ns to settle before the band counter started, and took the tuning curves at seven control
+voltages. The rows read the points at 0.30, 0.40 and 0.50 V, and the band gains read 0.38 and 0.42 V. The bench now
+runs at 2 ps, starts the counter after 2 ns and drops the points at 0.35 and 0.45 V, which only the tuning-curve
+plot used. Every tuning point stayed within 0.6 % of the old run at typical and both temperature ends, and within
+1.4 % at the slow corner. Band 0 at 0.30 V, which is read first after the shorter settling, moved most. The 0.30 V
+runs keep their 14 ns after the counter starts. The pushing runs keep their 3 ns of settling and 8 periods, because
+the ring supply is still moving at 2 ns at the slow corner. Over 4 periods from 2 ns they read 0.0201 %/% there
+against 0.0177 %/%.
 
-At the slow corner and -40 C band 3 now finishes its two cycles at 0.30 V 0.1 ns inside the stop, which it did
-not reach with the old deck, so the lowest frequency there reads 0.466 GHz in place of 0.616 GHz. The
-0.38 V run at that end finds no operating point (gmin and source stepping and the transient operating point all
-fail, with a singular matrix in the buffer), with the old deck and the new one, so `signoff sim` reports the three
-band rows of the slow corner as not measured. This stays open.
+At the slow corner and -40 C band 3 now finishes its two cycles at 0.30 V 0.1 ns inside the stop, which it did not
+reach with the old deck, so the lowest frequency there reads 0.466 GHz in place of 0.616 GHz. The 0.38 V run at that
+end finds no operating point (gmin and source stepping and the transient operating point all fail, with a singular
+matrix in the buffer), with the old deck and the new one, so `signoff sim` reports the three band rows of the slow
+corner as not measured. This stays open.
 
-The ldo bench ran at 2 ps with the sparse solver, for about 150 s a corner. With KLU and 5 ps steps it takes about
-90 s, its bandwidth and supply rejection moved by less than 0.2 % at the three corners and its peaking by at most
-0.013 dB (schematic).
+The vco bench now takes 206 to 244 s a corner on the same machine. The ldo bench ran at 2 ps with the sparse solver,
+for 188 to 202 s a corner. With KLU and 5 ps steps it takes 86 to 91 s, its bandwidth and supply rejection moved by
+less than 0.2 % at the three corners and its peaking by at most 0.013 dB (schematic).
