@@ -81,7 +81,9 @@ adone [wrap] [done] dac_done
 * with a time step too small
 belapsed elapsed 0 v=time*1e9
 
-.options klu
+* a 1 tohm shunt on every node, under 1 pa, because klu finds the operating point singular at the slow
+* corner at -40 c without it
+.options klu rshunt=1e12
 .tran 2p 60n
 
 * start from the operating point with one node held low, so the ring starts at once
