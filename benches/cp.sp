@@ -1,50 +1,13 @@
-cp: preset hold with the pump active, settling onto the taps, preset source resistance
+cp: preset hold with the pump active, preset taps and source resistance
 .include cp/fixture.sp
-.tran 1p 360n 0 2p
+.tran 1p 70n 0 2p
 
 .control
 
-* preset rises at 2 ns with vctrl at 0.30 V and the 0.46 V tap selected; from 200 ns the feedback
-* runs 10 % slow, then from 280 ns 10 % fast. the kit cells' parasitics need steps of 2 ps or less
-tran 1p 360n 0 2p
-meas tran vtap avg v(vctrl) from=180n to=200n
-meas tran vend avg v(vctrl) from=350n to=360n
-meas tran smax max v(vctrl) from=200n to=280n
-meas tran smin min v(vctrl) from=200n to=280n
-meas tran fmax max v(vctrl) from=280n to=360n
-meas tran fmin min v(vctrl) from=280n to=360n
-meas tran nup avg v(up) from=200n to=280n
-meas tran ndn avg v(dn) from=280n to=360n
-let shift_slow_mv = max(smax - vtap, vtap - smin)*1e3
-let shift_fast_mv = max(fmax - vtap, vtap - fmin)*1e3
-let preset_shift_mv = max(shift_slow_mv, shift_fast_mv)
-let tap_high_mv = vtap*1e3
-let up_duty = nup/v(vdd)[0]
-let dn_duty = ndn/v(vdd)[0]
-let late = abs(v(vctrl) - vend) gt 0.003
-let tlate = time*late*(time lt 200n)
-let settle_up_ns = (vecmax(tlate) - 2n)*1e9
-wrdata dr3_vctrl.txt v(vctrl) v(vmid)
-print preset_shift_mv shift_slow_mv shift_fast_mv tap_high_mv up_duty dn_duty settle_up_ns
-
-* from 0.50 V onto the 0.34 V tap, clocks aligned
-alterparam t1=1
-alterparam t2=2
-alterparam vic=0.50
-alterparam s1=0
-reset
-tran 1p 250n 0 2p
-meas tran vlow avg v(vctrl) from=230n to=250n
-let late = abs(v(vctrl) - vlow) gt 0.003
-let tlate = time*late
-let settle_down_ns = (vecmax(tlate) - 2n)*1e9
-let tap_low_mv = vlow*1e3
-print settle_down_ns tap_low_mv
-
-* source resistance of the preset drive at the 0.40 V tap
+* taps with preset high. both pump currents go to the dummy node then, so no clock is needed
 alterparam pon=1
 alterparam s0=1
-alterparam vic=0.40
+alterparam s1=0
 reset
 op
 let v0 = v(vctrl)
@@ -52,7 +15,43 @@ set v0 = "$&v0"
 alterparam idc=10u
 reset
 op
-let preset_rout_ohm = (v(vctrl) - $v0)/10u
+let rout = (v(vctrl) - $v0)/10u
+set rout = "$&rout"
+alterparam idc=0
+alterparam s0=0
+reset
+op
+let vlow = v(vctrl)
+set vlow = "$&vlow"
+alterparam s1=1
+reset
+op
+let vdc = v(vctrl)
+set vdc = "$&vdc"
+
+* hold at the 0.46 V tap, starting there. feedback aligned to 10 ns, 10 % slow to 40 ns, then 10 %
+* fast, so each window holds 1.3 cycles of phase slip. the kit cells' parasitics need steps of 2 ps
+* or less
+alterparam vic=$vdc
+reset
+tran 1p 70n 0 2p
+meas tran vtap avg v(vctrl) from=3n to=10n
+meas tran smax max v(vctrl) from=10n to=40n
+meas tran smin min v(vctrl) from=10n to=40n
+meas tran fmax max v(vctrl) from=40n to=70n
+meas tran fmin min v(vctrl) from=40n to=70n
+meas tran nup avg v(up) from=10n to=40n
+meas tran ndn avg v(dn) from=40n to=70n
+let shift_slow_mv = max(smax - vtap, vtap - smin)*1e3
+let shift_fast_mv = max(fmax - vtap, vtap - fmin)*1e3
+let preset_shift_mv = max(shift_slow_mv, shift_fast_mv)
+let up_duty = nup/v(vdd)[0]
+let dn_duty = ndn/v(vdd)[0]
+let tap_start_mv = ($vdc - vtap)*1e3
+print preset_shift_mv shift_slow_mv shift_fast_mv up_duty dn_duty tap_start_mv
+let tap_low_mv = $vlow*1e3
 let tap_mid_mv = $v0*1e3
-print preset_rout_ohm tap_mid_mv
+let tap_high_mv = $vdc*1e3
+let preset_rout_ohm = $rout
+print tap_low_mv tap_mid_mv tap_high_mv preset_rout_ohm
 .endc

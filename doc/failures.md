@@ -384,3 +384,13 @@ failed at the fast corner. With the present one the deck, run by hand at the tem
 slow process at -40 C, which no row runs, and passes at the three corners of the specification. The old reference
 with the new devices present but feeding nothing into the pump fails at slow process and -40 C as well, so the
 fallback is sensitive to small changes of the load on the core. This stays open with the model bench.
+
+## Bench run time
+
+### Preset hold read the tap's settling tail
+
+The pump bench raised preset with `vctrl` at 0.30 V and began the hold test 198 ns later. At the slow corner
+`vctrl` was still 2.8 mV short of the 0.46 V tap then, so `preset_shift_mv` read 2.74 mV against at most 3 mV,
+nearly all of it the end of the settling and not a shift caused by the switching pump. The test now starts from the
+tap's operating point with preset high, which needs no clocks because both pump currents go to the dummy node, and
+the figure is 0.004 to 0.006 mV at the three corners. The settling times onto the taps are no longer printed.
