@@ -393,4 +393,4 @@ The pump bench raised preset with `vctrl` at 0.30 V and began the hold test 198 
 `vctrl` was still 2.8 mV short of the 0.46 V tap then, so `preset_shift_mv` read 2.74 mV against at most 3 mV,
 nearly all of it the end of the settling and not a shift caused by the switching pump. The test now starts from the
 tap's operating point with preset high, which needs no clocks because both pump currents go to the dummy node, and
-the figure is 0.004 to 0.006 mV at the three corners. The settling times onto the taps are no longer printed.
+the figure is 0.004 to 0.009 mV at the three corners. The settling times onto the taps are no longer printed.
