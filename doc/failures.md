@@ -430,3 +430,11 @@ corner as not measured. This stays open.
 The vco bench now takes 206 to 244 s a corner on the same machine. The ldo bench ran at 2 ps with the sparse solver,
 for 188 to 202 s a corner. With KLU and 5 ps steps it takes 86 to 91 s, its bandwidth and supply rejection moved by
 less than 0.2 % at the three corners and its peaking by at most 0.013 dB (schematic).
+
+### Preset hold read the tap's settling tail
+
+The pump bench raised preset with `vctrl` at 0.30 V and began the hold test 198 ns later. At the slow corner
+`vctrl` was still 2.8 mV short of the 0.46 V tap then, so `preset_shift_mv` read 2.74 mV against at most 3 mV,
+nearly all of it the end of the settling and not a shift caused by the switching pump. The test now starts from the
+tap's operating point with preset high, which needs no clocks because both pump currents go to the dummy node, and
+the figure is 0.004 to 0.009 mV at the three corners. The settling times onto the taps are no longer printed.
