@@ -1,4 +1,7 @@
 * pump current of every code at 0.40 V, up and down apart, and the preset taps
+* a 1 tohm shunt on every node, under 1 pa, because the loaded tap's operating point is singular at the fast
+* corner at -40 c without it
+.options rshunt=1e12
 vsup vdd 0 {vdd}
 ven en 0 {vdd}
 vup up 0 0
