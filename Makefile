@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TYPICAL := tt_0p70v_25c
 
-.PHONY: all lock lock-full plots rtl logic model-params drift crossings test pytest signoff pending clean
+.PHONY: all lock lock-full logic-loop plots rtl logic model-params drift crossings test pytest signoff pending clean
 
 all: lock
 
@@ -52,6 +52,10 @@ build/rtl/pll_model: $(MODEL) $(RTL) model/pll_model_main.cpp
 		--top-module pll_model --Mdir build/rtl/pll_model_obj -o ../pll_model \
 		$(MODEL) $(RTL) model/pll_model_main.cpp > build/rtl/pll_model.log 2>&1 \
 		|| { tail -20 build/rtl/pll_model.log; exit 1; }
+
+# the co-simulated logic driving the whole loop on transistors for ten reference cycles, at typical
+logic-loop: rtl
+	$(SIGNOFF) sim signoff/pll.toml logic_loop --corner $(TYPICAL)
 
 logic: rtl
 	$(PYTHON) scripts/logic_bench.py

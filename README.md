@@ -76,6 +76,7 @@ of its running current and the replica no longer matches it. Each row takes the 
 |---|---|
 | `make` | runs the lock bench at the typical corner and prints its figures |
 | `make rtl` | builds the control logic's co-simulation library and the closed-loop model `build/rtl/pll_model` with Verilator |
+| `make logic-loop` | the co-simulated logic driving the whole loop on transistors for ten reference cycles at typical (bench `logic_loop`, not in CI) |
 | `make logic` | runs the logic bench: every case of the control logic around the model, then the Icarus reset test |
 | `make test` | the check that CI runs: builds the logic, runs the script tests, then `signoff run` whole on each configuration in `signoff/` |
 | `make model-params` | runs the model bench at the three corners and writes the parameter files `tests/cases/model_params_*.txt` that the logic bench reads |
