@@ -59,8 +59,10 @@ First review
      - Reset is the only start state of the logic, so a transistor run meant to start from preset codes
        becomes a cold start of several microseconds.
      - A ``warm`` input sampled at reset release skips the search and calibration.
-     - The logic bench's ``warm_start`` case. Both runs of the lock bench start warm through the co-simulated
-       logic and print ``ldo_en``, ``preset`` and ``band`` 10 ns after the start and at the end.
+     - The logic bench's ``warm_start`` case, and bench ``logic_loop`` (``make logic-loop``, outside CI), which
+       runs the whole loop on transistors with the co-simulated logic started warm and prints ``ldo_en``,
+       ``preset`` and ``band`` 10 ns after the start and at the end. The lock bench does not use the
+       co-simulated logic yet (``logic-in-loop``).
    * - DR6
      - serious
      - A coarse count window ends the band search on an unreachable band for a few percent of targets, and
@@ -141,8 +143,9 @@ Second review
        for lock range, bandwidth and phase margin at the other.
      - Partly checked: in the vco bench runs at -40 and 125 C of each process corner made while the ring was
        designed (schematic), the band chosen at one temperature end locks 3.0, 3.5 and 4.0 GHz between 0.35
-       and 0.43 V at the other end, inside the control window. Bandwidth and phase margin are pending
-       (``temperature-drift``).
+       and 0.43 V at the other end, inside the control window. ``make drift`` judges lock range, bandwidth and
+       phase margin of codes found at each end at the other end, in the model fitted at both temperature ends
+       of every process corner. It has not been run on the final circuits (``temperature-drift``).
 
 Review of the first loop
 ------------------------
@@ -174,24 +177,26 @@ repair and the run or test that now covers it.
      - The ring fit asked for an operating point of the ring, buffer and TSPC dividers, which have none, and
        stopped at the fast corner before the loop ran.
      - Every run with the ring starts from a supply ramp with ``uic``, as the loop runs do.
-     - The lock bench and the model bench at every corner in CI, and ``make drift`` at both temperature ends of
-       every process corner.
+     - The lock bench and the model bench at every corner in CI. The lock bench's fit runs to the end at the
+       fast corner, where its settling run still stops (``lock_corners``).
    * - F3
      - serious
      - CI took 160 minutes of CPU on 8 cores, most of it in settling runs held to a fixed 2 ps step by a smooth
        behavioural feedback edge, which leaves no room on a 2-core machine.
-     - The settling run's feedback edge is an XSPICE oscillator event that the time step lands on, and the run
-       is as long as the loop's slowest time constant needs. The block benches were trimmed to the windows
-       that their rows need.
+     - The settling run's feedback edge is an XSPICE oscillator event that the time step lands on, with steps
+       of up to 5 ps, and the run is as long as the loop's slowest time constant needs. The block benches were
+       trimmed to the windows that their rows need.
      - The CPU seconds that the lock bench prints for each run, and the CPU total of a whole ``signoff run``
-       in the README.
+       in the README. The total is still above 120 minutes (``ci-cpu``).
    * - F4
      - serious
      - The lock bench chose the band in Python and held the pump code at 3.
-     - The codes of both loop runs come from the model's cold start at the corner, and the co-simulated
-       ``pll_ctrl`` drives them.
-     - The lock bench prints ``band``, ``trim``, ``lock`` and ``lol`` as the co-simulated logic drove them, and
-       ``locked`` needs the logic to hold its codes with ``lol`` low.
+     - The codes are to come from the model's cold start at the corner, driven by the co-simulated
+       ``pll_ctrl``. The include files for the loop decks exist and bench ``logic_loop`` runs them on the whole
+       transistor loop.
+     - Open (``logic-in-loop``). A trial version of the lock bench with the logic in both runs settled at
+       typical, but its transistor run held only within 63.7 ps of the settled error, because the preset pulls
+       ``vctrl`` to the tap until ``ldo_en`` rises.
    * - F5
      - serious
      - The transistor run drifted from +26.9 to -61.0 ps at typical across its judged cycles. The ring fit
