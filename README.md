@@ -18,35 +18,38 @@ runs on the reference clock.
 
 ## Results
 
-All figures below come from the schematic (no layout is drawn) at the typical corner, tt_0p70v_25c, from the runs
-named in the last column (`signoff sim signoff/pll.toml BENCH --corner tt_0p70v_25c`). Every corner of every row
-is judged by `make test`; rows that are not met yet are listed in `signoff/pending`.
+All figures come from the schematic (no layout is drawn), from one `signoff run signoff/pll.toml` on a clean
+clone (the CI run), at the three corners of the specification: typical (tt, 0.70 V, 25 C), slow (ss, 0.665 V,
+125 C, passives 20 % high) and fast (ff, 0.735 V, -40 C, passives 20 % low). Loop figures marked "model" come
+from the model bench, which fits the loop model to block simulations at the same corner. Rows that are not met yet
+are listed in `signoff/pending`.
 
-| Figure | Value | Limit | Run |
-|---|---|---|---|
-| lowest frequency of any band, 0.30 to 0.50 V | 0.67 GHz (-40 C), 1.30 GHz (125 C) | at most 3.0 GHz | vco, schematic |
-| highest frequency of any band | 12.1 GHz (-40 C), 11.2 GHz (125 C) | at least 4.0 GHz | vco, schematic |
-| least overlap of adjacent bands in 3.0 to 4.0 GHz | 100 % | at least 10 % | vco, schematic |
-| ring gain at 0.40 V, bands 0 to 7 (25 C) | 49.1, 40.9, 34.6, 29.8, 26.2, 23.2, 21.0, 19.1 GHz/V | | vco, schematic |
-| supply pushing, control held at 0.40 V | 0.0022 %/% | at most 0.05 %/% (stretch) | vco, schematic |
-| regulator bandwidth, ring running | 271 MHz | at least 100 MHz | ldo, schematic |
-| regulator peaking | 0 dB | under 1 dB | ldo, schematic |
-| regulator supply rejection, DC to 1 GHz | -39.7 dB | at most -12 dB | ldo, schematic |
-| regulator offset at 0.40 V / quiescent current | 0.39 mV / 358 uA | | ldo, schematic |
-| shift of `vctrl` while preset holds it, feedback 10 % slow then fast | 0.23 mV | at most 3 mV (own row) | cp, schematic |
-| preset taps / source resistance at the 0.40 V tap | 342.6, 401.2, 459.4 mV / 684 ohm | 0.34, 0.40, 0.46 V / 1 kOhm | cp, schematic |
-| locked (both runs of the lock bench) | 1 | 1 | lock, settling run and transistor run |
-| band chosen at 0.40 V, its frequency there and gain | 3, 3.73 GHz, 29.9 GHz/V | | lock, ring fit (schematic) |
-| settled control voltage / static phase error / drift over the last 32 cycles | 0.3916 V / 19.5 ps / 0.19 ps | / within 25 ps / within 5 ps | lock, settling run (phase-domain ring) |
-| output edges in each feedback period, ten judged cycles | 8 | 8 | lock, transistor run |
-| reference spur, last eight cycles | -65.1 dBc | at most -32 dBc | lock, transistor run |
-| supply power of every transistor block | 1.38 mW | at most 12 mW | lock, transistor run |
-| CPU time: settling run / transistor run | 1627 s / 571 s | | lock |
+| Figure | Typical | Slow | Fast | Limit | Run |
+|---|---|---|---|---|---|
+| lowest frequency of any band, at -40 / 125 C | 0.67 / 1.30 GHz | 0.47 / 0.84 GHz | 0.79 / 2.00 GHz | at most 3.0 GHz | vco, schematic |
+| highest frequency of any band, at -40 / 125 C | 12.1 / 11.2 GHz | 8.93 / 8.36 GHz | 16.1 / 14.8 GHz | at least 4.0 GHz | vco, schematic |
+| least overlap of adjacent bands in 3.0 to 4.0 GHz | 100 % | 100 % | 100 % | at least 10 % | vco, schematic |
+| supply pushing, control held at 0.40 V | 0.0022 %/% | 0.018 %/% | 0.0038 %/% | at most 0.05 %/% (stretch) | vco, schematic |
+| regulator bandwidth, least of 0.30 / 0.40 / 0.50 V, ring running | 193 MHz | 132 MHz | 280 MHz | at least 100 MHz | ldo, schematic |
+| regulator peaking, greatest of the three points | 0 dB | 0 dB | 0.013 dB | under 1 dB | ldo, schematic |
+| regulator supply rejection, DC to 1 GHz, greatest of the three points | -30.8 dB | -26.4 dB | -31.6 dB | at most -12 dB | ldo, schematic |
+| loop bandwidth, least over every band, code and reference | 9.32 MHz | 12.4 MHz | 9.51 MHz | at least 8 MHz | model |
+| loop bandwidth, greatest | 15.4 MHz | 18.8 MHz | 13.6 MHz | at most 20 MHz | model |
+| phase margin, least | 64.0 deg | 59.4 deg | 61.0 deg | at least 50 deg | model |
+| cold start, band search and calibration included, longest of 375, 437.5 and 500 MHz | 5.90 us | 5.90 us | 6.26 us | at most 2 us (stretch) | model |
+| logic bench: failed cases / cases / output bits unknown after reset | 0 / 21 / 0 | | | 0 / at least 5 / 0 | logic (model and Icarus) |
+| net leak onto the filter, pump idle, at -40 / 125 C | 0.20 / 0.13 nA | 0.15 / 0.22 nA | 0.29 / 0.13 nA | at most 5 nA (own row) | leak, schematic |
+| phase detector reset delay, at -40 / 125 C | 30.2 / 31.7 ps | 42.6 / 41.2 ps | 23.3 / 25.6 ps | at most 50 ps (own row) | pfd, schematic |
+| reset delay over the slower pump switch turn-on, at -40 / 125 C | 1.72 / 1.82 | 1.81 / 1.85 | 1.64 / 1.70 | at least 1.5 (own row) | pfd, schematic |
+| shift of `vctrl` while preset holds it, feedback 10 % slow then fast | 0.006 mV | 0.004 mV | 0.009 mV | at most 3 mV (own row) | cp, schematic |
+| preset source resistance at the 0.40 V tap | 683 ohm | 1011 ohm | 459 ohm | | cp, schematic |
+| pump up/down mismatch over 0.30 to 0.50 V, middle code | 0.85 % | 1.78 % | 0.69 % | at most 5 % (own row) | cp_currents, schematic |
+| pump current of the pump's bias branch | 10.1 uA | 8.29 uA | 12.9 uA | 8 to 13 uA (own row) | iref, schematic |
+LOCK_ROWS
 
-The settling run ends with a static phase error of 19.5 ps, the feedback lagging. The pump holds it against the
-current that leaks from `vctrl`, whose sources have not been measured separately. At the slow corner the same run
-settles at -45.8 ps, outside the 25 ps of the lock criterion, so lock at the slow and fast corners stays open.
-
+The pump's bias branch adds a current that falls with temperature to the reference's PTAT current, so that pump
+current times R1 stays within -5 and +11 % of typical over every corner and temperature end (iref and model
+benches, schematic). The gain calibration then holds the loop bandwidth inside 8 to 20 MHz at every corner.
 
 `doc/tuning_curves.png` shows the bands over the control window at 25, -40 and 125 C (vco bench, typical,
 schematic). `doc/lock_transient.png` shows `vctrl` and the phase error of the settling run of the lock bench at

@@ -438,3 +438,11 @@ The pump bench raised preset with `vctrl` at 0.30 V and began the hold test 198 
 nearly all of it the end of the settling and not a shift caused by the switching pump. The test now starts from the
 tap's operating point with preset high, which needs no clocks because both pump currents go to the dummy node, and
 the figure is 0.004 to 0.009 mV at the three corners. The settling times onto the taps are no longer printed.
+
+## Singular operating points after the bias change
+
+With the pump's bias branch made flat with temperature, KLU found the operating point singular in two decks: the
+vco bench at the slow corner at -40 C (an internal drain node of the buffer) and the model bench's loaded-tap point
+of the pump deck at the fast corner. Gmin and source stepping failed in both, and the transient operating point
+stopped with a time step too small. Both decks now carry a 1 TOhm shunt on every node (`rshunt`), which draws
+under 1 pA at 0.7 V and gives the same frequencies and currents to the printed digits where the old decks ran.
