@@ -279,7 +279,8 @@ def cases(params_dir):
             found.append((f"coldstart_{name}ghz_{corner}", lambda p=paths[corner], f=fref: cold_start(p, f)))
     found += [
         ("unreachable_far", lambda: unreachable(typical, params[TYPICAL], 1.25)),
-        ("unreachable_near", lambda: unreachable(typical, params[TYPICAL], 1.03)),
+        # 2 % at the pump limit leaves the count one short of the target where the loop stops, a little below it
+        ("unreachable_near", lambda: unreachable(typical, params[TYPICAL], 1.02)),
         ("count_stop", lambda: count_stop(typical)),
         ("end_band", lambda: end_band(paths[SLOW], params[SLOW])),
         ("reference_scale", lambda: reference_scale(typical, params[TYPICAL])),

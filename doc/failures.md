@@ -446,3 +446,11 @@ vco bench at the slow corner at -40 C (an internal drain node of the buffer) and
 of the pump deck at the fast corner. Gmin and source stepping failed in both, and the transient operating point
 stopped with a time step too small. Both decks now carry a 1 TOhm shunt on every node (`rshunt`), which draws
 under 1 pA at 0.7 V and gives the same frequencies and currents to the printed digits where the old decks ran.
+
+## Lock-within-one fault missed by the near-target case
+
+After the parameter files were regenerated, the near-target case (target 3 % beyond band 0 at the pump's headroom
+limit) read counts of 30 and 31, because the loop stops a little below that limit, where the ring is 4 % short.
+Logic that declared lock on a count within one of the target then saw no four successive such counts and passed the
+case. The case now puts the target 2 % beyond band 0 at the limit, which reads 31 where the loop stops; the clean
+logic reports `search_fail`, and lock within one is caught.

@@ -214,7 +214,7 @@ The logic bench (`scripts/logic_bench.py`, bench `logic`, also `make logic`) bui
 | Case | Run | Passes when |
 |---|---|---|
 | `coldstart_<f>ghz_<corner>` | cold start at 3.0, 3.5 and 4.0 GHz (375, 437.5, 500 MHz) at each corner | locked, no `search_fail` |
-| `unreachable_far`, `unreachable_near` | typical, ring slowed until 4.0 GHz lies 25 % and 3 % beyond band 0 at 0.56 V | `search_fail`, no lock, band 0 kept |
+| `unreachable_far`, `unreachable_near` | typical, ring slowed until 4.0 GHz lies 25 % and 2 % beyond band 0 at 0.56 V | `search_fail`, no lock, band 0 kept |
 | `count_stop` | `cnt_clk` stopped 1 us after the start, during the band search | `search_fail` within 2 us of the stop |
 | `end_band` | slow corner, target at band 0 and 0.47 V | lock in band 0 without `search_fail` |
 | `reference_scale` | calibration in band 3 at 375 and 500 MHz | pump current times gain of the two codes within one trim step |
