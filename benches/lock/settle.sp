@@ -57,8 +57,9 @@ cw_vreg vreg 0 {1f*wscale}
 
 .ic v(vctrl)={vstart} v(vmid)={vstart} v(fbmaster)={fref/1g} v(fbheld)={fref/1g}
 * 0.01 fF on every node, because the kit inverters' extracted nodes have almost none and stop trap with a step
-* too small at some reference edge when the steps between edges grow to 5 ps
-.options klu method=trap cshunt=1e-17
+* too small at some reference edge when the steps between edges grow to 5 ps. the charge tolerance is lowered
+* for the same reason, because the default stopped the run at typical at 76 ns
+.options klu method=trap cshunt=1e-17 chgtol=1e-16
 .tran 1p {tstop} 0 {tmax} uic
 .control
 run

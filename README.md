@@ -45,7 +45,18 @@ are listed in `signoff/pending`.
 | preset source resistance at the 0.40 V tap | 683 ohm | 1011 ohm | 459 ohm | | cp, schematic |
 | pump up/down mismatch over 0.30 to 0.50 V, middle code | 0.85 % | 1.78 % | 0.69 % | at most 5 % (own row) | cp_currents, schematic |
 | pump current of the pump's bias branch | 10.1 uA | 8.29 uA | 12.9 uA | 8 to 13 uA (own row) | iref, schematic |
-LOCK_ROWS
+| locked (settling run and transistor run of the lock bench) | 0 | 0 | stops | 1 | lock, schematic |
+| settled static phase error / drift, settling run | 24.0 ps / -1.5 ps | 17.0 ps / 0.25 ps | | within 25 ps / 5 ps | lock, settling run (phase-domain ring) |
+| largest offset from the settled error, ten judged cycles | 198 ps | 126 ps | | within 25 ps | lock, transistor run |
+| reference spur, last eight cycles | -47.3 dBc | -50.5 dBc | | at most -32 dBc | lock, transistor run |
+| supply power of every transistor block | 1.61 mW | 1.28 mW | | at most 12 mW at typical | lock, transistor run |
+
+The typical lock figures come from a run of the lock bench with the committed settling deck
+(`signoff sim signoff/pll.toml lock --corner tt_0p70v_25c`), the slow ones from the CI run. Lock is open at every
+corner (`signoff/pending`): at typical the settled error sits at the edge of the lock criterion, because the pump's
+net charge in an aligned cycle is no longer offset by the leak that the tap node used to carry, and the transistor
+run leaves lock at typical and slow. A trial run with the former 25 pF regulator capacitor held the typical
+transistor run within 20 ps of its settled error.
 
 The pump's bias branch adds a current that falls with temperature to the reference's PTAT current, so that pump
 current times R1 stays within -5 and +11 % of typical over every corner and temperature end (iref and model
@@ -89,7 +100,10 @@ of its running current and the replica no longer matches it. Each row takes the 
 | `make lock-full` | the whole loop on transistors at typical until settled (over an hour), writing `doc/runs/` and `doc/lock_full_transient.png` |
 
 `.ci/run` installs the Python packages of `requirements.txt`, and Verilator and Icarus Verilog where they are
-missing, and calls `make test`. CPU_TOTAL_LINE
+missing, and calls `make test`. A whole `.ci/run` on a clean clone took 36 minutes on 8 cores and 98 minutes of
+CPU, with the lock bench stopping early at typical and fast. A whole lock bench at typical adds about 25 minutes of
+CPU, which puts one `signoff run` above the 120 minutes that a 2-core machine allows (`ci-cpu` in
+`signoff/pending`).
 
 ## Sign-off
 
