@@ -169,7 +169,7 @@ repair and the run or test that now covers it.
        0.2 to 0.4 V lay across the four off preset gates and up to 309 nA reached the filter at 125 C.
      - Two 4-fin switches hold ``vp`` at the pump's dummy node while ``preset`` is low, so no voltage lies
        across the off gates. The net current onto the filter is now under 0.3 nA at every corner and
-       temperature end.
+       temperature end (leak bench, schematic).
      - The leak bench (row ``pump_leak``, net current onto ``vctrl`` and ``vmid`` split by contributor, every
        corner at -40 and 125 C). The settling run of the lock bench at every corner (``lock_corners``).
    * - F2
@@ -212,7 +212,7 @@ repair and the run or test that now covers it.
        125 C while the pump switches do not.
      - The rising edge of the reset chain passes an NMOS with its gate at ``vdd``, which slows with threshold
        as the pump's NMOS switches do. The delay is 23.3 to 42.6 ps and exceeds the slower switch turn-on by
-       1.64 times or more.
+       1.64 times or more (pfd bench, schematic).
      - Rows ``reset_delay``, ``reset_margin``, ``dead_zone`` and ``pfd_alignment`` of the pfd bench at every
        corner at -40 and 125 C.
    * - F7
@@ -222,7 +222,8 @@ repair and the run or test that now covers it.
        headroom.
      - The control and supply tones and the supply step run at 0.30, 0.40 and 0.50 V, and each row takes the
        worst point. The output capacitor went from 25 to 15 pF, which raises the 0.30 V bandwidth at the slow
-       corner from 82 to 132 MHz with the three poles still real for k above about 0.27.
+       corner from 82 to 132 MHz (ldo bench, schematic) with the three poles still real for k above about
+       0.27 (a linearised model of the regulator, not a bench).
      - Rows ``reg_bandwidth``, ``reg_peaking`` and ``reg_supply_rejection`` at every corner.
    * - F8
      - minor

@@ -454,3 +454,13 @@ limit) read counts of 30 and 31, because the loop stops a little below that limi
 Logic that declared lock on a count within one of the target then saw no four successive such counts and passed the
 case. The case now puts the target 2 % beyond band 0 at the limit, which reads 31 where the loop stops; the clean
 logic reports `search_fail`, and lock within one is caught.
+
+## Lock at typical lost after the pump and regulator repairs
+
+With the tap-node leak removed and the regulator capacitor at 15 pF, the lock bench no longer locks at typical
+(trial runs, schematic). The settling run first stopped at 76 ns with a time step too small in the kit reference
+inverter, which a lower charge tolerance (`chgtol`) cured. It then settled at 24.0 to 24.2 ps, with single cycles
+beyond the lock criterion's 25 ps, because the pump's net charge in an aligned cycle is no longer offset by the
+leak. The transistor run left lock by up to 198 ps, where the same run with the former 25 pF capacitor held within
+20 ps. Starting the pump's replica node at `vctrl` locked the settling run but not the transistor run. Not mended
+yet: the aligned-cycle charge of the pump and the transistor run with the 15 pF regulator are open.
