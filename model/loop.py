@@ -220,14 +220,19 @@ class Loop:
         span = 0.05
         return float(brentq(lambda v: self.curve(v) - target, self.vctrl - span, self.vctrl + span, xtol=1e-12))
 
-    def settle(self, error_s, cycles, vctrl_volts, vmid_volts):
+    def settle(self, error_s, cycles, vctrl_volts, vmid_volts, step_s=0.0, step_cycle=None):
         """Phase error (nearest feedback edge minus reference edge, seconds) at each of `cycles` reference edges.
 
         The run starts at the first reference edge with the feedback edge error_s later, the filter at the given
         voltages and the regulator settled at vctrl_volts. Pump pulses last from the first of the two edges to the
         second; the filter and regulator are propagated exactly for piecewise constant current, and the feedback
-        phase is integrated over SUBSTEPS steps a reference period.
+        phase is integrated over SUBSTEPS steps a reference period. With step_cycle given, reference edge
+        step_cycle and every later one come step_s later, so the error there drops by step_s.
         """
+        if step_cycle is not None and not 1 <= step_cycle < cycles:
+            raise ParameterError(f"a step at reference edge {step_cycle} lies outside edges 1 to {cycles - 1}")
+        if step_cycle is not None and not abs(step_s) < self.period / 4:
+            raise ParameterError(f"a step of {step_s * 1e12:.1f} ps is not within a quarter of the reference period")
         a, b = self.state_matrix()
         size = len(b)
         x = np.full(size, float(vctrl_volts))
@@ -262,13 +267,15 @@ class Loop:
         next_reference = 0.0
 
         while len(reference_edges) < cycles or not feedback_edges or feedback_edges[-1] < reference_edges[cycles - 1]:
-            if t > (cycles + 2) * self.period:
+            if t > (cycles + 2) * self.period + abs(step_s):
                 break
             current = self.pump * (int(up) - int(down))
             duration = min(step, next_reference - t)
             if duration <= 0:
                 reference_edges.append(next_reference)
                 next_reference = len(reference_edges) * self.period
+                if step_cycle is not None and len(reference_edges) >= step_cycle:
+                    next_reference += step_s
                 if down:
                     down = False
                 else:

@@ -180,22 +180,3 @@ def steady_frequency(time, signal, threshold, start):
     if len(edges) < 3:
         raise InputError(f"{len(edges)} rising edges after {start * 1e9:.3f} ns, too few for a frequency")
     return (len(edges) - 1) / (edges[-1] - edges[0]), (float(edges[0]), float(edges[-1]))
-
-
-def slowest_time_constant(gain, current, resistor, on_middle, on_control, divide):
-    """Slowest time constant of a charge-pump loop with a series RC filter and a shunt capacitor.
-
-    gain is the oscillator's in Hz/V and current the pump's; the phase error is counted in reference cycles, so
-    the characteristic polynomial is N (C1 + C2) s^2 (1 + s R Cs) + Ip Kv (1 + s R C1), with Cs the series value
-    of C1 (on the middle node) and C2 (on the control node).
-    """
-    values = (gain, current, resistor, on_middle, on_control, divide)
-    if not all(math.isfinite(value) and value > 0 for value in values):
-        raise InputError(f"loop values must be positive: {values}")
-    total = on_middle + on_control
-    series = on_middle * on_control / total
-    roots = np.roots([divide * total * resistor * series, divide * total, current * gain * resistor * on_middle,
-                      current * gain])
-    if np.any(roots.real >= 0):
-        raise InputError("the loop has a pole in the right half plane")
-    return float(1 / np.min(-roots.real))

@@ -8,39 +8,47 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import agreement  # noqa: E402
+import characterise  # noqa: E402
 import clock  # noqa: E402
+import codes  # noqa: E402
 import lock_figures  # noqa: E402
+from codes import loop  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 DECKS = ROOT / "benches" / "lock"
 
 REFERENCE_HZ = 437.5e6
 DIVIDE = 8
-BANDS = range(8)
-TAP_VOLTS = 0.40
-FIT_VOLTS = (0.40, 0.42, 0.44)
-TRIM = 3
-
-RING_FROM = 2.5e-9
-RING_STOP = 5e-9
-PUMP_FROM = 3e-9
-PUMP_STOP = 4e-9
+MIDDLE_TAP = 1
 
 START_ERROR = 100e-12
 SETTLE_START = 3e-9
-SETTLE_TIME_CONSTANTS = 6
-WINDOW_CYCLES = 32
+SETTLE_TOLERANCE = 2e-12
+# the transistor loop slips more cycles than the model in the acquisition from the tap: at the fast corner it
+# was still 10 ps from its static error after the model's 126 cycles
+SETTLE_FACTOR = 1.4
+SETTLE_MARGIN = 8
+SETTLE_MODEL_CYCLES = 2000
+WINDOW_CYCLES = 16
 
-LOCK_FROM = 6e-9
-LOCK_STOP = 12e-9
+LOCK_FROM = 4.5e-9
+LOCK_STOP = 8e-9
 LOCK_CORRECTIONS = 2
 LOCK_TOLERANCE = 100e-6
 
 CYCLES = 10
-CYCLES_BEFORE = 2
 DRIVER_DELAY = 30e-12
 FIRST_EDGE_AFTER = 2e-9
-FIRST_EDGE_SEARCH = 4.5e-9
+FIRST_EDGE_SEARCH = 6e-9
+START_CORRECTIONS = 3
+SAMPLE_BEFORE = 50e-12
+SAMPLE_AFTER = 0.3e-9
+SUPPLY_RAMP = 1e-9
+PULSE_AFTER = 30e-12
+PULSE_WIDTH = 100e-12
+PULSE_GAP = 100e-12
+REFERENCE_EDGE = 30e-12
 CORRECTION_THRESHOLD = 10e-12
 CYCLE_COLUMNS = ("time", "v(ref)", "v(xpll.fb)", "v(clkp)", "v(xpll.vctrl)", "v(xpll.vmid)", "i(vsup)")
 
@@ -49,7 +57,7 @@ class SimulationError(Exception):
     pass
 
 
-def simulate(folder, name, deck, parameters, data=None, stop=None):
+def simulate(folder, name, deck, parameters, data=None, stop=None, extra=()):
     """Run one deck of the bench with the corner's header and cells, and return its log."""
     wrapper = folder / f"{name}.sp"
     lines = [f"* {name} of the lock bench",
@@ -58,6 +66,7 @@ def simulate(folder, name, deck, parameters, data=None, stop=None):
              f".include {DECKS / deck}"]
     lines += [f".param {key}={value:.12g}" if isinstance(value, float) else f".param {key}={value}"
               for key, value in parameters.items()]
+    lines += list(extra)
     wrapper.write_text("\n".join(lines + [".end", ""]))
     log = folder / f"{name}.log"
     with open(log, "w") as stream:
@@ -84,73 +93,80 @@ def simulate(folder, name, deck, parameters, data=None, stop=None):
     return text
 
 
-def ring_point(folder, band, volts):
-    """Frequency and supply current of the ring, buffer and dividers, over whole periods after RING_FROM."""
-    name = f"ringfit_b{band}_{round(volts * 1000)}mv"
-    simulate(folder, name, "ringfit.sp", {"band": band, "vring": volts, "tstop": RING_STOP}, "ringfit.dat", RING_STOP)
-    table = clock.read_table(folder / "ringfit.dat", ("time", "v(clkp)", "i(vring)"))
-    (folder / "ringfit.dat").rename(folder / f"{name}.dat")
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    frequency, (start, stop) = clock.steady_frequency(table["time"], table["v(clkp)"], vdd / 2, RING_FROM)
-    current = -clock.mean_value(table["time"], table["i(vring)"], start, stop)
-    return frequency, current, clock.read_cpu_seconds(folder / f"{name}.log")
+def ring_model(params, band, vfit):
+    """Frequency and supply conductance of the ring around vfit, as coefficients of powers of (v - vfit).
+
+    The frequency is the band's tuning curve from the characterisation, expanded at vfit. The characterisation
+    measures the supply current in one band only, so the conductance is fitted over that band's points.
+    """
+    curve = loop.tuning_curve(params, band)
+    frequency = [float(curve(vfit)), float(curve.deriv()(vfit)), float(curve.deriv(2)(vfit)) / 2]
+    if frequency[1] <= 0:
+        raise SimulationError(f"band {band} has no positive gain at {vfit:.3f} V")
+    volts = np.array([loop.need(params, f"ring_volts_{n}") for n in range(len(characterise.RING_VOLTS))])
+    amps = np.array([loop.need(params, f"ring_amps_{n}") for n in range(len(characterise.RING_VOLTS))])
+    running = amps > 0
+    if np.count_nonzero(running) < 3:
+        raise SimulationError("the characterisation gives the ring current at fewer than three points")
+    conductance = np.polyfit(volts[running] - vfit, amps[running] / volts[running], 2)[::-1]
+    return frequency, [float(value) for value in conductance]
 
 
-def fit_ring(folder):
-    """Band nearest the target at the middle tap, as the band search picks it, then its curve around the tap."""
-    target = DIVIDE * REFERENCE_HZ
-    at_tap = {}
-    for band in BANDS:
-        at_tap[band] = ring_point(folder, band, TAP_VOLTS)
-        if at_tap[band][0] < target:
-            break
-    band = min(at_tap, key=lambda one: abs(at_tap[one][0] - target))
-    points = [at_tap[band] if volts == TAP_VOLTS else ring_point(folder, band, volts) for volts in FIT_VOLTS]
-    offsets = np.array(FIT_VOLTS) - TAP_VOLTS
-    frequency = np.polyfit(offsets, [point[0] for point in points], 2)[::-1]
-    conductance = np.polyfit(offsets, [point[1] / volts for point, volts in zip(points, FIT_VOLTS)], 2)[::-1]
-    cpu = sum(point[2] for point in at_tap.values()) + sum(point[2] for point, volts in zip(points, FIT_VOLTS)
-                                                            if volts != TAP_VOLTS)
-    return band, at_tap, frequency, conductance, cpu
-
-
-def fitted_frequency(frequency, volts):
-    offset = volts - TAP_VOLTS
+def fitted_frequency(frequency, volts, vfit):
+    offset = volts - vfit
     return frequency[0] + frequency[1] * offset + frequency[2] * offset ** 2
 
 
-def fitted_gain(frequency, volts):
-    return frequency[1] + 2 * frequency[2] * (volts - TAP_VOLTS)
+def fitted_gain(frequency, volts, vfit):
+    return frequency[1] + 2 * frequency[2] * (volts - vfit)
 
 
-def pump_current(folder):
-    """Up current of the pump at the middle tap, with the bias of the current reference."""
-    simulate(folder, "pump", "pump.sp", {"vforce": TAP_VOLTS, "trim": TRIM, "tstop": PUMP_STOP}, "pump.dat", PUMP_STOP)
-    table = clock.read_table(folder / "pump.dat", ("time", "i(vforce)"))
-    current = clock.mean_value(table["time"], table["i(vforce)"], PUMP_FROM, PUMP_STOP)
-    # the up current flows into the forced node, so into the source's positive terminal
-    if not current > 0:
-        raise SimulationError(f"pump: up current of {current * 1e6:.3f} uA does not flow into vctrl")
-    return current, clock.read_cpu_seconds(folder / "pump.log")
+def choose_codes(folder, corner):
+    """Characterise the blocks at the corner and let the control logic's cold start in the model choose the codes."""
+    params, _, seconds = characterise.characterise(folder)
+    path = folder / "model_params.txt"
+    characterise.write_params(path, params, f"lock bench at {corner}")
+    chosen = codes.ControlModel(path).coldstart(REFERENCE_HZ)
+    if chosen["search_fail"] or not chosen["locked"]:
+        raise SimulationError(f"the model's cold start ends with search_fail {chosen['search_fail']:g} and "
+                              f"locked {chosen['locked']:g}")
+    return params, int(chosen["band"]), int(chosen["trim"]), chosen, sum(seconds.values())
 
 
-def settle_cycles(frequency, current, netlist, header):
-    """Reference cycles for the loop to settle from the start error, then the judged window."""
-    on_control, on_middle = filter_capacitors(netlist)
-    resistor = filter_resistor(netlist)
-    rscale, cscale = corner_parameter(header, "rscale"), corner_parameter(header, "cscale")
-    constant = clock.slowest_time_constant(frequency[1], current, resistor * rscale, on_middle * cscale,
-                                           on_control * cscale, DIVIDE)
-    return math.ceil(SETTLE_TIME_CONSTANTS * constant * REFERENCE_HZ) + WINDOW_CYCLES, constant
+def settled_after(errors, tolerance):
+    """Number of leading cycles after which every error stays within tolerance of the last one."""
+    errors = np.asarray(errors, dtype=float)
+    if len(errors) == 0 or not np.all(np.isfinite(errors)):
+        raise SimulationError("the model gave no phase errors to judge settling by")
+    outside = np.nonzero(np.abs(errors - errors[-1]) > tolerance)[0]
+    settled = int(outside[-1]) + 1 if len(outside) else 0
+    if settled >= len(errors) - 1:
+        raise SimulationError(f"the model does not settle within {len(errors)} cycles")
+    return settled
 
 
-def settle(folder, vdd, band, frequency, conductance, cycles):
+def settle_plan(params, band, trim, vlock, tap):
+    """Sign of the start error and settling cycles, from the loop model started as the run starts.
+
+    The start from the tap is a frequency error as well as the phase error. Of the two signs of the start error,
+    the one whose swing dies out sooner in the model is run.
+    """
+    model = loop.Loop(params, band, trim, REFERENCE_HZ, vlock)
+    plans = []
+    for error in (START_ERROR, -START_ERROR):
+        errors = model.settle(error, SETTLE_MODEL_CYCLES, tap, tap)
+        plans.append((settled_after(errors, SETTLE_TOLERANCE), error))
+    settled, error = min(plans)
+    return error, settled, math.ceil(SETTLE_FACTOR * settled) + SETTLE_MARGIN + WINDOW_CYCLES
+
+
+def settle(folder, vdd, band, trim, frequency, conductance, vfit, tap, error0, cycles):
     # the phase-domain feedback starts on a reference period boundary, see the deck
-    tref = math.ceil((SETTLE_START + START_ERROR) * REFERENCE_HZ) / REFERENCE_HZ - START_ERROR
+    tref = math.ceil((SETTLE_START + error0) * REFERENCE_HZ) / REFERENCE_HZ - error0
     # a stop on the reference edge at half a period leaves ngspice a step too small to take
     stop = tref + (cycles + 0.25) / REFERENCE_HZ
-    parameters = {"fref": REFERENCE_HZ, "band": band, "trim": TRIM, "vstart": TAP_VOLTS, "error0": START_ERROR,
-                  "tref": tref, "tstop": stop, "vfit": TAP_VOLTS,
+    parameters = {"fref": REFERENCE_HZ, "band": band, "trim": trim, "vstart": tap, "error0": error0,
+                  "tref": tref, "tstop": stop, "vfit": vfit,
                   "f0": frequency[0], "f1": frequency[1], "f2": frequency[2],
                   "g0": conductance[0], "g1": conductance[1], "g2": conductance[2]}
     simulate(folder, "settle", "settle.sp", parameters, "settle.dat", stop)
@@ -181,17 +197,17 @@ def lock_frequency(folder, name, band, vlock, vdd):
     return frequency, clock.read_cpu_seconds(folder / f"{name}.log")
 
 
-def lock_point(folder, vdd, band, frequency, settled):
+def lock_point(folder, vdd, band, frequency, vfit, settled):
     """Control voltage at which the transistor ring runs at the target, corrected by the fitted gain."""
     target = DIVIDE * REFERENCE_HZ
     vlock = settled["vctrl_v"]
     measured, cpu = lock_frequency(folder, "lockpoint_0", band, vlock, vdd)
-    figures = {"fit_error_ppm": (fitted_frequency(frequency, settled["vreg_v"]) - measured) / measured * 1e6,
+    figures = {"fit_error_ppm": (fitted_frequency(frequency, settled["vreg_v"], vfit) - measured) / measured * 1e6,
                "open_loop_ghz": measured / 1e9}
     for step in range(1, LOCK_CORRECTIONS + 1):
         if abs(measured - target) <= LOCK_TOLERANCE * target:
             break
-        correction = (target - measured) / fitted_gain(frequency, settled["vreg_v"])
+        correction = (target - measured) / fitted_gain(frequency, settled["vreg_v"], vfit)
         vlock += correction
         measured, more = lock_frequency(folder, f"lockpoint_{step}", band, vlock, vdd)
         cpu += more
@@ -202,45 +218,111 @@ def lock_point(folder, vdd, band, frequency, settled):
     return figures
 
 
-def start_run(folder, name, band, vlock, vmid, vstart, tref, stop):
-    parameters = {"fref": REFERENCE_HZ, "band": band, "trim": TRIM, "vlock": vlock, "vmidlock": vmid,
-                  "vctrlstart": vstart, "tref": tref, "tstop": stop}
-    simulate(folder, name, "cycles.sp", parameters, "cycles.dat", stop)
+def reference_source(pulses, edges, width, half_period):
+    """Reference source line in series with the periodic one: a pulse of the given width at each of pulses, then a
+    pulse of half_period at each of edges (the rise times at the source), with REFERENCE_EDGE rise and fall."""
+    times = [(time, width) for time in pulses] + [(time, half_period - REFERENCE_EDGE) for time in edges]
+    points = [(0.0, "0")]
+    for time, high in sorted(times):
+        if time <= points[-1][0]:
+            raise SimulationError(f"the reference pulse at {time * 1e9:.4f} ns overlaps the one before it")
+        points += [(time, "0"), (time + REFERENCE_EDGE, "{vdd}"), (time + REFERENCE_EDGE + high, "{vdd}"),
+                   (time + 2 * REFERENCE_EDGE + high, "0")]
+    text = [f"{time:.15g} {level}" for time, level in points]
+    lines = ["vrefstart refstart 0 pwl("] + ["+ " + " ".join(text[n:n + 4]) for n in range(0, len(text), 4)]
+    lines[-1] += ")"
+    return lines
+
+
+def start_run(folder, name, band, trim, vlock, start, stop):
+    """Transistor run with the filter started at start's vctrl and vmid and the reference of start's pulses and
+    edges; the periodic source of the stimulus stays off."""
+    parameters = {"fref": REFERENCE_HZ, "band": band, "trim": trim, "vlock": vlock, "vctrlstart": start["vctrl"],
+                  "vmidstart": start["vmid"], "tref": 1.0, "tstop": stop}
+    extra = reference_source(start["pulses"], start["edges"], PULSE_WIDTH, 0.5 / REFERENCE_HZ)
+    simulate(folder, name, "cycles.sp", parameters, "cycles.dat", stop, extra)
     table = clock.read_table(folder / "cycles.dat", CYCLE_COLUMNS)
     (folder / "cycles.dat").rename(folder / f"{name}.dat")
     return table, clock.read_cpu_seconds(folder / f"{name}.log")
 
 
-def start_in_lock(folder, vdd, band, vlock, vmid, lock_error, relax):
-    """Reference timing and starting vctrl that put the transistor loop at the settled error at its second edge.
+def filter_start(measured, wanted, sample, relax, capacitors):
+    """Change of the filter's starting voltages (vctrl, vmid) that moves its state at time sample by wanted - measured.
 
-    A run with the reference held low gives the feedback edges after the supply ramp. The reference starts one
-    period before the first of them after FIRST_EDGE_AFTER, so that it clears the phase detector of the feedback
-    edges of the dividers' start-up. The ramp couples charge out of vctrl, which then relaxes towards vmid with the
-    time constant relax, so vctrl starts higher by what is left of that at the first reference edge. A second short
-    run measures the error at the second reference edge, and the reference is moved by its offset from lock_error.
+    Charge on the two capacitors is kept by the resistor between them, and their difference decays with relax, so a
+    start that is off by the charge and by the difference grown back by exp(sample / relax) lands on the wanted state.
+    """
+    on_control, on_middle = capacitors
+    charge = on_control * (wanted[0] - measured[0]) + on_middle * (wanted[1] - measured[1])
+    apart = ((wanted[0] - wanted[1]) - (measured[0] - measured[1])) * math.exp(sample / relax)
+    total = on_control + on_middle
+    return (charge + on_middle * apart) / total, (charge - on_control * apart) / total
+
+
+def start_in_lock(folder, vdd, band, trim, vlock, vmid, lock_error, relax, capacitors):
+    """Reference timing and filter start that put the transistor loop at the settled error and lock point.
+
+    A run with the reference held low gives the feedback edges after the supply ramp, and the filter state at its
+    end, which sets the first filter start. The first feedback edge after FIRST_EDGE_AFTER that comes a period
+    after the one before it, so that the dividers count regularly, is the aligned edge, and the reference's
+    periodic edges start lock_error before it. Each feedback edge between the end of the supply ramp and it would
+    set the phase detector's down output until that reference edge and take millivolts from the filter, so a
+    single reference pulse follows each of them by PULSE_AFTER. Short runs up to the aligned edge then measure the
+    error and the filter state there, and the reference, the pulses and the filter start are corrected by what
+    they lack.
     """
     period = 1 / REFERENCE_HZ
-    table, cpu = start_run(folder, "cycles_start", band, vlock, vmid, vlock, 1.0, FIRST_EDGE_SEARCH)
+    start = {"vctrl": vlock, "vmid": vmid, "pulses": (), "edges": ()}
+    table, cpu = start_run(folder, "cycles_start", band, trim, vlock, start, FIRST_EDGE_SEARCH)
     time = table["time"]
-    edges = clock.rising_edges(time, table["v(xpll.fb)"], vdd / 2)
-    edges = edges[edges > FIRST_EDGE_AFTER]
-    if len(edges) == 0:
-        raise SimulationError(f"no feedback edge between {FIRST_EDGE_AFTER * 1e9:g} and {FIRST_EDGE_SEARCH * 1e9:g} ns")
-    first = float(edges[0]) - lock_error - period
-    gap = np.interp(first, time, table["v(xpll.vmid)"]) - np.interp(first, time, table["v(xpll.vctrl)"])
-    vstart = vlock + gap * math.exp(first / relax)
+    feedback = clock.rising_edges(time, table["v(xpll.fb)"], vdd / 2)
+    regular = [edge for edge, gap in zip(feedback[1:], np.diff(feedback))
+               if edge > FIRST_EDGE_AFTER and gap > 0.75 * period]
+    if not regular:
+        raise SimulationError(f"no feedback edge a period after the one before it between {FIRST_EDGE_AFTER * 1e9:g} "
+                              f"and {FIRST_EDGE_SEARCH * 1e9:g} ns")
+    aligned = float(regular[0]) - lock_error
 
-    stop = first + 1.25 * period
-    table, more = start_run(folder, "cycles_align", band, vlock, vmid, vstart, first - DRIVER_DELAY, stop)
-    cpu += more
-    ref = clock.rising_edges(table["time"], table["v(ref)"], vdd / 2)
-    feedback = clock.rising_edges(table["time"], table["v(xpll.fb)"], vdd / 2)
-    if len(ref) < 2:
-        raise SimulationError("the alignment run holds fewer than two reference edges")
-    error = float(clock.nearest_offsets(feedback, ref[1:2])[0])
-    return {"tref": first - DRIVER_DELAY + error - lock_error, "vstart": vstart, "raise_mv": (vstart - vlock) * 1e3,
-            "align_ps": (error - lock_error) * 1e12, "cpu": cpu}
+    # the supply ramp couples charge out of vctrl
+    state = (float(np.interp(SUPPLY_RAMP, time, table["v(xpll.vctrl)"])),
+             float(np.interp(SUPPLY_RAMP, time, table["v(xpll.vmid)"])))
+    change = filter_start(state, (vlock, vmid), SUPPLY_RAMP, relax, capacitors)
+    start["vctrl"] += change[0]
+    start["vmid"] += change[1]
+
+    figures = {}
+    for step in range(START_CORRECTIONS):
+        early = feedback[(feedback > SUPPLY_RAMP) & (feedback < aligned - period / 4)]
+        if len(early) and aligned - early[-1] - PULSE_AFTER < PULSE_WIDTH + 2 * REFERENCE_EDGE + PULSE_GAP:
+            raise SimulationError(f"the feedback edge at {early[-1] * 1e9:.3f} ns leaves no room for a pulse before "
+                                  f"the aligned edge at {aligned * 1e9:.3f} ns")
+        start["pulses"] = tuple(float(edge) + PULSE_AFTER - DRIVER_DELAY for edge in early)
+        start["edges"] = (aligned - DRIVER_DELAY,)
+        table, more = start_run(folder, f"cycles_align_{step}", band, trim, vlock, start, aligned + SAMPLE_AFTER)
+        cpu += more
+        time = table["time"]
+        ref = clock.rising_edges(time, table["v(ref)"], vdd / 2)
+        ref = ref[np.abs(ref - aligned) < period / 4]
+        if len(ref) == 0:
+            raise SimulationError(f"cycles_align_{step}: no reference edge near {aligned * 1e9:.3f} ns")
+        feedback = clock.rising_edges(time, table["v(xpll.fb)"], vdd / 2)
+        sample = float(ref[0]) - SAMPLE_BEFORE
+        state = (float(np.interp(sample, time, table["v(xpll.vctrl)"])),
+                 float(np.interp(sample, time, table["v(xpll.vmid)"])))
+        error = float(clock.nearest_offsets(feedback, ref[:1])[0]) - lock_error
+        figures[f"align_{step}_ps"] = error * 1e12
+        figures[f"filter_{step}_mv"] = (state[0] - vlock) * 1e3
+        figures[f"middle_{step}_mv"] = (state[1] - vmid) * 1e3
+        # the last run moves the reference alone, so that the filter start it was made with stays
+        if step < START_CORRECTIONS - 1:
+            change = filter_start(state, (vlock, vmid), sample, relax, capacitors)
+            start["vctrl"] += change[0]
+            start["vmid"] += change[1]
+        aligned += error
+    figures["raise_mv"] = (start["vctrl"] - vlock) * 1e3
+    figures["middle_raise_mv"] = (start["vmid"] - vmid) * 1e3
+    figures["pulses"] = len(start["pulses"])
+    return start, aligned, cpu, figures
 
 
 SCALES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
@@ -293,22 +375,34 @@ def filter_capacitors(netlist):
     return totals[control.lower()], totals[middle.lower()]
 
 
-def cycles(folder, vdd, band, vlock, vmid, lock_error):
-    """Ten cycles judged after the first two reference edges, started in lock."""
-    on_control, on_middle = filter_capacitors(os.environ["SIGNOFF_NETLIST"])
-    scale = corner_parameter(os.environ["SIGNOFF_HEADER"], "cscale") * corner_parameter(os.environ["SIGNOFF_HEADER"],
-                                                                                         "rscale")
-    relax = filter_resistor(os.environ["SIGNOFF_NETLIST"]) * on_control * on_middle / (on_control + on_middle) * scale
-    start = start_in_lock(folder, vdd, band, vlock, vmid, lock_error, relax)
-    stop = start["tref"] + (CYCLES_BEFORE + CYCLES + 0.25) / REFERENCE_HZ
-    table, cpu = start_run(folder, "cycles", band, vlock, vmid, start["vstart"], start["tref"], stop)
+def cycles(folder, vdd, params, band, trim, vlock, vmid, lock_error):
+    """Ten cycles from a reference phase step of agreement.STEP at the edge after the aligned one, started in lock.
+
+    The step stays inside the lock criterion, so the judged cycles show the pump's correction while they hold
+    lock, and the same cycles are compared with the model's response to the step.
+    """
+    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    on_control, on_middle = filter_capacitors(netlist)
+    cscale = corner_parameter(header, "cscale")
+    relax = filter_resistor(netlist) * corner_parameter(header, "rscale") * on_control * on_middle / (
+        on_control + on_middle) * cscale
+    start, aligned, cpu, start_figures = start_in_lock(folder, vdd, band, trim, vlock, vmid, lock_error, relax,
+                                                       (on_control * cscale, on_middle * cscale))
+    period = 1 / REFERENCE_HZ
+    start["edges"] = tuple(agreement.reference_edges(REFERENCE_HZ, aligned - DRIVER_DELAY, 1, agreement.STEP,
+                                                     CYCLES + 3))
+    stop = aligned + agreement.STEP + (CYCLES + 1.25) * period
+    table, more = start_run(folder, "cycles", band, trim, vlock, start, stop)
+    ref = clock.rising_edges(table["time"], table["v(ref)"], vdd / 2)
+    before = int(np.sum(ref < aligned - period / 2))
     figures = lock_figures.cycle_figures(table, vdd, DIVIDE, CYCLES, CORRECTION_THRESHOLD, lock_error,
-                                         (on_control, on_middle), CYCLES_BEFORE, hold=lock_figures.PHASE_LIMIT)
-    figures["start_raise_mv"] = start["raise_mv"]
-    figures["start_align_ps"] = start["align_ps"]
-    figures["cpu_s"] = cpu + start["cpu"]
+                                         (on_control, on_middle), before + 1, hold=lock_figures.PHASE_LIMIT)
+    agreed = agreement.step_figures(table, vdd, before, 1, CYCLES, agreement.STEP, params, band, trim, REFERENCE_HZ)
+    for name, value in start_figures.items():
+        figures[f"start_{name}"] = value
+    figures["cpu_s"] = cpu + more
     figures["sim_time_ns"] = table["time"][-1] * 1e9
-    return figures
+    return figures, agreed
 
 
 def main():
@@ -318,37 +412,46 @@ def main():
     except (KeyError, ValueError) as error:
         print(f"lock_bench: the environment lacks {error}", file=sys.stderr)
         return 1
+    corner = os.environ.get("SIGNOFF_CORNER", "")
     try:
-        band, at_tap, frequency, conductance, ring_cpu = fit_ring(folder)
-        for one, (hertz, _, _) in at_tap.items():
-            print(f"ring_b{one}_ghz = {hertz / 1e9:.4f}")
+        params, band, trim, chosen, characterise_cpu = choose_codes(folder, corner)
+        print(f"characterise_cpu_s = {characterise_cpu:.1f}")
         print(f"band = {band}")
-        print(f"trim = {TRIM}")
+        print(f"trim = {trim}")
+        print(f"model_coldstart_us = {chosen['coldstart_us']:.3f}")
+
+        vfit = loop.lock_volts(params, band, REFERENCE_HZ)
+        if vfit is None:
+            raise SimulationError(f"band {band} does not reach {DIVIDE * REFERENCE_HZ / 1e9:g} GHz in the model")
+        tap = loop.need(params, f"tap_volts_{MIDDLE_TAP}")
+        frequency, conductance = ring_model(params, band, vfit)
+        print(f"model_vlock_v = {vfit:.5f}")
+        print(f"tap_v = {tap:.5f}")
         print(f"ring_kvco_ghz_per_v = {frequency[1] / 1e9:.3f}")
-        print(f"ring_current_ma = {conductance[0] * TAP_VOLTS * 1e3:.4f}")
-        print(f"ring_cpu_s = {ring_cpu:.1f}")
+        print(f"ring_current_ma = {conductance[0] * vfit * 1e3:.4f}")
+        print(f"pump_current_ua = {loop.need(params, f'pump_amps_{trim}') * 1e6:.3f}")
 
-        current, pump_cpu = pump_current(folder)
-        print(f"pump_current_ua = {current * 1e6:.3f}")
-        print(f"pump_cpu_s = {pump_cpu:.1f}")
-
-        count, constant = settle_cycles(frequency, current, os.environ["SIGNOFF_NETLIST"], os.environ["SIGNOFF_HEADER"])
-        print(f"settle_time_constant_ns = {constant * 1e9:.2f}")
+        error0, settled_model, count = settle_plan(params, band, trim, vfit, tap)
+        print(f"settle_model_cycles = {settled_model}")
         print(f"settle_cycles = {count}")
-        settled = settle(folder, vdd, band, frequency, conductance, count)
+        settled = settle(folder, vdd, band, trim, frequency, conductance, vfit, tap, error0, count)
         for name, value in settled.items():
             print(f"settle_{name} = {value:.6g}")
 
-        start = lock_point(folder, vdd, band, frequency, settled)
+        start = lock_point(folder, vdd, band, frequency, vfit, settled)
         for name, value in start.items():
             print(f"lockpoint_{name} = {value:.6g}")
 
         vmid = start["vctrl_v"] + settled["vmid_v"] - settled["vctrl_v"]
-        transistor = cycles(folder, vdd, band, start["vctrl_v"], vmid, settled["phase_error_ps"] * 1e-12)
+        transistor, agreed = cycles(folder, vdd, params, band, trim, start["vctrl_v"], vmid,
+                                    settled["phase_error_ps"] * 1e-12)
         for name, value in transistor.items():
             print(f"cycles_{name} = {value:.6g}")
-    except (SimulationError, clock.InputError) as error:
-        print(f"lock_bench: {os.environ.get('SIGNOFF_CORNER', '')}: {error}", file=sys.stderr)
+        for name, value in agreed.items():
+            print(f"{name} = {value:.6g}")
+    except (SimulationError, clock.InputError, characterise.CharacterisationError, codes.CodeError,
+            loop.ParameterError) as error:
+        print(f"lock_bench: {corner}: {error}", file=sys.stderr)
         return 1
 
     locked = (settled["locked"] == 1 and transistor["count_ok"] == 1 and transistor["correction_ok"] == 1
@@ -356,7 +459,8 @@ def main():
     print(f"locked = {int(locked)}")
     print(f"spur_dbc = {transistor['spur_dbc']:.2f}")
     print(f"power_mw = {transistor['power_mw']:.4f}")
-    total = ring_cpu + pump_cpu + settled["cpu_s"] + start["cpu_s"] + transistor["cpu_s"]
+    print(f"agree_pct = {agreed['step_agree_pct']:.2f}")
+    total = characterise_cpu + settled["cpu_s"] + start["cpu_s"] + transistor["cpu_s"]
     print(f"cpu_s = {total:.1f}")
     return 0
 

@@ -51,43 +51,6 @@ def test_steady_frequency_dead_clock():
         clock.steady_frequency(time, np.zeros_like(time), 0.35, 3e-9)
 
 
-# slowest time constant of the loop
-
-def second_order_constant(gain, current, resistor, capacitor, divide):
-    a = current * gain * resistor / divide
-    zero = 1 / (resistor * capacitor)
-    if a * a > 4 * a * zero:
-        return 2 / (a - math.sqrt(a * a - 4 * a * zero))
-    return 2 / a
-
-
-@pytest.mark.parametrize("gain", [30e9, 8e9, 2e9])
-def test_time_constant_against_second_order(gain):
-    constant = clock.slowest_time_constant(gain, 5.5e-6, 2600, 40e-12, 1e-18, 8)
-    assert constant == pytest.approx(second_order_constant(gain, 5.5e-6, 2600, 40e-12, 8), rel=1e-4)
-
-
-def test_time_constant_known_case():
-    # 5.5 uA, 30 GHz/V, 2.6 kOhm, 40 pF: a = 53.6e6 per s, zero at 9.62e6 per s, slow pole at 12.5e6 per s
-    constant = clock.slowest_time_constant(30e9, 5.5e-6, 2600, 40e-12, 1.33e-12, 8)
-    assert constant == pytest.approx(80.0e-9, rel=0.01)
-
-
-def test_time_constant_divide_counts():
-    # a loop of half the gain is slower, so a lost factor of the divide shows
-    eight = clock.slowest_time_constant(8e9, 5.5e-6, 2600, 40e-12, 1.33e-12, 8)
-    sixteen = clock.slowest_time_constant(8e9, 5.5e-6, 2600, 40e-12, 1.33e-12, 16)
-    assert sixteen > 1.5 * eight
-
-
-@pytest.mark.parametrize("values", [(-30e9, 5.5e-6, 2600, 40e-12, 1.33e-12, 8),
-                                    (30e9, 0.0, 2600, 40e-12, 1.33e-12, 8),
-                                    (30e9, 5.5e-6, float("nan"), 40e-12, 1.33e-12, 8)])
-def test_time_constant_bad_values(values):
-    with pytest.raises(clock.InputError):
-        clock.slowest_time_constant(*values)
-
-
 # filter resistor and corner scale factors
 
 def test_filter_resistor(tmp_path):
@@ -170,3 +133,88 @@ def test_hold_not_given(tmp_path):
     table = cycle_table(tmp_path)
     figures = lock_figures.cycle_figures(table, 0.7, 8, 10, 10e-12, 0.0, (1.33e-12, 40e-12), 2)
     assert "hold_ok" not in figures
+
+
+# filter start
+
+def propagate(start, capacitors, relax, duration):
+    """vctrl and vmid after duration, with no current into the filter: charge kept, difference decaying."""
+    on_control, on_middle = capacitors
+    charge = on_control * start[0] + on_middle * start[1]
+    apart = (start[0] - start[1]) * math.exp(-duration / relax)
+    total = on_control + on_middle
+    return (charge + on_middle * apart) / total, (charge - on_control * apart) / total
+
+
+@pytest.mark.parametrize("measured", [(0.4030, 0.4078), (0.4120, 0.4079), (0.4079, 0.4070)])
+def test_filter_start_lands_on_wanted_state(measured):
+    capacitors, relax, sample = (1.33e-12, 40e-12), 3.35e-9, 4.4e-9
+    wanted = (0.4079, 0.40788)
+    change = lock_bench.filter_start(measured, wanted, sample, relax, capacitors)
+    # the same run started higher by change ends higher by the change propagated over the sample time
+    moved = propagate(change, capacitors, relax, sample)
+    assert measured[0] + moved[0] == pytest.approx(wanted[0], abs=1e-9)
+    assert measured[1] + moved[1] == pytest.approx(wanted[1], abs=1e-9)
+
+
+def test_filter_start_equal_shift_needs_no_growth():
+    change = lock_bench.filter_start((0.399, 0.399), (0.400, 0.400), 5e-9, 3e-9, (1e-12, 40e-12))
+    assert change == pytest.approx((1e-3, 1e-3), abs=1e-12)
+
+
+def test_filter_start_at_wanted_state():
+    assert lock_bench.filter_start((0.41, 0.40), (0.41, 0.40), 4e-9, 3e-9, (1e-12, 40e-12)) == (0.0, 0.0)
+
+
+# reference source
+
+def source_points(lines):
+    text = " ".join(line.lstrip("+") for line in lines)
+    assert text.startswith("vrefstart refstart 0 pwl(") and text.endswith(")")
+    values = text[len("vrefstart refstart 0 pwl("):-1].split()
+    times = np.array([float(value) for value in values[0::2]])
+    levels = np.array([1.0 if value == "{vdd}" else float(value) for value in values[1::2]])
+    return times, levels
+
+
+def test_reference_source_pulses_and_edges():
+    period = 1 / 437.5e6
+    lines = lock_bench.reference_source((1.2e-9, 2.1e-9), (4.4e-9, 4.4e-9 + period), 100e-12, period / 2)
+    times, levels = source_points(lines)
+    assert np.all(np.diff(times) > 0)
+    rises = times[1:][np.diff(levels) > 0] - lock_bench.REFERENCE_EDGE
+    falls = times[1:][np.diff(levels) < 0] - lock_bench.REFERENCE_EDGE
+    assert rises == pytest.approx([1.2e-9, 2.1e-9, 4.4e-9, 4.4e-9 + period], abs=1e-18)
+    highs = falls - rises
+    assert highs[:2] == pytest.approx([100e-12 + lock_bench.REFERENCE_EDGE] * 2, abs=1e-18)
+    assert highs[2:] == pytest.approx([period / 2] * 2, abs=1e-18)
+    assert levels[-1] == 0
+
+
+def test_reference_source_without_pulses():
+    times, levels = source_points(lock_bench.reference_source((), (3e-9,), 100e-12, 1.1e-9))
+    assert times[1] == pytest.approx(3e-9) and levels.max() == 1.0
+
+
+def test_reference_source_overlap_fails():
+    with pytest.raises(lock_bench.SimulationError):
+        lock_bench.reference_source((2.0e-9,), (2.05e-9,), 100e-12, 1.1e-9)
+
+
+# settling from the model
+
+def test_settled_after_counts_leading_cycles():
+    errors = [100e-12, 50e-12, 10e-12, 3e-12, 1e-12, 0.5e-12, 0.0]
+    assert lock_bench.settled_after(errors, 2e-12) == 4
+    assert lock_bench.settled_after(errors, 20e-12) == 2
+
+
+def test_settled_after_late_excursion():
+    errors = [100e-12, 1e-12, 0.0, 5e-12, 0.0, 0.0]
+    assert lock_bench.settled_after(errors, 2e-12) == 4
+
+
+@pytest.mark.parametrize("errors", [[], [1e-12, float("nan")], [100e-12, 50e-12, 10e-12]])
+def test_settled_after_fails(errors):
+    with pytest.raises(lock_bench.SimulationError):
+        lock_bench.settled_after(errors, 2e-12)

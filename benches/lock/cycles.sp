@@ -1,17 +1,19 @@
 * whole loop on transistors, started in lock, for ten reference cycles
 .include stimulus.sp
 .include ../../circuits/pll.sp
-.param vlock=0.40 vmidlock=0.40 vctrlstart=0.40 tstop=30n
+.param vlock=0.40 vctrlstart=0.40 vmidstart=0.40 tstop=30n
 
 xpll ref clkp clkn cnt band0 band1 band2 trim0 trim1 trim2 preset sel0 sel1 en vdd 0 pll
 cclkp clkp 0 10f
 cclkn clkn 0 10f
 ccnt cnt 0 1f
 
-* regulator output and buffer bias start at their running levels, as in the lock-point runs, and vctrl
-* starts above vlock by what the supply ramp couples out of it
-.ic v(xpll.vctrl)={vctrlstart} v(xpll.vmid)={vmidlock} v(xpll.vreg)={vlock} v(xpll.ring_out)=0
-+ v(xpll.xbuf.a)={vdd/2-vlock/2}
+* regulator output and buffer bias start at their running levels, as in the lock-point runs, and the filter
+* where the supply ramp leaves it at its lock point. the pump's dummy and replica nodes start at vctrl,
+* because from zero the 500 fF dummy takes over 10 ns to charge, and every switching of the steering
+* gates in that time would share its charge with vctrl
+.ic v(xpll.vctrl)={vctrlstart} v(xpll.vmid)={vmidstart} v(xpll.vreg)={vlock} v(xpll.ring_out)=0
++ v(xpll.xbuf.a)={vdd/2-vlock/2} v(xpll.xcp.nr)={vlock} v(xpll.xcp.dummy)={vlock}
 .options klu
 .tran 1p {tstop} 0 1p uic
 .control

@@ -1,6 +1,7 @@
 * loop settling with the ring, buffer and dividers in the phase domain
 .include stimulus.sp
-.param vstart=0.40 error0=100p tstop=700n tmax=5p
+vrefstart refstart 0 0
+.param vstart=0.40 error0=100p tstop=700n tmax=10p
 .param vfit=0.40 f0=3.5g f1=0 f2=0 g0=4m g1=0 g2=0
 .param trelease={tref+error0-0.25/fref}
 
@@ -57,7 +58,7 @@ cw_vreg vreg 0 {1f*wscale}
 
 .ic v(vctrl)={vstart} v(vmid)={vstart} v(fbmaster)={fref/1g} v(fbheld)={fref/1g}
 * 0.01 fF on every node, because the kit inverters' extracted nodes have almost none and stop trap with a step
-* too small at some reference edge when the steps between edges grow to 5 ps. the charge tolerance is lowered
+* too small at some reference edge when the steps between edges grow to 5 ps or more. the charge tolerance is lowered
 * for the same reason, because the default stopped the run at typical at 76 ns
 .options klu method=trap cshunt=1e-17 chgtol=1e-16
 .tran 1p {tstop} 0 {tmax} uic

@@ -2,8 +2,9 @@
 .param fref=437.5meg tedge=30p tref=1n tramp=1n
 .param band=3 trim=3
 
-* reference through kit inverters, on a supply of its own
-vrefsrc refsrc 0 pulse(0 {vdd} {tref} {tedge} {tedge} {0.5/fref-tedge} {1/fref})
+* reference through kit inverters, on a supply of its own. each deck gives vrefstart, in series, which
+* can add single pulses before the periodic edges from tref
+vrefsrc refsrc refstart pulse(0 {vdd} {tref} {tedge} {tedge} {0.5/fref-tedge} {1/fref})
 vdrv vdrv 0 {vdd}
 xdrv1 0 vdrv refsrc refb INVx1_ASAP7_75t_L
 xdrv2 0 vdrv refb ref INVx2_ASAP7_75t_L

@@ -464,3 +464,16 @@ beyond the lock criterion's 25 ps, because the pump's net charge in an aligned c
 leak. The transistor run left lock by up to 198 ps, where the same run with the former 25 pF capacitor held within
 20 ps. Starting the pump's replica node at `vctrl` locked the settling run but not the transistor run. Not mended
 yet: the aligned-cycle charge of the pump and the transistor run with the 15 pF regulator are open.
+
+## Transistor run left lock in its first cycles
+
+With the start of the previous runs, the transistor run at typical was 111 ps off the settled error at the
+first judged edge and 198 ps at worst (lock bench, schematic). The dn output of the phase detector, set by the
+dividers' start-up edges after the supply ramp and held until the first reference edge, took 7.7 mV from vctrl,
+and the supply ramp itself coupled 5.7 mV out of it. At the ring's 27 GHz/V a millivolt on vctrl moves the
+feedback by about 40 ps a cycle. The pump's 500 fF dummy node started at zero and took over 10 ns to reach vctrl,
+so each switching of the steering gates shared its charge with vctrl and took a further 0.5 to 0.8 mV a cycle.
+The run now starts the dummy and replica nodes at vctrl, gives the reference a single pulse 30 ps after each
+start-up feedback edge, so the phase detector holds no state when the periodic reference takes over, and
+corrects the filter start and the reference timing over three short runs up to the aligned edge. In a trial at
+typical with the earlier settled figures, the ten judged cycles then held within 1.6 ps of the settled error.
