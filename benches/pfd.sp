@@ -1,19 +1,19 @@
-pfd: reset pulse, output alignment, pump switch turn-on and dead zone
-.param tper=2.2857n
+pfd: reset pulse, output alignment, pump switch turn-on, dead zone and the charge of an aligned cycle
+.param tper=1n
 .param e0=0.5n
+.param vic=0.4
 vdd vdd 0 {vdd}
 
-* fb is regular. ref is aligned for three cycles, then leads by 5 ps, lags by 5 ps, leads by
-* 300 ps and lags by 300 ps, one cycle each; both are inverted by kit inverters
+* fb is regular. ref is aligned for one cycle, then leads by 5 ps, lags by 5 ps, leads by 300 ps and
+* lags by 300 ps, one cycle each; both are inverted by kit inverters. the period is 1 ns because the
+* pump settles within 200 ps of an edge and the rest of a reference period would only cost steps
 vfs fbs 0 pulse({vdd} 0 {e0} 15p 15p {tper/2} {tper})
 vrs refs 0 pwl(0 {vdd}
 + {e0} {vdd} {e0+15p} 0 {e0+tper/2} 0 {e0+tper/2+15p} {vdd}
-+ {e0+tper} {vdd} {e0+tper+15p} 0 {e0+1.5*tper} 0 {e0+1.5*tper+15p} {vdd}
-+ {e0+2*tper} {vdd} {e0+2*tper+15p} 0 {e0+2.5*tper} 0 {e0+2.5*tper+15p} {vdd}
-+ {e0+3*tper-5p} {vdd} {e0+3*tper+10p} 0 {e0+3.5*tper} 0 {e0+3.5*tper+15p} {vdd}
-+ {e0+4*tper+5p} {vdd} {e0+4*tper+20p} 0 {e0+4.5*tper} 0 {e0+4.5*tper+15p} {vdd}
-+ {e0+5*tper-300p} {vdd} {e0+5*tper-285p} 0 {e0+5.5*tper} 0 {e0+5.5*tper+15p} {vdd}
-+ {e0+6*tper+300p} {vdd} {e0+6*tper+315p} 0 {e0+6.5*tper} 0 {e0+6.5*tper+15p} {vdd})
++ {e0+tper-5p} {vdd} {e0+tper+10p} 0 {e0+1.5*tper} 0 {e0+1.5*tper+15p} {vdd}
++ {e0+2*tper+5p} {vdd} {e0+2*tper+20p} 0 {e0+2.5*tper} 0 {e0+2.5*tper+15p} {vdd}
++ {e0+3*tper-300p} {vdd} {e0+3*tper-285p} 0 {e0+3.5*tper} 0 {e0+3.5*tper+15p} {vdd}
++ {e0+4*tper+300p} {vdd} {e0+4*tper+315p} 0 {e0+4.5*tper} 0 {e0+4.5*tper+15p} {vdd})
 xir 0 vdd refs ref INVx2_ASAP7_75t_L
 xif 0 vdd fbs fb INVx2_ASAP7_75t_L
 cwr ref 0 {1f*wscale}
@@ -25,16 +25,18 @@ cw2 upb 0 {1f*wscale}
 cw3 dn 0 {1f*wscale}
 cw4 dnb 0 {1f*wscale}
 
-* pump and filter as load, middle code, preset low; vprobe reads the pump's output current
+* pump and filter as load, middle code, preset low; vprobe reads the pump's output current.
+* the operating point holds vctrl at vic, so the pump's replica node starts settled there and
+* the first cycle needs no run-in
 ib vdd ibias 10u
 xcp up upb dn dnb vcp vmid ibias 0 0 vdd 0 0 0 vdd 0 cp
 vprobe vcp vctrl 0
 xlf vctrl vmid 0 lf
 cw5 vctrl 0 {1f*wscale}
 cw6 vmid 0 {1f*wscale}
-.ic v(vctrl)=0.4 v(vmid)=0.4
+.ic v(vctrl)={vic} v(vmid)={vic}
 
-.tran 0.5p 15.6n
+.tran 0.5p 4.9n
 .control
 option maxstep=0.5p
 run
@@ -43,17 +45,17 @@ set hv = "$&hv"
 let ipump = i(vprobe)
 
 * aligned cycle: reset pulse and alignment
-meas tran t_ur when v(up)=$hv rise=1 td=5n
-meas tran t_uf when v(up)=$hv fall=1 td=5n
-meas tran t_bf when v(upb)=$hv fall=1 td=5n
-meas tran t_br when v(upb)=$hv rise=1 td=5n
-meas tran t_dr when v(dn)=$hv rise=1 td=5n
-meas tran t_df when v(dn)=$hv fall=1 td=5n
-meas tran t_ef when v(dnb)=$hv fall=1 td=5n
-meas tran t_er when v(dnb)=$hv rise=1 td=5n
-meas tran t_a when v(xdut.ua)=$hv rise=1 td=5n
-meas tran t_d when v(xdut.da)=$hv rise=1 td=5n
-meas tran t_r when v(xdut.rst)=$hv rise=1 td=5n
+meas tran t_ur when v(up)=$hv rise=1 td=0.3n
+meas tran t_uf when v(up)=$hv fall=1 td=0.3n
+meas tran t_bf when v(upb)=$hv fall=1 td=0.3n
+meas tran t_br when v(upb)=$hv rise=1 td=0.3n
+meas tran t_dr when v(dn)=$hv rise=1 td=0.3n
+meas tran t_df when v(dn)=$hv fall=1 td=0.3n
+meas tran t_ef when v(dnb)=$hv fall=1 td=0.3n
+meas tran t_er when v(dnb)=$hv rise=1 td=0.3n
+meas tran t_a when v(xdut.ua)=$hv rise=1 td=0.3n
+meas tran t_d when v(xdut.da)=$hv rise=1 td=0.3n
+meas tran t_r when v(xdut.rst)=$hv rise=1 td=0.3n
 let reset_ps = 0.5*((t_uf - t_ur) + (t_df - t_dr))*1e12
 let delay_ps = (t_r - max(t_a, t_d))*1e12
 let s1 = abs(t_ur - t_bf)
@@ -65,12 +67,12 @@ print reset_ps delay_ps skew_ps
 
 * switch turn-on: from the switch input crossing half supply until the pump current stays
 * within 10 % of its value 180 to 260 ps later
-meas tran t_on_up when v(up)=$hv rise=1 td=11.5n
+meas tran t_on_up when v(up)=$hv rise=1 td=3n
 meas tran i_up avg ipump from={t_on_up+180p} to={t_on_up+260p}
 let window = (time gt t_on_up - 20p) & (time lt t_on_up + 180p)
 let off = abs(ipump - i_up) gt 0.1*abs(i_up)
 let up_on_ps = (vecmax(time*window*off) - t_on_up)*1e12
-meas tran t_on_dn when v(dn)=$hv rise=1 td=13.8n
+meas tran t_on_dn when v(dn)=$hv rise=1 td=4.3n
 meas tran i_dn avg ipump from={t_on_dn+180p} to={t_on_dn+260p}
 let window = (time gt t_on_dn - 20p) & (time lt t_on_dn + 180p)
 let off = abs(ipump - i_dn) gt 0.1*abs(i_dn)
@@ -83,13 +85,35 @@ print up_on_ps dn_on_ps turn_on_ps margin i_up_ua i_dn_ua
 
 * dead zone: pump charge of the 5 ps lead and lag cycles against the aligned one, as time at
 * the pump current
-meas tran q_zero integ ipump from=5.0n to=6.6n
-meas tran q_lead integ ipump from=7.3n to=8.9n
-meas tran q_lag integ ipump from=9.6n to=11.2n
+meas tran q_zero integ ipump from=0.43n to=1.13n
+meas tran q_lead integ ipump from=1.43n to=2.13n
+meas tran q_lag integ ipump from=2.43n to=3.13n
 let lead_ps = (q_lead - q_zero)/i_up*1e12
 let lag_ps = (q_zero - q_lag)/(-i_dn)*1e12
 let deadzone_error_pct = max(abs(lead_ps - 5), abs(lag_ps - 5))/5*100
 let zero_charge_ps = q_zero/(0.5*(i_up - i_dn))*1e12
 print lead_ps lag_ps deadzone_error_pct zero_charge_ps
+let imean = 0.5*(i_up - i_dn)
+set imean = "$&imean"
+set zero_charge_ps = "$&zero_charge_ps"
+
+* charge of the aligned cycle at both ends of the control window, as time at the pump current
+* at 0.40 V. steps of 1 ps move it by about 0.1 ps
+option maxstep=1p
+alterparam vic=0.3
+reset
+tran 1p 1.13n
+meas tran q_zero_30 integ i(vprobe) from=0.43n to=1.13n
+let zero_charge_30_ps = q_zero_30/$imean*1e12
+set zero_charge_30_ps = "$&zero_charge_30_ps"
+alterparam vic=0.5
+reset
+tran 1p 1.13n
+meas tran q_zero_50 integ i(vprobe) from=0.43n to=1.13n
+let zero_charge_50_ps = q_zero_50/$imean*1e12
+let zero_charge_30_ps = $zero_charge_30_ps
+let zero_charge_40_ps = $zero_charge_ps
+let aligned_charge_ps = max(max(abs(zero_charge_30_ps), abs(zero_charge_40_ps)), abs(zero_charge_50_ps))
+print zero_charge_30_ps zero_charge_50_ps aligned_charge_ps
 .endc
 .end

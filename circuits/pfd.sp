@@ -51,11 +51,24 @@ myk2 y a vss vss nmos_lvt l=80n nfin=1
 mtg1 y vdd b vss nmos_lvt l=20n nfin=1
 mtg2 y vss b vdd pmos_lvt l=20n nfin=1
 
+* b drives copies of the keeper and reset gate inputs on a, so that out and outb switch together.
+* the pump's steering gates move charge between vctrl and the dummy node whenever they skew
+mlk1 bk b vdd vdd pmos_lvt l=80n nfin=1
+mlk2 bk b vss vss nmos_lvt l=80n nfin=1
+mlr1 br b vdd vdd pmos_lvt l=20n nfin=1
+mlr2 br b vss vss nmos_lvt l=20n nfin=2
+
 * drivers
 mo1 out b vdd vdd pmos_lvt l=20n nfin=4
 mo2 out b vss vss nmos_lvt l=20n nfin=4
 mo3 outb a vdd vdd pmos_lvt l=20n nfin=4
 mo4 outb a vss vss nmos_lvt l=20n nfin=4
+
+* weak cross-coupled pair pulls the crossings of out and outb together
+mx1 out outb vdd vdd pmos_lvt l=20n nfin=1
+mx2 out outb vss vss nmos_lvt l=20n nfin=1
+mx3 outb out vdd vdd pmos_lvt l=20n nfin=1
+mx4 outb out vss vss nmos_lvt l=20n nfin=1
 
 cw1 x vss {0.15f*wscale}
 cw2 y vss {0.15f*wscale}
@@ -64,4 +77,6 @@ cw4 b vss {0.15f*wscale}
 cw5 n1 vss {0.15f*wscale}
 cw6 n2 vss {0.15f*wscale}
 cw7 xb vss {0.15f*wscale}
+cw8 bk vss {0.15f*wscale}
+cw9 br vss {0.15f*wscale}
 .ends

@@ -464,3 +464,47 @@ beyond the lock criterion's 25 ps, because the pump's net charge in an aligned c
 leak. The transistor run left lock by up to 198 ps, where the same run with the former 25 pF capacitor held within
 20 ps. Starting the pump's replica node at `vctrl` locked the settling run but not the transistor run. Not mended
 yet: the aligned-cycle charge of the pump and the transistor run with the 15 pF regulator are open.
+
+## Skew of the phase detector's complementary outputs
+
+The pfd bench's aligned cycle delivered -0.067 to -0.17 fC towards `dn`, which is -11.7 to -22.8 ps of pump
+current at 0.40 V and reached -23.6 ps at the fast corner, -40 C and 0.50 V (pfd bench and runs of the same
+circuit by hand at 0.30 and 0.50 V, schematic). The bench measured a settled pump. Its operating point holds `vctrl`
+at the start value, so the replica node `nr` starts within 1.1 mV of it, and three successive aligned cycles agreed
+within 0.2 %. Decks run by hand that drove the pump alone split the charge at typical, 125 C and 0.40 V:
+
+| Pump driven by | Charge of one aligned cycle |
+|---|---|
+| the recorded phase detector outputs | -0.114 fC |
+| the same, both current sources cut off | -0.119 fC |
+| the same, `up` side alone and `dn` side alone, sources cut off | -0.057 and -0.063 fC |
+| `up` and `dn` as recorded, complements made their exact mirror | +0.015 fC |
+| kit inverters with aligned complements, 60 ps pulses | +0.008 fC |
+| the same, complements 3 ps late or 3 ps early, sources cut off | -0.138 or +0.154 fC |
+
+The up/down current mismatch of 0.4 % accounts for +0.002 fC. Nearly all of the charge is moved by the steering
+gates and not by the currents. The phase detector drove `upb` and `dnb` 1.5 to 4.0 ps after `up` and `dn`, because
+node `a` carries the keepers and the reset gate inputs while node `b` carries only its driver. When the two gates of
+a steering pair skew, the charge that they couple onto `su` or `sd` leaves through whichever path is on at that
+moment, so each late complement edge moved charge from `vctrl` to the dummy node.
+
+`b` now drives copies of the keeper and reset gate inputs, as two idle inverters, and a weak cross-coupled pair
+pulls the crossings of each output and its complement together. The charge of an aligned cycle is now -3.2 to
++4.0 ps of pump current at every corner, both temperature ends and 0.30, 0.40 and 0.50 V (pfd bench, schematic),
+and the row `aligned_charge` holds the largest of the three points to 5 ps.
+Either change alone was not enough in runs by hand: a cross-coupled pair alone left -0.043 to -0.13 fC at 0.40 V,
+and the load copies alone -0.009 to -0.041 fC (-6.0 ps at the fast corner, -40 C and 0.40 V). The load copies were
+first gate capacitors with every other terminal on a supply, which gave singular-matrix warnings at their internal
+nodes during gmin stepping, so they are inverters with their own output nodes.
+
+The cross-coupled pair lengthens the measured up switch turn-on, so the reset margin at the fast corner and 125 C
+fell from 1.70 to 1.57 against the 1.5 of its row (pfd bench, schematic).
+
+## Pfd bench run time
+
+The pfd bench ran 15.6 ns at 0.5 ps steps, 91 to 113 s of CPU for each temperature end. The operating point already
+starts the pump settled, so the two aligned run-in cycles were dropped, and the reference period is 1 ns, because
+the pump's switch nodes settle within 200 ps of an edge. The charge windows are 0.7 ns long. Steps of 1 ps
+moved `lag_ps` by 0.14 ps and the dead-zone figure from 5.0 to 7.8 % at typical and -40 C, and steps of 2 ps moved it
+to 14 %, so the steps stay at 0.5 ps. KLU gave no gain there. The bench now also runs the aligned cycle at 0.30 and
+0.50 V, at 1 ps steps, which move that charge by about 0.1 ps. It takes 33 to 36 s of CPU a run.
