@@ -491,7 +491,9 @@ moment, so each late complement edge moved charge from `vctrl` to the dummy node
 `b` now drives copies of the keeper and reset gate inputs, as two idle inverters, and a weak cross-coupled pair
 pulls the crossings of each output and its complement together. The charge of an aligned cycle is now -3.2 to
 +4.0 ps of pump current at every corner, both temperature ends and 0.30, 0.40 and 0.50 V (pfd bench, schematic),
-and the row `aligned_charge` holds the largest of the three points to 5 ps.
+and the row `aligned_charge` holds the largest of the three points to 5 ps. The lock bench's settling run at typical
+now settles at 4.9 ps with a drift of -1.6 ps, against 24.0 ps before, while its transistor run still holds only
+within 197 ps of that error (lock bench, typical, schematic).
 Either change alone was not enough in runs by hand: a cross-coupled pair alone left -0.043 to -0.13 fC at 0.40 V,
 and the load copies alone -0.009 to -0.041 fC (-6.0 ps at the fast corner, -40 C and 0.40 V). The load copies were
 first gate capacitors with every other terminal on a supply, which gave singular-matrix warnings at their internal
