@@ -16,13 +16,15 @@ TRIMS = 8
 RING_VOLTS = (0.30, 0.34, 0.40, 0.46, 0.50)
 CURRENT_BAND = 3
 
-# ring run: the buffer's self-bias settles at the first point, and after each step of the ring supply
-# the coupling capacitor is given a short dwell before the next window
-RING_SETTLE = 4e-9
+# ring run: the buffer's input starts at its bias, the ring gets a short dwell after each step of its
+# supply, and each window holds two or more periods. The windows are those of band 7 and shrink with a band's
+# period, which grows linearly with the band code, in the ratio (RING_OFFSET + band) / (RING_OFFSET + 7)
+RING_SETTLE = 2e-9
 RING_FIRST = 3e-9
-RING_DWELL = 1e-9
+RING_DWELL = 0.5e-9
 RING_WINDOW = 1.5e-9
 RING_RAMP = 100e-12
+RING_OFFSET = 5
 
 LDO_START = 8e-9
 LDO_WINDOW = 25e-9
@@ -118,12 +120,13 @@ def logged(text, name):
 
 
 # ring
-def ring_windows():
-    """Start and stop of the measuring window at each ring supply point."""
-    windows = [(RING_SETTLE, RING_SETTLE + RING_FIRST)]
+def ring_windows(band):
+    """Start and stop of the measuring window at each ring supply point of one band."""
+    stretch = (RING_OFFSET + band) / (RING_OFFSET + BANDS - 1)
+    windows = [(RING_SETTLE, RING_SETTLE + RING_FIRST * stretch)]
     for _ in RING_VOLTS[1:]:
         start = windows[-1][1] + RING_DWELL
-        windows.append((start, start + RING_WINDOW))
+        windows.append((start, start + RING_WINDOW * stretch))
     return windows
 
 
@@ -150,7 +153,7 @@ def ring_point(time, output, supply_current, start, stop, vdd):
 
 def ring_figures(folder, vdd):
     parameters = {"settle": RING_SETTLE, "first": RING_FIRST, "dwell": RING_DWELL, "window": RING_WINDOW,
-                  "tstep": RING_RAMP}
+                  "tstep": RING_RAMP, "offset": RING_OFFSET}
     for n, volts in enumerate(RING_VOLTS):
         parameters[f"v{n}"] = volts
     outputs = [f"ring_b{band}.dat" for band in range(BANDS)]
@@ -159,9 +162,10 @@ def ring_figures(folder, vdd):
     figures = {f"ring_volts_{n}": volts for n, volts in enumerate(RING_VOLTS)}
     for band in range(BANDS):
         time, output, current = read_columns(folder / f"ring_b{band}.dat", 3)
-        if time[-1] < ring_windows()[-1][1] * (1 - 1e-6):
+        windows = ring_windows(band)
+        if time[-1] < windows[-1][1] * (1 - 1e-6):
             raise CharacterisationError(f"ring band {band} ends at {time[-1] * 1e9:.2f} ns")
-        for n, (start, stop) in enumerate(ring_windows()):
+        for n, (start, stop) in enumerate(windows):
             hertz, amps = ring_point(time, output, current, start, stop, vdd)
             figures[f"ring_hz_{band}_{n}"] = hertz
             # the source's current flows into the ring with a negative sign

@@ -41,11 +41,20 @@ def test_ring_point_stopped_or_small_swing():
 
 
 def test_ring_windows_follow_the_deck():
-    windows = characterise.ring_windows()
+    windows = characterise.ring_windows(7)
     assert len(windows) == 5
-    assert windows[0] == pytest.approx((4e-9, 7e-9))
-    assert windows[1] == pytest.approx((8e-9, 9.5e-9))
-    assert windows[4][1] == pytest.approx(17e-9)
+    assert windows[0] == pytest.approx((2e-9, 5e-9))
+    assert windows[1] == pytest.approx((5.5e-9, 7e-9))
+    assert windows[4][1] == pytest.approx(13e-9)
+
+
+def test_ring_windows_shrink_with_the_band_period():
+    slow = characterise.ring_windows(7)
+    fast = characterise.ring_windows(0)
+    assert fast[0] == pytest.approx((2e-9, 2e-9 + 3e-9 * 5 / 12))
+    assert fast[1][1] - fast[1][0] == pytest.approx(1.5e-9 * 5 / 12)
+    assert fast[1][0] - fast[0][1] == pytest.approx(slow[1][0] - slow[0][1])
+    assert fast[4][1] < characterise.ring_windows(3)[4][1] < slow[4][1]
 
 
 # regulator

@@ -1,8 +1,10 @@
 * ring and buffer, every band over the control window
-.param band=0 settle=4n first=3n dwell=1n window=1.5n tstep=100p
+* the windows are band 7's, shortened for the faster bands in proportion to their period
+.param band=0 settle=2n first=3n dwell=0.5n window=1.5n tstep=100p offset=5
 .param v0=0.30 v1=0.34 v2=0.40 v3=0.46 v4=0.50
-.param t1={settle+first} t2={t1+dwell+window} t3={t2+dwell+window} t4={t3+dwell+window}
-.param tstop={t4+dwell+window}
+.param stretch={(offset+band)/(offset+7)}
+.param t1={settle+first*stretch} t2={t1+dwell+window*stretch} t3={t2+dwell+window*stretch}
+.param t4={t3+dwell+window*stretch} tstop={t4+dwell+window*stretch}
 
 * ring supply held at each point in turn, the macro supply ramped because nothing here has an operating point
 vring vreg 0 pwl(0 {v0} {t1} {v0} {t1+tstep} {v1} {t2} {v1} {t2+tstep} {v2} {t3} {v2} {t3+tstep} {v3}
@@ -24,8 +26,9 @@ nclkp vdd clkdiv vdd vdd pmos_lvt l=20n nfin=4
 cclkp clkp 0 10f
 cclkn clkn 0 10f
 
-* one stage node away from the others, so the ring starts at once
-.ic v(ring_out)=0 v(xring.n2)={v0} v(xring.n3)=0
+* one stage node away from the others, so the ring starts at once, and the buffer's input at its bias
+* with the coupling capacitor charged to the ring's mean, about half its supply
+.ic v(ring_out)=0 v(xring.n2)={v0} v(xring.n3)=0 v(xbuf.a)={vdd/2-v0/2}
 .options klu
 .tran 1p {tstop} 0 2p uic
 .control

@@ -464,3 +464,21 @@ beyond the lock criterion's 25 ps, because the pump's net charge in an aligned c
 leak. The transistor run left lock by up to 198 ps, where the same run with the former 25 pF capacitor held within
 20 ps. Starting the pump's replica node at `vctrl` locked the settling run but not the transistor run. Not mended
 yet: the aligned-cycle charge of the pump and the transistor run with the 15 pF regulator are open.
+
+## Bench CPU within the CI budget
+
+### Ring of the model bench read before it settled
+
+The ring deck of the model bench let the buffer's input bias settle from zero for 4 ns and then read 0.30 V over
+3 ns. The coupling capacitor's bias settles through 300 kOhm on 20 fF, so the ring's frequency was still falling in
+that window, and the 0.30 V points read 0.2 to 1.1 % above the frequency of a ring held at 0.30 V for 24 ns (band 3
+and band 7, typical and slow corners, schematic). The deck now starts the buffer's input at its bias (`.ic`), reads
+from 2 ns, gives 0.5 ns after each supply step, and shortens the windows of the faster bands in proportion to
+their period, so that every window still holds two or more periods. The 0.30 V points now lie within 0.3 % of the
+held ring and the other points within 0.15 %, as before. The ring run takes 51 to 63 s of CPU a corner in place of
+84 to 109 s.
+
+The calibrated pump code of a loop row moves by one step when the count of the ring's output in a calibration
+window crosses an integer, so a change of 0.1 % in a ring point can move one row's bandwidth by a code step (25 %).
+At typical two rows moved this way with the new ring deck (band 1 at 375 MHz from code 1 to 2, band 6 at 500 MHz
+from code 4 to 5), and the greatest loop bandwidth went from 15.4 to 16.4 MHz (model).
