@@ -1,6 +1,6 @@
 cp: preset hold with the pump active, preset taps and source resistance
 .include cp/fixture.sp
-.tran 1p 70n 0 2p
+.tran 1p 54n 0 2p
 
 .control
 
@@ -29,19 +29,19 @@ op
 let vdc = v(vctrl)
 set vdc = "$&vdc"
 
-* hold at the 0.46 V tap, starting there. feedback aligned to 10 ns, 10 % slow to 40 ns, then 10 %
-* fast, so each window holds 1.3 cycles of phase slip. the kit cells' parasitics need steps of 2 ps
-* or less
+* hold at the 0.46 V tap, starting there. feedback aligned to 6 ns, 10 % slow to 30 ns, then 10 %
+* fast, so each window holds 1.05 cycles of phase slip and passes every phase. the kit cells' parasitics
+* need steps of 2 ps or less
 alterparam vic=$vdc
 reset
-tran 1p 70n 0 2p
-meas tran vtap avg v(vctrl) from=3n to=10n
-meas tran smax max v(vctrl) from=10n to=40n
-meas tran smin min v(vctrl) from=10n to=40n
-meas tran fmax max v(vctrl) from=40n to=70n
-meas tran fmin min v(vctrl) from=40n to=70n
-meas tran nup avg v(up) from=10n to=40n
-meas tran ndn avg v(dn) from=40n to=70n
+tran 1p 54n 0 2p
+meas tran vtap avg v(vctrl) from=2n to=6n
+meas tran smax max v(vctrl) from=6n to=30n
+meas tran smin min v(vctrl) from=6n to=30n
+meas tran fmax max v(vctrl) from=30n to=54n
+meas tran fmin min v(vctrl) from=30n to=54n
+meas tran nup avg v(up) from=6n to=30n
+meas tran ndn avg v(dn) from=30n to=54n
 let shift_slow_mv = max(smax - vtap, vtap - smin)*1e3
 let shift_fast_mv = max(fmax - vtap, vtap - fmin)*1e3
 let preset_shift_mv = max(shift_slow_mv, shift_fast_mv)

@@ -1,4 +1,4 @@
-.param fref=437.5meg t1=10n t2=40n
+.param fref=437.5meg t1=6n t2=30n
 .param ena=1 seq=1 tpre=2n pon=0 vic=0.30 rf=1e12 vf=0.40 idc=0
 .param b0=0 b1=0 b2=1 s0=0 s1=1
 vdd vdd 0 {vdd}
