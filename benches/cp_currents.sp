@@ -2,12 +2,13 @@ cp_currents: pump current at each code over the control window, up and down mism
 .param vf=0.40 b0=0 b1=0 b2=1
 vdd vdd 0 {vdd}
 
-* switch inputs through kit inverters, up from 0.2 to 0.8 ns and dn from 1 ns. the phase
-* detector is left out because its reset loop gives the operating point a metastable solution
-vu us 0 pwl(0 0 0.2n 0 0.22n {vdd} 0.8n {vdd} 0.82n 0)
-vub usb 0 pwl(0 {vdd} 0.2n {vdd} 0.22n 0 0.8n 0 0.82n {vdd})
-vd ds 0 pwl(0 0 1n 0 1.02n {vdd})
-vdb dsb 0 pwl(0 {vdd} 1n {vdd} 1.02n 0)
+* switch inputs through kit inverters, up from 0.2 to 0.5 ns and dn from 0.6 ns. each current settles
+* within 0.1 ns of its switch, and its mean is read over the next 0.2 ns. the phase detector is left
+* out because its reset loop gives the operating point a metastable solution
+vu us 0 pwl(0 0 0.2n 0 0.22n {vdd} 0.5n {vdd} 0.52n 0)
+vub usb 0 pwl(0 {vdd} 0.2n {vdd} 0.22n 0 0.5n 0 0.52n {vdd})
+vd ds 0 pwl(0 0 0.6n 0 0.62n {vdd})
+vdb dsb 0 pwl(0 {vdd} 0.6n {vdd} 0.62n 0)
 xiu1 0 vdd us u1 INVx2_ASAP7_75t_L
 xiu2 0 vdd u1 up INVx2_ASAP7_75t_L
 xiu3 0 vdd usb u2 INVx2_ASAP7_75t_L
@@ -46,7 +47,7 @@ cw5 preset 0 {1f*wscale}
 cw6 ibias 0 {1f*wscale}
 cw7 vctrl 0 {1f*wscale}
 cw8 vmid 0 {1f*wscale}
-.tran 1p 1.6n 0 2p
+.tran 1p 0.9n 0 2p
 
 .control
 
@@ -56,9 +57,9 @@ alterparam b0=0
 alterparam b1=0
 alterparam b2=1
 reset
-tran 1p 1.6n 0 2p
-meas tran iu avg i(vforce) from=0.5n to=0.78n
-meas tran id avg i(vforce) from=1.3n to=1.6n
+tran 1p 0.9n 0 2p
+meas tran iu avg i(vforce) from=0.3n to=0.48n
+meas tran id avg i(vforce) from=0.7n to=0.9n
 let iu_v30 = iu*1e6
 let id_v30 = -id*1e6
 set iu_v30 = "$&iu_v30"
@@ -68,9 +69,9 @@ alterparam b0=0
 alterparam b1=0
 alterparam b2=1
 reset
-tran 1p 1.6n 0 2p
-meas tran iu avg i(vforce) from=0.5n to=0.78n
-meas tran id avg i(vforce) from=1.3n to=1.6n
+tran 1p 0.9n 0 2p
+meas tran iu avg i(vforce) from=0.3n to=0.48n
+meas tran id avg i(vforce) from=0.7n to=0.9n
 let iu_v35 = iu*1e6
 let id_v35 = -id*1e6
 set iu_v35 = "$&iu_v35"
@@ -80,9 +81,9 @@ alterparam b0=0
 alterparam b1=0
 alterparam b2=1
 reset
-tran 1p 1.6n 0 2p
-meas tran iu avg i(vforce) from=0.5n to=0.78n
-meas tran id avg i(vforce) from=1.3n to=1.6n
+tran 1p 0.9n 0 2p
+meas tran iu avg i(vforce) from=0.3n to=0.48n
+meas tran id avg i(vforce) from=0.7n to=0.9n
 let iu_v40 = iu*1e6
 let id_v40 = -id*1e6
 set iu_v40 = "$&iu_v40"
@@ -92,9 +93,9 @@ alterparam b0=0
 alterparam b1=0
 alterparam b2=1
 reset
-tran 1p 1.6n 0 2p
-meas tran iu avg i(vforce) from=0.5n to=0.78n
-meas tran id avg i(vforce) from=1.3n to=1.6n
+tran 1p 0.9n 0 2p
+meas tran iu avg i(vforce) from=0.3n to=0.48n
+meas tran id avg i(vforce) from=0.7n to=0.9n
 let iu_v45 = iu*1e6
 let id_v45 = -id*1e6
 set iu_v45 = "$&iu_v45"
@@ -104,9 +105,9 @@ alterparam b0=0
 alterparam b1=0
 alterparam b2=1
 reset
-tran 1p 1.6n 0 2p
-meas tran iu avg i(vforce) from=0.5n to=0.78n
-meas tran id avg i(vforce) from=1.3n to=1.6n
+tran 1p 0.9n 0 2p
+meas tran iu avg i(vforce) from=0.3n to=0.48n
+meas tran id avg i(vforce) from=0.7n to=0.9n
 let iu_v50 = iu*1e6
 let id_v50 = -id*1e6
 set iu_v50 = "$&iu_v50"
@@ -116,9 +117,9 @@ alterparam b0=0
 alterparam b1=0
 alterparam b2=0
 reset
-tran 1p 1.6n 0 2p
-meas tran iu avg i(vforce) from=0.5n to=0.78n
-meas tran id avg i(vforce) from=1.3n to=1.6n
+tran 1p 0.9n 0 2p
+meas tran iu avg i(vforce) from=0.3n to=0.48n
+meas tran id avg i(vforce) from=0.7n to=0.9n
 let iu_c0 = iu*1e6
 let id_c0 = -id*1e6
 set iu_c0 = "$&iu_c0"
@@ -128,9 +129,9 @@ alterparam b0=1
 alterparam b1=0
 alterparam b2=0
 reset
-tran 1p 1.6n 0 2p
-meas tran iu avg i(vforce) from=0.5n to=0.78n
-meas tran id avg i(vforce) from=1.3n to=1.6n
+tran 1p 0.9n 0 2p
+meas tran iu avg i(vforce) from=0.3n to=0.48n
+meas tran id avg i(vforce) from=0.7n to=0.9n
 let iu_c1 = iu*1e6
 let id_c1 = -id*1e6
 set iu_c1 = "$&iu_c1"
@@ -140,9 +141,9 @@ alterparam b0=0
 alterparam b1=1
 alterparam b2=0
 reset
-tran 1p 1.6n 0 2p
-meas tran iu avg i(vforce) from=0.5n to=0.78n
-meas tran id avg i(vforce) from=1.3n to=1.6n
+tran 1p 0.9n 0 2p
+meas tran iu avg i(vforce) from=0.3n to=0.48n
+meas tran id avg i(vforce) from=0.7n to=0.9n
 let iu_c2 = iu*1e6
 let id_c2 = -id*1e6
 set iu_c2 = "$&iu_c2"
@@ -152,9 +153,9 @@ alterparam b0=1
 alterparam b1=1
 alterparam b2=0
 reset
-tran 1p 1.6n 0 2p
-meas tran iu avg i(vforce) from=0.5n to=0.78n
-meas tran id avg i(vforce) from=1.3n to=1.6n
+tran 1p 0.9n 0 2p
+meas tran iu avg i(vforce) from=0.3n to=0.48n
+meas tran id avg i(vforce) from=0.7n to=0.9n
 let iu_c3 = iu*1e6
 let id_c3 = -id*1e6
 set iu_c3 = "$&iu_c3"
@@ -164,9 +165,9 @@ alterparam b0=1
 alterparam b1=0
 alterparam b2=1
 reset
-tran 1p 1.6n 0 2p
-meas tran iu avg i(vforce) from=0.5n to=0.78n
-meas tran id avg i(vforce) from=1.3n to=1.6n
+tran 1p 0.9n 0 2p
+meas tran iu avg i(vforce) from=0.3n to=0.48n
+meas tran id avg i(vforce) from=0.7n to=0.9n
 let iu_c5 = iu*1e6
 let id_c5 = -id*1e6
 set iu_c5 = "$&iu_c5"
@@ -176,9 +177,9 @@ alterparam b0=0
 alterparam b1=1
 alterparam b2=1
 reset
-tran 1p 1.6n 0 2p
-meas tran iu avg i(vforce) from=0.5n to=0.78n
-meas tran id avg i(vforce) from=1.3n to=1.6n
+tran 1p 0.9n 0 2p
+meas tran iu avg i(vforce) from=0.3n to=0.48n
+meas tran id avg i(vforce) from=0.7n to=0.9n
 let iu_c6 = iu*1e6
 let id_c6 = -id*1e6
 set iu_c6 = "$&iu_c6"
@@ -188,9 +189,9 @@ alterparam b0=1
 alterparam b1=1
 alterparam b2=1
 reset
-tran 1p 1.6n 0 2p
-meas tran iu avg i(vforce) from=0.5n to=0.78n
-meas tran id avg i(vforce) from=1.3n to=1.6n
+tran 1p 0.9n 0 2p
+meas tran iu avg i(vforce) from=0.3n to=0.48n
+meas tran id avg i(vforce) from=0.7n to=0.9n
 let iu_c7 = iu*1e6
 let id_c7 = -id*1e6
 set iu_c7 = "$&iu_c7"
