@@ -97,7 +97,8 @@ setplot const
 let freq = vector(40)*0 - 1
 let pfreq = vector(2)*0 - 1
 
-* tuning: every band at each control voltage, fastest band first
+* tuning: every band at each control voltage, fastest band first. steps of up to 4 ps move every
+* tuning point by under 0.25 % from 2 ps; the pushing runs below keep 2 ps for their small difference
 set mi = 0
 foreach mv 300 380 400 420 500
   let vcv = $mv/1000
@@ -111,7 +112,7 @@ foreach mv 300 380 400 420 500
   else
     stop when v(elapsed) gt 40
   end
-  tran 2p 60n
+  tran 2p 60n 0 4p
   let vth = vcv/2
   let bandhalf = v(vdd)[0]/2
   let last = length(time)-1
