@@ -73,9 +73,9 @@ let p = db(v(vreg))
 let ac_psr_db = vecmax(p)
 echo "ac_psr_db = $&ac_psr_db"
 
-* ring running, settled by 15 ns, then the three segments; 5 ps steps give the figures of 2 ps
-* within 0.2 % and 0.02 dB
-tran 5p 215n 15n 5p
+* ring running, settled by 15 ns, then the three segments; steps of up to 8 ps give the figures of
+* 5 ps steps within 0.2 % and 0.1 dB
+tran 5p 215n 15n 8p
 linearize v(vreg) v(vin) v(vdd) i(vldo) i(vring) i(vbias)
 let t = time
 let vreg_all = v(vreg)
