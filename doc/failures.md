@@ -475,8 +475,9 @@ that window, and the 0.30 V points read 0.2 to 1.1 % above the frequency of a ri
 and band 7, typical and slow corners, schematic). The deck now starts the buffer's input at its bias (`.ic`), reads
 from 2 ns, gives 0.5 ns after each supply step, and shortens the windows of the faster bands in proportion to
 their period, so that every window still holds two or more periods. The 0.30 V points now lie within 0.3 % of the
-held ring and the other points within 0.15 %, as before. The ring run takes 51 to 63 s of CPU a corner in place of
-84 to 109 s.
+held ring, and the 0.34 V points within 0.15 % as before. Against the old deck the 0.30 V points moved by -0.2 to
+-1.1 %, the other frequencies by at most 0.3 % and the ring current by at most 0.4 %. The ring run takes 38 to 46 s
+of CPU a corner in place of 61 to 62 s (runs side by side on one machine).
 
 The calibrated pump code of a loop row moves by one step when the count of the ring's output in a calibration
 window crosses an integer, so a change of 0.1 % in a ring point can move one row's bandwidth by a code step (25 %).
