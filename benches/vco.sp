@@ -98,7 +98,8 @@ let freq = vector(40)*0 - 1
 let pfreq = vector(2)*0 - 1
 
 * tuning: every band at each control voltage, fastest band first. steps of up to 4 ps move every
-* tuning point by under 0.25 % from 2 ps; the pushing runs below keep 2 ps for their small difference
+* tuning point by under 1 % from 2 ps and the lowest and highest frequency by under 0.3 %; the pushing
+* runs below keep 2 ps for their small difference
 set mi = 0
 foreach mv 300 380 400 420 500
   let vcv = $mv/1000
