@@ -28,7 +28,7 @@ cw_ring ring_out 0 {1f*wscale}
 .ic v(ring_out)=0
 .options klu
 .param tstop=33n
-* 5 ps steps, as in the ldo bench, move the fitted bandwidth by under 0.1 % from 2 ps
+* 5 ps steps move the fitted bandwidth by under 0.1 % from 2 ps
 .tran 1p {tstop} 0 5p
 .control
 run
