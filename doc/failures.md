@@ -486,11 +486,11 @@ from code 4 to 5), and the greatest loop bandwidth went from 15.4 to 16.4 MHz (m
 
 ### Band counter runs of the vco bench at 4 ps
 
-The vco bench's tuning runs now take steps of up to 4 ps, which no edge of theirs needs smaller. Against 2 ps, every
-tuning point stayed within 0.5 % at the three corners and both temperature ends, except band 4 at 0.30 V at the
-fast corner and -40 C (1.0 %), whose period is read in the first cycle after its band switch. The lowest and highest
-frequency moved by at most 0.27 % and the overlap not at all. The pushing runs keep 2 ps, because they read a
-difference of 0.002 to 0.02 % between two runs.
+The vco bench's tuning runs now take steps of up to 4 ps. Against 2 ps, every tuning point stayed within 0.5 % at
+the three corners and both temperature ends, except band 4 at 0.30 V at the fast corner and -40 C (1.0 %), whose
+period is read in the first cycle after its band switch. The lowest and highest frequency moved by at most 0.27 %
+and the overlap not at all. The pushing runs keep 2 ps, because they read a difference of 0.004 to 0.18 % between
+two runs.
 
 ### Pump and regulator benches
 
