@@ -17,8 +17,9 @@ RING_VOLTS = (0.30, 0.34, 0.40, 0.46, 0.50)
 CURRENT_BAND = 3
 
 # ring run: the buffer's input starts at its bias, the ring gets a short dwell after each step of its
-# supply, and each window holds two or more periods. The windows are those of band 7 and shrink with a band's
-# period, which grows linearly with the band code, in the ratio (RING_OFFSET + band) / (RING_OFFSET + 7)
+# supply, and each window holds two or more periods. From the third point up the windows are those of band 7
+# and shrink with a band's period, which grows linearly with the band code, in the ratio
+# (RING_OFFSET + band) / (RING_OFFSET + 7); the two lowest points keep band 7's windows in every band
 RING_SETTLE = 2e-9
 RING_FIRST = 3e-9
 RING_DWELL = 0.5e-9
@@ -123,10 +124,10 @@ def logged(text, name):
 def ring_windows(band):
     """Start and stop of the measuring window at each ring supply point of one band."""
     stretch = (RING_OFFSET + band) / (RING_OFFSET + BANDS - 1)
-    windows = [(RING_SETTLE, RING_SETTLE + RING_FIRST * stretch)]
-    for _ in RING_VOLTS[1:]:
+    windows = [(RING_SETTLE, RING_SETTLE + RING_FIRST)]
+    for n in range(1, len(RING_VOLTS)):
         start = windows[-1][1] + RING_DWELL
-        windows.append((start, start + RING_WINDOW * stretch))
+        windows.append((start, start + RING_WINDOW * (stretch if n >= 2 else 1)))
     return windows
 
 

@@ -48,12 +48,14 @@ def test_ring_windows_follow_the_deck():
     assert windows[4][1] == pytest.approx(13e-9)
 
 
-def test_ring_windows_shrink_with_the_band_period():
+def test_ring_windows_shrink_with_the_band_period_from_the_third_point():
     slow = characterise.ring_windows(7)
     fast = characterise.ring_windows(0)
-    assert fast[0] == pytest.approx((2e-9, 2e-9 + 3e-9 * 5 / 12))
-    assert fast[1][1] - fast[1][0] == pytest.approx(1.5e-9 * 5 / 12)
-    assert fast[1][0] - fast[0][1] == pytest.approx(slow[1][0] - slow[0][1])
+    assert fast[0] == pytest.approx(slow[0])
+    assert fast[1] == pytest.approx(slow[1])
+    assert fast[2][1] - fast[2][0] == pytest.approx(1.5e-9 * 5 / 12)
+    assert fast[4][1] - fast[4][0] == pytest.approx(1.5e-9 * 5 / 12)
+    assert fast[2][0] - fast[1][1] == pytest.approx(slow[2][0] - slow[1][1])
     assert fast[4][1] < characterise.ring_windows(3)[4][1] < slow[4][1]
 
 

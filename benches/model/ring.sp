@@ -1,9 +1,11 @@
 * ring and buffer, every band over the control window
-* the windows are band 7's, shortened for the faster bands in proportion to their period
+* from 0.40 V up the windows are band 7's, shortened for the faster bands in proportion to their period.
+* the two lowest points keep band 7's windows in every band, because a cold run of the slow corner leaves
+* the faster bands fewer than two periods there otherwise
 .param band=0 settle=2n first=3n dwell=0.5n window=1.5n tstep=100p offset=5
 .param v0=0.30 v1=0.34 v2=0.40 v3=0.46 v4=0.50
 .param stretch={(offset+band)/(offset+7)}
-.param t1={settle+first*stretch} t2={t1+dwell+window*stretch} t3={t2+dwell+window*stretch}
+.param t1={settle+first} t2={t1+dwell+window} t3={t2+dwell+window*stretch}
 .param t4={t3+dwell+window*stretch} tstop={t4+dwell+window*stretch}
 
 * ring supply held at each point in turn, the macro supply ramped because nothing here has an operating point

@@ -473,16 +473,21 @@ The ring deck of the model bench let the buffer's input bias settle from zero fo
 3 ns. The coupling capacitor's bias settles through 300 kOhm on 20 fF, so the ring's frequency was still falling in
 that window, and the 0.30 V points read 0.2 to 1.1 % above the frequency of a ring held at 0.30 V for 24 ns (band 3
 and band 7, typical and slow corners, schematic). The deck now starts the buffer's input at its bias (`.ic`), reads
-from 2 ns, gives 0.5 ns after each supply step, and shortens the windows of the faster bands in proportion to
-their period, so that every window still holds two or more periods. The 0.30 V points now lie within 0.3 % of the
-held ring, and the 0.34 V points within 0.15 % as before. Against the old deck the 0.30 V points moved by -0.2 to
--1.1 %, the other frequencies by at most 0.3 % and the ring current by at most 0.4 %. The ring run takes 38 to 46 s
-of CPU a corner in place of 61 to 62 s (runs side by side on one machine).
+from 2 ns and gives 0.5 ns after each supply step. From 0.40 V up the windows of the faster bands are shortened in
+proportion to their period. Shortened windows at 0.30 and 0.34 V as well left bands 0 to 3 with fewer than two
+periods there in a run of the slow corner at -40 C, which `make drift` needs, so those two points keep the old
+window lengths. That run now resolves as many of its low points as the old deck did.
+
+The 0.30 V points now lie within 0.3 % of the held ring, and the 0.34 V points within 0.15 % as before. Against the
+old deck the 0.30 V points moved by -0.2 to -1.1 %, the other frequencies by at most 0.3 % and the ring current by
+at most 0.4 %. The ring run takes 41 to 43 s of CPU a corner in place of 61 to 62 s (runs side by side on one
+machine).
 
 The calibrated pump code of a loop row moves by one step when the count of the ring's output in a calibration
 window crosses an integer, so a change of 0.1 % in a ring point can move one row's bandwidth by a code step (25 %).
-At typical two rows moved this way with the new ring deck (band 1 at 375 MHz from code 1 to 2, band 6 at 500 MHz
-from code 4 to 5), and the greatest loop bandwidth went from 15.4 to 16.4 MHz (model).
+With the new ring deck band 1 at 375 MHz moved from code 1 to 2 at typical, so the least loop bandwidth went from
+9.32 to 9.82 MHz, and band 3 at 500 MHz moved from code 6 to 5 at the slow corner, so the greatest went from 18.8
+to 18.5 MHz (model).
 
 ### Band counter runs of the vco bench at 4 ps
 

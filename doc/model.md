@@ -41,9 +41,9 @@ the parameter file into its run folder, and runs the loop model with the codes t
 | `edges.sp` | phase detector loaded by the pump, two divider stages | reset pulse and delay of the phase detector with aligned inputs, divider clock to output |
 
 The ring run starts from a supply ramp with `uic`, with the buffer's input at its bias, and holds each supply point
-in turn. The first window starts after 2 ns and each later one 0.5 ns after the step to the new supply. Band 7 reads
-over 3 ns at 0.30 V and 1.5 ns at the other points, and a faster band over windows shortened by its period, in the
-ratio (5 + band) / 12, so that every window holds two or more periods. A point where the output does not swing rail
+in turn. The first window starts after 2 ns and each later one 0.5 ns after the step to the new supply. Every band
+reads over 3 ns at 0.30 V and 1.5 ns at 0.34 V. From 0.40 V up band 7 reads over 1.5 ns and a faster band over a
+window shortened by its period, in the ratio (5 + band) / 12, so that every window holds two or more periods. A point where the output does not swing rail
 to rail, or shows fewer than two rising edges in its window, is written as 0 Hz. The
 regulator's gain at each tone comes from a Hann-windowed transform over 25 ns that starts 8 ns into the run. Poles
 are fitted to the complex gain one at a time, and a further pole is kept only when it halves the residual and lies
