@@ -504,10 +504,9 @@ already pass every phase. With 24 ns windows after 6 ns of aligned cycles the ru
 `preset_shift_mv` read the same to the printed digit at the three corners.
 
 The pump current bench read each current from 0.3 ns after its switch over 0.28 ns, though at typical it settles
-within 0.1 ns.
-It now reads 0.1 ns after the switch over 0.18 to 0.2 ns, in runs of 0.9 ns in place of 1.6 ns. At the three
-corners the mismatch moved by at most 0.05 points, the code span by at most 0.04 % and the largest code step by
-under 0.01 %.
+within 0.1 ns. It now reads 0.1 ns after the switch over 0.18 to 0.2 ns, in runs of 0.9 ns in place of 1.6 ns. At
+the three corners the mismatch moved by at most 0.05 points, the code span by at most 0.04 % and the largest code
+step by under 0.01 %.
 
 The regulator bench takes steps of up to 8 ps in place of 5 ps. Its bandwidth moved by at most 0.17 % and its supply
 rejection by at most 0.08 dB at the three corners, where steps of 10 ps moved the rejection at the fast corner by
