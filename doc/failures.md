@@ -523,3 +523,50 @@ the pump's switch nodes settle within 200 ps of an edge. The charge windows are 
 moved `lag_ps` by 0.14 ps and the dead-zone figure from 5.0 to 7.8 % at typical and -40 C, and steps of 2 ps moved it
 to 14 %, so the steps stay at 0.5 ps. KLU gave no gain there. The bench now also runs the aligned cycle at 0.30 and
 0.50 V, at 1 ps steps, which move that charge by about 0.1 ps. It takes 33 to 36 s of CPU a run.
+
+## Bench CPU within the CI budget
+
+### Ring of the model bench read before it settled
+
+The ring deck of the model bench let the buffer's input bias settle from zero for 4 ns and then read 0.30 V over
+3 ns. The coupling capacitor's bias settles through 300 kOhm on 20 fF, so the ring's frequency was still falling in
+that window, and the 0.30 V points read 0.2 to 1.1 % above the frequency of a ring held at 0.30 V for 24 ns (band 3
+and band 7, typical and slow corners, schematic). The deck now starts the buffer's input at its bias (`.ic`), reads
+from 2 ns and gives 0.5 ns after each supply step. From 0.40 V up the windows of the faster bands are shortened in
+proportion to their period. Shortened windows at 0.30 and 0.34 V as well left bands 0 to 3 with fewer than two
+periods there in a run of the slow corner at -40 C, which `make drift` needs, so those two points keep the old
+window lengths. That run now resolves as many of its low points as the old deck did.
+
+The 0.30 V points now lie within 0.3 % of the held ring, and the 0.34 V points within 0.15 % as before. Against the
+old deck the 0.30 V points moved by -0.2 to -1.1 %, the other frequencies by at most 0.3 % and the ring current by
+at most 0.4 %. The ring run takes 41 to 43 s of CPU a corner in place of 61 to 62 s (runs side by side on one
+machine).
+
+The calibrated pump code of a loop row moves by one step when the count of the ring's output in a calibration
+window crosses an integer, so a change of 0.1 % in a ring point can move one row's bandwidth by a code step (25 %).
+With the new ring deck band 1 at 375 MHz moved from code 1 to 2 at typical, so the least loop bandwidth went from
+9.32 to 9.82 MHz, and band 3 at 500 MHz moved from code 6 to 5 at the slow corner, so the greatest went from 18.8
+to 18.5 MHz (model).
+
+### Band counter runs of the vco bench at 4 ps
+
+The vco bench's tuning runs now take steps of up to 4 ps. Against 2 ps, every tuning point stayed within 0.5 % at
+the three corners and both temperature ends, except band 4 at 0.30 V at the fast corner and -40 C (1.0 %), whose
+period is read in the first cycle after its band switch. The lowest and highest frequency moved by at most 0.27 %
+and the overlap not at all. The pushing runs keep 2 ps, because they read a difference of 0.004 to 0.18 % between
+two runs.
+
+### Pump and regulator benches
+
+The preset hold of the pump bench gave each frequency error 30 ns, 1.3 cycles of phase slip, where 1.05 cycles
+already pass every phase. With 24 ns windows after 6 ns of aligned cycles the run is 54 ns in place of 70 ns, and
+`preset_shift_mv` read the same to the printed digit at the three corners.
+
+The pump current bench read each current from 0.3 ns after its switch over 0.28 ns, though at typical it settles
+within 0.1 ns. It now reads 0.1 ns after the switch over 0.18 to 0.2 ns, in runs of 0.9 ns in place of 1.6 ns. At
+the three corners the mismatch moved by at most 0.05 points, the code span by at most 0.04 % and the largest code
+step by under 0.01 %.
+
+The regulator bench takes steps of up to 8 ps in place of 5 ps. Its bandwidth moved by at most 0.17 % and its supply
+rejection by at most 0.08 dB at the three corners, where steps of 10 ps moved the rejection at the fast corner by
+0.5 dB.
