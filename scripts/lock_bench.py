@@ -27,7 +27,7 @@ SETTLE_START = 3e-9
 SETTLE_TOLERANCE = 2e-12
 # the transistor loop slips more cycles than the model in the acquisition from the tap: at the fast corner it
 # was still 10 ps from its static error after the model's 126 cycles
-SETTLE_FACTOR = 1.4
+SETTLE_FACTOR = 1.3
 SETTLE_MARGIN = 8
 SETTLE_MODEL_CYCLES = 2000
 WINDOW_CYCLES = 16
@@ -40,17 +40,19 @@ LOCK_TOLERANCE = 100e-6
 CYCLES = 10
 DRIVER_DELAY = 30e-12
 FIRST_EDGE_AFTER = 2e-9
-FIRST_EDGE_SEARCH = 6e-9
+FIRST_EDGE_SEARCH = 7.5e-9
 START_CORRECTIONS = 3
+PATTERN_CHANGES = 3
 SAMPLE_BEFORE = 50e-12
 SAMPLE_AFTER = 0.3e-9
 SUPPLY_RAMP = 1e-9
+DOWN_SETTLED = 100e-12
 PULSE_AFTER = 30e-12
 PULSE_WIDTH = 100e-12
 PULSE_GAP = 100e-12
 REFERENCE_EDGE = 30e-12
 CORRECTION_THRESHOLD = 10e-12
-CYCLE_COLUMNS = ("time", "v(ref)", "v(xpll.fb)", "v(clkp)", "v(xpll.vctrl)", "v(xpll.vmid)", "i(vsup)")
+CYCLE_COLUMNS = ("time", "v(ref)", "v(xpll.fb)", "v(clkp)", "v(xpll.vctrl)", "v(xpll.vmid)", "i(vsup)", "v(xpll.dn)")
 
 
 class SimulationError(Exception):
@@ -259,53 +261,88 @@ def filter_start(measured, wanted, sample, relax, capacitors):
     return (charge + on_middle * apart) / total, (charge - on_control * apart) / total
 
 
+def filter_charge(measured, wanted, capacitors):
+    """Equal change of both filter starts (vctrl, vmid) that moves the filter's charge by what it lacks."""
+    on_control, on_middle = capacitors
+    return (on_control * (wanted[0] - measured[0]) + on_middle * (wanted[1] - measured[1])) / (on_control + on_middle)
+
+
+def regular_edge(feedback, period):
+    """First feedback edge after FIRST_EDGE_AFTER that follows the one before it by a period within 20 %."""
+    regular = [float(edge) for edge, gap in zip(feedback[1:], np.diff(feedback))
+               if edge > FIRST_EDGE_AFTER and abs(gap - period) < 0.2 * period]
+    if not regular:
+        raise SimulationError(f"no feedback edge a period after the one before it between {FIRST_EDGE_AFTER * 1e9:g} "
+                              f"and {FIRST_EDGE_SEARCH * 1e9:g} ns")
+    return regular[0]
+
+
 def start_in_lock(folder, vdd, band, trim, vlock, vmid, lock_error, relax, capacitors):
     """Reference timing and filter start that put the transistor loop at the settled error and lock point.
 
-    A run with the reference held low gives the feedback edges after the supply ramp, and the filter state at its
-    end, which sets the first filter start. The first feedback edge after FIRST_EDGE_AFTER that comes a period
-    after the one before it, so that the dividers count regularly, is the aligned edge, and the reference's
-    periodic edges start lock_error before it. Each feedback edge between the end of the supply ramp and it would
-    set the phase detector's down output until that reference edge and take millivolts from the filter, so a
-    single reference pulse follows each of them by PULSE_AFTER. Short runs up to the aligned edge then measure the
-    error and the filter state there, and the reference, the pulses and the filter start are corrected by what
-    they lack.
+    A run with the reference held low gives the feedback edges after the supply ramp, and the filter state before
+    the first of them, which sets the first filter start. The first feedback edge after FIRST_EDGE_AFTER that comes
+    a period after the one before it, so that the dividers count regularly, is the aligned edge, and the reference's
+    periodic edges start lock_error before it. Each feedback edge from the first that sets the phase detector's down
+    output would hold it on until that reference edge and take millivolts from the filter, so a single reference
+    pulse follows each of them by PULSE_AFTER. Short runs past the aligned edge then measure the error and the
+    filter state there, and the reference, the pulses and the filter start are corrected by what they lack.
     """
     period = 1 / REFERENCE_HZ
     start = {"vctrl": vlock, "vmid": vmid, "pulses": (), "edges": ()}
     table, cpu = start_run(folder, "cycles_start", band, trim, vlock, start, FIRST_EDGE_SEARCH)
     time = table["time"]
     feedback = clock.rising_edges(time, table["v(xpll.fb)"], vdd / 2)
-    regular = [edge for edge, gap in zip(feedback[1:], np.diff(feedback))
-               if edge > FIRST_EDGE_AFTER and gap > 0.75 * period]
-    if not regular:
-        raise SimulationError(f"no feedback edge a period after the one before it between {FIRST_EDGE_AFTER * 1e9:g} "
-                              f"and {FIRST_EDGE_SEARCH * 1e9:g} ns")
-    aligned = float(regular[0]) - lock_error
+    if len(feedback) == 0:
+        raise SimulationError(f"no feedback edge within {FIRST_EDGE_SEARCH * 1e9:g} ns")
+    aligned = regular_edge(feedback, period) - lock_error
 
-    # the supply ramp couples charge out of vctrl
-    state = (float(np.interp(SUPPLY_RAMP, time, table["v(xpll.vctrl)"])),
-             float(np.interp(SUPPLY_RAMP, time, table["v(xpll.vmid)"])))
-    change = filter_start(state, (vlock, vmid), SUPPLY_RAMP, relax, capacitors)
+    # the first feedback edge that the phase detector registers, early in the supply ramp at some corners
+    down = np.interp(feedback + DOWN_SETTLED, time, table["v(xpll.dn)"]) > vdd / 2
+    if not np.any(down):
+        raise SimulationError("the phase detector registers no feedback edge with the reference held low")
+    registered = float(feedback[np.argmax(down)])
+
+    # the supply ramp couples charge out of vctrl before that edge
+    sample = min(SUPPLY_RAMP, float(feedback[0]) - SAMPLE_BEFORE)
+    state = (float(np.interp(sample, time, table["v(xpll.vctrl)"])),
+             float(np.interp(sample, time, table["v(xpll.vmid)"])))
+    change = filter_start(state, (vlock, vmid), sample, relax, capacitors)
     start["vctrl"] += change[0]
     start["vmid"] += change[1]
 
-    figures = {}
-    for step in range(START_CORRECTIONS):
-        early = feedback[(feedback > SUPPLY_RAMP) & (feedback < aligned - period / 4)]
+    figures = {"pattern_changes": 0}
+    step = 0
+    while step < START_CORRECTIONS:
+        early = feedback[(feedback > registered - period / 4) & (feedback < aligned - period / 4)]
         if len(early) and aligned - early[-1] - PULSE_AFTER < PULSE_WIDTH + 2 * REFERENCE_EDGE + PULSE_GAP:
             raise SimulationError(f"the feedback edge at {early[-1] * 1e9:.3f} ns leaves no room for a pulse before "
                                   f"the aligned edge at {aligned * 1e9:.3f} ns")
-        start["pulses"] = tuple(float(edge) + PULSE_AFTER - DRIVER_DELAY for edge in early)
-        start["edges"] = (aligned - DRIVER_DELAY,)
-        table, more = start_run(folder, f"cycles_align_{step}", band, trim, vlock, start, aligned + SAMPLE_AFTER)
+        # a feedback edge that the next one follows closely leaves down on for it, so one pulse clears both
+        room = PULSE_AFTER + PULSE_WIDTH + 2 * REFERENCE_EDGE + PULSE_GAP
+        kept = [edge for edge, after in zip(early, list(early[1:]) + [math.inf]) if after - edge >= room]
+        start["pulses"] = tuple(float(edge) + PULSE_AFTER - DRIVER_DELAY for edge in kept)
+        start["edges"] = tuple(aligned - DRIVER_DELAY + n * period for n in range(3))
+        name = f"cycles_align_{step + figures['pattern_changes']}"
+        table, more = start_run(folder, name, band, trim, vlock, start, max(aligned + SAMPLE_AFTER, FIRST_EDGE_SEARCH))
         cpu += more
         time = table["time"]
+        feedback = clock.rising_edges(time, table["v(xpll.fb)"], vdd / 2)
+
+        # the dividers' start-up can count differently after a change of the start; then the regular edge of
+        # this run is aligned afresh
+        found = regular_edge(feedback, period)
+        if abs(found - lock_error - aligned) > period / 4:
+            if figures["pattern_changes"] == PATTERN_CHANGES:
+                raise SimulationError(f"the dividers' start-up changed {PATTERN_CHANGES + 1} times")
+            figures["pattern_changes"] += 1
+            aligned = found - lock_error
+            continue
+
         ref = clock.rising_edges(time, table["v(ref)"], vdd / 2)
         ref = ref[np.abs(ref - aligned) < period / 4]
         if len(ref) == 0:
-            raise SimulationError(f"cycles_align_{step}: no reference edge near {aligned * 1e9:.3f} ns")
-        feedback = clock.rising_edges(time, table["v(xpll.fb)"], vdd / 2)
+            raise SimulationError(f"{name}: no reference edge near {aligned * 1e9:.3f} ns")
         sample = float(ref[0]) - SAMPLE_BEFORE
         state = (float(np.interp(sample, time, table["v(xpll.vctrl)"])),
                  float(np.interp(sample, time, table["v(xpll.vmid)"])))
@@ -313,12 +350,15 @@ def start_in_lock(folder, vdd, band, trim, vlock, vmid, lock_error, relax, capac
         figures[f"align_{step}_ps"] = error * 1e12
         figures[f"filter_{step}_mv"] = (state[0] - vlock) * 1e3
         figures[f"middle_{step}_mv"] = (state[1] - vmid) * 1e3
-        # the last run moves the reference alone, so that the filter start it was made with stays
+        # the filter's charge alone is corrected, by an equal change of both starts, because a change of their
+        # difference grows back by exp(sample / relax) and then alters the dividers' start-up. the last run
+        # moves the reference alone, so that the filter start it was made with stays
         if step < START_CORRECTIONS - 1:
-            change = filter_start(state, (vlock, vmid), sample, relax, capacitors)
-            start["vctrl"] += change[0]
-            start["vmid"] += change[1]
+            change = filter_charge(state, (vlock, vmid), capacitors)
+            start["vctrl"] += change
+            start["vmid"] += change
         aligned += error
+        step += 1
     figures["raise_mv"] = (start["vctrl"] - vlock) * 1e3
     figures["middle_raise_mv"] = (start["vmid"] - vmid) * 1e3
     figures["pulses"] = len(start["pulses"])
@@ -375,6 +415,30 @@ def filter_capacitors(netlist):
     return totals[control.lower()], totals[middle.lower()]
 
 
+def step_agreement(table, vdd, params, band, trim, aligned, lock):
+    """Model against transistors over the CYCLES reference edges from the step, which follows edge `aligned`.
+
+    The model starts from the transistor loop's departure from lock (settled error, lock point and its vmid) at the
+    aligned edge, so that a filter start that the corrections left a little off is in both.
+    """
+    ref, errors, vctrl, vmid = agreement.edge_states(table["time"], table["v(ref)"], table["v(xpll.fb)"],
+                                                     table["v(xpll.vctrl)"], table["v(xpll.vmid)"], vdd / 2)
+    if len(ref) < aligned + 1 + CYCLES:
+        raise SimulationError(f"the transistor run holds {len(ref)} reference edges, the step needs "
+                              f"{aligned + 1 + CYCLES}")
+    state = (errors[aligned], vctrl[aligned], vmid[aligned])
+    predicted = agreement.step_prediction(params, band, trim, REFERENCE_HZ, agreement.STEP, CYCLES, state, lock)
+    measured = errors[aligned + 1:aligned + 1 + CYCLES]
+    return {
+        "step_ps": agreement.STEP * 1e12,
+        "step_first_ps": float(measured[0]) * 1e12,
+        "step_last_ps": float(measured[-1]) * 1e12,
+        "step_model_first_ps": float(predicted[0]) * 1e12,
+        "step_model_last_ps": float(predicted[-1]) * 1e12,
+        "step_agree_pct": agreement.step_agreement_pct(measured, predicted, agreement.STEP),
+    }
+
+
 def cycles(folder, vdd, params, band, trim, vlock, vmid, lock_error):
     """Ten cycles from a reference phase step of agreement.STEP at the edge after the aligned one, started in lock.
 
@@ -397,7 +461,7 @@ def cycles(folder, vdd, params, band, trim, vlock, vmid, lock_error):
     before = int(np.sum(ref < aligned - period / 2))
     figures = lock_figures.cycle_figures(table, vdd, DIVIDE, CYCLES, CORRECTION_THRESHOLD, lock_error,
                                          (on_control, on_middle), before + 1, hold=lock_figures.PHASE_LIMIT)
-    agreed = agreement.step_figures(table, vdd, before, 1, CYCLES, agreement.STEP, params, band, trim, REFERENCE_HZ)
+    agreed = step_agreement(table, vdd, params, band, trim, before, (lock_error, vlock, vmid))
     for name, value in start_figures.items():
         figures[f"start_{name}"] = value
     figures["cpu_s"] = cpu + more

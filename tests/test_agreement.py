@@ -1,5 +1,4 @@
 import math
-import re
 import sys
 from pathlib import Path
 
@@ -12,6 +11,7 @@ sys.path.insert(0, str(ROOT / "model"))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import agreement  # noqa: E402
+import lock_bench  # noqa: E402
 import clock  # noqa: E402
 import loop  # noqa: E402
 from test_loop import parameters  # noqa: E402
@@ -20,16 +20,7 @@ FREF = 437.5e6
 PERIOD = 1 / FREF
 VDD = 0.7
 TYPICAL = ROOT / "tests" / "cases" / "model_params_tt_0p70v_25c.txt"
-
-
-def pwl_points(line):
-    """Times and levels of the source line, with {vdd} read as VDD."""
-    found = re.fullmatch(r"vrefsrc refsrc 0 pwl\((.*)\)", line.replace("\n+", " "), re.DOTALL)
-    assert found, line[:80]
-    fields = found.group(1).split()
-    times = np.array([float(field) for field in fields[0::2]])
-    levels = np.array([VDD if field == "{vdd}" else float(field) for field in fields[1::2]])
-    return times, levels
+EDGE = 30e-12
 
 
 def model_response(step=agreement.STEP, cycles=10):
@@ -37,51 +28,6 @@ def model_response(step=agreement.STEP, cycles=10):
     model = loop.Loop(params, 3, 3, FREF, 0.40)
     vlock = model.lock_point()
     return model.settle(0.0, cycles + 1, vlock, vlock, step_s=step, step_cycle=1)[1:]
-
-
-# reference source
-@pytest.mark.parametrize("step", [50e-12, -50e-12, 0.0])
-def test_source_edges_land_on_the_stated_cycle(step):
-    start = 3.1e-9
-    times, levels = pwl_points(agreement.reference_source(FREF, start, 13, step, 24))
-    assert np.all(np.diff(times) > 0)
-    rises = clock.rising_edges(times, levels, VDD / 2)
-    falls = clock.rising_edges(times, VDD - levels, VDD / 2)
-    assert len(rises) == len(falls) == 24
-
-    expected = start + np.arange(24) * PERIOD + agreement.EDGE / 2
-    expected[13:] += step
-    assert rises == pytest.approx(expected, abs=1e-15)
-    assert falls == pytest.approx(expected + PERIOD / 2, abs=1e-15)
-
-    # a later reference lengthens the period that ends on the step, so the error drops by the step
-    periods = np.diff(rises)
-    assert periods[12] == pytest.approx(PERIOD + step, abs=1e-15)
-    assert np.delete(periods, 12) == pytest.approx(PERIOD, abs=1e-15)
-    assert levels[-1] == 0
-
-
-def test_source_matches_the_stimulus_pulse():
-    """Without a step the edges are those of pulse(0 vdd tref tedge tedge 0.5/fref-tedge 1/fref)."""
-    tref, tedge = 1e-9, 30e-12
-    times, levels = pwl_points(agreement.reference_source(FREF, tref, 1, 0.0, 3, tedge))
-    pulse = [tref, tref + tedge, tref + 0.5 / FREF, tref + 0.5 / FREF + tedge]
-    assert times[1:5] == pytest.approx(pulse, abs=1e-18)
-    assert list(levels[1:5]) == [0, VDD, VDD, 0]
-    assert times[5] == pytest.approx(tref + PERIOD, abs=1e-18)
-
-
-@pytest.mark.parametrize("args", [
-    (FREF, 0.0, 2, 50e-12, 10),
-    (FREF, 1e-9, 0, 50e-12, 10),
-    (FREF, 1e-9, 10, 50e-12, 10),
-    (FREF, 1e-9, 2, 0.6e-9, 10),
-    (FREF, 1e-9, 2, math.nan, 10),
-    (-FREF, 1e-9, 2, 50e-12, 10),
-])
-def test_source_refuses_a_step_it_cannot_place(args):
-    with pytest.raises(agreement.AgreementError):
-        agreement.reference_source(*args)
 
 
 # comparison
@@ -113,24 +59,6 @@ def test_a_response_of_the_wrong_sign_disagrees():
 def test_worst_cycle_in_either_order(measured, predicted):
     assert agreement.step_agreement_pct(measured, predicted, 50e-12) == pytest.approx(10)
     assert agreement.step_agreement_pct(measured, predicted, -50e-12) == pytest.approx(10)
-
-
-def test_settling_share_is_of_the_start_error():
-    measured = np.array([100e-12, 60e-12, 20e-12])
-    for offsets in ([0, 10e-12, 5e-12], [0, 5e-12, 10e-12], [0, -10e-12, 5e-12], [0, 5e-12, -10e-12]):
-        assert agreement.settling_agreement_pct(measured, measured - offsets, 100e-12, PERIOD) == pytest.approx(10)
-
-
-def test_settling_pairs_across_half_a_period():
-    """Errors either side of half a period are the same edges paired with neighbouring reference edges."""
-    half = PERIOD / 2
-    measured = np.array([100e-12, -half + 5e-12, 300e-12])
-    predicted = np.array([100e-12, half - 5e-12, 300e-12])
-    assert agreement.settling_agreement_pct(measured, predicted, 100e-12, PERIOD) == pytest.approx(10)
-    assert agreement.settling_agreement_pct(predicted, measured, 100e-12, PERIOD) == pytest.approx(10)
-    assert agreement.step_agreement_pct(measured, predicted, 100e-12) > 2000
-    with pytest.raises(agreement.AgreementError):
-        agreement.settling_agreement_pct(measured, predicted, 100e-12, 0.0)
 
 
 @pytest.mark.parametrize("measured, predicted, scale", [
@@ -212,7 +140,7 @@ def test_model_refuses_a_bad_step():
 
 
 # measured against predicted, end to end
-def square(edges, stop, edge=agreement.EDGE):
+def square(edges, stop, edge=EDGE):
     times = [0.0]
     levels = [0.0]
     for rise in edges:
@@ -224,10 +152,10 @@ def square(edges, stop, edge=agreement.EDGE):
 
 
 def transistor_table(errors, tref, before, step, cycles, sign=1):
-    """Reference from the source line; feedback edges at the reference edges plus sign times the errors."""
-    times, levels = pwl_points(agreement.reference_source(FREF, tref, before, step, cycles))
+    """Reference stepped from edge `before` on; feedback edges at the reference edges plus sign times the errors."""
+    times, levels = square(agreement.reference_edges(FREF, tref, before, step, cycles), tref + (cycles + 1) * PERIOD)
     ref = clock.rising_edges(times, levels, VDD / 2)
-    fb_times, fb_levels = square(ref - agreement.EDGE / 2 + sign * np.asarray(errors), times[-1] + PERIOD)
+    fb_times, fb_levels = square(ref - EDGE / 2 + sign * np.asarray(errors), times[-1] + PERIOD)
     grid = np.union1d(times, fb_times)
     return {"time": grid, "v(ref)": np.interp(grid, times, levels), "v(xpll.fb)": np.interp(grid, fb_times, fb_levels),
             "v(xpll.vctrl)": np.full(len(grid), 0.39), "v(xpll.vmid)": np.full(len(grid), 0.392)}
@@ -235,64 +163,44 @@ def transistor_table(errors, tref, before, step, cycles, sign=1):
 
 @pytest.mark.parametrize("lock_error", [20e-12, -45e-12])
 def test_measured_and_model_signs_agree(lock_error):
-    """Feedback placed where the model puts it, behind a reference from the source line, gives no difference."""
+    """Feedback placed where the model puts it, behind a stepped reference, gives no difference."""
     params = loop.read_params(TYPICAL)
-    skip, before, after = 2, 11, 10
+    aligned, after = 3, lock_bench.CYCLES
     lock = (lock_error, 0.39, 0.392)
     predicted = agreement.step_prediction(params, 3, 3, FREF, agreement.STEP, after, lock, lock)
-    errors = np.concatenate((np.full(skip + before, lock_error), predicted, [predicted[-1]]))
+    errors = np.concatenate((np.full(aligned + 1, lock_error), predicted, [predicted[-1]]))
     cycles = len(errors)
 
-    table = transistor_table(errors, 2e-9, skip + before, agreement.STEP, cycles)
-    figures = agreement.step_figures(table, VDD, skip, before, after, agreement.STEP, params, 3, 3, FREF)
+    table = transistor_table(errors, 2e-9, aligned + 1, agreement.STEP, cycles)
+    figures = lock_bench.step_agreement(table, VDD, params, 3, 3, aligned, lock)
     assert figures["step_agree_pct"] < 0.1
-    assert figures["step_lock_error_ps"] == pytest.approx(lock_error * 1e12, abs=0.01)
     assert figures["step_first_ps"] == pytest.approx((lock_error - agreement.STEP) * 1e12, abs=0.01)
 
     # a reference that never stepped, a loop that never corrects, and feedback and reference swapped are far off
-    unstepped = transistor_table(np.full(cycles, lock_error), 2e-9, skip + before, 0.0, cycles)
-    figures = agreement.step_figures(unstepped, VDD, skip, before, after, agreement.STEP, params, 3, 3, FREF)
-    assert figures["step_agree_pct"] > 90
-    still = np.concatenate((np.full(skip + before, lock_error), np.full(after + 1, lock_error - agreement.STEP)))
-    table = transistor_table(still, 2e-9, skip + before, agreement.STEP, cycles)
-    figures = agreement.step_figures(table, VDD, skip, before, after, agreement.STEP, params, 3, 3, FREF)
-    assert figures["step_agree_pct"] > 50
-    swapped = transistor_table(errors, 2e-9, skip + before, agreement.STEP, cycles, sign=-1)
-    figures = agreement.step_figures(swapped, VDD, skip, before, after, agreement.STEP, params, 3, 3, FREF)
-    assert figures["step_agree_pct"] > 50
+    unstepped = transistor_table(np.full(cycles, lock_error), 2e-9, aligned + 1, 0.0, cycles)
+    assert lock_bench.step_agreement(unstepped, VDD, params, 3, 3, aligned, lock)["step_agree_pct"] > 90
+    still = np.concatenate((np.full(aligned + 1, lock_error), np.full(after + 1, lock_error - agreement.STEP)))
+    table = transistor_table(still, 2e-9, aligned + 1, agreement.STEP, cycles)
+    assert lock_bench.step_agreement(table, VDD, params, 3, 3, aligned, lock)["step_agree_pct"] > 50
+    swapped = transistor_table(errors, 2e-9, aligned + 1, agreement.STEP, cycles, sign=-1)
+    assert lock_bench.step_agreement(swapped, VDD, params, 3, 3, aligned, lock)["step_agree_pct"] > 50
 
 
-def test_step_figures_need_the_whole_run():
+def test_filter_departure_reaches_the_model():
+    """A run whose filter sits 1 mV off its lock at the aligned edge is not matched by a model started at lock."""
     params = loop.read_params(TYPICAL)
-    table = transistor_table(np.full(20, 20e-12), 2e-9, 13, agreement.STEP, 20)
-    with pytest.raises(agreement.AgreementError):
-        agreement.step_figures(table, VDD, 2, 11, 10, agreement.STEP, params, 3, 3, FREF)
+    aligned = 3
+    lock = (20e-12, 0.39, 0.392)
+    predicted = agreement.step_prediction(params, 3, 3, FREF, agreement.STEP, lock_bench.CYCLES, lock, lock)
+    errors = np.concatenate((np.full(aligned + 1, 20e-12), predicted, [predicted[-1]]))
+    table = transistor_table(errors, 2e-9, aligned + 1, agreement.STEP, len(errors))
+    table["v(xpll.vctrl)"] = table["v(xpll.vctrl)"] + 1e-3
+    table["v(xpll.vmid)"] = table["v(xpll.vmid)"] + 1e-3
+    assert lock_bench.step_agreement(table, VDD, params, 3, 3, aligned, lock)["step_agree_pct"] > 20
 
 
-def test_settling_figures_follow_the_model():
+def test_step_agreement_needs_the_whole_run():
     params = loop.read_params(TYPICAL)
-    model = loop.Loop(params, 3, 3, FREF, 0.40)
-    cycles = 40
-    predicted = model.settle(100e-12, cycles, 0.40, 0.40)
-
-    times, levels = square(1e-9 + np.arange(cycles + 1) * PERIOD, 1e-9 + (cycles + 2) * PERIOD)
-    ref = clock.rising_edges(times, levels, VDD / 2)[:cycles]
-    fb_times, fb_levels = square(ref - agreement.EDGE / 2 + predicted, times[-1])
-    grid = np.union1d(times, fb_times)
-    table = {"time": grid, "v(ref)": np.interp(grid, times, levels), "v(fb)": np.interp(grid, fb_times, fb_levels),
-             "v(vctrl)": np.full(len(grid), 0.40), "v(vmid)": np.full(len(grid), 0.40)}
-    figures = agreement.settling_figures(table, VDD, params, 3, 3, FREF, cycles)
-    assert figures["settle_start_error_ps"] == pytest.approx(100, abs=0.05)
-    assert figures["settle_swing_ps"] == pytest.approx(np.max(np.abs(predicted)) * 1e12, abs=0.01)
-    assert figures["settle_agree_pct"] < 0.1
-    assert figures["settle_agree_start_pct"] < 0.1
-
-    # the same run read 10 mV higher on the filter disagrees
-    table["v(vctrl)"] = table["v(vctrl)"] + 0.01
-    table["v(vmid)"] = table["v(vmid)"] + 0.01
-    shifted = agreement.settling_figures(table, VDD, params, 3, 3, FREF, cycles)
-    assert shifted["settle_agree_pct"] > 20
-    assert shifted["settle_agree_start_pct"] > 20
-
-    with pytest.raises(agreement.AgreementError):
-        agreement.settling_figures(table, VDD, params, 3, 3, FREF, cycles + 5)
+    table = transistor_table(np.full(12, 20e-12), 2e-9, 4, agreement.STEP, 12)
+    with pytest.raises(lock_bench.SimulationError):
+        lock_bench.step_agreement(table, VDD, params, 3, 3, 3, (20e-12, 0.39, 0.392))

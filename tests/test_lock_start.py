@@ -218,3 +218,21 @@ def test_settled_after_late_excursion():
 def test_settled_after_fails(errors):
     with pytest.raises(lock_bench.SimulationError):
         lock_bench.settled_after(errors, 2e-12)
+
+
+def test_filter_charge_restores_the_charge():
+    capacitors = (1.33e-12, 40e-12)
+    measured, wanted = (0.4030, 0.4078), (0.4079, 0.40788)
+    change = lock_bench.filter_charge(measured, wanted, capacitors)
+    before = capacitors[0] * measured[0] + capacitors[1] * measured[1]
+    after = capacitors[0] * (measured[0] + change) + capacitors[1] * (measured[1] + change)
+    assert after == pytest.approx(capacitors[0] * wanted[0] + capacitors[1] * wanted[1], rel=1e-12)
+    assert abs(after - before) > 1e-15
+
+
+def test_filter_charge_weights_by_capacitance():
+    # a millivolt short on the small capacitor is worth far less than on the large one
+    small = lock_bench.filter_charge((0.399, 0.400), (0.400, 0.400), (1e-12, 40e-12))
+    large = lock_bench.filter_charge((0.400, 0.399), (0.400, 0.400), (1e-12, 40e-12))
+    assert small == pytest.approx(1e-3 / 41)
+    assert large == pytest.approx(40e-3 / 41)

@@ -11,15 +11,18 @@ ccnt cnt 0 1f
 * regulator output and buffer bias start at their running levels, as in the lock-point runs, and the filter
 * where the supply ramp leaves it at its lock point. the pump's dummy and replica nodes start at vctrl,
 * because from zero the 500 fF dummy takes over 10 ns to charge, and every switching of the steering
-* gates in that time would share its charge with vctrl
+* gates in that time would share its charge with vctrl. the phase detector's halves start idle, because
+* from zero their keepers can power up set, and at the fast corner up then stayed on until the first
+* feedback edge 3 ns later
 .ic v(xpll.vctrl)={vctrlstart} v(xpll.vmid)={vmidstart} v(xpll.vreg)={vlock} v(xpll.ring_out)=0
 + v(xpll.xbuf.a)={vdd/2-vlock/2} v(xpll.xcp.nr)={vlock} v(xpll.xcp.dummy)={vlock}
++ v(xpll.xpfd.xref.x)={vdd} v(xpll.xpfd.xref.y)={vdd} v(xpll.xpfd.xfb.x)={vdd} v(xpll.xpfd.xfb.y)={vdd}
 .options klu
 .tran 1p {tstop} 0 1p uic
 .control
 run
 set wr_singlescale
 set wr_vecnames
-wrdata cycles.dat v(ref) v(xpll.fb) v(clkp) v(xpll.vctrl) v(xpll.vmid) i(vsup)
+wrdata cycles.dat v(ref) v(xpll.fb) v(clkp) v(xpll.vctrl) v(xpll.vmid) i(vsup) v(xpll.dn)
 rusage all
 .endc

@@ -116,65 +116,70 @@ listed, with its reason, in `signoff/pending`.
 
 The whole loop on transistors needs about 8 ms of CPU for each 1 ps step at typical, so settling from a phase error
 would take well over an hour for each corner. The lock bench (`scripts/lock_bench.py`, decks in `benches/lock/`)
-therefore makes the two runs that the specification allows, with the short characterisation runs that they need,
-and every figure that it prints carries the name of its run:
+therefore makes the two runs that the specification allows, after the model bench's characterisation at the same
+corner, and every figure that it prints carries the name of its run:
 
 | Prefix | Run | Circuit |
 |---|---|---|
-| `ring_` | ring fit | ring, buffer and the five dividers on transistors from a fixed ring supply |
-| `pump_` | pump current | current reference and pump, up held on into `vctrl` forced at 0.40 V |
+| `characterise_`, `model_` | block characterisation and the control logic's cold start | as the model bench |
 | `settle_` | settling run | phase detector, pump, filter, regulator and current reference on transistors, ring, buffer and dividers in the phase domain |
 | `lockpoint_` | lock point | current reference, regulator, ring, buffer and dividers on transistors at a fixed `vctrl`, the phase detector as load |
 | `cycles_` | transistor run | the whole loop on transistors, started in lock |
+| `step_`, `agree_pct` | model agreement | the transistor run's cycles after a reference phase step, against the loop model |
 
-The ring fit runs each band at 0.40 V until a band falls below 3.5 GHz and chooses the band nearest 3.5 GHz, as the
-band search would, then runs that band at 0.42 and 0.44 V and fits frequency and supply conductance with
-quadratics. The points lie above the tap because at the fast corner the top band gives no clock at 0.37 V and below,
-and every lock point lies within 10 mV of the tap. Its frequency is counted over whole periods from 2.5 to 5 ns. The buffer's coupling capacitor starts
-charged to its running level (the slicer at half of `vdd`, the ring output at half of its supply), because its
-self-bias of 300 kOhm and 20 fF would otherwise drift for about 20 ns and hold the frequency 0.2 % high in the first
-4 ns.
+The band and pump codes come from a cold start of the control logic in its closed-loop model, `build/rtl/pll_model`,
+on the parameter file that the characterisation writes into the run folder. The settling run's ring is that band's
+tuning curve from the characterisation, expanded about the model's lock voltage, with the ring's supply current
+fitted over the characterised points.
 
-The settling run starts from the 0.40 V tap with the reference about 100 ps ahead of the feedback (the run prints
-the start error it got). Its feedback edge comes from an XSPICE controlled digital oscillator, whose frequency is
-the fitted ring frequency over 8, through a `dac_bridge` with 30 ps edges and the same kit inverters as the
-reference. Each edge is an event that the time step lands on, so the run takes steps of up to 5 ps, with a shunt
-of 0.01 fF on every node that keeps trap from stopping in the kit inverters' extracted nodes. The frequency
-reaches the oscillator through two holds that track in alternate halves of its period, so it is constant whenever
-an edge is due and changes once a period, half a period to a period after `vreg` moves. Its length is
-computed at each corner: six times the slowest time constant of the loop, from the fitted gain, the measured pump
-current and the filter at the corner's spread, then the 32 judged cycles. Six time constants are needed because
-the start from the tap is a frequency error that swings the phase by about 1 ns before it decays.
+The settling run starts from the middle preset tap with the reference 100 ps ahead of or behind the feedback,
+whichever sign the loop model settles from sooner. Its feedback edge comes from an XSPICE controlled digital
+oscillator, whose frequency is the ring frequency over 8, through a `dac_bridge` with 30 ps edges and the same kit
+inverters as the reference. Each edge is an event that the time step lands on, so the run takes steps of up to
+10 ps, with a shunt of 0.01 fF on every node that keeps trap from stopping in the kit inverters' extracted nodes.
+The frequency reaches the oscillator through two holds that track in alternate halves of its period, so it is
+constant whenever an edge is due. The run is 1.3 times as long as the model needs to settle within 2 ps, plus 8
+cycles, plus the 16 judged cycles, because the transistor loop slips more cycles than the model on the way from
+the tap.
 
 The lock point is the control voltage at which the transistor regulator, ring, buffer and dividers run at eight
-times the reference. The settled control voltage of the settling run is run first, and the difference from the
-fit's prediction at the settled `vreg` is printed as `lockpoint_fit_error_ppm`. Then the voltage is corrected by
-the fitted gain (`lockpoint_correction_1_mv`, and a second correction if the first leaves more than 100 ppm). The
-frequency is counted from 6 to 12 ns, after the regulator's start-up tail.
+times the reference. The settled control voltage is run first, and its difference from the fitted curve at the
+settled `vreg` is printed as `lockpoint_fit_error_ppm`. The voltage is then corrected by the fitted gain. The
+frequency is counted from 4.5 to 8 ns.
 
-The transistor run starts at the lock point, with `vmid` offset from it as in the settling run and with `vreg` and
-the buffer's coupling capacitor preset. Three runs of the whole loop place it in lock:
+The transistor run starts at the lock point, with `vmid` offset from it as in the settling run. `vreg`, the
+buffer's coupling capacitor, the pump's dummy and replica nodes and the phase detector's latches start at their
+running levels, because from zero the dummy node takes over 10 ns to charge and the latches can power up set. The
+reference is a PWL source through the kit inverters:
 
-1. With the reference held low for 4.5 ns, the first feedback edge after 2 ns is found. The reference will start
-   one period before it, so that its first edge clears the phase detector of the edges that the dividers send
-   during the supply ramp.
-2. The ramp couples charge out of `vctrl`, which then relaxes towards `vmid` through the filter resistor. `vctrl`
-   starts higher by what would be left of that at the first reference edge (`cycles_start_raise_mv`), and a short
-   run measures the phase error at the second reference edge. The reference is moved by its offset from the
-   settled error (`cycles_start_align_ps`).
-3. The judged run: two reference edges let the start-up die out and the next ten cycles are judged.
+1. With the reference held low, the feedback edges after the supply ramp are found. The first one after 2 ns that
+   follows the one before it by a period is the aligned edge, and the reference's periodic edges start the settled
+   error before it.
+2. Each earlier feedback edge that the phase detector registers would hold `dn` on until that reference edge, so a
+   single reference pulse follows each of them by 30 ps. The charge that the supply ramp couples out of `vctrl`
+   before the first feedback edge sets the first filter start.
+3. Three short runs past the aligned edge measure the error and the filter state there. The reference, the pulses
+   and the filter start (`vctrl` and `vmid`, through the filter's own charge and time constant) are corrected by
+   what they lack, the last time the reference alone. Where a changed start makes the dividers count their first
+   edges differently, the regular edge of that run is aligned afresh (`cycles_start_pattern_changes`).
+4. The judged run: at the reference edge after the aligned one the reference steps 20 ps later, and the ten
+   cycles from that edge are judged.
 
-`locked` is 1 only when both runs pass. The settling run must hold exactly one feedback edge in each of its last 32
+`locked` is 1 only when both runs pass. The settling run must hold exactly one feedback edge in each of its last 16
 reference periods, keep the phase error within 25 ps at every one of them, and move it by no more than 5 ps between
 the first and last eight. In the ten judged cycles of the transistor run, every feedback period must hold exactly 8
 output edges with one feedback edge for each reference edge, every phase error must lie within 25 ps of the settled
 error of the first run (`cycles_hold_max_ps`), and in every cycle whose error lies 10 ps or more from the settled
-error the filter charge must have the sign that pulls it back. The reference spur and the power come from the last
-eight judged cycles. The CPU seconds of every run are printed (`*_cpu_s`) with their sum (`cpu_s`).
+error the filter charge must have the sign that pulls it back. The 20 ps step stays inside the lock criterion and
+gives those cycles a correction to show. The reference spur and the power come from the last eight judged cycles.
 
-The pump code is held at 3 until the gain calibration of the control logic exists. Every run starts from a supply
-ramp with `uic`, because no operating point converges with the phase detector's latches and the TSPC dividers in
-one deck, and at the fast corner not even for the ring, buffer and dividers alone.
+The same ten cycles are compared with the loop model's response to the step, started from the model's own lock
+point with the transistor loop's departure from its lock at the aligned edge (`scripts/agreement.py`).
+`agree_pct` is the largest difference of measured and predicted error, as a share of the step.
+
+Every run starts from a supply ramp with `uic`, because no operating point converges with the phase detector's
+latches and the TSPC dividers in one deck. The CPU seconds of every run are printed (`*_cpu_s`) with their sum
+(`cpu_s`).
 
 ## Layout of the repository
 

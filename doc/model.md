@@ -76,3 +76,21 @@ the run. Each further line holds a key and a value in SI units, and readers igno
 | `pfd_reset_s`, `pfd_delay_s` | phase detector output pulse with aligned inputs, and reference edge to `up` |
 | `div_delay_s` | divider clock to output, both output edges |
 | `vdd_volts`, `temp_c` | the corner |
+
+## Agreement with the transistors
+
+The lock bench compares the model with its transistor run (`scripts/agreement.py`). At the reference edge after the
+aligned one the reference steps 20 ps later, so the error (feedback minus reference) drops by the step there. The
+step stays inside the lock criterion's 25 ps, so the same ten cycles are judged for lock, and a fifth of it is 4 ps,
+above the 1.6 ps by which the transistor run started in lock wanders from cycle to cycle at typical.
+
+The model starts at the aligned edge. The error, `vctrl` and `vmid` there are taken as departures from the
+transistor loop's lock and added to the model's own lock point, and `Loop.settle` runs with the reference moved by
+the step from its next edge on. The transistor loop's static error is added back to the prediction. Taking
+departures keeps out what the model does not hold: the pump's residual charge in an aligned cycle, which sets the
+static error, and the difference between the lock points of the characterised tuning curve and the transistor ring.
+`agree_pct` is the largest difference of measured and predicted error over the ten cycles, as a share of the step.
+
+In the model's response to the 20 ps step from lock at typical (parameter file of the typical corner, band 3,
+code 3), a model whose pump current is scaled by 0.8 or 1.25 differs from the unscaled one by 11 % of the step, by
+0.5 or 2 by 30 and 35 %, and a loop that does not correct at all by 73 %.
