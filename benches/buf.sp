@@ -22,7 +22,7 @@ xdiv clkdiv d2 d2b vdl 0 div2
 * it settles through 300 kohm on 20 fF (8.6 ns at the slow corner), too slowly to start from zero.
 * it starts 0.19 V, the mean of the running ring, below vdd/2 while the ring node starts at zero.
 .ic v(ring)=0 v(xdut.a)={vdd/2 - 0.19}
-.tran 1p 14n uic
+.tran 1p 15n uic
 
 .control
 run

@@ -169,43 +169,52 @@ repair and the run or test that now covers it.
        0.2 to 0.4 V lay across the four off preset gates and up to 309 nA reached the filter at 125 C.
      - Two 4-fin switches hold ``vp`` at the pump's dummy node while ``preset`` is low, so no voltage lies
        across the off gates. The net current onto the filter is now under 0.3 nA at every corner and
-       temperature end (leak bench, schematic).
+       temperature end (leak bench, schematic). Without the leak, the settled error at typical was 24 ps, set by
+       the charge that the pump's steering gates moved in an aligned cycle while the phase detector's
+       complementary outputs skewed by 1.5 to 4 ps. The outputs now switch with their complements, and an
+       aligned cycle moves -3.2 to +4.0 ps of pump current (pfd bench, schematic).
      - The leak bench (row ``pump_leak``, net current onto ``vctrl`` and ``vmid`` split by contributor, every
-       corner at -40 and 125 C). The settling run of the lock bench at every corner (``lock_corners``).
+       corner at -40 and 125 C). The pfd bench (row ``aligned_charge`` at 0.30, 0.40 and 0.50 V). The settling
+       run of the lock bench at every corner (``lock_corners``).
    * - F2
      - serious
      - The ring fit asked for an operating point of the ring, buffer and TSPC dividers, which have none, and
        stopped at the fast corner before the loop ran.
-     - Every run with the ring starts from a supply ramp with ``uic``, as the loop runs do.
-     - The lock bench and the model bench at every corner in CI. The lock bench's fit runs to the end at the
-       fast corner, where its settling run still stops (``lock_corners``).
+     - Every run with the ring starts from a supply ramp with ``uic``, as the loop runs do. The lock bench no
+       longer fits the ring itself but takes its tuning curve from the model bench's characterisation at the
+       corner.
+     - The lock bench and the model bench at every corner in CI (``lock_corners``).
    * - F3
      - serious
      - CI took 160 minutes of CPU on 8 cores, most of it in settling runs held to a fixed 2 ps step by a smooth
        behavioural feedback edge, which leaves no room on a 2-core machine.
      - The settling run's feedback edge is an XSPICE oscillator event that the time step lands on, with steps
-       of up to 5 ps, and the run is as long as the loop's slowest time constant needs. The block benches were
-       trimmed to the windows that their rows need.
+       of up to 10 ps, and the run is as long as the loop model needs to settle from the tap, with a margin
+       for the cycles that the transistor loop slips. The block benches were trimmed to the windows that their
+       rows need.
      - The CPU seconds that the lock bench prints for each run, and the CPU total of a whole ``signoff run``
-       in the README. The total is still above 120 minutes (``ci-cpu``).
+       in the README.
    * - F4
      - serious
      - The lock bench chose the band in Python and held the pump code at 3.
-     - The codes are to come from the model's cold start at the corner, driven by the co-simulated
-       ``pll_ctrl``. The include files for the loop decks exist and bench ``logic_loop`` runs them on the whole
-       transistor loop.
-     - Open (``logic-in-loop``). A trial version of the lock bench with the logic in both runs settled at
-       typical, but its transistor run held only within 63.7 ps of the settled error, because the preset pulls
-       ``vctrl`` to the tap until ``ldo_en`` rises.
+     - The band and pump codes of both lock-bench runs come from a cold start of ``pll_ctrl`` in its
+       closed-loop model, on the parameter file that the bench's own characterisation writes at the corner. The
+       include files for co-simulating ``pll_ctrl`` in the loop decks exist and bench ``logic_loop`` runs them
+       on the whole transistor loop.
+     - ``band`` and ``trim`` printed by the lock bench. The co-simulated logic inside the CI loop runs is still
+       open (``logic-in-loop``).
    * - F5
      - serious
      - The transistor run drifted from +26.9 to -61.0 ps at typical across its judged cycles. The ring fit
        counted periods while the buffer's self-bias was still settling, 0.2 % fast.
-     - Ring data come from a settled window. A run of the transistor regulator, ring, buffer and dividers at
-       the settled ``vctrl`` gives the fit's error and corrects ``vctrl`` to eight times the reference, and the
-       reference starts at the settled phase error.
-     - ``lockpoint_fit_error_ppm`` and ``cycles_hold_max_ps`` of the lock bench. Every judged error must lie
-       within 25 ps of the settled error for ``locked``.
+     - A run of the transistor regulator, ring, buffer and dividers at the settled ``vctrl`` gives the fit's
+       error and corrects ``vctrl`` to eight times the reference. The transistor run starts the pump's dummy and
+       replica nodes and the phase detector's latches at their running levels, clears the phase detector after
+       each start-up feedback edge with a single reference pulse, and corrects the filter start and the
+       reference over three short runs, so that it is in lock at the aligned edge.
+     - ``lockpoint_fit_error_ppm``, ``cycles_hold_max_ps`` and ``cycles_start_*`` of the lock bench. Every judged
+       error must lie within 25 ps of the settled error for ``locked``, and the model agreement starts from
+       that state (``model_agreement``).
    * - F6
      - serious
      - The reset delay of two inverter chains spanned 26.9 to 49.6 ps over corners, and the chain slowed at

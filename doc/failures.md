@@ -570,3 +570,23 @@ step by under 0.01 %.
 The regulator bench takes steps of up to 8 ps in place of 5 ps. Its bandwidth moved by at most 0.17 % and its supply
 rejection by at most 0.08 dB at the three corners, where steps of 10 ps moved the rejection at the fast corner by
 0.5 dB.
+
+## Transistor run start at the slow and fast corners
+
+The start that held the typical run failed at the other corners (lock bench, schematic). At the fast corner the
+phase detector's reference half powered up set during the supply ramp, so `up` stayed on until the first feedback
+edge that the dividers sent 3 ns later and put 9 mV onto `vctrl`; the latches now start idle (`.ic`). At the slow
+corner the dividers counted their first edges differently whenever the filter start changed, so the aligned edge of
+one short run was no longer a regular edge in the next; each run now finds its own regular edge and is aligned
+afresh when it moved. Correcting the difference of `vctrl` and `vmid` at the aligned edge needs a start change
+grown by exp(t / 3.35 ns), up to 45 mV at 6 ns, which itself changed the dividers' start-up, so only the filter's
+charge is corrected and the model starts from the departure that is left. With these changes the ten judged
+cycles held within 20.1, 10.5 and 19.5 ps of the settled error at typical, slow and fast (trial runs of the
+transistor part with the settled figures of the previous runs).
+
+## Buffer bench window at the slow corner and -40 C
+
+In the crossings run at the slow process corner and -40 C, band 3 of the ring runs at 2.33 GHz at 0.40 V, and the
+fifth rising edge of `clkn` after 12 ns came after the 14 ns end of the run, so the buf bench printed no duty or
+swing there. The run now ends at 15 ns, which holds five periods of each output at that crossing (buf bench,
+schematic: duty error 0.44 %, swing 103 %).
