@@ -494,13 +494,15 @@ pulls the crossings of each output and its complement together. The charge of an
 and the row `aligned_charge` holds the largest of the three points to 5 ps. The lock bench's settling run at typical
 now settles at 4.9 ps with a drift of -1.6 ps, against 24.0 ps before, while its transistor run still holds only
 within 197 ps of that error (lock bench, typical, schematic).
+
 Either change alone was not enough in runs by hand: a cross-coupled pair alone left -0.043 to -0.13 fC at 0.40 V,
 and the load copies alone -0.009 to -0.041 fC (-6.0 ps at the fast corner, -40 C and 0.40 V). The load copies were
 first gate capacitors with every other terminal on a supply, which gave singular-matrix warnings at their internal
 nodes during gmin stepping, so they are inverters with their own output nodes.
 
-The cross-coupled pair lengthens the measured up switch turn-on, so the reset margin at the fast corner and 125 C
-fell from 1.70 to 1.57 against the 1.5 of its row (pfd bench, schematic).
+With the complements now a little ahead, the up current overshoots as `su` empties into `vctrl` (to 14.4 uA against
+8.1 uA at the fast corner and 125 C), and the turn-on measure waits until that overshoot is within 10 %. The reset
+margin there fell from 1.70 to 1.57 against the 1.5 of its row (pfd bench, schematic).
 
 ## Pfd bench run time
 
