@@ -492,8 +492,9 @@ moment, so each late complement edge moved charge from `vctrl` to the dummy node
 pulls the crossings of each output and its complement together. The charge of an aligned cycle is now -3.2 to
 +4.0 ps of pump current at every corner, both temperature ends and 0.30, 0.40 and 0.50 V (pfd bench, schematic),
 and the row `aligned_charge` holds the largest of the three points to 5 ps. The lock bench's settling run at typical
-now settles at 4.9 ps with a drift of -1.6 ps, against 24.0 ps before, while its transistor run still holds only
-within 197 ps of that error (lock bench, typical, schematic).
+now settles at 4.9 ps with a drift of -1.6 ps, against 24.0 ps before, and at the slow corner at -1.8 ps with a
+drift of 0.16 ps, against 17.0 ps. Its transistor runs still hold only within 197 ps (typical) and 128 ps (slow) of
+those errors (lock bench, schematic).
 
 Either change alone was not enough in runs by hand: a cross-coupled pair alone left -0.043 to -0.13 fC at 0.40 V,
 and the load copies alone -0.009 to -0.041 fC (-6.0 ps at the fast corner, -40 C and 0.40 V). The load copies were
