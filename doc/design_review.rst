@@ -211,8 +211,11 @@ repair and the run or test that now covers it.
        error and corrects ``vctrl`` to eight times the reference. The transistor run starts the pump's dummy and
        replica nodes and the phase detector's latches at their running levels, clears the phase detector after
        each start-up feedback edge with a single reference pulse, and corrects the filter start and the
-       reference over three short runs, so that it is in lock at the aligned edge.
-     - ``lockpoint_fit_error_ppm``, ``cycles_hold_max_ps`` and ``cycles_start_*`` of the lock bench. Every judged
+       reference over three short runs, so that it is in lock at the aligned edge. The buffer's self-bias,
+       which slowed the output by about 400 ppm over the judged cycles at typical, is held at its settled
+       point through the start of the lock-point runs and the transistor run.
+     - ``lockpoint_fit_error_ppm``, ``lockpoint_buffer_offset_*_mv``, ``cycles_hold_max_ps`` and
+       ``cycles_start_*`` of the lock bench. Every judged
        error must lie within 25 ps of the settled error for ``locked``, and the model agreement starts from
        that state (``model_agreement``).
    * - F6

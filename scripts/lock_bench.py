@@ -34,8 +34,15 @@ WINDOW_CYCLES = 16
 
 LOCK_FROM = 4.5e-9
 LOCK_STOP = 8e-9
-LOCK_CORRECTIONS = 2
+LOCK_CORRECTIONS = 3
 LOCK_TOLERANCE = 100e-6
+# the buffer's self-bias settles with about 3.5 ns at typical and moved the output frequency by 420 ppm between 5 and
+# 20 ns, which walked the transistor run's error by several ps over its judged cycles. each lock-point run estimates
+# where it settles and how far its input still was from there after the start, and the next run and the transistor
+# run hold the input's start there. a change of the start moved the input after the hold by about half as much
+BIAS_WINDOWS = 3
+BIAS_TOLERANCE = 1e-3
+BIAS_SHARE = 0.5
 
 CYCLES = 10
 DRIVER_DELAY = 30e-12
@@ -190,32 +197,77 @@ def settle(folder, vdd, band, trim, frequency, conductance, vfit, tap, error0, c
     return figures
 
 
-def lock_frequency(folder, name, band, vlock, vdd):
-    simulate(folder, name, "lockpoint.sp", {"band": band, "vlock": vlock, "tstop": LOCK_STOP}, "lockpoint.dat",
-             LOCK_STOP)
-    table = clock.read_table(folder / "lockpoint.dat", ("time", "v(clkp)", "v(vreg)"))
+def buffer_settling(time, clock_out, bias_in, bias_out, threshold):
+    """Where the buffer's self-bias settles, and the input's offset from there in the first window.
+
+    Over BIAS_WINDOWS windows of whole output periods from LOCK_FROM, the mean current through the bias resistor,
+    as the difference of the first stage's output and input, falls linearly with the input's mean; its zero is the
+    settled input.
+    """
+    edges = clock.rising_edges(time, clock_out, threshold)
+    edges = edges[edges >= LOCK_FROM]
+    span = (len(edges) - 1) // BIAS_WINDOWS
+    if span < 2:
+        raise SimulationError(f"{len(edges)} output edges after {LOCK_FROM * 1e9:g} ns, too few for the buffer bias")
+    mean_in, mean_out = [], []
+    for n in range(BIAS_WINDOWS):
+        start, stop = edges[n * span], edges[(n + 1) * span]
+        mean_in.append(clock.mean_value(time, bias_in, start, stop))
+        mean_out.append(clock.mean_value(time, bias_out, start, stop))
+    mean_in, mean_out = np.array(mean_in), np.array(mean_out)
+    slope, offset = np.polyfit(mean_in, mean_out - mean_in, 1)
+    if not slope < 0:
+        raise SimulationError(f"the buffer's self-bias does not pull its input back (slope {slope:.3g})")
+    settled = -offset / slope
+    return settled, mean_in[0] - settled
+
+
+def lock_frequency(folder, name, band, vlock, vdd, bias_start):
+    parameters = {"band": band, "vlock": vlock, "tstop": LOCK_STOP, "bufstart": bias_start}
+    simulate(folder, name, "lockpoint.sp", parameters, "lockpoint.dat", LOCK_STOP)
+    table = clock.read_table(folder / "lockpoint.dat", ("time", "v(clkp)", "v(vreg)", "v(xbuf.a)", "v(xbuf.o1)"))
     (folder / "lockpoint.dat").rename(folder / f"{name}.dat")
     frequency, _ = clock.steady_frequency(table["time"], table["v(clkp)"], vdd / 2, LOCK_FROM)
-    return frequency, clock.read_cpu_seconds(folder / f"{name}.log")
+    settled, offset = buffer_settling(table["time"], table["v(clkp)"], table["v(xbuf.a)"], table["v(xbuf.o1)"],
+                                      vdd / 2)
+    return frequency, clock.read_cpu_seconds(folder / f"{name}.log"), settled, offset
 
 
 def lock_point(folder, vdd, band, frequency, vfit, settled):
-    """Control voltage at which the transistor ring runs at the target, corrected by the fitted gain."""
+    """Control voltage at which the transistor ring runs at the target, corrected by the fitted gain, and the
+    start of the buffer's input at which its self-bias has settled after the start.
+
+    Runs go on while the frequency is off by more than LOCK_TOLERANCE or the buffer's input by more than
+    BIAS_TOLERANCE, up to LOCK_CORRECTIONS after the first; the transistor run starts as the last of them did.
+    The buffer's start moves by a secant through the last two runs, from BIAS_SHARE after the first.
+    """
     target = DIVIDE * REFERENCE_HZ
     vlock = settled["vctrl_v"]
-    measured, cpu = lock_frequency(folder, "lockpoint_0", band, vlock, vdd)
+    bias = vdd / 2
+    measured, cpu, bias_settled, bias_offset = lock_frequency(folder, "lockpoint_0", band, vlock, vdd, bias)
     figures = {"fit_error_ppm": (fitted_frequency(frequency, settled["vreg_v"], vfit) - measured) / measured * 1e6,
-               "open_loop_ghz": measured / 1e9}
+               "open_loop_ghz": measured / 1e9, "buffer_offset_0_mv": bias_offset * 1e3}
+    history = [(bias, bias_offset)]
     for step in range(1, LOCK_CORRECTIONS + 1):
-        if abs(measured - target) <= LOCK_TOLERANCE * target:
+        if abs(measured - target) <= LOCK_TOLERANCE * target and abs(bias_offset) <= BIAS_TOLERANCE:
             break
         correction = (target - measured) / fitted_gain(frequency, settled["vreg_v"], vfit)
         vlock += correction
-        measured, more = lock_frequency(folder, f"lockpoint_{step}", band, vlock, vdd)
+        share = BIAS_SHARE
+        if len(history) > 1 and history[-1][0] != history[-2][0]:
+            share = (history[-1][1] - history[-2][1]) / (history[-1][0] - history[-2][0])
+            share = min(max(share, 0.1 * BIAS_SHARE), 1.0)
+        bias -= bias_offset / share
+        measured, more, bias_settled, bias_offset = lock_frequency(folder, f"lockpoint_{step}", band, vlock, vdd,
+                                                                   bias)
+        history.append((bias, bias_offset))
         cpu += more
         figures[f"correction_{step}_mv"] = correction * 1e3
+        figures[f"buffer_offset_{step}_mv"] = bias_offset * 1e3
     figures["vctrl_v"] = vlock
     figures["error_ppm"] = (measured - target) / target * 1e6
+    figures["buffer_start_v"] = bias
+    figures["buffer_settled_v"] = bias_settled
     figures["cpu_s"] = cpu
     return figures
 
@@ -240,7 +292,8 @@ def start_run(folder, name, band, trim, vlock, start, stop):
     """Transistor run with the filter started at start's vctrl and vmid and the reference of start's pulses and
     edges; the periodic source of the stimulus stays off."""
     parameters = {"fref": REFERENCE_HZ, "band": band, "trim": trim, "vlock": vlock, "vctrlstart": start["vctrl"],
-                  "vmidstart": start["vmid"], "tref": 1.0, "tstop": stop}
+                  "vmidstart": start["vmid"], "bufstart": start["bias"], "tref": 1.0,
+                  "tstop": stop}
     extra = reference_source(start["pulses"], start["edges"], PULSE_WIDTH, 0.5 / REFERENCE_HZ)
     simulate(folder, name, "cycles.sp", parameters, "cycles.dat", stop, extra)
     table = clock.read_table(folder / "cycles.dat", CYCLE_COLUMNS)
@@ -277,7 +330,7 @@ def regular_edge(feedback, period):
     return regular[0]
 
 
-def start_in_lock(folder, vdd, band, trim, vlock, vmid, lock_error, relax, capacitors):
+def start_in_lock(folder, vdd, band, trim, vlock, vmid, bias, lock_error, relax, capacitors):
     """Reference timing and filter start that put the transistor loop at the settled error and lock point.
 
     A run with the reference held low gives the feedback edges after the supply ramp, and the filter state before
@@ -289,7 +342,7 @@ def start_in_lock(folder, vdd, band, trim, vlock, vmid, lock_error, relax, capac
     filter state there, and the reference, the pulses and the filter start are corrected by what they lack.
     """
     period = 1 / REFERENCE_HZ
-    start = {"vctrl": vlock, "vmid": vmid, "pulses": (), "edges": ()}
+    start = {"vctrl": vlock, "vmid": vmid, "bias": bias, "pulses": (), "edges": ()}
     table, cpu = start_run(folder, "cycles_start", band, trim, vlock, start, FIRST_EDGE_SEARCH)
     time = table["time"]
     feedback = clock.rising_edges(time, table["v(xpll.fb)"], vdd / 2)
@@ -439,7 +492,7 @@ def step_agreement(table, vdd, params, band, trim, aligned, lock):
     }
 
 
-def cycles(folder, vdd, params, band, trim, vlock, vmid, lock_error):
+def cycles(folder, vdd, params, band, trim, vlock, vmid, bias, lock_error):
     """Ten cycles from a reference phase step of agreement.STEP at the edge after the aligned one, started in lock.
 
     The step stays inside the lock criterion, so the judged cycles show the pump's correction while they hold
@@ -450,7 +503,7 @@ def cycles(folder, vdd, params, band, trim, vlock, vmid, lock_error):
     cscale = corner_parameter(header, "cscale")
     relax = filter_resistor(netlist) * corner_parameter(header, "rscale") * on_control * on_middle / (
         on_control + on_middle) * cscale
-    start, aligned, cpu, start_figures = start_in_lock(folder, vdd, band, trim, vlock, vmid, lock_error, relax,
+    start, aligned, cpu, start_figures = start_in_lock(folder, vdd, band, trim, vlock, vmid, bias, lock_error, relax,
                                                        (on_control * cscale, on_middle * cscale))
     period = 1 / REFERENCE_HZ
     start["edges"] = tuple(agreement.reference_edges(REFERENCE_HZ, aligned - DRIVER_DELAY, 1, agreement.STEP,
@@ -507,7 +560,8 @@ def main():
             print(f"lockpoint_{name} = {value:.6g}")
 
         vmid = start["vctrl_v"] + settled["vmid_v"] - settled["vctrl_v"]
-        transistor, agreed = cycles(folder, vdd, params, band, trim, start["vctrl_v"], vmid,
+        bias = start["buffer_start_v"]
+        transistor, agreed = cycles(folder, vdd, params, band, trim, start["vctrl_v"], vmid, bias,
                                     settled["phase_error_ps"] * 1e-12)
         for name, value in transistor.items():
             print(f"cycles_{name} = {value:.6g}")

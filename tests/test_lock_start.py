@@ -236,3 +236,36 @@ def test_filter_charge_weights_by_capacitance():
     large = lock_bench.filter_charge((0.400, 0.399), (0.400, 0.400), (1e-12, 40e-12))
     assert small == pytest.approx(1e-3 / 41)
     assert large == pytest.approx(40e-3 / 41)
+
+
+# buffer self-bias
+
+def buffer_run(settled, offset, tau=3.5e-9, gain=4.0, stop=8e-9):
+    """Output clock, and a buffer input that approaches `settled` from `offset` with a ring-period swing, its first
+    stage's output mean pulled to the far side by the stage's gain."""
+    time, wave = square(3.5e9, stop)
+    mean = settled + offset * np.exp(-time / tau)
+    swing = 0.15 * np.sin(2 * math.pi * 3.5e9 * time)
+    return time, wave, mean + swing, mean - gain * (mean - settled) - swing
+
+
+@pytest.mark.parametrize("offset", [-0.04, -0.002, 0.02])
+def test_buffer_settling_finds_the_settled_input(offset):
+    time, wave, bias_in, bias_out = buffer_run(0.3504, offset)
+    settled, first = lock_bench.buffer_settling(time, wave, bias_in, bias_out, 0.35)
+    assert settled == pytest.approx(0.3504, abs=2e-5)
+    # the first window runs from 4.5 ns over a third of the output edges up to 8 ns
+    window = (time >= 4.5e-9) & (time <= 4.5e-9 + (8e-9 - 4.5e-9) / 3)
+    assert first == pytest.approx(np.mean(offset * np.exp(-time[window] / 3.5e-9)), rel=0.05)
+
+
+def test_buffer_settling_fails_without_a_restoring_bias():
+    time, wave, bias_in, _ = buffer_run(0.3504, -0.04)
+    with pytest.raises(lock_bench.SimulationError):
+        lock_bench.buffer_settling(time, wave, bias_in, bias_in + 0.4 * (bias_in - 0.3504), 0.35)
+
+
+def test_buffer_settling_needs_edges():
+    time, wave, bias_in, bias_out = buffer_run(0.3504, -0.04, stop=5e-9)
+    with pytest.raises(lock_bench.SimulationError):
+        lock_bench.buffer_settling(time, wave, bias_in, bias_out, 0.35)

@@ -1,5 +1,5 @@
 * regulator, ring, buffer and dividers at a fixed control voltage, as they run in the loop
-.param band=3 vlock=0.40 tramp=1n tstop=8n
+.param band=3 vlock=0.40 tramp=1n tstop=8n bufstart={vdd/2} bufhold=2n
 
 vlock vctrl 0 {vlock}
 vsup vdd 0 pwl(0 0 {tramp} {vdd})
@@ -37,13 +37,18 @@ cclkp clkp 0 10f
 cclkn clkn 0 10f
 ccnt cnt 0 1f
 
-.ic v(vreg)={vlock} v(ring_out)=0 v(xbuf.a)={vdd/2-vlock/2}
+* the buffer's self-bias (300 kOhm, 20 fF) settles over several ns and moves the output edges while it does. a
+* weak pull, 20 kOhm or about 0.5 ns with the coupling capacitor, holds its input's mean at bufstart through the
+* supply ramp and the ring's start, and lets go over the 0.5 ns up to bufhold. it belongs to the bench, not the
+* buffer: bufstart is the bench's estimate of where the self-bias settles
+.ic v(vreg)={vlock} v(ring_out)=0 v(xbuf.a)={bufstart}
+bbufstart xbuf.a 0 i = {1/20k}*(v(xbuf.a)-bufstart)*max(0, min(1, (bufhold-time)/0.5n))
 .options klu
 .tran 1p {tstop} 0 1p uic
 .control
 run
 set wr_singlescale
 set wr_vecnames
-wrdata lockpoint.dat v(clkp) v(vreg)
+wrdata lockpoint.dat v(clkp) v(vreg) v(xbuf.a) v(xbuf.o1)
 rusage all
 .endc

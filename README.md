@@ -145,11 +145,16 @@ the tap.
 The lock point is the control voltage at which the transistor regulator, ring, buffer and dividers run at eight
 times the reference. The settled control voltage is run first, and its difference from the fitted curve at the
 settled `vreg` is printed as `lockpoint_fit_error_ppm`. The voltage is then corrected by the fitted gain. The
-frequency is counted from 4.5 to 8 ns.
+frequency is counted from 4.5 to 8 ns. The buffer's self-bias (300 kOhm, 20 fF) would still be settling then and
+through the transistor run, slowing the output by about 400 ppm over 15 ns at typical, so a weak pull of the bench
+holds the buffer's input through the supply ramp and lets go at 2 ns. Each lock-point run estimates where the
+self-bias settles, and the next run moves the hold by what the input still lacked after it
+(`lockpoint_buffer_offset_*_mv`); the runs go on until the frequency is within 100 ppm and the input within 1 mV,
+three corrections at most.
 
-The transistor run starts at the lock point, with `vmid` offset from it as in the settling run. `vreg`, the
-buffer's coupling capacitor, the pump's dummy and replica nodes and the phase detector's latches start at their
-running levels, because from zero the dummy node takes over 10 ns to charge and the latches can power up set. The
+The transistor run starts at the lock point, with `vmid` offset from it as in the settling run, and the buffer's
+input held as in the last lock-point run. `vreg`, the pump's dummy and replica nodes and the phase detector's
+latches start at their running levels, because from zero the dummy node takes over 10 ns to charge and the latches can power up set. The
 reference is a PWL source through the kit inverters:
 
 1. With the reference held low, the feedback edges after the supply ramp are found. The first one after 2 ns that

@@ -1,0 +1,56 @@
+# Attempts on the model agreement row
+
+The row asks that the transistor loop and the loop model agree within 20 % over the cycles after a reference phase
+step (Specification, loop rows). Every figure below comes from the lock bench on the schematic; the model side is
+`model/loop.py` on the parameter file that the same run's characterisation wrote.
+
+## Attempt 1: step after the first loop's judged cycles
+
+The first version of the step ran the transistor loop with the co-simulated logic, from the first loop's start,
+and compared its errors after the step with the model's from its own lock. It read 67.7 % at typical. The transistor
+run itself was out of lock: its error moved by over 80 ps across the judged cycles before the step, so the
+comparison measured the start-up drift and not the loop's response.
+
+## Attempt 2: transistor run started in lock, model started from its departure
+
+The transistor run now starts in lock (README, "Lock bench"), the reference steps 20 ps later at the edge after the
+aligned one, and the model starts from the transistor loop's error, `vctrl` and `vmid` at the aligned edge, taken
+as departures from the transistor loop's lock. Runs of 2026-12-21 (`signoff sim signoff/pll.toml lock --corner
+NAME`, each corner alone):
+
+| Corner | Band / code | Largest difference over ten cycles, share of the step |
+|---|---|---|
+| typical | 4 / 3 | 21.0 % |
+| slow | 2 / 5 | 9.36 % |
+| fast | 7 / 2 | 20.9 % |
+
+At typical and fast the transistor loop pulls the error back faster than the model does.
+
+## Attempt 3: buffer self-bias settled before the judged cycles
+
+Reading the typical run of attempt 2 cycle by cycle showed the pump charge of every judged cycle within about 0.7 ps
+of pump current times error, and a lock-point deck run by hand to 30 ns showed the output frequency falling by
+420 ppm between 5 and 20 ns at a fixed `vctrl`, while the buffer's self-bias settled (doc/failures.md, "Buffer
+self-bias still settling in the transistor run"). The transistor ring was slowing by itself through the judged
+cycles. The lock-point runs and the transistor run now hold the buffer's input at the estimated settled point
+through the supply ramp, and the lock point is measured with the buffer settled. Runs of 2026-12-21, each corner
+alone (`signoff sim signoff/pll.toml lock --corner NAME`, schematic):
+
+| Corner | Band / code | Largest difference over ten cycles, share of the step | Held within, of the settled error |
+|---|---|---|---|
+| typical | 4 / 3 | 15.4 % | 22.8 ps |
+| slow | 2 / 5 | 24.1 % | 18.5 ps |
+| fast | 7 / 2 | 3.57 % | 20.0 ps |
+
+Typical and fast now agree within the row. The slow corner got worse: in attempt 2 the buffer's drift had hidden
+a difference of the pump side. Read cycle by cycle in the slow run (filter charge from `vctrl` and `vmid` in the
+middle of each cycle, capacitors at the corner's scale), each judged cycle moves 0.79 to 0.85 times the charge
+that the pump's DC current at code 5 would move in the width of the error, so the transistor loop pulls back more
+slowly than the model, whose phase detector gain is that DC current. The pump's switches at the slow corner and
+125 C turn on in about 23 ps, a third of the pulses here, and the characterisation measures the current of long
+pulses only.
+
+What is left: characterise the gain of phase detector and pump together, as charge per second of phase error for
+pulses of the judged width, at each code and corner, and use it in the model's phase detector in place of the DC
+current. That changes the loop rows as well, and the parameter files of the logic bench with them. Not done in this
+session.
