@@ -27,36 +27,41 @@ are listed in `signoff/pending`.
 | Figure | Typical | Slow | Fast | Limit | Run |
 |---|---|---|---|---|---|
 | lowest frequency of any band, at -40 / 125 C | 0.67 / 1.30 GHz | 0.47 / 0.84 GHz | 0.79 / 2.00 GHz | at most 3.0 GHz | vco, schematic |
-| highest frequency of any band, at -40 / 125 C | 12.1 / 11.2 GHz | 8.93 / 8.36 GHz | 16.1 / 14.8 GHz | at least 4.0 GHz | vco, schematic |
+| highest frequency of any band, at -40 / 125 C | 12.1 / 11.2 GHz | 8.93 / 8.35 GHz | 16.1 / 14.7 GHz | at least 4.0 GHz | vco, schematic |
 | least overlap of adjacent bands in 3.0 to 4.0 GHz | 100 % | 100 % | 100 % | at least 10 % | vco, schematic |
 | supply pushing, control held at 0.40 V | 0.0022 %/% | 0.018 %/% | 0.0038 %/% | at most 0.05 %/% (stretch) | vco, schematic |
-| regulator bandwidth, least of 0.30 / 0.40 / 0.50 V, ring running | 193 MHz | 132 MHz | 280 MHz | at least 100 MHz | ldo, schematic |
-| regulator peaking, greatest of the three points | 0 dB | 0 dB | 0.013 dB | under 1 dB | ldo, schematic |
-| regulator supply rejection, DC to 1 GHz, greatest of the three points | -30.8 dB | -26.4 dB | -31.6 dB | at most -12 dB | ldo, schematic |
-| loop bandwidth, least over every band, code and reference | 9.32 MHz | 12.4 MHz | 9.51 MHz | at least 8 MHz | model |
-| loop bandwidth, greatest | 15.4 MHz | 18.8 MHz | 13.6 MHz | at most 20 MHz | model |
+| regulator bandwidth, least of 0.30 / 0.40 / 0.50 V, ring running | 193 MHz | 132 MHz | 279 MHz | at least 100 MHz | ldo, schematic |
+| regulator peaking, greatest of the three points | 0 dB | 0 dB | 0.0034 dB | under 1 dB | ldo, schematic |
+| regulator supply rejection, DC to 1 GHz, greatest of the three points | -30.8 dB | -26.4 dB | -31.5 dB | at most -12 dB | ldo, schematic |
+| loop bandwidth, least over every band, code and reference | 9.82 MHz | 12.5 MHz | 9.52 MHz | at least 8 MHz | model |
+| loop bandwidth, greatest | 15.4 MHz | 18.5 MHz | 13.6 MHz | at most 20 MHz | model |
 | phase margin, least | 64.0 deg | 59.4 deg | 61.0 deg | at least 50 deg | model |
-| cold start, band search and calibration included, longest of 375, 437.5 and 500 MHz | 5.90 us | 5.90 us | 6.26 us | at most 2 us (stretch) | model |
+| cold start, band search and calibration included, longest of 375, 437.5 and 500 MHz | 5.89 us | 5.90 us | 6.26 us | at most 2 us (stretch) | model |
 | logic bench: failed cases / cases / output bits unknown after reset | 0 / 21 / 0 | | | 0 / at least 5 / 0 | logic (model and Icarus) |
 | net leak onto the filter, pump idle, at -40 / 125 C | 0.20 / 0.13 nA | 0.15 / 0.22 nA | 0.29 / 0.13 nA | at most 5 nA (own row) | leak, schematic |
-| phase detector reset delay, at -40 / 125 C | 30.2 / 31.7 ps | 42.6 / 41.2 ps | 23.3 / 25.6 ps | at most 50 ps (own row) | pfd, schematic |
-| reset delay over the slower pump switch turn-on, at -40 / 125 C | 1.72 / 1.82 | 1.81 / 1.85 | 1.64 / 1.70 | at least 1.5 (own row) | pfd, schematic |
-| shift of `vctrl` while preset holds it, feedback 10 % slow then fast | 0.006 mV | 0.004 mV | 0.009 mV | at most 3 mV (own row) | cp, schematic |
+| phase detector reset delay, at -40 / 125 C | 30.3 / 31.8 ps | 42.7 / 41.4 ps | 23.4 / 25.7 ps | at most 50 ps (own row) | pfd, schematic |
+| reset delay over the slower pump switch turn-on, at -40 / 125 C | 1.96 / 1.69 | 2.41 / 1.94 | 1.73 / 1.57 | at least 1.5 (own row) | pfd, schematic |
+| charge of an aligned cycle, as time at the pump current, worst of 0.30 / 0.40 / 0.50 V, at -40 / 125 C | 2.53 / 3.00 ps | 2.02 / 1.79 ps | 3.19 / 4.04 ps | at most 5 ps (own row) | pfd, schematic |
+| shift of `vctrl` while preset holds it, feedback 10 % slow then fast | 0.005 mV | 0.0033 mV | 0.0085 mV | at most 3 mV (own row) | cp, schematic |
 | preset source resistance at the 0.40 V tap | 683 ohm | 1011 ohm | 459 ohm | | cp, schematic |
-| pump up/down mismatch over 0.30 to 0.50 V, middle code | 0.85 % | 1.78 % | 0.69 % | at most 5 % (own row) | cp_currents, schematic |
-| pump current of the pump's bias branch | 10.1 uA | 8.29 uA | 12.9 uA | 8 to 13 uA (own row) | iref, schematic |
-| locked (settling run and transistor run of the lock bench) | 0 | 0 | stops | 1 | lock, schematic |
-| settled static phase error / drift, settling run | 24.0 ps / -1.5 ps | 17.0 ps / 0.25 ps | | within 25 ps / 5 ps | lock, settling run (phase-domain ring) |
-| largest offset from the settled error, ten judged cycles | 198 ps | 126 ps | | within 25 ps | lock, transistor run |
-| reference spur, last eight cycles | -47.3 dBc | -50.5 dBc | | at most -32 dBc | lock, transistor run |
-| supply power of every transistor block | 1.61 mW | 1.28 mW | | at most 12 mW at typical | lock, transistor run |
+| pump up/down mismatch over 0.30 to 0.50 V, middle code | 0.83 % | 1.74 % | 0.74 % | at most 5 % (own row) | cp_currents, schematic |
+| divider top speed | 38.8 GHz | 28.1 GHz | 39.4 GHz | at least 20 GHz (own row) | div2, schematic |
+| buffer duty error / swing | 0.64 % / 103 % | 0.74 % / 102 % | 0.73 % / 103 % | at most 1.5 % / at least 90 % (own rows) | buf, schematic |
+| current reference start-up | 0.36 ns | 0.57 ns | 0.24 ns | at most 2 ns (own row) | iref, schematic |
+| current of the pump's bias branch | 10.1 uA | 8.29 uA | 12.9 uA | 8 to 13 uA (own row) | iref, schematic |
+| band / pump code chosen by the logic's cold start in the model | 4 / 3 | 2 / 5 | 7 / 2 | | lock, model |
+| locked (settling run and transistor run of the lock bench) | 1 | 1 | 1 | 1 | lock, schematic |
+| settled static phase error / drift, settling run | 2.62 / -0.07 ps | -0.29 / -0.04 ps | 1.12 / 1.12 ps | within 25 ps / 5 ps | lock, settling run (phase-domain ring) |
+| largest offset from the settled error, ten judged cycles with a 20 ps reference step | 22.8 ps | 18.5 ps | 20.0 ps | within 25 ps | lock, transistor run |
+| model and transistor loop after the 20 ps step, largest difference as a share of the step | 15.4 % | 24.1 % | 3.57 % | at most 20 % | lock, transistor run and model |
+| reference spur, last eight cycles | -69.1 dBc | -76.1 dBc | -62.4 dBc | at most -32 dBc | lock, transistor run |
+| supply power of every transistor block | 1.59 mW | 1.28 mW | 1.92 mW | at most 12 mW at typical | lock, transistor run |
 
-The typical lock figures come from a run of the lock bench with the committed settling deck
-(`signoff sim signoff/pll.toml lock --corner tt_0p70v_25c`), the slow ones from the CI run. Lock is open at every
-corner (`signoff/pending`): at typical the settled error sits at the edge of the lock criterion, because the pump's
-net charge in an aligned cycle is no longer offset by the leak that the tap node used to carry, and the transistor
-run leaves lock at typical and slow. A trial run with the former 25 pF regulator capacitor held the typical
-transistor run within 20 ps of its settled error.
+Every figure of the table comes from the CI run of 2026-12-21 (`.ci/run` on a clean clone of the commit that added
+the buffer hold of the lock bench). Lock is met at every corner. The model agreement is met at typical and fast and
+missed at the slow corner (`signoff/pending`): there the pump delivers 0.79 to 0.85 of its DC current times the
+error in the short pulses of the judged cycles, while the model's phase detector gain is the DC current
+(doc/attempts/model_agreement.md).
 
 The pump's bias branch adds a current that falls with temperature to the reference's PTAT current, so that pump
 current times R1 stays within -5 and +11 % of typical over every corner and temperature end (iref and model
@@ -100,9 +105,9 @@ of its running current and the replica no longer matches it. Each row takes the 
 | `make lock-full` | the whole loop on transistors at typical until settled (over an hour), writing `doc/runs/` and `doc/lock_full_transient.png` |
 
 `.ci/run` installs the Python packages of `requirements.txt`, and Verilator and Icarus Verilog where they are
-missing, and calls `make test`. A whole `.ci/run` on a clean clone took 36 minutes on 8 cores and 98 minutes of
-CPU, with the lock bench stopping early at typical and fast. A whole lock bench at typical adds about 25 minutes of
-CPU, which puts one `signoff run` above the 120 minutes that a 2-core machine allows (`ci-cpu` in
+missing, and calls `make test`. The CI run of 2026-12-21 (`.ci/run` on a clean clone, empty HOME, 8 cores) took 50
+minutes and 153 minutes of CPU, 100 of them in the lock bench (1926, 2480 and 1614 s at typical, slow and fast,
+most in the settling runs). That is above the 120 minutes of CPU that a 2-core machine allows (`ci-cpu` in
 `signoff/pending`).
 
 ## Sign-off
