@@ -308,10 +308,10 @@ def filter_start(measured, wanted, sample, relax, capacitors):
     start that is off by the charge and by the difference grown back by exp(sample / relax) lands on the wanted state.
     """
     on_control, on_middle = capacitors
-    charge = on_control * (wanted[0] - measured[0]) + on_middle * (wanted[1] - measured[1])
+    shift = filter_charge(measured, wanted, capacitors)
     apart = ((wanted[0] - wanted[1]) - (measured[0] - measured[1])) * math.exp(sample / relax)
     total = on_control + on_middle
-    return (charge + on_middle * apart) / total, (charge - on_control * apart) / total
+    return shift + on_middle * apart / total, shift - on_control * apart / total
 
 
 def filter_charge(measured, wanted, capacitors):
@@ -364,15 +364,16 @@ def start_in_lock(folder, vdd, band, trim, vlock, vmid, bias, lock_error, relax,
     start["vctrl"] += change[0]
     start["vmid"] += change[1]
 
+    # a pulse with its gap needs this much time after its feedback edge
+    room = PULSE_AFTER + PULSE_WIDTH + 2 * REFERENCE_EDGE + PULSE_GAP
     figures = {"pattern_changes": 0}
     step = 0
     while step < START_CORRECTIONS:
         early = feedback[(feedback > registered - period / 4) & (feedback < aligned - period / 4)]
-        if len(early) and aligned - early[-1] - PULSE_AFTER < PULSE_WIDTH + 2 * REFERENCE_EDGE + PULSE_GAP:
+        if len(early) and aligned - early[-1] < room:
             raise SimulationError(f"the feedback edge at {early[-1] * 1e9:.3f} ns leaves no room for a pulse before "
                                   f"the aligned edge at {aligned * 1e9:.3f} ns")
         # a feedback edge that the next one follows closely leaves down on for it, so one pulse clears both
-        room = PULSE_AFTER + PULSE_WIDTH + 2 * REFERENCE_EDGE + PULSE_GAP
         kept = [edge for edge, after in zip(early, list(early[1:]) + [math.inf]) if after - edge >= room]
         start["pulses"] = tuple(float(edge) + PULSE_AFTER - DRIVER_DELAY for edge in kept)
         start["edges"] = tuple(aligned - DRIVER_DELAY + n * period for n in range(3))
