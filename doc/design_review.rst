@@ -212,12 +212,12 @@ repair and the run or test that now covers it.
        replica nodes and the phase detector's latches at their running levels, clears the phase detector after
        each start-up feedback edge with a single reference pulse, and corrects the filter start and the
        reference over three short runs, so that it is in lock at the aligned edge. The buffer's self-bias,
-       which slowed the output by about 400 ppm over the judged cycles at typical, is held at its settled
-       point through the start of the lock-point runs and the transistor run.
+       which slowed the output by about 400 ppm over the judged cycles at typical (lock-point deck run by
+       hand, schematic), is held at its settled point through the start of the lock-point runs and the
+       transistor run.
      - ``lockpoint_fit_error_ppm``, ``lockpoint_buffer_offset_*_mv``, ``cycles_hold_max_ps`` and
-       ``cycles_start_*`` of the lock bench. Every judged
-       error must lie within 25 ps of the settled error for ``locked``, and the model agreement starts from
-       that state (``model_agreement``).
+       ``cycles_start_*`` of the lock bench. Every judged error must lie within 25 ps of the settled error for
+       ``locked``, and the model agreement starts from that state (``model_agreement``).
    * - F6
      - serious
      - The reset delay of two inverter chains spanned 26.9 to 49.6 ps over corners, and the chain slowed at

@@ -151,7 +151,8 @@ The lock point is the control voltage at which the transistor regulator, ring, b
 times the reference. The settled control voltage is run first, and its difference from the fitted curve at the
 settled `vreg` is printed as `lockpoint_fit_error_ppm`. The voltage is then corrected by the fitted gain. The
 frequency is counted from 4.5 to 8 ns. The buffer's self-bias (300 kOhm, 20 fF) would still be settling then and
-through the transistor run, slowing the output by about 400 ppm over 15 ns at typical, so a weak pull of the bench
+through the transistor run, slowing the output by about 400 ppm over 15 ns at typical (lock-point deck run by hand
+to 30 ns, schematic), so a weak pull of the bench
 holds the buffer's input through the supply ramp and lets go at 2 ns. Each lock-point run estimates where the
 self-bias settles, and the next run moves the hold by what the input still lacked after it
 (`lockpoint_buffer_offset_*_mv`); the runs go on until the frequency is within 100 ppm and the input within 1 mV,

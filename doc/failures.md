@@ -601,7 +601,7 @@ the row's 20 %, with the transistor loop pulling the error back faster than the 
 filter charge of each judged cycle, read from `vctrl` and `vmid` in the middle of the cycle, matched the pump
 current times the error within about 0.7 ps, so the pump side agreed with the model, and the settling run, whose
 ring is in the phase domain, followed the model within a few percent. A run of the transistor regulator, ring,
-buffer and dividers at a fixed `vctrl` (the lock-point deck, run by hand to 30 ns at typical) showed why: the output
+buffer and dividers at a fixed `vctrl` (the lock-point deck, run by hand to 30 ns at typical, schematic) showed why: the output
 frequency fell by 420 ppm between 5 and 20 ns with `vreg` flat to 0.1 mV, while the buffer's input settled from
 341 to 350 mV with its 300 kOhm and 20 fF self-bias. A 1 mV step of `vctrl` at 8 ns moved the frequency by
 26.6 MHz at once, as the characterised gain of 27.2 GHz/V says. So the ring was slowing by itself through the
@@ -612,8 +612,9 @@ up by the start-up transient at typical, and at the fast corner it drove the inp
 The lock-point runs and the transistor run now hold the buffer's input through the supply ramp with a weak pull
 (20 kOhm, released from 1.5 to 2 ns), a part of the bench and not of the buffer. Each lock-point run estimates where
 the self-bias settles, as the input at which the mean difference of the first stage's output and input falls to
-zero, and the next run moves the start by what the input still lacked in its first window. In runs by hand the
-frequency then moved by 50 ppm or less between 4 and 14 ns at typical and at the fast corner.
+zero, and the next run moves the start by what the input still lacked in its first window. In runs of the
+lock-point deck by hand (schematic) the frequency then moved by 50 ppm or less between 4 and 14 ns at typical and
+at the fast corner.
 
 With the buffer held, the lock bench read a model agreement of 15.4 % at typical and 3.57 % at the fast corner, but
 24.1 % at the slow corner, where it had read 9.36 % (runs of 2026-12-21, schematic). There each judged cycle moves
