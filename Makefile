@@ -3,11 +3,11 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TYPICAL := tt_0p70v_25c
 
-.PHONY: all lock lock-full logic-loop plots rtl logic model-params drift crossings test pytest signoff pending clean
+.PHONY: all lock lock-full plots rtl logic model-params drift crossings test pytest signoff pending clean
 
 all: lock
 
-lock:
+lock: rtl
 	$(SIGNOFF) sim signoff/pll.toml lock --corner $(TYPICAL)
 
 # whole transistor loop until settled, over an hour; the result and its plot are committed
@@ -21,7 +21,7 @@ lock-full:
 # the committed plots: tuning curves at typical over temperature, and the settling run of the lock bench
 VCO_RUN := build/signoff/vco_$(TYPICAL)/spec/vco
 LOCK_RUN := build/signoff/lock_$(TYPICAL)/spec/lock/$(TYPICAL)
-plots:
+plots: rtl
 	$(SIGNOFF) sim signoff/pll.toml vco --corner $(TYPICAL) -j 3 --out build/signoff/vco_$(TYPICAL)
 	$(PYTHON) scripts/plot_tuning.py --run "vco bench, $(TYPICAL), schematic" \
 		"25 C=$(VCO_RUN)/$(TYPICAL)/run.log" "-40 C=$(VCO_RUN)/$(TYPICAL)_temp_-40/run.log" \
@@ -52,10 +52,6 @@ build/rtl/pll_model: $(MODEL) $(RTL) model/pll_model_main.cpp
 		--top-module pll_model --Mdir build/rtl/pll_model_obj -o ../pll_model \
 		$(MODEL) $(RTL) model/pll_model_main.cpp > build/rtl/pll_model.log 2>&1 \
 		|| { tail -20 build/rtl/pll_model.log; exit 1; }
-
-# the co-simulated logic driving the whole loop on transistors for ten reference cycles, at typical
-logic-loop: rtl
-	$(SIGNOFF) sim signoff/pll.toml logic_loop --corner $(TYPICAL)
 
 logic: rtl
 	$(PYTHON) scripts/logic_bench.py

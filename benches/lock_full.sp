@@ -1,5 +1,6 @@
 * whole loop on transistors from the middle tap with a reference phase error, run until settled
 .include lock/stimulus.sp
+.include lock/codes.sp
 vrefstart refstart 0 0
 .include ../circuits/pll.sp
 .param tstop=520n

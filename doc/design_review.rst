@@ -59,10 +59,10 @@ First review
      - Reset is the only start state of the logic, so a transistor run meant to start from preset codes
        becomes a cold start of several microseconds.
      - A ``warm`` input sampled at reset release skips the search and calibration.
-     - The logic bench's ``warm_start`` case, and bench ``logic_loop`` (``make logic-loop``, outside CI), which
-       runs the whole loop on transistors with the co-simulated logic started warm and prints ``ldo_en``,
-       ``preset`` and ``band`` 10 ns after the start and at the end. The lock bench does not use the
-       co-simulated logic yet (``logic-in-loop``).
+     - The logic bench's ``warm_start`` case, which also counts every reference edge with ``preset`` high or
+       ``ldo_en`` low from the reset on (a warm reset now keeps the loop closed on its regulator). The lock bench
+       co-simulates ``pll_ctrl`` started warm in its settling and transistor runs and prints ``ldo_en``,
+       ``preset``, ``band`` and ``trim`` as the logic drove them 10 ns after the start and at the end of each.
    * - DR6
      - serious
      - A coarse count window ends the band search on an unreachable band for a few percent of targets, and
@@ -189,20 +189,23 @@ repair and the run or test that now covers it.
      - CI took 160 minutes of CPU on 8 cores, most of it in settling runs held to a fixed 2 ps step by a smooth
        behavioural feedback edge, which leaves no room on a 2-core machine.
      - The settling run's feedback edge is an XSPICE oscillator event that the time step lands on, with steps
-       of up to 10 ps, and the run is as long as the loop model needs to settle from the tap, with a margin
-       for the cycles that the transistor loop slips. The block benches were trimmed to the windows that their
-       rows need.
+       of up to 20 ps. The bench pauses the run through ngspice's pipe mode every 8 cycles from where the loop
+       model is within 5 ps of settled, and ends it once the mean error of its last 16 cycles lies within 1 ps
+       of the 16 before, or at the latest after the model's settling time with a margin for the cycles that the
+       transistor loop slips. The transistor run keeps a start that lands within 1 ps of the settled error
+       instead of making a third short run. The block benches were trimmed to the windows that their rows need.
      - The CPU seconds that the lock bench prints for each run, and the CPU total of a whole ``signoff run``
        in the README.
    * - F4
      - serious
      - The lock bench chose the band in Python and held the pump code at 3.
      - The band and pump codes of both lock-bench runs come from a cold start of ``pll_ctrl`` in its
-       closed-loop model, on the parameter file that the bench's own characterisation writes at the corner. The
-       include files for co-simulating ``pll_ctrl`` in the loop decks exist and bench ``logic_loop`` runs them
-       on the whole transistor loop.
-     - ``band`` and ``trim`` printed by the lock bench. The co-simulated logic inside the CI loop runs is still
-       open (``logic-in-loop``).
+       closed-loop model, on the parameter file that the bench's own characterisation writes at the corner.
+       Both runs co-simulate ``pll_ctrl`` through ``d_cosim``, started warm with those codes on its straps, and
+       the logic drives every code into the blocks and counts ``cnt``.
+     - ``band`` and ``trim`` printed by the lock bench from the model's cold start, and ``logic_band``,
+       ``logic_trim``, ``logic_lock`` and ``logic_lol`` as the co-simulated logic drove them; ``locked`` needs
+       ``settle_logic_held`` and ``cycles_logic_held``.
    * - F5
      - serious
      - The transistor run drifted from +26.9 to -61.0 ps at typical across its judged cycles. The ring fit

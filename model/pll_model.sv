@@ -272,6 +272,12 @@ module pll_model (
         $display("ring_hz = %.6g", ring_hz);
     endtask
 
+    // a warm start must keep preset low and the regulator enabled from the reset on
+    int     warm_disturbed = 0;
+    always @(posedge ref_clk)
+        if (warm && (preset || !ldo_en))
+            warm_disturbed++;
+
     // cases
     real    release_us;
     real    done_us;
@@ -451,6 +457,7 @@ module pll_model (
                 report_common();
                 $display("preset_after_release = %0d", preset);
                 $display("codes_changed = %0d", codes_changed);
+                $display("warm_disturbed_cycles = %0d", warm_disturbed);
                 if (lock)
                     $display("lock_us = %.4f", now_us() - release_us);
             end

@@ -247,9 +247,12 @@ module pll_ctrl (
             lol_q <= 1'b0;
             fail_q <= 1'b0;
         end else if (!running) begin
-            // straps load band and trim until the reset release reaches the sequencer
+            // straps load band and trim until the reset release reaches the sequencer, and a warm start keeps
+            // the loop closed and the regulator on through it
             band_q <= band_reset;
             trim_q <= trim_reset;
+            preset_q <= !warm;
+            ldo_en_q <= warm;
         end else begin
             window_start <= 1'b0;
             if (clear_lol)
@@ -450,12 +453,14 @@ module pll_ctrl (
         end
     end
 
-    // outputs hold the straps and the reset levels until the release is synchronised
+    // outputs hold the straps and the reset levels until the release is synchronised. with warm high the reset
+    // levels leave the loop running: preset low and the regulator enabled, so that a reset of the logic alone does
+    // not knock a locked loop out of lock
     assign band = running ? band_q : band_reset;
     assign trim = running ? trim_q : trim_reset;
-    assign preset = preset_q;
+    assign preset = running ? preset_q : !warm;
     assign sel = sel_q;
-    assign ldo_en = ldo_en_q;
+    assign ldo_en = running ? ldo_en_q : warm;
     assign lock = lock_q;
     assign lol = lol_q;
     assign search_fail = fail_q;
@@ -466,7 +471,7 @@ module pll_ctrl (
 
     always_comb begin
         case (reg_addr)
-            ADDR_STATUS: reg_rdata = {3'd0, preset_q, ldo_en_q, fail_q, lol_q, lock_q};
+            ADDR_STATUS: reg_rdata = {3'd0, preset, ldo_en, fail_q, lol_q, lock_q};
             ADDR_CONTROL: reg_rdata = {6'd0, force_trim, force_band};
             ADDR_BAND: reg_rdata = {5'd0, band};
             ADDR_TRIM: reg_rdata = {5'd0, trim};

@@ -1,6 +1,7 @@
 import math
 import os
 import re
+import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -25,9 +26,17 @@ MIDDLE_TAP = 1
 START_ERROR = 100e-12
 SETTLE_START = 3e-9
 SETTLE_TOLERANCE = 2e-12
+# the settling run is paused every SETTLE_CHECK reference cycles from the cycle where the model comes within
+# SETTLE_FLOOR of its static error, and ends at the first pause where the mean error of its last WINDOW_CYCLES
+# cycles lies within SETTLE_FLAT of the mean of the WINDOW_CYCLES before them; at the latest, it ends after the
+# planned cycles below
+SETTLE_FLOOR = 5e-12
+SETTLE_CHECK = 8
+SETTLE_FLAT = 1e-12
 # the transistor loop slips more cycles than the model in the acquisition from the tap: at the fast corner it
-# was still 10 ps from its static error after the model's 126 cycles
-SETTLE_FACTOR = 1.3
+# was still 10 ps from its static error after the model's 126 cycles, and its mean error still moved by 6.7 ps
+# between the last two windows of 16 after 1.3 times them. the run ends when settled, so this bounds it only
+SETTLE_FACTOR = 1.6
 SETTLE_MARGIN = 8
 SETTLE_MODEL_CYCLES = 2000
 WINDOW_CYCLES = 16
@@ -48,7 +57,9 @@ CYCLES = 10
 DRIVER_DELAY = 30e-12
 FIRST_EDGE_AFTER = 2e-9
 FIRST_EDGE_SEARCH = 7.5e-9
+SEARCH_PAUSE = 0.5e-9
 START_CORRECTIONS = 3
+START_TOLERANCE = 1e-12
 PATTERN_CHANGES = 3
 SAMPLE_BEFORE = 50e-12
 SAMPLE_AFTER = 0.3e-9
@@ -66,8 +77,8 @@ class SimulationError(Exception):
     pass
 
 
-def simulate(folder, name, deck, parameters, data=None, stop=None, extra=()):
-    """Run one deck of the bench with the corner's header and cells, and return its log."""
+def write_wrapper(folder, name, deck, parameters, extra=()):
+    """The deck of one run: the corner's header and cells, the bench's deck and the run's parameters."""
     wrapper = folder / f"{name}.sp"
     lines = [f"* {name} of the lock bench",
              f".include {os.environ['SIGNOFF_HEADER']}",
@@ -77,6 +88,86 @@ def simulate(folder, name, deck, parameters, data=None, stop=None, extra=()):
               for key, value in parameters.items()]
     lines += list(extra)
     wrapper.write_text("\n".join(lines + [".end", ""]))
+    return wrapper
+
+
+LOG_PROBLEM = re.compile(r"^\s*(Error|ERROR|Fatal)\b|error:|simulation\(s\) aborted|Timestep too small|"
+                         r"simulation interrupted|Undefined parameter|Unable to open|d_cosim failed")
+
+# the co-simulated control logic: its include names the library under $ROOT, which ngspice does not expand
+LOGIC_DECK = "logic.sp"
+LOGIC_LIBRARY = ROOT / "build" / "rtl" / "pll_ctrl_cosim.so"
+LOGIC_COLUMNS = ("v(band0)", "v(band1)", "v(band2)", "v(trim0)", "v(trim1)", "v(trim2)", "v(preset)", "v(en)",
+                 "v(lock)", "v(lol)", "v(search_fail)")
+# the codes and status are judged from the end of the supply ramp, through which the logic's drivers rise
+LOGIC_FROM = 1.2e-9
+LOGIC_SAMPLE = 10e-9
+
+
+def logic_include(folder):
+    """The logic's include with the library's path written in, in the run folder."""
+    if not LOGIC_LIBRARY.exists():
+        raise SimulationError(f"{LOGIC_LIBRARY} is missing: make rtl builds it")
+    text = (DECKS / LOGIC_DECK).read_text().replace("$ROOT", str(ROOT))
+    path = folder / LOGIC_DECK
+    path.write_text(text)
+    return path
+
+
+def code_value(table, names, vdd):
+    """Number on the bits `names`, least significant first, at every row of the table."""
+    return sum((table[name] > vdd / 2).astype(int) << n for n, name in enumerate(names))
+
+
+def logic_figures(table, vdd, band, trim):
+    """Codes and status as the co-simulated logic drove them, at LOGIC_SAMPLE and at the end of the run, and whether
+    from LOGIC_FROM on it held band and trim at the straps, preset low and the regulator enabled, and kept lol
+    and search_fail low."""
+    time = table["time"]
+    after = time >= LOGIC_FROM
+    if not np.any(after):
+        raise SimulationError(f"the run ends before {LOGIC_FROM * 1e9:g} ns")
+    values = {
+        "band": code_value(table, ("v(band0)", "v(band1)", "v(band2)"), vdd),
+        "trim": code_value(table, ("v(trim0)", "v(trim1)", "v(trim2)"), vdd),
+        "preset": (table["v(preset)"] > vdd / 2).astype(int),
+        "ldo_en": (table["v(en)"] > vdd / 2).astype(int),
+        "lock": (table["v(lock)"] > vdd / 2).astype(int),
+        "lol": (table["v(lol)"] > vdd / 2).astype(int),
+        "search_fail": (table["v(search_fail)"] > vdd / 2).astype(int),
+    }
+    sample = min(int(np.searchsorted(time, LOGIC_SAMPLE)), len(time) - 1)
+    figures = {}
+    for name, value in values.items():
+        figures[f"{name}_start"] = int(value[sample])
+        figures[f"{name}_end"] = int(value[-1])
+    held = (np.all(values["band"][after] == band) and np.all(values["trim"][after] == trim)
+            and not np.any(values["preset"][after]) and np.all(values["ldo_en"][after])
+            and not np.any(values["lol"][after]) and not np.any(values["search_fail"][after]))
+    figures["held"] = int(held)
+    return figures
+
+
+def log_problems(text, paused=False):
+    """Lines of an ngspice log that make its results worthless. With paused, the message that each stop of a run
+    driven through the pipe prints after its pause request is expected and left out."""
+    problems = []
+    previous = ""
+    for line in text.splitlines():
+        stripped = line.strip()
+        if not stripped:
+            continue
+        expected = paused and previous == "doAnalyses: pause requested" and re.fullmatch(
+            r"(run )?simulation interrupted", stripped)
+        if LOG_PROBLEM.search(line) and not expected:
+            problems.append(stripped)
+        previous = stripped
+    return problems
+
+
+def simulate(folder, name, deck, parameters, data=None, stop=None, extra=()):
+    """Run one deck of the bench with the corner's header and cells, and return its log."""
+    wrapper = write_wrapper(folder, name, deck, parameters, extra)
     log = folder / f"{name}.log"
     with open(log, "w") as stream:
         done = subprocess.run(["ngspice", "-b", wrapper.name], cwd=folder, stdout=stream,
@@ -84,9 +175,7 @@ def simulate(folder, name, deck, parameters, data=None, stop=None, extra=()):
     text = log.read_text(errors="replace")
 
     # ngspice can abort a transient and still exit 0
-    problems = [line.strip() for line in text.splitlines()
-                if re.search(r"^\s*(Error|ERROR|Fatal)\b|error:|simulation\(s\) aborted|Timestep too small|"
-                             r"simulation interrupted|Undefined parameter|Unable to open", line)]
+    problems = log_problems(text)
     if done.returncode != 0:
         problems.append(f"exit code {done.returncode}")
     if data is not None:
@@ -100,6 +189,63 @@ def simulate(folder, name, deck, parameters, data=None, stop=None, extra=()):
     if problems:
         raise SimulationError(f"{name}: {problems[0]} (see {log})")
     return text
+
+
+class PipeRun:
+    """ngspice in pipe mode, so that a run can be paused, its data read, and then resumed or ended.
+
+    Each command is followed by an echo of a numbered mark, and the output up to the mark is its answer. The CPU
+    is that of the ngspice process, read when it has been waited for.
+    """
+
+    def __init__(self, folder, name, wrapper):
+        self.log = folder / f"{name}.log"
+        self.stream = open(self.log, "w")
+        self.marks = 0
+        self.cpu = None
+        self.before = resource.getrusage(resource.RUSAGE_CHILDREN)
+        self.process = subprocess.Popen(["ngspice", "-p", wrapper.name], cwd=folder, stdin=subprocess.PIPE,
+                                        stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
+                                        errors="replace", bufsize=1)
+
+    def command(self, text):
+        self.marks += 1
+        mark = f"@@lock_bench {self.marks}@@"
+        try:
+            self.process.stdin.write(f"{text}\necho {mark}\n")
+            self.process.stdin.flush()
+        except OSError:
+            self.close()
+            raise SimulationError(f"ngspice ended before '{text}' (see {self.log})") from None
+        answer = []
+        while True:
+            line = self.process.stdout.readline()
+            if not line:
+                self.close()
+                raise SimulationError(f"ngspice ended during '{text}' (see {self.log})")
+            if line.strip() == mark:
+                break
+            answer.append(line)
+            self.stream.write(line)
+        self.stream.flush()
+        return "".join(answer)
+
+    def close(self):
+        """End ngspice, with its time points and iterations in the log, and return the CPU seconds of its process."""
+        if self.cpu is not None:
+            return self.cpu
+        if self.process.poll() is None:
+            try:
+                self.process.stdin.write("rusage all\nquit\n")
+                self.process.stdin.flush()
+            except OSError:
+                pass
+        rest, _ = self.process.communicate()
+        self.stream.write(rest or "")
+        self.stream.close()
+        after = resource.getrusage(resource.RUSAGE_CHILDREN)
+        self.cpu = (after.ru_utime - self.before.ru_utime) + (after.ru_stime - self.before.ru_stime)
+        return self.cpu
 
 
 def ring_model(params, band, vfit):
@@ -155,7 +301,8 @@ def settled_after(errors, tolerance):
 
 
 def settle_plan(params, band, trim, vlock, tap):
-    """Sign of the start error and settling cycles, from the loop model started as the run starts.
+    """Sign of the start error, the cycle of the first settling check, and the most settling cycles, from the loop
+    model started as the run starts.
 
     The start from the tap is a frequency error as well as the phase error. Of the two signs of the start error,
     the one whose swing dies out sooner in the model is run.
@@ -164,35 +311,95 @@ def settle_plan(params, band, trim, vlock, tap):
     plans = []
     for error in (START_ERROR, -START_ERROR):
         errors = model.settle(error, SETTLE_MODEL_CYCLES, tap, tap)
-        plans.append((settled_after(errors, SETTLE_TOLERANCE), error))
-    settled, error = min(plans)
-    return error, settled, math.ceil(SETTLE_FACTOR * settled) + SETTLE_MARGIN + WINDOW_CYCLES
+        plans.append((settled_after(errors, SETTLE_TOLERANCE), error, settled_after(errors, SETTLE_FLOOR)))
+    settled, error, floor = min(plans)
+    most = math.ceil(SETTLE_FACTOR * settled) + SETTLE_MARGIN + WINDOW_CYCLES
+    return error, settled, min(max(floor, 2 * WINDOW_CYCLES), most), most
 
 
-def settle(folder, vdd, band, trim, frequency, conductance, vfit, tap, error0, cycles):
+def settle_checks(first, most, every=SETTLE_CHECK):
+    """Cycles at which the settling run is paused and judged: from first every `every` cycles, and the last one."""
+    if not 0 < first <= most:
+        raise SimulationError(f"settling checks from cycle {first} to {most} make no sense")
+    return sorted(set(range(first, most, every)) | {most})
+
+
+def settling_change(time, reference, feedback, vdd, cycles=WINDOW_CYCLES):
+    """Change of the mean phase error from the 2 * cycles reference periods before the last to the last `cycles`.
+
+    None when the run holds too few reference edges, has no feedback edge, or has an error outside the lock
+    criterion in those periods, because then it has not settled.
+    """
+    ref = clock.rising_edges(time, reference, vdd / 2)
+    fb = clock.rising_edges(time, feedback, vdd / 2)
+    if len(ref) < 2 * cycles + 1 or len(fb) == 0:
+        return None
+    errors = clock.nearest_offsets(fb, ref[-(2 * cycles + 1):-1])
+    if not np.all(np.abs(errors) <= lock_figures.PHASE_LIMIT):
+        return None
+    return float(np.mean(errors[cycles:]) - np.mean(errors[:cycles]))
+
+
+SETTLE_COLUMNS = ("time", "v(ref)", "v(fb)", "v(vctrl)", "v(vmid)", "v(vreg)", "i(vsup)")
+
+
+def settle(folder, vdd, band, trim, frequency, conductance, vfit, tap, error0, first, most):
+    """The settling run, paused at each check and ended once settled (see SETTLE_FLAT) or after `most` cycles."""
     # the phase-domain feedback starts on a reference period boundary, see the deck
     tref = math.ceil((SETTLE_START + error0) * REFERENCE_HZ) / REFERENCE_HZ - error0
-    # a stop on the reference edge at half a period leaves ngspice a step too small to take
-    stop = tref + (cycles + 0.25) / REFERENCE_HZ
+    # pauses come a quarter period after a reference edge, off the edges. the end time lies a period past the
+    # last pause, so that a pause, never the end, ends the run
+    pauses = [tref + (cycles + 0.25) / REFERENCE_HZ for cycles in settle_checks(first, most)]
     parameters = {"fref": REFERENCE_HZ, "band": band, "trim": trim, "vstart": tap, "error0": error0,
-                  "tref": tref, "tstop": stop, "vfit": vfit,
+                  "tref": tref, "tstop": pauses[-1] + 1 / REFERENCE_HZ, "vfit": vfit,
                   "f0": frequency[0], "f1": frequency[1], "f2": frequency[2],
                   "g0": conductance[0], "g1": conductance[1], "g2": conductance[2]}
-    simulate(folder, "settle", "settle.sp", parameters, "settle.dat", stop)
-    columns = ("time", "v(ref)", "v(fb)", "v(vctrl)", "v(vmid)", "v(vreg)", "i(vsup)")
-    table = clock.read_table(folder / "settle.dat", columns)
+    extra = [f".include {logic_include(folder)}", f".include {DECKS / 'cnt_model.sp'}"]
+    run = PipeRun(folder, "settle", write_wrapper(folder, "settle", "settle.sp", parameters, extra))
+    change = None
+    try:
+        run.command("set wr_singlescale")
+        run.command("set wr_vecnames")
+        for number, pause in enumerate(pauses):
+            run.command("delete all")
+            run.command(f"stop when time > {pause:.12g}")
+            answer = run.command("resume" if number else "run")
+            if "condition met" not in answer:
+                raise SimulationError(f"settle: the run did not pause at {pause * 1e9:.3f} ns (see {run.log})")
+            run.command("wrdata settle.dat v(ref) v(fb)")
+            table = clock.read_table(folder / "settle.dat", SETTLE_COLUMNS[:3])
+            if table["time"][-1] < pause:
+                raise SimulationError(f"settle.dat ends at {table['time'][-1] * 1e9:.3f} ns, before the pause at "
+                                      f"{pause * 1e9:.3f} ns")
+            change = settling_change(table["time"], table["v(ref)"], table["v(fb)"], vdd)
+            if change is not None and abs(change) <= SETTLE_FLAT:
+                break
+        run.command(f"wrdata settle.dat {' '.join(SETTLE_COLUMNS[1:] + LOGIC_COLUMNS)}")
+    finally:
+        cpu = run.close()
+    table = clock.read_table(folder / "settle.dat", SETTLE_COLUMNS + LOGIC_COLUMNS)
+    problems = log_problems(run.log.read_text(errors="replace"), paused=True)
+    if problems:
+        raise SimulationError(f"settle: {problems[0]} (see {run.log})")
     figures, problems, (start, stop_window) = lock_figures.window_figures(
         table["time"], table["v(ref)"], table["v(fb)"], table["v(fb)"], vdd, 1, WINDOW_CYCLES
     )
     if problems:
         raise SimulationError(f"settle: {problems[0]}")
-    first = clock.rising_edges(table["time"], table["v(ref)"], vdd / 2)[:1]
+    opening = clock.rising_edges(table["time"], table["v(ref)"], vdd / 2)[:1]
     figures["start_error_ps"] = float(clock.nearest_offsets(clock.rising_edges(table["time"], table["v(fb)"], vdd / 2),
-                                                            first)[0]) * 1e12
+                                                            opening)[0]) * 1e12
     figures["vctrl_v"] = clock.mean_value(table["time"], table["v(vctrl)"], start, stop_window)
     figures["vmid_v"] = clock.mean_value(table["time"], table["v(vmid)"], start, stop_window)
     figures["vreg_v"] = clock.mean_value(table["time"], table["v(vreg)"], start, stop_window)
-    figures["cpu_s"] = clock.read_cpu_seconds(folder / "settle.log")
+    for name, value in logic_figures(table, vdd, band, trim).items():
+        figures[f"logic_{name}"] = value
+    figures["cycles"] = settle_checks(first, most)[number]
+    figures["pauses"] = number + 1
+    figures["flat"] = int(change is not None and abs(change) <= SETTLE_FLAT)
+    if change is not None:
+        figures["change_ps"] = change * 1e12
+    figures["cpu_s"] = cpu
     figures["sim_time_ns"] = table["time"][-1] * 1e9
     return figures
 
@@ -288,17 +495,66 @@ def reference_source(pulses, edges, width, half_period):
     return lines
 
 
-def start_run(folder, name, band, trim, vlock, start, stop):
-    """Transistor run with the filter started at start's vctrl and vmid and the reference of start's pulses and
-    edges; the periodic source of the stimulus stays off."""
-    parameters = {"fref": REFERENCE_HZ, "band": band, "trim": trim, "vlock": vlock, "vctrlstart": start["vctrl"],
-                  "vmidstart": start["vmid"], "bufstart": start["bias"], "tref": 1.0,
-                  "tstop": stop}
-    extra = reference_source(start["pulses"], start["edges"], PULSE_WIDTH, 0.5 / REFERENCE_HZ)
-    simulate(folder, name, "cycles.sp", parameters, "cycles.dat", stop, extra)
-    table = clock.read_table(folder / "cycles.dat", CYCLE_COLUMNS)
-    (folder / "cycles.dat").rename(folder / f"{name}.dat")
-    return table, clock.read_cpu_seconds(folder / f"{name}.log")
+class TransistorRun:
+    """A run of the whole loop on transistors through the pipe, with the filter started at start's vctrl and vmid
+    and the reference of start's pulses and edges (the periodic source of the stimulus stays off). It runs to
+    each time that it is advanced to, and its data up to there is read back; it can run no further than `end`."""
+
+    def __init__(self, folder, name, band, trim, vlock, start, end):
+        parameters = {"fref": REFERENCE_HZ, "band": band, "trim": trim, "vlock": vlock, "vctrlstart": start["vctrl"],
+                      "vmidstart": start["vmid"], "bufstart": start["bias"], "tref": 1.0,
+                      "tstop": end + 0.25 / REFERENCE_HZ}
+        extra = reference_source(start["pulses"], start["edges"], PULSE_WIDTH, 0.5 / REFERENCE_HZ)
+        extra.append(f".include {logic_include(folder)}")
+        self.name = name
+        self.end = end
+        self.data = folder / f"{name}.dat"
+        self.started = False
+        self.run = PipeRun(folder, name, write_wrapper(folder, name, "cycles.sp", parameters, extra))
+        self.cpu = None
+        self.run.command("set wr_singlescale")
+        self.run.command("set wr_vecnames")
+
+    def advance(self, time):
+        if time > self.end * (1 + 1e-9):
+            raise SimulationError(f"{self.name}: {time * 1e9:.3f} ns lies past the run's end at {self.end * 1e9:.3f} ns")
+        self.run.command("delete all")
+        self.run.command(f"stop when time > {time:.12g}")
+        answer = self.run.command("resume" if self.started else "run")
+        self.started = True
+        if "condition met" not in answer:
+            raise SimulationError(f"{self.name}: the run did not pause at {time * 1e9:.3f} ns (see {self.run.log})")
+        self.run.command(f"wrdata {self.data.name} {' '.join(CYCLE_COLUMNS[1:] + LOGIC_COLUMNS)}")
+        table = clock.read_table(self.data, CYCLE_COLUMNS + LOGIC_COLUMNS)
+        if table["time"][-1] < time:
+            raise SimulationError(f"{self.data.name} ends at {table['time'][-1] * 1e9:.3f} ns, before "
+                                  f"{time * 1e9:.3f} ns")
+        return table
+
+    def close(self):
+        """End ngspice, fail on a problem in its log, and return its CPU seconds."""
+        if self.cpu is None:
+            self.cpu = self.run.close()
+            problems = log_problems(self.run.log.read_text(errors="replace"), paused=True)
+            if problems:
+                raise SimulationError(f"{self.name}: {problems[0]} (see {self.run.log})")
+        return self.cpu
+
+
+def judged_edges(aligned):
+    """The judged run's reference edges at the source: the aligned one, then the step at the edge after it."""
+    return tuple(agreement.reference_edges(REFERENCE_HZ, aligned - DRIVER_DELAY, 1, agreement.STEP, CYCLES + 3))
+
+
+def judged_end(aligned):
+    return aligned + agreement.STEP + (CYCLES + 1.25) / REFERENCE_HZ
+
+
+def first_regular_edge(feedback, period):
+    try:
+        return regular_edge(feedback, period)
+    except SimulationError:
+        return None
 
 
 def filter_start(measured, wanted, sample, relax, capacitors):
@@ -338,12 +594,25 @@ def start_in_lock(folder, vdd, band, trim, vlock, vmid, bias, lock_error, relax,
     a period after the one before it, so that the dividers count regularly, is the aligned edge, and the reference's
     periodic edges start lock_error before it. Each feedback edge from the first that sets the phase detector's down
     output would hold it on until that reference edge and take millivolts from the filter, so a single reference
-    pulse follows each of them by PULSE_AFTER. Short runs past the aligned edge then measure the error and the
-    filter state there, and the reference, the pulses and the filter start are corrected by what they lack.
+    pulse follows each of them by PULSE_AFTER. Runs paused SAMPLE_AFTER past the aligned edge then measure the
+    error and the filter state there, and the reference, the pulses and the filter start are corrected by what they
+    lack. Each carries the judged run's reference, so the first after the first correction that lands within
+    START_TOLERANCE is returned still open, to be resumed as the judged run.
     """
     period = 1 / REFERENCE_HZ
     start = {"vctrl": vlock, "vmid": vmid, "bias": bias, "pulses": (), "edges": ()}
-    table, cpu = start_run(folder, "cycles_start", band, trim, vlock, start, FIRST_EDGE_SEARCH)
+    run = TransistorRun(folder, "cycles_start", band, trim, vlock, start, FIRST_EDGE_SEARCH)
+    try:
+        # paused every SEARCH_PAUSE until the data holds the aligned edge and SAMPLE_AFTER beyond it
+        pause = FIRST_EDGE_AFTER
+        while True:
+            pause = min(pause + SEARCH_PAUSE, FIRST_EDGE_SEARCH)
+            table = run.advance(pause)
+            found = first_regular_edge(clock.rising_edges(table["time"], table["v(xpll.fb)"], vdd / 2), period)
+            if pause >= FIRST_EDGE_SEARCH or (found is not None and found + SAMPLE_AFTER <= pause):
+                break
+    finally:
+        cpu = run.close()
     time = table["time"]
     feedback = clock.rising_edges(time, table["v(xpll.fb)"], vdd / 2)
     if len(feedback) == 0:
@@ -376,34 +645,51 @@ def start_in_lock(folder, vdd, band, trim, vlock, vmid, bias, lock_error, relax,
         # a feedback edge that the next one follows closely leaves down on for it, so one pulse clears both
         kept = [edge for edge, after in zip(early, list(early[1:]) + [math.inf]) if after - edge >= room]
         start["pulses"] = tuple(float(edge) + PULSE_AFTER - DRIVER_DELAY for edge in kept)
-        start["edges"] = tuple(aligned - DRIVER_DELAY + n * period for n in range(3))
+        start["edges"] = judged_edges(aligned)
         name = f"cycles_align_{step + figures['pattern_changes']}"
-        table, more = start_run(folder, name, band, trim, vlock, start, max(aligned + SAMPLE_AFTER, FIRST_EDGE_SEARCH))
-        cpu += more
-        time = table["time"]
-        feedback = clock.rising_edges(time, table["v(xpll.fb)"], vdd / 2)
+        run = TransistorRun(folder, name, band, trim, vlock, start, judged_end(aligned))
+        kept = None
+        try:
+            table = run.advance(aligned + SAMPLE_AFTER)
+            feedback = clock.rising_edges(table["time"], table["v(xpll.fb)"], vdd / 2)
+            found = first_regular_edge(feedback, period)
+            if found is None and aligned + SAMPLE_AFTER < FIRST_EDGE_SEARCH:
+                table = run.advance(FIRST_EDGE_SEARCH)
+                feedback = clock.rising_edges(table["time"], table["v(xpll.fb)"], vdd / 2)
+                found = first_regular_edge(feedback, period)
+            if found is None:
+                raise SimulationError(f"{name}: no feedback edge a period after the one before it")
+            time = table["time"]
 
-        # the dividers' start-up can count differently after a change of the start; then the regular edge of
-        # this run is aligned afresh
-        found = regular_edge(feedback, period)
-        if abs(found - lock_error - aligned) > period / 4:
-            if figures["pattern_changes"] == PATTERN_CHANGES:
-                raise SimulationError(f"the dividers' start-up changed {PATTERN_CHANGES + 1} times")
-            figures["pattern_changes"] += 1
-            aligned = found - lock_error
-            continue
+            # the dividers' start-up can count differently after a change of the start; then the regular edge of
+            # this run is aligned afresh
+            if abs(found - lock_error - aligned) > period / 4:
+                if figures["pattern_changes"] == PATTERN_CHANGES:
+                    raise SimulationError(f"the dividers' start-up changed {PATTERN_CHANGES + 1} times")
+                figures["pattern_changes"] += 1
+                aligned = found - lock_error
+                continue
 
-        ref = clock.rising_edges(time, table["v(ref)"], vdd / 2)
-        ref = ref[np.abs(ref - aligned) < period / 4]
-        if len(ref) == 0:
-            raise SimulationError(f"{name}: no reference edge near {aligned * 1e9:.3f} ns")
-        sample = float(ref[0]) - SAMPLE_BEFORE
-        state = (float(np.interp(sample, time, table["v(xpll.vctrl)"])),
-                 float(np.interp(sample, time, table["v(xpll.vmid)"])))
-        error = float(clock.nearest_offsets(feedback, ref[:1])[0]) - lock_error
-        figures[f"align_{step}_ps"] = error * 1e12
-        figures[f"filter_{step}_mv"] = (state[0] - vlock) * 1e3
-        figures[f"middle_{step}_mv"] = (state[1] - vmid) * 1e3
+            ref = clock.rising_edges(time, table["v(ref)"], vdd / 2)
+            ref = ref[np.abs(ref - aligned) < period / 4]
+            if len(ref) == 0:
+                raise SimulationError(f"{name}: no reference edge near {aligned * 1e9:.3f} ns")
+            sample = float(ref[0]) - SAMPLE_BEFORE
+            state = (float(np.interp(sample, time, table["v(xpll.vctrl)"])),
+                     float(np.interp(sample, time, table["v(xpll.vmid)"])))
+            error = float(clock.nearest_offsets(feedback, ref[:1])[0]) - lock_error
+            figures[f"align_{step}_ps"] = error * 1e12
+            figures[f"filter_{step}_mv"] = (state[0] - vlock) * 1e3
+            figures[f"middle_{step}_mv"] = (state[1] - vmid) * 1e3
+            # a run after the first that lands within START_TOLERANCE of the settled error goes on as the judged
+            # run: its reference already holds the judged edges
+            if step >= 1 and abs(error) <= START_TOLERANCE:
+                kept = run
+                step += 1
+                break
+        finally:
+            if kept is None:
+                cpu += run.close()
         # the filter's charge alone is corrected, by an equal change of both starts, because a change of their
         # difference grows back by exp(sample / relax) and then alters the dividers' start-up. the last run
         # moves the reference alone, so that the filter start it was made with stays
@@ -413,10 +699,12 @@ def start_in_lock(folder, vdd, band, trim, vlock, vmid, bias, lock_error, relax,
             start["vmid"] += change
         aligned += error
         step += 1
+    figures["runs"] = step
     figures["raise_mv"] = (start["vctrl"] - vlock) * 1e3
     figures["middle_raise_mv"] = (start["vmid"] - vmid) * 1e3
     figures["pulses"] = len(start["pulses"])
-    return start, aligned, cpu, figures
+    figures["continued"] = int(kept is not None)
+    return start, aligned, cpu, figures, kept
 
 
 SCALES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
@@ -504,18 +792,24 @@ def cycles(folder, vdd, params, band, trim, vlock, vmid, bias, lock_error):
     cscale = corner_parameter(header, "cscale")
     relax = filter_resistor(netlist) * corner_parameter(header, "rscale") * on_control * on_middle / (
         on_control + on_middle) * cscale
-    start, aligned, cpu, start_figures = start_in_lock(folder, vdd, band, trim, vlock, vmid, bias, lock_error, relax,
-                                                       (on_control * cscale, on_middle * cscale))
+    start, aligned, cpu, start_figures, run = start_in_lock(folder, vdd, band, trim, vlock, vmid, bias, lock_error,
+                                                            relax, (on_control * cscale, on_middle * cscale))
     period = 1 / REFERENCE_HZ
-    start["edges"] = tuple(agreement.reference_edges(REFERENCE_HZ, aligned - DRIVER_DELAY, 1, agreement.STEP,
-                                                     CYCLES + 3))
-    stop = aligned + agreement.STEP + (CYCLES + 1.25) * period
-    table, more = start_run(folder, "cycles", band, trim, vlock, start, stop)
+    if run is None:
+        # the last start correction moved the reference: the judged run starts afresh from it
+        start["edges"] = judged_edges(aligned)
+        run = TransistorRun(folder, "cycles", band, trim, vlock, start, judged_end(aligned))
+    try:
+        table = run.advance(run.end)
+    finally:
+        more = run.close()
     ref = clock.rising_edges(table["time"], table["v(ref)"], vdd / 2)
     before = int(np.sum(ref < aligned - period / 2))
     figures = lock_figures.cycle_figures(table, vdd, DIVIDE, CYCLES, CORRECTION_THRESHOLD, lock_error,
                                          (on_control, on_middle), before + 1, hold=lock_figures.PHASE_LIMIT)
     agreed = step_agreement(table, vdd, params, band, trim, before, (lock_error, vlock, vmid))
+    for name, value in logic_figures(table, vdd, band, trim).items():
+        figures[f"logic_{name}"] = value
     for name, value in start_figures.items():
         figures[f"start_{name}"] = value
     figures["cpu_s"] = cpu + more
@@ -549,10 +843,11 @@ def main():
         print(f"ring_current_ma = {conductance[0] * vfit * 1e3:.4f}")
         print(f"pump_current_ua = {loop.need(params, f'pump_amps_{trim}') * 1e6:.3f}")
 
-        error0, settled_model, count = settle_plan(params, band, trim, vfit, tap)
+        error0, settled_model, first, most = settle_plan(params, band, trim, vfit, tap)
         print(f"settle_model_cycles = {settled_model}")
-        print(f"settle_cycles = {count}")
-        settled = settle(folder, vdd, band, trim, frequency, conductance, vfit, tap, error0, count)
+        print(f"settle_first_check = {first}")
+        print(f"settle_most_cycles = {most}")
+        settled = settle(folder, vdd, band, trim, frequency, conductance, vfit, tap, error0, first, most)
         for name, value in settled.items():
             print(f"settle_{name} = {value:.6g}")
 
@@ -573,9 +868,13 @@ def main():
         print(f"lock_bench: {corner}: {error}", file=sys.stderr)
         return 1
 
-    locked = (settled["locked"] == 1 and transistor["count_ok"] == 1 and transistor["correction_ok"] == 1
-              and transistor["hold_ok"] == 1)
+    locked = (settled["locked"] == 1 and settled["logic_held"] == 1 and transistor["count_ok"] == 1
+              and transistor["correction_ok"] == 1 and transistor["hold_ok"] == 1 and transistor["logic_held"] == 1)
     print(f"locked = {int(locked)}")
+    print(f"logic_band = {transistor['logic_band_end']}")
+    print(f"logic_trim = {transistor['logic_trim_end']}")
+    print(f"logic_lock = {transistor['logic_lock_end']}")
+    print(f"logic_lol = {transistor['logic_lol_end']}")
     print(f"spur_dbc = {transistor['spur_dbc']:.2f}")
     print(f"power_mw = {transistor['power_mw']:.4f}")
     print(f"agree_pct = {agreed['step_agree_pct']:.2f}")

@@ -226,7 +226,7 @@ def warm_start(params_path, params):
     fref = 437.5e6
     band = min(range(8), key=lambda b: abs(ring_frequency(params, b, params["tap_volts_1"]) - DIVIDE * fref))
     values = run_model(params_path, "warm", fref=fref, band_reset=band, trim_reset=3, limit_us=20.0)
-    return need(values, locked=1, preset_after_release=0, codes_changed=0, band=band, trim=3)
+    return need(values, locked=1, preset_after_release=0, codes_changed=0, warm_disturbed_cycles=0, band=band, trim=3)
 
 
 def registers(params_path):

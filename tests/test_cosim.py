@@ -17,11 +17,12 @@ def test_warm_start_through_d_cosim():
     assert not re.search(r"error|failed", log, re.IGNORECASE), log[-2000:]
     values = {name: float(value) for name, value in re.findall(r"^(\w+)\s*=\s*(\S+)", log, re.MULTILINE)}
 
-    # straps on band and trim in reset and after the warm release; preset drops, the regulator is enabled
+    # straps on band and trim in reset and after the warm release; with warm high, preset is low and the regulator
+    # enabled from the reset on
     assert round(values["band_reset_code"]) == 5
     assert round(values["trim_reset_code"]) == 2
-    assert round(values["preset_reset"]) == 1
-    assert round(values["ldo_en_reset"]) == 0
+    assert round(values["preset_reset"]) == 0
+    assert round(values["ldo_en_reset"]) == 1
     assert round(values["band_code"]) == 5
     assert round(values["trim_code"]) == 2
     assert round(values["preset_run"]) == 0

@@ -35,16 +35,16 @@ def test_codes_and_warm_release_through_the_drivers(tmp_path):
     # drivers follow the macro supply, halfway up its ramp
     assert 0.2 < values["supply_ramp"] < 0.5
 
-    # in reset: straps 6 and 1, preset at the middle tap, regulator off
+    # in reset: straps 6 and 1, sel at the middle tap, and with warm high preset low and the regulator on
     assert round(values["band_reset"], 2) == 6
     assert round(values["trim_reset"], 2) == 1
     assert round(values["sel_reset"], 2) == 1
-    assert round(values["preset_reset"], 2) == 1
-    assert round(values["en_reset"], 2) == 0
+    assert round(values["preset_reset"], 2) == 0
+    assert round(values["en_reset"], 2) == 1
 
-    # warm release on the third reference edge after the reset release, 5.6 ns into the run
-    assert 5.2e-9 < values["preset_fall"] < 6.0e-9
-    assert 5.2e-9 < values["en_rise"] < 6.0e-9
+    # and so through the release on the third reference edge after the reset release, 5.6 ns into the run
+    assert values["preset_high"] < 0.05
+    assert values["en_low"] > 0.95
     assert round(values["band_run"], 2) == 6
     assert round(values["trim_run"], 2) == 1
     assert round(values["preset_run"], 2) == 0

@@ -1,4 +1,5 @@
-* whole loop on transistors, started in lock, for ten reference cycles
+* whole loop on transistors, started in lock, for ten reference cycles. the lock bench adds the reference's start and
+* the co-simulated control logic (logic.sp), which drives the codes
 .include stimulus.sp
 .include ../../circuits/pll.sp
 .param vlock=0.40 vctrlstart=0.40 vmidstart=0.40 tstop=30n bufstart={vdd/2} bufhold=2n
@@ -21,10 +22,5 @@ ccnt cnt 0 1f
 bbufstart xpll.xbuf.a 0 i = {1/20k}*(v(xpll.xbuf.a)-bufstart)*max(0, min(1, (bufhold-time)/0.5n))
 .options klu
 .tran 1p {tstop} 0 1p uic
-.control
-run
-set wr_singlescale
-set wr_vecnames
-wrdata cycles.dat v(ref) v(xpll.fb) v(clkp) v(xpll.vctrl) v(xpll.vmid) i(vsup) v(xpll.dn)
-rusage all
-.endc
+* no control section: the lock bench drives this deck through ngspice's pipe mode, pausing it past the aligned edge
+* to judge its start, and then either ends it or runs it on as the judged run

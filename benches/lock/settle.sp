@@ -1,7 +1,10 @@
-* loop settling with the ring, buffer and dividers in the phase domain
+* loop settling with the ring, buffer and dividers in the phase domain. the lock bench adds the co-simulated
+* control logic (logic.sp), which drives the codes, with its count clock (cnt_model.sp)
 .include stimulus.sp
 vrefstart refstart 0 0
-.param vstart=0.40 error0=100p tstop=700n tmax=10p
+* steps of up to 20 ps between edges: at typical they gave the phase error of every cycle of a 331-cycle run
+* within 0.1 ps of steps of up to 10 ps, for about 20 % fewer time points
+.param vstart=0.40 error0=100p tstop=700n tmax=20p
 .param vfit=0.40 f0=3.5g f1=0 f2=0 g0=4m g1=0 g2=0
 .param trelease={tref+error0-0.25/fref}
 
@@ -62,10 +65,5 @@ cw_vreg vreg 0 {1f*wscale}
 * for the same reason, because the default stopped the run at typical at 76 ns
 .options klu method=trap cshunt=1e-17 chgtol=1e-16
 .tran 1p {tstop} 0 {tmax} uic
-.control
-run
-set wr_singlescale
-set wr_vecnames
-wrdata settle.dat v(ref) v(fb) v(vctrl) v(vmid) v(vreg) i(vsup)
-rusage all
-.endc
+* no control section: the lock bench drives this deck through ngspice's pipe mode, pausing it every few reference
+* cycles to judge whether it has settled, and ends it there

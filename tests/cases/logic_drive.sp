@@ -49,8 +49,8 @@ meas tran trim_reset find trim_value at=4n
 meas tran sel_reset find sel_value at=4n
 meas tran preset_reset find preset_value at=4n
 meas tran en_reset find en_value at=4n
-meas tran preset_fall when v(preset)=0.35 fall=1
-meas tran en_rise when v(en)=0.35 rise=1
+meas tran preset_high max preset_value from=1.2n to=10n
+meas tran en_low min en_value from=1.2n to=10n
 meas tran band_run find band_value at=10n
 meas tran trim_run find trim_value at=10n
 meas tran preset_run find preset_value at=10n

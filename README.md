@@ -95,7 +95,6 @@ of its running current and the replica no longer matches it. Each row takes the 
 |---|---|
 | `make` | runs the lock bench at the typical corner and prints its figures |
 | `make rtl` | builds the control logic's co-simulation library and the closed-loop model `build/rtl/pll_model` with Verilator |
-| `make logic-loop` | the co-simulated logic driving the whole loop on transistors for ten reference cycles at typical (bench `logic_loop`, not in CI) |
 | `make logic` | runs the logic bench: every case of the control logic around the model, then the Icarus reset test |
 | `make test` | the check that CI runs: builds the logic, runs the script tests, then `signoff run` whole on each configuration in `signoff/` |
 | `make model-params` | runs the model bench at the three corners and writes the parameter files `tests/cases/model_params_*.txt` that the logic bench reads |
@@ -133,19 +132,25 @@ corner, and every figure that it prints carries the name of its run:
 | `step_`, `agree_pct` | model agreement | the transistor run's cycles after a reference phase step, against the loop model |
 
 The band and pump codes come from a cold start of the control logic in its closed-loop model, `build/rtl/pll_model`,
-on the parameter file that the characterisation writes into the run folder. The settling run's ring is that band's
-tuning curve from the characterisation, expanded about the model's lock voltage, with the ring's supply current
-fitted over the characterised points.
+on the parameter file that the characterisation writes into the run folder. In the settling run and the transistor
+run, `pll_ctrl` itself is co-simulated through XSPICE `d_cosim` (`benches/lock/logic.sp`, `doc/logic.md`), started
+warm with those codes on its straps: it drives every code and `preset` into the blocks through kit inverters and
+counts `cnt`, which the transistor dividers make in the transistor run and an XSPICE divider of the feedback makes
+in the settling run. The settling run's ring is that band's tuning curve from the characterisation, expanded about
+the model's lock voltage, with the ring's supply current fitted over the characterised points.
 
 The settling run starts from the middle preset tap with the reference 100 ps ahead of or behind the feedback,
 whichever sign the loop model settles from sooner. Its feedback edge comes from an XSPICE controlled digital
 oscillator, whose frequency is the ring frequency over 8, through a `dac_bridge` with 30 ps edges and the same kit
 inverters as the reference. Each edge is an event that the time step lands on, so the run takes steps of up to
-10 ps, with a shunt of 0.01 fF on every node that keeps trap from stopping in the kit inverters' extracted nodes.
+20 ps, with a shunt of 0.01 fF on every node that keeps trap from stopping in the kit inverters' extracted nodes.
 The frequency reaches the oscillator through two holds that track in alternate halves of its period, so it is
-constant whenever an edge is due. The run is 1.3 times as long as the model needs to settle within 2 ps, plus 8
-cycles, plus the 16 judged cycles, because the transistor loop slips more cycles than the model on the way from
-the tap.
+constant whenever an edge is due. The bench drives the run through ngspice's pipe mode and pauses it every 8
+reference cycles from the cycle where the loop model comes within 5 ps of its static error. The run ends at the
+first pause where every error of its last 32 cycles lies within the lock criterion and the mean error of the last
+16 lies within 1 ps of the mean of the 16 before (`settle_change_ps`), and at the latest after 1.6 times the cycles
+that the model needs to settle within 2 ps, plus 8, plus the 16 judged cycles, because the transistor loop can slip
+more cycles than the model on the way from the tap (`settle_cycles`, `settle_flat`).
 
 The lock point is the control voltage at which the transistor regulator, ring, buffer and dividers run at eight
 times the reference. The settled control voltage is run first, and its difference from the fitted curve at the
@@ -169,10 +174,13 @@ reference is a PWL source through the kit inverters:
 2. Each earlier feedback edge that the phase detector registers would hold `dn` on until that reference edge, so a
    single reference pulse follows each of them by 30 ps. The charge that the supply ramp couples out of `vctrl`
    before the first feedback edge sets the first filter start.
-3. Three short runs past the aligned edge measure the error and the filter state there. The reference, the pulses
-   and the filter start (`vctrl` and `vmid`, through the filter's own charge and time constant) are corrected by
-   what they lack, the last time the reference alone. Where a changed start makes the dividers count their first
-   edges differently, the regular edge of that run is aligned afresh (`cycles_start_pattern_changes`).
+3. Up to three runs, each paused 0.3 ns past the aligned edge, measure the error and the filter state there. The
+   reference, the pulses and the filter start (`vctrl` and `vmid`, through the filter's own charge and time
+   constant) are corrected by what they lack, the last time the reference alone. Every one of these runs already
+   carries the judged run's reference, so a run after the first that lands within 1 ps of the settled error is
+   resumed as the judged run (`cycles_start_runs`, `cycles_start_continued`); otherwise the judged run starts
+   afresh from the last correction. Where a changed start makes the dividers count their first edges differently,
+   the regular edge of that run is aligned afresh (`cycles_start_pattern_changes`).
 4. The judged run: at the reference edge after the aligned one the reference steps 20 ps later, and the ten
    cycles from that edge are judged.
 
@@ -182,15 +190,22 @@ the first and last eight. In the ten judged cycles of the transistor run, every 
 output edges with one feedback edge for each reference edge, every phase error must lie within 25 ps of the settled
 error of the first run (`cycles_hold_max_ps`), and in every cycle whose error lies 10 ps or more from the settled
 error the filter charge must have the sign that pulls it back. The 20 ps step stays inside the lock criterion and
-gives those cycles a correction to show. The reference spur and the power come from the last eight judged cycles.
+gives those cycles a correction to show. In both runs the co-simulated logic must, from the end of the supply
+ramp, hold band and trim at its straps, `preset` low and the regulator enabled, and keep `lol` and `search_fail`
+low (`settle_logic_held`, `cycles_logic_held`). The bench prints the codes and status as the logic drove them 10 ns
+after the start and at the end of each run (`*_logic_*_start`, `*_logic_*_end`), and `logic_band`, `logic_trim`,
+`logic_lock` and `logic_lol` at the end of the transistor run. The runs are far shorter than the logic's four lock
+windows of 128 reference cycles, so `lock` stays low in them; its timing is proven in the logic bench. The reference
+spur and the power come from the last eight judged cycles.
 
 The same ten cycles are compared with the loop model's response to the step, started from the model's own lock
 point with the transistor loop's departure from its lock at the aligned edge (`scripts/agreement.py`).
 `agree_pct` is the largest difference of measured and predicted error, as a share of the step.
 
 Every run starts from a supply ramp with `uic`, because no operating point converges with the phase detector's
-latches and the TSPC dividers in one deck. The CPU seconds of every run are printed (`*_cpu_s`) with their sum
-(`cpu_s`).
+latches and the TSPC dividers in one deck. The settling run and the transistor runs are driven through ngspice's
+pipe mode (`-p`), the lock point and the characterisation in batch mode. The CPU seconds of every run are printed
+(`*_cpu_s`) with their sum (`cpu_s`): for a piped run, those of its ngspice process.
 
 ## Layout of the repository
 

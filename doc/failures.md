@@ -191,6 +191,18 @@ The first `logic_loop` deck held `.meas` lines, a `.tran` and a `.control` block
 measure was printed twice and the run took 406 s of CPU, twice that of one run. A deck without `.meas` lines, such as
 the loop decks that write their data with `wrdata`, runs once. The deck now has no `.control` block.
 
+### Warm start held `preset` until reference edges came
+
+With `warm` high, the logic released `preset` and set `ldo_en` only in its first state after the reset release,
+which the two flip-flops of the release synchroniser reach on the third rising edge of `ref_clk`. Through the reset
+and until then the outputs were those of a cold start: `preset` high at the middle tap and the regulator off. The
+transistor run holds its reference low until its aligned edge, apart from one or two single pulses, so the
+co-simulated logic could not have seen three edges before the judged cycles, and `preset` high would have held
+`vctrl` at the tap and undone the start in lock; in a product, a reset of the logic alone would knock a running
+loop out of lock the same way. With `warm` high, `preset` is now low and `ldo_en` high from the reset on, as the
+straps already set band and trim (rtl/pll_ctrl.sv); the logic bench's warm case counts every reference edge with
+`preset` high or `ldo_en` low, and the d_cosim tests read both in reset.
+
 ## Lock bench: ring fit and settling run
 
 ### Ring fit without an operating point at the fast corner

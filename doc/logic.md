@@ -23,8 +23,9 @@ the release of `rst_n` is synchronised to `ref_clk` by two flip-flops.
 | `ldo_en` | out | 1 | enables the current reference and the regulator |
 | `lock`, `lol`, `search_fail` | out | 1 each | status |
 
-In reset `band` and `trim` equal the straps, `preset` is high with `sel` at the middle tap, and `ldo_en`, `lock`,
-`lol` and `search_fail` are low.
+In reset `band` and `trim` equal the straps, `sel` is at the middle tap, and `lock`, `lol` and `search_fail` are
+low. With `warm` low, `preset` is high and `ldo_en` low. With `warm` high, `preset` is low and `ldo_en` high, so
+that a reset of the logic alone leaves a running loop closed on its regulator; `warm` is a strap like the codes.
 
 ## Registers
 
@@ -83,8 +84,10 @@ Lock is reported after four successive windows whose count equals the target. In
 more clears `lock`, sets `lol` and restarts from the band search. `lol` stays set until it is cleared through the
 status register. If lock is not reached within the lock timeout, `search_fail` is set.
 
-With `warm` high at the release, the sequencer sets `ldo_en`, clears `preset` and goes straight to the lock wait
-with the strap codes, so the transistor loop runs can start locked.
+With `warm` high, `preset` stays low and `ldo_en` high through the reset and its release, and the sequencer goes
+straight to the lock wait with the strap codes, so the transistor loop runs can start locked. The logic bench's
+warm case counts every reference edge at which `preset` was high or `ldo_en` low (`warm_disturbed_cycles`, 0 to
+pass).
 
 ## Count and its timeouts
 
@@ -178,10 +181,11 @@ logic does, so the codes follow the supply ramp. The status outputs come from a 
 | `trst` | 0.5 ns | release of `rst_n` |
 | `vdd`, `wscale` | from the corner | logic level and wire loads |
 
-`warm` is tied high, so the sequencer sets `ldo_en` and clears `preset` on the third rising edge of `ref` after the
-release, and then waits for lock with the strap codes. `rst_n` starts high and falls at 20 to 40 ps, because the
-flip-flops reset only on a falling `rst_n` or on a reference edge, and the release comes before the first reference
-edge. Bridge delays are 1 ps into the logic, 10 ps out of `d_cosim` and 10 ps of ramp out of the bridges.
+`warm` is tied high, so `preset` is low and `ldo_en` high from the reset on, and the sequencer goes to the lock
+monitor with the strap codes on the third rising edge of `ref` after the release. `rst_n` starts high and falls at
+20 to 40 ps, because the flip-flops reset only on a falling `rst_n` or on a reference edge, and the release comes
+before the first reference edge. Bridge delays are 1 ps into the logic, 10 ps out of `d_cosim` and 10 ps of ramp
+out of the bridges.
 
 The library is given as `$ROOT/build/rtl/pll_ctrl_cosim.so`. signoff puts the project root in place of `$ROOT` in
 a deck bench and in the files that it includes. A script that writes its own deck must do the same, because ngspice
@@ -194,15 +198,14 @@ and only `fb` exists. It divides `fb` by 4 in an XSPICE divider whose delay `cnt
 `div2` stages.
 
 When XSPICE devices are present, ngspice lowers `trtol` from 7 to 1 for the whole circuit. At a largest step of
-1 ps this added 7 steps to the 24160 of the first `logic_loop` run. `set xtrtol=7` in the `.control` block, before
-the analysis, keeps the default where a run takes larger steps.
+1 ps this added 7 steps to the 24160 of the first whole-loop run with the logic. The settling run, whose steps reach
+20 ps, keeps the lowered value: with `set xtrtol=7` or 3 it stopped on a time step too small at a kit inverter of
+the reference at typical (doc/attempts/ci_cpu.md).
 
-`tests/cases/logic_drive.sp` runs the include on stand-in inverters (`tests/test_logic_drive.py`).
-`benches/lock/logic_check.sp` (bench `logic_loop`) runs it on the whole `pll` top on transistors for ten reference
-cycles from a warm start and prints the codes 10 ns after the start and at the end. At those instants the band
-code read from the three nets lies within 0.1 of the strap at every corner (schematic, `logic_loop` at tt, ss and
-ff). The ring's swing couples into the band nets through the band switches, and an `INVx2_ASAP7_75t_L` driver on
-them changed the reading by at most 0.04.
+`tests/cases/logic_drive.sp` runs the include on stand-in inverters (`tests/test_logic_drive.py`). Both runs
+of the lock bench include it (README, "Lock bench"): the settling run with `cnt_model.sp`, the transistor run on
+the `pll` top, whose dividers make `cnt`. The bench writes the code and status nets with the run's data and prints
+them as the logic drove them, 10 ns after the start and at the end of each run.
 
 ## Bench
 

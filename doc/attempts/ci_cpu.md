@@ -1,0 +1,61 @@
+# Attempts on the CPU of one sign-off run
+
+The architecture keeps the CPU summed over every run of one `signoff run` under 120 minutes, so that a 2-core
+machine finishes inside CI's 120-minute limit (the project plan, "Runs and CI"). The CI run of 2026-12-21 on 2960f6a
+(`.ci/run` on a clean clone, empty HOME, 8 cores) took 155 minutes of CPU. Of the lock bench's 102 minutes, the
+settling runs took 55 (648, 1049 and 1592 s at fast, typical and slow), the transistor runs 36 and the lock point
+and characterisation the rest. The block benches measured one at a time at typical with `signoff sim --corner
+tt_0p70v_25c -j 1` take 689 s together (vco 189, cp 152, pfd 119, div2 79, ldo 62, buf 34, cp_currents 33, iref 15,
+leak 5).
+
+CPU seconds measured on this machine move by 10 to 15 % with its load: the same 150 ns deck took 160 s alone and
+183 s beside five other runs. Every comparison below is of time points and Newton iterations, which do not move with
+the load, unless it says otherwise.
+
+## Settling run: integration settings (150 ns of the typical settling run, schematic)
+
+The deck of the CI run at typical (band 4, code 3), cut to 150 ns, which holds the acquisition from the tap:
+
+| Setting | Time points | Rejected | Iterations | Result |
+|---|---|---|---|---|
+| trap, steps up to 10 ps (as in CI) | 30850 | 4973 | 86989 | reference |
+| gear, steps up to 10 ps | 37898 | 7242 | | 23 % more points: not taken |
+| gear, steps up to 20 ps | 32100 | 7282 | | not taken |
+| trap, `trtol=20` | 30850 | 4973 | 86989 | no effect: with XSPICE devices in the deck ngspice sets its own `xtrtol` of 1 |
+| trap, steps up to 20 ps | 24807 | 4997 | 75095 | taken |
+| trap, steps up to 20 ps, `itl4` 30 or 100 | 24807 | 4997 | 75095 | no effect |
+| trap, steps up to 20 ps, `set xtrtol=7` | | | | stopped at 4.62 ns, time step too small at the reference's kit inverter |
+| trap, steps up to 20 ps, `set xtrtol=3` | 12846 | 2401 | 82164 | stopped at 103 ns, time step too small at the same node |
+
+Steps of up to 20 ps were tried once before and not taken, because at the fast corner the run acquired with a
+different sequence of cycle slips and ended 1.6 ps from the 10 ps run. At typical, over the whole 331-cycle run of
+the CI deck, every cycle's error lay within 0.1 ps of the 10 ps run. The difference at the fast corner lies in the
+slips of the acquisition, which both step limits resolve but in a different order, and the 10 ps run had not
+settled at its end either (its error was still moving by 1.1 ps across the last 16 cycles). Steps of up to 40 ps
+were not taken: the holds that hand the frequency to the oscillator track with a 5 ps time constant, and trap with
+a step of 8 time constants returns their error with the opposite sign at 60 % of its size each step.
+
+## Settling run: ended once settled
+
+The run had a fixed length: 1.3 times the cycles that the loop model needs to come within 2 ps of its static
+error, plus 8, plus the 16 judged cycles. It is now driven through ngspice's pipe mode, paused every 8 cycles
+from where the model is within 5 ps of settled, and ended at the first pause where the mean error of its last 16
+cycles lies within 1 ps of the 16 before; the fixed length remains the most that it runs. Run at typical on the
+inputs of the CI run (band 4, code 3, same fit and start), with steps of up to 20 ps: it ended at 262 of the 331
+cycles after 688 s of CPU, with a settled error of 4.14 ps and a drift of -0.37 ps over its last 16 cycles. The
+run to 331 cycles had settled at 2.62 ps, so ending at 262 cycles leaves the settled error 1.5 ps from where it
+would still go. At the fast corner (band 7, code 2) the loop slips cycles until about cycle 72 and then settles with about 20
+cycles a time constant. With the most cycles at 1.3 times the model's, it ran all 188 cycles, 588 s of CPU, and
+ended with a settled error of -0.62 ps, a drift of 2.0 ps over its last 16 cycles, and a change of 6.7 ps between
+the means of its last two windows of 16: it passed the lock criterion but had not settled. The most cycles are now
+1.6 times the model's, so that the fast corner can run until it is flat.
+
+## Transistor run: fewer and shorter start runs
+
+Of the three short runs that align the start, the third moved the reference by 0.003 ps at typical and 0.017 ps at
+slow in the CI run, and each ran to 7.5 ns although the aligned edge lay near 3 ns. The runs are now driven through
+the pipe as well: each pauses 0.3 ns past the aligned edge and already carries the judged run's reference, so the
+first after the first correction that lands within 1 ps of the settled error is resumed as the judged run. Run at
+typical on the settling and lock-point results of a whole lock bench run (band 4, code 3, schematic): two start
+runs, the second at 0.20 ps and continued; 516 s of CPU for the transistor run against 732 s in the CI run, with a
+hold of 21.5 ps, a spur of -70.6 dBc and a model agreement of 11.0 %.
