@@ -51,17 +51,19 @@ are listed in `signoff/pending`.
 | current of the pump's bias branch | 10.1 uA | 8.29 uA | 12.9 uA | 8 to 13 uA (own row) | iref, schematic |
 | band / pump code chosen by the logic's cold start in the model | 4 / 3 | 2 / 5 | 7 / 2 | | lock, model |
 | locked (settling run and transistor run of the lock bench) | 1 | 1 | 1 | 1 | lock, schematic |
-| settled static phase error / drift, settling run | 2.62 / -0.07 ps | -0.29 / -0.04 ps | 1.12 / 1.12 ps | within 25 ps / 5 ps | lock, settling run (phase-domain ring) |
-| largest offset from the settled error, ten judged cycles with a 20 ps reference step | 22.8 ps | 18.5 ps | 20.0 ps | within 25 ps | lock, transistor run |
-| model and transistor loop after the 20 ps step, largest difference as a share of the step | 15.4 % | 24.1 % | 3.57 % | at most 20 % | lock, transistor run and model |
-| reference spur, last eight cycles | -69.1 dBc | -76.1 dBc | -62.4 dBc | at most -32 dBc | lock, transistor run |
+| band / pump code, `lock` / `lol` as the co-simulated logic drove them at the end of the transistor run; codes held in both runs | 4 / 3, 0 / 0 | 2 / 5, 0 / 0 | 7 / 2, 0 / 0 | codes held, `lol` low | lock, schematic with `pll_ctrl` in d_cosim |
+| settled static phase error / drift, settling run | 4.12 / -0.34 ps | 2.57 / -0.43 ps | 3.13 / 0.28 ps | within 25 ps / 5 ps | lock, settling run (phase-domain ring) |
+| reference cycles until the settling run was flat (mean of the last 16 within 1 ps of the 16 before) | 262 | 391 | 225 | | lock, settling run (phase-domain ring) |
+| largest offset from the settled error, ten judged cycles with a 20 ps reference step | 21.5 ps | 18.0 ps | 22.1 ps | within 25 ps | lock, transistor run |
+| model and transistor loop after the 20 ps step, largest difference as a share of the step | 10.9 % | 15.3 % | 9.87 % | at most 20 % | lock, transistor run and model |
+| reference spur, last eight cycles | -70.7 dBc | -77.6 dBc | -62.4 dBc | at most -32 dBc | lock, transistor run |
 | supply power of every transistor block | 1.59 mW | 1.28 mW | 1.92 mW | at most 12 mW at typical | lock, transistor run |
 
-Every figure of the table comes from the CI run of 2026-12-21 (`.ci/run` on a clean clone of the commit that added
-the buffer hold of the lock bench). Lock is met at every corner. The model agreement is met at typical and fast and
-missed at the slow corner (`signoff/pending`): there the pump delivers 0.79 to 0.85 of its DC current times the
-error in the short pulses of the judged cycles, while the model's phase detector gain is the DC current
-(doc/attempts/model_agreement.md).
+Every figure of the table comes from the CI run of 2026-12-21 on 4556f4b, which put the control logic into the
+lock bench's runs (`.ci/run` on a clean clone, empty HOME, 8 cores). Lock is met at every corner, with `pll_ctrl`
+co-simulated in both runs and holding its codes. The model agreement is met at every corner; at the slow corner it
+moved from 24.1 to 15.3 % with the start state alone, and the pump there still delivers 0.79 to 0.85 of its DC
+current in the short pulses of the judged cycles (doc/attempts/model_agreement.md).
 
 The pump's bias branch adds a current that falls with temperature to the reference's PTAT current, so that pump
 current times R1 stays within -5 and +11 % of typical over every corner and temperature end (iref and model
@@ -69,7 +71,7 @@ benches, schematic). The gain calibration then holds the loop bandwidth inside 8
 
 `doc/tuning_curves.png` shows the bands over the control window at 25, -40 and 125 C (vco bench, typical,
 schematic). `doc/lock_transient.png` shows `vctrl` and the phase error of the settling run of the lock bench at
-typical. Both come from `make plots`.
+typical, drawn by its generator from the CI run named above. Both come from `make plots`.
 
 ## Regulator
 
@@ -104,10 +106,11 @@ of its running current and the replica no longer matches it. Each row takes the 
 | `make lock-full` | the whole loop on transistors at typical until settled (over an hour), writing `doc/runs/` and `doc/lock_full_transient.png` |
 
 `.ci/run` installs the Python packages of `requirements.txt`, and Verilator and Icarus Verilog where they are
-missing, and calls `make test`. The CI run of 2026-12-21 (`.ci/run` on a clean clone, empty HOME, 8 cores) took 50
-minutes and 153 minutes of CPU, 100 of them in the lock bench (1926, 2480 and 1614 s at typical, slow and fast,
-most in the settling runs). That is above the 120 minutes of CPU that a 2-core machine allows (`ci-cpu` in
-`signoff/pending`).
+missing, and calls `make test`. The CI run of 2026-12-21 on 4556f4b (`.ci/run` on a clean
+clone, empty HOME, 8 cores) took 36.5 minutes and 126.6 minutes of CPU (user and
+system, the whole `.ci/run`), 76 of them in the lock bench (1421, 1756 and 1377 s at typical, slow and fast). That
+is still above the 120 minutes of CPU that a 2-core machine allows (`ci-cpu` in `signoff/pending`,
+doc/attempts/ci_cpu.md).
 
 ## Sign-off
 

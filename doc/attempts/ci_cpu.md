@@ -59,3 +59,20 @@ first after the first correction that lands within 1 ps of the settled error is 
 typical on the settling and lock-point results of a whole lock bench run (band 4, code 3, schematic): two start
 runs, the second at 0.20 ps and continued; 516 s of CPU for the transistor run against 732 s in the CI run, with a
 hold of 21.5 ps, a spur of -70.6 dBc and a model agreement of 11.0 %.
+
+## Whole CI run after these changes
+
+`.ci/run` on a clean clone of 4556f4b with an empty HOME, 8 cores, 2026-12-21: SIGNOFF OPEN, exit 0, in 36.5
+minutes and 126.6 minutes of CPU (user 125.8, system 0.8; the whole `.ci/run`, building and script tests
+included), against 155 minutes on 2960f6a. The lock bench took 1421, 1756 and 1377 s at typical, slow and fast:
+
+| Corner | Characterisation | Settling run (cycles) | Lock point | Transistor run | Total |
+|---|---|---|---|---|---|
+| typical | 116 s | 742 s (262) | 117 s | 446 s | 1421 s |
+| slow | 113 s | 1082 s (391) | 115 s | 446 s | 1756 s |
+| fast | 115 s | 702 s (225) | 116 s | 444 s | 1377 s |
+
+Still 6.6 minutes over. What is left to try: the ring characterisation runs nine times in one sign-off run (the
+model and lock benches at each corner, and the model bench again at each corner for the circuit fault), about 80 s
+each, with a start-up of 2 ns for every band that one run through the bands would share; and the block benches,
+which take about 35 minutes over the three corners.
