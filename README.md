@@ -129,9 +129,9 @@ corner, and every figure that it prints carries the name of its run:
 | Prefix | Run | Circuit |
 |---|---|---|
 | `characterise_`, `model_` | block characterisation and the control logic's cold start | as the model bench |
-| `settle_` | settling run | phase detector, pump, filter, regulator and current reference on transistors, ring, buffer and dividers in the phase domain |
+| `settle_` | settling run | phase detector, pump, filter, regulator and current reference on transistors, ring, buffer and dividers in the phase domain, `pll_ctrl` in `d_cosim` |
 | `lockpoint_` | lock point | current reference, regulator, ring, buffer and dividers on transistors at a fixed `vctrl`, the phase detector as load |
-| `cycles_` | transistor run | the whole loop on transistors, started in lock |
+| `cycles_`, `logic_` | transistor run | the whole loop on transistors, started in lock, `pll_ctrl` in `d_cosim` |
 | `step_`, `agree_pct` | model agreement | the transistor run's cycles after a reference phase step, against the loop model |
 
 The band and pump codes come from a cold start of the control logic in its closed-loop model, `build/rtl/pll_model`,
