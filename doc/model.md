@@ -95,9 +95,10 @@ In the model's response to the 20 ps step from lock at typical (parameter file o
 code 3), a model whose pump current is scaled by 0.8 or 1.25 differs from the unscaled one by 11 % of the step, by
 0.5 or 2 by 30 and 35 %, and a loop that does not correct at all by 73 %.
 
-What the model does not hold shows in the runs of the lock bench of 2026-12-21 (schematic, one corner a run): 15.4 %
-at typical, 24.1 % at the slow corner and 3.57 % at the fast corner. The model's phase detector gain is the pump's DC
-current at the code. At the slow corner and 125 C each judged cycle of the transistor run moves only 0.79 to 0.85 of
-that current times the error, because the pump's switches take about 23 ps to turn on against pulses of 40 to 60
-ps; a gain of phase detector and pump characterised with pulses of the judged width would close it
+In the CI run of 2026-12-21 on 4556f4b (lock bench, schematic) the model and the transistor loop differ by at most
+10.9 % of the step at typical, 15.3 % at the slow corner and 9.87 % at the fast corner. Earlier runs with another
+start state read 15.4, 24.1 and 3.57 %. What the model does not hold: its phase detector gain is the pump's DC
+current at the code, while at the slow corner and 125 C each judged cycle of the transistor run moves only 0.79 to
+0.85 of that current times the error, because the pump's switches take about 23 ps to turn on against pulses of 40
+to 60 ps; a gain of phase detector and pump characterised with pulses of the judged width would close it
 (doc/attempts/model_agreement.md).
