@@ -74,5 +74,8 @@ included), against 155 minutes on 2960f6a. The lock bench took 1421, 1756 and 13
 
 Still 6.6 minutes over. What is left to try: the ring characterisation runs nine times in one sign-off run (the
 model and lock benches at each corner, and the model bench again at each corner for the circuit fault), about 80 s
-each, with a start-up of 2 ns for every band that one run through the bands would share; and the block benches,
-which take about 35 minutes over the three corners.
+each, with a start-up of 2 ns for every band that one run through the bands would share; the closed-loop model
+runs of the model bench: one run of the model bench at typical (`signoff sim --corner tt_0p70v_25c -j 1`, alone on
+the machine) took 140.5 s of CPU, of which 107.2 s in ngspice; each calibration of a band in `build/rtl/pll_model`
+takes about 0.84 s and each cold start about 2.0 s, and the bench runs six times in one sign-off run (three corners,
+and again for the circuit fault); and the block benches, which take about 35 minutes over the three corners.
