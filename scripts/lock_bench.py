@@ -204,9 +204,21 @@ class PipeRun:
         self.marks = 0
         self.cpu = None
         self.before = resource.getrusage(resource.RUSAGE_CHILDREN)
+        self.started = False
         self.process = subprocess.Popen(["ngspice", "-p", wrapper.name], cwd=folder, stdin=subprocess.PIPE,
                                         stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
                                         errors="replace", bufsize=1)
+        self.command("set wr_singlescale")
+        self.command("set wr_vecnames")
+
+    def pause_at(self, time):
+        """Run, or resume the run, until the first time point after `time`."""
+        self.command("delete all")
+        self.command(f"stop when time > {time:.12g}")
+        answer = self.command("resume" if self.started else "run")
+        self.started = True
+        if "condition met" not in answer:
+            raise SimulationError(f"the run did not pause at {time * 1e9:.3f} ns (see {self.log})")
 
     def command(self, text):
         self.marks += 1
@@ -246,6 +258,14 @@ class PipeRun:
         after = resource.getrusage(resource.RUSAGE_CHILDREN)
         self.cpu = (after.ru_utime - self.before.ru_utime) + (after.ru_stime - self.before.ru_stime)
         return self.cpu
+
+    def finish(self):
+        """close(), then fail on a problem in the log other than the pauses; returns the CPU seconds."""
+        cpu = self.close()
+        problems = log_problems(self.log.read_text(errors="replace"), paused=True)
+        if problems:
+            raise SimulationError(f"{self.log.stem}: {problems[0]} (see {self.log})")
+        return cpu
 
 
 def ring_model(params, band, vfit):
@@ -358,14 +378,8 @@ def settle(folder, vdd, band, trim, frequency, conductance, vfit, tap, error0, f
     run = PipeRun(folder, "settle", write_wrapper(folder, "settle", "settle.sp", parameters, extra))
     change = None
     try:
-        run.command("set wr_singlescale")
-        run.command("set wr_vecnames")
         for number, pause in enumerate(pauses):
-            run.command("delete all")
-            run.command(f"stop when time > {pause:.12g}")
-            answer = run.command("resume" if number else "run")
-            if "condition met" not in answer:
-                raise SimulationError(f"settle: the run did not pause at {pause * 1e9:.3f} ns (see {run.log})")
+            run.pause_at(pause)
             run.command("wrdata settle.dat v(ref) v(fb)")
             table = clock.read_table(folder / "settle.dat", SETTLE_COLUMNS[:3])
             if table["time"][-1] < pause:
@@ -376,11 +390,9 @@ def settle(folder, vdd, band, trim, frequency, conductance, vfit, tap, error0, f
                 break
         run.command(f"wrdata settle.dat {' '.join(SETTLE_COLUMNS[1:] + LOGIC_COLUMNS)}")
     finally:
-        cpu = run.close()
+        run.close()
+    cpu = run.finish()
     table = clock.read_table(folder / "settle.dat", SETTLE_COLUMNS + LOGIC_COLUMNS)
-    problems = log_problems(run.log.read_text(errors="replace"), paused=True)
-    if problems:
-        raise SimulationError(f"settle: {problems[0]} (see {run.log})")
     figures, problems, (start, stop_window) = lock_figures.window_figures(
         table["time"], table["v(ref)"], table["v(fb)"], table["v(fb)"], vdd, 1, WINDOW_CYCLES
     )
@@ -509,21 +521,12 @@ class TransistorRun:
         self.name = name
         self.end = end
         self.data = folder / f"{name}.dat"
-        self.started = False
         self.run = PipeRun(folder, name, write_wrapper(folder, name, "cycles.sp", parameters, extra))
-        self.cpu = None
-        self.run.command("set wr_singlescale")
-        self.run.command("set wr_vecnames")
 
     def advance(self, time):
         if time > self.end * (1 + 1e-9):
             raise SimulationError(f"{self.name}: {time * 1e9:.3f} ns lies past the run's end at {self.end * 1e9:.3f} ns")
-        self.run.command("delete all")
-        self.run.command(f"stop when time > {time:.12g}")
-        answer = self.run.command("resume" if self.started else "run")
-        self.started = True
-        if "condition met" not in answer:
-            raise SimulationError(f"{self.name}: the run did not pause at {time * 1e9:.3f} ns (see {self.run.log})")
+        self.run.pause_at(time)
         self.run.command(f"wrdata {self.data.name} {' '.join(CYCLE_COLUMNS[1:] + LOGIC_COLUMNS)}")
         table = clock.read_table(self.data, CYCLE_COLUMNS + LOGIC_COLUMNS)
         if table["time"][-1] < time:
@@ -533,12 +536,7 @@ class TransistorRun:
 
     def close(self):
         """End ngspice, fail on a problem in its log, and return its CPU seconds."""
-        if self.cpu is None:
-            self.cpu = self.run.close()
-            problems = log_problems(self.run.log.read_text(errors="replace"), paused=True)
-            if problems:
-                raise SimulationError(f"{self.name}: {problems[0]} (see {self.run.log})")
-        return self.cpu
+        return self.run.finish()
 
 
 def judged_edges(aligned):
