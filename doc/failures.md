@@ -259,6 +259,16 @@ A settling run that ended exactly half a reference period after a reference edge
 at its final time, because the reference's falling edge began there. The runs now end a quarter period after the
 last reference edge.
 
+### Settling run at the fast corner judged before it had settled
+
+The settling run had a fixed length, 1.3 times the cycles that the loop model needs to settle within 2 ps plus 24.
+At the fast corner the transistor loop slips cycles until about cycle 72, far longer than the model, and at the end
+of its 188 cycles its mean error still moved by 6.7 ps between the last two windows of 16 cycles (settling deck on
+the inputs of the CI run on 2960f6a, schematic); it passed the lock criterion's 5 ps drift only because that is
+judged over halves of 8 cycles. The run now ends when the mean error of its last 16 cycles lies within 1 ps of the
+16 before, with 1.6 times the model's cycles as the most; the fast corner was flat after 225 cycles in the CI run on
+4556f4b.
+
 ### Ring fit at 0.34 V in the fast corner's top band
 
 At the fast corner (-40 C) every band runs above 3.35 GHz at 0.40 V, so band 7 is chosen. At 0.34 V that band's

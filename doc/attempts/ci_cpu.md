@@ -41,14 +41,16 @@ The run had a fixed length: 1.3 times the cycles that the loop model needs to co
 error, plus 8, plus the 16 judged cycles. It is now driven through ngspice's pipe mode, paused every 8 cycles
 from where the model is within 5 ps of settled, and ended at the first pause where the mean error of its last 16
 cycles lies within 1 ps of the 16 before; the fixed length remains the most that it runs. Run at typical on the
-inputs of the CI run (band 4, code 3, same fit and start), with steps of up to 20 ps: it ended at 262 of the 331
+inputs of the CI run on 2960f6a (band 4, code 3, same fit and start; the settling deck run by itself without the
+logic, schematic), with steps of up to 20 ps: it ended at 262 of the 331
 cycles after 688 s of CPU, with a settled error of 4.14 ps and a drift of -0.37 ps over its last 16 cycles. The
 run to 331 cycles had settled at 2.62 ps, so ending at 262 cycles leaves the settled error 1.5 ps from where it
-would still go. At the fast corner (band 7, code 2) the loop slips cycles until about cycle 72 and then settles with about 20
+would still go. At the fast corner (band 7, code 2, the same way) the loop slips cycles until about cycle 72 and then settles with about 20
 cycles a time constant. With the most cycles at 1.3 times the model's, it ran all 188 cycles, 588 s of CPU, and
 ended with a settled error of -0.62 ps, a drift of 2.0 ps over its last 16 cycles, and a change of 6.7 ps between
 the means of its last two windows of 16: it passed the lock criterion but had not settled. The most cycles are now
-1.6 times the model's, so that the fast corner can run until it is flat.
+1.6 times the model's, so that the fast corner can run until it is flat; with the logic in the deck it was flat
+after 225 cycles in the CI run on 4556f4b.
 
 ## Transistor run: fewer and shorter start runs
 
