@@ -106,10 +106,11 @@ of its running current and the replica no longer matches it. Each row takes the 
 | `make lock-full` | the whole loop on transistors at typical until settled (over an hour), writing `doc/runs/` and `doc/lock_full_transient.png` |
 
 `.ci/run` installs the Python packages of `requirements.txt`, and Verilator and Icarus Verilog where they are
-missing, and calls `make test`. The CI run of 2026-12-21 on 4556f4b (`.ci/run` on a clean
-clone, empty HOME, 8 cores) took 36.5 minutes and 126.6 minutes of CPU (user and
-system, the whole `.ci/run`), 76 of them in the lock bench (1421, 1756 and 1377 s at typical, slow and fast). That
-is still above the 120 minutes of CPU that a 2-core machine allows (`ci-cpu` in `signoff/pending`,
+missing, and calls `make test`. The CI run of 2026-12-21 on d56ff21 (`.ci/run` on a clean clone, empty HOME, 8 cores) took
+33.1 minutes and 118.3 minutes of CPU (user and system, the whole `.ci/run`), 69 of them in the lock bench (1278,
+1607 and 1282 s at typical, slow and fast). Two runs of the same work that day, on 4556f4b and be05435, took 126.6
+and 126.2 minutes with every figure the same, so the CPU time of this machine moves by about 7 % from run to run
+and the 120 minutes that a 2-core machine allows are not met with margin (`ci-cpu` in `signoff/pending`,
 doc/attempts/ci_cpu.md).
 
 ## Sign-off

@@ -81,3 +81,11 @@ runs of the model bench: one run of the model bench at typical (`signoff sim --c
 the machine) took 140.5 s of CPU, of which 107.2 s in ngspice; each calibration of a band in `build/rtl/pll_model`
 takes about 0.84 s and each cold start about 2.0 s, and the bench runs six times in one sign-off run (three corners,
 and again for the circuit fault); and the block benches, which take about 35 minutes over the three corners.
+
+## The same work run again
+
+`.ci/run` on clean clones of be05435 and d56ff21 (documents, and a refactor of the bench's pipe driver that left
+every figure the same to the printed digit) took 126.2 and 118.3 minutes of CPU, 37.0 and 33.1 minutes, with the
+same items passed and the same lock figures. In the run on d56ff21 the lock bench took 1278, 1607 and 1282 s and the
+model bench 100 to 103 s of ngspice CPU a corner, against 1421, 1756, 1377 s and 111 to 115 s on 4556f4b: the same
+work ran about 8 % faster on this machine. One run under 120 minutes is not a margin, so `ci-cpu` stays open.
