@@ -21,6 +21,9 @@ ccnt cnt 0 1f
 * the buffer's input held at its settled mean through the start, as in the lock-point runs
 bbufstart xpll.xbuf.a 0 i = {1/20k}*(v(xpll.xbuf.a)-bufstart)*max(0, min(1, (bufhold-time)/0.5n))
 .options klu
-.tran 1p {tstop} 0 1p uic
+* steps of up to 1.5 ps take a third fewer iterations than 1 ps and move the lock point's frequency by
+* 20 ppm at the fast corner. at 2 ps most runs of the fast corner stopped with a time step too small on an
+* edge of the first divider
+.tran 1p {tstop} 0 1.5p uic
 * no control section: the lock bench drives this deck through ngspice's pipe mode, pausing it past the aligned edge
 * to judge its start, and then either ends it or runs it on as the judged run

@@ -44,7 +44,10 @@ ccnt cnt 0 1f
 .ic v(vreg)={vlock} v(ring_out)=0 v(xbuf.a)={bufstart}
 bbufstart xbuf.a 0 i = {1/20k}*(v(xbuf.a)-bufstart)*max(0, min(1, (bufhold-time)/0.5n))
 .options klu
-.tran 1p {tstop} 0 1p uic
+* steps of up to 1.5 ps take a third fewer iterations than 1 ps and move the lock point's frequency by
+* 20 ppm at the fast corner. at 2 ps most runs of the fast corner stopped with a time step too small on an
+* edge of the first divider
+.tran 1p {tstop} 0 1.5p uic
 .control
 run
 set wr_singlescale

@@ -32,7 +32,9 @@ cclkn clkn 0 10f
 * with the coupling capacitor charged to the ring's mean, about half its supply
 .ic v(ring_out)=0 v(xring.n2)={v0} v(xring.n3)=0 v(xbuf.a)={vdd/2-v0/2}
 .options klu
-.tran 1p {tstop} 0 2p uic
+* steps of up to 4 ps move every point by under 0.4 % from 2 ps, and those in 3.0 to 4.0 GHz by under 0.1 %, at
+* typical. 8 ps stopped with a time step too small
+.tran 1p {tstop} 0 4p uic
 .control
 set wr_singlescale
 set wr_vecnames

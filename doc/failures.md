@@ -37,6 +37,13 @@ inputs, with the kit inverters or resistors as drivers, and with a static NAND p
 A lone inverter did not show it. The settling run and the pump bench are limited to 2 ps steps, and the runs with
 the ring to 1 ps.
 
+The transistor runs of the lock bench later moved to 1.5 ps. At 2 ps, six of eight lock-point runs of the fast
+corner (control voltage moved in steps of 0.37 mV) stopped with "timestep too small" on an edge of the first
+divider, after the steps had stayed at 2 ps through the edge without a rejected point. Tighter `reltol`, `trtol`
+of 1 or 2, a shunt capacitance on every node, gear and the sparse solver in place of KLU each still stopped in one
+run or more. At 1.5 ps the same sixteen lock-point runs and five whole transistor runs at the three corners all
+finished. The ring's characterisation, which has no divider, runs at 4 ps; it stopped at 8 ps.
+
 ## Ring current too small for the jitter budget
 
 The first ring drew 0.67 mA at 0.40 V. Its current did not change with band, which looked like crowbar current,

@@ -89,3 +89,46 @@ every figure the same to the printed digit) took 126.2 and 118.3 minutes of CPU,
 same items passed and the same lock figures. In the run on d56ff21 the lock bench took 1278, 1607 and 1282 s and the
 model bench 100 to 103 s of ngspice CPU a corner, against 1421, 1756, 1377 s and 111 to 115 s on 4556f4b: the same
 work ran about 8 % faster on this machine. One run under 120 minutes is not a margin, so `ci-cpu` stays open.
+
+## Longer steps where the step limit sets the time points
+
+The ring's characterisation and the lock bench's transistor runs took their maximum step at nearly every point: a
+lock-point run of 8 ns at 1 ps held 8019 points. Both were run with longer steps on the inputs of the lock bench
+runs of this change (the lock bench at each corner with `signoff sim --corner NAME -j 1`, schematic). CPU seconds
+below come from runs beside others and move with the load; the iterations do not.
+
+| Run | Maximum step | Result |
+|---|---|---|
+| ring characterisation, typical | 2 ps | reference: 75.5 s |
+| | 4 ps | 43.4 s; every point within 0.31 % of 2 ps, those in 3.0 to 4.0 GHz within 0.07 %. Taken |
+| | 6 ps | 28.4 s; not taken, too near the failure below |
+| | 8 ps | stopped with a time step too small at `ring_out` |
+| lock point, typical | 1 ps | reference: 24403 iterations |
+| | 2 ps | 13254 iterations, frequency 58 ppm from 1 ps |
+| | 3 ps | stopped with a time step too small at the bias |
+| lock point, fast, eight control voltages 0.37 mV apart | 2 ps | six of eight stopped with a time step too small on the first divider's edge |
+| | 2 ps with `reltol=1e-4`, `trtol` 1 or 2, `cshunt`, gear or the sparse solver | each stopped in one run or more |
+| | 1.5 ps | all eight finished; 17054 iterations, frequency 19 ppm from 1 ps. Taken |
+| lock point, typical and slow, four voltages each | 1.5 ps | all finished |
+| lock point and transistor run, fast at three control voltages, typical, slow | 1.5 ps | all finished: hold 22.1, 21.6 and 18.0 ps at fast, typical and slow against 22.1, 21.5 and 18.0 ps at 1 ps in the CI run on d56ff21; model agreement 5.4 to 15.8 %; 31 % fewer iterations |
+
+The model bench with the 4 ps ring gave bandwidths of 9.810 and 15.392 MHz and a margin of 64.05 degrees at typical,
+against 9.817, 15.416 and 64.05 at 2 ps. The lock bench's cold start at typical chose trim 4 in place of 3 for band 4
+at 437.5 MHz: the count difference of that calibration lies on a step of the code, and the ring's frequency moved by
+under 0.1 %.
+
+## Tried on the settling run and not taken
+
+- Steps of up to 40 and 60 ps between edges, with the feedback's frequency holds slowed to 50 ps so that trap stays
+  stable on them: 7 and 10 % fewer iterations over 250 ns at typical. Run whole at the three corners it ended after
+  the same number of cycles with settled errors 0.1 to 0.25 ps from the 20 ps runs, and CPU 1 to 11 % lower,
+  within the spread of the load. Not taken for so little.
+- `reltol=2e-3`: 16 % fewer iterations over 250 ns at typical. Not taken, because it loosens the Newton tolerance on
+  the filter's charge, which sets the static phase error that the run measures.
+- A `.save` of the written vectors alone: no change in time points or iterations.
+
+Each cycle of the settled loop at typical holds about 256 time points: about 100 at the rising edges (phase
+detector and pump), 60 at the falling edges and 95 at the 20 ps limit between them. The run's length follows from
+the loop: it starts with both filter nodes at the middle tap, which at the slow corner lies 16 mV below the lock
+point, and the charge of the 40 pF capacitor settles with the filter's zero, about 58 reference cycles a time
+constant there.
