@@ -86,7 +86,9 @@ signoff: pending
 	@for config in $(CONFIGS); do \
 		echo "== $(SIGNOFF) run $$config"; \
 		$(SIGNOFF) run $$config || exit 1; \
-	done
+	done; \
+	echo "== CPU of the sign-off runs: user and system time of this shell's children (times)"; \
+	times
 
 pending:
 	@echo "== open items (signoff/pending)"
