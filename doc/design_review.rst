@@ -193,9 +193,12 @@ repair and the run or test that now covers it.
        model is within 5 ps of settled, and ends it once the mean error of its last 16 cycles lies within 1 ps
        of the 16 before, or at the latest after the model's settling time with a margin for the cycles that the
        transistor loop slips. The transistor run keeps a start that lands within 1 ps of the settled error
-       instead of making a third short run. The block benches were trimmed to the windows that their rows need.
-     - The CPU seconds that the lock bench prints for each run, and the CPU total of a whole ``signoff run``
-       in the README.
+       instead of making a third short run. The ring's characterisation runs with steps of up to 4 ps and the
+       lock bench's transistor runs with steps of up to 1.5 ps. The block benches were trimmed to the windows
+       that their rows need.
+     - The CPU seconds that the lock bench prints for each run, and the CPU of the sign-off runs that
+       ``make test`` prints: 99.1 minutes in the CI run on 4229f9a (100.5 minutes for the whole ``.ci/run``,
+       28.1 minutes on 8 cores), as the README records.
    * - F4
      - serious
      - The lock bench chose the band in Python and held the pump code at 3.

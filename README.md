@@ -33,10 +33,10 @@ are listed in `signoff/pending`.
 | regulator bandwidth, least of 0.30 / 0.40 / 0.50 V, ring running | 193 MHz | 132 MHz | 279 MHz | at least 100 MHz | ldo, schematic |
 | regulator peaking, greatest of the three points | 0 dB | 0 dB | 0.0034 dB | under 1 dB | ldo, schematic |
 | regulator supply rejection, DC to 1 GHz, greatest of the three points | -30.8 dB | -26.4 dB | -31.5 dB | at most -12 dB | ldo, schematic |
-| loop bandwidth, least over every band, code and reference | 9.82 MHz | 12.5 MHz | 9.52 MHz | at least 8 MHz | model |
-| loop bandwidth, greatest | 15.4 MHz | 18.5 MHz | 13.6 MHz | at most 20 MHz | model |
-| phase margin, least | 64.0 deg | 59.4 deg | 61.0 deg | at least 50 deg | model |
-| cold start, band search and calibration included, longest of 375, 437.5 and 500 MHz | 5.89 us | 5.90 us | 6.26 us | at most 2 us (stretch) | model |
+| loop bandwidth, least over every band, code and reference | 9.81 MHz | 12.5 MHz | 9.51 MHz | at least 8 MHz | model |
+| loop bandwidth, greatest | 15.4 MHz | 18.5 MHz | 13.7 MHz | at most 20 MHz | model |
+| phase margin, least | 64.1 deg | 59.5 deg | 61.0 deg | at least 50 deg | model |
+| cold start, band search and calibration included, longest of 375, 437.5 and 500 MHz | 5.88 us | 5.90 us | 6.25 us | at most 2 us (stretch) | model |
 | logic bench: failed cases / cases / output bits unknown after reset | 0 / 21 / 0 | | | 0 / at least 5 / 0 | logic (model and Icarus) |
 | net leak onto the filter, pump idle, at -40 / 125 C | 0.20 / 0.13 nA | 0.15 / 0.22 nA | 0.29 / 0.13 nA | at most 5 nA (own row) | leak, schematic |
 | phase detector reset delay, at -40 / 125 C | 30.3 / 31.8 ps | 42.7 / 41.4 ps | 23.4 / 25.7 ps | at most 50 ps (own row) | pfd, schematic |
@@ -49,21 +49,23 @@ are listed in `signoff/pending`.
 | buffer duty error / swing | 0.64 % / 103 % | 0.74 % / 102 % | 0.73 % / 103 % | at most 1.5 % / at least 90 % (own rows) | buf, schematic |
 | current reference start-up | 0.36 ns | 0.57 ns | 0.24 ns | at most 2 ns (own row) | iref, schematic |
 | current of the pump's bias branch | 10.1 uA | 8.29 uA | 12.9 uA | 8 to 13 uA (own row) | iref, schematic |
-| band / pump code chosen by the logic's cold start in the model | 4 / 3 | 2 / 5 | 7 / 2 | | lock, model |
+| band / pump code chosen by the logic's cold start in the model | 4 / 4 | 2 / 5 | 7 / 2 | | lock, model |
 | locked (settling run and transistor run of the lock bench) | 1 | 1 | 1 | 1 | lock, schematic |
-| band / pump code, `lock` / `lol` as the co-simulated logic drove them at the end of the transistor run; codes held in both runs | 4 / 3, 0 / 0 | 2 / 5, 0 / 0 | 7 / 2, 0 / 0 | codes held, `lol` low | lock, schematic with `pll_ctrl` in d_cosim |
-| settled static phase error / drift, settling run | 4.12 / -0.34 ps | 2.57 / -0.43 ps | 3.13 / 0.28 ps | within 25 ps / 5 ps | lock, settling run (phase-domain ring) |
-| reference cycles until the settling run was flat (mean of the last 16 within 1 ps of the 16 before) | 262 | 391 | 225 | | lock, settling run (phase-domain ring) |
-| largest offset from the settled error, ten judged cycles with a 20 ps reference step | 21.5 ps | 18.0 ps | 22.1 ps | within 25 ps | lock, transistor run |
-| model and transistor loop after the 20 ps step, largest difference as a share of the step | 10.9 % | 15.3 % | 9.87 % | at most 20 % | lock, transistor run and model |
-| reference spur, last eight cycles | -70.7 dBc | -77.6 dBc | -62.4 dBc | at most -32 dBc | lock, transistor run |
-| supply power of every transistor block | 1.59 mW | 1.28 mW | 1.92 mW | at most 12 mW at typical | lock, transistor run |
+| band / pump code, `lock` / `lol` as the co-simulated logic drove them at the end of the transistor run; codes held in both runs | 4 / 4, 0 / 0 | 2 / 5, 0 / 0 | 7 / 2, 0 / 0 | codes held, `lol` low | lock, schematic with `pll_ctrl` in d_cosim |
+| settled static phase error / drift, settling run | 3.88 / -0.35 ps | 2.57 / -0.44 ps | 3.13 / 0.27 ps | within 25 ps / 5 ps | lock, settling run (phase-domain ring) |
+| reference cycles until the settling run was flat (mean of the last 16 within 1 ps of the 16 before) | 264 | 391 | 225 | | lock, settling run (phase-domain ring) |
+| largest offset from the settled error, ten judged cycles with a 20 ps reference step | 21.6 ps | 18.0 ps | 22.1 ps | within 25 ps | lock, transistor run |
+| model and transistor loop after the 20 ps step, largest difference as a share of the step | 11.6 % | 15.9 % | 9.80 % | at most 20 % | lock, transistor run and model |
+| reference spur, last eight cycles | -69.2 dBc | -77.4 dBc | -62.4 dBc | at most -32 dBc | lock, transistor run |
+| supply power of every transistor block | 1.60 mW | 1.28 mW | 1.92 mW | at most 12 mW at typical | lock, transistor run |
 
-Every figure of the table comes from the CI run of 2026-12-21 on 4556f4b, which put the control logic into the
-lock bench's runs (`.ci/run` on a clean clone, empty HOME, 8 cores). Lock is met at every corner, with `pll_ctrl`
-co-simulated in both runs and holding its codes. The model agreement is met at every corner; at the slow corner it
-moved from 24.1 to 15.3 % with the start state alone, and the pump there still delivers 0.79 to 0.85 of its DC
-current in the short pulses of the judged cycles (doc/attempts/model_agreement.md).
+Every figure of the table comes from the CI run of 2026-12-21 on 4229f9a (`.ci/run` on a clean clone, empty
+HOME, 8 cores). Lock is met at every corner, with `pll_ctrl` co-simulated in both runs and holding its codes. The
+model agreement is met at every corner; at the slow corner it moved from 24.1 to about 15 % with the start state
+alone, and the pump there still delivers 0.79 to 0.85 of its DC current in the short pulses of the judged cycles
+(doc/attempts/model_agreement.md). At typical the cold start chose pump code 4 for band 4 at 437.5 MHz, where the
+run before chose 3: that calibration's count difference lies on a step of the code, and a change of under 0.1 % in
+the characterised ring moved it.
 
 The pump's bias branch adds a current that falls with temperature to the reference's PTAT current, so that pump
 current times R1 stays within -5 and +11 % of typical over every corner and temperature end (iref and model
@@ -106,12 +108,11 @@ of its running current and the replica no longer matches it. Each row takes the 
 | `make lock-full` | the whole loop on transistors at typical until settled (over an hour), writing `doc/runs/` and `doc/lock_full_transient.png` |
 
 `.ci/run` installs the Python packages of `requirements.txt`, and Verilator and Icarus Verilog where they are
-missing, and calls `make test`. The CI run of 2026-12-21 on d56ff21 (`.ci/run` on a clean clone, empty HOME, 8 cores) took
-33.1 minutes and 118.3 minutes of CPU (user and system, the whole `.ci/run`), 69 of them in the lock bench (1278,
-1607 and 1282 s at typical, slow and fast). Two runs of the same work that day, on 4556f4b and be05435, took 126.6
-and 126.2 minutes with every figure the same, so the CPU time of this machine moves by about 7 % from run to run
-and the 120 minutes that a 2-core machine allows are not met with margin (`ci-cpu` in `signoff/pending`,
-doc/attempts/ci_cpu.md).
+missing, and calls `make test`, which ends by printing the CPU of its sign-off runs. The CI run of 2026-12-21 on 4229f9a
+(`.ci/run` on a clean clone, empty HOME, 8 cores) took 28.1 minutes and 100.5 minutes of CPU (user and system, the
+whole `.ci/run`), 99.1 of them in `signoff run`, against 120 minutes for a 2-core machine. The lock bench took 58
+minutes of it (1111, 1339 and 1046 s at typical, slow and fast). The CPU time of this machine moves by about 7 %
+from run to run with the same work (doc/attempts/ci_cpu.md).
 
 ## Sign-off
 

@@ -132,3 +132,20 @@ detector and pump), 60 at the falling edges and 95 at the 20 ps limit between th
 the loop: it starts with both filter nodes at the middle tap, which at the slow corner lies 16 mV below the lock
 point, and the charge of the 40 pF capacitor settles with the filter's zero, about 58 reference cycles a time
 constant there.
+
+## Whole CI run after these changes
+
+`.ci/run` on a clean clone of 4229f9a with an empty HOME, 8 cores, 2026-12-21: SIGNOFF OPEN, exit 0, the same items
+passed as before (spec 33 of 40, every failure under a pending row; faults 3 of 3), in 28.1 minutes and 100.5
+minutes of CPU for the whole `.ci/run` (user 99.8, system 0.7). `make test` printed 99.1 minutes of CPU for its
+sign-off run alone. The lock bench took 1111, 1339 and 1046 s at typical, slow and fast:
+
+| Corner | Characterisation | Settling run (cycles) | Lock point | Transistor run | Total |
+|---|---|---|---|---|---|
+| typical | 78 s | 631 s (264) | 73 s | 329 s | 1111 s |
+| slow | 59 s | 991 s (391) | 61 s | 227 s | 1339 s |
+| fast | 73 s | 597 s (225) | 58 s | 318 s | 1046 s |
+
+With the 7 % by which this machine's CPU time moves between runs of the same work, one sign-off run stays under
+110 minutes, so `ci-cpu` was taken out of `signoff/pending`. The duty bench and the jitter estimate that come next
+must fit into the 20 minutes left.
