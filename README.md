@@ -47,6 +47,7 @@ are listed in `signoff/pending`.
 | pump up/down mismatch over 0.30 to 0.50 V, middle code | 0.83 % | 1.74 % | 0.74 % | at most 5 % (own row) | cp_currents, schematic |
 | divider top speed | 38.8 GHz | 28.1 GHz | 39.4 GHz | at least 20 GHz (own row) | div2, schematic |
 | buffer duty error / swing | 0.64 % / 103 % | 0.74 % / 102 % | 0.73 % / 103 % | at most 1.5 % / at least 90 % (own rows) | buf, schematic |
+| duty cycle of clkp and clkn, least / greatest over 25 mismatch samples | 49.32 / 51.16 % | 49.01 / 51.57 % | 49.40 / 51.05 % | 47 to 53 % | duty, schematic with threshold offsets |
 | current reference start-up | 0.36 ns | 0.57 ns | 0.24 ns | at most 2 ns (own row) | iref, schematic |
 | current of the pump's bias branch | 10.1 uA | 8.29 uA | 12.9 uA | 8 to 13 uA (own row) | iref, schematic |
 | band / pump code chosen by the logic's cold start in the model | 4 / 4 | 2 / 5 | 7 / 2 | | lock, model |
@@ -212,6 +213,24 @@ latches and the TSPC dividers in one deck. The settling run and the transistor r
 pipe mode (`-p`), the lock point and the characterisation in batch mode. The CPU seconds of every run are printed
 (`*_cpu_s`) with their sum (`cpu_s`): for a piped run, those of its ngspice process.
 
+## Duty bench
+
+The duty bench (`scripts/duty_bench.py`, decks in `benches/duty/`) drives the buffer from the ring at the band
+that lies nearest 3.5 GHz with the ring's supply at 0.40 V, the middle of the control window, with the serializer's
+10 fF clock loads and the first divider on the outputs. ASAP7 has no mismatch models, so the bench draws its own
+sample: every device of the ring, the buffer and the divider gets an instance `delvtrand`, Gaussian with 20 mV for
+one fin and falling as one over the root of its fin count, drawn by ngspice's `agauss` from a fixed seed for each
+of 25 samples. No trim is applied. `duty_min_pct` and `duty_max_pct` are the least and greatest duty of `clkp` and
+`clkn` over every sample, measured at half the supply over the whole periods from 0.6 to 2 ns.
+
+The slicer's self-bias (300 kOhm, 20 fF) takes several ns to settle, so a run without mismatch goes to 20 ns and
+gives the coupling capacitor's settled voltage and the settled duty (`settled_*_pct`). Each sample starts from that
+voltage and runs 2 ns. Its offsets move the self-bias, so its duty is moved to where the bias would settle: by the
+mean current that the bias resistor still carries, over the bias loop's gain, times each output's duty slope, both
+measured on two nominal runs whose starts differ by 5 mV (`bias_gain`, `slope_*_pct_per_mv`). The nominal short run
+corrected the same way (`start_*_pct`) lies within 0.06 % of the settled duty at every corner, and two samples run
+to 20 ns at typical agreed with their corrected short runs within 0.02 % (doc/failures.md).
+
 ## Layout of the repository
 
 | Path | Contents |
@@ -219,8 +238,8 @@ pipe mode (`-p`), the lock point and the characterisation in batch mode. The CPU
 | `circuits/` | one subcircuit a block, and the analog top `pll.sp` |
 | `rtl/` | the control logic `pll_ctrl` and its co-simulation wrapper (described in `doc/logic.md`) |
 | `model/` | real-number models of the blocks around `pll_ctrl`, and the loop's equations `loop.py` (described in `doc/model.md`) |
-| `benches/` | the ngspice benches, with the runs of the lock bench in `benches/lock/` and of the model bench in `benches/model/` |
-| `scripts/` | the lock, model and logic benches, the measurement library, the sweeps and the plot generators |
+| `benches/` | the ngspice benches, with the runs of the lock, model and duty benches in `benches/lock/`, `benches/model/` and `benches/duty/` |
+| `scripts/` | the lock, model, duty and logic benches, the measurement library, the sweeps and the plot generators |
 | `signoff/` | the sign-off configuration, the specification's locked limits and the pending list |
 | `tests/` | tests of the scripts on synthetic waveforms, test inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `doc/` | design review, design failures, logic and model descriptions, crossings, plots and recorded long runs |

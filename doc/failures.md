@@ -650,3 +650,17 @@ With the buffer held, the lock bench read a model agreement of 15.4 % at typical
 0.79 to 0.85 of the charge of the pump's DC current over the width of the error, so the transistor loop pulls back
 more slowly than the model; the buffer's drift had offset that before. Not mended: the model's phase detector gain
 is still the DC current (doc/attempts/model_agreement.md).
+
+## Duty bench
+
+### Slicer started from its operating point with the offsets
+
+The first duty bench started each mismatch sample's coupling capacitor from the slicer's DC self-bias point, found
+by an operating point of the buffer with the sample's offsets, plus the shift that the ring's swing gives without
+mismatch. At typical the 2 ns runs then read sample 14 at 48.40 and 52.05 % against 49.31 and 51.14 % from the
+same sample run to 20 ns (duty bench, schematic): the operating point moved the bias 7.6 mV down where the running
+slicer settles 3.4 mV up, because with the ring's full swing on it the bias follows the mean of the first stage's
+output, not its trip point. The operating point also failed for one sample until the cross-coupled pairs were
+given a node set. Every sample now starts from the coupling voltage of the settled run without mismatch, and its
+duty is moved to where the bias would settle, with the bias loop's gain and each output's slope measured on two
+nominal runs 5 mV apart. Sample 14 and sample 4 then agree with their 20 ns runs within 0.02 %.
