@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TYPICAL := tt_0p70v_25c
 
-.PHONY: all lock lock-full plots rtl logic model-params drift crossings test pytest signoff pending clean
+.PHONY: all lock lock-full plots rtl logic model-params drift margins crossings test pytest signoff pending clean
 
 all: lock
 
@@ -72,6 +72,11 @@ model-params: rtl
 # codes from a cold start at one temperature end, the loop judged at the other; writes doc/drift.md
 drift: rtl
 	$(PYTHON) scripts/drift.py
+
+# every bench with doubled wire loads, against the figures of the last sign-off run (make test); writes
+# doc/margins.rst
+margins: rtl
+	$(PYTHON) scripts/margins.py --signoff $(SIGNOFF)
 
 # shortest bench of each block at the corner crossings, two simulations at a time; writes doc/crossings.rst
 crossings:

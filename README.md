@@ -104,6 +104,7 @@ of its running current and the replica no longer matches it. Each row takes the 
 | `make test` | the check that CI runs: builds the logic, runs the script tests, then `signoff run` whole on each configuration in `signoff/` |
 | `make model-params` | runs the model bench at the three corners and writes the parameter files `tests/cases/model_params_*.txt` that the logic bench reads |
 | `make drift` | codes found at one temperature end of each process corner, the loop judged at the other, written to `doc/drift.md` |
+| `make margins` | every bench with the wire loads doubled (`signoff sim --at wscale=2`), against the figures of the last `make test`, written to `doc/margins.rst` |
 | `make crossings` | each block's shortest bench at the corner crossings, written to `doc/crossings.rst` |
 | `make plots` | the tuning curves and the settling run's transient under `doc/` |
 | `make lock-full` | the whole loop on transistors at typical until settled (over an hour), writing `doc/runs/` and `doc/lock_full_transient.png` |
