@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TYPICAL := tt_0p70v_25c
 
-.PHONY: all lock lock-full plots rtl logic model-params drift margins crossings test pytest signoff pending clean
+.PHONY: all lock lock-full plots rtl logic model-params drift margins ksweep crossings test pytest signoff pending clean
 
 all: lock
 
@@ -77,6 +77,10 @@ drift: rtl
 # doc/margins.rst
 margins: rtl
 	$(PYTHON) scripts/margins.py --signoff $(SIGNOFF)
+
+# regulator rows and poles over the gain split k at every corner; writes doc/k_sweep.rst and doc/k_sweep.png
+ksweep:
+	$(PYTHON) scripts/ksweep.py --signoff $(SIGNOFF)
 
 # shortest bench of each block at the corner crossings, two simulations at a time; writes doc/crossings.rst
 crossings:

@@ -189,7 +189,7 @@ repair and the run or test that now covers it.
      - CI took 160 minutes of CPU on 8 cores, most of it in settling runs held to a fixed 2 ps step by a smooth
        behavioural feedback edge, which leaves no room on a 2-core machine.
      - The settling run's feedback edge is an XSPICE oscillator event that the time step lands on, with steps
-       of up to 20 ps. The bench pauses the run through ngspice's pipe mode every 8 cycles from where the loop
+       of up to 60 ps. The bench pauses the run through ngspice's pipe mode every 8 cycles from where the loop
        model is within 5 ps of settled, and ends it once the mean error of its last 16 cycles lies within 1 ps
        of the 16 before, or at the latest after the model's settling time with a margin for the cycles that the
        transistor loop slips. The transistor run keeps a start that lands within 1 ps of the settled error

@@ -55,13 +55,15 @@ def check_log(name, text, returncode):
         raise CharacterisationError(f"{name}: ngspice exit code {returncode}")
 
 
-def simulate(folder, name, deck, parameters=None, outputs=()):
-    """Run one deck of the model bench with the corner's header and cells; return its log and CPU seconds."""
+def simulate(folder, name, deck, parameters=None, outputs=(), decks=DECKS, header=None, netlist=None,
+             bench="model bench"):
+    """Run one deck of a bench with the corner's header and cells (those of the run unless given); return its log
+    and CPU seconds."""
     wrapper = folder / f"{name}.sp"
-    lines = [f"* {name} of the model bench",
-             f".include {os.environ['SIGNOFF_HEADER']}",
-             f".include {os.environ['SIGNOFF_NETLIST']}",
-             f".include {DECKS / deck}"]
+    lines = [f"* {name} of the {bench}",
+             f".include {header or os.environ['SIGNOFF_HEADER']}",
+             f".include {netlist or os.environ['SIGNOFF_NETLIST']}",
+             f".include {decks / deck}"]
     lines += [f".param {key}={value:.12g}" for key, value in (parameters or {}).items()]
     wrapper.write_text("\n".join(lines + [".end", ""]))
     for output in outputs:

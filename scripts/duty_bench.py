@@ -1,14 +1,13 @@
 import math
 import os
 import re
-import resource
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import characterise  # noqa: E402
 import clock  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -23,10 +22,10 @@ RING_VOLTS = 0.40
 TARGET_HZ = 3.5e9
 SEARCH_STOP = 1.4e-9
 SEARCH_FROM = 0.4e-9
-SETTLED_STOP = 20e-9
-SETTLED_FROM = 16e-9
-SAMPLE_STOP = 2.0e-9
-SAMPLE_FROM = 0.6e-9
+SETTLED_STOP = 12e-9
+SETTLED_FROM = 9e-9
+SAMPLE_STOP = 1.7e-9
+SAMPLE_FROM = 0.5e-9
 MIN_PERIODS = 3
 BIAS_STEP = 5e-3
 PERIOD_SPREAD = 1.1
@@ -111,58 +110,41 @@ def seeded_header(text, seed):
 
 
 # runs
-def simulate(folder, name, deck, header, netlist, parameters, data=None):
-    wrapper = folder / f"{name}.sp"
-    lines = [f"* {name} of the duty bench", f".include {header}", f".include {netlist}", f".include {DECKS / deck}"]
-    lines += [f".param {key}={value:.12g}" for key, value in parameters.items()]
-    wrapper.write_text("\n".join(lines + [".end", ""]))
-    if data:
-        (folder / data).unlink(missing_ok=True)
-
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    log = folder / f"{name}.log"
-    with open(log, "w") as stream:
-        done = subprocess.run(["ngspice", "-b", wrapper.name], cwd=folder, stdout=stream, stderr=subprocess.STDOUT,
-                              stdin=subprocess.DEVNULL)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    seconds = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
-
-    text = log.read_text(errors="replace")
-    problem = re.search(r"^\s*(Error|ERROR|Fatal)\b.*|.*[Tt]imestep too small.*|.*simulation\(s\) aborted.*", text,
-                        re.MULTILINE)
-    if problem:
-        raise BenchError(f"{name}: {problem.group(0).strip()} (see {log})")
-    if done.returncode != 0:
-        raise BenchError(f"{name}: ngspice exit code {done.returncode} (see {log})")
-    table = None
-    if data:
-        try:
-            table = clock.read_table(folder / data, COLUMNS)
-        except clock.InputError as error:
-            raise BenchError(f"{name}: {error}") from None
-        (folder / data).rename(folder / f"{name}.dat")
-    return text, table, seconds
+def simulate(folder, name, deck, header, netlist, parameters, data):
+    try:
+        _, seconds = characterise.simulate(folder, name, deck, parameters, [data], DECKS, header, netlist,
+                                           "duty bench")
+        table = clock.read_table(folder / data, COLUMNS)
+    except (characterise.CharacterisationError, clock.InputError) as error:
+        raise BenchError(str(error)) from None
+    (folder / data).rename(folder / f"{name}.dat")
+    return table, seconds
 
 
 def ring_run(folder, name, header, netlist, band, stop, astart=None):
     parameters = {"band": band, "vring": RING_VOLTS, "tstop": stop}
     if astart is not None:
         parameters["astart"] = astart
-    _, table, seconds = simulate(folder, name, "ring.sp", header, netlist, parameters, "duty.dat")
+    table, seconds = simulate(folder, name, "ring.sp", header, netlist, parameters, "duty.dat")
     if table["time"][-1] < stop * (1 - 1e-6):
         raise BenchError(f"{name} ends at {table['time'][-1] * 1e9:.3f} ns")
     return table, seconds
 
 
-def short_figures(table, vdd):
-    """Duty of both outputs and the slicer's bias pull, the mean of o1 minus a, over whole output periods."""
-    time = table["time"]
-    edges = clock.rising_edges(time, table["v(clkp)"], vdd / 2)
-    edges = edges[edges >= SAMPLE_FROM]
+def output_edges(table, vdd, start, name):
+    """Rising edges of clkp from start, enough for whole periods."""
+    edges = clock.rising_edges(table["time"], table["v(clkp)"], vdd / 2)
+    edges = edges[edges >= start]
     if len(edges) < MIN_PERIODS + 1:
-        raise BenchError(f"{len(edges)} output edges after {SAMPLE_FROM * 1e9:g} ns")
-    pull = clock.mean_value(time, table["v(xbuf.o1)"] - table["v(xbuf.a)"], edges[0], edges[-1])
-    return {name: duty_cycle(time, table[f"v({name})"], vdd / 2, SAMPLE_FROM) for name in OUTPUTS}, pull
+        raise BenchError(f"{name}: {len(edges)} output edges after {start * 1e9:g} ns")
+    return edges
+
+
+def short_figures(table, vdd, name):
+    """Duty of both outputs and the slicer's bias pull, the mean of o1 minus a, over whole output periods."""
+    edges = output_edges(table, vdd, SAMPLE_FROM, name)
+    pull = clock.mean_value(table["time"], table["v(xbuf.o1)"] - table["v(xbuf.a)"], edges[0], edges[-1])
+    return {one: duty_cycle(table["time"], table[f"v({one})"], vdd / 2, SAMPLE_FROM) for one in OUTPUTS}, pull
 
 
 def settled_duty(duty, pull, gain, slopes):
@@ -218,10 +200,7 @@ def main():
         settled, seconds = ring_run(folder, "settled", header_path, netlist_path, band, SETTLED_STOP)
         cpu["settled"] = seconds
         time = settled["time"]
-        edges = clock.rising_edges(time, settled["v(clkp)"], vdd / 2)
-        edges = edges[edges >= SETTLED_FROM]
-        if len(edges) < MIN_PERIODS + 1:
-            raise BenchError(f"settled: {len(edges)} output edges after {SETTLED_FROM * 1e9:g} ns")
+        edges = output_edges(settled, vdd, SETTLED_FROM, "settled")
         coupling = clock.mean_value(time, settled["v(xbuf.a)"] - settled["v(ring_out)"], edges[0], edges[-1])
         nominal = {name: duty_cycle(time, settled[f"v({name})"], vdd / 2, SETTLED_FROM) for name in OUTPUTS}
 
@@ -234,7 +213,7 @@ def main():
         for number, begin in enumerate((coupling, coupling + BIAS_STEP)):
             table, seconds = ring_run(folder, f"start_{number}", header_path, netlist_path, band, SAMPLE_STOP, begin)
             cpu["samples"] += seconds
-            calibration.append(short_figures(table, vdd))
+            calibration.append(short_figures(table, vdd, f"start_{number}"))
         (duty_0, pull_0), (duty_1, pull_1) = calibration
         gain = -(pull_1 - pull_0) / BIAS_STEP
         if not gain > 0:
@@ -250,7 +229,7 @@ def main():
             table, seconds = ring_run(folder, f"sample_{seed}", sample_header, offset_path, band, SAMPLE_STOP,
                                       coupling)
             cpu["samples"] += seconds
-            samples[seed], shifts[seed] = settled_duty(*short_figures(table, vdd), gain, slopes)
+            samples[seed], shifts[seed] = settled_duty(*short_figures(table, vdd, f"sample_{seed}"), gain, slopes)
             (folder / f"sample_{seed}.dat").unlink()
     except (BenchError, clock.InputError, OSError, AttributeError, ValueError) as error:
         print(f"duty_bench: {corner}: {error}", file=sys.stderr)

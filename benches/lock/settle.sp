@@ -2,9 +2,9 @@
 * control logic (logic.sp), which drives the codes, with its count clock (cnt_model.sp)
 .include stimulus.sp
 vrefstart refstart 0 0
-* steps of up to 20 ps between edges: at typical they gave the phase error of every cycle of a 331-cycle run
-* within 0.1 ps of steps of up to 10 ps, for about 20 % fewer time points
-.param vstart=0.40 error0=100p tstop=700n tmax=20p
+* steps of up to 60 ps between edges: at the three corners the runs ended after the same cycles as with 20 ps,
+* with settled errors within 0.25 ps, for about 10 % fewer iterations
+.param vstart=0.40 error0=100p tstop=700n tmax=60p
 .param vfit=0.40 f0=3.5g f1=0 f2=0 g0=4m g1=0 g2=0
 .param trelease={tref+error0-0.25/fref}
 
@@ -30,12 +30,13 @@ afbosc fbheld fbrun fbosc
 + rise_delay=1p fall_delay=1p)
 * the frequency is handed on through two holds, the first tracking while the oscillator is high and the
 * second while it is low, because a control input that moves while an edge is due shifts the event by less
-* than the smallest step and ngspice stops with a step too small
+* than the smallest step and ngspice stops with a step too small. they track with 50 ps, so that trap stays
+* accurate on them at the longest step
 afbclock [fbrun] [fbphase] fbclockdac
 .model fbclockdac dac_bridge(out_low=0 out_high=1 out_undef=0.5 input_load=1e-15 t_rise=1p t_fall=1p)
-bfbmaster 0 fbmaster i=2e11*v(fbphase)*(v(fbfreq)-v(fbmaster))
+bfbmaster 0 fbmaster i=2e10*v(fbphase)*(v(fbfreq)-v(fbmaster))
 cfbmaster fbmaster 0 1
-bfbheld 0 fbheld i=2e11*(1-v(fbphase))*(v(fbmaster)-v(fbheld))
+bfbheld 0 fbheld i=2e10*(1-v(fbphase))*(v(fbmaster)-v(fbheld))
 cfbheld fbheld 0 1
 
 aenable [released] [fbenable] enadc

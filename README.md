@@ -105,6 +105,7 @@ of its running current and the replica no longer matches it. Each row takes the 
 | `make model-params` | runs the model bench at the three corners and writes the parameter files `tests/cases/model_params_*.txt` that the logic bench reads |
 | `make drift` | codes found at one temperature end of each process corner, the loop judged at the other, written to `doc/drift.md` |
 | `make margins` | every bench with the wire loads doubled (`signoff sim --at wscale=2`), against the figures of the last `make test`, written to `doc/margins.rst` |
+| `make ksweep` | the regulator's rows and poles over its gain split k at every corner, written to `doc/k_sweep.rst` and `doc/k_sweep.png` |
 | `make crossings` | each block's shortest bench at the corner crossings, written to `doc/crossings.rst` |
 | `make plots` | the tuning curves and the settling run's transient under `doc/` |
 | `make lock-full` | the whole loop on transistors at typical until settled (over an hour), writing `doc/runs/` and `doc/lock_full_transient.png` |
@@ -150,9 +151,9 @@ The settling run starts from the middle preset tap with the reference 100 ps ahe
 whichever sign the loop model settles from sooner. Its feedback edge comes from an XSPICE controlled digital
 oscillator, whose frequency is the ring frequency over 8, through a `dac_bridge` with 30 ps edges and the same kit
 inverters as the reference. Each edge is an event that the time step lands on, so the run takes steps of up to
-20 ps, with a shunt of 0.01 fF on every node that keeps trap from stopping in the kit inverters' extracted nodes.
-The frequency reaches the oscillator through two holds that track in alternate halves of its period, so it is
-constant whenever an edge is due. The bench drives the run through ngspice's pipe mode and pauses it every 8
+60 ps between edges, with a shunt of 0.01 fF on every node that keeps trap from stopping in the kit inverters'
+extracted nodes. The frequency reaches the oscillator through two holds that track with 50 ps in alternate halves
+of its period, so it is constant whenever an edge is due. The bench drives the run through ngspice's pipe mode and pauses it every 8
 reference cycles from the cycle where the loop model comes within 5 ps of its static error. The run ends at the
 first pause where every error of its last 32 cycles lies within the lock criterion and the mean error of the last
 16 lies within 1 ps of the mean of the 16 before (`settle_change_ps`), and at the latest after 1.6 times the cycles
@@ -218,19 +219,19 @@ pipe mode (`-p`), the lock point and the characterisation in batch mode. The CPU
 
 The duty bench (`scripts/duty_bench.py`, decks in `benches/duty/`) drives the buffer from the ring at the band
 that lies nearest 3.5 GHz with the ring's supply at 0.40 V, the middle of the control window, with the serializer's
-10 fF clock loads and the first divider on the outputs. ASAP7 has no mismatch models, so the bench draws its own
-sample: every device of the ring, the buffer and the divider gets an instance `delvtrand`, Gaussian with 20 mV for
+10 fF clock loads and the first divider's clock input (its 8 gate fins) on the outputs. ASAP7 has no mismatch
+models, so the bench draws its own sample: every device of the ring and the buffer gets an instance `delvtrand`, Gaussian with 20 mV for
 one fin and falling as one over the root of its fin count, drawn by ngspice's `agauss` from a fixed seed for each
 of 25 samples. No trim is applied. `duty_min_pct` and `duty_max_pct` are the least and greatest duty of `clkp` and
-`clkn` over every sample, measured at half the supply over the whole periods from 0.6 to 2 ns.
+`clkn` over every sample, measured at half the supply over the whole periods from 0.5 to 1.7 ns.
 
-The slicer's self-bias (300 kOhm, 20 fF) takes several ns to settle, so a run without mismatch goes to 20 ns and
+The slicer's self-bias (300 kOhm, 20 fF) takes several ns to settle, so a run without mismatch goes to 12 ns and
 gives the coupling capacitor's settled voltage and the settled duty (`settled_*_pct`). Each sample starts from that
-voltage and runs 2 ns. Its offsets move the self-bias, so its duty is moved to where the bias would settle: by the
+voltage and runs 1.7 ns. Its offsets move the self-bias, so its duty is moved to where the bias would settle: by the
 mean current that the bias resistor still carries, over the bias loop's gain, times each output's duty slope, both
 measured on two nominal runs whose starts differ by 5 mV (`bias_gain`, `slope_*_pct_per_mv`). The nominal short run
-corrected the same way (`start_*_pct`) lies within 0.06 % of the settled duty at every corner, and two samples run
-to 20 ns at typical agreed with their corrected short runs within 0.02 % (doc/failures.md).
+corrected the same way (`start_*_pct`) lies within 0.12 % of the settled duty at every corner, and the two worst samples
+at typical, run to 20 ns, agree with their corrected short runs within 0.05 % (doc/failures.md).
 
 ## Layout of the repository
 

@@ -663,4 +663,5 @@ slicer settles 3.4 mV up, because with the ring's full swing on it the bias foll
 output, not its trip point. The operating point also failed for one sample until the cross-coupled pairs were
 given a node set. Every sample now starts from the coupling voltage of the settled run without mismatch, and its
 duty is moved to where the bias would settle, with the bias loop's gain and each output's slope measured on two
-nominal runs 5 mV apart. Sample 14 and sample 4 then agree with their 20 ns runs within 0.02 %.
+nominal runs 5 mV apart. Sample 14 and sample 4 then agreed with their 20 ns runs within 0.02 %, and within
+0.05 % once the samples were shortened to 1.7 ns with the divider's input as the load.

@@ -122,7 +122,8 @@ under 0.1 %.
 - Steps of up to 40 and 60 ps between edges, with the feedback's frequency holds slowed to 50 ps so that trap stays
   stable on them: 7 and 10 % fewer iterations over 250 ns at typical. Run whole at the three corners it ended after
   the same number of cycles with settled errors 0.1 to 0.25 ps from the 20 ps runs, and CPU 1 to 11 % lower,
-  within the spread of the load. Not taken for so little.
+  within the spread of the load. Not taken at first for so little; taken with 60 ps after the CI run on 20f7b46
+  below.
 - `reltol=2e-3`: 16 % fewer iterations over 250 ns at typical. Not taken, because it loosens the Newton tolerance on
   the filter's charge, which sets the static phase error that the run measures.
 - A `.save` of the written vectors alone: no change in time points or iterations.
@@ -149,3 +150,18 @@ sign-off run alone. The lock bench took 1111, 1339 and 1046 s at typical, slow a
 With the 7 % by which this machine's CPU time moves between runs of the same work, one sign-off run stays under
 110 minutes, so `ci-cpu` was taken out of `signoff/pending`. The duty bench and the jitter estimate that come next
 must fit into the 20 minutes left.
+
+## The duty bench and its fault added
+
+`.ci/run` on a clean clone of 20f7b46 (the duty bench at the three corners and the buffer-driver fault added), 2026-12-21,
+8 cores: SIGNOFF OPEN, exit 0, spec 36 of 40 (every failure under a pending row), faults 4 of 4, in 32.4 minutes
+and 122.9 minutes of CPU for the whole `.ci/run`, 120.7 of them in `signoff run`. The duty bench took 161 to 165 s a
+corner, but the lock bench took 1267, 1576 and 1221 s against 1111, 1339 and 1046 s on 4229f9a with the same work
+(its settling run at typical 806 against 631 s for the same 264 cycles): with more runs beside it, every run took
+more CPU. So the budget moved over by its own spread, and two cuts followed:
+
+- The duty bench loads the buffer's divider tap with the divider's 8 gate fins, as the model bench's ring run does,
+  starts its settled run near the settled bias and runs it to 12 ns, and judges each sample over 0.5 to 1.7 ns: 95
+  to 106 s a corner (`signoff sim --corner`, three corners side by side).
+- The settling run takes steps of up to 60 ps between edges (above: the same cycles and settled errors within
+  0.25 ps at the three corners on the same inputs).
