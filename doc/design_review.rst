@@ -197,8 +197,8 @@ repair and the run or test that now covers it.
        lock bench's transistor runs with steps of up to 1.5 ps. The block benches were trimmed to the windows
        that their rows need.
      - The CPU seconds that the lock bench prints for each run, and the CPU of the sign-off runs that
-       ``make test`` prints: 99.1 minutes in the CI run on 4229f9a (100.5 minutes for the whole ``.ci/run``,
-       28.1 minutes on 8 cores), as the README records.
+       ``make test`` prints: 102.1 minutes in the CI run on 46e5715 (103.5 minutes for the whole ``.ci/run``,
+       26.9 minutes on 8 cores), as the README records.
    * - F4
      - serious
      - The lock bench chose the band in Python and held the pump code at 3.

@@ -53,14 +53,14 @@ are listed in `signoff/pending`.
 | band / pump code chosen by the logic's cold start in the model | 4 / 4 | 2 / 5 | 7 / 2 | | lock, model |
 | locked (settling run and transistor run of the lock bench) | 1 | 1 | 1 | 1 | lock, schematic |
 | band / pump code, `lock` / `lol` as the co-simulated logic drove them at the end of the transistor run; codes held in both runs | 4 / 4, 0 / 0 | 2 / 5, 0 / 0 | 7 / 2, 0 / 0 | codes held, `lol` low | lock, schematic with `pll_ctrl` in d_cosim |
-| settled static phase error / drift, settling run | 3.88 / -0.35 ps | 2.57 / -0.44 ps | 3.13 / 0.27 ps | within 25 ps / 5 ps | lock, settling run (phase-domain ring) |
+| settled static phase error / drift, settling run | 4.08 / -0.39 ps | 2.67 / -0.45 ps | 2.89 / 0.33 ps | within 25 ps / 5 ps | lock, settling run (phase-domain ring) |
 | reference cycles until the settling run was flat (mean of the last 16 within 1 ps of the 16 before) | 264 | 391 | 225 | | lock, settling run (phase-domain ring) |
 | largest offset from the settled error, ten judged cycles with a 20 ps reference step | 21.6 ps | 18.0 ps | 22.1 ps | within 25 ps | lock, transistor run |
-| model and transistor loop after the 20 ps step, largest difference as a share of the step | 11.6 % | 15.9 % | 9.80 % | at most 20 % | lock, transistor run and model |
-| reference spur, last eight cycles | -69.2 dBc | -77.4 dBc | -62.4 dBc | at most -32 dBc | lock, transistor run |
+| model and transistor loop after the 20 ps step, largest difference as a share of the step | 11.7 % | 16.0 % | 9.72 % | at most 20 % | lock, transistor run and model |
+| reference spur, last eight cycles | -69.4 dBc | -77.7 dBc | -62.3 dBc | at most -32 dBc | lock, transistor run |
 | supply power of every transistor block | 1.60 mW | 1.28 mW | 1.92 mW | at most 12 mW at typical | lock, transistor run |
 
-Every figure of the table comes from the CI run of 2026-12-21 on 4229f9a (`.ci/run` on a clean clone, empty
+Every figure of the table comes from the CI run of 2026-12-21 on 46e5715 (`.ci/run` on a clean clone, empty
 HOME, 8 cores). Lock is met at every corner, with `pll_ctrl` co-simulated in both runs and holding its codes. The
 model agreement is met at every corner; at the slow corner it moved from 24.1 to about 15 % with the start state
 alone, and the pump there still delivers 0.79 to 0.85 of its DC current in the short pulses of the judged cycles
@@ -111,11 +111,12 @@ of its running current and the replica no longer matches it. Each row takes the 
 | `make lock-full` | the whole loop on transistors at typical until settled (over an hour), writing `doc/runs/` and `doc/lock_full_transient.png` |
 
 `.ci/run` installs the Python packages of `requirements.txt`, and Verilator and Icarus Verilog where they are
-missing, and calls `make test`, which ends by printing the CPU of its sign-off runs. The CI run of 2026-12-21 on 4229f9a
-(`.ci/run` on a clean clone, empty HOME, 8 cores) took 28.1 minutes and 100.5 minutes of CPU (user and system, the
-whole `.ci/run`), 99.1 of them in `signoff run`, against 120 minutes for a 2-core machine. The lock bench took 58
-minutes of it (1111, 1339 and 1046 s at typical, slow and fast). The CPU time of this machine moves by about 7 %
-from run to run with the same work (doc/attempts/ci_cpu.md).
+missing, and calls `make test`, which ends by printing the CPU of its sign-off runs. The CI run of 2026-12-21 on 46e5715
+(`.ci/run` on a clean clone, empty HOME, 8 cores) took 26.9 minutes and 103.5 minutes of CPU (user and system, the
+whole `.ci/run`), 102.1 of them in `signoff run`, against 120 minutes for a 2-core machine. The lock bench took 54
+minutes of it (1027, 1262 and 980 s at typical, slow and fast) and the duty bench 4.6 minutes. The CPU time of a
+run on this machine moves by 10 to 20 % with the load beside it: the run before, on 20f7b46, took 120.7 minutes in
+`signoff run`, most of the difference in the lock bench doing the same work (doc/attempts/ci_cpu.md).
 
 ## Sign-off
 

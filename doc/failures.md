@@ -665,3 +665,18 @@ given a node set. Every sample now starts from the coupling voltage of the settl
 duty is moved to where the bias would settle, with the bias loop's gain and each output's slope measured on two
 nominal runs 5 mV apart. Sample 14 and sample 4 then agreed with their 20 ns runs within 0.02 %, and within
 0.05 % once the samples were shortened to 1.7 ns with the divider's input as the load.
+
+## Phase detector set during the settling run's supply ramp
+
+The settling run starts from `uic` with the macro supply ramping from zero and the phase detector's latches at
+zero, and nothing sets their state. In the CI run on 4229f9a (steps of up to 20 ps) `up` rose at about 0.75 ns,
+during the ramp, and stayed on until the first feedback edge near 4.7 ns at every corner, so `vctrl` stood 12 to 16
+mV above the middle tap when the first reference edge came: the run did not start from the preset voltages. With
+steps of up to 60 ps (CI run on 46e5715) `vctrl` met the first reference edge within 3.5 mV of the tap at typical
+and slow (an 8 ns rerun at typical showed both halves setting and resetting during the ramp), but at the fast
+corner it had risen 12 mV as before. Lock and the
+settled error are not affected, because the loop settles from either start, but the start is chosen by the
+integration, not by the bench. Started with both halves idle, as the transistor run already starts them, 8 ns runs
+at typical and fast (on the inputs of the CI run on 46e5715) showed no pulse during the ramp and `vctrl` within
+2.2 mV of the tap at the first reference edge. The settling run has not been run whole that way yet; it stays
+listed in `signoff/pending` (`settle-start`).

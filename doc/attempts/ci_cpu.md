@@ -165,3 +165,9 @@ more CPU. So the budget moved over by its own spread, and two cuts followed:
   to 106 s a corner (`signoff sim --corner`, three corners side by side).
 - The settling run takes steps of up to 60 ps between edges (above: the same cycles and settled errors within
   0.25 ps at the three corners on the same inputs).
+
+`.ci/run` on a clean clone of 46e5715 with these cuts, 2026-12-21, 8 cores: SIGNOFF OPEN, exit 0, spec 36 of 40, faults
+4 of 4, in 26.9 minutes and 103.5 minutes of CPU for the whole `.ci/run`, 102.1 of them in `signoff run`. The lock
+bench took 1027, 1262 and 980 s (settling runs 604, 858 and 585 s for 264, 391 and 225 cycles), the duty bench 91
+to 96 s a corner. Against the 120 minutes that leaves about 15 %, which is about the spread that the load alone
+gave between the runs on 4229f9a and 20f7b46. The jitter estimate still has to fit into it.
