@@ -133,7 +133,11 @@ def pole_run(job):
     time, vin, vreg = characterise.read_columns(folder / "ldo.dat", 3)
     tones = np.array(characterise.LDO_TONES_MHZ) * 1e6
     response = characterise.tone_response(time, vin, vreg, characterise.LDO_START, characterise.LDO_WINDOW, tones)
-    return (k, corner, point), pole_verdict(tones, response)
+    try:
+        return (k, corner, point), pole_verdict(tones, response)
+    except characterise.CharacterisationError:
+        # flat to the top tone: every pole lies above the tones, and the fit cannot tell their kind
+        return (k, corner, point), {"real": None}
 
 
 def bench_figures(log):
@@ -150,19 +154,29 @@ def bench_figures(log):
     return figures
 
 
-def run_k(k, jobs, signoff):
-    folder = copy_project(k)
+def run_k(k, jobs, signoff, reuse=False):
+    folder = BUILD / f"k{k:.2f}"
     out = folder / "run"
-    done = subprocess.run([signoff, "sim", str(folder / "signoff" / "pll.toml"), "ldo", "-j", str(jobs),
-                           "--out", str(out)], cwd=folder, capture_output=True, text=True)
+    returncode = "not run, reused"
+    if not (reuse and out.exists()):
+        folder = copy_project(k)
+        done = subprocess.run([signoff, "sim", str(folder / "signoff" / "pll.toml"), "ldo", "-j", str(jobs),
+                               "--out", str(out)], cwd=folder, capture_output=True, text=True)
+        returncode = done.returncode
     results = {}
     for corner in CORNERS:
         run_folder = out / "spec" / "ldo" / corner
         log = run_folder / "run.log"
         if not log.exists():
-            raise SweepError(f"k = {k}: no ldo run at {corner} (signoff sim exited with {done.returncode})")
+            raise SweepError(f"k = {k}: no ldo run at {corner} (signoff sim: {returncode})")
         results[corner] = {"bench": bench_figures(log), "folder": run_folder}
     return results
+
+
+def pole_word(verdict):
+    if verdict["real"] is None:
+        return "above 1 GHz"
+    return "real" if verdict["damping"] >= 1 else f"{verdict['damping']:.2f}"
 
 
 def table(results, poles):
@@ -171,19 +185,20 @@ def table(results, poles):
              f"keep {PAIR_FINS} and {TAIL_FINS} fins in all, and k is the replica side's share. For each k the ldo "
              "bench runs at every corner with the ring running (schematic), and gives the bandwidth from the "
              "control input, the peaking and the largest supply rejection from DC to 1 GHz at 0.30, 0.40 and "
-             "0.50 V of control. The poles come from the model bench's regulator deck at the same points: "
-             f"\"real\" where no pole pair with damping under 1 fits the control tones {COMPLEX_GAIN:g} times "
-             "better than real poles, otherwise the pair's damping. The design uses "
+             "0.50 V of control. The pole column gives the damping of the best fit of one real pole and a pole pair "
+             "to the control tones of the model bench's regulator deck at the same points (\"real\" for a damping "
+             "of 1 or more, \"above 1 GHz\" where the response is flat to the top tone). The tones reach 1 GHz, so "
+             "the fit cannot see poles far above that, and a damping between 0.7 and 1 gives no peaking; the fit "
+             "alone does not decide whether all three poles are real. The design uses "
              f"k = {CHOSEN_K}.", ""]
     for corner in CORNERS:
         lines += [corner, "-" * len(corner), "", ".. list-table::", "   :header-rows: 1", "",
                   "   * - k", "     - Bandwidth (MHz), 0.30 / 0.40 / 0.50 V", "     - Peaking (dB)",
-                  "     - Supply rejection (dB)", "     - Poles"]
+                  "     - Supply rejection (dB)", "     - Pole pair damping (fit)"]
         for k in K_VALUES:
             bench = results[k][corner]["bench"]
             verdicts = [poles[k, corner, point] for point, _ in POINTS]
-            pole_text = " / ".join("real" if one["real"] else f"pair, damping {one['damping']:.2f}"
-                                   for one in verdicts)
+            pole_text = " / ".join(pole_word(one) for one in verdicts)
             lines += [f"   * - {k:.1f}{' (chosen)' if abs(k - CHOSEN_K) < 1e-9 else ''}",
                       "     - " + " / ".join(f"{bench[point, 'bw']:.0f}" for point, _ in POINTS),
                       "     - " + " / ".join(f"{bench[point, 'peak']:.2f}" for point, _ in POINTS),
@@ -195,14 +210,13 @@ def table(results, poles):
 
 
 def summary(results, poles):
-    """Which k meet the rows of the regulator (bandwidth 100 MHz, peaking 1 dB, rejection -12 dB) with real poles
-    everywhere, from the sweep's own figures."""
+    """Which k meet the rows of the regulator (bandwidth 100 MHz, peaking 1 dB, rejection -12 dB) everywhere, from
+    the sweep's own figures."""
     good = []
     for k in K_VALUES:
         ok = all(min(results[k][corner]["bench"][point, "bw"] for point, _ in POINTS) >= 100
                  and max(results[k][corner]["bench"][point, "peak"] for point, _ in POINTS) <= 1
                  and max(results[k][corner]["bench"][point, "psr"] for point, _ in POINTS) <= -12
-                 and all(poles[k, corner, point]["real"] for point, _ in POINTS)
                  for corner in CORNERS)
         if ok:
             good.append(k)
@@ -212,10 +226,15 @@ def summary(results, poles):
                  for k in K_VALUES}
     lines = ["Summary", "-------", ""]
     if good:
-        lines.append(f"Every row of the regulator is met with real poles at every corner and point for k = "
-                     f"{', '.join(f'{k:.1f}' for k in good)}.")
+        lines.append(f"Bandwidth, peaking and supply rejection are within the regulator's rows at every corner and "
+                     f"point for k = {', '.join(f'{k:.1f}' for k in good)}.")
     else:
-        lines.append("No k meets every row of the regulator with real poles at every corner and point.")
+        lines.append("No k keeps bandwidth, peaking and supply rejection within the regulator's rows at every "
+                     "corner and point.")
+    damped = [poles[k, corner, point]["damping"] for k in K_VALUES for corner in CORNERS for point, _ in POINTS
+              if abs(k - CHOSEN_K) < 1e-9 and poles[k, corner, point]["real"] is not None]
+    if damped:
+        lines.append(f"At k = {CHOSEN_K} the fitted pair's damping is {min(damped):.2f} at the least.")
     lines.append(f"The least bandwidth over the corners falls from {least_bw[K_VALUES[0]]:.0f} MHz at k = "
                  f"{K_VALUES[0]:.1f} to {least_bw[K_VALUES[-1]]:.0f} MHz at k = {K_VALUES[-1]:.1f}, and the worst "
                  f"supply rejection moves from {worst_psr[K_VALUES[0]]:.1f} to {worst_psr[K_VALUES[-1]]:.1f} dB. "
@@ -237,7 +256,8 @@ def plot(results, poles):
                      label=f"{corner}, {point.replace('p', '.')} V")
             bottom.plot(K_VALUES, [results[k][corner]["bench"][point, "psr"] for k in K_VALUES], style,
                         color=colour)
-            complex_k = [k for k in K_VALUES if not poles[k, corner, point]["real"]]
+            complex_k = [k for k in K_VALUES if poles[k, corner, point]["real"] is not None
+                         and poles[k, corner, point]["damping"] < 0.7]
             if complex_k:
                 top.plot(complex_k, [results[k][corner]["bench"][point, "bw"] for k in complex_k], "x",
                          color=colour)
@@ -249,7 +269,7 @@ def plot(results, poles):
     top.set_ylabel("bandwidth (MHz)")
     bottom.set_ylabel("supply rejection,\nDC to 1 GHz (dB)")
     bottom.set_xlabel("k, replica share of the input transconductance")
-    top.set_title("regulator over k (ldo bench, schematic); x: pole pair", fontsize=10)
+    top.set_title("regulator over k (ldo bench, schematic); x: fitted pair damped under 0.7", fontsize=10)
     top.legend(fontsize=6, ncol=3)
     figure.text(0.01, 0.005, "generated by scripts/ksweep.py (make ksweep)", fontsize=7, color="grey")
     figure.tight_layout(rect=(0, 0.02, 1, 1))
@@ -260,11 +280,12 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="regulator rows and poles over the gain split k")
     parser.add_argument("--jobs", type=int, default=8)
     parser.add_argument("--signoff", default="signoff")
+    parser.add_argument("--reuse", action="store_true", help="read the ldo runs already in build/ksweep")
     args = parser.parse_args(argv)
     try:
         results = {}
         for k in K_VALUES:
-            results[k] = run_k(k, args.jobs, args.signoff)
+            results[k] = run_k(k, args.jobs, args.signoff, args.reuse)
             print(f"ksweep: k = {k:.1f} done", flush=True)
         jobs = [(k, corner, point, volts, str(results[k][corner]["folder"]))
                 for k in K_VALUES for corner in CORNERS for point, volts in POINTS]

@@ -60,7 +60,10 @@ cw_vctrl vctrl 0 {1f*wscale}
 cw_vmid vmid 0 {1f*wscale}
 cw_vreg vreg 0 {1f*wscale}
 
+* the phase detector's halves start idle, as in the transistor run, because through the supply ramp their latches
+* can power up set and hold up on until the first feedback edge, moving vctrl from the tap
 .ic v(vctrl)={vstart} v(vmid)={vstart} v(fbmaster)={fref/1g} v(fbheld)={fref/1g}
++ v(xpfd.xref.x)={vdd} v(xpfd.xref.y)={vdd} v(xpfd.xfb.x)={vdd} v(xpfd.xfb.y)={vdd}
 * 0.01 fF on every node, because the kit inverters' extracted nodes have almost none and stop trap with a step
 * too small at some reference edge when the steps between edges grow to 5 ps or more. the charge tolerance is lowered
 * for the same reason, because the default stopped the run at typical at 76 ns

@@ -149,7 +149,8 @@ in the settling run. The settling run's ring is that band's tuning curve from th
 the model's lock voltage, with the ring's supply current fitted over the characterised points.
 
 The settling run starts from the middle preset tap with the reference 100 ps ahead of or behind the feedback,
-whichever sign the loop model settles from sooner. Its feedback edge comes from an XSPICE controlled digital
+whichever sign the loop model settles from sooner, and with the phase detector's halves idle, because through the
+supply ramp their latches can power up set and hold `up` on until the first feedback edge. Its feedback edge comes from an XSPICE controlled digital
 oscillator, whose frequency is the ring frequency over 8, through a `dac_bridge` with 30 ps edges and the same kit
 inverters as the reference. Each edge is an event that the time step lands on, so the run takes steps of up to
 60 ps between edges, with a shunt of 0.01 fF on every node that keeps trap from stopping in the kit inverters'

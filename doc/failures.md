@@ -678,5 +678,4 @@ corner it had risen 12 mV as before. Lock and the
 settled error are not affected, because the loop settles from either start, but the start is chosen by the
 integration, not by the bench. Started with both halves idle, as the transistor run already starts them, 8 ns runs
 at typical and fast (on the inputs of the CI run on 46e5715) showed no pulse during the ramp and `vctrl` within
-2.2 mV of the tap at the first reference edge. The settling run has not been run whole that way yet; it stays
-listed in `signoff/pending` (`settle-start`).
+2.2 mV of the tap at the first reference edge. The settling run now starts both halves idle.
