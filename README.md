@@ -72,6 +72,11 @@ The pump's bias branch adds a current that falls with temperature to the referen
 current times R1 stays within -5 and +11 % of typical over every corner and temperature end (iref and model
 benches, schematic). The gain calibration then holds the loop bandwidth inside 8 to 20 MHz at every corner.
 
+`doc/margins.rst` holds every row at normal and doubled wire loads (`make margins`, schematic). With the loads
+doubled, the phase detector's reset delay at the slow corner reaches 58.1 ps against its 50 ps row and the model
+agreement at the slow corner 20.7 % against 20 %; every other measured row is met, and the regulator's least
+bandwidth stays at 132 MHz.
+
 `doc/tuning_curves.png` shows the bands over the control window at 25, -40 and 125 C (vco bench, typical,
 schematic). `doc/lock_transient.png` shows `vctrl` and the phase error of the settling run of the lock bench at
 typical, drawn by its generator from the CI run named above. Both come from `make plots`.
