@@ -74,7 +74,7 @@ benches, schematic). The gain calibration then holds the loop bandwidth inside 8
 
 `doc/margins.rst` holds every row at normal and doubled wire loads (`make margins`, schematic). With the loads
 doubled, the phase detector's reset delay at the slow corner reaches 58.1 ps against its 50 ps row and the model
-agreement at the slow corner 20.7 % against 20 %; every other measured row is met, and the regulator's least
+agreement at the slow corner 20.7 % against 20 %; every other measured row keeps its result at normal loads, and the regulator's least
 bandwidth stays at 132 MHz.
 
 `doc/tuning_curves.png` shows the bands over the control window at 25, -40 and 125 C (vco bench, typical,
