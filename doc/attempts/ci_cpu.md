@@ -171,3 +171,7 @@ more CPU. So the budget moved over by its own spread, and two cuts followed:
 bench took 1027, 1262 and 980 s (settling runs 604, 858 and 585 s for 264, 391 and 225 cycles), the duty bench 91
 to 96 s a corner. Against the 120 minutes that leaves about 15 %, which is about the spread that the load alone
 gave between the runs on 4229f9a and 20f7b46. The jitter estimate still has to fit into it.
+
+`.ci/run` on a clean clone of 976c728 (the settling run's phase detector started idle), 2026-12-21, 8 cores: SIGNOFF
+OPEN, exit 0, spec 36 of 40, faults 4 of 4, in 28.1 minutes and 106.9 minutes of CPU for the whole `.ci/run`, 105.5
+of them in `signoff run`. The fast corner's settling run was flat after 217 cycles in place of 225.
