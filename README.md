@@ -47,7 +47,7 @@ are listed in `signoff/pending`.
 | pump up/down mismatch over 0.30 to 0.50 V, middle code | 0.83 % | 1.74 % | 0.74 % | at most 5 % (own row) | cp_currents, schematic |
 | divider top speed | 38.8 GHz | 28.1 GHz | 39.4 GHz | at least 20 GHz (own row) | div2, schematic |
 | buffer duty error / swing | 0.64 % / 103 % | 0.74 % / 102 % | 0.73 % / 103 % | at most 1.5 % / at least 90 % (own rows) | buf, schematic |
-| duty cycle of clkp and clkn, least / greatest over 25 mismatch samples | 49.32 / 51.16 % | 49.01 / 51.57 % | 49.40 / 51.05 % | 47 to 53 % | duty, schematic with threshold offsets |
+| duty cycle of clkp and clkn, least / greatest over 25 mismatch samples | 49.32 / 51.14 % | 49.02 / 51.56 % | 49.40 / 51.05 % | 47 to 53 % | duty, schematic with threshold offsets |
 | current reference start-up | 0.36 ns | 0.57 ns | 0.24 ns | at most 2 ns (own row) | iref, schematic |
 | current of the pump's bias branch | 10.1 uA | 8.29 uA | 12.9 uA | 8 to 13 uA (own row) | iref, schematic |
 | band / pump code chosen by the logic's cold start in the model | 4 / 4 | 2 / 5 | 7 / 2 | | lock, model |
@@ -121,7 +121,9 @@ missing, and calls `make test`, which ends by printing the CPU of its sign-off r
 whole `.ci/run`), 102.1 of them in `signoff run`, against 120 minutes for a 2-core machine. The lock bench took 54
 minutes of it (1027, 1262 and 980 s at typical, slow and fast) and the duty bench 4.6 minutes. The CPU time of a
 run on this machine moves by 10 to 20 % with the load beside it: the run before, on 20f7b46, took 120.7 minutes in
-`signoff run`, most of the difference in the lock bench doing the same work (doc/attempts/ci_cpu.md).
+`signoff run`, most of the difference in the lock bench doing the same work, and the last CI run of the day, on
+976c728 (the settling run's phase detector started idle), took 28.1 minutes and 105.5 minutes in `signoff run`
+(106.9 for `.ci/run`) (doc/attempts/ci_cpu.md).
 
 ## Sign-off
 
@@ -237,8 +239,9 @@ gives the coupling capacitor's settled voltage and the settled duty (`settled_*_
 voltage and runs 1.7 ns. Its offsets move the self-bias, so its duty is moved to where the bias would settle: by the
 mean current that the bias resistor still carries, over the bias loop's gain, times each output's duty slope, both
 measured on two nominal runs whose starts differ by 5 mV (`bias_gain`, `slope_*_pct_per_mv`). The nominal short run
-corrected the same way (`start_*_pct`) lies within 0.12 % of the settled duty at every corner, and the two worst samples
-at typical, run to 20 ns, agree with their corrected short runs within 0.05 % (doc/failures.md).
+corrected the same way (`start_*_pct`) lies within 0.12 % of the settled duty at every corner in the CI run on
+46e5715, and the two worst samples at typical, run to 20 ns by hand on that bench's decks, agree with their
+corrected short runs within 0.05 % (schematic, doc/failures.md).
 
 ## Layout of the repository
 
