@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TYPICAL := tt_0p70v_25c
 
-.PHONY: all lock lock-full plots rtl logic model-params drift margins ksweep crossings test pytest signoff pending clean
+.PHONY: all lock lock-full plots phase-noise rtl logic model-params drift margins ksweep crossings test pytest signoff pending clean
 
 all: lock
 
@@ -30,6 +30,14 @@ plots: rtl
 	$(PYTHON) scripts/plot_lock.py $(LOCK_RUN)/settle.dat --vdd 0.70 \
 		--run "lock bench settling run, $(TYPICAL), phase-domain ring on transistor pump and regulator" \
 		--output doc/lock_transient.png
+
+# output phase noise by source at typical, an estimate from the model bench's .noise and ring kick runs
+MODEL_RUN := build/signoff/model_$(TYPICAL)/spec/model/$(TYPICAL)
+phase-noise: rtl
+	$(SIGNOFF) sim signoff/pll.toml model --corner $(TYPICAL) --out build/signoff/model_$(TYPICAL)
+	$(PYTHON) scripts/plot_phase_noise.py $(MODEL_RUN)/phase_noise.txt \
+		--run "model bench, $(TYPICAL), worst loop row, from .noise and ring kicks on the schematic" \
+		--output doc/phase_noise.png
 
 # control logic: the d_cosim library and the closed-loop model
 RTL := rtl/pll_counter.sv rtl/pll_window.sv rtl/pll_ctrl.sv
@@ -80,7 +88,7 @@ margins: rtl
 
 # regulator rows and poles over the gain split k at every corner; writes doc/k_sweep.rst and doc/k_sweep.png
 ksweep:
-	$(PYTHON) scripts/ksweep.py --signoff $(SIGNOFF)
+	$(PYTHON) scripts/ksweep.py --jobs 3 --signoff $(SIGNOFF)
 
 # shortest bench of each block at the corner crossings, two simulations at a time; writes doc/crossings.rst
 crossings:

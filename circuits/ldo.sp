@@ -11,20 +11,20 @@ moff_o vreg enb vss vss nmos_lvt l=20n nfin=8    $ empties the decap within abou
 * bias
 mbias ibias ibias vss vss nmos_lvt l=40n nfin=2  $ terminates the 10 uA from iref
 
-* gain split, k = 20 / 50 in tail and pair fins
-* the three poles stay real for k above about 0.27 at ff with vreg at 0.50 V, where the output
-* pole is highest, and the replica pole at 30 GHz or more sets no upper bound. the bandwidth falls
-* as 1/k, so 0.4 leaves a factor 1.5 for replica mismatch
-mtail_m tm ibias vss vss nmos_lvt l=40n nfin=30  $ about 150 uA
-mtail_r tr ibias vss vss nmos_lvt l=40n nfin=20  $ about 100 uA
+* gain split, k = 15 / 50 in tail and pair fins
+* below k = 0.3 two poles meet at 0.7 to 3 GHz, and from 0.5 up the two high poles meet at 8 to
+* 24 GHz. at 0.4 the replica load one sigma weak already joins them at ff and 0.30 V, so k sits
+* at 0.3, where all three stay real at every corner with the replica load off by a sigma either way
+mtail_m tm ibias vss vss nmos_lvt l=40n nfin=35  $ about 175 uA
+mtail_r tr ibias vss vss nmos_lvt l=40n nfin=15  $ about 75 uA
 
 * main pair, vin against vreg
-mm_in gate vin tm vss nmos_lvt l=40n nfin=60     $ near weak inversion for tail headroom, still only 40 to 70 mV at vin 0.30 V
-mm_fb mir vreg tm vss nmos_lvt l=40n nfin=60
+mm_in gate vin tm vss nmos_lvt l=40n nfin=70     $ near weak inversion for tail headroom, still only 40 to 70 mV at vin 0.30 V
+mm_fb mir vreg tm vss nmos_lvt l=40n nfin=70
 
 * replica pair, vin against vrep
-mr_in gate vin tr vss nmos_lvt l=40n nfin=40     $ same density as the main pair, so gm splits as the fins
-mr_fb mir vrep tr vss nmos_lvt l=40n nfin=40
+mr_in gate vin tr vss nmos_lvt l=40n nfin=30     $ same density as the main pair, so gm splits as the fins
+mr_fb mir vrep tr vss nmos_lvt l=40n nfin=30
 
 * mirror load referred to vdd
 mld_d mir mir vdd vdd pmos_lvt l=40n nfin=96     $ weak inversion keeps mir near 0.39 V at 0.665 V, so the feedback devices stay saturated at vin 0.50 V

@@ -1,7 +1,8 @@
 import argparse
+import datetime
 import math
-import os
 import re
+import resource
 import shutil
 import subprocess
 import sys
@@ -9,7 +10,6 @@ from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 import numpy as np
-from scipy.optimize import least_squares
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import characterise  # noqa: E402
@@ -19,8 +19,8 @@ BUILD = ROOT / "build" / "ksweep"
 OUTPUT = ROOT / "doc" / "k_sweep.rst"
 PLOT = ROOT / "doc" / "k_sweep.png"
 
-K_VALUES = (0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9)
-CHOSEN_K = 0.4
+K_VALUES = (0.1, 0.2, 0.3, 0.34, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9)
+CHOSEN_K = 0.3
 POINTS = (("0p30", 0.30), ("0p40", 0.40), ("0p50", 0.50))
 CORNERS = ("tt_0p70v_25c", "ss_0p665v_125c", "ff_0p735v_m40c")
 
@@ -30,8 +30,35 @@ PAIR_FINS = 100
 DEVICES = {"mtail_m": ("main", TAIL_FINS), "mtail_r": ("replica", TAIL_FINS), "mm_in": ("main", PAIR_FINS),
            "mm_fb": ("main", PAIR_FINS), "mr_in": ("replica", PAIR_FINS), "mr_fb": ("replica", PAIR_FINS)}
 
-# a complex pair is reported when it fits the tones this much better than real poles do
-COMPLEX_GAIN = 2.0
+PZ_DECKS = ROOT / "benches" / "ksweep"
+
+# a pole counts as real when its imaginary part is under this share of its magnitude
+REAL_LIMIT = 1e-3
+POLE_COUNT = 3
+
+# a pz pole matches a fitted one within this share of its magnitude
+PZ_MATCH = 0.05
+
+# the stand-in for the ring must hold vreg this close to the ldo run's mean
+VREG_MATCH = 5e-3
+
+# the ldo bench reads its top control tone where the gain never falls 3 dB
+TOP_TONE_MHZ = 980
+
+# the fit of the deck's ac response stops at the first order within FIT_ERROR, and drops poles whose
+# residue moves the dc gain by less than RESIDUE_FLOOR
+FIT_ORDERS = range(3, 15)
+FIT_ERROR = 1e-5
+RESIDUE_FLOOR = 1e-4
+
+# replica load mismatch: threshold sigma of one fin, as in the duty bench
+SIGMA_ONE_FIN_V = 0.020
+REPLICA_LOAD = ("mrl_n", "mrl_p")
+OFFSETS = (0, 1, -1)
+
+# running ring on vreg: the stage capacitors of band 3 (cfix, c0, c1) of three stages, connected for half
+# of each period
+RING_CAPACITANCE = 0.5 * 3 * (100e-15 + 50e-15 + 100e-15)
 
 
 class SweepError(Exception):
@@ -76,92 +103,222 @@ def copy_project(k):
     return folder
 
 
-# poles
-def pair_model(frequency, gain, real_pole, natural, damping):
-    s = 1j * frequency
-    return gain / (1 + s / real_pole) / (1 + 2 * damping * s / natural + (s / natural) ** 2)
+# pole-zero deck
+def parse_pz(text, need_pole=True):
+    """Poles and zeros (Hz, complex) from the `print all` after ngspice's pz, which gives rad/s."""
+    found = {"pole": {}, "zero": {}}
+    for line in text.splitlines():
+        if not re.match(r"^\s*(pole|zero)\(", line):
+            continue
+        match = re.match(r"^\s*(pole|zero)\((\d+)\)\s*=\s*(\S+?)\s*,\s*(\S+)\s*$", line)
+        try:
+            value = complex(float(match.group(3)), float(match.group(4))) / (2 * math.pi)
+        except (AttributeError, ValueError):
+            raise SweepError(f"unreadable pole-zero line: {line.strip()}") from None
+        if not (math.isfinite(value.real) and math.isfinite(value.imag)):
+            raise SweepError(f"pole-zero value not finite: {line.strip()}")
+        found[match.group(1)][int(match.group(2))] = value
+    for kind, values in found.items():
+        if sorted(values) != list(range(1, len(values) + 1)):
+            raise SweepError(f"the {kind}s are not numbered 1 to {len(values)}")
+    if need_pole and not found["pole"]:
+        raise SweepError("the pole-zero analysis printed no pole")
+    return [found["pole"][n] for n in sorted(found["pole"])], [found["zero"][n] for n in sorted(found["zero"])]
 
 
-def fit_pair(frequency, response):
-    """Gain, one real pole and a pole pair (natural frequency, damping) fitted in log magnitude and phase."""
-    measured = np.log(np.abs(response)) + 1j * np.unwrap(np.angle(response))
-    bandwidth = characterise.bandwidth_from_tones(frequency, response)
+def vector_fit(frequency, response, order, iterations=30):
+    """Poles and residues (Hz) of a rational fit of `order` to a sampled response, and its rms relative
+    error. Vector fitting with relative weights, on the response and its mirror at negative frequency."""
+    scale = math.sqrt(frequency[0] * frequency[-1])
+    s = 1j * np.concatenate((frequency, -frequency)) / scale
+    h = np.concatenate((response, np.conj(response)))
+    weight = 1 / np.abs(h)
+    imag = np.geomspace(frequency[0], frequency[-1], max(order // 2, 1)) / scale
+    poles = np.concatenate((-imag / 100 + 1j * imag, -imag / 100 - 1j * imag))[:order - order % 2]
+    if order % 2:
+        poles = np.append(poles, -1.0)
 
-    def residual(x):
-        model = pair_model(frequency, math.exp(x[0]), math.exp(x[1]), math.exp(x[2]), math.exp(x[3]))
-        difference = np.log(np.abs(model)) + 1j * np.unwrap(np.angle(model)) - measured
-        return np.concatenate((difference.real, difference.imag))
+    def solve(matrix, target):
+        norms = np.linalg.norm(matrix, axis=0)
+        return np.linalg.lstsq(matrix / norms, target, rcond=None)[0] / norms
 
-    guess = [math.log(abs(response[0])), math.log(bandwidth), math.log(3 * bandwidth), math.log(0.7)]
-    fitted = least_squares(residual, guess, bounds=([-2, math.log(1e6), math.log(1e6), math.log(0.05)],
-                                                    [2, math.log(1e12), math.log(1e12), math.log(20)]))
-    gain, real_pole, natural, damping = np.exp(fitted.x)
-    return float(gain), float(real_pole), float(natural), float(damping), float(np.sqrt(np.mean(fitted.fun ** 2)))
-
-
-def pole_verdict(frequency, response):
-    """Whether the tones show a complex pole pair: a pair with damping under 1 that fits COMPLEX_GAIN times
-    better than the best set of real poles."""
-    _, poles, real_rms = characterise.resolve_poles(frequency, response)
-    _, _, natural, damping, pair_rms = fit_pair(frequency, response)
-    complex_pair = damping < 1 and pair_rms * COMPLEX_GAIN < real_rms
-    return {"real": not complex_pair, "damping": damping, "natural_hz": natural, "real_rms": real_rms,
-            "pair_rms": pair_rms, "poles_hz": [pole for pole in poles if pole > 0]}
+    for _ in range(iterations):
+        basis = 1 / (s[:, None] - poles[None, :])
+        matrix = np.hstack((basis, np.ones((len(s), 1)), -h[:, None] * basis)) * weight[:, None]
+        sigma = solve(matrix, h * weight)[order + 1:]
+        poles = np.linalg.eigvals(np.diag(poles) - np.outer(np.ones(order), sigma))
+        poles = np.where(poles.real > 0, -np.conj(poles), poles)
+    basis = np.hstack((1 / (s[:, None] - poles[None, :]), np.ones((len(s), 1))))
+    solution = solve(basis * weight[:, None], h * weight)
+    error = float(np.sqrt(np.mean(np.abs((basis @ solution - h) / h) ** 2)))
+    return poles * scale, solution[:order] * scale, error
 
 
-def pole_run(job):
-    """The model bench's regulator deck at one control voltage, on the netlist of one k and corner."""
-    k, corner, point, volts, run_folder = job
-    folder = Path(run_folder) / f"poles_{point}"
+def fitted_poles(frequency, response):
+    """The poles that shape a response, from the lowest fit order within FIT_ERROR."""
+    frequency = np.asarray(frequency, dtype=float)
+    response = np.asarray(response, dtype=complex)
+    if len(frequency) < 20 or not np.all(np.isfinite(response)) or np.any(response == 0):
+        raise SweepError("too few or unusable points of the ac response to fit")
+    for order in FIT_ORDERS:
+        poles, residues, error = vector_fit(frequency, response, order)
+        if error < FIT_ERROR:
+            kept = [complex(pole) for pole, residue in zip(poles, residues)
+                    if abs(residue / pole) >= RESIDUE_FLOOR * abs(response[0])]
+            return sorted(kept, key=abs), order, error
+    raise SweepError(f"no fit of order {FIT_ORDERS[-1]} or less comes within {FIT_ERROR:g} of the ac response")
+
+
+def pole_verdict(poles, count=POLE_COUNT):
+    """The `count` poles nearest the origin, whether all are real, and the least damping of a complex pair."""
+    nearest = sorted(poles, key=abs)[:count]
+    if len(nearest) < count:
+        raise SweepError(f"{len(nearest)} poles where {count} are needed")
+    complex_poles = [pole for pole in nearest if abs(pole.imag) >= REAL_LIMIT * abs(pole)]
+    damping = min((-pole.real / abs(pole) for pole in complex_poles), default=None)
+    return {"poles": nearest, "real": not complex_poles, "damping": damping}
+
+
+def ring_conductance(volts, currents):
+    """Small-signal conductance of the running ring at each point, from a quadratic through log current over
+    log supply: n I / V with n the local slope."""
+    if len(volts) != 3 or len(currents) != 3 or min(volts) <= 0 or min(currents) <= 0:
+        raise SweepError("three positive supply voltages and ring currents are needed")
+    x = np.log(volts)
+    curve = np.polyfit(x, np.log(currents), 2)
+    slope = np.polyval(np.polyder(curve), x)
+    return [float(n * i / v) for n, i, v in zip(slope, currents, volts)]
+
+
+def offset_cells(text, offset):
+    """The cells with the replica load's two devices given a threshold offset of `offset` sigmas."""
+    lines = []
+    changed = []
+    inside = False
+    for line in text.splitlines():
+        words = line.split()
+        if words[:2] == [".subckt", "ldo"]:
+            inside = True
+        elif words[:1] == [".ends"]:
+            inside = False
+        name = words[0].lower().lstrip("n") if words and inside else ""
+        if name in REPLICA_LOAD:
+            fins = re.search(r"\bnfin=(\d+)", line)
+            if not fins:
+                raise SweepError(f"no fin count on the line of {name}")
+            sigma = SIGMA_ONE_FIN_V / math.sqrt(int(fins.group(1)))
+            line = f"{line} delvtrand={offset * sigma:.6g}"
+            changed.append(sigma)
+        lines.append(line)
+    if len(changed) != len(REPLICA_LOAD):
+        raise SweepError(f"found {len(changed)} of the {len(REPLICA_LOAD)} replica load devices in the ldo cell")
+    return "\n".join(lines) + "\n", changed[0]
+
+
+def pz_run(job):
+    """The pole-zero deck at one point, on the netlist and bias of one k and corner, with the replica load
+    offset by `offset` sigmas."""
+    k, corner, point, offset, figures, run_folder = job
+    run_folder = Path(run_folder)
+    folder = run_folder / f"pz_{point}_{['nominal', 'plus', 'minus'][offset]}"
     folder.mkdir(parents=True, exist_ok=True)
+
     # a deck bench's run holds its corner header inline, ahead of the cells
-    deck = (Path(run_folder) / "run.sp").read_text().splitlines()
+    deck = (run_folder / "run.sp").read_text().splitlines()
     ends = [n for n, line in enumerate(deck) if line.strip().lower() == ".include cells.spice"]
     if len(ends) != 1:
         raise SweepError(f"{run_folder}/run.sp does not include cells.spice once")
     header = folder / "header.spice"
     header.write_text("\n".join(deck[:ends[0]]) + "\n")
-    # the kit's device models load through the start-up file that signoff wrote for the run
-    startup = Path(run_folder).parents[2] / "spice"
-    if not (startup / ".spiceinit").exists():
-        raise SweepError(f"no {startup}/.spiceinit from the ldo run")
-    os.environ["SPICE_USERINIT_DIR"] = str(startup)
-    os.environ["SIGNOFF_HEADER"] = str(header)
-    os.environ["SIGNOFF_NETLIST"] = str(Path(run_folder) / "cells.spice")
-    tstop = characterise.LDO_START + characterise.LDO_WINDOW
-    characterise.simulate(folder, "ldo", "ldo.sp", {"tstop": tstop, "vin0": volts}, ["ldo.dat"])
-    time, vin, vreg = characterise.read_columns(folder / "ldo.dat", 3)
-    tones = np.array(characterise.LDO_TONES_MHZ) * 1e6
-    response = characterise.tone_response(time, vin, vreg, characterise.LDO_START, characterise.LDO_WINDOW, tones)
-    try:
-        return (k, corner, point), pole_verdict(tones, response)
-    except characterise.CharacterisationError:
-        # flat to the top tone: every pole lies above the tones, and the fit cannot tell their kind
-        return (k, corner, point), {"real": None}
+    cells, sigma = offset_cells((run_folder / "cells.spice").read_text(), offset)
+    (folder / "cells.spice").write_text(cells)
+    startup = run_folder.parents[2] / "spice" / ".spiceinit"
+    if not startup.exists():
+        raise SweepError(f"no {startup} from the ldo run")
+    shutil.copy(startup, folder / ".spiceinit")
+
+    parameters = {"vin0": figures["volts"], "ibias": figures["ibias"], "iring": figures["iring"],
+                  "vring": figures["vreg"], "gring": figures["gring"], "cring": RING_CAPACITANCE}
+    text, seconds = characterise.simulate(folder, "ldo_pz", "ldo_pz.sp", parameters, ["ldo_ac.dat"],
+                                          decks=PZ_DECKS, header=header, netlist=folder / "cells.spice",
+                                          bench="ksweep pole-zero deck")
+    vreg = characterise.logged(text, "vreg_op")
+    if offset == 0 and abs(vreg - figures["vreg"]) > VREG_MATCH:
+        raise SweepError(f"k = {k}, {corner}, {point}: the deck holds vreg at {vreg:.4f} V where the ldo run "
+                         f"averaged {figures['vreg']:.4f} V")
+
+    # pz can give up before its first pole; that is counted against pz, and the fit still decides
+    limited = "iteration limit reached" in text
+    pz_poles, pz_zeros = parse_pz(text, need_pole=not limited)
+    frequency, real, imag = characterise.read_columns(folder / "ldo_ac.dat", 3)
+    response = real + 1j * imag
+    poles, order, error = fitted_poles(frequency, response)
+    verdict = pole_verdict(poles)
+    gain = 20 * np.log10(np.abs(response) / abs(response[0]))
+    below = np.nonzero(gain < -3)[0]
+    bandwidth = None
+    if len(below) and below[0] > 0:
+        n = below[0]
+        share = (gain[n - 1] + 3) / (gain[n - 1] - gain[n])
+        bandwidth = float(frequency[n - 1] * (frequency[n] / frequency[n - 1]) ** share / 1e6)
+    reach = 1.01 * abs(verdict["poles"][-1])
+    checked = [pole for pole in pz_poles if abs(pole) <= reach]
+    dominant = bool(pz_poles) and abs(min(pz_poles, key=abs) - poles[0]) < PZ_MATCH * abs(poles[0])
+    verdict.update({"pz_poles": pz_poles, "pz_zeros": pz_zeros, "pz_limit": limited, "pz_dominant": dominant,
+                    "vreg": vreg, "pz_agrees": all(min(abs(pole - fitted) for fitted in poles) < PZ_MATCH * abs(pole)
+                                     for pole in checked),
+                    "pz_checked": len(checked), "fit_poles": poles, "order": order, "error": error,
+                    "sigma": sigma, "seconds": seconds, "gain_db": float(20 * np.log10(abs(response[0]))),
+                    "bw_mhz": bandwidth})
+    return (k, corner, point, offset), verdict
 
 
 def bench_figures(log):
-    """Per-point bandwidth, peaking and supply rejection printed by the ldo bench."""
+    """Per-point bandwidth, peaking, supply rejection, ring current and dc error printed by the ldo bench, and
+    its bias current."""
     text = Path(log).read_text(errors="replace")
-    figures = {}
+
+    def value(name):
+        found = re.findall(rf"^{name}\s*=\s*(\S+)", text, re.MULTILINE)
+        if not found:
+            raise SweepError(f"{log} prints no {name}")
+        try:
+            number = float(found[-1])
+        except ValueError:
+            raise SweepError(f"{log}: {name} is not a number: {found[-1]}") from None
+        if not math.isfinite(number):
+            raise SweepError(f"{log}: {name} is not finite")
+        return number
+
+    figures = {"ibias": value("ibias_ua") * 1e-6}
     for point, _ in POINTS:
-        for name in ("bw", "peak", "psr"):
-            unit = "mhz" if name == "bw" else "db"
-            found = re.findall(rf"^{name}_{point}_{unit}\s*=\s*(\S+)", text, re.MULTILINE)
-            if not found:
-                raise SweepError(f"{log} prints no {name}_{point}_{unit}")
-            figures[point, name] = float(found[-1])
+        for name, unit in (("bw", "mhz"), ("peak", "db"), ("psr", "db"), ("iring", "ua"), ("dc_error", "mv")):
+            figures[point, name] = value(f"{name}_{point}_{unit}")
     return figures
+
+
+def operating_points(figures):
+    """Per point: control voltage, mean vreg, mean ring current and the ring's small-signal conductance."""
+    volts = [volts + figures[point, "dc_error"] * 1e-3 for point, volts in POINTS]
+    currents = [figures[point, "iring"] * 1e-6 for point, _ in POINTS]
+    conductances = ring_conductance(volts, currents)
+    return {point: {"volts": control, "vreg": vreg, "iring": current, "gring": conductance,
+                    "ibias": figures["ibias"]}
+            for (point, control), vreg, current, conductance in zip(POINTS, volts, currents, conductances)}
 
 
 def run_k(k, jobs, signoff, reuse=False):
     folder = BUILD / f"k{k:.2f}"
     out = folder / "run"
     returncode = "not run, reused"
+    seconds = 0.0
     if not (reuse and out.exists()):
         folder = copy_project(k)
+        before = resource.getrusage(resource.RUSAGE_CHILDREN)
         done = subprocess.run([signoff, "sim", str(folder / "signoff" / "pll.toml"), "ldo", "-j", str(jobs),
                                "--out", str(out)], cwd=folder, capture_output=True, text=True)
+        after = resource.getrusage(resource.RUSAGE_CHILDREN)
+        seconds = after.ru_utime - before.ru_utime + after.ru_stime - before.ru_stime
         returncode = done.returncode
     results = {}
     for corner in CORNERS:
@@ -169,98 +326,247 @@ def run_k(k, jobs, signoff, reuse=False):
         log = run_folder / "run.log"
         if not log.exists():
             raise SweepError(f"k = {k}: no ldo run at {corner} (signoff sim: {returncode})")
-        results[corner] = {"bench": bench_figures(log), "folder": run_folder}
-    return results
+        bench = bench_figures(log)
+        results[corner] = {"bench": bench, "points": operating_points(bench), "folder": run_folder}
+    return results, seconds
 
 
-def pole_word(verdict):
-    if verdict["real"] is None:
-        return "above 1 GHz"
-    return "real" if verdict["damping"] >= 1 else f"{verdict['damping']:.2f}"
+def megahertz(hertz):
+    return f"{float(f'{hertz / 1e6:.3g}'):.0f}"
 
 
-def table(results, poles):
+def pole_text(verdict):
+    """The nearest poles by magnitude in MHz, a complex pair once with its damping."""
+    words = []
+    for pole in verdict["poles"]:
+        if abs(pole.imag) < REAL_LIMIT * abs(pole):
+            words.append(megahertz(abs(pole)))
+        elif pole.imag > 0 or not any(other.imag > 0 and abs(other - pole.conjugate()) < 1e-6 * abs(pole)
+                                      for other in verdict["poles"]):
+            words.append(f"pair at {megahertz(abs(pole))}, damping {-pole.real / abs(pole):.2f}")
+    return ", ".join(words) + (" (real)" if verdict["real"] else "")
+
+
+def mismatch_text(poles, k, corner):
+    words = []
+    for offset, sign in ((1, "+"), (-1, "-")):
+        verdicts = [poles[k, corner, point, offset] for point, _ in POINTS]
+        if all(verdict["real"] for verdict in verdicts):
+            words.append(f"{sign}1 sigma: real")
+        else:
+            least = min(verdict["damping"] for verdict in verdicts if not verdict["real"])
+            words.append(f"{sign}1 sigma: pair, damping {least:.2f}")
+    return ", ".join(words)
+
+
+def is_chosen(k):
+    return abs(k - CHOSEN_K) < 1e-9
+
+
+def all_real(poles, k, offsets=(0,)):
+    return all(poles[k, corner, point, offset]["real"] for corner in CORNERS for point, _ in POINTS
+               for offset in offsets)
+
+
+def rows_met(results, k):
+    return all(min(results[k][corner]["bench"][point, "bw"] for point, _ in POINTS) >= 100
+               and max(results[k][corner]["bench"][point, "peak"] for point, _ in POINTS) < 1
+               and max(results[k][corner]["bench"][point, "psr"] for point, _ in POINTS) <= -12
+               for corner in CORNERS)
+
+
+def table(results, poles, run):
+    sigma = next(iter(poles.values()))["sigma"]
+    parts = []
+    for point, volts in POINTS:
+        values = [figures["gring"] * figures["vreg"] / figures["iring"] for k in K_VALUES for corner in CORNERS
+                  for figures in [results[k][corner]["points"][point]]]
+        parts.append(f"{min(values):.1f} to {max(values):.1f} at {volts:.2f} V")
+    slopes = ", ".join(parts)
     lines = ["Regulator over its gain split k", "===============================", "",
-             "Generated by ``scripts/ksweep.py`` (``make ksweep``). The regulator's two input pairs and their tails "
-             f"keep {PAIR_FINS} and {TAIL_FINS} fins in all, and k is the replica side's share. For each k the ldo "
-             "bench runs at every corner with the ring running (schematic), and gives the bandwidth from the "
-             "control input, the peaking and the largest supply rejection from DC to 1 GHz at 0.30, 0.40 and "
-             "0.50 V of control. The pole column gives the damping of the best fit of one real pole and a pole pair "
-             "to the control tones of the model bench's regulator deck at the same points (\"real\" for a damping "
-             "of 1 or more, \"above 1 GHz\" where the response is flat to the top tone). The tones reach 1 GHz, so "
-             "the fit cannot see poles far above that, and a damping between 0.7 and 1 gives no peaking; the fit "
-             "alone does not decide whether all three poles are real. The design uses "
-             f"k = {CHOSEN_K}.", ""]
+             "The regulator's two input pairs and their tails keep "
+             f"{PAIR_FINS} and {TAIL_FINS} fins in all, and k is the replica side's share of them, so of the "
+             f"input transconductance. The design uses k = {CHOSEN_K}. For each k the ldo bench runs at every "
+             "corner with the ring running, and gives the bandwidth from the control input, the peaking and the "
+             "largest supply rejection from DC to 1 GHz at 0.30, 0.40 and 0.50 V of control.", "",
+             "The poles come from the pole-zero deck of the sweep at the same k, corner and point. It holds the "
+             "regulator with its bias current as the current reference delivered it in the ldo run, and the "
+             "control input at the point. The running ring is replaced by a conductance and a current source "
+             "that together draw the ring's mean supply current at the mean vreg of the ldo run. The conductance "
+             "is the ring's small-signal conductance, n I / V, where n is the slope of log current over log "
+             f"supply through the three points ({slopes}). A plain I / V would load the output n times too "
+             "lightly. The ring's capacitance on vreg is taken as half of the stage capacitors of band 3 "
+             f"({RING_CAPACITANCE * 1e15:.0f} fF times the corner's capacitor scale), beside the 15 pF decap, and "
+             "the devices' own capacitance is left out.", "",
+             "ngspice's pole-zero analysis (pz) runs on the deck, but on this circuit it stops at its iteration "
+             "limit and returns only some of the poles (see the summary). The poles in the tables are therefore "
+             "those of a rational fit (vector fitting) to the deck's own small-signal response from 1 MHz to "
+             "1 THz, at 20 points a decade. The fit order rises until the rms relative error is under "
+             f"{FIT_ERROR:g}, and poles whose residue moves the DC gain by less than {RESIDUE_FLOOR:g} are "
+             "dropped. The three poles nearest the origin are listed by magnitude, followed by \"real\" when "
+             f"every imaginary part is under {REAL_LIMIT:g} of the magnitude, and a complex pair is listed once "
+             "with its damping. The last column repeats the pole verdict over the three points with both replica "
+             f"load devices (mrl_n, mrl_p) given a threshold offset of +{sigma * 1e3:.2f} and then "
+             f"-{sigma * 1e3:.2f} mV (delvtrand, 20 mV over the root of their 13 fins), and with nothing else "
+             "changed.", "",
+             f"Every figure comes from {run} (schematic). It ran on the working tree that this document was "
+             "committed from, so it names no hash. The file is written by ``scripts/ksweep.py``.", ""]
     for corner in CORNERS:
         lines += [corner, "-" * len(corner), "", ".. list-table::", "   :header-rows: 1", "",
                   "   * - k", "     - Bandwidth (MHz), 0.30 / 0.40 / 0.50 V", "     - Peaking (dB)",
-                  "     - Supply rejection (dB)", "     - Pole pair damping (fit)"]
+                  "     - Supply rejection (dB)", "     - Poles at 0.30 V (MHz)", "     - Poles at 0.40 V (MHz)",
+                  "     - Poles at 0.50 V (MHz)", "     - Replica load off by one sigma"]
         for k in K_VALUES:
             bench = results[k][corner]["bench"]
-            verdicts = [poles[k, corner, point] for point, _ in POINTS]
-            pole_text = " / ".join(pole_word(one) for one in verdicts)
-            lines += [f"   * - {k:.1f}{' (chosen)' if abs(k - CHOSEN_K) < 1e-9 else ''}",
+            lines += [f"   * - {k:g}{' (chosen)' if is_chosen(k) else ''}",
                       "     - " + " / ".join(f"{bench[point, 'bw']:.0f}" for point, _ in POINTS),
                       "     - " + " / ".join(f"{bench[point, 'peak']:.2f}" for point, _ in POINTS),
-                      "     - " + " / ".join(f"{bench[point, 'psr']:.1f}" for point, _ in POINTS),
-                      f"     - {pole_text}"]
+                      "     - " + " / ".join(f"{bench[point, 'psr']:.1f}" for point, _ in POINTS)]
+            lines += [f"     - {pole_text(poles[k, corner, point, 0])}" for point, _ in POINTS]
+            lines.append(f"     - {mismatch_text(poles, k, corner)}")
         lines.append("")
     lines += summary(results, poles)
+    lines += ["Figure", "------", "", ".. image:: k_sweep.png", "",
+              f"Bandwidth and supply rejection over k at every corner and point ({run}, schematic). A cross marks "
+              "a point whose three nearest poles include a complex pair, a plus one where that happens only with "
+              "the replica load off by one sigma. The grey lines are the regulator's rows (100 MHz, -12 dB) and "
+              "the dashed line the chosen k. A bandwidth of 980 MHz is the bench's top tone, which the gain never fell "
+              "3 dB below.", ""]
     return "\n".join(lines) + "\n"
 
 
+def k_list(values):
+    return ", ".join(f"{k:g}" for k in values) if values else "none"
+
+
+def least_damping(poles, k, offsets=(0,)):
+    """The least damping of a complex pair at k over every corner and point, with where it is; None if all real."""
+    found = [(poles[k, corner, point, offset]["damping"], corner, point, offset) for corner in CORNERS
+             for point, _ in POINTS for offset in offsets if not poles[k, corner, point, offset]["real"]]
+    return min(found) if found else None
+
+
 def summary(results, poles):
-    """Which k meet the rows of the regulator (bandwidth 100 MHz, peaking 1 dB, rejection -12 dB) everywhere, from
-    the sweep's own figures."""
-    good = []
-    for k in K_VALUES:
-        ok = all(min(results[k][corner]["bench"][point, "bw"] for point, _ in POINTS) >= 100
-                 and max(results[k][corner]["bench"][point, "peak"] for point, _ in POINTS) <= 1
-                 and max(results[k][corner]["bench"][point, "psr"] for point, _ in POINTS) <= -12
-                 for corner in CORNERS)
-        if ok:
-            good.append(k)
+    real = [k for k in K_VALUES if all_real(poles, k)]
+    robust = [k for k in K_VALUES if all_real(poles, k, OFFSETS)]
+    good = [k for k in K_VALUES if rows_met(results, k)]
+    candidates = [k for k in robust if k in good]
     least_bw = {k: min(results[k][corner]["bench"][point, "bw"] for corner in CORNERS for point, _ in POINTS)
                 for k in K_VALUES}
     worst_psr = {k: max(results[k][corner]["bench"][point, "psr"] for corner in CORNERS for point, _ in POINTS)
                  for k in K_VALUES}
-    lines = ["Summary", "-------", ""]
-    if good:
-        lines.append(f"Bandwidth, peaking and supply rejection are within the regulator's rows at every corner and "
-                     f"point for k = {', '.join(f'{k:.1f}' for k in good)}.")
-    else:
-        lines.append("No k keeps bandwidth, peaking and supply rejection within the regulator's rows at every "
-                     "corner and point.")
-    damped = [poles[k, corner, point]["damping"] for k in K_VALUES for corner in CORNERS for point, _ in POINTS
-              if abs(k - CHOSEN_K) < 1e-9 and poles[k, corner, point]["real"] is not None]
-    if damped:
-        lines.append(f"At k = {CHOSEN_K} the fitted pair's damping is {min(damped):.2f} at the least.")
-    lines.append(f"The least bandwidth over the corners falls from {least_bw[K_VALUES[0]]:.0f} MHz at k = "
-                 f"{K_VALUES[0]:.1f} to {least_bw[K_VALUES[-1]]:.0f} MHz at k = {K_VALUES[-1]:.1f}, and the worst "
-                 f"supply rejection moves from {worst_psr[K_VALUES[0]]:.1f} to {worst_psr[K_VALUES[-1]]:.1f} dB. "
-                 f"At the chosen k = {CHOSEN_K} they are {least_bw[CHOSEN_K]:.0f} MHz and "
-                 f"{worst_psr[CHOSEN_K]:.1f} dB.")
+
+    lines = ["Summary", "-------", "",
+             "The table gives, for each k, whether the three poles nearest the origin are real at every corner "
+             "and point (nominal, and with the replica load off by one sigma either way), the least damping of "
+             "a complex pair over all of them, and whether the regulator's rows are met at every corner and point "
+             "(bandwidth at least 100 MHz, peaking under 1 dB, supply rejection at most -12 dB).", "",
+             ".. list-table::", "   :header-rows: 1", "",
+             "   * - k", "     - Poles real, nominal", "     - Poles real, replica off by one sigma",
+             "     - Least damping", "     - Rows met", "     - Least bandwidth (MHz)",
+             "     - Worst supply rejection (dB)"]
+    for k in K_VALUES:
+        worst = least_damping(poles, k, OFFSETS)
+        lines += [f"   * - {k:g}{' (chosen)' if is_chosen(k) else ''}",
+                  f"     - {'yes' if k in real else 'no'}", f"     - {'yes' if k in robust else 'no'}",
+                  f"     - {'real' if worst is None else f'{worst[0]:.2f}'}", f"     - {'yes' if k in good else 'no'}",
+                  f"     - {least_bw[k]:.0f}", f"     - {worst_psr[k]:.1f}"]
     lines.append("")
+
+    words = [f"The poles are real at every corner and point for k = {k_list(real)}, and stay so with the replica "
+             f"load off by one sigma for k = {k_list(robust)}. The rows are met everywhere for k = {k_list(good)}."]
+    below = [k for k in K_VALUES if k not in real and real and k < min(real)]
+    above = [k for k in K_VALUES if k not in real and real and k > max(real)]
+    for side, ks in (("Below", below), ("Above", above)):
+        if ks:
+            pairs = [verdict for (k, _, _, offset), verdict in poles.items() if k in ks and offset == 0
+                     and not verdict["real"]]
+            magnitudes = [abs(pole) for verdict in pairs for pole in verdict["poles"]
+                          if abs(pole.imag) >= REAL_LIMIT * abs(pole)]
+            words.append(f"{side} that range a complex pair appears at {megahertz(min(magnitudes))} to "
+                         f"{megahertz(max(magnitudes))} MHz, with damping down to "
+                         f"{min(verdict['damping'] for verdict in pairs):.2f}.")
+    lines += [" ".join(words), ""]
+
+    words = []
+    chosen = [poles[CHOSEN_K, corner, point, 0] for corner in CORNERS for point, _ in POINTS]
+    if CHOSEN_K in real:
+        words.append(f"At k = {CHOSEN_K} every pole is real at every corner and point, the second pole lying at "
+                     f"{megahertz(min(abs(verdict['poles'][1]) for verdict in chosen))} MHz or more.")
+    else:
+        damping, corner, point, _ = least_damping(poles, CHOSEN_K)
+        words.append(f"At k = {CHOSEN_K} a complex pair with damping {damping:.2f} appears at {corner}, "
+                     f"{point.replace('p', '.')} V.")
+    if CHOSEN_K in real and CHOSEN_K not in robust:
+        damping, corner, point, offset = least_damping(poles, CHOSEN_K, OFFSETS)
+        words.append(f"With the replica load off by {'+' if offset > 0 else '-'}1 sigma, {corner} at "
+                     f"{point.replace('p', '.')} V shows a pair with damping {damping:.2f}.")
+    if CHOSEN_K in candidates:
+        words.append(f"It keeps its poles real under the replica mismatch and meets the rows with a least "
+                     f"bandwidth of {least_bw[CHOSEN_K]:.0f} MHz, so it is placed inside the range that this sweep "
+                     "finds.")
+        others = [k for k in candidates if k != CHOSEN_K]
+        if others:
+            words.append("The other k that do so give " + ", ".join(
+                f"{least_bw[k]:.0f} MHz and {worst_psr[k]:.1f} dB at k = {k:g}" for k in others)
+                + f", against {least_bw[CHOSEN_K]:.0f} MHz and {worst_psr[CHOSEN_K]:.1f} dB here.")
+        tail_main, tail_replica = split_fins(CHOSEN_K, TAIL_FINS)
+        pair_main, pair_replica = split_fins(CHOSEN_K, PAIR_FINS)
+        words.append(f"It puts {tail_replica} of the {TAIL_FINS} tail fins and {pair_replica} of the {PAIR_FINS} "
+                     f"fins of each pair device on the replica side, so tails and pairs split alike in whole fins.")
+    elif candidates:
+        best = max(candidates, key=lambda k: least_bw[k])
+        words.append(f"By this sweep k = {CHOSEN_K} is not the best choice. k = {best:g} keeps every pole real "
+                     f"under the replica mismatch as well and meets the rows, with a least bandwidth of "
+                     f"{least_bw[best]:.0f} MHz against {least_bw[CHOSEN_K]:.0f} MHz and a worst supply rejection "
+                     f"of {worst_psr[best]:.1f} against {worst_psr[CHOSEN_K]:.1f} dB.")
+    else:
+        words.append("No k keeps every pole real under the replica mismatch and meets the rows.")
+    lines += [" ".join(words), "",
+              f"The least bandwidth over the corners goes from {least_bw[K_VALUES[0]]:.0f} MHz at k = "
+              f"{K_VALUES[0]:g} to {least_bw[K_VALUES[-1]]:.0f} MHz at k = {K_VALUES[-1]:g}, and the worst "
+              f"supply rejection from {worst_psr[K_VALUES[0]]:.1f} to {worst_psr[K_VALUES[-1]]:.1f} dB.", ""]
+
+    limited = sum(verdict["pz_limit"] for verdict in poles.values())
+    empty = sum(not verdict["pz_poles"] for verdict in poles.values())
+    agreed = sum(verdict["pz_dominant"] for verdict in poles.values())
+    complete = sum(verdict["pz_checked"] >= POLE_COUNT and verdict["pz_agrees"] for verdict in poles.values())
+    disagreed = sum(not verdict["pz_agrees"] for verdict in poles.values())
+    ratios = [verdict["bw_mhz"] / results[k][corner]["bench"][point, "bw"]
+              for (k, corner, point, offset), verdict in poles.items()
+              if offset == 0 and verdict["bw_mhz"] and results[k][corner]["bench"][point, "bw"] < TOP_TONE_MHZ]
+    shifts = [1e3 * (verdict["vreg"] - poles[k, corner, point, 0]["vreg"])
+              for (k, corner, point, offset), verdict in poles.items() if offset != 0]
+    lines += [f"With the replica load off by one sigma, the deck's vreg moves by {min(shifts):.1f} to "
+              f"{max(shifts):.1f} mV from its nominal value.", ""]
+    lines += [f"The pz analysis stopped at its iteration limit in {limited} of its {len(poles)} runs, in {empty} "
+              f"of them before it found any pole. Its lowest pole matched the fitted dominant pole within "
+              f"{PZ_MATCH:.0%} in {agreed} runs, and in {complete} runs it returned all three fitted poles, each "
+              f"within {PZ_MATCH:.0%} (complex pairs included). Runs in which it returned a pole up to the third "
+              f"fitted one that no fitted pole matches within that share: {disagreed}. Where the ldo bench's "
+              f"bandwidth lies below its top tone ({TOP_TONE_MHZ} MHz), the deck's -3 dB bandwidth is "
+              f"{min(ratios):.2f} to {max(ratios):.2f} times the bench's over {len(ratios)} nominal points.", ""]
     return lines
 
 
-def plot(results, poles):
+def plot(results, poles, run):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    figure, (top, bottom) = plt.subplots(2, 1, figsize=(7, 5.5), sharex=True)
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=(7, 6.2), sharex=True)
     for corner, colour in zip(CORNERS, ("tab:blue", "tab:red", "tab:green")):
         for (point, _), style in zip(POINTS, (":", "-", "--")):
-            top.plot(K_VALUES, [results[k][corner]["bench"][point, "bw"] for k in K_VALUES], style, color=colour,
-                     label=f"{corner}, {point.replace('p', '.')} V")
-            bottom.plot(K_VALUES, [results[k][corner]["bench"][point, "psr"] for k in K_VALUES], style,
-                        color=colour)
-            complex_k = [k for k in K_VALUES if poles[k, corner, point]["real"] is not None
-                         and poles[k, corner, point]["damping"] < 0.7]
-            if complex_k:
-                top.plot(complex_k, [results[k][corner]["bench"][point, "bw"] for k in complex_k], "x",
-                         color=colour)
+            for axis, name in ((top, "bw"), (bottom, "psr")):
+                values = {k: results[k][corner]["bench"][point, name] for k in K_VALUES}
+                axis.plot(K_VALUES, list(values.values()), style, color=colour,
+                          label=f"{corner}, {point.replace('p', '.')} V" if axis is top else None)
+                pair = [k for k in K_VALUES if not poles[k, corner, point, 0]["real"]]
+                mismatch = [k for k in K_VALUES if k not in pair
+                            and not all(poles[k, corner, point, offset]["real"] for offset in OFFSETS)]
+                for marked, marker in ((pair, "x"), (mismatch, "+")):
+                    if marked:
+                        axis.plot(marked, [values[k] for k in marked], marker, color=colour, ms=7)
     top.axhline(100, color="grey", lw=0.8)
     bottom.axhline(-12, color="grey", lw=0.8)
     for axis in (top, bottom):
@@ -269,30 +575,33 @@ def plot(results, poles):
     top.set_ylabel("bandwidth (MHz)")
     bottom.set_ylabel("supply rejection,\nDC to 1 GHz (dB)")
     bottom.set_xlabel("k, replica share of the input transconductance")
-    top.set_title("regulator over k (ldo bench, schematic); x: fitted pair damped under 0.7", fontsize=10)
-    top.legend(fontsize=6, ncol=3)
-    figure.text(0.01, 0.005, "generated by scripts/ksweep.py (make ksweep)", fontsize=7, color="grey")
-    figure.tight_layout(rect=(0, 0.02, 1, 1))
+    top.set_title("regulator over k; x: complex pole pair, +: complex with replica load off 1 sigma", fontsize=9)
+    figure.legend(loc="lower center", fontsize=6, ncol=3, bbox_to_anchor=(0.5, 0.025))
+    figure.text(0.01, 0.005, f"{run}, schematic; scripts/ksweep.py", fontsize=7, color="grey")
+    figure.tight_layout(rect=(0, 0.1, 1, 1))
     figure.savefig(PLOT, dpi=80)
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="regulator rows and poles over the gain split k")
-    parser.add_argument("--jobs", type=int, default=8)
+    parser.add_argument("--jobs", type=int, default=3)
     parser.add_argument("--signoff", default="signoff")
     parser.add_argument("--reuse", action="store_true", help="read the ldo runs already in build/ksweep")
     args = parser.parse_args(argv)
+    run = f"make ksweep on {datetime.date.today().isoformat()}, ldo bench and pole-zero deck"
     try:
         results = {}
         for k in K_VALUES:
-            results[k] = run_k(k, args.jobs, args.signoff, args.reuse)
-            print(f"ksweep: k = {k:.1f} done", flush=True)
-        jobs = [(k, corner, point, volts, str(results[k][corner]["folder"]))
-                for k in K_VALUES for corner in CORNERS for point, volts in POINTS]
+            results[k], seconds = run_k(k, args.jobs, args.signoff, args.reuse)
+            print(f"ksweep: k = {k:g} done, ldo bench {seconds:.0f} s CPU", flush=True)
+        jobs = [(k, corner, point, offset, results[k][corner]["points"][point], str(results[k][corner]["folder"]))
+                for k in K_VALUES for corner in CORNERS for point, _ in POINTS for offset in OFFSETS]
         with ProcessPoolExecutor(max_workers=args.jobs) as pool:
-            poles = dict(pool.map(pole_run, jobs))
-        text = table(results, poles)
-        plot(results, poles)
+            poles = dict(pool.map(pz_run, jobs))
+        print(f"ksweep: {len(poles)} pole-zero runs, {sum(v['seconds'] for v in poles.values()):.0f} s CPU",
+              flush=True)
+        text = table(results, poles, run)
+        plot(results, poles, run)
     except (SweepError, characterise.CharacterisationError, OSError) as error:
         print(f"ksweep: {error}", file=sys.stderr)
         return 1

@@ -263,6 +263,7 @@ def test_bench_needs_the_control_model(tmp_path, monkeypatch, capsys, stand_in):
     monkeypatch.setenv("SIGNOFF_CORNER", "tt_0p70v_25c")
     monkeypatch.setattr(characterise, "characterise",
                         lambda folder: (bench_params(), {"ldo_gain_db": 0, "ldo_vreg_v": 0.4}, {"ring": 1.0}))
+    monkeypatch.setattr(model_bench, "noise_sources", lambda folder, params, row, vdd: synthetic_sources(row))
     arguments = ["--pll-model", str(tmp_path / "absent")] + (["--stand-in"] if stand_in else [])
     code = model_bench.main(arguments)
     captured = capsys.readouterr()
@@ -270,6 +271,8 @@ def test_bench_needs_the_control_model(tmp_path, monkeypatch, capsys, stand_in):
     if stand_in:
         assert code == 0
         assert "bw_min_mhz = " in captured.out and "coldstart_us = " in captured.out
+        assert "rj_ps = " in captured.out and "rj_ring_ps = " in captured.out
+        assert (tmp_path / "phase_noise.txt").exists()
     else:
         assert code == 1
         assert "absent does not exist" in captured.err
@@ -332,3 +335,83 @@ def test_committed_parameter_files(corner):
     vlock = loop.lock_volts(params, band, 437.5e6)
     if vlock is not None:
         assert loop.Loop(params, band, 3, 437.5e6, vlock).bandwidth_hz() > 0
+
+
+# jitter budget
+NOISE_GRID = np.logspace(3, 10, 71)
+
+
+def synthetic_sources(row, ring_level=1e2, pump_level=1e-24, f0=3.5e9):
+    """Flat current and supply noise, a ring of pure 1/f^2 noise, and fixed edge bounds."""
+    flat = np.full(len(NOISE_GRID), 1.0)
+    return {"row": row,
+            "ring": {"f0_hz": f0, "frequency_hz": NOISE_GRID, "ssb_white": ring_level / NOISE_GRID ** 2,
+                     "ssb_flicker": 0 * flat, "cpu_s": 1.0},
+            "pump": {"frequency_hz": NOISE_GRID, "pump_psd": pump_level * flat, "resistor_psd": 1e-30 * flat,
+                     "cpu_s": 1.0},
+            "regulator": {"frequency_hz": NOISE_GRID, "vreg_psd": 1e-30 * flat, "cpu_s": 1.0},
+            "edges": {"buffer_s": 30e-15, "divider_s": 40e-15, "cpu_s": 1.0},
+            "cpu_s": 4.0}
+
+
+def loop_row(band=3, trim=3, fref=437.5e6, vctrl=0.40):
+    return {"band": band, "trim": trim, "fref": fref, "vctrl": vctrl}
+
+
+def test_ring_supply_current_interpolated():
+    params = bench_params()
+    params.update({f"ring_amps_{n}": amps for n, amps in enumerate((1e-3, 1.2e-3, 1.5e-3, 1.8e-3, 2e-3))})
+    assert model_bench.ring_supply_amps(params, 0.37) == pytest.approx(1.35e-3)
+    with pytest.raises(model_bench.BenchError):
+        model_bench.ring_supply_amps(params, 0.55)
+    params["ring_amps_2"] = 0
+    with pytest.raises(model_bench.BenchError):
+        model_bench.ring_supply_amps(params, 0.40)
+
+
+def test_ring_noise_follows_the_carrier_squared():
+    params = bench_params()
+    measured = loop_row(fref=437.5e6)
+    sources = synthetic_sources(measured, pump_level=1e-40, f0=3.5e9)
+    ring = model_bench.row_jitter(params, measured, sources)["ssb"]["ring"]
+    twice = model_bench.row_jitter(params, measured, synthetic_sources(measured, pump_level=1e-40, f0=1.75e9))
+    assert np.allclose(twice["ssb"]["ring"], 4 * ring)
+
+
+def test_pump_noise_follows_the_code_current():
+    params = bench_params()
+    measured = loop_row(trim=3)
+    sources = synthetic_sources(measured, ring_level=1e-30)
+    same = model_bench.row_jitter(params, measured, sources)
+    other = model_bench.row_jitter(params, loop_row(trim=3), synthetic_sources(loop_row(trim=5), ring_level=1e-30))
+    ratio = params["pump_amps_3"] / params["pump_amps_5"]
+    assert np.allclose(other["ssb"]["pump"], ratio * same["ssb"]["pump"])
+
+
+def test_edges_enter_as_a_bound():
+    params = bench_params()
+    result = model_bench.row_jitter(params, loop_row(), synthetic_sources(loop_row()))
+    assert result["jitter_s"]["buffer and dividers"] == pytest.approx(50e-15)
+
+
+def test_worst_jitter_in_both_orders():
+    rows = [loop_row(band=1), loop_row(band=4), loop_row(band=6)]
+    budgets = [{"total_s": 2e-12}, {"total_s": 3e-12}, {"total_s": 1e-12}]
+    assert model_bench.worst_jitter(rows, budgets)[0]["band"] == 4
+    assert model_bench.worst_jitter(rows[::-1], budgets[::-1])[0]["band"] == 4
+    with pytest.raises(model_bench.BenchError):
+        model_bench.worst_jitter([], [])
+    with pytest.raises(model_bench.BenchError):
+        model_bench.worst_jitter(rows, budgets[:2])
+
+
+def test_phase_noise_table(tmp_path):
+    params = bench_params()
+    result = model_bench.row_jitter(params, loop_row(), synthetic_sources(loop_row()))
+    path = tmp_path / "phase_noise.txt"
+    model_bench.write_phase_noise(path, loop_row(), result, "a test run")
+    lines = [line for line in path.read_text().splitlines() if not line.startswith("#")]
+    assert lines[0].split() == ["frequency_hz", "ring", "resistor", "regulator", "pump", "total"]
+    assert len(lines) == 1 + len(model_bench.TABLE_GRID)
+    first = [float(value) for value in lines[1].split()]
+    assert first[-1] >= max(first[1:-1])

@@ -8,6 +8,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "scripts"))
 
 import plot_lock  # noqa: E402
+import plot_phase_noise  # noqa: E402
 import plot_tuning  # noqa: E402
 from synthetic_lock import write_run  # noqa: E402
 
@@ -92,3 +93,39 @@ def test_lock_plot_without_feedback(tmp_path, capsys):
     code = plot_lock.main([str(tmp_path / "lock.dat"), "--vdd", "0.7", "--run", "synthetic", "-o", str(tmp_path / "l.png")])
     assert code != 0
     assert "lacks v(xpll.fb)" in capsys.readouterr().err
+
+
+# phase noise by source
+def phase_noise_table(path, rows=None):
+    rows = rows if rows is not None else ["1e4 -100 -120 -130 -110 -99.5", "1e5 -110 -125 -135 -115 -109.0",
+                                          "1e6 -115 -130 -140 -125 -114.3"]
+    path.write_text("# a test table\nfrequency_hz ring resistor regulator pump total\n" + "\n".join(rows) + "\n")
+    return path
+
+
+def test_phase_noise_read(tmp_path):
+    columns = plot_phase_noise.read_table(phase_noise_table(tmp_path / "pn.txt"))
+    assert columns["frequency_hz"] == [1e4, 1e5, 1e6]
+    assert columns["ring"] == [-100, -110, -115]
+    assert columns["total"][2] == -114.3
+
+
+@pytest.mark.parametrize("rows", [["1e4 -100 -120 -130 -110"], ["1e4 -100 -120 -130 -110 x", "1e5 1 1 1 1 1"],
+                                  ["1e5 -100 -120 -130 -110 -99", "1e4 -100 -120 -130 -110 -99"],
+                                  ["1e4 -100 -120 -130 nan -99", "1e5 -100 -120 -130 -110 -99"]])
+def test_phase_noise_garbled(tmp_path, rows):
+    with pytest.raises(plot_phase_noise.InputError):
+        plot_phase_noise.read_table(phase_noise_table(tmp_path / "pn.txt", rows))
+
+
+def test_phase_noise_missing(tmp_path, capsys):
+    assert plot_phase_noise.main([str(tmp_path / "absent.txt"), "--run", "test", "--output",
+                                  str(tmp_path / "pn.png")]) == 1
+    assert "cannot read" in capsys.readouterr().err
+
+
+def test_phase_noise_plot(tmp_path):
+    output = tmp_path / "pn.png"
+    assert plot_phase_noise.main([str(phase_noise_table(tmp_path / "pn.txt")), "--run", "test", "--output",
+                                  str(output)]) == 0
+    assert_small_png(output)
