@@ -83,7 +83,10 @@ First review
      - minor
      - The jitter shares were optimistic; the ring alone approaches the 5 ps limit at a 5 MHz flicker corner.
      - The ring is budgeted at about 1.5 mW with a 2 MHz flicker corner, at twice the minimum length.
-     - Pending (``model``): ``model.rj_ps`` at every corner with the share of each source.
+     - ``model.rj_ps`` at every corner with the share of each source (model bench, from ``.noise`` and the
+       ring's impulse sensitivity on the schematic; on febc70f 9.09, 8.02 and 9.50 ps at tt, ss and ff). The
+       ring's share is 1.1 to 1.5 ps, but R1 (5.4 to 7.1 ps) and the regulator (5.5 to 6.2 ps) exceed the
+       budget, so the row stays in ``signoff/pending`` (doc/attempts/random_jitter.md).
    * - DR9
      - minor
      - The whole transistor loop at 1 ps steps needs far more than the 30-minute aim of CI for each corner.

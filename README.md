@@ -92,8 +92,8 @@ loaded by a diode-connected NMOS and PMOS. Three things differ from the 90 nm SO
 |---|---|
 | dropout | `vreg` tops out at 0.50 V from a 0.665 V supply, so the 960-fin pass device works with 165 mV across it, and the input pairs and mirror run near weak inversion to fit between 0.30 and 0.50 V |
 | replica ratio | M is 960/96 = 10 in whole fins; the replica load of 13 NMOS and 13 PMOS fins carries 1/M of the running ring's current within about 5 % over corners |
-| gain split | k is 20/50 = 0.4 in tail and pair fins, above the value that keeps all three poles real at every corner and across the control window, with margin for replica mismatch |
-| output capacitor | 15 pF, so that the output pole over k puts the bandwidth at 0.30 V, where the ring draws least, above 130 MHz at the slow corner, while the poles stay real for k above about 0.27 |
+| gain split | k is 15/50 = 0.3 in tail and pair fins. The k sweep (`make ksweep`, doc/k_sweep.rst, schematic) finds all three poles real at every corner and control voltage, with the replica load off by one sigma either way, only for k of 0.3 and 0.34; below, the first two poles meet at 0.7 to 3 GHz, and from 0.4 up the two high poles meet under mismatch or at once. 0.3 gives the more bandwidth of the two |
+| output capacitor | 15 pF, so that the output pole over k puts the bandwidth at 0.30 V, where the ring draws least, at 182 MHz at the slow corner |
 
 The regulator rows are measured with the ring oscillating, because at its DC trip point the ring draws a small part
 of its running current and the replica no longer matches it. Each row takes the worst of the control voltages 0.30,
@@ -110,6 +110,7 @@ of its running current and the replica no longer matches it. Each row takes the 
 | `make model-params` | runs the model bench at the three corners and writes the parameter files `tests/cases/model_params_*.txt` that the logic bench reads |
 | `make drift` | codes found at one temperature end of each process corner, the loop judged at the other, written to `doc/drift.md` |
 | `make margins` | every bench with the wire loads doubled (`signoff sim --at wscale=2`), against the figures of the last `make test`, written to `doc/margins.rst` |
+| `make phase-noise` | runs the model bench at typical and draws `doc/phase_noise.png`, the output phase noise of each source at the worst loop row (an estimate) |
 | `make ksweep` | the regulator's rows and poles over its gain split k at every corner, written to `doc/k_sweep.rst` and `doc/k_sweep.png` |
 | `make crossings` | each block's shortest bench at the corner crossings, written to `doc/crossings.rst` |
 | `make plots` | the tuning curves and the settling run's transient under `doc/` |

@@ -679,3 +679,27 @@ settled error are not affected, because the loop settles from either start, but 
 integration, not by the bench. Started with both halves idle, as the transistor run already starts them, 8 ns runs
 at typical and fast (on the inputs of the CI run on 46e5715) showed no pulse during the ramp and `vctrl` within
 2.2 mV of the tap at the first reference edge. The settling run now starts both halves idle.
+
+## Regulator poles joined under replica mismatch at k = 0.4
+
+The regulator's gain split was set at k = 0.4 from a root-locus estimate that put the lower bound near 0.27 and no
+upper bound from the replica pole. The k sweep with poles taken from the small-signal response (`make ksweep`,
+doc/k_sweep.rst, schematic) showed otherwise: from k = 0.5 up the two high poles meet at 8 to 24 GHz at every
+corner, and at k = 0.4 a replica load one sigma weak (both load devices 5.55 mV slow) already joins them at the
+fast corner with 0.30 V of control (damping 0.99). Below k = 0.3 the first and second poles meet at 0.7 to 3 GHz.
+k is now 0.3 (tails 35 and 15 fins, pairs 70 and 30), where all three poles stay real at every corner and point
+with the replica load off by a sigma either way. The least bandwidth rose from 132 to 182 MHz (slow corner,
+0.30 V) and the worst supply rejection moved from -26.4 to -25.1 dB (ldo bench, schematic).
+
+## Random jitter set by the filter resistor and the regulator, not the ring
+
+The jitter budget gave the ring the largest share and sized its current for it. The estimate of the model bench
+(from `.noise` of pump, filter and regulator and from the ring's impulse sensitivity, schematic, on febc70f) puts
+the ring at 1.1 to 1.5 ps and the whole at 8.0 to 9.5 ps against the 5 ps limit. R1 gives 5.4 to 7.1 ps and the
+regulator's own output noise 5.5 to 6.2 ps. Both reach the output through the ring's gain of 20 to 60 GHz/V.
+Inside the loop R1's thermal current is referred to the reference phase by 2 pi N / Icp, and at the worst
+rows the calibration chooses pump currents of only 3.5 to 4.9 uA for these gains, so the product Icp R1 that sets
+the bandwidth is 7.4 to 15 mV and the in-band phase noise reaches -92 dBc/Hz. Above the loop bandwidth the regulator's 5 to 6 nV per
+root hertz at vreg (mostly its PMOS mirror loads and main pair) is multiplied by the same gain. No fix is in the
+design yet. The attempts and their figures are in doc/attempts/random_jitter.md, and the row stays in
+`signoff/pending`.

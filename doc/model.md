@@ -102,3 +102,55 @@ current at the code, while at the slow corner and 125 C each judged cycle of the
 0.85 of that current times the error, because the pump's switches take about 23 ps to turn on against pulses of 40
 to 60 ps; a gain of phase detector and pump characterised with pulses of the judged width would close it
 (doc/attempts/model_agreement.md).
+
+## Random jitter
+
+ngspice has no periodic noise analysis and its devices are silent in transient, so random jitter is an estimate.
+The model bench measures each source at the corner, and `model/jitter.py` carries it to the output through the
+loop's transfer functions from `model/loop.py` and integrates the single-sideband phase noise L(f) from 10 kHz to
+1 GHz. The jitter is the root of the integral of 2L over the output frequency times 2 pi. Each segment between grid
+points is integrated as a power law, and a bin that stands 10 dB above the median of its four neighbours is taken
+as a discrete line and left out.
+
+| Source | Measured by | Reaches the output as |
+|---|---|---|
+| ring | 30 charge kicks of 0.25 fC into stage 1's output of one ring beside an untouched copy (`ring_isf.sp`), and `.noise` of one stage held at the 30 bias points of its cycle (`ring_noise.sp`) | free-running L(f), high-passed by 1/(1 + G) |
+| filter resistor R1 | `.noise` of the filter with `vctrl` held (`pump_noise.sp`) | its Norton current into `vctrl`, through Z_F H_reg 2πK/s / (1 + G) |
+| pump, its amplifier and current reference | `.noise` with up and down steered to `vctrl` held at the lock point (`pump_noise.sp`) | the same, gated by the phase detector's reset pulse |
+| regulator and its current reference | `.noise` at `vreg` with `vin` held, the running ring as a noiseless conductance of its mean current over `vreg` (`ldo_noise.sp`) | 2πK/s / (1 + G) on the ring supply |
+| buffer and feedback dividers | device noise at each path node integrated over its whole transition at its largest held level (`edge_noise.sp`) | an upper bound, added in quadrature in full |
+
+The ring's timing sensitivity h(t) is the shift of its later edges per kick charge. With S the one-sided current
+noise of each device at the node, its white part taken between 100 MHz and 1 GHz, the free-running ring gives
+
+    L(f) = 3 f0^2 / (2 f^2) * sum over devices of ( <h^2 S_white> + <h sqrt(S - S_white)>^2 )
+
+where the mean is over one period and the factor 3 counts the three alike stages. Flicker enters through the mean
+of h times each device's own amplitude, because it is slow against a period. The band switches reach the node
+through their capacitors, so their noise is read at the carrier's harmonics. A kick of twice the charge at one
+phase checks the linearity (within 1 % at every corner).
+
+The pump's currents reach `vctrl` only for the reset pulse of each reference period, a share d of it: the white
+part of their noise keeps d of its power and the flicker part d squared. Inside the loop bandwidth a current into
+`vctrl` is referred to the reference phase by 2πN/Icp.
+
+The sources are measured once, at the loop row of least bandwidth. Every loop row is then judged with them: the
+ring keeps its timing noise, so its L scales with the square of the output frequency, the pump's noise scales with
+its code's current, and the filter's and regulator's are taken as measured. The bench prints `rj_ps` for the worst
+row, its band, code and reference, and each source's share (`rj_ring_ps`, `rj_resistor_ps`, `rj_regulator_ps`,
+`rj_pump_ps`, `rj_buffer_and_dividers_ps`). The reference clock's own noise and the phase detector's timing noise
+are not counted. The ring's small-signal conductance is 3 to 8 times its mean current over `vreg`, which moves the
+regulator's output pole but not its noise below the regulator bandwidth, where its input-referred noise sets it.
+
+On febc70f the model bench (schematic) gives:
+
+| Corner | Worst row | Total | Ring | R1 | Regulator | Pump | Buffer and dividers (bound) |
+|---|---|---|---|---|---|---|---|
+| tt | band 0, code 1, 375 MHz | 9.09 ps | 1.11 ps | 6.67 ps | 5.96 ps | 0.84 ps | 0.80 ps |
+| ss | band 0, code 3, 375 MHz | 8.02 ps | 1.49 ps | 5.42 ps | 5.48 ps | 0.84 ps | 1.37 ps |
+| ff | band 0, code 0, 375 MHz | 9.50 ps | 1.06 ps | 7.06 ps | 6.20 ps | 0.82 ps | 0.51 ps |
+
+The free-running ring reads -89.8, -88.5 and -91.0 dBc/Hz at 1 MHz (the least-bandwidth row at each corner), and
+the noise runs take 27 to 41 s of CPU a corner, most of it in the buffer and divider bound. `doc/phase_noise.png`
+shows the output phase noise by source at typical (`make phase-noise`). The estimate misses the specification's
+5 ps at every corner; doc/attempts/random_jitter.md holds the analysis and the attempts.
