@@ -6,6 +6,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import characterise  # noqa: E402
+import loop_noise  # noqa: E402
 from characterise import CharacterisationError  # noqa: E402
 
 NOISE_HZ = np.logspace(3, 11, 81)
@@ -36,7 +37,6 @@ GROUPS = {"nmos": ("n.x1.nmn",), "pmos": ("n.x1.nmp",), "band switches": ("n.x1.
 # a period, so it is low if the ISF's harmonics fall off more slowly than 1/n beyond that
 COUPLED = "band switches"
 KICKS_PER_HARMONIC = 5
-TOTAL = "onoise_spectrum"
 
 
 # edges and phases
@@ -175,21 +175,10 @@ def corner_frequency(frequency, white, flicker):
 
 def read_noise(path, frequency=NOISE_HZ):
     """Device PSDs (A^2/Hz) by device name from one point's wrdata table of onoise densities."""
-    try:
-        with open(path) as handle:
-            names = handle.readline().split()
-            data = np.loadtxt(handle, ndmin=2)
-    except (OSError, ValueError) as error:
-        raise CharacterisationError(f"cannot read {path}: {error}") from None
-    if len(names) < 2 or names[0] != "frequency" or data.shape != (len(frequency), len(names)):
-        raise CharacterisationError(f"{path} holds {data.shape} values under {len(names)} names")
-    if not np.all(np.isfinite(data)) or np.max(np.abs(data[:, 0] / frequency - 1)) > 1e-6:
-        raise CharacterisationError(f"{path} is not on the noise grid or holds a value that is not finite")
-    columns = {name.removeprefix("onoise_"): data[:, n] ** 2 for n, name in enumerate(names) if n > 0}
+    _, total, columns = loop_noise.read_noise_table(path, frequency)
     missing = [device for devices in GROUPS.values() for device in devices if device not in columns]
-    if missing or TOTAL.removeprefix("onoise_") not in columns:
-        raise CharacterisationError(f"{path} lacks {', '.join(missing) or TOTAL}")
-    total = columns.pop(TOTAL.removeprefix("onoise_"))
+    if missing:
+        raise CharacterisationError(f"{path} lacks {', '.join(missing)}")
     devices = sum(columns[device] for devices in GROUPS.values() for device in devices)
     if np.max(np.abs(devices / total - 1)) > 0.01:
         raise CharacterisationError(f"{path}: the devices add up to {np.max(devices / total):.3f} of the total")
