@@ -38,15 +38,21 @@ SUPPLIES = {"vdd", "vss", "0"}
 
 
 # noise tables
-def read_noise_table(path, frequency=FREQUENCY):
-    """wrdata table of a noise plot: frequency, then onoise vectors as amplitude densities; returns the total
-    and each device's one-sided power density."""
+def wrdata_table(path):
+    """Column names and rows of a wrdata file."""
     try:
         with open(path) as handle:
             names = handle.readline().split()
             data = np.loadtxt(handle, ndmin=2)
     except (OSError, ValueError) as error:
         raise CharacterisationError(f"cannot read {path}: {error}") from None
+    return names, data
+
+
+def read_noise_table(path, frequency=FREQUENCY):
+    """wrdata table of a noise plot: frequency, then onoise vectors as amplitude densities; returns the total
+    and each device's one-sided power density."""
+    names, data = wrdata_table(path)
     if not names or data.ndim != 2 or data.shape[1] != len(names):
         raise CharacterisationError(f"{path}: {len(names)} names for {data.shape[-1]} columns")
     if data.shape[0] != len(frequency) or not np.allclose(data[:, 0], frequency, rtol=1e-6):
@@ -262,12 +268,7 @@ def node_noise(devices, owners, loads, copy, total):
 def node_capacitance(path, nodes=PATH_NODES):
     """Capacitance to ground of each path node from the current of its hold source, real and imaginary
     columns after the frequency, at a single frequency."""
-    try:
-        with open(path) as handle:
-            names = handle.readline().split()
-            data = np.loadtxt(handle, ndmin=2)
-    except (OSError, ValueError) as error:
-        raise CharacterisationError(f"cannot read {path}: {error}") from None
+    names, data = wrdata_table(path)
     if data.shape != (1, 1 + 2 * len(nodes)) or len(names) != data.shape[1] or not np.all(np.isfinite(data)):
         raise CharacterisationError(f"{path} does not hold one point of {len(nodes)} complex currents")
     capacitance = {}
