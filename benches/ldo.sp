@@ -58,7 +58,8 @@ cw_ring ring_out 0 {1f*wscale}
 op
 let ac_dc_error_mv = 1000*(v(vreg) - v(vin))
 echo "ac_dc_error_mv = $&ac_dc_error_mv"
-ac dec 50 1e6 1e9
+* up to 10 GHz, because at the fast corner the small-signal bandwidth comes near 1 GHz
+ac dec 50 1e6 1e10
 let g = db(v(vreg))
 let gn = g - g[0]
 meas ac ac_bw_hz when gn=-3 fall=1
