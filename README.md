@@ -26,16 +26,17 @@ are listed in `signoff/pending`.
 
 | Figure | Typical | Slow | Fast | Limit | Run |
 |---|---|---|---|---|---|
-| lowest frequency of any band, at -40 / 125 C | 0.67 / 1.30 GHz | 0.47 / 0.84 GHz | 0.79 / 2.00 GHz | at most 3.0 GHz | vco, schematic |
-| highest frequency of any band, at -40 / 125 C | 12.1 / 11.2 GHz | 8.93 / 8.35 GHz | 16.1 / 14.7 GHz | at least 4.0 GHz | vco, schematic |
+| lowest frequency of any band, at -40 / 125 C | 0.66 / 1.30 GHz | 0.60 / 0.84 GHz | 0.78 / 2.00 GHz | at most 3.0 GHz | vco, schematic |
+| highest frequency of any band, at -40 / 125 C | 12.1 / 11.3 GHz | 8.94 / 8.37 GHz | 16.2 / 14.8 GHz | at least 4.0 GHz | vco, schematic |
 | least overlap of adjacent bands in 3.0 to 4.0 GHz | 100 % | 100 % | 100 % | at least 10 % | vco, schematic |
-| supply pushing, control held at 0.40 V | 0.0022 %/% | 0.018 %/% | 0.0038 %/% | at most 0.05 %/% (stretch) | vco, schematic |
-| regulator bandwidth, least of 0.30 / 0.40 / 0.50 V, ring running | 193 MHz | 132 MHz | 279 MHz | at least 100 MHz | ldo, schematic |
-| regulator peaking, greatest of the three points | 0 dB | 0 dB | 0.0034 dB | under 1 dB | ldo, schematic |
-| regulator supply rejection, DC to 1 GHz, greatest of the three points | -30.8 dB | -26.4 dB | -31.5 dB | at most -12 dB | ldo, schematic |
-| loop bandwidth, least over every band, code and reference | 9.81 MHz | 12.5 MHz | 9.51 MHz | at least 8 MHz | model |
-| loop bandwidth, greatest | 15.4 MHz | 18.5 MHz | 13.7 MHz | at most 20 MHz | model |
-| phase margin, least | 64.1 deg | 59.5 deg | 61.0 deg | at least 50 deg | model |
+| supply pushing, control held at 0.40 V | 0.0022 %/% | 0.017 %/% | 0.0038 %/% | at most 0.05 %/% (stretch) | vco, schematic |
+| regulator bandwidth, least of 0.30 / 0.40 / 0.50 V, ring running | 265 MHz | 182 MHz | 372 MHz | at least 100 MHz | ldo, schematic |
+| regulator peaking, greatest of the three points | 0 dB | 0.071 dB | 0.12 dB | under 1 dB | ldo, schematic |
+| regulator supply rejection, DC to 1 GHz, greatest of the three points | -29.1 dB | -25.1 dB | -30.7 dB | at most -12 dB | ldo, schematic |
+| loop bandwidth, least over every band, code and reference | 9.77 MHz | 12.4 MHz | 9.49 MHz | at least 8 MHz | model |
+| loop bandwidth, greatest | 15.3 MHz | 18.3 MHz | 13.6 MHz | at most 20 MHz | model |
+| phase margin, least | 64.3 deg | 60.1 deg | 61.1 deg | at least 50 deg | model |
+| integrated random jitter, 10 kHz to 1 GHz, worst loop row, an estimate | 9.09 ps | 8.02 ps | 9.50 ps | at most 5 ps (missed, in `signoff/pending`) | model, from `.noise` and ring kicks on the schematic |
 | cold start, band search and calibration included, longest of 375, 437.5 and 500 MHz | 5.88 us | 5.90 us | 6.25 us | at most 2 us (stretch) | model |
 | logic bench: failed cases / cases / output bits unknown after reset | 0 / 21 / 0 | | | 0 / at least 5 / 0 | logic (model and Icarus) |
 | net leak onto the filter, pump idle, at -40 / 125 C | 0.20 / 0.13 nA | 0.15 / 0.22 nA | 0.29 / 0.13 nA | at most 5 nA (own row) | leak, schematic |
@@ -53,29 +54,33 @@ are listed in `signoff/pending`.
 | band / pump code chosen by the logic's cold start in the model | 4 / 4 | 2 / 5 | 7 / 2 | | lock, model |
 | locked (settling run and transistor run of the lock bench) | 1 | 1 | 1 | 1 | lock, schematic |
 | band / pump code, `lock` / `lol` as the co-simulated logic drove them at the end of the transistor run; codes held in both runs | 4 / 4, 0 / 0 | 2 / 5, 0 / 0 | 7 / 2, 0 / 0 | codes held, `lol` low | lock, schematic with `pll_ctrl` in d_cosim |
-| settled static phase error / drift, settling run | 4.08 / -0.39 ps | 2.67 / -0.45 ps | 2.89 / 0.33 ps | within 25 ps / 5 ps | lock, settling run (phase-domain ring) |
-| reference cycles until the settling run was flat (mean of the last 16 within 1 ps of the 16 before) | 264 | 391 | 225 | | lock, settling run (phase-domain ring) |
-| largest offset from the settled error, ten judged cycles with a 20 ps reference step | 21.6 ps | 18.0 ps | 22.1 ps | within 25 ps | lock, transistor run |
-| model and transistor loop after the 20 ps step, largest difference as a share of the step | 11.7 % | 16.0 % | 9.72 % | at most 20 % | lock, transistor run and model |
-| reference spur, last eight cycles | -69.4 dBc | -77.7 dBc | -62.3 dBc | at most -32 dBc | lock, transistor run |
+| settled static phase error / drift, settling run | 3.96 / -0.34 ps | 2.67 / -0.44 ps | 3.07 / 0.29 ps | within 25 ps / 5 ps | lock, settling run (phase-domain ring) |
+| reference cycles until the settling run was flat (mean of the last 16 within 1 ps of the 16 before) | 264 | 391 | 217 | | lock, settling run (phase-domain ring) |
+| largest offset from the settled error, ten judged cycles with a 20 ps reference step | 21.9 ps | 19.4 ps | 23.4 ps | within 25 ps | lock, transistor run |
+| model and transistor loop after the 20 ps step, largest difference as a share of the step | 12.9 % | 13.6 % | 16.2 % | at most 20 % | lock, transistor run and model |
+| reference spur, last eight cycles | -67.6 dBc | -75.6 dBc | -61.0 dBc | at most -32 dBc | lock, transistor run |
 | supply power of every transistor block | 1.60 mW | 1.28 mW | 1.92 mW | at most 12 mW at typical | lock, transistor run |
 
-Every figure of the table comes from the CI run of 2026-12-21 on 46e5715 (`.ci/run` on a clean clone, empty
-HOME, 8 cores). Lock is met at every corner, with `pll_ctrl` co-simulated in both runs and holding its codes. The
-model agreement is met at every corner; at the slow corner it moved from 24.1 to about 15 % with the start state
-alone, and the pump there still delivers 0.79 to 0.85 of its DC current in the short pulses of the judged cycles
-(doc/attempts/model_agreement.md). At typical the cold start chose pump code 4 for band 4 at 437.5 MHz, where the
-run before chose 3: that calibration's count difference lies on a step of the code, and a change of under 0.1 % in
-the characterised ring moved it.
+Every figure of the table comes from the CI run of 2026-12-21 on 6749ca4 (`.ci/run` on a clean clone, empty
+HOME, 8 cores), with the regulator at k = 0.3. Lock is met at every corner, with `pll_ctrl` co-simulated in both
+runs and holding its codes. The model agreement is met at every corner, and the pump at the slow corner still
+delivers 0.79 to 0.85 of its DC current in the short pulses of the judged cycles (doc/attempts/model_agreement.md).
+
+Random jitter is an estimate (doc/model.md, Random jitter) and misses the specification's 5 ps at every corner. The
+filter resistor gives 5.4 to 7.1 ps and the regulator's own noise 5.5 to 6.2 ps, against 1.1 to 1.5 ps from the
+ring; three attempts on copies of the design and their figures are in doc/attempts/random_jitter.md.
+`doc/phase_noise.png` shows the output phase noise by source at typical (model bench on febc70f, whose figures the
+CI run repeats).
 
 The pump's bias branch adds a current that falls with temperature to the reference's PTAT current, so that pump
 current times R1 stays within -5 and +11 % of typical over every corner and temperature end (iref and model
 benches, schematic). The gain calibration then holds the loop bandwidth inside 8 to 20 MHz at every corner.
 
-`doc/margins.rst` holds every row at normal and doubled wire loads (`make margins`, schematic). With the loads
-doubled, the phase detector's reset delay at the slow corner reaches 58.1 ps against its 50 ps row and the model
-agreement at the slow corner 20.7 % against 20 %; every other measured row keeps its result at normal loads, and the regulator's least
-bandwidth stays at 132 MHz.
+`doc/margins.rst` holds every row at normal and doubled wire loads (`make margins` on 6749ca4 against the CI run on
+the same commit, schematic). With the loads doubled, the phase detector's reset delay at the slow corner reaches
+58.1 ps against its 50 ps row, and the fast corner's div2 run stops with a time step too small, so the divider has no
+figures there (the typical and slow runs printed 27.5 and 20 GHz). Every other row keeps its result at normal loads:
+the regulator's least bandwidth stays at 182 MHz and the model agreement at the slow corner reaches 17.4 %.
 
 `doc/tuning_curves.png` shows the bands over the control window at 25, -40 and 125 C (vco bench, typical,
 schematic). `doc/lock_transient.png` shows `vctrl` and the phase error of the settling run of the lock bench at
@@ -117,14 +122,14 @@ of its running current and the replica no longer matches it. Each row takes the 
 | `make lock-full` | the whole loop on transistors at typical until settled (over an hour), writing `doc/runs/` and `doc/lock_full_transient.png` |
 
 `.ci/run` installs the Python packages of `requirements.txt`, and Verilator and Icarus Verilog where they are
-missing, and calls `make test`, which ends by printing the CPU of its sign-off runs. The CI run of 2026-12-21 on 46e5715
-(`.ci/run` on a clean clone, empty HOME, 8 cores) took 26.9 minutes and 103.5 minutes of CPU (user and system, the
-whole `.ci/run`), 102.1 of them in `signoff run`, against 120 minutes for a 2-core machine. The lock bench took 54
-minutes of it (1027, 1262 and 980 s at typical, slow and fast) and the duty bench 4.6 minutes. The CPU time of a
-run on this machine moves by 10 to 20 % with the load beside it: the run before, on 20f7b46, took 120.7 minutes in
-`signoff run`, most of the difference in the lock bench doing the same work, and the last CI run of the day, on
-976c728 (the settling run's phase detector started idle), took 28.1 minutes and 105.5 minutes in `signoff run`
-(106.9 for `.ci/run`) (doc/attempts/ci_cpu.md).
+missing, and calls `make test`, which ends by printing the CPU of its sign-off runs. The CI run of 2026-12-21 on
+6749ca4 (`.ci/run` on a clean clone, empty HOME, 8 cores) took 13.9 minutes and 52.5 minutes of CPU (user and
+system, the whole `.ci/run`), 51.7 of them in `signoff run`, against 120 minutes for a 2-core machine. The lock
+bench took 26.7 minutes of it (506, 609 and 488 s at typical, slow and fast), the duty bench 2.1 minutes, and the
+model bench's noise runs 26 to 42 s a corner. The machine of this session ran the same benches about twice as fast
+as that of the earlier runs: on 46e5715 the lock bench took 1027, 1262 and 980 s and the duty bench 4.6 minutes, in
+a run of 102.1 minutes in `signoff run`. Scaled by those ratios (2.0 to 2.2) the run on 6749ca4 would take about
+105 to 114 minutes there, a margin of 5 to 12 % to the 120 minutes on a slow machine (doc/attempts/ci_cpu.md).
 
 ## Sign-off
 

@@ -175,3 +175,17 @@ gave between the runs on 4229f9a and 20f7b46. The jitter estimate still has to f
 `.ci/run` on a clean clone of 976c728 (the settling run's phase detector started idle), 2026-12-21, 8 cores: SIGNOFF
 OPEN, exit 0, spec 36 of 40, faults 4 of 4, in 28.1 minutes and 106.9 minutes of CPU for the whole `.ci/run`, 105.5
 of them in `signoff run`. The fast corner's settling run was flat after 217 cycles in place of 225.
+
+## The jitter estimate added
+
+The model bench now runs the ring's kick transient and the `.noise` decks of pump, filter, regulator, buffer and
+dividers at each corner, and again in the pump fault's rerun: 26 to 42 s a corner on the machine below, most of it
+in the buffer and divider bound.
+
+`.ci/run` on a clean clone of 6749ca4 (jitter estimate, regulator at k = 0.3), 2026-12-21, 8 cores, empty HOME:
+SIGNOFF OPEN, exit 0, spec 36 of 40, faults 4 of 4, in 13.9 minutes and 52.5 minutes of CPU for the whole
+`.ci/run`, 51.7 of them in `signoff run`. This machine was faster than that of the runs above: the settling runs
+took 289, 412 and 265 s for 264, 391 and 217 cycles against 604, 858 and 585 s for 264, 391 and 225 on 46e5715
+(2.1 times per cycle), the lock bench 506, 609 and 488 s against 1027, 1262 and 980 s, and the duty bench 42 s a
+corner against 91 to 96 s. Scaled by 2.0 to 2.2 the run would take about 105 to 114 minutes on the earlier machine,
+under the 120 minutes by 5 to 12 %.
