@@ -279,16 +279,10 @@ def bench_figures(log):
     text = Path(log).read_text(errors="replace")
 
     def value(name):
-        found = re.findall(rf"^{name}\s*=\s*(\S+)", text, re.MULTILINE)
-        if not found:
-            raise SweepError(f"{log} prints no {name}")
         try:
-            number = float(found[-1])
-        except ValueError:
-            raise SweepError(f"{log}: {name} is not a number: {found[-1]}") from None
-        if not math.isfinite(number):
-            raise SweepError(f"{log}: {name} is not finite")
-        return number
+            return characterise.logged(text, name)
+        except characterise.CharacterisationError as error:
+            raise SweepError(f"{log}: {error}") from None
 
     figures = {"ibias": value("ibias_ua") * 1e-6}
     for point, _ in POINTS:
