@@ -6,6 +6,7 @@ from scipy.optimize import brentq
 
 DIVIDE = 8
 RING_POINTS = 5
+REGULATOR_POINTS = 3
 BANDS = 8
 TRIMS = 8
 SUBSTEPS = 32
@@ -78,7 +79,73 @@ def tuning_curve(params, band):
     return np.polynomial.Polynomial.fit(volts[running], hertz[running], degree).convert()
 
 
-def lock_volts(params, band, fref_hz, low=None, high=None):
+def regulator_points(params):
+    """Input, output, gain and pole time constants of the regulator at its characterised inputs, or None where the
+    parameters give the single point alone."""
+    if not any(f"ldo_vin_volts_{n}" in params for n in range(REGULATOR_POINTS)):
+        return None
+    inputs = np.array([need(params, f"ldo_vin_volts_{n}") for n in range(REGULATOR_POINTS)])
+    outputs = np.array([need(params, f"ldo_vreg_volts_{n}") for n in range(REGULATOR_POINTS)])
+    gains = np.array([need(params, f"ldo_gain_{n}") for n in range(REGULATOR_POINTS)])
+    if np.any(np.diff(inputs) <= 0) or np.any(np.diff(outputs) <= 0):
+        raise ParameterError("the regulator's inputs and outputs do not both rise from point to point")
+    if np.any(gains <= 0):
+        raise ParameterError("the regulator's gain must be positive at every point")
+
+    # a pole that is not resolved at a point has no time constant there
+    constants = np.zeros((3, REGULATOR_POINTS))
+    for n in range(REGULATOR_POINTS):
+        poles = sorted(pole for pole in (need(params, f"ldo_pole_{k}_hz_{n}") for k in (1, 2, 3)) if pole > 0)
+        if not poles:
+            poles = [need(params, f"ldo_bw_hz_{n}")]
+        if min(poles) <= 0:
+            raise ParameterError(f"the regulator bandwidth at point {n} must be positive")
+        constants[:len(poles), n] = [1 / (2 * np.pi * pole) for pole in poles]
+    return {"inputs": inputs, "outputs": outputs, "gains": gains, "constants": constants}
+
+
+def supply_volts(params, vctrl_volts):
+    """Ring supply for a control voltage: piecewise linear through the points, the end segments extended."""
+    points = regulator_points(params)
+    if points is None:
+        return float(vctrl_volts)
+    return float(extended(vctrl_volts, points["inputs"], points["outputs"]))
+
+
+def control_volts(params, vreg_volts):
+    """Control voltage that gives a ring supply, the inverse of supply_volts."""
+    points = regulator_points(params)
+    if points is None:
+        return float(vreg_volts)
+    return float(extended(vreg_volts, points["outputs"], points["inputs"]))
+
+
+def extended(x, xs, ys):
+    if x < xs[0]:
+        return ys[0] + (x - xs[0]) * (ys[1] - ys[0]) / (xs[1] - xs[0])
+    if x > xs[-1]:
+        return ys[-1] + (x - xs[-1]) * (ys[-1] - ys[-2]) / (xs[-1] - xs[-2])
+    return np.interp(x, xs, ys)
+
+
+def regulator_at(params, vctrl_volts):
+    """Small-signal gain and poles of the regulator at a control voltage.
+
+    Gain and pole time constants are linear in the control voltage between the points and held beyond them. A pole
+    resolved at one point and not at the next fades out toward it, as its time constant falls to zero."""
+    points = regulator_points(params)
+    if points is None:
+        poles = [pole for pole in (need(params, f"ldo_pole_{n}_hz") for n in (1, 2, 3)) if pole > 0]
+        poles = poles or [need(params, "ldo_bw_hz")]
+        if min(poles) <= 0:
+            raise ParameterError("the regulator bandwidth must be positive")
+        return 1.0, poles
+    gain = float(np.interp(vctrl_volts, points["inputs"], points["gains"]))
+    constants = [float(np.interp(vctrl_volts, points["inputs"], row)) for row in points["constants"]]
+    return gain, [1 / (2 * np.pi * constant) for constant in constants if constant > 0]
+
+
+def ring_lock_volts(params, band, fref_hz, low=None, high=None):
     """Ring supply at which the band runs at the divide ratio times the reference, or None outside the points."""
     curve = tuning_curve(params, band)
     low = need(params, "ring_volts_0") if low is None else low
@@ -94,6 +161,13 @@ def lock_volts(params, band, fref_hz, low=None, high=None):
     if offset[-1] == 0:
         return float(grid[-1])
     return None
+
+
+def lock_volts(params, band, fref_hz, low=None, high=None):
+    """Control voltage at which the band runs at the divide ratio times the reference, or None; low and high bound
+    the ring supply."""
+    supply = ring_lock_volts(params, band, fref_hz, low, high)
+    return None if supply is None else control_volts(params, supply)
 
 
 class Loop:
@@ -113,18 +187,16 @@ class Loop:
         if min(self.pump, self.r1, self.c1, self.c2) <= 0:
             raise ParameterError("pump current and filter values must be positive")
 
-        # regulator poles as fitted, or its bandwidth as a single pole where none was resolved
-        poles = [need(params, f"ldo_pole_{n}_hz") for n in (1, 2, 3)]
-        self.poles = [pole for pole in poles if pole > 0]
-        if not self.poles:
-            self.poles = [need(params, "ldo_bw_hz")]
-        if min(self.poles) <= 0:
-            raise ParameterError("the regulator bandwidth must be positive")
+        # regulator linear about the operating point, with the gain and poles there
+        self.vreg = supply_volts(params, vctrl_volts)
+        self.regulator_gain, self.poles = regulator_at(params, vctrl_volts)
+        self.offset = self.vreg - self.regulator_gain * vctrl_volts
 
         self.curve = tuning_curve(params, band)
-        self.gain = float(self.curve.deriv()(vctrl_volts))
-        if self.gain <= 0:
-            raise ParameterError(f"band {band} has no positive gain at {vctrl_volts:.3f} V")
+        self.ring_gain = float(self.curve.deriv()(self.vreg))
+        if self.ring_gain <= 0:
+            raise ParameterError(f"band {band} has no positive gain at a ring supply of {self.vreg:.3f} V")
+        self.gain = self.ring_gain * self.regulator_gain
 
     # transfer functions, s = j 2 pi f
     def detector(self, f):
@@ -138,14 +210,14 @@ class Loop:
 
     def regulator(self, f):
         s = 2j * np.pi * np.asarray(f, dtype=float)
-        response = np.ones_like(s)
+        response = np.full_like(s, self.regulator_gain)
         for pole in self.poles:
             response = response / (1 + s / (2 * np.pi * pole))
         return response
 
     def oscillator(self, f):
         s = 2j * np.pi * np.asarray(f, dtype=float)
-        return 2 * np.pi * self.gain / s
+        return 2 * np.pi * self.ring_gain / s
 
     def sampling(self, f):
         s = 2j * np.pi * np.asarray(f, dtype=float)
@@ -193,7 +265,8 @@ class Loop:
 
     # cycle-by-cycle charge-pump loop
     def state_matrix(self):
-        """States vctrl, vmid and the regulator sections (the last is vreg), driven by the pump current."""
+        """States vctrl, vmid and the regulator sections, driven by the pump current. The first section carries the
+        regulator's gain, and the last is vreg less the offset of the regulator's line."""
         size = 2 + len(self.poles)
         a = np.zeros((size, size))
         b = np.zeros(size)
@@ -204,7 +277,7 @@ class Loop:
         b[0] = 1 / self.c2
         for n, pole in enumerate(self.poles):
             w = 2 * np.pi * pole
-            a[2 + n, 2 + n - 1 if n else 0] = w
+            a[2 + n, 2 + n - 1 if n else 0] = w * (1 if n else self.regulator_gain)
             a[2 + n, 2 + n] = -w
         return a, b
 
@@ -213,21 +286,27 @@ class Loop:
         vlock = self.lock_point()
         return self.settle(step_s, cycles, vlock, vlock)
 
+    def supply(self, vctrl_volts):
+        return self.offset + self.regulator_gain * vctrl_volts
+
     def lock_point(self):
+        """Control voltage at which the regulator's line gives the ring's lock supply."""
         target = DIVIDE * self.fref
-        if abs(self.curve(self.vctrl) / target - 1) < 1e-9:
+        if abs(self.curve(self.vreg) / target - 1) < 1e-9:
             return self.vctrl
         span = 0.05
-        return float(brentq(lambda v: self.curve(v) - target, self.vctrl - span, self.vctrl + span, xtol=1e-12))
+        return float(brentq(lambda v: self.curve(self.supply(v)) - target, self.vctrl - span, self.vctrl + span,
+                            xtol=1e-12))
 
     def settle(self, error_s, cycles, vctrl_volts, vmid_volts, step_s=0.0, step_cycle=None):
         """Phase error (nearest feedback edge minus reference edge, seconds) at each of `cycles` reference edges.
 
         The run starts at the first reference edge with the feedback edge error_s later, the filter at the given
-        voltages and the regulator settled at vctrl_volts. Pump pulses last from the first of the two edges to the
-        second; the filter and regulator are propagated exactly for piecewise constant current, and the feedback
-        phase is integrated over SUBSTEPS steps a reference period. With step_cycle given, reference edge
-        step_cycle and every later one come step_s later, so the error there drops by step_s.
+        voltages and the regulator settled at vctrl_volts, on its line about the operating point. Pump pulses last
+        from the first of the two edges to the second; the filter and regulator are propagated exactly for piecewise
+        constant current, and the feedback phase is integrated over SUBSTEPS steps a reference period. With
+        step_cycle given, reference edge step_cycle and every later one come step_s later, so the error there drops
+        by step_s.
         """
         if step_cycle is not None and not 1 <= step_cycle < cycles:
             raise ParameterError(f"a step at reference edge {step_cycle} lies outside edges 1 to {cycles - 1}")
@@ -235,7 +314,8 @@ class Loop:
             raise ParameterError(f"a step of {step_s * 1e12:.1f} ps is not within a quarter of the reference period")
         a, b = self.state_matrix()
         size = len(b)
-        x = np.full(size, float(vctrl_volts))
+        x = np.full(size, self.regulator_gain * float(vctrl_volts))
+        x[0] = vctrl_volts
         x[1] = vmid_volts
 
         # exact propagation of x' = a x + b i over a step with constant i, with the integral of vreg alongside,
@@ -251,7 +331,7 @@ class Loop:
 
         def advance(state, current, duration, matrices=None):
             phi, gamma, area, area_gain = matrices if matrices else propagator(duration)
-            mean = (area @ state + area_gain * current) / duration
+            mean = (area @ state + area_gain * current) / duration + self.offset
             return phi @ state + gamma * current, duration * max(float(self.curve(mean)), 0.0) / DIVIDE
 
         step = self.period / SUBSTEPS
@@ -259,7 +339,7 @@ class Loop:
 
         # feedback phase in feedback cycles, edge k where it crosses k
         start = min(0.0, error_s) - self.period / 4
-        phase = -(error_s - start) * max(float(self.curve(x[-1])), 0.0) / DIVIDE
+        phase = -(error_s - start) * max(float(self.curve(x[-1] + self.offset)), 0.0) / DIVIDE
         t = start
         reference_edges = []
         feedback_edges = []

@@ -3,6 +3,7 @@ import sys
 from pathlib import Path
 
 import numpy as np
+from scipy.optimize import minimize_scalar
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
@@ -14,6 +15,12 @@ import loop  # noqa: E402
 # cycle to cycle at typical, and its pump pulses shift vctrl by well under a millivolt, so the pump current and
 # the ring gain stay at their values at the lock point
 STEP = 20e-12
+
+# loop-gain scale: bounds of the search, and the fewest cycles that the fit takes
+SCALE_LOW = 0.3
+SCALE_HIGH = 3.0
+SCALE_GRID = 25
+FIT_CYCLES = 5
 
 
 class AgreementError(clock.InputError):
@@ -96,6 +103,59 @@ def step_prediction(params, band, trim, fref_hz, step_s, cycles, state, lock):
     except (loop.ParameterError, ValueError) as problem:
         raise AgreementError(f"the model gives no step response: {problem}") from None
     return lock_error + errors[1:]
+
+
+# loop-gain scale
+def scaled_pump(params, trim, scale):
+    scaled = dict(params)
+    scaled[f"pump_amps_{trim}"] = loop.need(params, f"pump_amps_{trim}") * scale
+    return scaled
+
+
+def fit_scale(measured_s, predict, low=SCALE_LOW, high=SCALE_HIGH):
+    """Scale in low to high that minimises the summed square of measured minus predict(scale) over the cycles.
+
+    A coarse geometric grid brackets the least sum before the bounded search. A scale at a bound means that the best
+    fit lies there or beyond.
+    """
+    measured = checked(measured_s, "measured")
+    if len(measured) < FIT_CYCLES:
+        raise AgreementError(f"{len(measured)} measured cycles, the loop-gain fit takes {FIT_CYCLES} or more")
+    if not (math.isfinite(low) and math.isfinite(high) and 0 < low < high):
+        raise AgreementError(f"the scale's bounds {low} and {high} make no search")
+
+    # in picoseconds, so that the sums stay near unity for the search's tolerance
+    def cost(scale):
+        return float(np.sum((differences(measured, predict(scale)) * 1e12) ** 2))
+
+    grid = np.geomspace(low, high, SCALE_GRID)
+    costs = [cost(scale) for scale in grid]
+    best = int(np.argmin(costs))
+    left, right = grid[max(best - 1, 0)], grid[min(best + 1, len(grid) - 1)]
+    found = minimize_scalar(cost, bounds=(left, right), method="bounded", options={"xatol": 1e-5})
+    if not found.success or not math.isfinite(found.fun):
+        raise AgreementError(f"the loop-gain fit did not converge: {found.message}")
+    return float(found.x) if found.fun <= costs[best] else float(grid[best])
+
+
+def gain_fit(params, band, trim, fref_hz, step_s, measured_s, state, lock):
+    """Scale of the pump current, so of the loop gain, at which the model best fits the measured cycles."""
+    count = len(checked(measured_s, "measured"))
+    return fit_scale(measured_s, lambda scale: step_prediction(scaled_pump(params, trim, scale), band, trim, fref_hz,
+                                                               step_s, count, state, lock))
+
+
+def gain_pct(scale):
+    if not (math.isfinite(scale) and scale > 0):
+        raise AgreementError(f"the loop-gain scale is {scale}")
+    return abs(scale - 1) * 100
+
+
+def agreement_pct(step_pct, scale):
+    """The figure: the larger of the step's difference and the loop-gain scale's distance from 1, in percent."""
+    if not (math.isfinite(step_pct) and step_pct >= 0):
+        raise AgreementError(f"the step's difference is {step_pct}")
+    return max(step_pct, gain_pct(scale))
 
 
 # measurement

@@ -31,6 +31,8 @@ LDO_START = 8e-9
 LDO_WINDOW = 25e-9
 LDO_TONES_MHZ = (40, 120, 200, 280, 440, 600, 760, 1000)
 LDO_GRID = 1e-12
+LDO_VOLTS = (0.30, 0.40, 0.50)
+LDO_NOMINAL = 1
 POLE_LIMIT = 4.0
 
 EDGE_CLOCK = 1e9
@@ -266,16 +268,55 @@ def resolve_poles(frequency, response):
     return gain, list(poles) + [0.0] * (3 - len(poles)), rms
 
 
-def ldo_figures(folder):
-    _, seconds = simulate(folder, "ldo", "ldo.sp", {"tstop": LDO_START + LDO_WINDOW}, ["ldo.dat"])
+def low_frequency_gain(frequency, response):
+    """Gain of the fit with one more pole at a time while each halves the residual, wherever the poles lie.
+
+    A pole past the tones' reach is left out of the poles, but the fit without it can overstate the gain by several
+    percent, so the gain is taken from the fit that keeps it."""
+    best = None
+    for count in (1, 2, 3):
+        gain, _, rms = fit_poles(frequency, response, count)
+        if best is not None and rms > best[1] / 2:
+            break
+        best = (gain, rms)
+    return best[0]
+
+
+def ldo_point(folder, name, volts):
+    """Mean output, fitted gain and poles, bandwidth, gain at the lowest tone and fit residual at one input."""
+    _, seconds = simulate(folder, name, "ldo.sp", {"vin0": volts, "tstop": LDO_START + LDO_WINDOW}, ["ldo.dat"])
     time, vin, vreg = read_columns(folder / "ldo.dat", 3)
+    (folder / "ldo.dat").replace(folder / f"{name}.dat")
     tones = np.array(LDO_TONES_MHZ) * 1e6
     response = tone_response(time, vin, vreg, LDO_START, LDO_WINDOW, tones)
     gain, poles, rms = resolve_poles(tones, response)
-    figures = {"ldo_bw_hz": bandwidth_from_tones(tones, response),
-               "ldo_pole_1_hz": poles[0], "ldo_pole_2_hz": poles[1], "ldo_pole_3_hz": poles[2]}
-    extra = {"ldo_gain_db": 20 * math.log10(abs(response[0])), "ldo_fit_gain": gain, "ldo_fit_rms": rms,
-             "ldo_vreg_v": float(np.mean(vreg[time >= LDO_START]))}
+    point = {"vin": volts, "vreg": float(np.mean(vreg[time >= LDO_START])), "fit_gain": gain,
+             "gain": low_frequency_gain(tones, response), "bw": bandwidth_from_tones(tones, response),
+             "poles": poles, "gain_db": 20 * math.log10(abs(response[0])), "rms": rms}
+    return point, seconds
+
+
+def ldo_figures(folder):
+    figures = {}
+    seconds = 0.0
+    points = []
+    for n, volts in enumerate(LDO_VOLTS):
+        point, cpu = ldo_point(folder, f"ldo_{n}", volts)
+        seconds += cpu
+        points.append(point)
+        figures[f"ldo_vin_volts_{n}"] = volts
+        figures[f"ldo_vreg_volts_{n}"] = point["vreg"]
+        figures[f"ldo_gain_{n}"] = point["gain"]
+        figures[f"ldo_bw_hz_{n}"] = point["bw"]
+        for k in (1, 2, 3):
+            figures[f"ldo_pole_{k}_hz_{n}"] = point["poles"][k - 1]
+
+    # the middle point keeps the single-point keys, which the logic's model reads
+    nominal = points[LDO_NOMINAL]
+    figures.update({"ldo_bw_hz": nominal["bw"], "ldo_pole_1_hz": nominal["poles"][0],
+                    "ldo_pole_2_hz": nominal["poles"][1], "ldo_pole_3_hz": nominal["poles"][2]})
+    extra = {"ldo_gain_db": nominal["gain_db"], "ldo_fit_gain": nominal["fit_gain"], "ldo_fit_rms": nominal["rms"],
+             "ldo_vreg_v": nominal["vreg"]}
     return figures, extra, seconds
 
 
@@ -410,7 +451,10 @@ PARAM_ORDER = (["ring_volts_%d" % n for n in range(len(RING_VOLTS))]
                + ["pump_amps_%d" % t for t in range(TRIMS)]
                + ["pump_mismatch", "r1_ohm", "c1_farad", "c2_farad", "preset_ohm", "tap_volts_0", "tap_volts_1",
                   "tap_volts_2", "ldo_bw_hz", "ldo_pole_1_hz", "ldo_pole_2_hz", "ldo_pole_3_hz", "pfd_reset_s",
-                  "pfd_delay_s", "div_delay_s", "vdd_volts", "temp_c"])
+                  "pfd_delay_s", "div_delay_s", "vdd_volts", "temp_c"]
+               + [f"{name}_{n}" for n in range(len(LDO_VOLTS))
+                  for name in ("ldo_vin_volts", "ldo_vreg_volts", "ldo_gain", "ldo_bw_hz", "ldo_pole_1_hz",
+                               "ldo_pole_2_hz", "ldo_pole_3_hz")])
 
 
 def write_params(path, params, run):

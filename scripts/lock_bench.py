@@ -769,6 +769,7 @@ def step_agreement(table, vdd, params, band, trim, aligned, lock):
     state = (errors[aligned], vctrl[aligned], vmid[aligned])
     predicted = agreement.step_prediction(params, band, trim, REFERENCE_HZ, agreement.STEP, CYCLES, state, lock)
     measured = errors[aligned + 1:aligned + 1 + CYCLES]
+    scale = agreement.gain_fit(params, band, trim, REFERENCE_HZ, agreement.STEP, measured, state, lock)
     return {
         "step_ps": agreement.STEP * 1e12,
         "step_first_ps": float(measured[0]) * 1e12,
@@ -776,6 +777,8 @@ def step_agreement(table, vdd, params, band, trim, aligned, lock):
         "step_model_first_ps": float(predicted[0]) * 1e12,
         "step_model_last_ps": float(predicted[-1]) * 1e12,
         "step_agree_pct": agreement.step_agreement_pct(measured, predicted, agreement.STEP),
+        "step_scale": scale,
+        "step_gain_pct": agreement.gain_pct(scale),
     }
 
 
@@ -830,18 +833,21 @@ def main():
         print(f"trim = {trim}")
         print(f"model_coldstart_us = {chosen['coldstart_us']:.3f}")
 
-        vfit = loop.lock_volts(params, band, REFERENCE_HZ)
+        # the ring's expansion point is its supply at lock; the filter's is the control voltage that gives it
+        vfit = loop.ring_lock_volts(params, band, REFERENCE_HZ)
         if vfit is None:
             raise SimulationError(f"band {band} does not reach {DIVIDE * REFERENCE_HZ / 1e9:g} GHz in the model")
+        vlock = loop.control_volts(params, vfit)
         tap = loop.need(params, f"tap_volts_{MIDDLE_TAP}")
         frequency, conductance = ring_model(params, band, vfit)
-        print(f"model_vlock_v = {vfit:.5f}")
+        print(f"model_vlock_v = {vlock:.5f}")
+        print(f"model_vreg_v = {vfit:.5f}")
         print(f"tap_v = {tap:.5f}")
         print(f"ring_kvco_ghz_per_v = {frequency[1] / 1e9:.3f}")
         print(f"ring_current_ma = {conductance[0] * vfit * 1e3:.4f}")
         print(f"pump_current_ua = {loop.need(params, f'pump_amps_{trim}') * 1e6:.3f}")
 
-        error0, settled_model, first, most = settle_plan(params, band, trim, vfit, tap)
+        error0, settled_model, first, most = settle_plan(params, band, trim, vlock, tap)
         print(f"settle_model_cycles = {settled_model}")
         print(f"settle_first_check = {first}")
         print(f"settle_most_cycles = {most}")
@@ -875,7 +881,10 @@ def main():
     print(f"logic_lol = {transistor['logic_lol_end']}")
     print(f"spur_dbc = {transistor['spur_dbc']:.2f}")
     print(f"power_mw = {transistor['power_mw']:.4f}")
-    print(f"agree_pct = {agreed['step_agree_pct']:.2f}")
+    print(f"agree_step_pct = {agreed['step_agree_pct']:.2f}")
+    print(f"agree_gain_pct = {agreed['step_gain_pct']:.2f}")
+    print(f"agree_scale = {agreed['step_scale']:.4f}")
+    print(f"agree_pct = {agreement.agreement_pct(agreed['step_agree_pct'], agreed['step_scale']):.2f}")
     total = characterise_cpu + settled["cpu_s"] + start["cpu_s"] + transistor["cpu_s"]
     print(f"cpu_s = {total:.1f}")
     return 0

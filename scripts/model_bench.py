@@ -52,7 +52,8 @@ def loop_rows(params, calibrate):
                 continue
             trim = calibrate(band, fref)
             model = loop.Loop(params, band, trim, fref, vlock)
-            rows.append({"band": band, "trim": trim, "fref": fref, "vctrl": vlock, "gain": model.gain,
+            rows.append({"band": band, "trim": trim, "fref": fref, "vctrl": vlock, "vreg": model.vreg,
+                         "ring_gain": model.ring_gain, "regulator_gain": model.regulator_gain,
                          "bw": model.bandwidth_hz(), "pm": model.phase_margin_deg()})
     if not rows:
         raise BenchError("no band reaches eight times any of the references")
@@ -84,10 +85,10 @@ def ring_supply_amps(params, volts):
 
 def noise_sources(folder, params, row, vdd):
     """Every source's spectrum, measured once at the operating point of one loop row."""
-    ring = ring_noise.ring_noise(folder, vdd, row["band"], row["vctrl"])
+    ring = ring_noise.ring_noise(folder, vdd, row["band"], row["vreg"])
     pump = loop_noise.pump_noise(folder, row["vctrl"], row["trim"])
     regulator = loop_noise.regulator_noise(folder, row["vctrl"], row["band"],
-                                           ring_supply_amps(params, row["vctrl"]))
+                                           ring_supply_amps(params, row["vreg"]))
     edges = loop_noise.edge_jitter(folder, vdd)
     return {"row": row, "ring": ring, "pump": pump, "regulator": regulator, "edges": edges,
             "cpu_s": ring["cpu_s"] + pump["cpu_s"] + regulator["cpu_s"] + edges["cpu_s"]}
@@ -192,6 +193,13 @@ def print_characterisation(params, extra, cpu):
         print(f"ldo_pole{n}_mhz = {params[f'ldo_pole_{n}_hz'] / 1e6:.2f}")
     print(f"ldo_gain_db = {extra['ldo_gain_db']:.3f}")
     print(f"ldo_vreg_v = {extra['ldo_vreg_v']:.4f}")
+    for n in range(len(characterise.LDO_VOLTS)):
+        print(f"ldo_vin_v_{n} = {params[f'ldo_vin_volts_{n}']:.4f}")
+        print(f"ldo_vreg_v_{n} = {params[f'ldo_vreg_volts_{n}']:.4f}")
+        print(f"ldo_gain_{n} = {params[f'ldo_gain_{n}']:.4f}")
+        print(f"ldo_bw_mhz_{n} = {params[f'ldo_bw_hz_{n}'] / 1e6:.2f}")
+        for k in (1, 2, 3):
+            print(f"ldo_pole{k}_mhz_{n} = {params[f'ldo_pole_{k}_hz_{n}'] / 1e6:.2f}")
     print(f"pfd_reset_ps = {params['pfd_reset_s'] * 1e12:.2f}")
     print(f"pfd_delay_ps = {params['pfd_delay_s'] * 1e12:.2f}")
     print(f"div_delay_ps = {params['div_delay_s'] * 1e12:.2f}")
@@ -203,7 +211,9 @@ def print_characterisation(params, extra, cpu):
 def print_loop(rows, worst, coldstart):
     for row in rows:
         print(f"loop_b{row['band']}_{row['fref'] / 1e6:g}mhz: trim {row['trim']}, vctrl {row['vctrl']:.4f} V, "
-              f"gain {row['gain'] / 1e9:.2f} GHz/V, bandwidth {row['bw'] / 1e6:.2f} MHz, margin {row['pm']:.1f} deg")
+              f"vreg {row['vreg']:.4f} V, ring gain {row['ring_gain'] / 1e9:.2f} GHz/V, "
+              f"regulator gain {row['regulator_gain']:.3f}, bandwidth {row['bw'] / 1e6:.2f} MHz, "
+              f"margin {row['pm']:.1f} deg")
     for name, key, scale, unit in (("bw_min", "bw", 1e-6, "mhz"), ("bw_max", "bw", 1e-6, "mhz"),
                                    ("pm_min", "pm", 1.0, "deg")):
         row = worst[name]

@@ -82,9 +82,10 @@ def test_bad_input_fails(measured, predicted, scale):
 def test_step_from_lock_is_the_phase_step():
     """From lock, the stepped run is phase_step with the opposite sign, as phase_step moves the reference earlier."""
     params = loop.read_params(TYPICAL)
-    model = loop.Loop(params, 3, 3, FREF, 0.40)
-    vlock = model.lock_point()
     lock = (20e-12, 0.39, 0.392)
+    # the regulator's gain and poles are those at the operating point, so both models take the same one
+    model = loop.Loop(params, 3, 3, FREF, lock[1])
+    vlock = model.lock_point()
     predicted = agreement.step_prediction(params, 3, 3, FREF, 50e-12, 10, lock, lock)
     assert predicted - 20e-12 == pytest.approx(model.phase_step(-50e-12, 10), abs=1e-16)
     assert predicted[0] == pytest.approx(20e-12 - 50e-12, abs=1e-15)
@@ -125,7 +126,7 @@ def test_first_cycle_by_hand():
 
     errors = model.settle(0.0, 3, 0.40, 0.40, step_s=step, step_cycle=1)
     assert errors[1] == pytest.approx(-step, abs=1e-15)
-    assert errors[2] - errors[1] == pytest.approx(correction, rel=0.03)
+    assert errors[2] - errors[1] == pytest.approx(correction, rel=0.03, abs=0)
 
 
 def test_model_refuses_a_bad_step():
@@ -204,3 +205,91 @@ def test_step_agreement_needs_the_whole_run():
     table = transistor_table(np.full(12, 20e-12), 2e-9, 4, agreement.STEP, 12)
     with pytest.raises(lock_bench.SimulationError):
         lock_bench.step_agreement(table, VDD, params, 3, 3, 3, (20e-12, 0.39, 0.392))
+
+
+# loop-gain scale
+LOCK = (20e-12, 0.39, 0.392)
+
+
+def stepped(scale, cycles=lock_bench.CYCLES):
+    """The model's own response with the pump current of code 3 scaled, standing in for the transistors."""
+    params = loop.read_params(TYPICAL)
+    params["pump_amps_3"] *= scale
+    return agreement.step_prediction(params, 3, 3, FREF, agreement.STEP, cycles, LOCK, LOCK)
+
+
+def figure(measured):
+    params = loop.read_params(TYPICAL)
+    predicted = agreement.step_prediction(params, 3, 3, FREF, agreement.STEP, len(measured), LOCK, LOCK)
+    scale = agreement.gain_fit(params, 3, 3, FREF, agreement.STEP, measured, LOCK, LOCK)
+    step = agreement.step_agreement_pct(measured, predicted, agreement.STEP)
+    return scale, step, agreement.agreement_pct(step, scale)
+
+
+@pytest.mark.parametrize("scale", [0.6, 1.6])
+def test_other_loop_gain_is_found(scale):
+    fitted, step, combined = figure(stepped(scale))
+    assert fitted == pytest.approx(scale, rel=0.02)
+    assert combined > 20
+    assert combined == pytest.approx(max(step, abs(fitted - 1) * 100))
+
+
+def test_same_loop_gain_agrees():
+    fitted, step, combined = figure(stepped(1.0))
+    assert fitted == pytest.approx(1.0, abs=1e-3)
+    assert step == 0
+    assert combined < 1
+
+
+def test_wander_on_the_cycles_keeps_the_scale():
+    """A 1.6 ps wander from cycle to cycle, alternating in sign, moves the fitted scale by a few percent."""
+    wander = 1.6e-12 * (-1.0) ** np.arange(lock_bench.CYCLES)
+    fitted, _, _ = figure(stepped(0.6) + wander)
+    assert fitted == pytest.approx(0.6, rel=0.05)
+
+
+def test_scale_outside_the_search_stays_at_its_bound():
+    params = loop.read_params(TYPICAL)
+    still = np.full(lock_bench.CYCLES, LOCK[0] - agreement.STEP)
+    assert agreement.gain_fit(params, 3, 3, FREF, agreement.STEP, still, LOCK, LOCK) == pytest.approx(
+        agreement.SCALE_LOW, rel=1e-3)
+    assert agreement.gain_pct(agreement.SCALE_LOW) == pytest.approx(70)
+
+
+def test_fit_of_a_known_quadratic_in_both_directions():
+    for centre in (0.7, 2.2):
+        assert agreement.fit_scale(np.zeros(6), lambda scale: np.full(6, (scale - centre) * 1e-12)) == \
+            pytest.approx(centre, abs=1e-4)
+
+
+@pytest.mark.parametrize("measured", [[], [1e-12] * 4, [1e-12, math.nan] * 5, ["garbled"] * 10, [[1e-12] * 10],
+                                      None])
+def test_bad_or_short_cycles_fail_the_fit(measured):
+    params = loop.read_params(TYPICAL)
+    with pytest.raises(agreement.AgreementError):
+        agreement.gain_fit(params, 3, 3, FREF, agreement.STEP, measured, LOCK, LOCK)
+
+
+def test_prediction_of_another_length_fails_the_fit():
+    with pytest.raises(agreement.AgreementError):
+        agreement.fit_scale(np.zeros(10), lambda scale: np.zeros(9))
+    with pytest.raises(agreement.AgreementError):
+        agreement.fit_scale(np.zeros(10), lambda scale: np.zeros(10), low=2.0, high=1.0)
+
+
+@pytest.mark.parametrize("step, scale", [(math.nan, 1.0), (-1.0, 1.0), (5.0, 0.0), (5.0, math.inf)])
+def test_bad_parts_fail_the_figure(step, scale):
+    with pytest.raises(agreement.AgreementError):
+        agreement.agreement_pct(step, scale)
+
+
+def test_bench_figures_carry_the_scale():
+    """The transistor table made by the model at 0.6 times the pump current reports the scale and its distance."""
+    params = loop.read_params(TYPICAL)
+    aligned = 3
+    predicted = stepped(0.6)
+    errors = np.concatenate((np.full(aligned + 1, LOCK[0]), predicted, [predicted[-1]]))
+    table = transistor_table(errors, 2e-9, aligned + 1, agreement.STEP, len(errors))
+    figures = lock_bench.step_agreement(table, VDD, params, 3, 3, aligned, LOCK)
+    assert figures["step_scale"] == pytest.approx(0.6, rel=0.02)
+    assert figures["step_gain_pct"] == pytest.approx(40, abs=1)

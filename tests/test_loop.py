@@ -233,3 +233,206 @@ def test_settling_through_slipped_cycles():
     assert np.max(np.abs(errors)) < 0.6 / 437.5e6
     assert np.max(np.abs(errors[:200])) > 0.4 / 437.5e6
     assert abs(errors[-1]) < 1e-12
+
+
+# regulator over the control window
+def regulator_keys(outputs=(0.30, 0.40, 0.50), gains=(1.0, 1.0, 1.0), poles=((200e6,), (200e6,), (200e6,)),
+                   bandwidths=(200e6, 200e6, 200e6), inputs=(0.30, 0.40, 0.50)):
+    keys = {}
+    for n in range(3):
+        keys.update({f"ldo_vin_volts_{n}": inputs[n], f"ldo_vreg_volts_{n}": outputs[n], f"ldo_gain_{n}": gains[n],
+                     f"ldo_bw_hz_{n}": bandwidths[n]})
+        for k in (1, 2, 3):
+            keys[f"ldo_pole_{k}_hz_{n}"] = poles[n][k - 1] if k <= len(poles[n]) else 0.0
+    return keys
+
+
+def linear_regulator(gain, pole, params=None):
+    """Points on a line of the given gain through 0.40 V, one pole at every point."""
+    params = parameters() if params is None else params
+    params.update(regulator_keys(outputs=tuple(0.40 + gain * (v - 0.40) for v in (0.30, 0.40, 0.50)),
+                                 gains=(gain,) * 3, poles=((pole,),) * 3))
+    return params
+
+
+UNEVEN = regulator_keys(outputs=(0.29, 0.395, 0.49), gains=(0.95, 0.98, 0.90),
+                        poles=((132e6,), (233e6, 3.7e9), (400e6,)))
+
+
+@pytest.mark.parametrize("vctrl, vreg", [(0.30, 0.29), (0.40, 0.395), (0.50, 0.49), (0.35, 0.3425), (0.45, 0.4425),
+                                         (0.25, 0.2375), (0.55, 0.5375)])
+def test_supply_map_by_hand(vctrl, vreg):
+    params = parameters()
+    params.update(UNEVEN)
+    assert loop.supply_volts(params, vctrl) == pytest.approx(vreg, abs=1e-12)
+    assert loop.control_volts(params, vreg) == pytest.approx(vctrl, abs=1e-12)
+
+
+def tau(pole):
+    return 1 / (2 * math.pi * pole)
+
+
+@pytest.mark.parametrize("vctrl, gain, poles", [
+    (0.30, 0.95, [132e6]),
+    (0.40, 0.98, [233e6, 3.7e9]),
+    (0.50, 0.90, [400e6]),
+    (0.35, 0.965, [1 / (2 * math.pi * (tau(132e6) + tau(233e6)) / 2), 1 / (2 * math.pi * tau(3.7e9) / 2)]),
+    (0.475, 0.92, [1 / (2 * math.pi * (tau(233e6) / 4 + 3 * tau(400e6) / 4)), 1 / (2 * math.pi * tau(3.7e9) / 4)]),
+    (0.20, 0.95, [132e6]),
+    (0.60, 0.90, [400e6]),
+])
+def test_regulator_interpolation_by_hand(vctrl, gain, poles):
+    params = parameters()
+    params.update(UNEVEN)
+    found_gain, found_poles = loop.regulator_at(params, vctrl)
+    assert found_gain == pytest.approx(gain, rel=1e-12)
+    assert found_poles == pytest.approx(poles, rel=1e-9)
+    model = loop.Loop(params, 3, 3, 437.5e6, vctrl)
+    assert model.regulator_gain == pytest.approx(gain, rel=1e-12)
+    assert model.poles == pytest.approx(poles, rel=1e-9)
+
+
+def test_unresolved_point_takes_its_bandwidth():
+    params = parameters()
+    params.update(regulator_keys(poles=((), (300e6,), ()), bandwidths=(100e6, 1e9, 500e6)))
+    assert loop.regulator_at(params, 0.30)[1] == pytest.approx([100e6])
+    assert loop.regulator_at(params, 0.40)[1] == pytest.approx([300e6])
+    assert loop.regulator_at(params, 0.45)[1] == pytest.approx([1 / (2 * math.pi * (tau(300e6) + tau(500e6)) / 2)])
+
+
+def test_single_point_file_keeps_unity_gain():
+    params = parameters(poles=(150e6, 1e9, 0))
+    assert loop.regulator_at(params, 0.33) == (1.0, [150e6, 1e9])
+    assert loop.supply_volts(params, 0.33) == 0.33
+    model = loop.Loop(params, 3, 3, 437.5e6, 0.33)
+    assert (model.vreg, model.regulator_gain, model.gain) == (0.33, 1.0, model.ring_gain)
+
+
+@pytest.mark.parametrize("change", [{"ldo_vreg_volts_1": 0.29}, {"ldo_vin_volts_2": 0.40}, {"ldo_gain_0": 0.0},
+                                    {"ldo_pole_1_hz_1": 0.0, "ldo_pole_2_hz_1": 0.0, "ldo_bw_hz_1": -1.0}])
+def test_bad_regulator_points_fail(change):
+    params = parameters()
+    params.update(UNEVEN)
+    params.update(change)
+    with pytest.raises(loop.ParameterError):
+        loop.Loop(params, 3, 3, 437.5e6, 0.40)
+
+
+def test_missing_regulator_key_fails():
+    params = parameters()
+    params.update(UNEVEN)
+    params.pop("ldo_gain_2")
+    with pytest.raises(loop.ParameterError, match="ldo_gain_2"):
+        loop.Loop(params, 3, 3, 437.5e6, 0.40)
+
+
+def test_ring_gain_is_taken_at_the_supply():
+    params = parameters()
+    for n, v in enumerate(VOLTS):
+        params[f"ring_hz_3_{n}"] = 1e9 + 2e10 * v + 5e10 * v * v
+    params.update(UNEVEN)
+    model = loop.Loop(params, 3, 3, 437.5e6, 0.45)
+    assert model.vreg == pytest.approx(0.4425, abs=1e-12)
+    assert model.ring_gain == pytest.approx(2e10 + 1e11 * 0.4425, rel=1e-9)
+    assert model.regulator_gain == pytest.approx(0.94, rel=1e-12)
+    assert model.gain == pytest.approx(0.94 * model.ring_gain, rel=1e-12)
+
+
+def test_lock_is_in_the_supply_and_the_loop_takes_its_input():
+    params = parameters(gain=25e9, centre=3.5e9)
+    params.update(regulator_keys(outputs=(0.29, 0.39, 0.49), gains=(0.9, 0.9, 0.9)))
+    assert loop.ring_lock_volts(params, 3, 3.75e9 / 8) == pytest.approx(0.41, abs=1e-9)
+    assert loop.lock_volts(params, 3, 3.75e9 / 8) == pytest.approx(0.42, abs=1e-9)
+    assert loop.lock_volts(params, 3, 6.5e9 / 8) is None
+    assert loop.Loop(params, 3, 3, 3.75e9 / 8, 0.42).lock_point() == pytest.approx(0.42, abs=1e-9)
+    # away from the lock the regulator's line about the operating point, of slope 0.9, gives it
+    assert loop.Loop(params, 3, 3, 3.75e9 / 8, 0.43).lock_point() == pytest.approx(0.43 - 0.01 / 0.9, abs=1e-9)
+
+
+def test_settle_holds_the_lock_through_the_regulator_offset():
+    params = parameters(gain=25e9, centre=3.5e9)
+    params.update(regulator_keys(outputs=(0.27, 0.37, 0.46), gains=(0.85, 0.9, 0.92)))
+    vlock = loop.lock_volts(params, 3, 3.5e9 / 8)
+    model = loop.Loop(params, 3, 3, 3.5e9 / 8, vlock)
+    assert model.vreg == pytest.approx(0.40, abs=1e-9)
+    assert model.lock_point() == pytest.approx(vlock, abs=1e-12)
+    assert np.max(np.abs(model.settle(0.0, 40, vlock, vlock))) < 1e-15
+
+
+def test_half_regulator_gain_halves_the_loop_gain():
+    """Regulator gain 0.5 halves |open loop| at every frequency, so the loop is the one with half the pump current."""
+    unity = loop.Loop(linear_regulator(1.0, 200e6), 3, 3, 437.5e6, 0.40)
+    half = loop.Loop(linear_regulator(0.5, 200e6), 3, 3, 437.5e6, 0.40)
+    half_pump = loop.Loop(linear_regulator(1.0, 200e6, parameters(pump=3.14e-6)), 3, 3, 437.5e6, 0.40)
+    f = unity.crossover_hz()
+    assert abs(half.open_loop(f)) == pytest.approx(0.5, rel=1e-9)
+    assert half.crossover_hz() == pytest.approx(half_pump.crossover_hz(), rel=1e-6)
+    assert half.phase_margin_deg() == pytest.approx(half_pump.phase_margin_deg(), abs=1e-6)
+    assert half.crossover_hz() < 0.8 * f
+
+    # with R1 and C1 alone, half the gain is the textbook loop of half the current
+    ideal = parameters(centre=1e12, **IDEAL)
+    model = loop.Loop(linear_regulator(0.5, 1e15, ideal), 3, 3, IDEAL_FREF, 0.40)
+    cross, margin, bandwidth = second_order(6.28e-6 / 2, 25e9, 2.6e3, 40e-12)
+    assert model.crossover_hz() == pytest.approx(cross, rel=2e-3)
+    assert model.bandwidth_hz() == pytest.approx(bandwidth, rel=2e-3)
+
+
+def hand_open_loop(f, gain, pole, fref=437.5e6, pump=6.28e-6, ring=25e9, r1=2.6e3, c1=40e-12, c2=1.33e-12):
+    s = 2j * math.pi * f
+    series = r1 + 1 / (s * c1)
+    impedance = series / (1 + s * c2 * series)
+    return (pump / (2 * math.pi) * impedance * gain / (1 + s / (2 * math.pi * pole)) * 2 * math.pi * ring / s
+            / loop.DIVIDE * np.exp(-s / fref / 2))
+
+
+# a pole taken twice or at twice its frequency moves the margin by degrees and the response by tens of percent,
+# against tolerances of 0.05 degrees and 1e-9
+@pytest.mark.parametrize("pole", [100e6, 50e6, 200e6])
+def test_regulator_pole_in_the_open_loop_by_hand(pole):
+    model = loop.Loop(linear_regulator(0.9, pole), 3, 3, 437.5e6, 0.40)
+    for f in (3e6, 8e6, 100e6):
+        assert model.open_loop(f) == pytest.approx(hand_open_loop(f, 0.9, pole), rel=1e-9)
+    f = model.crossover_hz()
+    assert abs(hand_open_loop(f, 0.9, pole)) == pytest.approx(1, rel=1e-6)
+    w = 2 * math.pi * f
+    c = 40e-12 * 1.33e-12 / (40e-12 + 1.33e-12)
+    margin = math.degrees(math.atan(w * 2.6e3 * 40e-12) - math.atan(w * 2.6e3 * c) - math.atan(f / pole)
+                          - w / 437.5e6 / 2)
+    assert model.phase_margin_deg() == pytest.approx(margin, abs=0.05)
+    for other in (pole / 2, 2 * pole):
+        moved = loop.Loop(linear_regulator(0.9, other), 3, 3, 437.5e6, 0.40)
+        assert abs(moved.phase_margin_deg() - margin) > 1.0
+
+
+def first_correction(step, gain, pole, ring=25e9, pump=6.28e-6, r1=2.6e3, c1=40e-12, c2=1.33e-12, fref=437.5e6):
+    """Feedback edge's move one period after a short down pulse of width step, from the filter and one regulator
+    pole of the given gain: the charge shares from C2 to C1 with tau = R1 C1 C2 / (C1 + C2), and the feedback edge
+    moves by the ring's gain over 8 fref times the area of the supply's change."""
+    period = 1 / fref
+    total = c1 + c2
+    share = r1 * c1 * c2 / total
+    lag = 1 / (2 * math.pi * pole)
+    settled = pump * step / total
+    spike = pump * step * (1 / c2 - 1 / total)
+    control_area = settled * period + spike * share * (1 - math.exp(-period / share))
+    supply_end = (settled * (1 - math.exp(-period / lag))
+                  + spike * share / (share - lag) * (math.exp(-period / share) - math.exp(-period / lag)))
+    return gain * ring / (8 * fref) * (control_area - lag * supply_end)
+
+
+@pytest.mark.parametrize("gain, pole", [(1.0, 100e6), (0.5, 100e6), (0.9, 50e6), (0.9, 200e6)])
+def test_regulator_pole_in_settle_by_hand(gain, pole):
+    step = 50e-12
+    model = loop.Loop(linear_regulator(gain, pole), 3, 3, 437.5e6, 0.40)
+    errors = model.settle(0.0, 8, 0.40, 0.40, step_s=step, step_cycle=1)
+    expected = first_correction(step, gain, pole)
+    assert errors[1] == pytest.approx(-step, abs=1e-15)
+    # the hand formula takes the pulse as an impulse, 1.5 % off here; the pole halved or doubled moves it 20 % or more
+    assert errors[2] - errors[1] == pytest.approx(expected, rel=0.03, abs=0)
+    for other in (pole / 2, 2 * pole):
+        assert abs(first_correction(step, gain, other) / expected - 1) > 0.15
+        moved = loop.Loop(linear_regulator(gain, other), 3, 3, 437.5e6, 0.40)
+        shifted = moved.settle(0.0, 8, 0.40, 0.40, step_s=step, step_cycle=1)
+        assert abs((shifted[2] - shifted[1]) / (errors[2] - errors[1]) - 1) > 0.15
+        assert np.max(np.abs(shifted - errors)) > 0.01 * step
