@@ -91,7 +91,7 @@ ksweep:
 	$(PYTHON) scripts/ksweep.py --jobs 3 --signoff $(SIGNOFF)
 
 # shortest bench of each block at the corner crossings, two simulations at a time; writes doc/crossings.rst
-crossings:
+crossings: rtl
 	$(PYTHON) scripts/crossings.py --jobs 2 --signoff $(SIGNOFF) --output doc/crossings.rst
 
 test: rtl pytest signoff

@@ -1,4 +1,4 @@
-div2: three stages from a kit-inverter clock, division and swing at 6 GHz and 300 MHz
+div2: five stages from a kit-inverter clock, division and swing at 6 GHz and 300 MHz and at the ring's lowest clock
 .param fin=6g tedge={min(15p, 0.2/fin)}
 vdd vdd 0 {vdd}
 vddck vddck 0 {vdd}
@@ -6,47 +6,66 @@ vck ck0 0 pulse(0 {vdd} 0 {tedge} {tedge} {0.5/fin-tedge} {1/fin})
 xdrv1 0 vddck ck0 ckb INVx2_ASAP7_75t_L
 xdrv2 0 vddck ckb ck INVx2_ASAP7_75t_L
 
-* chain under test, then a fourth stage as the load on the driver supply
+* chain under test, then a sixth stage as the load. stages four and five and the load are on the
+* driver supply, so that the power is that of the first three
 xd1 ck d1 d1b vdd 0 div2
 xd2 d1 d2 d2b vdd 0 div2
 xd3 d2 d3 d3b vdd 0 div2
-xload d3 d4 d4b vddck 0 div2
+xd4 d3 d4 d4b vddck 0 div2
+xd5 d4 d5 d5b vddck 0 div2
+xload d5 d6 d6b vddck 0 div2
 cw1 d1 0 {1f*wscale}
 cw2 d2 0 {1f*wscale}
 cw3 d3 0 {1f*wscale}
 cw4 d1b 0 {1f*wscale}
 cw5 d2b 0 {1f*wscale}
 cw6 d3b 0 {1f*wscale}
+cw7 d4 0 {1f*wscale}
+cw8 d5 0 {1f*wscale}
+cw9 d4b 0 {1f*wscale}
+cw10 d5b 0 {1f*wscale}
 
 * the flip-flops have no dc operating point, so every run starts with uic
 .tran 0.5p 4n uic
 
 .control
-set nodes = ( ck d1 d1b d2 d2b d3 d3b )
+set nodes = ( ck d1 d1b d2 d2b d3 d3b d4 d4b d5 d5b )
 let ok_all = 1
 
-* window of 2 periods of the last stage after 8 input cycles, one period at 300 MHz
-* the step grows with the clock period, from 1 ps at 6 GHz to 2 ps at 300 MHz
-* a 4 ps step at 300 MHz fails to converge at the driver's edges at the fast corner
-foreach f 6e9 300e6
+* 6 GHz and 300 MHz judge the first three stages, in a window of 2 periods of the third after 8
+* input cycles, one period at 300 MHz.
+* 0.83 GHz is the ring's lowest clock (band 7 at 0.30 V, slow corner and 125 C), used at every
+* corner. stage k then sees its lowest clock in the loop, 0.83 GHz over 2^(k-1), down to 52 MHz at
+* the fifth, and all five are judged in a window of 2 periods of the fifth after 32 input cycles.
+* the step grows with the clock period, from 1 ps at 6 GHz to 1.5 ps below 1 GHz. a 4 ps step at
+* 300 MHz stopped the run with a time step too small at the driver at the fast corner, and 2 ps did
+* the same at 300 MHz at the fast corner and at 0.83 GHz at the typical corner with five stages
+foreach f 6e9 300e6 0.83e9
   alterparam fin = $f
   reset
+  let stages = 3
   let cycles = 16
+  let settle = 8
   if $f lt 1e9
     let cycles = 8
   end
-  let tstart = 8/$f
+  if $f eq 0.83e9
+    let stages = 5
+    let cycles = 64
+    let settle = 32
+  end
+  let tstart = settle/$f
   let tstop = tstart + cycles/$f
   set tstop = "$&tstop"
   let tstep = 1e-12*(6e9/$f)
-  if tstep > 2e-12
-    let tstep = 2e-12
+  if tstep > 1.5e-12
+    let tstep = 1.5e-12
   end
   set tstep = "$&tstep"
   tran $tstep $tstop 0 $tstep uic
   let ok = 1
   let vs = v(vdd)[length(time) - 1]
-  let counts = vector(7)
+  let counts = vector(11)
   let k = 0
   foreach nd $nodes
     let above = v($nd) gt vs/2
@@ -56,20 +75,25 @@ foreach f 6e9 300e6
     let win = time ge tstart
     let hi = vecmax(v($nd)*win)
     let lo = -vecmax(-v($nd)*win - vs*(1 - win))
-    if hi lt 0.9*vs
-      let ok = 0
-    end
-    if lo gt 0.1*vs
-      let ok = 0
+    if k le 2*stages
+      if hi lt 0.9*vs
+        let ok = 0
+      end
+      if lo gt 0.1*vs
+        let ok = 0
+      end
     end
     let k = k + 1
   end
   * each stage must rise exactly half as often as its clock
-  if abs(counts[1] - counts[0]/2) gt 0.5 | abs(counts[3] - counts[1]/2) gt 0.5 | abs(counts[5] - counts[3]/2) gt 0.5
-    let ok = 0
-  end
-  if abs(counts[2] - counts[1]) gt 0.5 | abs(counts[4] - counts[3]) gt 0.5 | abs(counts[6] - counts[5]) gt 0.5
-    let ok = 0
+  let stage = 1
+  while stage le stages
+    let q = 2*stage - 1
+    let clock = max(2*stage - 3, 0)
+    if abs(counts[q] - counts[clock]/2) gt 0.5 | abs(counts[q + 1] - counts[q]) gt 0.5
+      let ok = 0
+    end
+    let stage = stage + 1
   end
   if counts[0] lt cycles - 1
     let ok = 0

@@ -5,7 +5,7 @@ vrefstart refstart 0 0
 .include ../circuits/pll.sp
 .param tstop=520n
 
-xpll ref clkp clkn cnt band0 band1 band2 trim0 trim1 trim2 preset sel0 sel1 en vdd 0 pll
+xpll ref clkp clkn cnt band0 band1 band2 trim0 trim1 trim2 preset sel0 sel1 cal hold_ref hold_fb en vdd 0 pll
 cclkp clkp 0 10f
 cclkn clkn 0 10f
 ccnt cnt 0 1f

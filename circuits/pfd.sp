@@ -1,6 +1,6 @@
-.subckt pfd ref fb up upb dn dnb vdd vss
-xref ref rst ua up upb vdd vss pfd_half
-xfb fb rst da dn dnb vdd vss pfd_half
+.subckt pfd ref fb hold_ref hold_fb up upb dn dnb vdd vss
+xref ref hold_ref rst ua up upb vdd vss pfd_half
+xfb fb hold_fb rst da dn dnb vdd vss pfd_half
 
 * reset: and of both sides through a delay longer than the pump switches' turn-on
 mra1 rn ua vdd vdd pmos_lvt l=20n nfin=1
@@ -26,7 +26,19 @@ cw4 rst vss {0.15f*wscale}
 cw5 r1p vss {0.15f*wscale}
 .ends
 
-.subckt pfd_half clk rst a out outb vdd vss
+.subckt pfd_half in hold rst a out outb vdd vss
+
+* input gate, clk low while hold is asserted
+* hold must be released while in is low, because releasing it with in high passes a rising
+* edge to the flip-flop
+mh1 holdb hold vdd vdd pmos_lvt l=20n nfin=1
+mh2 holdb hold vss vss nmos_lvt l=20n nfin=1
+mg1 g in vdd vdd pmos_lvt l=20n nfin=2
+mg2 g holdb vdd vdd pmos_lvt l=20n nfin=2
+mg3 g in n0 vss nmos_lvt l=20n nfin=3
+mg4 n0 holdb vss vss nmos_lvt l=20n nfin=3
+mg5 clk g vdd vdd pmos_lvt l=20n nfin=3
+mg6 clk g vss vss nmos_lvt l=20n nfin=2
 
 * precharge node x, cleared by reset
 mp1 n1 clk vdd vdd pmos_lvt l=20n nfin=2
@@ -79,4 +91,8 @@ cw6 n2 vss {0.15f*wscale}
 cw7 xb vss {0.15f*wscale}
 cw8 bk vss {0.15f*wscale}
 cw9 br vss {0.15f*wscale}
+cw10 holdb vss {0.15f*wscale}
+cw11 g vss {0.15f*wscale}
+cw12 n0 vss {0.15f*wscale}
+cw13 clk vss {0.15f*wscale}
 .ends

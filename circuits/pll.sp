@@ -1,11 +1,11 @@
 * transmit clock pll, analog top
-.subckt pll ref clkp clkn cnt band0 band1 band2 trim0 trim1 trim2 preset sel0 sel1 en vdd vss
+.subckt pll ref clkp clkn cnt band0 band1 band2 trim0 trim1 trim2 preset sel0 sel1 cal hold_ref hold_fb en vdd vss
 
 * bias
 xiref ibias_cp ibias_amp ibias_ldo en vdd vss iref
 
 * phase detector, pump and filter
-xpfd ref fb up upb dn dnb vdd vss pfd
+xpfd ref fb hold_ref hold_fb up upb dn dnb vdd vss pfd
 xcp up upb dn dnb vctrl vmid ibias_cp trim0 trim1 trim2 preset sel0 sel1 vdd vss cp
 xlf vctrl vmid vss lf
 

@@ -170,6 +170,13 @@ def lock_volts(params, band, fref_hz, low=None, high=None):
     return None if supply is None else control_volts(params, supply)
 
 
+def down_amps(params, trim):
+    """Down current of a code: its own key where the parameters give one, else the up current less the mismatch."""
+    if f"pump_dn_amps_{trim}" in params:
+        return params[f"pump_dn_amps_{trim}"]
+    return need(params, f"pump_amps_{trim}") * (1 - need(params, "pump_mismatch"))
+
+
 class Loop:
     def __init__(self, params, band, trim, fref_hz, vctrl_volts):
         if not 0 <= band < BANDS or not 0 <= trim < TRIMS:
@@ -180,7 +187,8 @@ class Loop:
         self.period = 1.0 / fref_hz
         self.vctrl = vctrl_volts
 
-        self.pump = need(params, f"pump_amps_{trim}")
+        # in lock the weaker current's pulse carries the phase error, so it sets the gain
+        self.pump = min(need(params, f"pump_amps_{trim}"), down_amps(params, trim))
         self.r1 = need(params, "r1_ohm")
         self.c1 = need(params, "c1_farad")
         self.c2 = need(params, "c2_farad")

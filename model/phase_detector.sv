@@ -2,6 +2,8 @@ module phase_detector (
     input  logic step,
     input  logic reference,
     input  logic feedback,
+    input  logic hold_ref,
+    input  logic hold_fb,
     output logic up,
     output logic dn,
     output int   overlap_errors
@@ -16,6 +18,8 @@ module phase_detector (
     int   delay_steps;
     int   up_delay = -1;
     int   dn_delay = -1;
+    logic reference_held;
+    logic feedback_held;
 
     initial begin
         up = 1'b0;
@@ -27,13 +31,17 @@ module phase_detector (
         reset_steps = $rtoi(pfd_reset_s / STEP_S + 0.5);
         delay_steps = $rtoi(pfd_delay_s / STEP_S + 0.5);
 
+        // each hold gates its input low, and the flip-flops keep their state while it is held
+        reference_held = reference && !hold_ref;
+        feedback_held = feedback && !hold_fb;
+
         // flip-flops clocked by the edges, after their clock-to-output delay
-        if (reference && !reference_last)
+        if (reference_held && !reference_last)
             up_delay = delay_steps;
-        if (feedback && !feedback_last)
+        if (feedback_held && !feedback_last)
             dn_delay = delay_steps;
-        reference_last = reference;
-        feedback_last = feedback;
+        reference_last = reference_held;
+        feedback_last = feedback_held;
         if (up_delay == 0)
             up = 1'b1;
         if (dn_delay == 0)

@@ -70,6 +70,9 @@ module pll_model (
     logic       preset;
     logic [1:0] sel;
     logic       ldo_en;
+    logic       cal;
+    logic       hold_ref;
+    logic       hold_fb;
     logic       lock;
     logic       lol;
     logic       search_fail;
@@ -84,6 +87,8 @@ module pll_model (
         .step          (step),
         .reference     (ref_clk),
         .feedback      (fb_clk),
+        .hold_ref      (hold_ref),
+        .hold_fb       (hold_fb),
         .up            (up),
         .dn            (dn),
         .overlap_errors(overlap_errors)
@@ -95,6 +100,7 @@ module pll_model (
         .dn    (dn),
         .trim  (trim),
         .preset(preset),
+        .cal   (cal),
         .sel   (sel),
         .vctrl (vctrl),
         .vmid  (vmid),
@@ -164,6 +170,9 @@ module pll_model (
         .preset     (preset),
         .sel        (sel),
         .ldo_en     (ldo_en),
+        .cal        (cal),
+        .hold_ref   (hold_ref),
+        .hold_fb    (hold_fb),
         .lock       (lock),
         .lol        (lol),
         .search_fail(search_fail)
@@ -173,6 +182,7 @@ module pll_model (
     int  window_errors = 0;
     int  range_errors = 0;
     int  capture_violations = 0;
+    int  hold_errors = 0;
     real vctrl_low = 1.0;
     real vctrl_high = 0.0;
     longint launch_step = -1000000;
@@ -195,12 +205,21 @@ module pll_model (
         end
 
         // the ring counts only inside its fitted range, at the taps and in lock
-        if ((preset && control.window.busy) || lock) begin
+        if (((preset || cal) && control.window.busy) || lock) begin
             if (vreg < ring_volts[0] - 0.005 || vreg > ring_volts[POINTS - 1] + 0.005) begin
                 if (range_errors == 0)
                     $display("assertion failed: vreg %.4f V outside the ring fit while counting at %.3f us", vreg, now_us());
                 range_errors++;
             end
+        end
+
+        // the phase detector's state while a calibration count runs: up alone with the feedback held, dn alone
+        // with the reference held, neither with both held
+        if (cal && control.window.busy && (up != (hold_fb && !hold_ref) || dn != (hold_ref && !hold_fb))) begin
+            if (hold_errors == 0)
+                $display("assertion failed: up %0d and dn %0d with hold_ref %0d and hold_fb %0d in a count at %.3f us",
+                         up, dn, hold_ref, hold_fb, now_us());
+            hold_errors++;
         end
 
         // count launch away from the cnt_clk edges that sample it
@@ -217,6 +236,78 @@ module pll_model (
         launch_last = control.window.run_launch;
         count_last = cnt_clk;
     end
+
+    // calibration record: the three counts of each measured code
+    localparam int MEASURED_MAX = 4;
+    int     measured_codes = 0;
+    int     measured_code [MEASURED_MAX];
+    int     measured_window [MEASURED_MAX];
+    int     measured_up [MEASURED_MAX];
+    int     measured_down [MEASURED_MAX];
+    int     measured_zero [MEASURED_MAX];
+    longint cal_cycles = 0;
+
+    always @(posedge ref_clk)
+        if (cal)
+            cal_cycles++;
+
+    always @(posedge control.window.done)
+        if (cal && measured_codes < MEASURED_MAX) begin
+            measured_code[measured_codes] = int'(trim);
+            measured_window[measured_codes] = int'(control.cal_length);
+            if (hold_fb && !hold_ref) begin
+                measured_up[measured_codes] = int'(control.count);
+            end else if (hold_ref && !hold_fb) begin
+                measured_down[measured_codes] = int'(control.count);
+            end else begin
+                measured_zero[measured_codes] = int'(control.count);
+                measured_codes++;
+            end
+        end
+
+    function automatic int measured_product(int n);
+        int up_step;
+        int down_step;
+        up_step = measured_up[n] - measured_zero[n];
+        down_step = measured_zero[n] - measured_down[n];
+        return (up_step < down_step ? up_step : down_step) * int'(control.reference);
+    endfunction
+
+    function automatic real output_hz(int band, real vctrl_volts);
+        return ring_frequency(band, regulator_volts(vctrl_volts));
+    endfunction
+
+    // the product the calibration aims at, with the ring gain taken over the span of the up and down steps, and
+    // the smaller of the two output steps itself, which the counts resolve to one count
+    task automatic report_calibration(input int band);
+        real up_volts;
+        real down_volts;
+        real smaller_amps;
+        real product_hz;
+        real step_hz;
+        $display("measured_codes = %0d", measured_codes);
+        for (int n = 0; n < measured_codes; n++) begin
+            $display("code_%0d = %0d", n + 1, measured_code[n]);
+            $display("window_%0d = %0d", n + 1, measured_window[n]);
+            $display("count_zero_%0d = %0d", n + 1, measured_zero[n]);
+            $display("count_up_%0d = %0d", n + 1, measured_up[n]);
+            $display("count_down_%0d = %0d", n + 1, measured_down[n]);
+            $display("product_%0d = %0d", n + 1, measured_product(n));
+        end
+        up_volts = tap_volts[1] + pump_amps[trim] * (r1_ohm + cal_ohm);
+        down_volts = tap_volts[1] - pump_down_amps(int'(trim)) * (r1_ohm + cal_ohm);
+        smaller_amps = pump_amps[trim] < pump_down_amps(int'(trim)) ? pump_amps[trim] : pump_down_amps(int'(trim));
+        product_hz = smaller_amps * (r1_ohm + cal_ohm) * (output_hz(band, up_volts) - output_hz(band, down_volts))
+                     / (up_volts - down_volts);
+        step_hz = output_hz(band, up_volts) - output_hz(band, tap_volts[1]);
+        if (output_hz(band, tap_volts[1]) - output_hz(band, down_volts) < step_hz)
+            step_hz = output_hz(band, tap_volts[1]) - output_hz(band, down_volts);
+        $display("target_product = %0d", control.TARGET);
+        $display("true_product_hz = %.6g", product_hz);
+        $display("true_product = %.2f", product_hz * 256.0 / (32.0 * 2.5e6));
+        $display("step_product = %.2f", step_hz * 256.0 / (32.0 * 2.5e6));
+        $display("calibration_cycles = %0d", cal_cycles);
+    endtask
 
     // sequencer trace
     logic trace = 1'b0;
@@ -374,6 +465,7 @@ module pll_model (
                 wait_done();
                 done_us = now_us();
                 report_common();
+                report_calibration(int'(band));
                 if (lock)
                     $display("coldstart_us = %.4f", done_us - release_us + 8.0 / fref_hz * 1e6);
                 if (test_case == "hold" && lock) begin
@@ -418,17 +510,13 @@ module pll_model (
             "calibrate": begin
                 write_register(3'd2, 8'(calibrate_band));
                 write_register(3'd1, 8'd1);
-                wait (sel == 2'd2 || timed_out);
-                wait (sel == 2'd1 || timed_out);
+                wait (cal || search_fail || timed_out);
+                wait (!cal || timed_out);
                 wait_reference(2);
                 $display("band = %0d", band);
                 $display("trim = %0d", trim);
-                $display("count_low = %0d", control.gain_low);
-                $display("count_high = %0d", control.count);
-                $display("gain_hz_per_v = %.6g", real'(int'(control.count) - int'(control.gain_low)) * 32.0 * fref_hz
-                         / real'(control.gain_length) / (tap_volts[2] - tap_volts[0]));
-                $display("ring_gain_hz_per_v = %.6g", (ring_frequency(calibrate_band, tap_volts[2])
-                         - ring_frequency(calibrate_band, tap_volts[0])) / (tap_volts[2] - tap_volts[0]));
+                $display("search_fail = %0d", search_fail);
+                report_calibration(calibrate_band);
             end
 
             "count_stop": begin
@@ -513,7 +601,7 @@ module pll_model (
                 wait_reference(2);
                 check_output(preset && sel == 2'd1, "restart presets the middle tap");
                 wait_done();
-                check_register(3'd7, control.count[8] ? 8'hff : control.count[7:0], "count");
+                check_register(3'd7, control.count[9:8] != 2'd0 ? 8'hff : control.count[7:0], "count");
                 check_register(3'd2, {5'd0, band}, "band after the search");
                 report_common();
                 $display("register_errors = %0d", errors);
@@ -531,11 +619,12 @@ module pll_model (
         $display("pfd_overlap_errors = %0d", overlap_errors);
         $display("vctrl_window_errors = %0d", window_errors);
         $display("ring_range_errors = %0d", range_errors);
+        $display("calibration_hold_errors = %0d", hold_errors);
         if (vctrl_high > 0.0) begin
             $display("vctrl_locked_low = %.4f", vctrl_low);
             $display("vctrl_locked_high = %.4f", vctrl_high);
         end
-        if (overlap_errors != 0 || window_errors != 0 || range_errors != 0)
+        if (overlap_errors != 0 || window_errors != 0 || range_errors != 0 || hold_errors != 0)
             exit_code = 1;
         $finish;
     end

@@ -12,13 +12,13 @@ module regulator (
 
     initial vreg = 0.0;
 
-    // one pole at the closed-loop bandwidth; vreg falls to ground while disabled
+    // one pole at the closed-loop bandwidth towards the dc map; vreg falls to ground while disabled
     always @(step) begin
-        rate = 2.0 * 3.141592653589793 * ldo_bw_hz * STEP_S;
+        rate = 2.0 * 3.141592653589793 * regulator_bandwidth(vin) * STEP_S;
         if (preload)
-            vreg = vin;
+            vreg = regulator_volts(vin);
         else
-            vreg = vreg + rate * ((enable ? vin : 0.0) - vreg);
+            vreg = vreg + rate * ((enable ? regulator_volts(vin) : 0.0) - vreg);
     end
 
 endmodule

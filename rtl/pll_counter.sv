@@ -3,7 +3,7 @@ module pll_counter (
     input  logic       rst_n,
     input  logic       run,
     output logic       running,
-    output logic [8:0] count
+    output logic [9:0] count
 );
 
     logic run_meta;
@@ -21,9 +21,9 @@ module pll_counter (
             running <= run_meta;
             running_last <= running;
             if (running && !running_last)
-                count <= 9'd1;
+                count <= 10'd1;
             else if (running && count != '1)
-                count <= count + 9'd1;
+                count <= count + 10'd1;
         end
     end
 

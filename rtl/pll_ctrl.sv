@@ -14,6 +14,9 @@ module pll_ctrl (
     output logic       preset,
     output logic [1:0] sel,
     output logic       ldo_en,
+    output logic       cal,
+    output logic       hold_ref,
+    output logic       hold_fb,
     output logic       lock,
     output logic       lol,
     output logic       search_fail
@@ -30,28 +33,45 @@ module pll_ctrl (
     localparam logic [2:0] ADDR_COUNT = 3'd7;
 
     // preset taps
-    localparam logic [1:0] TAP_LOW = 2'd0;
     localparam logic [1:0] TAP_MIDDLE = 2'd1;
-    localparam logic [1:0] TAP_HIGH = 2'd2;
 
     // settling times in reference cycles
     localparam logic [8:0] SETTLE_START = 9'd255;
     localparam logic [8:0] SETTLE_TAP = 9'd127;
     localparam logic [8:0] SETTLE_BAND = 9'd15;
+    localparam logic [8:0] SETTLE_CAL = 9'd127;
 
-    // boundaries between pump codes as count difference times reference code, for a calibration window of 256
-    // cycles. boundary k is the gain at which 157 uA GHz/V meets the geometric mean of the currents of codes k and
-    // k+1 (5.5 uA at code 3, steps of 1.25), with the taps 0.12 V apart and 2.5 MHz a reference code.
-    function automatic logic [16:0] gain_limit(input int k);
+    // loop-gain target as count step times reference code over 256 cycles. the output frequency step of
+    // Imin R1 Kvco is 157 uA GHz/V times 2.6 kOhm, 408 MHz, and (R1 + Rtap) / R1 is taken as 1.0, so
+    // T = 408.2 MHz * 256 / (32 * 2.5 MHz) = 1306
+    localparam logic [15:0] TARGET = 16'd1306;
+    localparam logic [2:0] CAL_START_CODE = 3'd4;
+    localparam logic [9:0] CAL_MIN_STEP = 10'd2;
+
+    // boundaries T 1.25^(k - 6.5) for k = 0 to 13 in 16-bit fixed point, round(65536 * 1.25^(k - 6.5)).
+    // k = 6 and 7 bound the window around T, the others count the codes beyond it
+    function automatic logic [19:0] boundary_ratio(input int k);
         case (k)
-            0: gain_limit = 17'd19150;
-            1: gain_limit = 17'd15320;
-            2: gain_limit = 17'd12256;
-            3: gain_limit = 17'd9805;
-            4: gain_limit = 17'd7844;
-            5: gain_limit = 17'd6275;
-            default: gain_limit = 17'd5020;
+            0: boundary_ratio = 20'd15366;
+            1: boundary_ratio = 20'd19208;
+            2: boundary_ratio = 20'd24010;
+            3: boundary_ratio = 20'd30012;
+            4: boundary_ratio = 20'd37515;
+            5: boundary_ratio = 20'd46894;
+            6: boundary_ratio = 20'd58617;
+            7: boundary_ratio = 20'd73271;
+            8: boundary_ratio = 20'd91589;
+            9: boundary_ratio = 20'd114487;
+            10: boundary_ratio = 20'd143108;
+            11: boundary_ratio = 20'd178885;
+            12: boundary_ratio = 20'd223607;
+            default: boundary_ratio = 20'd279508;
         endcase
+    endfunction
+
+    // boundary times 65536
+    function automatic logic [35:0] boundary(input int k);
+        boundary = {20'd0, TARGET} * {16'd0, boundary_ratio(k)};
     endfunction
 
     typedef enum logic [2:0] {
@@ -64,14 +84,17 @@ module pll_ctrl (
         FAILED
     } state_t;
 
-    typedef enum logic [2:0] {
+    typedef enum logic [3:0] {
         STEP_START,
         STEP_SEARCH,
         STEP_NEAR,
         STEP_NEXT,
         STEP_CHOOSE,
-        STEP_GAIN_LOW,
-        STEP_GAIN_HIGH,
+        STEP_CAL_START,
+        STEP_CAL_UP,
+        STEP_CAL_DOWN,
+        STEP_CAL_ZERO,
+        STEP_CAL_DECIDE,
         STEP_RETURN
     } step_t;
 
@@ -102,6 +125,11 @@ module pll_ctrl (
     logic       preset_q;
     logic [1:0] sel_q;
     logic       ldo_en_q;
+    logic       cal_q;
+    logic       hold_ref_request;
+    logic       hold_fb_request;
+    logic       hold_ref_q;
+    logic       hold_fb_q;
     logic       lock_q;
     logic       lol_q;
     logic       fail_q;
@@ -147,23 +175,21 @@ module pll_ctrl (
     end
 
     // window of 32, 64 or 128 reference cycles; the target is a quarter of it
-    logic [8:0] window_length;
-    logic [8:0] gain_length;
+    logic [9:0] window_length;
     logic [8:0] target;
     logic [8:0] tolerance;
 
-    assign window_length = 9'd32 << window_select;
-    assign gain_length = 9'd64 << window_select;
+    assign window_length = 10'd32 << window_select;
     assign target = 9'd8 << window_select;
     assign tolerance = 9'd1 << window_select;
 
     // count window
     logic       window_start;
-    logic [8:0] window_cycles;
+    logic [9:0] window_cycles;
     logic       window_busy;
     logic       window_done;
     logic       window_stall;
-    logic [8:0] count;
+    logic [9:0] count;
 
     pll_window window (
         .ref_clk  (ref_clk),
@@ -178,23 +204,64 @@ module pll_ctrl (
         .count    (count)
     );
 
+    // distance from the target, held at 511 above it
+    logic [9:0] distance;
     logic [8:0] error;
-    assign error = count > target ? count - target : target - count;
+    assign distance = count > {1'b0, target} ? count - {1'b0, target} : {1'b0, target} - count;
+    assign error = distance[9] ? '1 : distance[8:0];
 
-    // pump code from the gain
-    logic [8:0]  gain_low;
-    logic [8:0]  difference;
-    logic [16:0] product;
-    logic [2:0]  gain_code;
+    // loop-gain calibration: smaller of the up and down steps times the reference code
+    logic [9:0]  count_up;
+    logic [9:0]  count_down;
+    logic [9:0]  count_zero;
+    logic [9:0]  step_up;
+    logic [9:0]  step_down;
+    logic [9:0]  cal_step;
+    logic [17:0] cal_product;
+    logic        cal_long;
+    logic        cal_retry;
+    logic [3:0]  codes_above;
+    logic [3:0]  codes_below;
+    logic [2:0]  cal_candidate;
+    logic [2:0]  cal_kept;
+    logic [9:0]  cal_length;
 
-    assign difference = count > gain_low ? count - gain_low : '0;
-    assign product = difference * reference;
+    assign step_up = count_up > count_zero ? count_up - count_zero : '0;
+    assign step_down = count_zero > count_down ? count_zero - count_down : '0;
+    assign cal_step = step_up < step_down ? step_up : step_down;
+    assign cal_product = cal_step * reference;
+
+    // codes 0 to 2 count over 512 cycles, so their products are compared with twice the boundaries
+    assign cal_long = trim_q <= 3'd2;
+    assign cal_length = cal_long ? 10'd512 : 10'd256;
+
+    logic [35:0] cal_scaled;
+    assign cal_scaled = {2'd0, cal_product, 16'd0};
 
     always_comb begin
-        gain_code = 3'd0;
+        codes_above = '0;
+        codes_below = '0;
         for (int k = 0; k < 7; k++)
-            if ({product, 8'd0} < ({8'd0, gain_limit(k)} << (9'd6 + {7'd0, window_select})))
-                gain_code = gain_code + 3'd1;
+            if (cal_scaled < (boundary(k) << cal_long))
+                codes_below = codes_below + 4'd1;
+        for (int k = 7; k < 14; k++)
+            if (cal_scaled > (boundary(k) << cal_long))
+                codes_above = codes_above + 4'd1;
+    end
+
+    always_comb begin
+        int code;
+        code = int'(trim_q) + int'(codes_below) - int'(codes_above);
+        cal_candidate = code < 0 ? 3'd0 : code > 7 ? 3'd7 : 3'(code);
+    end
+
+    // one code further where the candidate still lies outside the window around the target
+    always_comb begin
+        cal_kept = trim_q;
+        if (codes_above != '0 && trim_q != 3'd0)
+            cal_kept = trim_q - 3'd1;
+        else if (codes_below != '0 && trim_q != 3'd7)
+            cal_kept = trim_q + 3'd1;
     end
 
     // sequencer
@@ -214,13 +281,13 @@ module pll_ctrl (
     logic [2:0] decided;
     logic [2:0] neighbour;
 
-    assign keep = count >= target;
+    assign keep = count >= {1'b0, target};
     assign decided = keep ? result | trial_bit : result;
     assign neighbour = result + 3'd1;
 
     // of two bands equally far from the target, keep the one further towards it
     logic better_tie;
-    assign better_tie = count < target ? band_q < best_band : band_q > best_band;
+    assign better_tie = count < {1'b0, target} ? band_q < best_band : band_q > best_band;
 
     always_ff @(posedge ref_clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -235,7 +302,10 @@ module pll_ctrl (
             best_valid <= 1'b0;
             hits <= '0;
             windows <= '0;
-            gain_low <= '0;
+            count_up <= '0;
+            count_down <= '0;
+            count_zero <= '0;
+            cal_retry <= 1'b0;
             window_start <= 1'b0;
             window_cycles <= '0;
             band_q <= '0;
@@ -243,6 +313,9 @@ module pll_ctrl (
             preset_q <= 1'b1;
             sel_q <= TAP_MIDDLE;
             ldo_en_q <= 1'b0;
+            cal_q <= 1'b0;
+            hold_ref_request <= 1'b0;
+            hold_fb_request <= 1'b0;
             lock_q <= 1'b0;
             lol_q <= 1'b0;
             fail_q <= 1'b0;
@@ -273,17 +346,20 @@ module pll_ctrl (
                     end
                 end
 
-                // a window still running after a restart must end before the next one starts
+                // a window still running after a restart must end before the next one starts. before the zero count
+                // the reference hold is released for one cycle, so that exactly one reference edge resets the down
+                // flip-flop of the phase detector
                 SETTLE:
-                    if (timer != '0) begin
+                    if (step == STEP_CAL_ZERO && !hold_ref_request) begin
+                        hold_ref_request <= 1'b1;
+                        timer <= timer - 9'd1;
+                    end else if (timer != '0) begin
                         timer <= timer - 9'd1;
                     end else if (!window_busy) begin
                         case (step)
                             STEP_START:
                                 if (force_band) begin
-                                    step <= STEP_GAIN_LOW;
-                                    sel_q <= TAP_LOW;
-                                    timer <= SETTLE_TAP;
+                                    step <= STEP_CAL_START;
                                     best_band <= band_forced;
                                     best_valid <= 1'b1;
                                 end else begin
@@ -303,11 +379,46 @@ module pll_ctrl (
                                 if (best_band != 3'd0 && best_band != 3'd7 && best_error > tolerance) begin
                                     state <= FAILED;
                                 end else begin
-                                    step <= STEP_GAIN_LOW;
-                                    sel_q <= TAP_LOW;
-                                    timer <= SETTLE_TAP;
+                                    step <= STEP_CAL_START;
                                 end
                             end
+
+                            // a forced trim skips the calibration
+                            STEP_CAL_START:
+                                if (force_trim) begin
+                                    step <= STEP_RETURN;
+                                    timer <= SETTLE_TAP;
+                                end else begin
+                                    step <= STEP_CAL_UP;
+                                    preset_q <= 1'b0;
+                                    cal_q <= 1'b1;
+                                    hold_fb_request <= 1'b1;
+                                    trim_q <= CAL_START_CODE;
+                                    cal_retry <= 1'b0;
+                                    timer <= SETTLE_CAL;
+                                end
+
+                            STEP_CAL_DECIDE:
+                                if (cal_step < CAL_MIN_STEP && !force_trim) begin
+                                    state <= FAILED;
+                                end else if (!cal_retry && cal_candidate != trim_q && !force_trim) begin
+                                    trim_q <= cal_candidate;
+                                    cal_retry <= 1'b1;
+                                    step <= STEP_CAL_UP;
+                                    hold_ref_request <= 1'b0;
+                                    hold_fb_request <= 1'b1;
+                                    timer <= SETTLE_CAL;
+                                end else begin
+                                    if (cal_retry)
+                                        trim_q <= cal_kept;
+                                    cal_q <= 1'b0;
+                                    hold_ref_request <= 1'b0;
+                                    hold_fb_request <= 1'b0;
+                                    preset_q <= 1'b1;
+                                    sel_q <= TAP_MIDDLE;
+                                    step <= STEP_RETURN;
+                                    timer <= SETTLE_TAP;
+                                end
 
                             STEP_RETURN: begin
                                 preset_q <= 1'b0;
@@ -319,7 +430,7 @@ module pll_ctrl (
                             default: begin
                                 state <= WINDOW;
                                 window_start <= 1'b1;
-                                window_cycles <= step == STEP_GAIN_LOW || step == STEP_GAIN_HIGH ? gain_length : window_length;
+                                window_cycles <= cal_q ? cal_length : window_length;
                             end
                         endcase
                     end
@@ -374,18 +485,28 @@ module pll_ctrl (
                             timer <= '0;
                         end
 
-                        STEP_GAIN_LOW: begin
-                            gain_low <= count;
-                            step <= STEP_GAIN_HIGH;
-                            sel_q <= TAP_HIGH;
-                            timer <= SETTLE_TAP;
+                        // up, down, then zero: the phase detector keeps its state under the holds, and in this order
+                        // each state can be reached from the one before
+                        STEP_CAL_UP: begin
+                            count_up <= count;
+                            step <= STEP_CAL_DOWN;
+                            hold_ref_request <= 1'b1;
+                            hold_fb_request <= 1'b0;
+                            timer <= SETTLE_CAL;
                         end
 
-                        STEP_GAIN_HIGH: begin
-                            trim_q <= gain_code;
-                            step <= STEP_RETURN;
-                            sel_q <= TAP_MIDDLE;
-                            timer <= SETTLE_TAP;
+                        STEP_CAL_DOWN: begin
+                            count_down <= count;
+                            step <= STEP_CAL_ZERO;
+                            hold_ref_request <= 1'b0;
+                            hold_fb_request <= 1'b1;
+                            timer <= SETTLE_CAL;
+                        end
+
+                        STEP_CAL_ZERO: begin
+                            count_zero <= count;
+                            step <= STEP_CAL_DECIDE;
+                            timer <= '0;
                         end
 
                         default: ;
@@ -425,6 +546,9 @@ module pll_ctrl (
                     fail_q <= 1'b1;
                     lock_q <= 1'b0;
                     preset_q <= 1'b0;
+                    cal_q <= 1'b0;
+                    hold_ref_request <= 1'b0;
+                    hold_fb_request <= 1'b0;
                     sel_q <= TAP_MIDDLE;
                     if (best_valid)
                         band_q <= best_band;
@@ -446,12 +570,26 @@ module pll_ctrl (
                 timer <= SETTLE_START;
                 preset_q <= 1'b1;
                 sel_q <= TAP_MIDDLE;
+                cal_q <= 1'b0;
+                hold_ref_request <= 1'b0;
+                hold_fb_request <= 1'b0;
                 lock_q <= 1'b0;
                 fail_q <= 1'b0;
                 window_start <= 1'b0;
             end
         end
     end
+
+    // the holds change on the falling edge, while the reference is low, so that releasing or asserting the
+    // reference hold never makes an edge of its own at the phase detector
+    always_ff @(negedge ref_clk or negedge rst_n)
+        if (!rst_n) begin
+            hold_ref_q <= 1'b0;
+            hold_fb_q <= 1'b0;
+        end else begin
+            hold_ref_q <= hold_ref_request;
+            hold_fb_q <= hold_fb_request;
+        end
 
     // outputs hold the straps and the reset levels until the release is synchronised. with warm high the reset
     // levels leave the loop running: preset low and the regulator enabled, so that a reset of the logic alone does
@@ -461,13 +599,16 @@ module pll_ctrl (
     assign preset = running ? preset_q : !warm;
     assign sel = sel_q;
     assign ldo_en = running ? ldo_en_q : warm;
+    assign cal = cal_q;
+    assign hold_ref = hold_ref_q;
+    assign hold_fb = hold_fb_q;
     assign lock = lock_q;
     assign lol = lol_q;
     assign search_fail = fail_q;
 
     // register read
     logic [7:0] count_byte;
-    assign count_byte = count[8] ? 8'hff : count[7:0];
+    assign count_byte = count[9:8] != 2'd0 ? 8'hff : count[7:0];
 
     always_comb begin
         case (reg_addr)

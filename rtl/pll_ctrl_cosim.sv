@@ -1,7 +1,7 @@
 // vlnggen reorders the ports of a top, so the co-simulation sees one input and one output vector
 module pll_ctrl_cosim (
     input  logic [21:0] din,
-    output logic [12:0] dout
+    output logic [15:0] dout
 );
 
     logic [7:0] reg_rdata;
@@ -24,7 +24,10 @@ module pll_ctrl_cosim (
         .ldo_en     (dout[9]),
         .lock       (dout[10]),
         .lol        (dout[11]),
-        .search_fail(dout[12])
+        .search_fail(dout[12]),
+        .cal        (dout[13]),
+        .hold_ref   (dout[14]),
+        .hold_fb    (dout[15])
     );
 
     logic unused;

@@ -4,11 +4,11 @@ module pll_window (
     input  logic       cnt_clk,
     input  logic       cnt_rst_n,
     input  logic       start,
-    input  logic [8:0] length,
+    input  logic [9:0] length,
     output logic       busy,
     output logic       done,
     output logic       stall,
-    output logic [8:0] count
+    output logic [9:0] count
 );
 
     localparam logic [7:0] STOP_LIMIT = 8'd255;
@@ -20,7 +20,7 @@ module pll_window (
     } state_t;
 
     state_t     state;
-    logic [8:0] timer;
+    logic [9:0] timer;
     logic [7:0] stop_timer;
     logic       run_request;
     logic       run_launch;
@@ -28,7 +28,7 @@ module pll_window (
     logic       ack;
     logic       ack_seen;
     logic       running;
-    logic [8:0] counted;
+    logic [9:0] counted;
 
     pll_counter counter (
         .cnt_clk(cnt_clk),
@@ -69,7 +69,7 @@ module pll_window (
                 IDLE:
                     if (start) begin
                         state <= COUNT;
-                        timer <= length - 9'd1;
+                        timer <= length - 10'd1;
                         run_request <= 1'b1;
                         ack_seen <= 1'b0;
                     end
@@ -82,7 +82,7 @@ module pll_window (
                         run_request <= 1'b0;
                         stop_timer <= '0;
                     end else begin
-                        timer <= timer - 9'd1;
+                        timer <= timer - 10'd1;
                     end
                 end
 

@@ -11,17 +11,119 @@ import loop  # noqa: E402
 
 PLL_MODEL = ROOT / "build" / "rtl" / "pll_model"
 
-# gain calibration target: nominal code current times ring gain. The logic cannot see the pump current,
-# so it works from the codes' design currents, 2.8 uA at code 0 in steps of 1.25
-TARGET_AMP_HZ_PER_V = 157e-6 * 1e9
-NOMINAL_CODE_AMPS = tuple(2.8e-6 * 1.25 ** trim for trim in range(8))
 COUNT_DIVIDE = 32
 COUNT_WINDOW = 256
 LOCK_ERROR = 25e-12
+REFERENCE_STEP_HZ = 2.5e6
+LDO_POINTS = 3
+
+# loop-gain calibration of pll_ctrl, in its own integers
+CAL_TARGET = 1306
+CAL_START_CODE = 4
+CAL_MIN_STEP = 2
+CAL_LONG_CODES = (0, 1, 2)
+CAL_SETTLE = 128
+BOUNDARY_RATIOS = tuple(round(65536 * 1.25 ** (k - 6.5)) for k in range(14))
+
+# sequencer cycles outside the calibration, for the stand-in's cold-start time
+START_SETTLE = 256
+SEARCH_WINDOWS = 5
+SEARCH_SETTLE = 16
+SEARCH_WINDOW = 128
+TAP_SETTLE = 128
+WINDOW_OVERHEAD = 5
 
 
 class CodeError(Exception):
     pass
+
+
+class CalibrationFailure(CodeError):
+    """The calibration's smaller step was too small to choose a code, so the logic sets search_fail."""
+
+
+def ring_hz(params, band, volts):
+    """Output frequency at a ring supply, linear between the points and along the end segments, as in the model."""
+    points = [loop.need(params, f"ring_volts_{n}") for n in range(loop.RING_POINTS)]
+    hertz = [loop.need(params, f"ring_hz_{band}_{n}") for n in range(loop.RING_POINTS)]
+    n = 0
+    while n < len(points) - 2 and volts > points[n + 1]:
+        n += 1
+    return max(0.0, hertz[n] + (hertz[n + 1] - hertz[n]) * (volts - points[n]) / (points[n + 1] - points[n]))
+
+
+def regulator_volts(params, vin):
+    """Regulator output at dc: linear through its three points and along the end segments, unity without them."""
+    keys = [f"ldo_{kind}_volts_{n}" for n in range(LDO_POINTS) for kind in ("vin", "vreg")]
+    if not all(key in params for key in keys):
+        return vin
+    inputs = [params[f"ldo_vin_volts_{n}"] for n in range(LDO_POINTS)]
+    outputs = [params[f"ldo_vreg_volts_{n}"] for n in range(LDO_POINTS)]
+    n = 1 if vin > inputs[1] else 0
+    return outputs[n] + (outputs[n + 1] - outputs[n]) * (vin - inputs[n]) / (inputs[n + 1] - inputs[n])
+
+
+def down_amps(params, code):
+    return loop.down_amps(params, code)
+
+
+def reference_code(fref_hz):
+    return int(fref_hz / REFERENCE_STEP_HZ + 0.5)
+
+
+def calibration_window(code):
+    return 2 * COUNT_WINDOW if code in CAL_LONG_CODES else COUNT_WINDOW
+
+
+def calibration_product(zero, up, down, reference):
+    """Smaller of the up and down count steps, and that step times the reference code."""
+    step = min(max(up - zero, 0), max(zero - down, 0))
+    return step, step * reference
+
+
+def codes_beyond(product, code):
+    """Boundaries that the product lies below and above, compared as pll_ctrl compares them."""
+    scaled = product * 65536
+    shift = 1 if code in CAL_LONG_CODES else 0
+    below = sum(1 for k in range(7) if scaled < (CAL_TARGET * BOUNDARY_RATIOS[k]) << shift)
+    above = sum(1 for k in range(7, 14) if scaled > (CAL_TARGET * BOUNDARY_RATIOS[k]) << shift)
+    return below, above
+
+
+def candidate_code(code, product):
+    below, above = codes_beyond(product, code)
+    return min(7, max(0, code + below - above))
+
+
+def kept_code(code, product):
+    below, above = codes_beyond(product, code)
+    if above and code > 0:
+        return code - 1
+    if below and code < 7:
+        return code + 1
+    return code
+
+
+def calibration_rule(measure, reference):
+    """The logic's choice of pump code. measure(code) gives the zero, up and down counts at a code.
+
+    Returns the kept code and the measurements (code, window, zero, up, down, product); raises CalibrationFailure
+    where the smaller step is under CAL_MIN_STEP counts.
+    """
+    measured = []
+    code = CAL_START_CODE
+    for attempt in range(2):
+        zero, up, down = measure(code)
+        step, product = calibration_product(zero, up, down, reference)
+        measured.append((code, calibration_window(code), zero, up, down, product))
+        if step < CAL_MIN_STEP:
+            raise CalibrationFailure(f"code {code}: counts {zero}, {up} and {down} give a step of {step}")
+        if attempt == 1:
+            return kept_code(code, product), measured
+        candidate = candidate_code(code, product)
+        if candidate == code:
+            return code, measured
+        code = candidate
 
 
 def parse_output(text, needed):
@@ -61,33 +163,52 @@ class ControlModel:
         values = self.run(fref_hz, ["--case", "coldstart"], ("band", "trim", "locked", "search_fail", "coldstart_us"))
         return {key: values[key] for key in ("band", "trim", "locked", "search_fail", "coldstart_us")}
 
+    def calibration(self, band, fref_hz):
+        """The calibrate case's printed values: trim, search_fail and the counts of each measured code."""
+        return self.run(fref_hz, ["--case", "calibrate", "--band", str(band)], ("trim", "search_fail"))
+
     def calibrate(self, band, fref_hz):
-        return int(self.run(fref_hz, ["--case", "calibrate", "--band", str(band)], ("trim",))["trim"])
+        values = self.calibration(band, fref_hz)
+        if values["search_fail"]:
+            raise CalibrationFailure(f"pll_model's calibration in band {band} at {fref_hz / 1e6:g} MHz set search_fail")
+        return int(values["trim"])
 
 
 class StandIn:
     """Calibration rule of the control logic in Python, for development and the script tests only.
 
-    Counts of the output divided by 32 over a window of reference cycles at the low and high preset taps give the
-    ring's gain, and the trim is the code whose design current times that gain lies nearest the target in ratio.
+    The three counts at a code come from the ring's points through the regulator's dc map, with vctrl at the middle
+    tap, and at the tap plus and minus the up and down currents of the code times R1 and cal_ohm. Each count is
+    rounded down, where the logic's count may be one higher with the phase of cnt_clk.
     """
 
     def __init__(self, params):
         self.params = params
 
-    def count(self, band, volts, fref_hz):
-        hertz = max(float(loop.tuning_curve(self.params, band)(volts)), 0.0)
-        return math.floor(hertz / COUNT_DIVIDE * COUNT_WINDOW / fref_hz)
+    def count(self, band, vctrl_volts, fref_hz, window=COUNT_WINDOW):
+        hertz = ring_hz(self.params, band, regulator_volts(self.params, vctrl_volts))
+        return math.floor(hertz / COUNT_DIVIDE * window / fref_hz)
+
+    def counts(self, band, code, fref_hz):
+        """Zero, up and down counts at a pump code. A mismatch sample gives the control voltages that it settled at
+        in the hold (cal_zero_volts_k and the like); otherwise they are the tap and the tap plus and minus the
+        code's currents times R1 and cal_ohm."""
+        window = calibration_window(code)
+        if f"cal_up_volts_{code}" in self.params:
+            volts = [loop.need(self.params, f"cal_{kind}_volts_{code}") for kind in ("zero", "up", "down")]
+        else:
+            tap = loop.need(self.params, "tap_volts_1")
+            resistance = loop.need(self.params, "r1_ohm") + loop.need(self.params, "cal_ohm")
+            volts = [tap, tap + loop.need(self.params, f"pump_amps_{code}") * resistance,
+                     tap - down_amps(self.params, code) * resistance]
+        return tuple(self.count(band, value, fref_hz, window) for value in volts)
+
+    def calibration(self, band, fref_hz):
+        trim, measured = calibration_rule(lambda code: self.counts(band, code, fref_hz), reference_code(fref_hz))
+        return {"trim": trim, "measured": measured}
 
     def calibrate(self, band, fref_hz):
-        low = loop.need(self.params, "tap_volts_0")
-        high = loop.need(self.params, "tap_volts_2")
-        difference = self.count(band, high, fref_hz) - self.count(band, low, fref_hz)
-        gain = difference * COUNT_DIVIDE * fref_hz / COUNT_WINDOW / (high - low)
-        if gain <= 0:
-            raise CodeError(f"band {band} counts no higher at the high tap")
-        ratios = [abs(math.log(amps * gain / TARGET_AMP_HZ_PER_V)) for amps in NOMINAL_CODE_AMPS]
-        return ratios.index(min(ratios))
+        return self.calibration(band, fref_hz)["trim"]
 
     def search(self, fref_hz):
         """Band whose count at the middle tap lies nearest the target, and whether it can reach the target at all."""
@@ -106,13 +227,19 @@ class StandIn:
 
     def coldstart(self, fref_hz):
         band, vlock = self.search(fref_hz)
-        trim = self.calibrate(band, fref_hz)
+        try:
+            calibration = self.calibration(band, fref_hz)
+        except CalibrationFailure:
+            return {"band": band, "trim": CAL_START_CODE, "locked": 0, "search_fail": 1, "coldstart_us": 0.0}
+        trim = calibration["trim"]
         if vlock is None:
             return {"band": band, "trim": trim, "locked": 0, "search_fail": 1, "coldstart_us": 0.0}
 
-        # preset settling, binary search, neighbour and two calibration windows, then the loop from the middle tap
+        # preset settling, search windows, three counts a measured code and the return to the middle tap, then the
+        # loop from the middle tap
         middle = loop.need(self.params, "tap_volts_1")
-        cycles = 64 + (3 + 1 + 2) * COUNT_WINDOW
+        cycles = START_SETTLE + SEARCH_WINDOWS * (SEARCH_SETTLE + SEARCH_WINDOW + WINDOW_OVERHEAD) + TAP_SETTLE
+        cycles += sum(3 * (CAL_SETTLE + window + WINDOW_OVERHEAD) for _, window, *_ in calibration["measured"])
         try:
             errors = loop.Loop(self.params, band, trim, fref_hz, vlock).settle(0.0, 800, middle, middle)
         except loop.ParameterError:

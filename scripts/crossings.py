@@ -11,7 +11,7 @@ from pathlib import Path
 
 CONFIG = "signoff/pll.toml"
 
-# shortest bench of each block
+# shortest bench of each block, and the lock bench
 BENCHES = [
     ("vco", "ring"),
     ("ldo", "ldo"),
@@ -21,6 +21,7 @@ BENCHES = [
     ("div2", "div2"),
     ("buf", "buf"),
     ("iref", "iref"),
+    ("lock", "whole loop"),
 ]
 
 
@@ -40,6 +41,17 @@ CASES = [
     Case("fast_passives_high", "ff corner, resistors and capacitors 20 % high",
          "ff_0p735v_m40c", ("rscale=1.2", "cscale=1.2")),
 ]
+
+
+# the lock bench takes about ten CPU-minutes a run, so it runs at the two temperature crossings alone
+BENCH_CASES = {"lock": ("slow_cold", "fast_hot_low")}
+
+# longest first, so that the jobs finish together
+LONGEST = ("lock", "vco")
+
+
+def cases_of(bench, cases=CASES):
+    return [case for case in cases if bench not in BENCH_CASES or case.name in BENCH_CASES[bench]]
 
 
 class OutputError(Exception):
@@ -129,7 +141,7 @@ def collect(folder):
     """Every finished case under the folder; a case that was started and never finished is a failed run."""
     outcomes = []
     for bench, _ in BENCHES:
-        for case in CASES:
+        for case in cases_of(bench):
             place = folder / bench / case.name
             if (place / "exit.txt").exists():
                 outcomes.append(load_case(bench, case.name, place))
@@ -157,7 +169,8 @@ def render(outcomes, cases=CASES, benches=BENCHES):
         "Each block's shortest testbench is run once, on the schematic, at the crossings of the",
         "specification's ranges that the three sign-off corners leave out. Every row that reads",
         "the testbench is judged by ``signoff sim`` against its own limit. These runs are not part",
-        "of CI, and a row missed here does not fail it.",
+        "of CI, and a row missed here does not fail it. The lock bench runs at the two temperature",
+        "crossings alone, because a run takes about ten CPU-minutes.",
         "",
         ".. list-table:: Cases",
         "   :header-rows: 1",
@@ -190,7 +203,7 @@ def render(outcomes, cases=CASES, benches=BENCHES):
         title = f"{bench} ({blocks})"
         lines += [title, "-" * len(title), "", ".. list-table::", "   :header-rows: 1", "",
                   "   * - Case", "     - Row", "     - Figure", "     - Limit", "     - Status", "     - CPU (s)"]
-        for case in cases:
+        for case in cases_of(bench, cases):
             outcome = by_key.get((bench, case.name))
             if outcome is None:
                 lines += [f"   * - {case.name}", "     - ", "     - not run", "     - ", "     - not run", "     - "]
@@ -228,8 +241,8 @@ def main(argv=None):
         if not args.bench and folder.exists():
             shutil.rmtree(folder)
 
-        # longest bench first, so that the jobs finish together
-        order = [(bench, case) for bench in sorted(chosen, key=lambda name: name != "vco") for case in CASES]
+        ranked = sorted(chosen, key=lambda name: LONGEST.index(name) if name in LONGEST else len(LONGEST))
+        order = [(bench, case) for bench in ranked for case in cases_of(bench)]
         lock = threading.Lock()
 
         def worker():

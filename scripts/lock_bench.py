@@ -98,7 +98,7 @@ LOG_PROBLEM = re.compile(r"^\s*(Error|ERROR|Fatal)\b|error:|simulation\(s\) abor
 LOGIC_DECK = "logic.sp"
 LOGIC_LIBRARY = ROOT / "build" / "rtl" / "pll_ctrl_cosim.so"
 LOGIC_COLUMNS = ("v(band0)", "v(band1)", "v(band2)", "v(trim0)", "v(trim1)", "v(trim2)", "v(preset)", "v(en)",
-                 "v(lock)", "v(lol)", "v(search_fail)")
+                 "v(cal)", "v(hold_ref)", "v(hold_fb)", "v(lock)", "v(lol)", "v(search_fail)")
 # the codes and status are judged from the end of the supply ramp, through which the logic's drivers rise
 LOGIC_FROM = 1.2e-9
 LOGIC_SAMPLE = 10e-9
@@ -121,8 +121,8 @@ def code_value(table, names, vdd):
 
 def logic_figures(table, vdd, band, trim):
     """Codes and status as the co-simulated logic drove them, at LOGIC_SAMPLE and at the end of the run, and whether
-    from LOGIC_FROM on it held band and trim at the straps, preset low and the regulator enabled, and kept lol
-    and search_fail low."""
+    from LOGIC_FROM on it held band and trim at the straps, preset, the calibration hold and both input holds low
+    and the regulator enabled, and kept lol and search_fail low."""
     time = table["time"]
     after = time >= LOGIC_FROM
     if not np.any(after):
@@ -132,6 +132,9 @@ def logic_figures(table, vdd, band, trim):
         "trim": code_value(table, ("v(trim0)", "v(trim1)", "v(trim2)"), vdd),
         "preset": (table["v(preset)"] > vdd / 2).astype(int),
         "ldo_en": (table["v(en)"] > vdd / 2).astype(int),
+        "cal": (table["v(cal)"] > vdd / 2).astype(int),
+        "hold_ref": (table["v(hold_ref)"] > vdd / 2).astype(int),
+        "hold_fb": (table["v(hold_fb)"] > vdd / 2).astype(int),
         "lock": (table["v(lock)"] > vdd / 2).astype(int),
         "lol": (table["v(lol)"] > vdd / 2).astype(int),
         "search_fail": (table["v(search_fail)"] > vdd / 2).astype(int),
@@ -143,6 +146,7 @@ def logic_figures(table, vdd, band, trim):
         figures[f"{name}_end"] = int(value[-1])
     held = (np.all(values["band"][after] == band) and np.all(values["trim"][after] == trim)
             and not np.any(values["preset"][after]) and np.all(values["ldo_en"][after])
+            and not any(np.any(values[name][after]) for name in ("cal", "hold_ref", "hold_fb"))
             and not np.any(values["lol"][after]) and not np.any(values["search_fail"][after]))
     figures["held"] = int(held)
     return figures

@@ -20,13 +20,14 @@ COLD_STARTS = ((375e6, "3p0"), (437.5e6, "3p5"), (500e6, "4p0"))
 PUMP_LIMIT_VOLTS = 0.56
 END_BAND_VOLTS = 0.47
 CALIBRATION_BAND = 3
-PRODUCT_TARGET = 157e-6 * 1e9
+STRONG_PUMP = 1.6
+WEAK_DOWN = 0.7
 HOLD_WINDOWS = 100
 JITTER_PS = 30
 SWEEP_TARGETS = 8
 SWEEP_SEED = 11
 NEEDED = ([f"ring_volts_{n}" for n in range(5)] + [f"ring_hz_{b}_{n}" for b in range(8) for n in range(5)]
-          + [f"pump_amps_{t}" for t in range(8)] + [f"tap_volts_{k}" for k in range(3)])
+          + [f"pump_amps_{t}" for t in range(8)] + [f"tap_volts_{k}" for k in range(3)] + ["r1_ohm", "cal_ohm"])
 
 
 class BenchError(Exception):
@@ -127,22 +128,38 @@ def cold_start(params_path, fref):
     return need(values, locked=1, search_fail=0)
 
 
-def write_slow_ring(params_path, params, scale, folder):
-    """A copy of a parameter file with every ring frequency scaled."""
+def write_variant(params_path, changed, name, what):
+    """A copy of a parameter file with the changed values, written under build/logic_bench."""
+    folder = ROOT / "build" / "logic_bench"
     folder.mkdir(parents=True, exist_ok=True)
-    copy = folder / f"slow_ring_{scale:.4f}_{Path(params_path).name}"
-    lines = [f"# {Path(params_path).name} with the ring frequencies scaled by {scale:.4f} (logic bench)"]
-    for key, value in params.items():
-        lines.append(f"{key} {value * scale if key.startswith('ring_hz_') else value:.10g}")
+    copy = folder / f"{name}_{Path(params_path).name}"
+    lines = [f"# {Path(params_path).name} with {what} (logic bench)"]
+    lines += [f"{key} {value:.10g}" for key, value in changed.items()]
     copy.write_text("\n".join(lines) + "\n")
     return copy
+
+
+def write_slow_ring(params_path, params, scale):
+    """A copy of a parameter file with every ring frequency scaled."""
+    changed = {key: value * scale if key.startswith("ring_hz_") else value for key, value in params.items()}
+    return write_variant(params_path, changed, f"slow_ring_{scale:.4f}", f"the ring frequencies scaled by {scale:.4f}")
+
+
+def write_pump(params_path, params, up_scale, down_scale, name):
+    """A copy with every code's up current scaled, and its down current given as a scaled copy of the up current."""
+    changed = {key: value for key, value in params.items() if not key.startswith("pump_dn_amps_")}
+    for code in range(8):
+        changed[f"pump_amps_{code}"] = params[f"pump_amps_{code}"] * up_scale
+        changed[f"pump_dn_amps_{code}"] = changed[f"pump_amps_{code}"] * down_scale
+    return write_variant(params_path, changed, name,
+                         f"the up currents scaled by {up_scale:g} and the down currents {down_scale:g} of them")
 
 
 def unreachable(params_path, params, margin):
     # a ring slowed until the target lies the margin beyond band 0 where the pump runs out of headroom
     fref = 500e6
     scale = DIVIDE * fref / (margin * ring_frequency(params, 0, PUMP_LIMIT_VOLTS))
-    slow = write_slow_ring(params_path, params, scale, ROOT / "build" / "logic_bench")
+    slow = write_slow_ring(params_path, params, scale)
     values = run_model(slow, "coldstart", fref=fref, limit_us=60.0)
     return need(values, search_fail=1, locked=0, band=0)
 
@@ -165,26 +182,35 @@ def end_band(params_path, params):
     return reasons
 
 
+def calibrate(params_path, band, fref=437.5e6):
+    """Kept code and the ratio of its true Imin (R1 + Rtap) Kvco to the logic's target."""
+    values = run_model(params_path, "calibrate", fref=fref, band=band)
+    reasons = need(values, search_fail=0)
+    for name in ("trim", "true_product", "target_product"):
+        if name not in values:
+            reasons.append(f"no {name} printed")
+    if reasons:
+        return None, None, reasons
+    return int(values["trim"]), values["true_product"] / values["target_product"], []
+
+
 def reference_scale(params_path, params):
-    products = []
+    ratios = []
     codes = []
     for fref in (375e6, 500e6):
-        values = run_model(params_path, "calibrate", fref=fref, band=CALIBRATION_BAND)
-        if "trim" not in values or "ring_gain_hz_per_v" not in values:
-            return ["no trim or gain printed"]
-        code = int(values["trim"])
+        code, ratio, reasons = calibrate(params_path, CALIBRATION_BAND, fref)
+        if reasons:
+            return reasons
         codes.append(code)
-        products.append(params[f"pump_amps_{code}"] * values["ring_gain_hz_per_v"])
+        ratios.append(ratio)
     step = params["pump_amps_4"] / params["pump_amps_3"]
-    if within_one_step(products, step):
+    if within_one_step(ratios, step):
         return []
-    return [f"codes {codes[0]} and {codes[1]} give products {products[0] * 1e-3:.1f} and "
-            f"{products[1] * 1e-3:.1f} uA GHz/V"]
+    return [f"codes {codes[0]} and {codes[1]} give {ratios[0]:.3f} and {ratios[1]:.3f} of the target"]
 
 
-def product_in_window(product, step, code):
-    """True when pump current times gain is within one trim step of the target, or past it at an end code."""
-    ratio = product / PRODUCT_TARGET
+def product_in_window(ratio, step, code):
+    """True when the loop-gain product is within one trim step of the target, or past it at an end code."""
     if code == 0 and ratio > 1:
         return True
     if code == 7 and ratio < 1:
@@ -195,16 +221,59 @@ def product_in_window(product, step, code):
 def calibration_codes(paths, params):
     # the fastest band at the fast corner has the highest gain, the slowest band at the slow corner the lowest
     reasons = []
-    for corner, band in ((CORNERS[2], 0), (SLOW, 7)):
-        values = run_model(paths[corner], "calibrate", fref=437.5e6, band=band)
-        if "trim" not in values or "ring_gain_hz_per_v" not in values:
-            return ["no trim or gain printed"]
-        code = int(values["trim"])
-        product = params[corner][f"pump_amps_{code}"] * values["ring_gain_hz_per_v"]
+    for corner, band, low in ((CORNERS[2], 0, True), (SLOW, 7, False)):
+        code, ratio, problems = calibrate(paths[corner], band)
+        if problems:
+            return problems
         step = params[corner]["pump_amps_4"] / params[corner]["pump_amps_3"]
-        if not product_in_window(product, step, code):
-            reasons.append(f"band {band} at {corner}: code {code} gives {product * 1e-3:.1f} uA GHz/V")
+        if not product_in_window(ratio, step, code) or (code >= 4 if low else code <= 4):
+            reasons.append(f"band {band} at {corner}: code {code} gives {ratio:.3f} of the target")
     return reasons
+
+
+def calibration_pump(params_path, params):
+    # the same ring with a stronger and a weaker pump: the code must move against the current
+    codes = {}
+    reasons = []
+    step = params["pump_amps_4"] / params["pump_amps_3"]
+    for name, scale in (("strong", STRONG_PUMP), ("nominal", 1.0), ("weak", 1 / STRONG_PUMP)):
+        path = params_path if scale == 1.0 else write_pump(params_path, params, scale, 1 - params["pump_mismatch"],
+                                                           f"pump_{name}")
+        code, ratio, problems = calibrate(path, CALIBRATION_BAND)
+        if problems:
+            return [f"{name}: {problem}" for problem in problems]
+        codes[name] = code
+        if not product_in_window(ratio, step, code):
+            reasons.append(f"{name} pump: code {code} gives {ratio:.3f} of the target")
+    if not codes["strong"] < codes["nominal"] < codes["weak"]:
+        reasons.append(f"codes {codes['strong']}, {codes['nominal']} and {codes['weak']} for pump currents "
+                       f"{STRONG_PUMP:g}, 1 and {1 / STRONG_PUMP:.3f} times")
+    return reasons
+
+
+def calibration_weak_down(params_path, params):
+    # down current 30 % under the up current: the loop's gain is the down current's, so the code must rise
+    nominal, _, problems = calibrate(params_path, CALIBRATION_BAND)
+    weak = write_pump(params_path, params, 1.0, WEAK_DOWN, "weak_down")
+    code, ratio, more = calibrate(weak, CALIBRATION_BAND)
+    if problems or more:
+        return problems + more
+    reasons = []
+    step = params["pump_amps_4"] / params["pump_amps_3"]
+    if code <= nominal:
+        reasons.append(f"code {code} with the weak down current, {nominal} without")
+    if not product_in_window(ratio, step, code):
+        reasons.append(f"code {code} gives {ratio:.3f} of the target with the down current")
+    return reasons
+
+
+def calibration_zero_step(params_path, params):
+    # no down current: the down step is zero, so the cold start must fail and keep the band it found
+    fref = 437.5e6
+    found = run_model(params_path, "coldstart", fref=fref)
+    dead = write_pump(params_path, params, 1.0, 0.0, "no_down")
+    values = run_model(dead, "coldstart", fref=fref, limit_us=30.0)
+    return need(values, search_fail=1, locked=0, band=found.get("band", -1))
 
 
 def locked_jitter(params_path):
@@ -285,6 +354,9 @@ def cases(params_dir):
         ("end_band", lambda: end_band(paths[SLOW], params[SLOW])),
         ("reference_scale", lambda: reference_scale(typical, params[TYPICAL])),
         ("calibration_codes", lambda: calibration_codes(paths, params)),
+        ("calibration_pump", lambda: calibration_pump(typical, params[TYPICAL])),
+        ("calibration_weak_down", lambda: calibration_weak_down(typical, params[TYPICAL])),
+        ("calibration_zero_step", lambda: calibration_zero_step(typical, params[TYPICAL])),
         ("locked_jitter", lambda: locked_jitter(typical)),
         ("reference_step", lambda: reference_step(typical)),
         ("warm_start", lambda: warm_start(typical, params[TYPICAL])),

@@ -10,6 +10,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import characterise  # noqa: E402
 import codes  # noqa: E402
 import loop_noise  # noqa: E402
+import pump_mismatch  # noqa: E402
 import ring_noise  # noqa: E402
 from codes import loop  # noqa: E402
 import jitter  # noqa: E402
@@ -58,6 +59,43 @@ def loop_rows(params, calibrate):
     if not rows:
         raise BenchError("no band reaches eight times any of the references")
     return rows
+
+
+# mismatch samples of the pump
+def sample_params(params, sample):
+    """The corner's parameters with one sample's pump: its up and down currents of each code at 0.40 V, and the
+    control voltages that it settled at in the calibration hold with neither current, up alone and down alone."""
+    changed = dict(params)
+    middle = pump_mismatch.LEVELS.index(0.40)
+    for code in range(loop.TRIMS):
+        changed[f"pump_amps_{code}"] = float(sample["up"][code, middle])
+        changed[f"pump_dn_amps_{code}"] = float(sample["down"][code, middle])
+        for kind, volts in zip(("zero", "up", "down"), sample["cal"][code]):
+            changed[f"cal_{kind}_volts_{code}"] = float(volts)
+    return changed
+
+
+def sample_rows(params, samples):
+    """Loop rows of every sample with the code that the logic's rule chooses from that sample's own counts."""
+    if not samples:
+        raise BenchError("no pump samples")
+    rows = []
+    for seed, sample in samples.items():
+        changed = sample_params(params, sample)
+        for row in loop_rows(changed, codes.StandIn(changed).calibrate):
+            row["sample"] = seed
+            rows.append(row)
+    return rows
+
+
+def print_samples(rows):
+    seeds = sorted({row["sample"] for row in rows})
+    for seed in seeds:
+        own = [row for row in rows if row["sample"] == seed]
+        print(f"sample_{seed}: trims {min(row['trim'] for row in own)} to {max(row['trim'] for row in own)}, "
+              f"bandwidth {min(row['bw'] for row in own) / 1e6:.2f} to {max(row['bw'] for row in own) / 1e6:.2f} MHz, "
+              f"margin {min(row['pm'] for row in own):.1f} deg")
+    print(f"pump_samples = {len(seeds)}")
 
 
 def extremes(rows):
@@ -222,6 +260,7 @@ def print_loop(rows, worst, coldstart):
         print(f"{name}_trim = {row['trim']}")
         print(f"{name}_fref_mhz = {row['fref'] / 1e6:g}")
         print(f"{name}_vctrl_v = {row['vctrl']:.4f}")
+        print(f"{name}_sample = {row.get('sample', 'nominal')}")
     fref, result, locked, failed = coldstart
     print(f"coldstart_us = {result['coldstart_us']:.4f}")
     print(f"coldstart_fref_mhz = {fref / 1e6:g}")
@@ -260,14 +299,22 @@ def main(argv=None):
             control = codes.ControlModel(path, args.pll_model)
         rows = loop_rows(params, control.calibrate)
         coldstart = longest_coldstart({fref: control.coldstart(fref) for fref in REFERENCES_HZ})
-        worst = extremes(rows)
+
+        # rows of the mismatch samples, each with the code that the logic's rule picks from its own counts
+        samples, cpu_samples = pump_mismatch.draw_samples(folder, pump_mismatch.SEEDS)
+        sampled = sample_rows(params, samples)
+        print_samples(sampled)
+        print(f"cpu_pump_samples_s = {cpu_samples:.1f}")
+        worst = extremes(rows + sampled)
         print_loop(rows, worst, coldstart)
 
-        sources = noise_sources(folder, params, worst["bw_min"], params["vdd_volts"])
+        # noise is measured once, at the nominal die's least bandwidth
+        nominal = extremes(rows)
+        sources = noise_sources(folder, params, nominal["bw_min"], params["vdd_volts"])
         budgets = [row_jitter(params, row, sources) for row in rows]
         worst_row, worst_budget = worst_jitter(rows, budgets)
         write_phase_noise(folder / "phase_noise.txt", worst_row, worst_budget, f"model bench at {corner}")
-        print_jitter(sources, worst_row, worst_budget, budgets[rows.index(worst["bw_min"])])
+        print_jitter(sources, worst_row, worst_budget, budgets[rows.index(nominal["bw_min"])])
     except (characterise.CharacterisationError, loop.ParameterError, codes.CodeError, BenchError,
             jitter.JitterError) as error:
         print(f"model_bench: {corner}: {error}", file=sys.stderr)

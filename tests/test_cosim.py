@@ -28,3 +28,7 @@ def test_warm_start_through_d_cosim():
     assert round(values["preset_run"]) == 0
     assert round(values["ldo_en_run"]) == 1
     assert round(values["fail_run"]) == 0
+
+    # the calibration's pump hold and the phase detector's holds stay low through a warm start
+    assert round(values["holds_reset"]) == 0
+    assert round(values["holds_run"]) == 0

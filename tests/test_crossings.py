@@ -86,7 +86,7 @@ def test_render_lists_misses_and_failures():
     # every case of every bench has a line, including those not run
     for bench, _ in crossings.BENCHES:
         assert f"{bench} (" in text
-    missing = len(crossings.BENCHES) * len(crossings.CASES) - 3
+    missing = sum(len(crossings.cases_of(bench)) for bench, _ in crossings.BENCHES) - 3
     assert text.count("     - not run\n") == 2 * missing
 
 
@@ -127,3 +127,43 @@ def test_refused_run_keeps_the_reason():
     fault, figures, rows = crossings.parse_output("vco", (FIXTURES / "vco_refused.txt").read_text())
     assert fault.startswith("SIGNOFF ERROR: the deck of bench vco never uses {cscale}")
     assert (figures, rows) == (0, [])
+
+
+def test_lock_bench_runs_at_the_temperature_crossings_alone():
+    assert [case.name for case in crossings.cases_of("lock")] == ["slow_cold", "fast_hot_low"]
+    assert crossings.cases_of("ldo") == crossings.CASES
+    text = crossings.render([])
+    section = text.split("lock (whole loop)\n")[1]
+    assert section.count("     - not run\n") == 4
+    assert "slow_passives_low" not in section
+
+
+def test_lock_output_with_figures_left_off():
+    fault, figures, rows = parse("lock_met.txt", "lock")
+    assert (fault, figures) == ("", 107)
+    assert [row.name for row in rows] == ["lock_typical", "lock_corners", "reference_spur", "model_agreement", "power"]
+    assert all(row.met for row in rows)
+    assert crossings.value_of(rows[3].result) == "4.34 %"
+
+
+def test_lock_output_with_a_missed_row():
+    fault, figures, rows = parse("lock_missed.txt", "lock")
+    assert (fault, figures) == ("", 112)
+    assert [row.name for row in rows if not row.met] == ["model_agreement"]
+    assert crossings.value_of(rows[3].result) == "96.4 %"
+    assert crossings.limit_of(rows[3].result) == "at most 20"
+
+
+def test_lock_runs_first_and_at_its_cases_only(tmp_path, monkeypatch):
+    started = []
+
+    def fake_run(bench, case, folder, signoff):
+        started.append((bench, case.name))
+        return crossings.Outcome(bench, case.name, 0)
+
+    monkeypatch.setattr(crossings, "run_case", fake_run)
+    code = crossings.main(["--jobs", "1", "--bench", "iref", "--bench", "lock", "--folder", str(tmp_path / "runs"),
+                           "--output", str(tmp_path / "crossings.rst")])
+    assert code == 0
+    assert started[:2] == [("lock", "slow_cold"), ("lock", "fast_hot_low")]
+    assert started[2:] == [("iref", case.name) for case in crossings.CASES]

@@ -21,7 +21,7 @@ def write_params(path, drop=None, extra=""):
         lines.append(f"pump_amps_{t} {5.5e-6 * 1.25 ** (t - 3):.6g}")
     for k, v in enumerate((0.34, 0.40, 0.46)):
         lines.append(f"tap_volts_{k} {v}")
-    lines.append("unknown_key 7")
+    lines += ["r1_ohm 2600", "cal_ohm 680", "unknown_key 7"]
     lines = [line for line in lines if drop is None or not line.startswith(drop + " ")]
     path.write_text("\n".join(lines) + "\n" + extra)
     return path
@@ -37,6 +37,11 @@ def test_read_params(tmp_path):
 def test_missing_key_fails(tmp_path):
     with pytest.raises(logic_bench.BenchError, match="ring_hz_7_4"):
         logic_bench.read_params(write_params(tmp_path / "p.txt", drop="ring_hz_7_4"))
+
+
+def test_missing_cal_ohm_fails(tmp_path):
+    with pytest.raises(logic_bench.BenchError, match="cal_ohm"):
+        logic_bench.read_params(write_params(tmp_path / "p.txt", drop="cal_ohm"))
 
 
 def test_garbled_line_fails(tmp_path):
@@ -86,13 +91,26 @@ def test_outside_one_step(products):
 
 
 def test_product_in_window():
-    target = logic_bench.PRODUCT_TARGET
-    assert logic_bench.product_in_window(target * 1.2, 1.25, 3)
-    assert logic_bench.product_in_window(target / 1.2, 1.25, 3)
-    assert not logic_bench.product_in_window(target * 1.3, 1.25, 3)
-    assert not logic_bench.product_in_window(target / 1.3, 1.25, 3)
+    assert logic_bench.product_in_window(1.2, 1.25, 3)
+    assert logic_bench.product_in_window(1 / 1.2, 1.25, 3)
+    assert not logic_bench.product_in_window(1.3, 1.25, 3)
+    assert not logic_bench.product_in_window(1 / 1.3, 1.25, 3)
     # past the target at an end code only in the direction that code can't correct
-    assert logic_bench.product_in_window(target * 2, 1.25, 0)
-    assert not logic_bench.product_in_window(target / 2, 1.25, 0)
-    assert logic_bench.product_in_window(target / 2, 1.25, 7)
-    assert not logic_bench.product_in_window(target * 2, 1.25, 7)
+    assert logic_bench.product_in_window(2, 1.25, 0)
+    assert not logic_bench.product_in_window(0.5, 1.25, 0)
+    assert logic_bench.product_in_window(0.5, 1.25, 7)
+    assert not logic_bench.product_in_window(2, 1.25, 7)
+
+
+def test_pump_variant(tmp_path, monkeypatch):
+    monkeypatch.setattr(logic_bench, "ROOT", tmp_path)
+    params = logic_bench.read_params(write_params(tmp_path / "p.txt"))
+    params["pump_dn_amps_2"] = 1.0
+    copy = logic_bench.read_params(logic_bench.write_pump(tmp_path / "p.txt", params, 1.6, 0.7, "strong"))
+    assert copy["pump_amps_3"] == pytest.approx(5.5e-6 * 1.6)
+    assert copy["pump_dn_amps_3"] == pytest.approx(5.5e-6 * 1.6 * 0.7)
+    assert copy["pump_dn_amps_2"] == pytest.approx(copy["pump_amps_2"] * 0.7)
+    assert copy["ring_hz_2_2"] == params["ring_hz_2_2"]
+    slow = logic_bench.read_params(logic_bench.write_slow_ring(tmp_path / "p.txt", params, 0.5))
+    assert slow["ring_hz_2_2"] == pytest.approx(1.65e9)
+    assert slow["pump_amps_3"] == params["pump_amps_3"]

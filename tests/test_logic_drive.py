@@ -59,6 +59,9 @@ def test_codes_and_warm_release_through_the_drivers(tmp_path):
     assert round(values["band_end"], 2) == 6
     assert round(values["trim_end"], 2) == 1
 
+    # the calibration's holds stay low from the release through lock
+    assert values["holds_high"] < 0.05
+
 
 def test_missing_library_is_reported(tmp_path):
     # ngspice goes on with the outputs held low and exits 0, so only the log tells

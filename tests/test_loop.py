@@ -22,7 +22,7 @@ def parameters(gain=25e9, pump=6.28e-6, r1=2.6e3, c1=40e-12, c2=1.33e-12, poles=
             params[f"ring_hz_{band}_{n}"] = centre + slope * (v - 0.40)
     for trim in range(8):
         params[f"pump_amps_{trim}"] = pump * 1.25 ** (trim - 3)
-    params.update(r1_ohm=r1, c1_farad=c1, c2_farad=c2, ldo_bw_hz=ldo_bw, ldo_pole_1_hz=poles[0],
+    params.update(pump_mismatch=0.0, r1_ohm=r1, c1_farad=c1, c2_farad=c2, ldo_bw_hz=ldo_bw, ldo_pole_1_hz=poles[0],
                   ldo_pole_2_hz=poles[1], ldo_pole_3_hz=poles[2])
     return params
 

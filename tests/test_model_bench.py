@@ -197,18 +197,8 @@ def test_written_params_read_back(tmp_path):
 # codes
 def calibration_params():
     params = parameters(gain=25e9, centre=3.5e9)
-    params.update(tap_volts_0=0.34, tap_volts_1=0.40, tap_volts_2=0.46)
+    params.update(tap_volts_0=0.34, tap_volts_1=0.40, tap_volts_2=0.46, cal_ohm=680.0, pump_mismatch=0.01)
     return params
-
-
-@pytest.mark.parametrize("gain, trim", [(28.7e9, 3), (57.4e9, 0), (14.35e9, 6)])
-def test_stand_in_trim(gain, trim):
-    params = calibration_params()
-    for n, v in enumerate((0.30, 0.34, 0.40, 0.46, 0.50)):
-        params[f"ring_hz_2_{n}"] = 3.5e9 + gain * (v - 0.40)
-    # code 3 is designed for 5.47 uA, so 28.7 GHz/V gives 157 uA GHz/V whatever the measured current
-    params["pump_amps_3"] = 20e-6
-    assert codes.StandIn(params).calibrate(2, 437.5e6) == trim
 
 
 def test_stand_in_count_scales_with_the_reference():
@@ -216,7 +206,8 @@ def test_stand_in_count_scales_with_the_reference():
     standin = codes.StandIn(params)
     assert standin.count(3, 0.404, 437.5e6) == 65
     assert standin.count(3, 0.404, 375e6) == 76
-    assert standin.calibrate(3, 375e6) == standin.calibrate(3, 500e6) == 4
+    # 7.85 uA at code 4 through 3.28 kOhm at 25 GHz/V is 1.65 times the target, so code 2 whatever the reference
+    assert standin.calibrate(3, 375e6) == standin.calibrate(3, 500e6) == 2
 
 
 def test_stand_in_search():

@@ -121,7 +121,7 @@ def logic_table(band=5, trim=3, stop=30e-9, points=3001, **changes):
         table[f"v(trim{n})"] = ramp * ((trim >> n) & 1)
     table["v(preset)"] = np.zeros_like(time)
     table["v(en)"] = ramp.copy()
-    for name in ("v(lock)", "v(lol)", "v(search_fail)"):
+    for name in ("v(cal)", "v(hold_ref)", "v(hold_fb)", "v(lock)", "v(lol)", "v(search_fail)"):
         table[name] = np.zeros_like(time)
     for net, (start, end, level) in changes.items():
         table[f"v({net})"] = np.where((time >= start) & (time < end), level, table[f"v({net})"])
@@ -149,7 +149,8 @@ def test_logic_other_straps_than_the_codes():
 
 
 @pytest.mark.parametrize("net, level", [("band1", VDD), ("trim0", 0.0), ("preset", VDD), ("en", 0.0),
-                                        ("lol", VDD), ("search_fail", VDD)])
+                                        ("cal", VDD), ("hold_ref", VDD), ("hold_fb", VDD), ("lol", VDD),
+                                        ("search_fail", VDD)])
 def test_logic_not_held_when_a_net_moves(net, level):
     figures = lock_bench.logic_figures(logic_table(**{net: (12e-9, 13e-9, level)}), VDD, 5, 3)
     assert figures["held"] == 0

@@ -4,7 +4,7 @@
 .include ../../circuits/pll.sp
 .param vlock=0.40 vctrlstart=0.40 vmidstart=0.40 tstop=30n bufstart={vdd/2} bufhold=2n
 
-xpll ref clkp clkn cnt band0 band1 band2 trim0 trim1 trim2 preset sel0 sel1 en vdd 0 pll
+xpll ref clkp clkn cnt band0 band1 band2 trim0 trim1 trim2 preset sel0 sel1 cal hold_ref hold_fb en vdd 0 pll
 cclkp clkp 0 10f
 cclkn clkn 0 10f
 ccnt cnt 0 1f
@@ -18,6 +18,8 @@ ccnt cnt 0 1f
 .ic v(xpll.vctrl)={vctrlstart} v(xpll.vmid)={vmidstart} v(xpll.vreg)={vlock} v(xpll.ring_out)=0
 + v(xpll.xbuf.a)={bufstart} v(xpll.xcp.nr)={vlock} v(xpll.xcp.dummy)={vlock}
 + v(xpll.xpfd.xref.x)={vdd} v(xpll.xpfd.xref.y)={vdd} v(xpll.xpfd.xfb.x)={vdd} v(xpll.xpfd.xfb.y)={vdd}
+* the ring starts on an edge, as in the lock-point runs
+.ic v(xpll.xring.n2)={vlock}
 * the buffer's input held at its settled mean through the start, as in the lock-point runs
 bbufstart xpll.xbuf.a 0 i = {1/20k}*(v(xpll.xbuf.a)-bufstart)*max(0, min(1, (bufhold-time)/0.5n))
 .options klu

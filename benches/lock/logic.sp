@@ -25,16 +25,17 @@ alogic_in [logic_st2 logic_st1 logic_st0 logic_sb2 logic_sb1 logic_sb0
 
 alogic [logic_d21 logic_d20 logic_d19 logic_d18 logic_d17 logic_d16 logic_d15 logic_d14 logic_d13 logic_d12 logic_d11
 + logic_d10 logic_d9 logic_d8 logic_d7 logic_d6 logic_d5 logic_d4 logic_d3 logic_d2 logic_d1 logic_d0]
-+ [logic_q12 logic_q11 logic_q10 logic_q9 logic_q8 logic_q7 logic_q6 logic_q5 logic_q4 logic_q3 logic_q2 logic_q1
-+ logic_q0] logic_cosim
++ [logic_q15 logic_q14 logic_q13 logic_q12 logic_q11 logic_q10 logic_q9 logic_q8 logic_q7 logic_q6 logic_q5 logic_q4
++ logic_q3 logic_q2 logic_q1 logic_q0] logic_cosim
 .model logic_cosim d_cosim simulation="$ROOT/build/rtl/pll_ctrl_cosim.so" delay=10p
 
 * codes to the analog blocks: the bridge swaps its levels and one kit inverter per bit restores the sense and
 * drives the block. the inverters sit on the macro supply with the logic, so the codes rise with the supply ramp
 * instead of reaching the blocks ahead of it
-alogic_codes [logic_q9 logic_q8 logic_q7 logic_q6 logic_q5 logic_q4 logic_q3 logic_q2 logic_q1 logic_q0]
-+ [logic_enb logic_sel1b logic_sel0b logic_presetb logic_trim2b logic_trim1b logic_trim0b
-+ logic_band2b logic_band1b logic_band0b] logic_dac_inverted
+alogic_codes [logic_q15 logic_q14 logic_q13 logic_q9 logic_q8 logic_q7 logic_q6 logic_q5 logic_q4 logic_q3 logic_q2
++ logic_q1 logic_q0]
++ [logic_hold_fbb logic_hold_refb logic_calb logic_enb logic_sel1b logic_sel0b logic_presetb logic_trim2b logic_trim1b
++ logic_trim0b logic_band2b logic_band1b logic_band0b] logic_dac_inverted
 .model logic_dac_inverted dac_bridge out_low={vdd} out_high=0 out_undef={vdd/2} t_rise=10p t_fall=10p
 
 xlogic_band0 0 vdd logic_band0b band0 INVx1_ASAP7_75t_L
@@ -48,6 +49,9 @@ xlogic_preset 0 vdd logic_presetb preset INVx2_ASAP7_75t_L
 xlogic_sel0 0 vdd logic_sel0b sel0 INVx1_ASAP7_75t_L
 xlogic_sel1 0 vdd logic_sel1b sel1 INVx1_ASAP7_75t_L
 xlogic_en 0 vdd logic_enb en INVx1_ASAP7_75t_L
+xlogic_cal 0 vdd logic_calb cal INVx1_ASAP7_75t_L
+xlogic_hold_ref 0 vdd logic_hold_refb hold_ref INVx1_ASAP7_75t_L
+xlogic_hold_fb 0 vdd logic_hold_fbb hold_fb INVx1_ASAP7_75t_L
 
 cw_logic_band0 band0 0 {1f*wscale}
 cw_logic_band1 band1 0 {1f*wscale}
@@ -59,6 +63,9 @@ cw_logic_preset preset 0 {1f*wscale}
 cw_logic_sel0 sel0 0 {1f*wscale}
 cw_logic_sel1 sel1 0 {1f*wscale}
 cw_logic_en en 0 {1f*wscale}
+cw_logic_cal cal 0 {1f*wscale}
+cw_logic_hold_ref hold_ref 0 {1f*wscale}
+cw_logic_hold_fb hold_fb 0 {1f*wscale}
 
 * status for the deck to write out, loading nothing
 alogic_status [logic_q12 logic_q11 logic_q10] [search_fail lol lock] logic_dac

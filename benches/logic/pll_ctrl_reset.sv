@@ -17,6 +17,9 @@ module pll_ctrl_reset;
     logic       preset;
     logic [1:0] sel;
     logic       ldo_en;
+    logic       cal;
+    logic       hold_ref;
+    logic       hold_fb;
     logic       lock;
     logic       lol;
     logic       search_fail;
@@ -30,14 +33,14 @@ module pll_ctrl_reset;
         forever #4572 cnt_clk = !cnt_clk;
     end
 
-    logic [20:0] outputs;
-    logic [20:0] unknown = '0;
+    logic [23:0] outputs;
+    logic [23:0] unknown = '0;
     integer      samples = 0;
 
-    assign outputs = {reg_rdata, band, trim, preset, sel, ldo_en, lock, lol, search_fail};
+    assign outputs = {reg_rdata, band, trim, preset, sel, ldo_en, cal, hold_ref, hold_fb, lock, lol, search_fail};
 
     task automatic sample();
-        for (int i = 0; i < 21; i++)
+        for (int i = 0; i < 24; i++)
             if (outputs[i] === 1'bx || outputs[i] === 1'bz)
                 unknown[i] = 1'b1;
         samples = samples + 1;

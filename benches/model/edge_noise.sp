@@ -9,7 +9,7 @@ xdiv1 clkdiv q_1 qb_1 vdd vss div2
 xdiv2 q_1 q_2 qb_2 vdd vss div2
 xdiv3 q_2 q_3 qb_3 vdd vss div2
 xdiv4 q_3 c2 c2b vdd vss div2
-xpfd vss q_3 up upb dn dnb vdd vss pfd
+xpfd vss q_3 vss vss up upb dn dnb vdd vss pfd
 clp clkp vss 10f
 cln clkn vss 10f
 cw_clkp clkp vss {1f*wscale}
@@ -70,7 +70,7 @@ xdiv1 clkdiv q_1 qb_1 vdd 0 div2
 xdiv2 q_1 q_2 qb_2 vdd 0 div2
 xdiv3 q_2 q_3 qb_3 vdd 0 div2
 xdiv4 q_3 c2 c2b vdd 0 div2
-xpfd 0 q_3 up upb dn dnb vdd 0 pfd
+xpfd 0 q_3 0 0 up upb dn dnb vdd 0 pfd
 clp clkp 0 10f
 cln clkn 0 10f
 cw_ring ring_out 0 {1f*wscale}

@@ -29,6 +29,9 @@ cpreset preset 0 20f
 csel0 sel0 0 1f
 csel1 sel1 0 1f
 cen en 0 2f
+ccal cal 0 1f
+chold_ref hold_ref 0 1f
+chold_fb hold_fb 0 1f
 
 .include ../../benches/lock/logic.sp
 .include ../../benches/lock/cnt_model.sp
@@ -43,6 +46,7 @@ let en_value = v(en)/0.7
 let lock_value = v(lock)/0.7
 let lol_value = v(lol)/0.7
 let fail_value = v(search_fail)/0.7
+let holds_value = (v(cal) + v(hold_ref) + v(hold_fb))/0.7
 meas tran supply_ramp find v(band1) at=0.5n
 meas tran band_reset find band_value at=4n
 meas tran trim_reset find trim_value at=4n
@@ -62,6 +66,7 @@ meas tran trim_end find trim_value at=1.44u
 meas tran lock_end find lock_value at=1.44u
 meas tran lol_end find lol_value at=1.44u
 meas tran fail_end find fail_value at=1.44u
+meas tran holds_high max holds_value from=1.2n to=1.44u
 rusage totcputime
 echo logic drive done
 .endc

@@ -2,9 +2,9 @@
 
 `pll_ctrl` (`rtl/pll_ctrl.sv`) runs on the reference clock. At a cold start it enables the current reference and the
 regulator, holds `vctrl` at a preset tap, picks the ring band by counting the divided output against the reference,
-measures the ring gain at two taps to choose the pump code, releases the loop and reports lock. The count itself runs
-in the `cnt_clk` domain (`rtl/pll_window.sv`, `rtl/pll_counter.sv`). Every flip-flop has an asynchronous reset, and
-the release of `rst_n` is synchronised to `ref_clk` by two flip-flops.
+measures the loop gain with the pump's own currents to choose the pump code, releases the loop and reports lock. The
+count itself runs in the `cnt_clk` domain (`rtl/pll_window.sv`, `rtl/pll_counter.sv`). Every flip-flop has an
+asynchronous reset, and the release of `rst_n` is synchronised to `ref_clk` by two flip-flops.
 
 ## Ports
 
@@ -21,10 +21,13 @@ the release of `rst_n` is synchronised to `ref_clk` by two flip-flops.
 | `trim` | out | 3 | pump current code, 0 smallest |
 | `preset`, `sel` | out | 1, 2 | hold `vctrl` at a tap, and which tap (0: 0.34 V, 1: 0.40 V, 2: 0.46 V) |
 | `ldo_en` | out | 1 | enables the current reference and the regulator |
+| `cal` | out | 1 | pump hold mode of the calibration: `vmid` held at the middle tap, `vctrl` free on R1 |
+| `hold_ref`, `hold_fb` | out | 1 each | hold the phase detector's reference or feedback input low, changed on the falling edge of `ref_clk` |
 | `lock`, `lol`, `search_fail` | out | 1 each | status |
 
-In reset `band` and `trim` equal the straps, `sel` is at the middle tap, and `lock`, `lol` and `search_fail` are
-low. With `warm` low, `preset` is high and `ldo_en` low. With `warm` high, `preset` is low and `ldo_en` high, so
+In reset `band` and `trim` equal the straps, `sel` is at the middle tap, and `cal`, `hold_ref`, `hold_fb`, `lock`,
+`lol` and `search_fail` are low. `cal` and the holds are high only during the calibration, so they stay low through
+a warm start and in lock. With `warm` low, `preset` is high and `ldo_en` low. With `warm` high, `preset` is low and `ldo_en` high, so
 that a reset of the logic alone leaves a running loop closed on its regulator; `warm` is a strap like the codes.
 
 ## Registers
@@ -36,14 +39,14 @@ that a reset of the logic alone leaves a running loop closed on its regulator; `
 | 2 | band | read and write | 0 | read: `band`. write: the forced band |
 | 3 | trim | read and write | 0 | read: `trim`. write: the forced trim |
 | 4 | reference | read and write | 175 | reference frequency in steps of 2.5 MHz (175 is 437.5 MHz) |
-| 5 | window | read and write | 2 | count window of 32, 64 or 128 reference cycles for 0, 1, 2 (3 is taken as 2) |
+| 5 | window | read and write | 2 | search and lock window of 32, 64 or 128 reference cycles for 0, 1, 2 (3 is taken as 2) |
 | 6 | lock timeout | read and write | 32 | windows of lock wait before `search_fail` (0 means 256) |
 | 7 | count | read | 0 | last count, 255 when it is larger |
 
 A forced band or trim drives the output at once and stays until the force bit is cleared. With the band forced the
-band search is skipped and calibration runs at the forced band; with the trim forced the calibration result is
-discarded. Restart begins a cold start from the preset at the middle tap, and clears `lock` and `search_fail`.
-Software must write the reference register whenever the reference frequency differs from 437.5 MHz, because the gain
+band search is skipped and the calibration runs in the forced band. With the trim forced the calibration is skipped,
+and a force set while it runs ends it at its next decision without a failure. Restart begins a cold start from the preset at the middle tap, and clears `lock` and `search_fail`.
+Software must write the reference register whenever the reference frequency differs from 437.5 MHz, because the
 calibration scales by it.
 
 ## Sequence
@@ -52,13 +55,14 @@ calibration scales by it.
 |---|---|---|
 | enable reference and regulator, settle at the middle tap | 1, 1 | 256 |
 | band search: trial band, settle then count | 1, 1 | 16 + W for each window |
-| gain calibration at the low tap, then at the high tap | 1, 0 then 1, 2 | 128 + 2W each |
+| loop-gain calibration, three counts at each measured code | 0, 1 with `cal` high | 128 + C for each count |
 | return to the middle tap | 1, 1 | 128 |
 | lock wait and lock monitor, back-to-back windows | 0 | W + about 5 for each window |
 
-W is the window of register 5, 128 reference cycles after reset. The target count is W/4 (32), because `cnt_clk`
-runs at eight times the reference over 32, so one count is 3.1 % of the output frequency against a band step near
-12 %. A search window lasts 293 ns at 437.5 MHz.
+W is the window of register 5, 128 reference cycles after reset. C is the calibration window, 512 reference cycles
+at codes 0 to 2 and 256 at the others. The target count is W/4 (32), because `cnt_clk` runs at eight times the
+reference over 32, so one count is 3.1 % of the output frequency against a band step near 12 %. A search window
+lasts 293 ns at 437.5 MHz.
 
 The band search is binary over the three bits, starting at band 4. A trial band whose count reaches the target is
 fast enough, so its bit is kept and the search moves to slower bands. The result is the slowest band that still
@@ -68,17 +72,57 @@ target, the one further towards it is kept. A kept band other than 0 and 7 whose
 from the target sets `search_fail`. In the end bands 0 and 7 this test is not made, because the target may still be
 reached away from the middle tap, and the lock timeout decides.
 
-The gain calibration counts over 2W cycles at the 0.34 V and 0.46 V taps. The difference of the two counts is
-proportional to the ring gain over the reference frequency, so it is multiplied by the reference register before
-`trim` is chosen. This holds pump current times ring gain, rather than gain over reference, near 157 uA GHz/V. With
-the pump currents in steps of 1.25 (5.5 uA at code 3) the code boundaries lie at the gains below, for taps 0.12 V
-apart; the constants in `pll_ctrl` are these gains expressed as the product of count difference and reference code
-for a window of 256 cycles.
+The loop-gain calibration measures pump current times R1 times ring gain with the pump's own currents. `preset` is
+released and `cal` raised, so the pump holds only the C1 end of R1 at the middle tap through its source resistance
+Rtap and `vctrl` settles on R1 at the tap plus the pump's output current times R1 + Rtap. Three counts of `cnt_clk`
+are taken at the code under test, each after 128 reference cycles of settling:
 
-| Code boundary | 0/1 | 1/2 | 2/3 | 3/4 | 4/5 | 5/6 | 6/7 |
-|---|---|---|---|---|---|---|---|
-| ring gain, GHz/V | 49.9 | 39.9 | 31.9 | 25.5 | 20.4 | 16.3 | 13.1 |
-| difference times reference code | 19150 | 15320 | 12256 | 9805 | 7844 | 6275 | 5020 |
+| Count | `hold_ref`, `hold_fb` | Phase detector | `vctrl` settles at |
+|---|---|---|---|
+| up | 0, 1 | `up` on from the first reference edge | tap + Iup (R1 + Rtap) |
+| down | 1, 0 | `dn` on from the second feedback edge at most | tap - Idn (R1 + Rtap) |
+| zero | 1, 1 | neither | tap |
+
+The phase detector's flip-flops keep their state while an input is held, so `dn` would stay on from the down count
+through the zero count. The reference hold is therefore released for exactly one reference period, with the
+feedback held, before the zero count. That reference edge resets the phase detector. The holds are launched on the
+falling edge of `ref_clk`, so that releasing or asserting the reference hold never makes an edge of its own.
+
+The smaller of the up step (up minus zero) and the down step (zero minus down) is kept, because in lock the weaker
+current sets the loop's gain. It is multiplied by the reference register, which makes the product proportional to
+Imin (R1 + Rtap) Kvco whatever the reference frequency. The target T is this product for an output step of 408 MHz
+(157 uA GHz/V times 2.6 kOhm) over a 256-cycle window, 408.2 MHz x 256 / (32 x 2.5 MHz) = 1306, with (R1 + Rtap)/R1
+taken as 1.0 until Rtap is measured. The pump codes are geometric in steps of 1.25, so the boundaries lie at
+T 1.25^(k - 6.5) for k = 0 to 13. `pll_ctrl` holds them as T times round(65536 x 1.25^(k - 6.5)) and compares the
+product times 65536 with them, doubled for the 512-cycle window of codes 0 to 2.
+
+| k | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 | 12 | 13 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| boundary, 256 cycles | 306.2 | 382.8 | 478.5 | 598.1 | 747.6 | 934.5 | 1168.1 | 1460.2 | 1825.2 | 2281.5 | 2851.9 | 3564.8 | 4456.0 | 5570.0 |
+
+The first code measured is 4. The candidate is code 4 plus the number of boundaries 0 to 6 that the product lies
+below, minus the number of boundaries 7 to 13 that it lies above, clamped to 0 to 7. Where the candidate differs
+from 4 it is measured in turn, and if its product still lies outside boundaries 6 and 7 (T/1.25^0.5 to T 1.25^0.5),
+the next code towards the target is kept without another count. A smaller step under 2 counts sets `search_fail`
+and the band found by the search is kept, with `trim` left at the code that was measured. Each count carries one
+count of quantisation, so a step of one count can't tell a working pump and ring from a dead one. The calibration
+then lowers `cal`, raises `preset` at the middle tap for 128 cycles and releases the loop.
+
+The counter has 10 bits, so that no count saturates even in a forced band at the top of the ring's points (693
+counts for band 0 at 0.50 V at the fast corner over 512 cycles at 375 MHz). One count step of the product is the
+reference code, 150 to 200, so the quantisation of a step of 8 to 10 counts near the target is 10 to 12 % for each
+count. Each count takes 128 + C cycles and about 13 more for the start and the stop acknowledgement through the
+`cnt_clk` domain. In the model's cold starts (`build/rtl/pll_model`, case
+`coldstart`, the three committed parameter files at 375 and 500 MHz) `cal` was high for the cycles below. The
+two-tap gain count that the calibration replaces took about 790 cycles at the default window (two counts of
+128 + 256 and the same overhead), so a cold start is longer by about 400 to 2350 cycles, 1.1 to 6.3 us at 375 MHz
+and 0.8 to 4.7 us at 500 MHz.
+
+| Measured codes | Cycles with `cal` high | At 375 MHz | At 500 MHz |
+|---|---|---|---|
+| code 4 alone | 1190 | 3.2 us | 2.4 us |
+| code 4 and a code of 3 to 7 | 2374 to 2375 | 6.3 us | 4.7 us |
+| code 4 and a code of 0 to 2 (512 cycles) | 3139 to 3147 | 8.4 us | 6.3 us |
 
 Lock is reported after four successive windows whose count equals the target. In lock a window that is off by 2 or
 more clears `lock`, sets `lol` and restarts from the band search. `lol` stays set until it is cleared through the
@@ -91,7 +135,7 @@ pass).
 
 ## Count and its timeouts
 
-The sequencer raises a run request for exactly W (or 2W) reference cycles. A flip-flop on the falling edge of
+The sequencer raises a run request for exactly W (or C) reference cycles. A flip-flop on the falling edge of
 `ref_clk` launches it into the `cnt_clk` domain, half a reference period away from both edges of `cnt_clk`, which in
 lock follow the rising reference edges by the divider delays. Two flip-flops on `cnt_clk` synchronise it, and the
 counter counts the `cnt_clk` cycles for which the synchronised request is high, so start and stop see the same
@@ -107,8 +151,8 @@ longer changes. If the acknowledgement does not come back low within 256 referen
 
 ## Failure
 
-`search_fail` is set by the one-step test in a middle band, by a stop that is not acknowledged, or by the lock
-timeout. The sequencer then releases `preset`, keeps the band nearest the target of those counted, and waits for a
+`search_fail` is set by the one-step test in a middle band, by a calibration step under 2 counts, by a stop that
+is not acknowledged, or by the lock timeout. The sequencer then releases `preset`, keeps the band nearest the target of those counted, and waits for a
 restart or a reset.
 
 ## Model
@@ -119,16 +163,20 @@ read the model parameter file of a corner. Each block is one module.
 | Module | Equation |
 |---|---|
 | `reference_clock` | phase accumulator at the reference frequency |
-| `phase_detector` | up and dn set by the rising edges after `pfd_delay_s`, both cleared `pfd_reset_s` after both are high |
-| `charge_pump` | `pump_amps_T` up, `(1 - pump_mismatch)` of it down. Up fades to zero from 0.50 to 0.56 V and down from 0.10 to 0.04 V. With `preset` both ends of R1 go to `tap_volts_N` through `preset_ohm` |
+| `phase_detector` | up and dn set by the rising edges after `pfd_delay_s`, both cleared `pfd_reset_s` after both are high. `hold_ref` and `hold_fb` gate their input low, and the flip-flops keep their state meanwhile |
+| `charge_pump` | `pump_amps_T` up, `pump_dn_amps_T` down, or `(1 - pump_mismatch)` of the up current where that key is absent. Up fades to zero from 0.50 to 0.56 V and down from 0.10 to 0.04 V. With `preset` both ends of R1 go to `tap_volts_N` through `preset_ohm`. With `cal` (and `preset` low) `vmid` goes to `tap_volts_1` through `cal_ohm` and the currents reach `vctrl` as in normal operation |
 | `loop_filter` | C2 dvctrl/dt = i - (vctrl - vmid)/R1, C1 dvmid/dt = (vctrl - vmid)/R1 |
-| `regulator` | one pole at `ldo_bw_hz`, output to ground while `ldo_en` is low |
+| `regulator` | one pole towards the dc map, output to ground while `ldo_en` is low. With `ldo_vin_volts_N` and `ldo_vreg_volts_N` (N = 0, 1, 2) the map is linear through the three points and along the end segments, and with `ldo_bw_hz_N` the pole is interpolated at the input, held at the end points outside them. Without them the output follows the input with one pole at `ldo_bw_hz` |
 | `ring_oscillator` | `ring_hz_B_N` interpolated linearly over `ring_volts_N`, along the end segments outside them |
 | `clock_divider` | by 8 to the phase detector after 3 `div_delay_s`, by 4 more to `cnt_clk` after 2 `div_delay_s` and an optional uniform jitter |
 
+The parameter file must hold `cal_ohm` as well as the keys of the blocks above. `pump_dn_amps_T`, `ldo_gain_N` and
+the regulator's points are optional, and `ldo_gain_N` is read but not used, because the map's slope is the gain.
+
 Its assertions, each of which makes `build/rtl/pll_model` exit with 1: up and dn both high for longer than the reset
-delay and two steps, `vctrl` outside 0.30 to 0.50 V in lock, and `vreg` outside the fitted points of the ring while a
-count runs at a tap or in lock. In lock it also counts the launches of the run request that fall within 50 ps of a
+delay and two steps, `vctrl` outside 0.30 to 0.50 V in lock, `vreg` outside the fitted points of the ring while a
+count runs at a tap, in the calibration or in lock, and, during a calibration count, `up` and `dn` other than the
+holds demand (`calibration_hold_errors`). In lock it also counts the launches of the run request that fall within 50 ps of a
 rising edge of `cnt_clk` (`capture_violations`).
 
 `make rtl` builds the model into `build/rtl/pll_model` and the co-simulation library into
@@ -137,8 +185,26 @@ rising edge of `cnt_clk` (`capture_violations`).
     build/rtl/pll_model --params tests/cases/model_params_tt_0p70v_25c.txt --fref 437.5e6 --case coldstart
     build/rtl/pll_model --params FILE --fref 375e6 --case calibrate --band 3
 
-Other cases of the model serve the bench (`hold`, `step`, `warm`, `reset`, `registers`, `count_stop`). `--trace 1`
-prints every change of the sequencer state.
+The `calibrate` case forces the band and prints the kept `trim`, `search_fail`, and for each measured code n its
+`code_n`, `window_n`, `count_zero_n`, `count_up_n`, `count_down_n` and `product_n`. It also prints the logic's
+`target_product` and, at the kept code from the parameters, `true_product` (Imin (R1 + Rtap) Kvco with Kvco over the
+span of the two steps, in the product's units) and `step_product` (the smaller exact step), with
+`calibration_cycles`. The `coldstart` case prints the same lines for the band it found. Other cases of the model
+serve the bench (`hold`, `step`, `warm`, `reset`, `registers`, `count_stop`). `--trace 1` prints every change of the
+sequencer state.
+
+### Stand-in
+
+`StandIn` in `scripts/codes.py` applies the calibration's rule in Python for the model bench's development runs and
+the script tests. It takes the three counts at a code from the ring's points through the regulator's dc map, with
+`vctrl` at `tap_volts_1` and at the tap plus and minus the code's up and down currents times `r1_ohm` + `cal_ohm`,
+each rounded down. The windows, target, boundaries, candidate, further step and failure are those of `pll_ctrl`. A
+parameter set may carry the currents of one mismatch sample as `pump_amps_T` and `pump_dn_amps_T`.
+`tests/test_codes.py` checks that the RTL's constants are the stand-in's, and calibrates every band at 375, 437.5
+and 500 MHz on the three committed parameter files with both. There the rule in Python applied to the logic's own
+counts gives the logic's trim exactly, and each of the logic's counts is within one of the stand-in's, because the
+phase of `cnt_clk` may add a count. The trims of the two differ only through that quantisation, and the test lists
+each such case as a warning.
 
 ## Co-simulation
 
@@ -155,7 +221,9 @@ ports of a top.
 | 7:5 | `reg_addr` | 10 | `lock` |
 | 15:8 | `reg_wdata` | 11 | `lol` |
 | 18:16 | `band_reset` | 12 | `search_fail` |
-| 21:19 | `trim_reset` | | |
+| 21:19 | `trim_reset` | 13 | `cal` |
+| | | 14 | `hold_ref` |
+| | | 15 | `hold_fb` |
 
 The `d_cosim` shim maps the first node of each vector to its most significant bit, so a deck lists `din` from bit 21
 down to bit 0. `tests/cases/cosim_warm.sp` is an example with every bridge delay set.
@@ -173,6 +241,7 @@ logic does, so the codes follow the supply ramp. The status outputs come from a 
 | `ref`, `cnt` | in | reference and count clock, read at `vdd/2` |
 | `vdd` | in | macro supply of the drivers |
 | `band0`..`band2`, `trim0`..`trim2`, `preset`, `sel0`, `sel1`, `en` | out | codes to the blocks (`en` is `ldo_en`) |
+| `cal`, `hold_ref`, `hold_fb` | out | calibration holds of the pump and the phase detector, each through `INVx1_ASAP7_75t_L` |
 | `lock`, `lol`, `search_fail` | out | status |
 
 | Parameter | Default | Meaning |
@@ -220,8 +289,11 @@ The logic bench (`scripts/logic_bench.py`, bench `logic`, also `make logic`) bui
 | `unreachable_far`, `unreachable_near` | typical, ring slowed until 4.0 GHz lies 25 % and 2 % beyond band 0 at 0.56 V | `search_fail`, no lock, band 0 kept |
 | `count_stop` | `cnt_clk` stopped 1 us after the start, during the band search | `search_fail` within 2 us of the stop |
 | `end_band` | slow corner, target at band 0 and 0.47 V | lock in band 0 without `search_fail` |
-| `reference_scale` | calibration in band 3 at 375 and 500 MHz | pump current times gain of the two codes within one trim step |
-| `calibration_codes` | calibration at 437.5 MHz in band 0 at the fast corner and band 7 at the slow corner | pump current times gain within one trim step of 157 uA GHz/V, or beyond it at code 0 or 7 in the direction that code can't correct |
+| `reference_scale` | calibration in band 3 at 375 and 500 MHz | `true_product` of the two kept codes within one trim step of each other |
+| `calibration_codes` | calibration at 437.5 MHz in band 0 at the fast corner (high gain) and band 7 at the slow corner (low gain) | a code under 4 and over 4, with `true_product` within one trim step of `target_product`, or beyond it at code 0 or 7 in the direction that code can't correct |
+| `calibration_pump` | typical, band 3, the pump's up and down currents scaled by 1.6, 1 and 1/1.6 | the code falls as the current rises, each `true_product` in the window as above |
+| `calibration_weak_down` | typical, band 3, every down current 30 % under its up current | a higher code than with the file's own currents, `true_product` of the down current in the window |
+| `calibration_zero_step` | typical cold start at 437.5 MHz with no down current | `search_fail`, no lock, the band of the cold start with the file's own currents |
 | `locked_jitter` | 500 MHz, `cnt_clk` edges delayed by a uniform 0 to 60 ps (seed 7) | 100 locked windows at the target, no capture violation |
 | `reference_step` | lock at 375 MHz, reference stepped to 500 MHz | `lol` and lock again |
 | `warm_start` | straps at the band nearest 3.5 GHz and trim 3 | `preset` released, lock, codes unchanged |
