@@ -32,7 +32,7 @@ xiref ibias iamp ildo vdd vdd 0 iref
 nmamp iamp iamp 0 0 nmos_lvt l=40n nfin=4
 nmldo ildo ildo 0 0 nmos_lvt l=40n nfin=4
 
-xcp up upb dn dnb vctrl vmid ibias trim0 trim1 trim2 preset sel0 sel1 vdd 0 cp
+xcp up upb dn dnb vctrl vmid ibias trim0 trim1 trim2 preset 0 sel0 sel1 vdd 0 cp
 xlf vctrl vmid 0 lf
 
 * vctrl held by vforce, which reads the pump current

@@ -24,7 +24,7 @@ vb1 band1 0 {vdd}
 vb2 band2 0 0
 
 xiref ibias_cp ibias_amp ibias_ldo en vdd 0 iref
-xcp up upb dn dnb vctrl vmid ibias_cp trim0 trim1 trim2 preset sel0 sel1 vdd 0 cp
+xcp up upb dn dnb vctrl vmid ibias_cp trim0 trim1 trim2 preset 0 sel0 sel1 vdd 0 cp
 xlf vctrl vmid 0 lf
 xldo vctrl vreg en ibias_ldo vdd 0 ldo
 xring vreg band0 band1 band2 ring_out 0 ring

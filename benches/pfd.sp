@@ -35,7 +35,7 @@ cw4 dnb 0 {1f*wscale}
 * the operating point holds vctrl at vic, so the pump's replica node starts settled there and
 * the first cycle needs no run-in
 ib vdd ibias 10u
-xcp up upb dn dnb vcp vmid ibias 0 0 vdd 0 0 0 vdd 0 cp
+xcp up upb dn dnb vcp vmid ibias 0 0 vdd 0 0 0 0 vdd 0 cp
 vprobe vcp vctrl 0
 xlf vctrl vmid 0 lf
 cw5 vctrl 0 {1f*wscale}

@@ -14,13 +14,13 @@ mpv vg_d pb vdd vdd pmos_lvt l=80n nfin=4 $ 2.5 uA, the current enters vgs only 
 mvgs vg_d vg vss vss nmos_lvt l=40n nfin=96 $ deep weak inversion, vgs 0.17 V typical, falling 0.5 mV/K
 rc vg vss {54k*rscale} $ same type as rs, 3.1 uA typical
 mfol ctat vg_d vg vss nmos_lvt l=40n nfin=8 $ vds still 0.14 V at the slow corner, -40 C
-mpc ctat ctat vdd vdd pmos_lvt l=80n nfin=8 $ half of mpcc, to save current
+mpc ctat ctat vdd vdd pmos_lvt l=80n nfin=8
 
 * pump branch
-* the ctat part outweighs the ptat part a little, so the sum falls about 6 % from -40 to 125 C
-* and offsets the rise of the pump's own mirrors over the same range.
-mpcp ibias_cp pb vdd vdd pmos_lvt l=80n nfin=6 $ 6/16 of the core, 3.8 uA typical
-mpcc ibias_cp ctat vdd vdd pmos_lvt l=80n nfin=16 $ 2x mpc, 6.2 uA typical
+* mostly ptat, so the pump current rises about 1.4 times from -40 to 125 C and cancels the fall of the
+* ring's gain; the ctat part flattens the pure ptat slope of 1.7
+mpcp ibias_cp pb vdd vdd pmos_lvt l=640n nfin=96 $ 12/16 of the core at eight times the length and fins, 7.6 uA typical
+mpcc ibias_cp ctat vdd vdd pmos_lvt l=640n nfin=48 $ 3/4 of mpc, 2.3 uA typical
 
 * other outputs
 mpamp ibias_amp pb vdd vdd pmos_lvt l=80n nfin=16 $ 1:1 copy of mpb

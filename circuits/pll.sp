@@ -6,7 +6,7 @@ xiref ibias_cp ibias_amp ibias_ldo en vdd vss iref
 
 * phase detector, pump and filter
 xpfd ref fb hold_ref hold_fb up upb dn dnb vdd vss pfd
-xcp up upb dn dnb vctrl vmid ibias_cp trim0 trim1 trim2 preset sel0 sel1 vdd vss cp
+xcp up upb dn dnb vctrl vmid ibias_cp trim0 trim1 trim2 preset cal sel0 sel1 vdd vss cp
 xlf vctrl vmid vss lf
 
 * regulated ring and output buffer

@@ -199,6 +199,9 @@ def pump_figures(folder):
     figures["preset_ohm"] = (figures["tap_volts_1"] - logged(text, "tap_loaded")) / 10e-6
     if figures["preset_ohm"] <= 0:
         raise CharacterisationError(f"the middle tap rises under load ({figures['preset_ohm']:.3g} ohm)")
+    figures["cal_ohm"] = (logged(text, "cal_tap") - logged(text, "cal_loaded")) / 10e-6
+    if figures["cal_ohm"] <= 0:
+        raise CharacterisationError(f"the calibration hold rises under load ({figures['cal_ohm']:.3g} ohm)")
     return figures, seconds
 
 
@@ -449,7 +452,7 @@ PARAM_ORDER = (["ring_volts_%d" % n for n in range(len(RING_VOLTS))]
                + ["ring_hz_%d_%d" % (b, n) for b in range(BANDS) for n in range(len(RING_VOLTS))]
                + ["ring_amps_%d" % n for n in range(len(RING_VOLTS))]
                + ["pump_amps_%d" % t for t in range(TRIMS)]
-               + ["pump_mismatch", "r1_ohm", "c1_farad", "c2_farad", "preset_ohm", "tap_volts_0", "tap_volts_1",
+               + ["pump_mismatch", "r1_ohm", "c1_farad", "c2_farad", "preset_ohm", "cal_ohm", "tap_volts_0", "tap_volts_1",
                   "tap_volts_2", "ldo_bw_hz", "ldo_pole_1_hz", "ldo_pole_2_hz", "ldo_pole_3_hz", "pfd_reset_s",
                   "pfd_delay_s", "div_delay_s", "vdd_volts", "temp_c"]
                + [f"{name}_{n}" for n in range(len(LDO_VOLTS))

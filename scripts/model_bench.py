@@ -226,6 +226,7 @@ def print_characterisation(params, extra, cpu):
     for tap in range(3):
         print(f"tap{tap}_mv = {params[f'tap_volts_{tap}'] * 1e3:.2f}")
     print(f"preset_ohm = {params['preset_ohm']:.1f}")
+    print(f"cal_ohm = {params['cal_ohm']:.1f}")
     print(f"ldo_bw_mhz = {params['ldo_bw_hz'] / 1e6:.2f}")
     for n in (1, 2, 3):
         print(f"ldo_pole{n}_mhz = {params[f'ldo_pole_{n}_hz'] / 1e6:.2f}")

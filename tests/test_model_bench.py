@@ -175,7 +175,7 @@ def test_logged_value():
 
 def test_written_params_read_back(tmp_path):
     params = parameters()
-    params.update({f"ring_amps_{n}": 1e-3 for n in range(5)}, pump_mismatch=0.01, preset_ohm=680, tap_volts_0=0.34,
+    params.update({f"ring_amps_{n}": 1e-3 for n in range(5)}, pump_mismatch=0.01, preset_ohm=680, cal_ohm=70, tap_volts_0=0.34,
                   tap_volts_1=0.40, tap_volts_2=0.46, pfd_reset_s=60e-12, pfd_delay_s=20e-12, div_delay_s=18e-12,
                   vdd_volts=0.7, temp_c=25)
     params.update(regulator_keys())

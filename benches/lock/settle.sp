@@ -10,7 +10,7 @@ vrefstart refstart 0 0
 
 xiref ibias_cp ibias_amp ibias_ldo en vdd 0 iref
 xpfd ref fb hold_ref hold_fb up upb dn dnb vdd 0 pfd
-xcp up upb dn dnb vctrl vmid ibias_cp trim0 trim1 trim2 preset sel0 sel1 vdd 0 cp
+xcp up upb dn dnb vctrl vmid ibias_cp trim0 trim1 trim2 preset cal sel0 sel1 vdd 0 cp
 xlf vctrl vmid 0 lf
 xldo vctrl vreg en ibias_ldo vdd 0 ldo
 

@@ -9,7 +9,7 @@ xir 0 vdrv refs ref INVx2_ASAP7_75t_L
 xif 0 vdrv refs fb INVx2_ASAP7_75t_L
 ib vdd ibias 10u
 xpfd ref fb 0 0 up upb dn dnb vdd 0 pfd
-xcp up upb dn dnb vctrl vmid ibias 0 0 vdd 0 0 0 vdd 0 cp
+xcp up upb dn dnb vctrl vmid ibias 0 0 vdd 0 0 0 0 vdd 0 cp
 xlf vctrl vmid 0 lf
 cw_ref ref 0 {1f*wscale}
 cw_fb fb 0 {1f*wscale}

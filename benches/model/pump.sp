@@ -1,4 +1,4 @@
-* pump current of every code at 0.40 V, up and down apart, and the preset taps
+* pump current of every code at 0.40 V, up and down apart, the preset taps and the calibration hold
 * a 1 tohm shunt on every node, under 1 pa, because the loaded tap's operating point is singular at the fast
 * corner at -40 c without it
 .options rshunt=1e12
@@ -12,11 +12,12 @@ vtrim0 trim0 0 0
 vtrim1 trim1 0 0
 vtrim2 trim2 0 0
 vpreset preset 0 0
+vcal cal 0 0
 vsel0 sel0 0 0
 vsel1 sel1 0 0
 
 xiref ibias_cp ibias_amp ibias_ldo en vdd 0 iref
-xcp up upb dn dnb vctrl vmid ibias_cp trim0 trim1 trim2 preset sel0 sel1 vdd 0 cp
+xcp up upb dn dnb vctrl vmid ibias_cp trim0 trim1 trim2 preset cal sel0 sel1 vdd 0 cp
 xlf vctrl vmid 0 lf
 nload_amp ibias_amp ibias_amp 0 0 nmos_lvt l=40n nfin=2
 nload_ldo ibias_ldo ibias_ldo 0 0 nmos_lvt l=40n nfin=2
@@ -81,4 +82,16 @@ alter itest dc = 10u
 op
 let volts = v(vctrl)
 echo "tap_loaded = $&volts"
+
+* calibration hold, vmid alone at the middle tap, loaded through r1
+alter vpreset dc = 0
+alter vcal dc = $&vd
+alter itest dc = 0
+op
+let volts = v(vmid)
+echo "cal_tap = $&volts"
+alter itest dc = 10u
+op
+let volts = v(vmid)
+echo "cal_loaded = $&volts"
 .endc

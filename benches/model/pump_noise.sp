@@ -15,7 +15,7 @@ vsel0 sel0 0 0
 vsel1 sel1 0 0
 
 xiref ibias_cp ibias_amp ibias_ldo en vdd 0 iref
-xcp up upb dn dnb vctrl vmid ibias_cp trim0 trim1 trim2 preset sel0 sel1 vdd 0 cp
+xcp up upb dn dnb vctrl vmid ibias_cp trim0 trim1 trim2 preset 0 sel0 sel1 vdd 0 cp
 nload_amp ibias_amp ibias_amp 0 0 nmos_lvt l=40n nfin=2
 nload_ldo ibias_ldo ibias_ldo 0 0 nmos_lvt l=40n nfin=2
 cw_vctrl vctrl 0 {1f*wscale}
