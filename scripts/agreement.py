@@ -80,29 +80,34 @@ def step_agreement_pct(measured_s, predicted_s, step_s):
     return largest_difference_pct(measured_s, predicted_s, step_s)
 
 
-# model predictions
-def step_prediction(params, band, trim, fref_hz, step_s, cycles, state, lock):
-    """Model errors at `cycles` reference edges from the first that moved, from the state at the edge before it.
+# paired runs
+def step_response(stepped_s, steady_s, period_s):
+    """Errors of the stepped run less those of its steady twin at the same reference edges.
 
-    state and lock are (error in seconds, vctrl, vmid) at the last reference edge before the step and averaged
-    over the locked edges before it. The model starts from its own lock point, offset by the transistor loop's
-    departure from its lock, and the transistor's static error is added back. This keeps out the leakage that sets
-    the static error and the difference of the two lock points, which the model does not hold.
+    The two runs share their start and differ only in the reference from the step on, so the start transient that
+    the transistor run still carries through the judged cycles drops out of the difference to first order.
     """
-    error, vctrl, vmid = (float(value) for value in state)
-    lock_error, lock_vctrl, lock_vmid = (float(value) for value in lock)
-    if not all(math.isfinite(value) for value in (error, vctrl, vmid, lock_error, lock_vctrl, lock_vmid)):
-        raise AgreementError(f"the state {state} or lock {lock} holds a value that is not finite")
+    return differences(stepped_s, steady_s, period_s)
+
+
+# model predictions
+def step_prediction(params, band, trim, fref_hz, step_s, cycles, vctrl_volts):
+    """Model errors at `cycles` reference edges from the first that moved, the loop locked before the step.
+
+    vctrl_volts is the transistor loop's lock point, at which the regulator's gain and poles are taken. The errors
+    are departures from the lock, so the first is minus the step.
+    """
+    if not math.isfinite(vctrl_volts):
+        raise AgreementError(f"the lock point {vctrl_volts} is not finite")
     if cycles < 1:
         raise AgreementError(f"{cycles} cycles to predict")
     try:
-        model = loop.Loop(params, band, trim, fref_hz, lock_vctrl)
+        model = loop.Loop(params, band, trim, fref_hz, vctrl_volts)
         vlock = model.lock_point()
-        errors = model.settle(error - lock_error, cycles + 1, vlock + vctrl - lock_vctrl, vlock + vmid - lock_vmid,
-                              step_s=step_s, step_cycle=1)
+        errors = model.settle(0.0, cycles + 1, vlock, vlock, step_s=step_s, step_cycle=1)
     except (loop.ParameterError, ValueError) as problem:
         raise AgreementError(f"the model gives no step response: {problem}") from None
-    return lock_error + errors[1:]
+    return errors[1:]
 
 
 # loop-gain scale
@@ -138,11 +143,11 @@ def fit_scale(measured_s, predict, low=SCALE_LOW, high=SCALE_HIGH):
     return float(found.x) if found.fun <= costs[best] else float(grid[best])
 
 
-def gain_fit(params, band, trim, fref_hz, step_s, measured_s, state, lock):
-    """Scale of the pump current, so of the loop gain, at which the model best fits the measured cycles."""
+def gain_fit(params, band, trim, fref_hz, step_s, measured_s, vctrl_volts):
+    """Scale of the pump current, so of the loop gain, at which the model best fits the measured response."""
     count = len(checked(measured_s, "measured"))
     return fit_scale(measured_s, lambda scale: step_prediction(scaled_pump(params, trim, scale), band, trim, fref_hz,
-                                                               step_s, count, state, lock))
+                                                               step_s, count, vctrl_volts))
 
 
 def gain_pct(scale):

@@ -70,6 +70,9 @@ PULSE_WIDTH = 100e-12
 PULSE_GAP = 100e-12
 REFERENCE_EDGE = 30e-12
 CORRECTION_THRESHOLD = 10e-12
+# the steady twin repeats the judged run up to the step, so their errors there, and the moves of the reference edges
+# after it from the step, differ by the solver's noise alone (under 0.001 ps at the slow and fast corners)
+TWIN_TOLERANCE = 0.05e-12
 CYCLE_COLUMNS = ("time", "v(ref)", "v(xpll.fb)", "v(clkp)", "v(xpll.vctrl)", "v(xpll.vmid)", "i(vsup)", "v(xpll.dn)")
 
 
@@ -543,9 +546,9 @@ class TransistorRun:
         return self.run.finish()
 
 
-def judged_edges(aligned):
+def judged_edges(aligned, step=agreement.STEP):
     """The judged run's reference edges at the source: the aligned one, then the step at the edge after it."""
-    return tuple(agreement.reference_edges(REFERENCE_HZ, aligned - DRIVER_DELAY, 1, agreement.STEP, CYCLES + 3))
+    return tuple(agreement.reference_edges(REFERENCE_HZ, aligned - DRIVER_DELAY, 1, step, CYCLES + 3))
 
 
 def judged_end(aligned):
@@ -759,27 +762,51 @@ def filter_capacitors(netlist):
     return totals[control.lower()], totals[middle.lower()]
 
 
-def step_agreement(table, vdd, params, band, trim, aligned, lock):
+def steady_run(folder, band, trim, vlock, start, aligned):
+    """The judged run repeated from its start with the reference left unstepped; its table and CPU seconds."""
+    twin = dict(start, edges=judged_edges(aligned, step=0.0))
+    run = TransistorRun(folder, "cycles_steady", band, trim, vlock, twin, judged_end(aligned))
+    try:
+        table = run.advance(run.end)
+    finally:
+        cpu = run.close()
+    return table, cpu
+
+
+def step_agreement(table, steady, vdd, params, band, trim, aligned, vlock):
     """Model against transistors over the CYCLES reference edges from the step, which follows edge `aligned`.
 
-    The model starts from the transistor loop's departure from lock (settled error, lock point and its vmid) at the
-    aligned edge, so that a filter start that the corrections left a little off is in both.
+    The transistor loop's response is the stepped run's errors less those of its steady twin, and the model's is
+    its own from lock at the lock point vlock.
     """
-    ref, errors, vctrl, vmid = agreement.edge_states(table["time"], table["v(ref)"], table["v(xpll.fb)"],
-                                                     table["v(xpll.vctrl)"], table["v(xpll.vmid)"], vdd / 2)
-    if len(ref) < aligned + 1 + CYCLES:
-        raise SimulationError(f"the transistor run holds {len(ref)} reference edges, the step needs "
-                              f"{aligned + 1 + CYCLES}")
-    state = (errors[aligned], vctrl[aligned], vmid[aligned])
-    predicted = agreement.step_prediction(params, band, trim, REFERENCE_HZ, agreement.STEP, CYCLES, state, lock)
-    measured = errors[aligned + 1:aligned + 1 + CYCLES]
-    scale = agreement.gain_fit(params, band, trim, REFERENCE_HZ, agreement.STEP, measured, state, lock)
+    stepped = agreement.edge_states(table["time"], table["v(ref)"], table["v(xpll.fb)"], table["v(xpll.vctrl)"],
+                                    table["v(xpll.vmid)"], vdd / 2)
+    still = agreement.edge_states(steady["time"], steady["v(ref)"], steady["v(xpll.fb)"], steady["v(xpll.vctrl)"],
+                                  steady["v(xpll.vmid)"], vdd / 2)
+    for name, edges in (("transistor", stepped[0]), ("steady", still[0])):
+        if len(edges) < aligned + 1 + CYCLES:
+            raise SimulationError(f"the {name} run holds {len(edges)} reference edges, the step needs "
+                                  f"{aligned + 1 + CYCLES}")
+    apart = np.max(np.abs(stepped[1][:aligned + 1] - still[1][:aligned + 1]))
+    if apart > TWIN_TOLERANCE:
+        raise SimulationError(f"the steady run's errors up to the aligned edge differ from the transistor run's by "
+                              f"{apart * 1e12:.3f} ps")
+    judged = slice(aligned + 1, aligned + 1 + CYCLES)
+    moved = stepped[0][judged] - still[0][judged]
+    if np.max(np.abs(moved - agreement.STEP)) > TWIN_TOLERANCE:
+        raise SimulationError(f"the judged reference edges lie {np.min(moved) * 1e12:.3f} to "
+                              f"{np.max(moved) * 1e12:.3f} ps from the steady run's, not the step")
+
+    measured = agreement.step_response(stepped[1][judged], still[1][judged], 1 / REFERENCE_HZ)
+    predicted = agreement.step_prediction(params, band, trim, REFERENCE_HZ, agreement.STEP, CYCLES, vlock)
+    scale = agreement.gain_fit(params, band, trim, REFERENCE_HZ, agreement.STEP, measured, vlock)
     return {
         "step_ps": agreement.STEP * 1e12,
         "step_first_ps": float(measured[0]) * 1e12,
         "step_last_ps": float(measured[-1]) * 1e12,
         "step_model_first_ps": float(predicted[0]) * 1e12,
         "step_model_last_ps": float(predicted[-1]) * 1e12,
+        "step_steady_walk_ps": float(still[1][aligned + CYCLES] - still[1][aligned]) * 1e12,
         "step_agree_pct": agreement.step_agreement_pct(measured, predicted, agreement.STEP),
         "step_scale": scale,
         "step_gain_pct": agreement.gain_pct(scale),
@@ -812,12 +839,13 @@ def cycles(folder, vdd, params, band, trim, vlock, vmid, bias, lock_error):
     before = int(np.sum(ref < aligned - period / 2))
     figures = lock_figures.cycle_figures(table, vdd, DIVIDE, CYCLES, CORRECTION_THRESHOLD, lock_error,
                                          (on_control, on_middle), before + 1, hold=lock_figures.PHASE_LIMIT)
-    agreed = step_agreement(table, vdd, params, band, trim, before, (lock_error, vlock, vmid))
+    steady, steady_cpu = steady_run(folder, band, trim, vlock, start, aligned)
+    agreed = step_agreement(table, steady, vdd, params, band, trim, before, vlock)
     for name, value in logic_figures(table, vdd, band, trim).items():
         figures[f"logic_{name}"] = value
     for name, value in start_figures.items():
         figures[f"start_{name}"] = value
-    figures["cpu_s"] = cpu + more
+    figures["cpu_s"] = cpu + more + steady_cpu
     figures["sim_time_ns"] = table["time"][-1] * 1e9
     return figures, agreed
 

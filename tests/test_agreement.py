@@ -78,29 +78,39 @@ def test_bad_input_fails(measured, predicted, scale):
         agreement.largest_difference_pct(measured, predicted, scale)
 
 
+# paired runs
+def test_response_is_the_stepped_run_less_its_twin():
+    walk = np.linspace(3e-12, -1e-12, 10)
+    response = model_response()
+    assert agreement.step_response(walk + response, walk, PERIOD) == pytest.approx(response, abs=1e-18)
+    assert agreement.step_response(walk, walk + response, PERIOD) == pytest.approx(-response, abs=1e-18)
+
+
+def test_response_across_a_slipped_cycle_wraps():
+    stepped = np.array([PERIOD - 5e-12, 2e-12])
+    steady = np.array([3e-12, 1e-12])
+    assert agreement.step_response(stepped, steady, PERIOD) == pytest.approx([-8e-12, 1e-12], abs=1e-18)
+
+
+@pytest.mark.parametrize("stepped, steady", [([1e-12, 2e-12], [1e-12]), ([1e-12, math.nan], [0.0, 0.0]),
+                                             (["garbled", 1e-12], [0.0, 0.0]), ([], [])])
+def test_bad_twin_fails(stepped, steady):
+    with pytest.raises(agreement.AgreementError):
+        agreement.step_response(stepped, steady, PERIOD)
+
+
 # model
 def test_step_from_lock_is_the_phase_step():
     """From lock, the stepped run is phase_step with the opposite sign, as phase_step moves the reference earlier."""
     params = loop.read_params(TYPICAL)
-    lock = (20e-12, 0.39, 0.392)
     # the regulator's gain and poles are those at the operating point, so both models take the same one
-    model = loop.Loop(params, 3, 3, FREF, lock[1])
+    model = loop.Loop(params, 3, 3, FREF, 0.39)
     vlock = model.lock_point()
-    predicted = agreement.step_prediction(params, 3, 3, FREF, 50e-12, 10, lock, lock)
-    assert predicted - 20e-12 == pytest.approx(model.phase_step(-50e-12, 10), abs=1e-16)
-    assert predicted[0] == pytest.approx(20e-12 - 50e-12, abs=1e-15)
-    assert predicted[0] < predicted[1] < predicted[-1] < 20e-12
+    predicted = agreement.step_prediction(params, 3, 3, FREF, 50e-12, 10, 0.39)
+    assert predicted == pytest.approx(model.phase_step(-50e-12, 10), abs=1e-16)
+    assert predicted[0] == pytest.approx(-50e-12, abs=1e-15)
+    assert predicted[0] < predicted[1] < predicted[-1] < 0
     assert model.settle(0.0, 3, vlock, vlock, step_s=50e-12, step_cycle=2)[:2] == pytest.approx([0, 0], abs=1e-15)
-
-
-def test_step_prediction_carries_the_state():
-    """A state 5 ps behind the lock at the edge before the step ends up 5 ps further behind at the next edge."""
-    params = loop.read_params(TYPICAL)
-    lock = (20e-12, 0.39, 0.392)
-    state = (25e-12, 0.39, 0.392)
-    base = agreement.step_prediction(params, 3, 3, FREF, 50e-12, 10, lock, lock)
-    moved = agreement.step_prediction(params, 3, 3, FREF, 50e-12, 10, state, lock)
-    assert moved[0] - base[0] == pytest.approx(5e-12, abs=0.5e-12)
 
 
 def test_first_cycle_by_hand():
@@ -131,13 +141,14 @@ def test_first_cycle_by_hand():
 
 def test_model_refuses_a_bad_step():
     params = loop.read_params(TYPICAL)
-    lock = (0.0, 0.39, 0.39)
     with pytest.raises(agreement.AgreementError):
-        agreement.step_prediction(params, 3, 3, FREF, 0.6e-9, 10, lock, lock)
+        agreement.step_prediction(params, 3, 3, FREF, 0.6e-9, 10, 0.39)
     with pytest.raises(agreement.AgreementError):
-        agreement.step_prediction(params, 3, 3, FREF, 50e-12, 10, (math.nan, 0.39, 0.39), lock)
+        agreement.step_prediction(params, 3, 3, FREF, 50e-12, 10, math.nan)
     with pytest.raises(agreement.AgreementError):
-        agreement.step_prediction({}, 3, 3, FREF, 50e-12, 10, lock, lock)
+        agreement.step_prediction(params, 3, 3, FREF, 50e-12, 0, 0.39)
+    with pytest.raises(agreement.AgreementError):
+        agreement.step_prediction({}, 3, 3, FREF, 50e-12, 10, 0.39)
 
 
 # measured against predicted, end to end
@@ -162,66 +173,103 @@ def transistor_table(errors, tref, before, step, cycles, sign=1):
             "v(xpll.vctrl)": np.full(len(grid), 0.39), "v(xpll.vmid)": np.full(len(grid), 0.392)}
 
 
-@pytest.mark.parametrize("lock_error", [20e-12, -45e-12])
-def test_measured_and_model_signs_agree(lock_error):
-    """Feedback placed where the model puts it, behind a stepped reference, gives no difference."""
-    params = loop.read_params(TYPICAL)
-    aligned, after = 3, lock_bench.CYCLES
-    lock = (lock_error, 0.39, 0.392)
-    predicted = agreement.step_prediction(params, 3, 3, FREF, agreement.STEP, after, lock, lock)
-    errors = np.concatenate((np.full(aligned + 1, lock_error), predicted, [predicted[-1]]))
-    cycles = len(errors)
+ALIGNED = 3
 
-    table = transistor_table(errors, 2e-9, aligned + 1, agreement.STEP, cycles)
-    figures = lock_bench.step_agreement(table, VDD, params, 3, 3, aligned, lock)
+
+def walk(cycles, start=3e-12, slope=-0.4e-12):
+    """A transistor run's own drift from its start, the same in the stepped run and its twin."""
+    return start + slope * np.arange(cycles)
+
+
+def paired_tables(response, baseline, sign=1):
+    """Stepped run and steady twin: the same baseline, the stepped one with the response from the edge after
+    ALIGNED on."""
+    cycles = len(baseline)
+    stepped = np.array(baseline, dtype=float)
+    stepped[ALIGNED + 1:ALIGNED + 1 + len(response)] += response
+    stepped[ALIGNED + 1 + len(response):] += response[-1]
+    return (transistor_table(stepped, 2e-9, ALIGNED + 1, agreement.STEP, cycles, sign),
+            transistor_table(baseline, 2e-9, ALIGNED + 1, 0.0, cycles, sign))
+
+
+@pytest.mark.parametrize("start", [20e-12, -45e-12])
+def test_measured_and_model_signs_agree(start):
+    """Feedback placed where the model puts it behind a stepped reference, over a drifting twin, gives no difference."""
+    params = loop.read_params(TYPICAL)
+    predicted = agreement.step_prediction(params, 3, 3, FREF, agreement.STEP, lock_bench.CYCLES, 0.39)
+    baseline = walk(ALIGNED + 2 + lock_bench.CYCLES, start)
+    stepped, steady = paired_tables(predicted, baseline)
+    figures = lock_bench.step_agreement(stepped, steady, VDD, params, 3, 3, ALIGNED, 0.39)
     assert figures["step_agree_pct"] < 0.1
-    assert figures["step_first_ps"] == pytest.approx((lock_error - agreement.STEP) * 1e12, abs=0.01)
+    assert figures["step_scale"] == pytest.approx(1.0, abs=2e-3)
+    assert figures["step_first_ps"] == pytest.approx(-agreement.STEP * 1e12, abs=0.01)
+    assert figures["step_steady_walk_ps"] == pytest.approx(-0.4 * lock_bench.CYCLES, abs=0.01)
 
-    # a reference that never stepped, a loop that never corrects, and feedback and reference swapped are far off
-    unstepped = transistor_table(np.full(cycles, lock_error), 2e-9, aligned + 1, 0.0, cycles)
-    assert lock_bench.step_agreement(unstepped, VDD, params, 3, 3, aligned, lock)["step_agree_pct"] > 90
-    still = np.concatenate((np.full(aligned + 1, lock_error), np.full(after + 1, lock_error - agreement.STEP)))
-    table = transistor_table(still, 2e-9, aligned + 1, agreement.STEP, cycles)
-    assert lock_bench.step_agreement(table, VDD, params, 3, 3, aligned, lock)["step_agree_pct"] > 50
-    swapped = transistor_table(errors, 2e-9, aligned + 1, agreement.STEP, cycles, sign=-1)
-    assert lock_bench.step_agreement(swapped, VDD, params, 3, 3, aligned, lock)["step_agree_pct"] > 50
+    # a loop that never corrects, and feedback and reference swapped, are far off
+    still = np.full(lock_bench.CYCLES, -agreement.STEP)
+    stepped, steady = paired_tables(still, baseline)
+    assert lock_bench.step_agreement(stepped, steady, VDD, params, 3, 3, ALIGNED, 0.39)["step_agree_pct"] > 50
+    stepped, steady = paired_tables(predicted, baseline, sign=-1)
+    assert lock_bench.step_agreement(stepped, steady, VDD, params, 3, 3, ALIGNED, 0.39)["step_agree_pct"] > 50
 
 
-def test_filter_departure_reaches_the_model():
-    """A run whose filter sits 1 mV off its lock at the aligned edge is not matched by a model started at lock."""
+def test_drift_left_in_the_measurement_shows():
+    """The stepped run's drift compared without its twin, as a twin that did not drift, lowers the fitted scale."""
     params = loop.read_params(TYPICAL)
-    aligned = 3
-    lock = (20e-12, 0.39, 0.392)
-    predicted = agreement.step_prediction(params, 3, 3, FREF, agreement.STEP, lock_bench.CYCLES, lock, lock)
-    errors = np.concatenate((np.full(aligned + 1, 20e-12), predicted, [predicted[-1]]))
-    table = transistor_table(errors, 2e-9, aligned + 1, agreement.STEP, len(errors))
-    table["v(xpll.vctrl)"] = table["v(xpll.vctrl)"] + 1e-3
-    table["v(xpll.vmid)"] = table["v(xpll.vmid)"] + 1e-3
-    assert lock_bench.step_agreement(table, VDD, params, 3, 3, aligned, lock)["step_agree_pct"] > 20
+    predicted = agreement.step_prediction(params, 3, 3, FREF, agreement.STEP, lock_bench.CYCLES, 0.39)
+    baseline = walk(ALIGNED + 2 + lock_bench.CYCLES, 0.0, 0.0)
+    drifted = np.concatenate((np.zeros(ALIGNED + 1), walk(lock_bench.CYCLES + 1, 0.0, -0.35e-12)))
+    stepped, _ = paired_tables(predicted, baseline + drifted)
+    _, steady = paired_tables(predicted, baseline)
+    figures = lock_bench.step_agreement(stepped, steady, VDD, params, 3, 3, ALIGNED, 0.39)
+    assert figures["step_scale"] < 0.9
+
+
+def test_tables_swapped_or_unstepped_fail():
+    params = loop.read_params(TYPICAL)
+    predicted = agreement.step_prediction(params, 3, 3, FREF, agreement.STEP, lock_bench.CYCLES, 0.39)
+    baseline = walk(ALIGNED + 2 + lock_bench.CYCLES)
+    stepped, steady = paired_tables(predicted, baseline)
+    with pytest.raises(lock_bench.SimulationError):
+        lock_bench.step_agreement(steady, stepped, VDD, params, 3, 3, ALIGNED, 0.39)
+    with pytest.raises(lock_bench.SimulationError):
+        lock_bench.step_agreement(steady, steady, VDD, params, 3, 3, ALIGNED, 0.39)
+
+
+def test_twin_that_departs_before_the_step_fails():
+    params = loop.read_params(TYPICAL)
+    predicted = agreement.step_prediction(params, 3, 3, FREF, agreement.STEP, lock_bench.CYCLES, 0.39)
+    baseline = walk(ALIGNED + 2 + lock_bench.CYCLES)
+    stepped, _ = paired_tables(predicted, baseline)
+    moved = baseline.copy()
+    moved[ALIGNED] += 0.2e-12
+    _, steady = paired_tables(predicted, moved)
+    with pytest.raises(lock_bench.SimulationError):
+        lock_bench.step_agreement(stepped, steady, VDD, params, 3, 3, ALIGNED, 0.39)
 
 
 def test_step_agreement_needs_the_whole_run():
     params = loop.read_params(TYPICAL)
-    table = transistor_table(np.full(12, 20e-12), 2e-9, 4, agreement.STEP, 12)
+    whole = transistor_table(np.full(15, 20e-12), 2e-9, 4, 0.0, 15)
+    short = transistor_table(np.full(12, 20e-12), 2e-9, 4, agreement.STEP, 12)
     with pytest.raises(lock_bench.SimulationError):
-        lock_bench.step_agreement(table, VDD, params, 3, 3, 3, (20e-12, 0.39, 0.392))
+        lock_bench.step_agreement(short, whole, VDD, params, 3, 3, ALIGNED, 0.39)
+    with pytest.raises(lock_bench.SimulationError):
+        lock_bench.step_agreement(whole, short, VDD, params, 3, 3, ALIGNED, 0.39)
 
 
 # loop-gain scale
-LOCK = (20e-12, 0.39, 0.392)
-
-
 def stepped(scale, cycles=lock_bench.CYCLES):
     """The model's own response with the pump current of code 3 scaled, standing in for the transistors."""
     params = loop.read_params(TYPICAL)
     params["pump_amps_3"] *= scale
-    return agreement.step_prediction(params, 3, 3, FREF, agreement.STEP, cycles, LOCK, LOCK)
+    return agreement.step_prediction(params, 3, 3, FREF, agreement.STEP, cycles, 0.39)
 
 
 def figure(measured):
     params = loop.read_params(TYPICAL)
-    predicted = agreement.step_prediction(params, 3, 3, FREF, agreement.STEP, len(measured), LOCK, LOCK)
-    scale = agreement.gain_fit(params, 3, 3, FREF, agreement.STEP, measured, LOCK, LOCK)
+    predicted = agreement.step_prediction(params, 3, 3, FREF, agreement.STEP, len(measured), 0.39)
+    scale = agreement.gain_fit(params, 3, 3, FREF, agreement.STEP, measured, 0.39)
     step = agreement.step_agreement_pct(measured, predicted, agreement.STEP)
     return scale, step, agreement.agreement_pct(step, scale)
 
@@ -250,8 +298,8 @@ def test_wander_on_the_cycles_keeps_the_scale():
 
 def test_scale_outside_the_search_stays_at_its_bound():
     params = loop.read_params(TYPICAL)
-    still = np.full(lock_bench.CYCLES, LOCK[0] - agreement.STEP)
-    assert agreement.gain_fit(params, 3, 3, FREF, agreement.STEP, still, LOCK, LOCK) == pytest.approx(
+    still = np.full(lock_bench.CYCLES, -agreement.STEP)
+    assert agreement.gain_fit(params, 3, 3, FREF, agreement.STEP, still, 0.39) == pytest.approx(
         agreement.SCALE_LOW, rel=1e-3)
     assert agreement.gain_pct(agreement.SCALE_LOW) == pytest.approx(70)
 
@@ -267,7 +315,7 @@ def test_fit_of_a_known_quadratic_in_both_directions():
 def test_bad_or_short_cycles_fail_the_fit(measured):
     params = loop.read_params(TYPICAL)
     with pytest.raises(agreement.AgreementError):
-        agreement.gain_fit(params, 3, 3, FREF, agreement.STEP, measured, LOCK, LOCK)
+        agreement.gain_fit(params, 3, 3, FREF, agreement.STEP, measured, 0.39)
 
 
 def test_prediction_of_another_length_fails_the_fit():
@@ -284,12 +332,9 @@ def test_bad_parts_fail_the_figure(step, scale):
 
 
 def test_bench_figures_carry_the_scale():
-    """The transistor table made by the model at 0.6 times the pump current reports the scale and its distance."""
+    """The paired tables made by the model at 0.6 times the pump current report the scale and its distance."""
     params = loop.read_params(TYPICAL)
-    aligned = 3
-    predicted = stepped(0.6)
-    errors = np.concatenate((np.full(aligned + 1, LOCK[0]), predicted, [predicted[-1]]))
-    table = transistor_table(errors, 2e-9, aligned + 1, agreement.STEP, len(errors))
-    figures = lock_bench.step_agreement(table, VDD, params, 3, 3, aligned, LOCK)
+    stepped_table, steady = paired_tables(stepped(0.6), walk(ALIGNED + 2 + lock_bench.CYCLES))
+    figures = lock_bench.step_agreement(stepped_table, steady, VDD, params, 3, 3, ALIGNED, 0.39)
     assert figures["step_scale"] == pytest.approx(0.6, rel=0.02)
     assert figures["step_gain_pct"] == pytest.approx(40, abs=1)

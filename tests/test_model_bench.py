@@ -273,6 +273,9 @@ def test_bench_needs_the_control_model(tmp_path, monkeypatch, capsys, stand_in):
     monkeypatch.setattr(characterise, "characterise",
                         lambda folder: (bench_params(), {"ldo_gain_db": 0, "ldo_vreg_v": 0.4}, {"ring": 1.0}))
     monkeypatch.setattr(model_bench, "noise_sources", lambda folder, params, row, vdd: synthetic_sources(row))
+    monkeypatch.setattr(model_bench.pump_mismatch, "draw_samples",
+                        lambda folder, seeds: ({1: synthetic_sample(bench_params(), 0.9, 1.0),
+                                                2: synthetic_sample(bench_params(), 1.0, 1.1)}, 2.0))
     arguments = ["--pll-model", str(tmp_path / "absent")] + (["--stand-in"] if stand_in else [])
     code = model_bench.main(arguments)
     captured = capsys.readouterr()
@@ -282,10 +285,53 @@ def test_bench_needs_the_control_model(tmp_path, monkeypatch, capsys, stand_in):
         assert "bw_min_mhz = " in captured.out and "coldstart_us = " in captured.out
         assert "rj_ps = " in captured.out and "rj_ring_ps = " in captured.out
         assert (tmp_path / "phase_noise.txt").exists()
+        assert "pump_samples = 2" in captured.out
     else:
         assert code == 1
         assert "absent does not exist" in captured.err
         assert "bw_min_mhz" not in captured.out
+
+
+# mismatch samples of the pump
+def synthetic_sample(params, up_scale, down_scale):
+    """A sample whose currents are the nominal ones scaled, settling in the hold at the tap plus and minus them
+    times R1 and cal_ohm, at every level alike."""
+    levels = len(model_bench.pump_mismatch.LEVELS)
+    up = np.array([[params[f"pump_amps_{code}"] * up_scale] * levels for code in range(8)])
+    down = np.array([[params[f"pump_amps_{code}"] * down_scale] * levels for code in range(8)])
+    resistance = params["r1_ohm"] + params["cal_ohm"]
+    tap = params["tap_volts_1"]
+    cal = np.array([[tap, tap + up[code, 0] * resistance, tap - down[code, 0] * resistance] for code in range(8)])
+    return {"up": up, "down": down, "leak": np.zeros(levels), "cal": cal}
+
+
+def test_sample_params_take_the_sample_at_the_middle_level():
+    params = bench_params()
+    sample = synthetic_sample(params, 0.8, 1.2)
+    sample["up"][3] = [1e-6, 2e-6, 3e-6]
+    changed = model_bench.sample_params(params, sample)
+    assert changed["pump_amps_3"] == 2e-6
+    assert changed["pump_dn_amps_5"] == pytest.approx(params["pump_amps_5"] * 1.2, rel=1e-12, abs=0)
+    assert (changed["cal_zero_volts_3"], changed["cal_up_volts_3"], changed["cal_down_volts_3"]) == \
+        tuple(sample["cal"][3])
+    assert params["pump_amps_3"] != 2e-6
+    assert "cal_up_volts_3" not in params
+
+
+def test_sample_rows_carry_their_seed_and_the_worst_takes_every_row():
+    params = bench_params()
+    nominal = model_bench.loop_rows(params, codes.StandIn(params).calibrate)
+    weak = model_bench.sample_rows(params, {7: synthetic_sample(params, 0.7, 0.75)})
+    assert len(weak) == len(nominal)
+    assert all(row["sample"] == 7 for row in weak)
+    for first, second in ((nominal, weak), (weak, nominal)):
+        worst = model_bench.extremes(first + second)
+        assert worst["bw_min"]["bw"] == min(row["bw"] for row in nominal + weak)
+
+
+def test_no_samples_fail():
+    with pytest.raises(model_bench.BenchError):
+        model_bench.sample_rows(bench_params(), {})
 
 
 # loop rows

@@ -2,6 +2,9 @@
 * a 1 tohm shunt on every node, under 1 pa, because the loaded tap's operating point is singular at the fast
 * corner at -40 c without it
 .options rshunt=1e12
+* more newton iterations: with the pump bias rising with temperature, the preset taps' operating points at the
+* fast corner and -40 C ran out of the default 100 and failed through gmin and source stepping
+.options itl1=1000 itl6=1000
 vsup vdd 0 {vdd}
 ven en 0 {vdd}
 vup up 0 0

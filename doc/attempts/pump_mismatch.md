@@ -1,0 +1,55 @@
+# Attempts on the pump's random mismatch
+
+The pump's own rows `pump_updown_random` (largest up/down mismatch, worst of 25 samples, 15 % at most) and
+`pump_static_error` (12.5 ps at most) come from the pump_mismatch bench: 25 fixed seeds at every corner, a
+threshold offset of 20 mV over the root of the fin count on every device of cp, cp_amp and iref, drawn as the
+duty bench draws its sample (schematic). The static error of a sample is its up/down mismatch over the weaker
+current times the time both currents are on (46, 60 and 80 ps at fast, typical and slow, pulse deck of the same
+bench), plus its idle leak over a 375 MHz period and the aligned cycle's charge, as time.
+
+In lock the weaker current carries the phase error, and the calibration measures it, so a large mismatch costs
+static phase error but not bandwidth. The loop rows over the same samples are met (model bench).
+
+## Analysis
+
+The up current is slaved to the down current by a replica branch: `mnrep` copies the down source `mndn`, the
+replica amplifier sets `vbp` so that `mprep` carries the same current, and `mpup` copies `mprep`. At the drawn
+sizes (`mndn` 16 fins, `mnrep` 8, `mpup` 24, `mprep` 12, all in weak inversion) the two pairs give threshold
+differences of 8.7 and 7.1 mV at one sigma, and at 1/(n UT), about 28 per volt, a current mismatch near 31 % at
+one sigma. The worst of 25 samples then lies near 2.5 sigma. Meeting 15 % needs a sigma near 6 %, about five
+times less, or some 25 times the fins in the four devices. The static error row is harder still: at the slow
+corner 80 ps both on leaves 12.5 ps for a mismatch of 15 % with nothing for the leak and the aligned charge.
+
+## Attempt 1: trim chain at sixteen times the fins (kept)
+
+Every mirror of the trim chain and the unit devices went to 16 times the fins at l=960n, with the ratios kept.
+The spread of the code-4 current fell, but the iref core alone gives a sigma near 11 % (8 seeds at typical,
+offsets on iref alone) and the pump's own devices 12 to 14 %. Worst over 25 samples (pump_mismatch bench, this
+change, schematic):
+
+| Corner | up/down | static error | code-4 current spread |
+|---|---|---|---|
+| typical | 96.2 % | 115.3 ps | 49.0 % |
+| slow | 74.2 % | 101.6 ps | 37.9 % |
+
+The worst sample is seed 1 at both corners.
+
+## Attempt 2: output devices and replicas at 16 and 32 times the fins
+
+The up devices and their replica went to 384 fins and the down devices to 512, all at l=1920n, with the replica
+at the output current and `mpdio` at l=120n so that it can still pull `vbp` down. The worst up/down mismatch fell
+to 16.2, 16.9 and 20.0 % and the static error to 22.0, 33.1 and 21.3 ps (typical, slow, fast). The switched
+nodes grew by the output devices' drain capacitance: `reset_margin` fell to 0.89 to 1.29 against 1.5, the aligned
+charge rose to 12 to 20 ps and the slow corner's systematic mismatch to 5.15 %. Not kept.
+
+## Attempt 3: eight times the fins, and longer devices at the drawn fins
+
+At eight times the fins the worst up/down mismatch was 36.6 % and the static error 33.6 ps at typical. Longer
+devices at the drawn fin counts made it worse (77.5 %), since the specification's offset does not fall with
+length and the longer devices sit deeper in weak inversion at these currents.
+
+## Where this leaves the rows
+
+Both rows stay in `signoff/pending` with these figures. A mismatch this small needs output sources of several
+hundred fins behind a stage that keeps their drain capacitance off the switched nodes, which the 165 mV of headroom
+for the up source at 0.50 V does not leave room for as drawn.
