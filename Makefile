@@ -79,7 +79,7 @@ model-params: rtl
 
 # codes from a cold start at one temperature end, the loop judged at the other; writes doc/drift.md
 drift: rtl
-	$(PYTHON) scripts/drift.py
+	$(PYTHON) scripts/drift.py --jobs 3
 
 # every bench with doubled wire loads, against the figures of the last sign-off run (make test); writes
 # doc/margins.rst

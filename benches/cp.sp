@@ -81,14 +81,15 @@ print cal_ohm cal_state_v
 
 * calibration step: a reference edge at tup (20 ns) with no feedback edge leaves up on from then. vctrl at
 * 64, 96 and 128 reference periods of 500 MHz after it; the last two differences give the remaining tail
-* of a single exponential. steps above 2 ps stall in the kit inverters
+* of a single exponential. steps of 5 ps are kept: at 10 ps and above the kit inverters' parasitics ring
+* under trap integration and the run stalls at the fast corner
 alterparam idc=0
 alterparam one=1
 alterparam tpre=1u
 alterparam tup=20n
 alterparam vic=$m0
 reset
-tran 1p 278n 0 2p
+tran 1p 278n 0 5p
 meas tran vstart avg v(vctrl) from=15n to=19.9n
 meas tran mstart avg v(vmid) from=15n to=19.9n
 meas tran v64 find v(vctrl) at=148n

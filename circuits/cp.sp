@@ -24,36 +24,36 @@ mnk2 calh preset vss vss nmos_lvt l=20n nfin=1
 mpk3 calhb calh vdd vdd pmos_lvt l=20n nfin=2
 mnk3 calhb calh vss vss nmos_lvt l=20n nfin=2
 
-* bias input, 10 uA from iref. the chain's devices are long so that their offsets move the current little
-mn0 ibias ibias vss vss nmos_lvt l=960n nfin=320
+* bias input, 10 uA from iref
+mn0 ibias ibias vss vss nmos_lvt l=60n nfin=20
 
 * trim chain, stages multiply by 1 or 1.25, 1.5625, 2.44; segments 3/11, 9/15, 20/13 are a
 * little over nominal to make up for the drain voltages, which move with the code
 * segments are switched at the gate, so no switch drop spoils the ratio
-mna pa ibias vss vss nmos_lvt l=960n nfin=176
-mnat pa ga vss vss nmos_lvt l=960n nfin=48
+mna pa ibias vss vss nmos_lvt l=60n nfin=11
+mnat pa ga vss vss nmos_lvt l=60n nfin=3
 mtan ibias trim0 ga vss nmos_lvt l=20n nfin=2
 mtap ibias trim0b ga vdd pmos_lvt l=20n nfin=2
 mtaz ga trim0b vss vss nmos_lvt l=20n nfin=1
-mpa pa pa vdd vdd pmos_lvt l=960n nfin=384
+mpa pa pa vdd vdd pmos_lvt l=60n nfin=24
 
-mpb nb pa vdd vdd pmos_lvt l=960n nfin=240
-mpbt nb gb vdd vdd pmos_lvt l=960n nfin=144
+mpb nb pa vdd vdd pmos_lvt l=60n nfin=15
+mpbt nb gb vdd vdd pmos_lvt l=60n nfin=9
 mtbn pa trim1 gb vss nmos_lvt l=20n nfin=2
 mtbp pa trim1b gb vdd pmos_lvt l=20n nfin=2
 mtbz gb trim1 vdd vdd pmos_lvt l=20n nfin=1
-mnb nb nb vss vss nmos_lvt l=960n nfin=192
+mnb nb nb vss vss nmos_lvt l=60n nfin=12
 
-mnc pc nb vss vss nmos_lvt l=960n nfin=208
-mnct pc gc vss vss nmos_lvt l=960n nfin=320
+mnc pc nb vss vss nmos_lvt l=60n nfin=13
+mnct pc gc vss vss nmos_lvt l=60n nfin=20
 mtcn nb trim2 gc vss nmos_lvt l=20n nfin=2
 mtcp nb trim2b gc vdd pmos_lvt l=20n nfin=2
 mtcz gc trim2b vss vss nmos_lvt l=20n nfin=1
-mpc pc pc vdd vdd pmos_lvt l=960n nfin=272
+mpc pc pc vdd vdd pmos_lvt l=60n nfin=17
 
 * pump unit: every code's current scales with this fin count, 2.8 uA at code 0
-mpd vbn pc vdd vdd pmos_lvt l=960n nfin=160
-mnd vbn vbn vss vss nmos_lvt l=960n nfin=256
+mpd vbn pc vdd vdd pmos_lvt l=60n nfin=10
+mnd vbn vbn vss vss nmos_lvt l=60n nfin=16
 
 * up bias, slaved to the down current by the replica below
 mnbase vbp vbn vss vss nmos_lvt l=60n nfin=8

@@ -1,5 +1,6 @@
 import argparse
 import subprocess
+from concurrent.futures import ThreadPoolExecutor
 import sys
 from pathlib import Path
 
@@ -109,13 +110,16 @@ def main(argv=None):
                         help="codes from the Python calibration rule (development only; writes to build/)")
     parser.add_argument("--pll-model", default=str(codes.PLL_MODEL))
     parser.add_argument("--signoff", default="signoff")
+    parser.add_argument("--jobs", type=int, default=1, help="model bench runs at a time, one thread each")
     args = parser.parse_args(argv)
 
     try:
         if not args.stand_in and not Path(args.pll_model).is_file():
             raise codes.CodeError(f"{args.pll_model} does not exist; build it with 'make rtl'")
-        files = {(corner, temperature): characterise(corner, temperature, args.signoff)
-                 for corner in CORNERS for temperature in TEMPERATURES}
+        points = [(corner, temperature) for corner in CORNERS for temperature in TEMPERATURES]
+        with ThreadPoolExecutor(max_workers=max(1, args.jobs)) as pool:
+            found = list(pool.map(lambda point: characterise(*point, args.signoff), points))
+        files = dict(zip(points, found))
         if args.stand_in:
             control_for = lambda path: codes.StandIn(loop.read_params(path))  # noqa: E731
             source, output = "the Python stand-in of the calibration rule", ROOT / "build" / "drift" / "drift.md"

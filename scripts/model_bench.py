@@ -317,7 +317,7 @@ def main(argv=None):
         write_phase_noise(folder / "phase_noise.txt", worst_row, worst_budget, f"model bench at {corner}")
         print_jitter(sources, worst_row, worst_budget, budgets[rows.index(nominal["bw_min"])])
     except (characterise.CharacterisationError, loop.ParameterError, codes.CodeError, BenchError,
-            jitter.JitterError) as error:
+            pump_mismatch.BenchError, jitter.JitterError) as error:
         print(f"model_bench: {corner}: {error}", file=sys.stderr)
         return 1
     return 0

@@ -30,6 +30,13 @@ vs1 sel1 0 0
 xiref ibias iamp ildo vdd vdd 0 iref
 nmamp iamp iamp 0 0 nmos_lvt l=40n nfin=4
 nmldo ildo ildo 0 0 nmos_lvt l=40n nfin=4
+
+* the reference's core is steered to its running state, and every node gets a 1 Tohm shunt (0.5 pA, far
+* below the leak read here). without them some samples at the fast corner fail the first point or a jump
+* between codes in the calibration hold in every stepping method
+.nodeset v(xiref.vn)=0.25 v(xiref.pb)={vdd-0.31}
+.options rshunt=1e12
+
 xcp up upb dn dnb vctrl vmid ibias trim0 trim1 trim2 preset cal sel0 sel1 vdd 0 cp
 xlf vctrl vmid 0 lf
 

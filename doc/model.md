@@ -6,15 +6,18 @@
 
 | Block | Transfer function |
 |---|---|
-| phase detector and pump | Icp / 2π, in amperes per radian, with Icp the up current of the code at 0.40 V |
+| phase detector and pump | Icp / 2π, in amperes per radian, with Icp the weaker of the code's up and down currents at 0.40 V, because in lock the weaker current's pulse carries the phase error |
 | filter | (R1 + 1/sC1) in parallel with 1/sC2 |
-| regulator | product of 1 / (1 + s/2πp) over its fitted poles p, unity gain at DC; its closed-loop bandwidth as one pole where no pole was fitted |
-| ring | 2πK / s, with K the slope of the band's fitted tuning curve at the operating control voltage |
+| regulator | g times the product of 1 / (1 + s/2πp) over its fitted poles p, with g and the poles interpolated at the lock point between the three measured inputs (0.30, 0.40 and 0.50 V) and held beyond them |
+| ring | 2πK / s, with K the slope of the band's fitted tuning curve at the ring supply of the lock point |
 | divider | 1/8 |
 | sampling | exp(-sT/2), T the reference period |
 
 The tuning curve of a band is a least-squares cubic through the points where the ring runs (a quadratic with four
-points, none with fewer than three). The closed loop is output phase over reference phase, 8G/(1 + G). Its
+points, none with fewer than three). The ring supply follows the control voltage through the regulator's DC map,
+piecewise linear through its three measured points, so the lock point is the control voltage whose supply gives
+eight times the reference. Pole time constants, not frequencies, are interpolated, so that a pole resolved at one
+point and not at the next fades out towards it. The closed loop is output phase over reference phase, 8G/(1 + G). Its
 bandwidth is the lowest frequency at which it falls 3 dB below its low-frequency gain, and the phase margin is taken
 at the unity crossing of G.
 
@@ -36,8 +39,9 @@ the parameter file into its run folder, and runs the loop model with the codes t
 | Deck | Blocks | Measured |
 |---|---|---|
 | `ring.sp` | ring and buffer from a fixed ring supply, clock outputs at 10 fF and the divider tap at the divider's clock gates | output frequency at `clkp` and ring supply current at 0.30, 0.34, 0.40, 0.46 and 0.50 V, every band |
-| `pump.sp` | current reference, pump and filter, operating points | up and down current of every code at 0.40 V, the three preset taps and the source resistance of the middle one |
-| `ldo.sp` | current reference, regulator and ring in band 3 | gain from control input to ring supply at eight tones from 40 MHz to 1 GHz, ring running |
+| `pump.sp` | current reference, pump and filter, operating points | up and down current of every code at 0.40 V, the three preset taps and the source resistance of the middle one, and the source resistance of the calibration hold at `vmid` (`cal_ohm`) |
+| `ldo.sp` | current reference, regulator and ring in band 3 | gain from control input to ring supply at eight tones from 40 MHz to 1 GHz, ring running, at inputs of 0.30, 0.40 and 0.50 V |
+| `pump_mismatch/sample.sp` | current reference, pump and filter with a seeded threshold offset on every device of iref, cp and cp_amp, one DC sweep over the states | each sample's up and down current of every code and the control voltages at which the calibration hold settles with neither current, up alone and down alone |
 | `edges.sp` | phase detector loaded by the pump, two divider stages | reset pulse and delay of the phase detector with aligned inputs, divider clock to output |
 
 The ring run starts from a supply ramp with `uic`, with the buffer's input at its bias, and holds each supply point
@@ -49,14 +53,22 @@ regulator's gain at each tone comes from a Hann-windowed transform over 25 ns th
 are fitted to the complex gain one at a time, and a further pole is kept only when it halves the residual and lies
 below 4 GHz; a pole that is not resolved is written 0.
 
-The codes come from the control logic's closed-loop model, `build/rtl/pll_model`. Where it is missing the bench
-fails. The option `--stand-in` replaces it by the same calibration rule in Python (counts over 256 reference cycles
-at the low and high taps, and the code whose design current, 2.8 uA times 1.25 to the code, times the measured gain
-lies nearest 157 uA GHz/V), which serves the script tests and development and is never used by a configuration.
+The codes of the nominal die come from the control logic's closed-loop model, `build/rtl/pll_model`. Where it is
+missing the bench fails. `scripts/codes.py` holds the same calibration rule in Python (`StandIn`): the three counts
+at a code from the ring's curve through the regulator's DC map, the smaller step times the reference code, the
+logic's integer boundaries, the candidate code and the one further step. `tests/test_codes.py` compares it with the
+logic's model for every band at the three references on the three corner files, and lists each case where a count
+differs by one at a boundary. The option `--stand-in` uses it for the nominal die too, for the script tests and
+development; no configuration uses it.
 
 The loop is judged for every band that reaches into 3.0 to 4.0 GHz over the control window, at 375, 437.5 and
 500 MHz wherever the band reaches eight times the reference inside the window, at that control voltage, with the
-code that the calibration chooses for that band and reference.
+code that the calibration chooses for that band and reference. It is judged again for each of the 25 mismatch
+samples of the pump (the seeds of the pump_mismatch bench), with that sample's up and down currents, and with the
+code that the logic's rule (the stand-in) picks from the counts at that sample's own hold voltages. The rows
+`loop_bw_low`, `loop_bw_high` and `loop_phase_margin` take the worst of the nominal die and every sample, and the
+bench prints which sample it was (`bw_min_sample` and the like) and `pump_samples`. The noise sources are measured
+once, at the nominal die's least-bandwidth row.
 
 ## Parameter file
 
@@ -72,7 +84,9 @@ the run. Each further line holds a key and a value in SI units, and readers igno
 | `pump_mismatch` | largest difference of up and down current over the codes, as a share of their mean |
 | `r1_ohm`, `c1_farad`, `c2_farad` | filter with the corner's scale and wire loads |
 | `preset_ohm`, `tap_volts_0..2` | source resistance of the middle tap, and the three taps |
-| `ldo_bw_hz`, `ldo_pole_1_hz` to `ldo_pole_3_hz` | regulator closed-loop bandwidth with the ring running, and its fitted poles |
+| `cal_ohm` | source resistance of the calibration hold at `vmid` |
+| `ldo_bw_hz`, `ldo_pole_1_hz` to `ldo_pole_3_hz` | regulator closed-loop bandwidth with the ring running, and its fitted poles, at 0.40 V |
+| `ldo_vin_volts_N`, `ldo_vreg_volts_N`, `ldo_gain_N`, `ldo_bw_hz_N`, `ldo_pole_K_hz_N` | regulator input, mean output, low-frequency gain, bandwidth and poles at input point N (0.30, 0.40, 0.50 V) |
 | `pfd_reset_s`, `pfd_delay_s` | phase detector output pulse with aligned inputs, and reference edge to `up` |
 | `div_delay_s` | divider clock to output, both output edges |
 | `vdd_volts`, `temp_c` | the corner |
