@@ -88,7 +88,7 @@ def sample_rows(params, samples):
     return rows
 
 
-def print_samples(rows):
+def print_samples(rows, worst):
     seeds = sorted({row["sample"] for row in rows})
     for seed in seeds:
         own = [row for row in rows if row["sample"] == seed]
@@ -96,6 +96,14 @@ def print_samples(rows):
               f"bandwidth {min(row['bw'] for row in own) / 1e6:.2f} to {max(row['bw'] for row in own) / 1e6:.2f} MHz, "
               f"margin {min(row['pm'] for row in own):.1f} deg")
     print(f"pump_samples = {len(seeds)}")
+    for name, key, scale, unit in (("bw_min", "bw", 1e-6, "mhz"), ("bw_max", "bw", 1e-6, "mhz"),
+                                   ("pm_min", "pm", 1.0, "deg")):
+        row = worst[name]
+        print(f"samples_{name}_{unit} = {row[key] * scale:.3f}")
+        print(f"samples_{name}_seed = {row['sample']}")
+        print(f"samples_{name}_band = {row['band']}")
+        print(f"samples_{name}_trim = {row['trim']}")
+        print(f"samples_{name}_fref_mhz = {row['fref'] / 1e6:g}")
 
 
 def extremes(rows):
@@ -261,7 +269,6 @@ def print_loop(rows, worst, coldstart):
         print(f"{name}_trim = {row['trim']}")
         print(f"{name}_fref_mhz = {row['fref'] / 1e6:g}")
         print(f"{name}_vctrl_v = {row['vctrl']:.4f}")
-        print(f"{name}_sample = {row.get('sample', 'nominal')}")
     fref, result, locked, failed = coldstart
     print(f"coldstart_us = {result['coldstart_us']:.4f}")
     print(f"coldstart_fref_mhz = {fref / 1e6:g}")
@@ -301,16 +308,16 @@ def main(argv=None):
         rows = loop_rows(params, control.calibrate)
         coldstart = longest_coldstart({fref: control.coldstart(fref) for fref in REFERENCES_HZ})
 
+        nominal = extremes(rows)
+        print_loop(rows, nominal, coldstart)
+
         # rows of the mismatch samples, each with the code that the logic's rule picks from its own counts
         samples, cpu_samples = pump_mismatch.draw_samples(folder, pump_mismatch.SEEDS)
         sampled = sample_rows(params, samples)
-        print_samples(sampled)
+        print_samples(sampled, extremes(sampled))
         print(f"cpu_pump_samples_s = {cpu_samples:.1f}")
-        worst = extremes(rows + sampled)
-        print_loop(rows, worst, coldstart)
 
         # noise is measured once, at the nominal die's least bandwidth
-        nominal = extremes(rows)
         sources = noise_sources(folder, params, nominal["bw_min"], params["vdd_volts"])
         budgets = [row_jitter(params, row, sources) for row in rows]
         worst_row, worst_budget = worst_jitter(rows, budgets)

@@ -703,3 +703,95 @@ the bandwidth is 7.4 to 15 mV and the in-band phase noise reaches -92 dBc/Hz. Ab
 root hertz at vreg (mostly its PMOS mirror loads and main pair) is multiplied by the same gain. No fix is in the
 design yet. The attempts and their figures are in doc/attempts/random_jitter.md, and the row stays in
 `signoff/pending`.
+
+## Regulator gain read over 1
+
+The regulator's gain at 0.40 V came out 1.040 at typical and 1.019 at fast from the tone fit, against 0.979 and
+0.981 at the lowest tone. The pole fit had dropped a second pole past the tones' reach and kept a single pole whose
+residual was 18 times that of two poles. The low-frequency gain now comes from the fit that keeps the second pole
+(0.980 and 0.981, model bench, schematic). The three points' data files are named apart, because each run of the
+deck deleted the last one's.
+
+## Tolerances that passed a doubled pole
+
+`pytest.approx(x, rel=r)` keeps its default absolute tolerance of 1e-12, so comparisons of times near 1e-12 s
+passed almost anything, and a test of the first cycle by hand passed a model that used a regulator pole twice. The
+loop tests now compare with `abs=0`.
+
+## Calibration counts with the phase detector held
+
+The phase detector keeps its state while an input is held, so with both inputs held after the down count `dn`
+stayed on, the zero count equalled the down count, the step read zero and the calibration failed. The counts now
+run up, down, then zero, and before the zero count the reference hold is released for exactly one reference
+period, so that one edge resets the detector. The holds change on the falling edge of the reference, when both
+inputs are low, because a hold released with its input high passes a false edge.
+
+## A dead pump read as a working one
+
+With no pump current each count still carries a quantisation of one, so the smaller step could read 1 and the
+calibration went to code 7 without a word. A step under 2 counts now fails the calibration and sets
+`search_fail`.
+
+## Phase detector operating point with its input gates
+
+With the hold gates in the inputs, the aligned-charge run at vctrl 0.30 V stopped at the fast corner and -40 C
+("Transient op failed, timestep too small") after gmin and source stepping. The latches are bistable and have no
+defined operating point. The pfd bench now sets both halves' `x` and `y` to the reset state by `.nodeset`, the
+state that the lock benches set by `.ic`.
+
+## Divider run with five stages
+
+With all five TSPC stages in the div2 bench, a 2 ps largest step stopped the 300 MHz run at the fast corner and
+-40 C, and the 0.83 GHz run at typical, with a time step too small at the clock driver. Runs below 1 GHz now take a
+1.5 ps largest step.
+
+## Transistor run walked off lock at the slow corner and -40 C
+
+At the slow-and-cold crossing the ten judged cycles went from -15 to +16 ps while the model went from -18 to
+-5 ps (agreement 96 to 138 %). The lock-point deck drove the ring's band code from ideal sources, while in the loop
+the logic's kit inverters drive it and the ring's switches bounce those lines by 20 to 40 mV. At band 0 the loop's
+ring ran 0.13 % slower than the lock point at the same `vreg`, so the run started 1200 ppm off lock. The lock-point
+deck now drives band and enable through the same kit inverters, and both decks start the ring on an edge. The
+other ring decks still drive the band code from ideal sources, which leaves the ring's fit 100 to 160 ppm fast at
+typical and fast and 0.13 % at the slow-and-cold crossing; the lock point takes this up.
+
+## Loop-gain scale read from a drifting run
+
+Once the agreement figure fitted a loop-gain scale, it read 0.80, 0.79 and 0.70 at typical, slow and fast. The
+judged transistor run is not at equilibrium when it starts: filter charge, regulator offset, buffer bias and static
+error still settle, so the run drifts 2 to 4 ps over the judged cycles without any step, and the fit counted that
+drift as slow correction. A second run from the same start with the reference left unstepped now gives the
+baseline, and the step response is the difference. The fitted scale is 1.02 to 1.05, and the pump's extra charge
+per cycle is 1.00 to 1.05 times its dc current times the extra error (lock bench, schematic). The bench fails if
+the two runs depart before the step.
+
+## Pump outputs that match cost the phase detector its margin
+
+Output sources and replicas at 384 and 512 fins brought the worst up/down mismatch of 25 samples from over 70 % to
+16 to 20 %, but their drain capacitance sits on the switched nodes: the reset margin fell to 0.89 to 1.29 and the
+aligned charge rose to 12 to 20 ps. The drawn output devices were kept, and the mismatch rows stay pending
+(doc/attempts/pump_mismatch.md).
+
+## Calibration step run stalled
+
+The cp bench's run of the calibration step stopped with a time step too small whenever its largest step was 10 ps
+or more: the kit inverter that drives the reference rings under trap integration from the start of the run, and
+neither damping options, a consistent start nor a largest step changed part-way through helped. It runs at 5 ps,
+which costs about 120 CPU-seconds a corner.
+
+## Mismatch sample decks that did not converge
+
+At the fast corner the pump sample of seed 16 found no operating point at its first state ("trouble with node
+xiref.vn"), and the model bench's pump deck failed the same way at its preset taps. The sample deck now sets the
+current reference's core by `.nodeset` and puts 1 Tohm from every node to ground, and the pump deck of the model
+bench allows 1000 Newton iterations.
+
+## Long trim chain slowed the pump's answer to a phase step
+
+The trim chain at 16 times the fins and l=960n, meant to narrow the pump current's spread under mismatch, gave a
+fitted loop-gain scale of 0.66 at typical in the lock bench. Stepped run less unstepped twin, the pump delivered
+0.16, 0.37, 0.71 and 0.91 of its current times the extra error in the four cycles after the step, and about 1.05
+after that. Reverting one change at a time (pump amplifier, phase detector gates, trim chain) placed the cause in
+the chain, whose slow bias nodes follow the output devices' switching over nanoseconds. Its diodes of l=960n also
+fed devices of l=60n, which do not copy in the ratio of their sizes, and that raised the aligned charge at the fast
+corner and 125 C to 5.06 ps. The chain is back at its drawn sizes, and the scale is 1.04.

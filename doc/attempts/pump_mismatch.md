@@ -20,19 +20,20 @@ one sigma. The worst of 25 samples then lies near 2.5 sigma. Meeting 15 % needs 
 times less, or some 25 times the fins in the four devices. The static error row is harder still: at the slow
 corner 80 ps both on leaves 12.5 ps for a mismatch of 15 % with nothing for the leak and the aligned charge.
 
-## Attempt 1: trim chain at sixteen times the fins (kept)
+## Attempt 1: trim chain at sixteen times the fins (not kept)
 
 Every mirror of the trim chain and the unit devices went to 16 times the fins at l=960n, with the ratios kept.
 The spread of the code-4 current fell, but the iref core alone gives a sigma near 11 % (8 seeds at typical,
 offsets on iref alone) and the pump's own devices 12 to 14 %. Worst over 25 samples (pump_mismatch bench, this
-change, schematic):
+change, schematic): up/down 96.2 % at typical and 74.2 % at the slow corner, static error 115.3 and 101.6 ps,
+code-4 current spread 49.0 and 37.9 %, all on seed 1.
 
-| Corner | up/down | static error | code-4 current spread |
-|---|---|---|---|
-| typical | 96.2 % | 115.3 ps | 49.0 % |
-| slow | 74.2 % | 101.6 ps | 37.9 % |
-
-The worst sample is seed 1 at both corners.
+The long chain was then taken out again. Its diodes of l=960n fed devices of l=60n, which do not copy in the
+ratio of their sizes, and the aligned charge at the fast corner and 125 C rose to 5.06 ps. With the diode lengths
+matched that was mended, but the chain's slow bias nodes made the pump deliver 0.16, 0.37, 0.71 and 0.91 of its
+current times the extra error in the four cycles after a phase step (lock bench at typical, stepped run less its
+unstepped twin), so the fitted loop-gain scale fell to 0.66 to 0.68 and `model_agreement` read 32 to 34 %. With
+the chain at its drawn sizes and every other part of this change kept, the scale is 1.04 (lock bench, typical).
 
 ## Attempt 2: output devices and replicas at 16 and 32 times the fins
 
