@@ -42,7 +42,8 @@ module pll_ctrl (
     localparam logic [8:0] SETTLE_CAL = 9'd127;
 
     // loop-gain target as count step times reference code over 256 cycles. the output frequency step of
-    // Imin R1 Kvco is 157 uA GHz/V times 2.6 kOhm, 408 MHz, and (R1 + Rtap) / R1 is taken as 1.0, so
+    // Imin R1 Kvco is 157 uA GHz/V times 2.6 kOhm, 408 MHz, and (R1 + Rtap) / R1 is taken as 1.0 (the hold's
+    // resistance is 2 to 3 % of R1 at every corner), so
     // T = 408.2 MHz * 256 / (32 * 2.5 MHz) = 1306
     localparam logic [15:0] TARGET = 16'd1306;
     localparam logic [2:0] CAL_START_CODE = 3'd4;

@@ -76,16 +76,25 @@ def sample_params(params, sample):
 
 
 def sample_rows(params, samples):
-    """Loop rows of every sample with the code that the logic's rule chooses from that sample's own counts."""
+    """Loop rows of every sample with the code that the logic's rule chooses from that sample's own counts, and the
+    samples whose calibration fails somewhere, as the logic would fail them with search_fail."""
     if not samples:
         raise BenchError("no pump samples")
     rows = []
+    failed = {}
     for seed, sample in samples.items():
         changed = sample_params(params, sample)
-        for row in loop_rows(changed, codes.StandIn(changed).calibrate):
+        try:
+            own = loop_rows(changed, codes.StandIn(changed).calibrate)
+        except codes.CalibrationFailure as error:
+            failed[seed] = str(error)
+            continue
+        for row in own:
             row["sample"] = seed
             rows.append(row)
-    return rows
+    if not rows:
+        raise BenchError(f"the calibration fails in every pump sample ({len(failed)})")
+    return rows, failed
 
 
 def print_samples(rows, worst):
@@ -95,7 +104,6 @@ def print_samples(rows, worst):
         print(f"sample_{seed}: trims {min(row['trim'] for row in own)} to {max(row['trim'] for row in own)}, "
               f"bandwidth {min(row['bw'] for row in own) / 1e6:.2f} to {max(row['bw'] for row in own) / 1e6:.2f} MHz, "
               f"margin {min(row['pm'] for row in own):.1f} deg")
-    print(f"pump_samples = {len(seeds)}")
     for name, key, scale, unit in (("bw_min", "bw", 1e-6, "mhz"), ("bw_max", "bw", 1e-6, "mhz"),
                                    ("pm_min", "pm", 1.0, "deg")):
         row = worst[name]
@@ -313,8 +321,12 @@ def main(argv=None):
 
         # rows of the mismatch samples, each with the code that the logic's rule picks from its own counts
         samples, cpu_samples = pump_mismatch.draw_samples(folder, pump_mismatch.SEEDS)
-        sampled = sample_rows(params, samples)
+        sampled, failed = sample_rows(params, samples)
         print_samples(sampled, extremes(sampled))
+        for seed, reason in failed.items():
+            print(f"sample_{seed}: calibration fails, {reason}")
+        print(f"samples_calibration_failed = {len(failed)}")
+        print(f"pump_samples = {len(samples)}")
         print(f"cpu_pump_samples_s = {cpu_samples:.1f}")
 
         # noise is measured once, at the nominal die's least bandwidth

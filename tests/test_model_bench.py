@@ -321,12 +321,23 @@ def test_sample_params_take_the_sample_at_the_middle_level():
 def test_sample_rows_carry_their_seed_and_the_worst_takes_every_row():
     params = bench_params()
     nominal = model_bench.loop_rows(params, codes.StandIn(params).calibrate)
-    weak = model_bench.sample_rows(params, {7: synthetic_sample(params, 0.7, 0.75)})
+    weak, failed = model_bench.sample_rows(params, {7: synthetic_sample(params, 0.7, 0.75)})
+    assert failed == {}
     assert len(weak) == len(nominal)
     assert all(row["sample"] == 7 for row in weak)
     for first, second in ((nominal, weak), (weak, nominal)):
         worst = model_bench.extremes(first + second)
         assert worst["bw_min"]["bw"] == min(row["bw"] for row in nominal + weak)
+
+
+def test_a_sample_whose_calibration_fails_is_listed_not_judged():
+    params = bench_params()
+    dead = synthetic_sample(params, 0.0, 1.0)
+    rows, failed = model_bench.sample_rows(params, {3: dead, 4: synthetic_sample(params, 1.0, 1.0)})
+    assert list(failed) == [3]
+    assert rows and all(row["sample"] == 4 for row in rows)
+    with pytest.raises(model_bench.BenchError):
+        model_bench.sample_rows(params, {3: dead})
 
 
 def test_no_samples_fail():

@@ -113,11 +113,11 @@ of its running current and the replica no longer matches it. Each row takes the 
 | `make logic` | runs the logic bench: every case of the control logic around the model, then the Icarus reset test |
 | `make test` | the check that CI runs: builds the logic, runs the script tests, then `signoff run` whole on each configuration in `signoff/` |
 | `make model-params` | runs the model bench at the three corners and writes the parameter files `tests/cases/model_params_*.txt` that the logic bench reads |
-| `make drift` | codes found at one temperature end of each process corner, the loop judged at the other, written to `doc/drift.md` |
+| `make drift` | codes found at one temperature end of each process corner, the loop judged at the other, written to `doc/drift.md` (three model bench runs at a time) |
 | `make margins` | every bench with the wire loads doubled (`signoff sim --at wscale=2`), against the figures of the last `make test`, written to `doc/margins.rst` |
 | `make phase-noise` | runs the model bench at typical and draws `doc/phase_noise.png`, the output phase noise of each source at the worst loop row (an estimate) |
 | `make ksweep` | the regulator's rows and poles over its gain split k at every corner, written to `doc/k_sweep.rst` and `doc/k_sweep.png` |
-| `make crossings` | each block's shortest bench at the corner crossings, written to `doc/crossings.rst` |
+| `make crossings` | each block's shortest bench at the corner crossings, and the lock bench at the slow-and-cold and fast-hot-low crossings, written to `doc/crossings.rst` |
 | `make plots` | the tuning curves and the settling run's transient under `doc/` |
 | `make lock-full` | the whole loop on transistors at typical until settled (over an hour), writing `doc/runs/` and `doc/lock_full_transient.png` |
 
@@ -151,7 +151,7 @@ corner, and every figure that it prints carries the name of its run:
 | `settle_` | settling run | phase detector, pump, filter, regulator and current reference on transistors, ring, buffer and dividers in the phase domain, `pll_ctrl` in `d_cosim` |
 | `lockpoint_` | lock point | current reference, regulator, ring, buffer and dividers on transistors at a fixed `vctrl`, the phase detector as load |
 | `cycles_`, `logic_` | transistor run | the whole loop on transistors, started in lock, `pll_ctrl` in `d_cosim` |
-| `step_`, `agree_pct` | model agreement | the transistor run's cycles after a reference phase step, against the loop model |
+| `step_`, `agree_` | model agreement | the transistor run's cycles after a reference phase step, less those of an unstepped twin from the same start, against the loop model |
 
 The band and pump codes come from a cold start of the control logic in its closed-loop model, `build/rtl/pll_model`,
 on the parameter file that the characterisation writes into the run folder. In the settling run and the transistor
@@ -176,7 +176,9 @@ that the model needs to settle within 2 ps, plus 8, plus the 16 judged cycles, b
 more cycles than the model on the way from the tap (`settle_cycles`, `settle_flat`).
 
 The lock point is the control voltage at which the transistor regulator, ring, buffer and dividers run at eight
-times the reference. The settled control voltage is run first, and its difference from the fitted curve at the
+times the reference. Band and enable reach the ring through kit inverters, as the logic drives them in the loop,
+because the ring's switches bounce those lines and the ring runs up to 0.13 % slower than with ideal lines. The ring
+starts on an edge. The settled control voltage is run first, and its difference from the fitted curve at the
 settled `vreg` is printed as `lockpoint_fit_error_ppm`. The voltage is then corrected by the fitted gain. The
 frequency is counted from 4.5 to 8 ns. The buffer's self-bias (300 kOhm, 20 fF) would still be settling then and
 through the transistor run, slowing the output by about 400 ppm over 15 ns at typical (lock-point deck run by hand
@@ -214,16 +216,19 @@ output edges with one feedback edge for each reference edge, every phase error m
 error of the first run (`cycles_hold_max_ps`), and in every cycle whose error lies 10 ps or more from the settled
 error the filter charge must have the sign that pulls it back. The 20 ps step stays inside the lock criterion and
 gives those cycles a correction to show. In both runs the co-simulated logic must, from the end of the supply
-ramp, hold band and trim at its straps, `preset` low and the regulator enabled, and keep `lol` and `search_fail`
-low (`settle_logic_held`, `cycles_logic_held`). The bench prints the codes and status as the logic drove them 10 ns
+ramp, hold band and trim at its straps, `preset`, `cal`, `hold_ref` and `hold_fb` low and the regulator enabled,
+and keep `lol` and `search_fail` low (`settle_logic_held`, `cycles_logic_held`). The bench prints the codes and status as the logic drove them 10 ns
 after the start and at the end of each run (`*_logic_*_start`, `*_logic_*_end`), and `logic_band`, `logic_trim`,
 `logic_lock` and `logic_lol` at the end of the transistor run. The runs are far shorter than the logic's four lock
 windows of 128 reference cycles, so `lock` stays low in them; its timing is proven in the logic bench. The reference
 spur and the power come from the last eight judged cycles.
 
-The same ten cycles are compared with the loop model's response to the step, started from the model's own lock
-point with the transistor loop's departure from its lock at the aligned edge (`scripts/agreement.py`).
-`agree_pct` is the largest difference of measured and predicted error, as a share of the step.
+The judged run is made a second time from the same start with the reference left unstepped, because the run
+started in lock still drifts by 2 to 4 ps over the judged cycles (`step_steady_walk_ps`). The difference of the two
+runs' errors is the loop's response to the step, and it is compared with the loop model's response from its own
+lock point (`scripts/agreement.py`, doc/model.md). `agree_pct` is the larger of the largest difference as a share of
+the step (`agree_step_pct`) and the distance from 1 of the loop-gain scale that best fits the ten cycles
+(`agree_scale`, `agree_gain_pct`).
 
 Every run starts from a supply ramp with `uic`, because no operating point converges with the phase detector's
 latches and the TSPC dividers in one deck. The settling run and the transistor runs are driven through ngspice's
@@ -249,6 +254,18 @@ corrected the same way (`start_*_pct`) lies within 0.12 % of the settled duty at
 46e5715, and the two worst samples at typical, run to 20 ns by hand on that bench's decks, agree with their
 corrected short runs within 0.05 % (schematic, doc/failures.md).
 
+## Pump mismatch bench
+
+The pump mismatch bench (`scripts/pump_mismatch.py`, decks in `benches/pump_mismatch/`) draws 25 fixed-seed samples
+of the current reference, the pump and its amplifier, each device with a `delvtrand` of 20 mV over the root of its
+fin count as in the duty bench. Each sample is one DC sweep over its states: the up and the down current of every
+code at `vctrl` 0.30, 0.40 and 0.50 V, the idle leak, and the control voltage at which the calibration hold settles
+with neither current, up alone and down alone at every code. `updown_max_pct` is the largest up/down mismatch over
+codes, levels and samples, and `static_error_max_ps` the largest static phase error, the mismatch over the weaker
+current times the time both currents are on (from a nominal phase detector and pump run of the same bench), plus the
+leak over a 375 MHz period and the aligned cycle's charge as time. The model bench draws the same samples and runs
+the loop with each one's currents and calibration (doc/model.md).
+
 ## Layout of the repository
 
 | Path | Contents |
@@ -256,8 +273,8 @@ corrected short runs within 0.05 % (schematic, doc/failures.md).
 | `circuits/` | one subcircuit a block, and the analog top `pll.sp` |
 | `rtl/` | the control logic `pll_ctrl` and its co-simulation wrapper (described in `doc/logic.md`) |
 | `model/` | real-number models of the blocks around `pll_ctrl`, and the loop's equations `loop.py` (described in `doc/model.md`) |
-| `benches/` | the ngspice benches, with the runs of the lock, model and duty benches in `benches/lock/`, `benches/model/` and `benches/duty/` |
-| `scripts/` | the lock, model, duty and logic benches, the measurement library, the sweeps and the plot generators |
+| `benches/` | the ngspice benches, with the runs of the lock, model, duty and pump mismatch benches in `benches/lock/`, `benches/model/`, `benches/duty/` and `benches/pump_mismatch/` |
+| `scripts/` | the lock, model, duty, pump mismatch and logic benches, the measurement library, the sweeps and the plot generators |
 | `signoff/` | the sign-off configuration, the specification's locked limits and the pending list |
 | `tests/` | tests of the scripts on synthetic waveforms, test inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `doc/` | design review, design failures, logic and model descriptions, crossings, plots and recorded long runs |

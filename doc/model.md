@@ -97,27 +97,21 @@ the run. Each further line holds a key and a value in SI units, and readers igno
 
 The lock bench compares the model with its transistor run (`scripts/agreement.py`). At the reference edge after the
 aligned one the reference steps 20 ps later, so the error (feedback minus reference) drops by the step there. The
-step stays inside the lock criterion's 25 ps, so the same ten cycles are judged for lock, and a fifth of it is 4 ps,
-above the 1.6 ps by which the transistor run started in lock wanders from cycle to cycle at typical.
+step stays inside the lock criterion's 25 ps, so the same ten cycles are judged for lock.
 
-The model starts at the aligned edge. The error, `vctrl` and `vmid` there are taken as departures from the
-transistor loop's lock and added to the model's own lock point, and `Loop.settle` runs with the reference moved by
-the step from its next edge on. The transistor loop's static error is added back to the prediction. Taking
-departures keeps out what the model does not hold: the pump's residual charge in an aligned cycle, which sets the
-static error, and the difference between the lock points of the characterised tuning curve and the transistor ring.
-`agree_pct` is the largest difference of measured and predicted error over the ten cycles, as a share of the step.
+The run started in lock is not at equilibrium: filter charge, regulator offset, buffer bias and static error still
+settle, and the error drifts by 2 to 4 ps over the judged cycles without any step. The bench therefore runs the
+judged deck twice from the same start, once with the step and once without, and takes the difference of the two
+runs' errors at each reference edge as the loop's response. It fails if the two runs differ by more than 0.05 ps
+before the step, or if their judged reference edges are not exactly one step apart. The model's response is
+`Loop.settle` from its own lock point with the reference moved by the step from its next edge on.
 
-In the model's response to the 20 ps step from lock at typical (parameter file of the typical corner, band 3,
-code 3), a model whose pump current is scaled by 0.8 or 1.25 differs from the unscaled one by 11 % of the step, by
-0.5 or 2 by 30 and 35 %, and a loop that does not correct at all by 73 %.
-
-In the CI run of 2026-12-21 on 4556f4b (lock bench, schematic) the model and the transistor loop differ by at most
-10.9 % of the step at typical, 15.3 % at the slow corner and 9.87 % at the fast corner. Earlier runs with another
-start state read 15.4, 24.1 and 3.57 %. What the model does not hold: its phase detector gain is the pump's DC
-current at the code, while at the slow corner and 125 C each judged cycle of the transistor run moves only 0.79 to
-0.85 of that current times the error, because the pump's switches take about 23 ps to turn on against pulses of 40
-to 60 ps; a gain of phase detector and pump characterised with pulses of the judged width would close it
-(doc/attempts/model_agreement.md).
+`agree_pct` is the larger of two figures. The step figure (`agree_step_pct`) is the largest difference of measured
+and predicted response over the ten cycles, as a share of the step. The gain figure (`agree_gain_pct`) is the
+distance from 1 of the loop-gain scale (`agree_scale`, the model's pump current times s) that best fits the ten
+cycles in least squares, searched over 0.3 to 3, as a percentage. In the model's own response a loop with 0.6 or
+1.6 times the gain reads over 20 % on the gain figure where the step figure alone can stay under it
+(`tests/test_agreement.py`).
 
 ## Random jitter
 

@@ -75,3 +75,25 @@ Every corner now lies within the row, and the row is no longer in `signoff/pendi
 delivers less than its DC current in short pulses (attempt 3), and the figure moved by 9 points with the start
 state alone, so the margin of the slow corner is not one to rely on; the pulse gain of attempt 3 is still the
 better model.
+
+## Attempt 5: a fitted loop-gain scale, and the response taken against an unstepped twin
+
+The figure now also fits the loop-gain scale that best matches the ten cycles (doc/model.md, Agreement with the
+transistors), because in ten cycles the loop corrects only 73 to 80 % of the step and the step figure alone passed
+a model with 0.55 to 1.2 times the transistors' gain. Against the stepped run alone the scale read 0.80, 0.79 and
+0.70 at typical, slow and fast (lock bench, schematic, with the regulator's gain and poles interpolated in the
+model), and the row missed at the slow and fast corners.
+
+The cause was the start, not the loop: run again from the same start without the step, the transistor loop drifts
+by 2 to 4 ps over the judged cycles, and the fit read that drift as slow correction. Taken as stepped run less
+unstepped twin, the pump's extra charge per cycle is 1.00 to 1.05 times its DC current times the extra error, the
+filter replayed from the measured charges matches the run within 3 uV, and the fitted scale is 1.02 to 1.05. This
+also removes the pulse-gain explanation of attempt 3: against its twin the slow corner's pump delivers its full
+current. The ring's frequency had a share too at the slow corner and -40 C: the lock-point deck drove the band code
+from ideal sources while the logic's kit inverters drive it in the loop, which left the loop's ring 0.13 % slow
+there (doc/failures.md).
+
+With the final pump of this change (trim chain at its drawn sizes), lock bench runs of each corner alone
+(`signoff sim signoff/pll.toml lock --corner NAME`, schematic) read a scale of 1.040, 1.039 and 1.034 and an
+`agree_pct` of 4.04, 3.86 and 3.41 % at typical, slow and fast. A trim chain at 16 times the fins and l=960n read
+0.66 at typical and was taken out (doc/attempts/pump_mismatch.md).

@@ -7,8 +7,8 @@ duty bench draws its sample (schematic). The static error of a sample is its up/
 current times the time both currents are on (46, 60 and 80 ps at fast, typical and slow, pulse deck of the same
 bench), plus its idle leak over a 375 MHz period and the aligned cycle's charge, as time.
 
-In lock the weaker current carries the phase error, and the calibration measures it, so a large mismatch costs
-static phase error but not bandwidth. The loop rows over the same samples are met (model bench).
+In lock the weaker current carries the phase error, and the calibration measures it, so the mismatch costs static
+phase error first. The loop's bandwidth over the same samples is an item of its own (doc/model.md, Model bench).
 
 ## Analysis
 
@@ -49,8 +49,22 @@ At eight times the fins the worst up/down mismatch was 36.6 % and the static err
 devices at the drawn fin counts made it worse (77.5 %), since the specification's offset does not fall with
 length and the longer devices sit deeper in weak inversion at these currents.
 
+## Attempt 4: trim chain at sixteen times the fins at the drawn length
+
+With the chain's fins multiplied by 16 at l=60n (the unit diode `mnd` kept at 16 fins, so that the output mirrors
+keep their ratio), the loop-gain scale of the lock bench at typical is 1.033 (`agree_pct` 3.28 %), so the slow
+answer to a phase step of attempt 1 came from the chain's length, not its fins. The sample deck's DC sweeps with
+this chain converged only after long gmin stepping at typical and not at all for seeds 2 and 4 at the fast corner
+(in the calibration hold, "trouble with release-instance shold"), so its loop rows over the samples were not
+obtained and the change is not taken. A smoother release of `vctrl` in the sample deck (a conductance scaled by the
+state in place of the switch) converged for seed 4 at the fast corner but took 45 s for the one sample.
+
 ## Where this leaves the rows
 
-Both rows stay in `signoff/pending` with these figures. A mismatch this small needs output sources of several
+With the chain at its drawn sizes, as landed, the worst up/down mismatch over 25 samples is 97.2 % at typical and
+116.9 % at the fast corner, and the static error 116.9 and 131.6 ps (pump_mismatch bench of each corner alone,
+schematic). Seed 1 at the fast corner gives 2.65 uA up against 8.74 uA down at code 4: the replica loop that
+slaves the up current to the down current does not hold under these offsets. Both rows stay in `signoff/pending`
+with these figures. A mismatch this small needs output sources of several
 hundred fins behind a stage that keeps their drain capacitance off the switched nodes, which the 165 mV of headroom
 for the up source at 0.50 V does not leave room for as drawn.
