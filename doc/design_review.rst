@@ -253,3 +253,91 @@ repair and the run or test that now covers it.
      - Rows ``reset_delay``, ``reset_margin``, ``dead_zone``, ``pfd_alignment`` (pfd), ``div2_speed``,
        ``div2_state`` (div2), ``buf_swing``, ``buf_duty`` (buf), ``iref_startup``, ``iref_pump_current``
        (iref), ``pump_mismatch``, ``pump_code_span``, ``pump_code_step`` (cp_currents).
+
+Review of the calibration
+-------------------------
+
+The landed design was read a second time against its netlists, with a seeded mismatch run of the pump, and the
+revised calibration was worked through by arithmetic at the slow and fast corners. Each entry gives the fault, the
+repair and the bench, test or run that now covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 34 30 22
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - C1
+     - serious
+     - Under the specification's mismatch the pump current at code 4 spread with a sigma near 33 %, through five
+       mirror pairs in weak inversion, and the calibration counted the ring's gain alone, so it never saw it.
+     - The calibration measures pump current times (R1 + Rtap) times ring gain with the pump's own output
+       currents, in a hold mode of the pump (``cal``) and with the phase detector's inputs held.
+     - Bench ``pump_mismatch`` (25 fixed seeds at every corner). The model bench runs the loop for every sample
+       with the code that the logic's rule picks from its own counts (``samples_bw_min_mhz`` and the like,
+       ``pump_samples``). Over the samples the bandwidth still leaves 8 to 20 MHz at typical and fast, because the
+       code-4 current spreads by up to 115 %, so this part is open in ``signoff/pending``
+       (``loop-over-pump-samples``); the rows judge the nominal die.
+   * - C2
+     - serious
+     - The taps are a divider of the supply, 0.117, 0.110 and 0.123 V apart at typical, slow and fast, against
+       the 0.120 V that the logic assumed, and the Python stand-in used the measured spacing, so it was not the
+       logic's rule.
+     - The calibration no longer uses the taps' spacing. The stand-in applies the logic's integer rule.
+     - ``tests/test_codes.py`` compares the stand-in with the logic's model for every band at three references
+       on the three corner parameter files and lists each count-quantisation difference. Logic bench cases
+       ``calibration_codes``, ``calibration_pump`` and ``calibration_weak_down``.
+   * - C3
+     - serious
+     - The model's regulator had unity gain and one pole at 0.40 V, where the ldo bench gives a gain of 0.85 to
+       0.93 at 0.50 V and a lower bandwidth at 0.30 V.
+     - The model bench measures the regulator at 0.30, 0.40 and 0.50 V, and the loop model interpolates its DC
+       map, gain and poles at each lock point. The logic's regulator model follows the same DC map.
+     - Model rows at every corner. ``tests/test_loop.py`` checks the interpolation and that a halved or doubled
+       pole moves both ``open_loop`` and ``settle`` against hand-computed values.
+   * - C4
+     - serious
+     - ``agree_pct`` over ten cycles passed a model with 0.55 to 1.2 times the transistors' loop gain.
+     - The figure is the larger of the step comparison and the distance from 1 of the loop-gain scale that best
+       fits the ten transistor cycles.
+     - Row ``model_agreement`` at every corner. ``tests/test_agreement.py`` shows 0.6 and 1.6 times the gain
+       failing.
+   * - C5
+     - serious
+     - Codes found at 125 C and judged at -40 C left the loop bandwidth at 20.1 to 21.3 MHz in 4 of 18 cases.
+     - DRIFT_FIX
+     - ``make drift`` (doc/drift.md). DRIFT_STATE
+   * - C6
+     - serious
+     - The random up/down mismatch reached 48 % (median 14 %) through half-size replicas.
+     - Not fixed. The worst of 25 samples is 97 to 117 % and 117 to 132 ps, because the replica loop that slaves
+       the up current to the down current does not hold under these offsets. Output devices at 16 and 32 times
+       the fins reached 16 to 20 % but cost the phase detector its reset margin (doc/attempts/pump_mismatch.md).
+     - Rows ``pump_updown_random`` and ``pump_static_error`` of bench ``pump_mismatch`` at every corner, both in
+       ``signoff/pending``.
+   * - CR1
+     - serious
+     - In lock the loop's gain is that of the weaker current, and a sum of the two currents measures their mean,
+       so a sample with a large up/down mismatch runs well below its calibration.
+     - Three counts (up alone, down alone, neither), and the smaller step is kept.
+     - Logic bench case ``calibration_weak_down``. The model rows over the pump samples, whose loop gain is the
+       weaker current.
+   * - CR2
+     - serious
+     - The code segments are mismatched too, so a code chosen from one measurement at code 4 errs by 10 to 25 %.
+     - The product is measured at the candidate code, one more code is stepped where it is still outside its
+       boundaries, and codes 0 to 2 count over 512 cycles.
+     - Unit tests of the rule in ``tests/test_codes.py``. The model rows over the pump samples, whose counts come
+       from each sample's own hold voltages at every code.
+   * - CR5
+     - serious
+     - The drawn pump and phase detector could neither hold ``vmid`` alone nor hold one input, and the filter
+       settles on two time constants.
+     - Ports ``cal``, ``hold_ref`` and ``hold_fb``, reset inactive, and 128 reference cycles of settling before
+       each count.
+     - Row ``cal_settle`` of the cp bench (settled step within 1 % at the end of the settling) and row
+       ``pfd_hold`` of the pfd bench, at every corner. The cp bench prints the hold's source resistance
+       (``cal_ohm``).

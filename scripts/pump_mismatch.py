@@ -8,6 +8,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import characterise  # noqa: E402
+from duty_bench import BenchError, seeded_header  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 DECKS = ROOT / "benches" / "pump_mismatch"
@@ -29,10 +30,6 @@ CURRENT_STATES = 2 * len(LEVELS) * CODES
 LEAK_STATES = len(LEVELS)
 CAL_STATES = 3 * CODES
 STATES = CURRENT_STATES + LEAK_STATES + CAL_STATES
-
-
-class BenchError(Exception):
-    pass
 
 
 # netlist and header of one sample
@@ -59,14 +56,6 @@ def offset_netlist(text, cells=CELLS, sigma=SIGMA_ONE_FIN_V):
     if missing:
         raise BenchError(f"the cells netlist holds no devices of {', '.join(missing)}")
     return "\n".join(lines) + "\n", sum(counts.values())
-
-
-def seeded_header(text, seed):
-    """The corner's header with its random seed replaced; ngspice keeps the first seed that it reads."""
-    changed, number = re.subn(r"\bseed=\d+", f"seed={seed}", text)
-    if number != 1:
-        raise BenchError(f"the corner header sets the seed {number} times, once expected")
-    return changed
 
 
 # one sample

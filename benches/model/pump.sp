@@ -5,6 +5,8 @@
 * more newton iterations: with the pump bias rising with temperature, the preset taps' operating points at the
 * fast corner and -40 C ran out of the default 100 and failed through gmin and source stepping
 .options itl1=1000 itl6=1000
+* the reference's core steered to its running state, as in the pump mismatch bench's sample deck
+.nodeset v(xiref.vn)=0.25 v(xiref.pb)={vdd-0.31}
 vsup vdd 0 {vdd}
 ven en 0 {vdd}
 vup up 0 0
