@@ -17,7 +17,7 @@ mfol ctat vg_d vg vss nmos_lvt l=40n nfin=8 $ vds still 0.14 V at the slow corne
 mpc ctat ctat vdd vdd pmos_lvt l=80n nfin=8
 
 * pump branch
-* mostly ptat, so the pump current rises about 1.4 times from -40 to 125 C and cancels the fall of the
+* mostly ptat, so the pump current rises about 1.6 times from -40 to 125 C and cancels the fall of the
 * ring's gain; the ctat part flattens the pure ptat slope of 1.7
 mpcp ibias_cp pb vdd vdd pmos_lvt l=640n nfin=96 $ 12/16 of the core at eight times the length and fins, 7.6 uA typical
 mpcc ibias_cp ctat vdd vdd pmos_lvt l=640n nfin=48 $ 3/4 of mpc, 2.3 uA typical

@@ -308,8 +308,11 @@ repair and the bench, test or run that now covers it.
    * - C5
      - serious
      - Codes found at 125 C and judged at -40 C left the loop bandwidth at 20.1 to 21.3 MHz in 4 of 18 cases.
-     - DRIFT_FIX
-     - ``make drift`` (doc/drift.md). DRIFT_STATE
+     - The calibration now measures the pump current, and the pump's bias branch was made mostly PTAT, so the pump
+       current rises about 1.6 times from -40 to 125 C against the ring gain's fall of about 1.4 at a fixed
+       voltage. Still 4 of 18 cases miss, at 20.1 to 21.3 MHz: a band found at 125 C locks higher up its curve at
+       -40 C, where its gain is larger (doc/attempts/temperature_drift.md).
+     - ``make drift`` (doc/drift.md), open in ``signoff/pending``.
    * - C6
      - serious
      - The random up/down mismatch reached 48 % (median 14 %) through half-size replicas.

@@ -72,12 +72,16 @@ ring; three attempts on copies of the design and their figures are in doc/attemp
 `doc/phase_noise.png` shows the output phase noise by source at typical (model bench on febc70f, whose figures the
 CI run repeats).
 
-The pump's bias branch adds a current that falls with temperature to the reference's PTAT current, so that pump
-current times R1 stays within -5 and +11 % of typical over every corner and temperature end (iref and model
-benches, schematic). The gain calibration then holds the loop bandwidth inside 8 to 20 MHz at every corner.
+The loop-gain calibration measures the pump's own current times R1 times the ring's gain, with the pump holding
+only the C1 end of R1 at the middle tap (`cal`) and the phase detector holding one input (doc/logic.md). So the
+pump's bias branch is mostly PTAT and the pump current rises about 1.6 times from -40 to 125 C, against the ring
+gain's fall of about 1.4 times at a fixed supply. `make drift` (doc/drift.md, model) still misses in 4 of 18 cases,
+codes found at 125 C and judged at -40 C (20.1 to 21.3 MHz). Over the pump's 25 mismatch samples the calibrated
+loop leaves 8 to 20 MHz at typical and fast, and the pump's random up/down mismatch is far over its own 15 % row
+(doc/attempts/pump_mismatch.md); all three are open in `signoff/pending`.
 
 `doc/margins.rst` holds every row at normal and doubled wire loads (`make margins` on 6749ca4 against the CI run on
-the same commit, schematic). With the loads doubled, the phase detector's reset delay at the slow corner reaches
+the same commit, schematic), from before the calibration change; it was not run again. With the loads doubled, the phase detector's reset delay at the slow corner reaches
 58.1 ps against its 50 ps row, and the fast corner's div2 run stops with a time step too small, so the divider has no
 figures there (the typical and slow runs printed 27.5 and 20 GHz). Every other row keeps its result at normal loads:
 the regulator's least bandwidth stays at 182 MHz and the model agreement at the slow corner reaches 17.4 %.

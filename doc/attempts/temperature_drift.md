@@ -26,4 +26,28 @@ would rise past its limit by as much as the drift falls (this is why the pump's 
 see the failure notes on the reference). What remains is a finer pump code, which narrows the calibration's error,
 or a recalibration while running, which the logic cannot do without leaving lock.
 
-No design change has been tried for this yet; the item stays in `signoff/pending`.
+## Attempt 1: pump current rising with temperature, measured by the calibration
+
+Once the calibration measured pump current times R1 times ring gain with the pump's own current, the slow corner's
+greatest bandwidth no longer depended on the pump's temperature slope, so the pump's bias branch in the reference
+was made mostly PTAT (12/16 of the core, with a small CTAT part). At typical the code-4 current is 6.34 uA at -40 C
+and 9.92 uA at 125 C (1.57 times), and the ring gain of band 4 between 0.40 and 0.46 V falls from 33.1 to
+23.6 GHz/V (1.40 times), so their product at a fixed voltage moves by only 1.11 (model bench parameter files of
+`make drift` on dc75012). `make drift` still misses in 4 of 18 cases, all with codes found at 125 C and judged at
+-40 C: 20.1 to 21.3 MHz (doc/drift.md). The rest comes from the lock point: at -40 C the ring runs slower at a
+given supply (band 4 gives 3.00 GHz at 0.40 V against 3.83 GHz at 125 C), so a band found at 125 C locks 40 to
+60 mV higher at -40 C, where its gain is larger.
+
+## Attempt 2: a purely PTAT pump branch
+
+With the CTAT part removed and the PTAT mirror at 116 fins, the code-4 current at typical rises 1.95 times from
+-40 to 125 C (5.26 and 10.25 uA, cp_currents bench) and the pump branch reads 10.1, 11.3 and 10.1 uA at the three
+corners (iref bench). `make drift` on that copy did not finish: the pump deck of the model bench found no operating
+point at the slow process and -40 C ("trouble with node ibias_cp"), in three runs with more Newton iterations and
+the reference's core steered, so the drift rows of this attempt are not known. Not taken.
+
+## Attempt 3
+
+Not made in this session. Two ways remain: a steeper pump slope whose decks converge at every crossing, or a
+recalibration of the code while running, which the logic cannot do without leaving lock. The item stays in
+`signoff/pending`.
