@@ -31,46 +31,51 @@ are listed in `signoff/pending`.
 | least overlap of adjacent bands in 3.0 to 4.0 GHz | 100 % | 100 % | 100 % | at least 10 % | vco, schematic |
 | supply pushing, control held at 0.40 V | 0.0022 %/% | 0.017 %/% | 0.0038 %/% | at most 0.05 %/% (stretch) | vco, schematic |
 | regulator bandwidth, least of 0.30 / 0.40 / 0.50 V, ring running | 265 MHz | 182 MHz | 372 MHz | at least 100 MHz | ldo, schematic |
-| regulator peaking, greatest of the three points | 0 dB | 0.071 dB | 0.12 dB | under 1 dB | ldo, schematic |
-| regulator supply rejection, DC to 1 GHz, greatest of the three points | -29.1 dB | -25.1 dB | -30.7 dB | at most -12 dB | ldo, schematic |
-| loop bandwidth, least over every band, code and reference | 9.77 MHz | 12.4 MHz | 9.49 MHz | at least 8 MHz | model |
-| loop bandwidth, greatest | 15.3 MHz | 18.3 MHz | 13.6 MHz | at most 20 MHz | model |
-| phase margin, least | 64.3 deg | 60.1 deg | 61.1 deg | at least 50 deg | model |
-| integrated random jitter, 10 kHz to 1 GHz, worst loop row, an estimate | 9.09 ps | 8.02 ps | 9.50 ps | at most 5 ps (missed, in `signoff/pending`) | model, from `.noise` and ring kicks on the schematic |
-| cold start, band search and calibration included, longest of 375, 437.5 and 500 MHz | 5.88 us | 5.90 us | 6.25 us | at most 2 us (stretch) | model |
-| logic bench: failed cases / cases / output bits unknown after reset | 0 / 21 / 0 | | | 0 / at least 5 / 0 | logic (model and Icarus) |
-| net leak onto the filter, pump idle, at -40 / 125 C | 0.20 / 0.13 nA | 0.15 / 0.22 nA | 0.29 / 0.13 nA | at most 5 nA (own row) | leak, schematic |
+| regulator peaking, greatest of the three points | 0 dB | 0.063 dB | 0.052 dB | under 1 dB | ldo, schematic |
+| regulator supply rejection, DC to 1 GHz, greatest of the three points | -30.0 dB | -25.3 dB | -31.4 dB | at most -12 dB | ldo, schematic |
+| loop bandwidth, least over every band, code and reference, nominal die | 9.15 MHz | 10.0 MHz | 9.44 MHz | at least 8 MHz | model |
+| loop bandwidth, greatest, nominal die | 14.2 MHz | 14.7 MHz | 14.1 MHz | at most 20 MHz | model |
+| phase margin, least, nominal die | 64.4 deg | 63.1 deg | 60.9 deg | at least 50 deg | model |
+| loop bandwidth least / greatest and phase margin least over the pump's 25 mismatch samples, each calibrated by the logic's rule | 7.35 / 17.5 MHz, 62.8 deg | 8.33 / 18.0 MHz, 61.0 deg | 6.63 / 24.9 MHz, 55.8 deg | 8 to 20 MHz, at least 50 deg (open, `loop-over-pump-samples` in `signoff/pending`) | model, pump currents from the schematic with threshold offsets |
+| integrated random jitter, 10 kHz to 1 GHz, worst loop row, an estimate | 10.2 ps | 8.73 ps | 9.66 ps | at most 5 ps (missed, in `signoff/pending`) | model, from `.noise` and ring kicks on the schematic |
+| cold start, band search and calibration included, longest of 375, 437.5 and 500 MHz | 8.68 us | 10.1 us | 12.5 us | at most 2 us (stretch) | model |
+| logic bench: failed cases / cases / output bits unknown after reset | 0 / 24 / 0 | | | 0 / at least 5 / 0 | logic (model and Icarus) |
+| net leak onto the filter, pump idle, at -40 / 125 C | 0.23 / 0.09 nA | 0.17 / 0.20 nA | 0.33 / 0.17 nA | at most 5 nA (own row) | leak, schematic |
 | phase detector reset delay, at -40 / 125 C | 30.3 / 31.8 ps | 42.7 / 41.4 ps | 23.4 / 25.7 ps | at most 50 ps (own row) | pfd, schematic |
-| reset delay over the slower pump switch turn-on, at -40 / 125 C | 1.96 / 1.69 | 2.41 / 1.94 | 1.73 / 1.57 | at least 1.5 (own row) | pfd, schematic |
-| charge of an aligned cycle, as time at the pump current, worst of 0.30 / 0.40 / 0.50 V, at -40 / 125 C | 2.53 / 3.00 ps | 2.02 / 1.79 ps | 3.19 / 4.04 ps | at most 5 ps (own row) | pfd, schematic |
-| shift of `vctrl` while preset holds it, feedback 10 % slow then fast | 0.005 mV | 0.0033 mV | 0.0085 mV | at most 3 mV (own row) | cp, schematic |
-| preset source resistance at the 0.40 V tap | 683 ohm | 1011 ohm | 459 ohm | | cp, schematic |
-| pump up/down mismatch over 0.30 to 0.50 V, middle code | 0.83 % | 1.74 % | 0.74 % | at most 5 % (own row) | cp_currents, schematic |
+| reset delay over the slower pump switch turn-on, at -40 / 125 C | 1.91 / 1.70 | 2.38 / 1.94 | 1.73 / 1.60 | at least 1.5 (own row) | pfd, schematic |
+| charge of an aligned cycle, as time at the pump current, worst of 0.30 / 0.40 / 0.50 V, at -40 / 125 C | 2.30 / 3.46 ps | 1.77 / 2.44 ps | 2.92 / 4.21 ps | at most 5 ps (own row) | pfd, schematic |
+| phase detector holds: `up` held on with the feedback held, `dn` with the reference held, neither with both, at -40 and 125 C | 1 | 1 | 1 | 1 (own row) | pfd, schematic |
+| shift of `vctrl` while preset holds it, feedback 10 % slow then fast | 0.0049 mV | 0.0032 mV | 0.0085 mV | at most 3 mV (own row) | cp, schematic |
+| calibration hold: step of `vctrl` with up on / source resistance at `vmid` / part of the step still to come after 128 periods at 500 MHz | 20.0 mV / 62 ohm / 0 % | 25.6 mV / 109 ohm / 0 % | 17.8 mV / 43 ohm / 0 % | at most 1 % (own row) | cp, schematic |
+| preset source resistance at the 0.40 V tap | 659 ohm | 893 ohm | 469 ohm | | cp, schematic |
+| pump up/down mismatch over 0.30 to 0.50 V, middle code | 0.82 % | 2.37 % | 0.67 % | at most 5 % (own row) | cp_currents, schematic |
+| pump up/down mismatch / static phase error, worst of 25 mismatch samples, every code and level | 97.2 % / 117 ps | 74.2 % / 100 ps | 117 % / 132 ps | at most 15 % / 12.5 ps (own rows, open in `signoff/pending`) | pump_mismatch, schematic with threshold offsets |
 | divider top speed | 38.8 GHz | 28.1 GHz | 39.4 GHz | at least 20 GHz (own row) | div2, schematic |
+| every divider stage holds its state at the lowest clock it can see (ring at 0.83 GHz, stage 5 at 52 MHz) | 1 | 1 | 1 | 1 (own row) | div2, schematic |
 | buffer duty error / swing | 0.64 % / 103 % | 0.74 % / 102 % | 0.73 % / 103 % | at most 1.5 % / at least 90 % (own rows) | buf, schematic |
 | duty cycle of clkp and clkn, least / greatest over 25 mismatch samples | 49.32 / 51.14 % | 49.02 / 51.56 % | 49.40 / 51.05 % | 47 to 53 % | duty, schematic with threshold offsets |
-| current reference start-up | 0.36 ns | 0.57 ns | 0.24 ns | at most 2 ns (own row) | iref, schematic |
-| current of the pump's bias branch | 10.1 uA | 8.29 uA | 12.9 uA | 8 to 13 uA (own row) | iref, schematic |
-| band / pump code chosen by the logic's cold start in the model | 4 / 4 | 2 / 5 | 7 / 2 | | lock, model |
+| current reference start-up | 0.58 ns | 0.83 ns | 0.41 ns | at most 2 ns (own row) | iref, schematic |
+| current of the pump's bias branch | 11.0 uA | 11.0 uA | 12.3 uA | 8 to 13 uA (own row) | iref, schematic |
+| band / pump code chosen by the logic's cold start in the model | 4 / 3 | 2 / 3 | 7 / 2 | | lock, model |
 | locked (settling run and transistor run of the lock bench) | 1 | 1 | 1 | 1 | lock, schematic |
-| band / pump code, `lock` / `lol` as the co-simulated logic drove them at the end of the transistor run; codes held in both runs | 4 / 4, 0 / 0 | 2 / 5, 0 / 0 | 7 / 2, 0 / 0 | codes held, `lol` low | lock, schematic with `pll_ctrl` in d_cosim |
-| settled static phase error / drift, settling run | 3.96 / -0.34 ps | 2.67 / -0.44 ps | 3.07 / 0.29 ps | within 25 ps / 5 ps | lock, settling run (phase-domain ring) |
-| reference cycles until the settling run was flat (mean of the last 16 within 1 ps of the 16 before) | 264 | 391 | 217 | | lock, settling run (phase-domain ring) |
-| largest offset from the settled error, ten judged cycles with a 20 ps reference step | 21.9 ps | 19.4 ps | 23.4 ps | within 25 ps | lock, transistor run |
-| model and transistor loop after the 20 ps step, largest difference as a share of the step | 12.9 % | 13.6 % | 16.2 % | at most 20 % | lock, transistor run and model |
-| reference spur, last eight cycles | -67.6 dBc | -75.6 dBc | -61.0 dBc | at most -32 dBc | lock, transistor run |
-| supply power of every transistor block | 1.60 mW | 1.28 mW | 1.92 mW | at most 12 mW at typical | lock, transistor run |
+| band / pump code, `lock` / `lol` as the co-simulated logic drove them at the end of the transistor run; codes held in both runs | 4 / 3, 0 / 0 | 2 / 3, 0 / 0 | 7 / 2, 0 / 0 | codes held, `lol` low | lock, schematic with `pll_ctrl` in d_cosim |
+| settled static phase error / drift, settling run | 3.86 / -0.41 ps | 2.26 / -0.45 ps | 2.97 / 0.26 ps | within 25 ps / 5 ps | lock, settling run (phase-domain ring) |
+| reference cycles until the settling run was flat (mean of the last 16 within 1 ps of the 16 before) | 262 | 396 | 214 | | lock, settling run (phase-domain ring) |
+| largest offset from the settled error, ten judged cycles with a 20 ps reference step | 22.2 ps | 21.0 ps | 22.5 ps | within 25 ps | lock, transistor run |
+| model and transistor loop after the 20 ps step, larger of the largest difference as a share of the step and the fitted loop-gain scale's distance from 1 (scale) | 4.04 % (1.040) | 3.86 % (1.039) | 3.41 % (1.034) | at most 20 % | lock, transistor run less its unstepped twin, and model |
+| reference spur, last eight cycles | -68.0 dBc | -76.4 dBc | -61.5 dBc | at most -32 dBc | lock, transistor run |
+| supply power of every transistor block | 1.60 mW | 1.29 mW | 1.92 mW | at most 12 mW at typical | lock, transistor run |
 
-Every figure of the table comes from the CI run of 2026-12-21 on 6749ca4 (`.ci/run` on a clean clone, empty
+Every figure of the table comes from the CI run of 2026-12-22 on 504d75a (`.ci/run` on a clean clone, empty
 HOME, 8 cores), with the regulator at k = 0.3. Lock is met at every corner, with `pll_ctrl` co-simulated in both
-runs and holding its codes. The model agreement is met at every corner, and the pump at the slow corner still
-delivers 0.79 to 0.85 of its DC current in the short pulses of the judged cycles (doc/attempts/model_agreement.md).
+runs and holding its codes. The model agreement is met at every corner, with the transistor loop's fitted
+loop-gain scale at 1.03 to 1.04 of the model's (doc/attempts/model_agreement.md).
 
 Random jitter is an estimate (doc/model.md, Random jitter) and misses the specification's 5 ps at every corner. The
-filter resistor gives 5.4 to 7.1 ps and the regulator's own noise 5.5 to 6.2 ps, against 1.1 to 1.5 ps from the
+filter resistor gives 5.9 to 7.2 ps and the regulator's own noise 6.0 to 7.0 ps, against 0.95 to 1.7 ps from the
 ring; three attempts on copies of the design and their figures are in doc/attempts/random_jitter.md.
-`doc/phase_noise.png` shows the output phase noise by source at typical (model bench on febc70f, whose figures the
-CI run repeats).
+`doc/phase_noise.png` shows the output phase noise by source at typical from the model bench on febc70f, before
+the calibration change; it was not drawn again.
 
 The loop-gain calibration measures the pump's own current times R1 times the ring's gain, with the pump holding
 only the C1 end of R1 at the middle tap (`cal`) and the phase detector holding one input (doc/logic.md). So the
