@@ -276,9 +276,9 @@ repair and the bench, test or run that now covers it.
        mirror pairs in weak inversion, and the calibration counted the ring's gain alone, so it never saw it.
      - The calibration measures pump current times (R1 + Rtap) times ring gain with the pump's own output
        currents, in a hold mode of the pump (``cal``) and with the phase detector's inputs held.
-     - Bench ``pump_mismatch`` (25 fixed seeds at every corner). The model bench runs the loop for every sample
+     - Bench ``pump_mismatch`` (25 fixed seeds at every corner), which also runs the loop model for every sample
        with the code that the logic's rule picks from its own counts (``samples_bw_min_mhz`` and the like,
-       ``pump_samples``). Over the samples the bandwidth still leaves 8 to 20 MHz at typical and fast, because the
+       ``samples``). Over the samples the bandwidth still leaves 8 to 20 MHz at typical and fast, because the
        code-4 current spreads by up to 115 %, so this part is open in ``signoff/pending``
        (``loop-over-pump-samples``); the rows judge the nominal die.
    * - C2

@@ -58,7 +58,7 @@ def check_log(name, text, returncode):
 
 
 def simulate(folder, name, deck, parameters=None, outputs=(), decks=DECKS, header=None, netlist=None,
-             bench="model bench"):
+             bench="model bench", lines_after=()):
     """Run one deck of a bench with the corner's header and cells (those of the run unless given); return its log
     and CPU seconds."""
     wrapper = folder / f"{name}.sp"
@@ -67,6 +67,7 @@ def simulate(folder, name, deck, parameters=None, outputs=(), decks=DECKS, heade
              f".include {netlist or os.environ['SIGNOFF_NETLIST']}",
              f".include {decks / deck}"]
     lines += [f".param {key}={value:.12g}" for key, value in (parameters or {}).items()]
+    lines += list(lines_after)
     wrapper.write_text("\n".join(lines + [".end", ""]))
     for output in outputs:
         (folder / output).unlink(missing_ok=True)

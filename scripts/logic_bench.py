@@ -61,6 +61,22 @@ def read_params(path):
     return values
 
 
+def interpolate(points, values, x):
+    """Linear between points, along the end segments outside them, as the model interpolates."""
+    n = 0
+    while n < len(points) - 2 and x > points[n + 1]:
+        n += 1
+    return values[n] + (values[n + 1] - values[n]) / (points[n + 1] - points[n]) * (x - points[n])
+
+
+def regulator_volts(params, vctrl):
+    """The regulator's dc map from vctrl to the ring's supply, as the model applies it (unity where not given)."""
+    if not all(f"ldo_vreg_volts_{n}" in params for n in range(3)):
+        return vctrl
+    return interpolate([params[f"ldo_vin_volts_{n}"] for n in range(3)],
+                       [params[f"ldo_vreg_volts_{n}"] for n in range(3)], vctrl)
+
+
 def ring_frequency(params, band, volts):
     """Ring frequency as the model interpolates it: linear between points, along the end segments outside."""
     points = [params[f"ring_volts_{n}"] for n in range(5)]
@@ -156,9 +172,10 @@ def write_pump(params_path, params, up_scale, down_scale, name):
 
 
 def unreachable(params_path, params, margin):
-    # a ring slowed until the target lies the margin beyond band 0 where the pump runs out of headroom
+    # a ring slowed until the target lies the margin beyond band 0 where the pump runs out of headroom, with the
+    # ring's supply taken through the regulator's dc map as the model takes it
     fref = 500e6
-    scale = DIVIDE * fref / (margin * ring_frequency(params, 0, PUMP_LIMIT_VOLTS))
+    scale = DIVIDE * fref / (margin * ring_frequency(params, 0, regulator_volts(params, PUMP_LIMIT_VOLTS)))
     slow = write_slow_ring(params_path, params, scale)
     values = run_model(slow, "coldstart", fref=fref, limit_us=60.0)
     return need(values, search_fail=1, locked=0, band=0)

@@ -10,7 +10,6 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import characterise  # noqa: E402
 import codes  # noqa: E402
 import loop_noise  # noqa: E402
-import pump_mismatch  # noqa: E402
 import ring_noise  # noqa: E402
 from codes import loop  # noqa: E402
 import jitter  # noqa: E402
@@ -66,7 +65,7 @@ def sample_params(params, sample):
     """The corner's parameters with one sample's pump: its up and down currents of each code at 0.40 V, and the
     control voltages that it settled at in the calibration hold with neither current, up alone and down alone."""
     changed = dict(params)
-    middle = pump_mismatch.LEVELS.index(0.40)
+    middle = list(sample["levels"]).index(0.40)
     for code in range(loop.TRIMS):
         changed[f"pump_amps_{code}"] = float(sample["up"][code, middle])
         changed[f"pump_dn_amps_{code}"] = float(sample["down"][code, middle])
@@ -319,16 +318,6 @@ def main(argv=None):
         nominal = extremes(rows)
         print_loop(rows, nominal, coldstart)
 
-        # rows of the mismatch samples, each with the code that the logic's rule picks from its own counts
-        samples, cpu_samples = pump_mismatch.draw_samples(folder, pump_mismatch.SEEDS)
-        sampled, failed = sample_rows(params, samples)
-        print_samples(sampled, extremes(sampled))
-        for seed, reason in failed.items():
-            print(f"sample_{seed}: calibration fails, {reason}")
-        print(f"samples_calibration_failed = {len(failed)}")
-        print(f"pump_samples = {len(samples)}")
-        print(f"cpu_pump_samples_s = {cpu_samples:.1f}")
-
         # noise is measured once, at the nominal die's least bandwidth
         sources = noise_sources(folder, params, nominal["bw_min"], params["vdd_volts"])
         budgets = [row_jitter(params, row, sources) for row in rows]
@@ -336,7 +325,7 @@ def main(argv=None):
         write_phase_noise(folder / "phase_noise.txt", worst_row, worst_budget, f"model bench at {corner}")
         print_jitter(sources, worst_row, worst_budget, budgets[rows.index(nominal["bw_min"])])
     except (characterise.CharacterisationError, loop.ParameterError, codes.CodeError, BenchError,
-            pump_mismatch.BenchError, jitter.JitterError) as error:
+            jitter.JitterError) as error:
         print(f"model_bench: {corner}: {error}", file=sys.stderr)
         return 1
     return 0

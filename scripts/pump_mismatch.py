@@ -8,6 +8,8 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import characterise  # noqa: E402
+import model_bench  # noqa: E402
+from codes import loop  # noqa: E402
 from duty_bench import BenchError, seeded_header  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -81,22 +83,40 @@ def read_sample(path):
         raise BenchError(f"{path}: a pump current is zero or of the wrong sign")
     leak = pump[CURRENT_STATES:CURRENT_STATES + LEAK_STATES]
     cal = volts[CURRENT_STATES + LEAK_STATES:].reshape(CODES, 3)
-    return {"up": up, "down": down, "leak": np.array(leak), "cal": cal}
+    return {"levels": LEVELS, "up": up, "down": down, "leak": np.array(leak), "cal": cal}
 
 
-def run_sample(folder, name, header, netlist):
+def run_sample(folder, name, header, netlist, lines_after=()):
     data = f"{name}.dat"
     try:
         _, seconds = characterise.simulate(folder, name, "sample.sp", None, ["sample.dat"], DECKS, header, netlist,
-                                           "pump mismatch bench")
+                                           "pump mismatch bench", lines_after)
     except characterise.CharacterisationError as error:
         raise BenchError(str(error)) from None
     (folder / "sample.dat").rename(folder / data)
     return read_sample(folder / data), seconds
 
 
+def run_sample_retried(folder, name, header, netlist):
+    """One sample's figures, CPU seconds and whether its sweep had to be run again.
+
+    A sweep that stops at a code change is run once more with the Newton limit of every point at 500 in place of
+    100. Both limits give the same currents within 1e-6 where both finish; the lower one finds most points
+    sooner."""
+    try:
+        figures, seconds = run_sample(folder, name, header, netlist)
+        return figures, seconds, False
+    except BenchError as first:
+        try:
+            figures, seconds = run_sample(folder, name, header, netlist, [".options itl2=500"])
+        except BenchError as second:
+            raise BenchError(f"{first}; run again with itl2=500: {second}") from None
+        return figures, seconds, True
+
+
 def draw_samples(folder, seeds=SEEDS, header=None, netlist=None):
-    """Figures of every seed's sample at the corner of the run, and the CPU seconds they took."""
+    """Figures of every seed's sample at the corner of the run, the CPU seconds they took, and the seeds whose
+    sweep was run again."""
     folder = Path(folder)
     header = Path(header or os.environ["SIGNOFF_HEADER"])
     netlist = Path(netlist or os.environ["SIGNOFF_NETLIST"])
@@ -105,12 +125,15 @@ def draw_samples(folder, seeds=SEEDS, header=None, netlist=None):
     offset_path.write_text(offsets)
     samples = {}
     seconds = 0.0
+    retried = []
     for seed in seeds:
         sample_header = folder / f"header_{seed}.spice"
         sample_header.write_text(seeded_header(header.read_text(), seed))
-        samples[seed], cpu = run_sample(folder, f"sample_{seed}", sample_header, offset_path)
+        samples[seed], cpu, again = run_sample_retried(folder, f"sample_{seed}", sample_header, offset_path)
         seconds += cpu
-    return samples, seconds
+        if again:
+            retried.append(seed)
+    return samples, seconds, retried
 
 
 def write_samples(path, samples):
@@ -186,16 +209,25 @@ def main():
         text, cpu["pulse"] = characterise.simulate(folder, "pulse", "pulse.sp", None, (), DECKS, header, netlist,
                                                    "pump mismatch bench")
         both_on, charge = pulse_figures(text)
-        nominal, cpu["nominal"] = run_sample(folder, "nominal", header, netlist)
+        nominal, cpu["nominal"], _ = run_sample_retried(folder, "nominal", header, netlist)
 
         # the aligned charge comes mostly from the switches and does not scale with the code, so as time at the
         # lowest code's current it bounds every code
         lowest = (nominal["up"][0] + nominal["down"][0]) / 2
         aligned = [value / current for value, current in zip(charge, lowest)]
 
-        samples, cpu["samples"] = draw_samples(folder, SEEDS, header, netlist)
+        samples, cpu["samples"], retried = draw_samples(folder, SEEDS, header, netlist)
         write_samples(folder / "pump_samples.txt", samples)
-    except (BenchError, characterise.CharacterisationError, OSError, ValueError) as error:
+
+        # the loop rows of every sample, each with the code that the logic's rule picks from its own counts
+        params, _, cpu_model = characterise.characterise(folder)
+        cpu["model"] = sum(cpu_model.values())
+        path = folder / "model_params.txt"
+        characterise.write_params(path, params, f"pump mismatch bench at {corner}, {params['temp_c']:g} C, schematic")
+        params = loop.read_params(path)
+        sampled, failed = model_bench.sample_rows(params, samples)
+    except (BenchError, model_bench.BenchError, characterise.CharacterisationError, loop.ParameterError, OSError,
+            ValueError) as error:
         print(f"pump_mismatch: {corner}: {error}", file=sys.stderr)
         return 1
 
@@ -227,6 +259,11 @@ def main():
     print(f"static_error_max_ps = {value:.3f}")
     print(f"static_error_max_seed = {seed}")
     print(f"samples = {len(samples)}")
+    print(f"samples_run_again = {len(retried)}")
+    model_bench.print_samples(sampled, model_bench.extremes(sampled))
+    for seed, reason in failed.items():
+        print(f"sample_{seed}: calibration fails, {reason}")
+    print(f"samples_calibration_failed = {len(failed)}")
     for name, seconds in cpu.items():
         print(f"cpu_{name}_s = {seconds:.1f}")
     print(f"cpu_s = {sum(cpu.values()):.1f}")

@@ -273,9 +273,6 @@ def test_bench_needs_the_control_model(tmp_path, monkeypatch, capsys, stand_in):
     monkeypatch.setattr(characterise, "characterise",
                         lambda folder: (bench_params(), {"ldo_gain_db": 0, "ldo_vreg_v": 0.4}, {"ring": 1.0}))
     monkeypatch.setattr(model_bench, "noise_sources", lambda folder, params, row, vdd: synthetic_sources(row))
-    monkeypatch.setattr(model_bench.pump_mismatch, "draw_samples",
-                        lambda folder, seeds: ({1: synthetic_sample(bench_params(), 0.9, 1.0),
-                                                2: synthetic_sample(bench_params(), 1.0, 1.1)}, 2.0))
     arguments = ["--pll-model", str(tmp_path / "absent")] + (["--stand-in"] if stand_in else [])
     code = model_bench.main(arguments)
     captured = capsys.readouterr()
@@ -285,7 +282,7 @@ def test_bench_needs_the_control_model(tmp_path, monkeypatch, capsys, stand_in):
         assert "bw_min_mhz = " in captured.out and "coldstart_us = " in captured.out
         assert "rj_ps = " in captured.out and "rj_ring_ps = " in captured.out
         assert (tmp_path / "phase_noise.txt").exists()
-        assert "pump_samples = 2" in captured.out
+        assert "samples_bw_min_mhz" not in captured.out
     else:
         assert code == 1
         assert "absent does not exist" in captured.err
@@ -293,16 +290,19 @@ def test_bench_needs_the_control_model(tmp_path, monkeypatch, capsys, stand_in):
 
 
 # mismatch samples of the pump
+LEVELS = (0.30, 0.40, 0.50)
+
+
 def synthetic_sample(params, up_scale, down_scale):
     """A sample whose currents are the nominal ones scaled, settling in the hold at the tap plus and minus them
     times R1 and cal_ohm, at every level alike."""
-    levels = len(model_bench.pump_mismatch.LEVELS)
+    levels = len(LEVELS)
     up = np.array([[params[f"pump_amps_{code}"] * up_scale] * levels for code in range(8)])
     down = np.array([[params[f"pump_amps_{code}"] * down_scale] * levels for code in range(8)])
     resistance = params["r1_ohm"] + params["cal_ohm"]
     tap = params["tap_volts_1"]
     cal = np.array([[tap, tap + up[code, 0] * resistance, tap - down[code, 0] * resistance] for code in range(8)])
-    return {"up": up, "down": down, "leak": np.zeros(levels), "cal": cal}
+    return {"levels": LEVELS, "up": up, "down": down, "leak": np.zeros(levels), "cal": cal}
 
 
 def test_sample_params_take_the_sample_at_the_middle_level():

@@ -176,3 +176,27 @@ def test_samples_file_one_line_a_seed(tmp_path):
     assert len(values) == 1 + 2 * CODES + 3 * CODES
     assert float(values[1]) == pytest.approx(6e-6)
     assert float(values[2]) == pytest.approx(5e-6)
+
+
+def test_a_stopped_sweep_runs_again_at_the_higher_newton_limit(monkeypatch, tmp_path):
+    calls = []
+
+    def run(folder, name, header, netlist, lines_after=()):
+        calls.append(list(lines_after))
+        if not lines_after:
+            raise pump_mismatch.BenchError("sample_5.dat holds 36 states, 75 expected in order")
+        return {"up": 1}, 2.0
+
+    monkeypatch.setattr(pump_mismatch, "run_sample", run)
+    figures, seconds, again = pump_mismatch.run_sample_retried(tmp_path, "sample_5", "h", "n")
+    assert (figures, seconds, again) == ({"up": 1}, 2.0, True)
+    assert calls == [[], [".options itl2=500"]]
+
+
+def test_a_sweep_that_stops_twice_fails(monkeypatch, tmp_path):
+    def run(folder, name, header, netlist, lines_after=()):
+        raise pump_mismatch.BenchError("stopped")
+
+    monkeypatch.setattr(pump_mismatch, "run_sample", run)
+    with pytest.raises(pump_mismatch.BenchError, match="run again with itl2=500"):
+        pump_mismatch.run_sample_retried(tmp_path, "sample_5", "h", "n")

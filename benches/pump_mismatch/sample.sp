@@ -36,8 +36,10 @@ nmldo ildo ildo 0 0 nmos_lvt l=40n nfin=4
 * between codes in the calibration hold in every stepping method
 .nodeset v(xiref.vn)=0.25 v(xiref.pb)={vdd-0.31}
 .options rshunt=1e12
-* 500 newton iterations a sweep point: seed 5 at the slow corner stopped at a code change with the default 50
-.options itl2=500
+* 100 newton iterations a sweep point before gmin stepping, a third of the work of 500. the sweep is chaotic
+* at code changes: seed 5 at the slow corner stops with 50 and with 150, so the bench runs a stopped sweep
+* again at 500
+.options itl2=100
 
 xcp up upb dn dnb vctrl vmid ibias trim0 trim1 trim2 preset cal sel0 sel1 vdd 0 cp
 xlf vctrl vmid 0 lf

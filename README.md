@@ -272,8 +272,13 @@ code at `vctrl` 0.30, 0.40 and 0.50 V, the idle leak, and the control voltage at
 with neither current, up alone and down alone at every code. `updown_max_pct` is the largest up/down mismatch over
 codes, levels and samples, and `static_error_max_ps` the largest static phase error, the mismatch over the weaker
 current times the time both currents are on (from a nominal phase detector and pump run of the same bench), plus the
-leak over a 375 MHz period and the aligned cycle's charge as time. The model bench draws the same samples and runs
-the loop with each one's currents and calibration (doc/model.md).
+leak over a 375 MHz period and the aligned cycle's charge as time. The bench then characterises the corner as the
+model bench does and runs the loop with each sample's currents and calibration (doc/model.md).
+
+The sweep holds `itl2` at 100 Newton iterations a point before ngspice turns to gmin stepping. Where a sweep stops
+(seed 5 at the slow corner stops at a code change with 50 and with 150), the bench runs that sample again at 500
+and prints how many it ran again (`samples_run_again`). Where both finish, 100 and 500 give the same currents and
+hold voltages within 1e-6 over all 78 sweeps of the three corners, and 100 takes a third of the Newton iterations.
 
 ## Layout of the repository
 

@@ -63,11 +63,11 @@ development; no configuration uses it.
 
 The loop is judged for every band that reaches into 3.0 to 4.0 GHz over the control window, at 375, 437.5 and
 500 MHz wherever the band reaches eight times the reference inside the window, at that control voltage, with the
-code that the calibration chooses for that band and reference. It is judged again for each of the 25 mismatch
-samples of the pump (the seeds of the pump_mismatch bench), with that sample's up and down currents, and with the
-code that the logic's rule (the stand-in) picks from the counts at that sample's own hold voltages. The bench
-prints the worst of the samples as `samples_bw_min_mhz`, `samples_bw_max_mhz` and `samples_pm_min_deg`, with the
-seed, band, code and reference of each, and `pump_samples`. The rows `loop_bw_low`, `loop_bw_high` and
+code that the calibration chooses for that band and reference. The pump_mismatch bench judges the loop again for
+each of its 25 mismatch samples of the pump, with the corner characterised as here, that sample's up and down
+currents, and the code that the logic's rule (the stand-in) picks from the counts at that sample's own hold
+voltages. It prints the worst of the samples as `samples_bw_min_mhz`, `samples_bw_max_mhz` and `samples_pm_min_deg`, with the
+seed, band, code and reference of each, and the number of samples (`samples`). The rows `loop_bw_low`, `loop_bw_high` and
 `loop_phase_margin` still judge the nominal die: over the samples the bandwidth leaves 8 to 20 MHz at typical and
 at the fast corner, so the sample figures are an open item in `signoff/pending`. The noise sources are measured
 once, at the nominal die's least-bandwidth row.
