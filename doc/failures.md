@@ -795,3 +795,21 @@ after that. Reverting one change at a time (pump amplifier, phase detector gates
 the chain, whose slow bias nodes follow the output devices' switching over nanoseconds. Its diodes of l=960n also
 fed devices of l=60n, which do not copy in the ratio of their sizes, and that raised the aligned charge at the fast
 corner and 125 C to 5.06 ps. The chain is back at its drawn sizes, and the scale is 1.04.
+
+## Lock test case masked by the regulator's map
+
+With the regulator's dc map in the model, the logic bench case `unreachable_near` placed its target 2 % beyond band 0
+at the pump's limit as if the ring's supply were `vctrl`. The ring then stopped 3.2 to 5 % short of the target, two
+or more counts, so a lock rule that accepts a count within one of the target passed every case and the planted fault
+`lock_within_one` went uncaught (CI run on 504d75a). The case now takes the supply through the same map as the
+model, the ring stops 2 % short, and the fault fails it.
+
+## Sample sweeps that spent their time before gmin stepping
+
+The pump samples took 12 to 17 CPU-seconds each, 300 to 440 a corner, because at each code change the sweep point
+spent its 500 allowed Newton iterations before ngspice turned to gmin stepping, about 30 000 iterations a sweep.
+At 100 the sweeps take a third of the iterations and give the same figures within 1e-6. The sweep is chaotic at
+those points (seed 5 at the slow corner stops at 50 and at 150 but not at 100), so a stopped sweep is run again at
+500. Sweeps that ramp every state change over ten sub-steps, or change one quantity at a time, stopped more often.
+The model bench drew the same samples a second time, and again in the fault runs of its rows, so the loop rows of
+the samples moved to the pump mismatch bench.
