@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TYPICAL := tt_0p70v_25c
 
-.PHONY: all lock lock-full plots phase-noise rtl logic model-params drift margins ksweep crossings test pytest signoff pending clean
+.PHONY: all lock lock-full plots phase-noise rtl logic model-params drift margins ksweep crossings reset-mutations flow test pytest signoff pending clean
 
 all: lock
 
@@ -40,7 +40,7 @@ phase-noise: rtl
 		--output doc/phase_noise.png
 
 # control logic: the d_cosim library and the closed-loop model
-RTL := rtl/pll_counter.sv rtl/pll_window.sv rtl/pll_ctrl.sv
+RTL := rtl/pll_counter.sv rtl/pll_window.sv rtl/pll_presence.sv rtl/pll_ctrl.sv
 MODEL := model/pll_params.sv model/reference_clock.sv model/phase_detector.sv model/charge_pump.sv \
 	model/loop_filter.sv model/regulator.sv model/ring_oscillator.sv model/clock_divider.sv model/pll_model.sv
 
@@ -93,6 +93,16 @@ ksweep:
 # shortest bench of each block at the corner crossings, two simulations at a time; writes doc/crossings.rst
 crossings: rtl
 	$(PYTHON) scripts/crossings.py --jobs 2 --signoff $(SIGNOFF) --output doc/crossings.rst
+
+# each reset assignment of the RTL deleted in turn and the reset test run on the copy, two at a time; writes
+# doc/reset_mutations.rst
+reset-mutations:
+	$(PYTHON) scripts/reset_mutations.py --jobs 2 --output doc/reset_mutations.rst
+
+# pll_ctrl through the OpenROAD flow on ASAP7 (the flow bench), then the committed picture of the routed block
+flow:
+	$(PYTHON) scripts/flow_bench.py
+	$(PYTHON_EXE) scripts/flow_image.py --output doc/flow_routed.png
 
 test: rtl pytest signoff
 

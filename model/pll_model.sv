@@ -20,6 +20,9 @@ module pll_model (
     int    warm_start;
     int    band_strap;
     int    trim_strap;
+    real   offset;
+    int    window_setting;
+    real   stop_ref_us;
 
     // time
     longint steps = 0;
@@ -41,6 +44,8 @@ module pll_model (
     logic       ring_clk;
     logic       fb_clk;
     logic       cnt_clk;
+    logic       divided_cnt;
+    logic       ref_run = 1'b1;
     logic       up;
     logic       dn;
     logic       preload = 1'b1;
@@ -80,6 +85,7 @@ module pll_model (
     reference_clock reference (
         .step        (step),
         .frequency_hz(fref_hz),
+        .run         (ref_run),
         .clock       (ref_clk)
     );
 
@@ -151,8 +157,24 @@ module pll_model (
         .delay_s (cnt_delay_s),
         .jitter_s(cnt_jitter_s),
         .seed    (seed),
-        .divided (cnt_clk)
+        .divided (divided_cnt)
     );
+
+    // a count clock off the loop's by a given fraction stands in for a loop that runs off frequency while the
+    // phase detector still sees it locked. It takes over at a rising edge of the divided clock
+    logic offset_on = 1'b0;
+    logic offset_clk = 1'b0;
+    real  offset_phase = 0.0;
+
+    always @(step)
+        if (offset_on) begin
+            offset_phase = offset_phase + (1.0 + offset) * fref_hz / 4.0 * STEP_S;
+            if (offset_phase >= 1.0)
+                offset_phase = offset_phase - 1.0;
+            offset_clk <= offset_phase < 0.5;
+        end
+
+    assign cnt_clk = offset_on ? offset_clk : divided_cnt;
 
     pll_ctrl control (
         .ref_clk    (ref_clk),
@@ -189,6 +211,10 @@ module pll_model (
     longint count_edge_step = -1000000;
     logic   launch_last = 1'b0;
     logic   count_last = 1'b0;
+    int     lock_rises = 0;
+    logic   lock_last = 1'b0;
+    longint ref_fall_step = 0;
+    logic   ref_last = 1'b0;
     localparam longint CAPTURE_STEPS = 25;
 
     always @(step) begin
@@ -222,9 +248,11 @@ module pll_model (
             hold_errors++;
         end
 
-        // count launch away from the cnt_clk edges that sample it
-        if (control.window.run_launch != launch_last) begin
+        // the count's Gray copy is sampled, and the presence toggle launched, on the falling reference edge, away
+        // from the cnt_clk edges
+        if (!ref_clk && ref_last) begin
             launch_step = steps;
+            ref_fall_step = steps;
             if (lock && steps - count_edge_step < CAPTURE_STEPS)
                 capture_violations++;
         end
@@ -233,8 +261,11 @@ module pll_model (
             if (lock && steps - launch_step < CAPTURE_STEPS)
                 capture_violations++;
         end
-        launch_last = control.window.run_launch;
+        if (lock && !lock_last)
+            lock_rises++;
+        ref_last = ref_clk;
         count_last = cnt_clk;
+        lock_last = lock;
     end
 
     // calibration record: the three counts of each measured code
@@ -270,7 +301,7 @@ module pll_model (
         int down_step;
         up_step = measured_up[n] - measured_zero[n];
         down_step = measured_zero[n] - measured_down[n];
-        return (up_step < down_step ? up_step : down_step) * int'(control.reference);
+        return (up_step < down_step ? up_step : down_step) * int'(control.reference_run);
     endfunction
 
     function automatic real output_hz(int band, real vctrl_volts);
@@ -347,6 +378,12 @@ module pll_model (
         wait_reference(8);
         rst_n = 1'b1;
         write_register(3'd4, reference_code(fref_hz));
+        if (window_setting >= 0)
+            write_register(3'd5, 8'(window_setting));
+    endtask
+
+    task automatic wait_windows(input int windows);
+        repeat (windows) @(posedge control.window.done or posedge timed_out);
     endtask
 
     task automatic wait_done();
@@ -378,6 +415,26 @@ module pll_model (
     int     drops;
     int     counted;
     logic   codes_changed;
+    longint stop_fall_step;
+    longint absent_start;
+    longint cnt_rises = 0;
+    logic   absent_watch = 1'b0;
+    int     lol_cycles = -1;
+    int     lock_low_cycles = -1;
+    int     cold_starts;
+    real    return_us;
+
+    // count clock cycles from the reference's last falling edge to lol and to lock low
+    always @(posedge cnt_clk)
+        cnt_rises++;
+
+    always @(step)
+        if (absent_watch) begin
+            if (lol && lol_cycles < 0)
+                lol_cycles = int'(cnt_rises - absent_start);
+            if (!lock && lock_low_cycles < 0)
+                lock_low_cycles = int'(cnt_rises - absent_start);
+        end
 
     task automatic check_register(input logic [2:0] address, input logic [7:0] expected, input string what);
         read_register(address, value);
@@ -427,6 +484,12 @@ module pll_model (
             band_strap = 3;
         if (!$value$plusargs("trim_reset=%d", trim_strap))
             trim_strap = 3;
+        if (!$value$plusargs("offset=%f", offset))
+            offset = 0.0;
+        if (!$value$plusargs("window=%d", window_setting))
+            window_setting = -1;
+        if (!$value$plusargs("stop_ref_us=%f", stop_ref_us))
+            stop_ref_us = 2.0;
         warm_start = test_case == "warm" ? 1 : 0;
         trace = $test$plusargs("trace");
 
@@ -490,6 +553,7 @@ module pll_model (
                     $display("hold_lock_drops = %0d", drops);
                     $display("capture_violations = %0d", capture_violations);
                     $display("locked_after_hold = %0d", lock);
+                    $display("lol_after_hold = %0d", lol);
                 end
                 if (test_case == "step" && lock) begin
                     wait_reference(300);
@@ -504,6 +568,97 @@ module pll_model (
                     $display("relock_us = %.4f", now_us() - done_us);
                     $display("band_after = %0d", band);
                     $display("fref_after_hz = %.6g", fref_hz);
+                end
+            end
+
+            // lock, then the count clock moves off by the offset: lol must follow
+            "offset": begin
+                wait_done();
+                report_common();
+                if (lock) begin
+                    wait_windows(2);
+                    @(posedge divided_cnt);
+                    offset_phase = 0.0;
+                    offset_clk = 1'b1;
+                    offset_on = 1'b1;
+                    done_us = now_us();
+                    wait (lol || search_fail || timed_out);
+                    $display("offset_lol = %0d", lol);
+                    $display("offset_search_fail = %0d", search_fail);
+                    $display("lol_after_offset_us = %.4f", now_us() - done_us);
+                end
+            end
+
+            // cold start that can't reach the target: it must end in search_fail without lock
+            "unreachable": begin
+                wait (search_fail || timed_out);
+                report_common();
+            end
+
+            // the window register written in lock must take effect at the next sequence only
+            "window_write": begin
+                wait_done();
+                report_common();
+                if (lock) begin
+                    wait_windows(2);
+                    write_register(3'd5, 8'(window_setting == 1 ? 0 : 1));
+                    drops = 0;
+                    counted = 0;
+                    while (counted < hold_windows && !timed_out) begin
+                        @(posedge control.window.done or negedge lock or posedge timed_out);
+                        if (!lock) begin
+                            drops++;
+                            break;
+                        end else if (control.window.done) begin
+                            counted++;
+                        end
+                    end
+                    $display("written_windows = %0d", counted);
+                    $display("written_lock_drops = %0d", drops);
+                    $display("written_window_length = %0d", control.window_length);
+                    $display("written_lol = %0d", lol);
+                end
+            end
+
+            // lock, then the reference stops for stop_ref_us and returns
+            "reference_loss": begin
+                wait_done();
+                report_common();
+                if (lock) begin
+                    wait_windows(2);
+                    ref_run = 1'b0;
+                    @(negedge ref_clk);
+                    stop_fall_step = steps;
+                    absent_start = cnt_rises;
+                    absent_watch = 1'b1;
+                    wait (steps >= stop_fall_step + $rtoi(stop_ref_us * 1e-6 / STEP_S) || timed_out);
+                    absent_watch = 1'b0;
+                    $display("lol_cnt_cycles = %0d", lol_cycles);
+                    $display("lock_low_cnt_cycles = %0d", lock_low_cycles);
+                    $display("absent_cnt_cycles = %0d", cnt_rises - absent_start);
+                    $display("preset_at_return = %0d", preset);
+                    $display("vctrl_at_return = %.4f", vctrl);
+                    cold_starts = 0;
+                    ref_run = 1'b1;
+                    return_us = now_us();
+                    fork
+                        begin
+                            wait (lock || search_fail || timed_out);
+                        end
+                        begin
+                            forever begin
+                                @(control.step or control.state);
+                                if (int'(control.state) == 1 && int'(control.step) == 0)
+                                    cold_starts++;
+                            end
+                        end
+                    join_any
+                    disable fork;
+                    $display("cold_starts_after_return = %0d", cold_starts);
+                    $display("relocked = %0d", lock);
+                    $display("relock_us = %.4f", now_us() - return_us);
+                    $display("lol_after_return = %0d", lol);
+                    $display("search_fail_after_return = %0d", search_fail);
                 end
             end
 
@@ -620,6 +775,7 @@ module pll_model (
         $display("vctrl_window_errors = %0d", window_errors);
         $display("ring_range_errors = %0d", range_errors);
         $display("calibration_hold_errors = %0d", hold_errors);
+        $display("lock_rises = %0d", lock_rises);
         if (vctrl_high > 0.0) begin
             $display("vctrl_locked_low = %.4f", vctrl_low);
             $display("vctrl_locked_high = %.4f", vctrl_high);

@@ -89,7 +89,6 @@ module pll_ctrl (
         STEP_START,
         STEP_SEARCH,
         STEP_NEAR,
-        STEP_NEXT,
         STEP_CHOOSE,
         STEP_CAL_START,
         STEP_CAL_UP,
@@ -175,21 +174,29 @@ module pll_ctrl (
         end
     end
 
+    // window and reference code as latched at the start of the sequence
+    logic [1:0] window_run;
+    logic [7:0] reference_run;
+
     // window of 32, 64 or 128 reference cycles; the target is a quarter of it
     logic [9:0] window_length;
     logic [8:0] target;
     logic [8:0] tolerance;
+    logic [6:0] lock_windows;
 
-    assign window_length = 10'd32 << window_select;
-    assign target = 9'd8 << window_select;
-    assign tolerance = 9'd1 << window_select;
+    assign window_length = 10'd32 << window_run;
+    assign target = 9'd8 << window_run;
+    assign tolerance = 9'd1 << window_run;
+
+    // lock needs 2048 reference cycles without slip, so that an error of 0.2 % slips a count before lock
+    assign lock_windows = 7'd64 >> window_run;
 
     // count window
     logic       window_start;
     logic [9:0] window_cycles;
+    logic       window_chain;
     logic       window_busy;
     logic       window_done;
-    logic       window_stall;
     logic [9:0] count;
 
     pll_window window (
@@ -198,12 +205,46 @@ module pll_ctrl (
         .cnt_clk  (cnt_clk),
         .cnt_rst_n(rst_n),
         .start    (window_start),
+        .chain    (window_chain),
         .length   (window_cycles),
         .busy     (window_busy),
         .done     (window_done),
-        .stall    (window_stall),
         .count    (count)
     );
+
+    // reference presence, judged in the cnt_clk domain
+    logic reference_missing;
+    logic missing_meta;
+    logic missing_sync;
+    logic missing_taken;
+
+    pll_presence presence (
+        .ref_clk    (ref_clk),
+        .rst_n      (rst_n),
+        .cnt_clk    (cnt_clk),
+        .cnt_rst_n  (rst_n),
+        .acknowledge(missing_taken),
+        .missing    (reference_missing)
+    );
+
+    always_ff @(negedge ref_clk or negedge rst_n)
+        if (!rst_n)
+            missing_meta <= 1'b0;
+        else
+            missing_meta <= reference_missing;
+
+    always_ff @(posedge ref_clk or negedge rst_n)
+        if (!rst_n)
+            missing_sync <= 1'b0;
+        else
+            missing_sync <= missing_meta;
+
+    // accumulated slip of the lock monitor in counts
+    logic signed [11:0] slip;
+    logic signed [11:0] slip_next;
+    logic               slipped;
+    assign slip_next = slip + $signed({2'd0, count}) - $signed({3'd0, target});
+    assign slipped = slip_next >= 12'sd2 || slip_next <= -12'sd2;
 
     // distance from the target, held at 511 above it
     logic [9:0] distance;
@@ -230,7 +271,7 @@ module pll_ctrl (
     assign step_up = count_up > count_zero ? count_up - count_zero : '0;
     assign step_down = count_zero > count_down ? count_zero - count_down : '0;
     assign cal_step = step_up < step_down ? step_up : step_down;
-    assign cal_product = cal_step * reference;
+    assign cal_product = cal_step * reference_run;
 
     // codes 0 to 2 count over 512 cycles, so their products are compared with twice the boundaries
     assign cal_long = trim_q <= 3'd2;
@@ -275,20 +316,30 @@ module pll_ctrl (
     logic [2:0] best_band;
     logic [8:0] best_error;
     logic       best_valid;
-    logic [1:0] hits;
-    logic [7:0] windows;
+    logic [6:0] hits;
+    logic [8:0] windows;
+    logic [8:0] window_number;
+    logic [8:0] timeout_windows;
+    logic       timeout_over;
+    logic       lost_recently;
 
     logic       keep;
     logic [2:0] decided;
-    logic [2:0] neighbour;
 
     assign keep = count >= {1'b0, target};
     assign decided = keep ? result | trial_bit : result;
-    assign neighbour = result + 3'd1;
 
-    // of two bands equally far from the target, keep the one further towards it
+    // of two bands equally far from the target, one above and one below it, keep the faster one, whose loop
+    // settles below the middle tap, where the regulator has more headroom
     logic better_tie;
-    assign better_tie = count < {1'b0, target} ? band_q < best_band : band_q > best_band;
+    assign better_tie = count > {1'b0, target};
+
+    // the lock wait ends on the first missed window from the timeout on, so that a short timeout never rules out
+    // a lock already being qualified
+    assign window_number = windows == 9'd256 ? windows : windows + 9'd1;
+    assign timeout_windows = lock_timeout == 8'd0 ? 9'd256 : {1'b0, lock_timeout};
+    assign timeout_over = window_number >= timeout_windows;
+    assign window_chain = state == LOCK_WAIT || state == LOCKED;
 
     always_ff @(posedge ref_clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -303,6 +354,11 @@ module pll_ctrl (
             best_valid <= 1'b0;
             hits <= '0;
             windows <= '0;
+            slip <= '0;
+            lost_recently <= 1'b0;
+            missing_taken <= 1'b0;
+            window_run <= 2'd2;
+            reference_run <= 8'd175;
             count_up <= '0;
             count_down <= '0;
             count_zero <= '0;
@@ -340,6 +396,9 @@ module pll_ctrl (
                         state <= LOCK_WAIT;
                         hits <= '0;
                         windows <= '0;
+                        slip <= '0;
+                        window_run <= window_select;
+                        reference_run <= reference;
                     end else begin
                         state <= SETTLE;
                         step <= STEP_START;
@@ -357,8 +416,15 @@ module pll_ctrl (
                     end else if (timer != '0) begin
                         timer <= timer - 9'd1;
                     end else if (!window_busy) begin
-                        case (step)
-                            STEP_START:
+                        // a band forced during the search ends it
+                        if (force_band && (step == STEP_SEARCH || step == STEP_NEAR || step == STEP_CHOOSE)) begin
+                            step <= STEP_CAL_START;
+                            best_band <= band_forced;
+                            best_valid <= 1'b1;
+                        end else case (step)
+                            STEP_START: begin
+                                window_run <= window_select;
+                                reference_run <= reference;
                                 if (force_band) begin
                                     step <= STEP_CAL_START;
                                     best_band <= band_forced;
@@ -373,6 +439,7 @@ module pll_ctrl (
                                     band_q <= 3'b100;
                                     timer <= SETTLE_BAND;
                                 end
+                            end
 
                             STEP_CHOOSE: begin
                                 // the end bands go on to the lock wait, whose timeout decides
@@ -426,6 +493,7 @@ module pll_ctrl (
                                 state <= LOCK_WAIT;
                                 hits <= '0;
                                 windows <= '0;
+                                slip <= '0;
                             end
 
                             default: begin
@@ -436,12 +504,13 @@ module pll_ctrl (
                         endcase
                     end
 
+                // a count of zero is a stopped cnt_clk
                 WINDOW:
-                    if (window_stall) begin
+                    if (window_done && count == '0) begin
                         state <= FAILED;
                     end else if (window_done) begin
                         state <= DECIDE;
-                        if (step == STEP_SEARCH || step == STEP_NEAR || step == STEP_NEXT) begin
+                        if (step == STEP_SEARCH || step == STEP_NEAR) begin
                             measured[band_q] <= 1'b1;
                             if (!best_valid || error < best_error || (error == best_error && better_tie)) begin
                                 best_band <= band_q;
@@ -461,27 +530,16 @@ module pll_ctrl (
                             if (trial_bit != 3'b001) begin
                                 band_q <= decided | (trial_bit >> 1);
                             end else if (!measured[decided]) begin
+                                // only band 0 is left uncounted by the search, and its slower neighbour has been
                                 step <= STEP_NEAR;
                                 band_q <= decided;
-                            end else if (decided != 3'd7 && !measured[decided + 3'd1]) begin
-                                step <= STEP_NEXT;
-                                band_q <= decided + 3'd1;
                             end else begin
                                 step <= STEP_CHOOSE;
                                 timer <= '0;
                             end
                         end
 
-                        STEP_NEAR:
-                            if (result != 3'd7 && !measured[neighbour]) begin
-                                step <= STEP_NEXT;
-                                band_q <= neighbour;
-                            end else begin
-                                step <= STEP_CHOOSE;
-                                timer <= '0;
-                            end
-
-                        STEP_NEXT: begin
+                        STEP_NEAR: begin
                             step <= STEP_CHOOSE;
                             timer <= '0;
                         end
@@ -514,31 +572,43 @@ module pll_ctrl (
                     endcase
                 end
 
+                // the windows run back to back on one grid. A second loss within the lock timeout of the last
+                // lock is a failure
                 LOCK_WAIT, LOCKED:
-                    if (window_stall) begin
-                        state <= FAILED;
-                        lock_q <= 1'b0;
-                    end else if (!window_busy && !window_done && !window_start) begin
+                    if (!window_busy && !window_done && !window_start) begin
                         window_start <= 1'b1;
                         window_cycles <= window_length;
                     end else if (window_done) begin
+                        windows <= window_number;
                         if (state == LOCKED) begin
-                            if (error >= 9'd2) begin
+                            if (slipped) begin
                                 lock_q <= 1'b0;
                                 lol_q <= 1'b1;
-                                preset_q <= 1'b1;
-                                sel_q <= TAP_MIDDLE;
-                                state <= SETTLE;
-                                step <= STEP_START;
-                                timer <= SETTLE_TAP;
+                                lost_recently <= 1'b1;
+                                if (lost_recently) begin
+                                    state <= FAILED;
+                                end else begin
+                                    preset_q <= 1'b1;
+                                    sel_q <= TAP_MIDDLE;
+                                    state <= SETTLE;
+                                    step <= STEP_START;
+                                    timer <= SETTLE_TAP;
+                                end
+                            end else begin
+                                slip <= slip_next;
+                                if (timeout_over)
+                                    lost_recently <= 1'b0;
                             end
-                        end else if (error == '0 && hits == 2'd3) begin
-                            lock_q <= 1'b1;
-                            state <= LOCKED;
+                        end else if (slip_next == '0) begin
+                            hits <= hits + 7'd1;
+                            if (hits + 7'd1 == lock_windows) begin
+                                lock_q <= 1'b1;
+                                state <= LOCKED;
+                                windows <= '0;
+                            end
                         end else begin
-                            hits <= error == '0 ? hits + 2'd1 : 2'd0;
-                            windows <= windows + 8'd1;
-                            if (windows + 8'd1 == lock_timeout)
+                            hits <= '0;
+                            if (timeout_over)
                                 state <= FAILED;
                         end
                     end
@@ -565,7 +635,11 @@ module pll_ctrl (
             if (force_trim)
                 trim_q <= trim_forced;
 
-            if (restart) begin
+            // a reference that went missing returns to a cold start from any state
+            if (!missing_sync)
+                missing_taken <= 1'b0;
+
+            if (restart || (missing_sync && !missing_taken)) begin
                 state <= SETTLE;
                 step <= STEP_START;
                 timer <= SETTLE_START;
@@ -576,7 +650,12 @@ module pll_ctrl (
                 hold_fb_request <= 1'b0;
                 lock_q <= 1'b0;
                 fail_q <= 1'b0;
+                lost_recently <= 1'b0;
                 window_start <= 1'b0;
+            end
+            if (missing_sync && !missing_taken) begin
+                lol_q <= 1'b1;
+                missing_taken <= 1'b1;
             end
         end
     end
@@ -597,14 +676,15 @@ module pll_ctrl (
     // not knock a locked loop out of lock
     assign band = running ? band_q : band_reset;
     assign trim = running ? trim_q : trim_reset;
-    assign preset = running ? preset_q : !warm;
+    // a missing reference holds the ring at the tap, clears lock and sets lol at once, without ref_clk
+    assign preset = running ? preset_q || reference_missing : !warm;
     assign sel = sel_q;
     assign ldo_en = running ? ldo_en_q : warm;
     assign cal = cal_q;
     assign hold_ref = hold_ref_q;
     assign hold_fb = hold_fb_q;
-    assign lock = lock_q;
-    assign lol = lol_q;
+    assign lock = lock_q && !reference_missing;
+    assign lol = lol_q || reference_missing;
     assign search_fail = fail_q;
 
     // register read
@@ -613,7 +693,7 @@ module pll_ctrl (
 
     always_comb begin
         case (reg_addr)
-            ADDR_STATUS: reg_rdata = {3'd0, preset, ldo_en, fail_q, lol_q, lock_q};
+            ADDR_STATUS: reg_rdata = {3'd0, preset, ldo_en, fail_q, lol, lock};
             ADDR_CONTROL: reg_rdata = {6'd0, force_trim, force_band};
             ADDR_BAND: reg_rdata = {5'd0, band};
             ADDR_TRIM: reg_rdata = {5'd0, trim};

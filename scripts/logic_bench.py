@@ -10,7 +10,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 MODEL = ROOT / "build" / "rtl" / "pll_model"
 RESET_BENCH = ROOT / "benches" / "logic" / "pll_ctrl_reset.sv"
-RTL = [ROOT / "rtl" / name for name in ("pll_ctrl.sv", "pll_window.sv", "pll_counter.sv")]
+RTL = [ROOT / "rtl" / name for name in ("pll_ctrl.sv", "pll_window.sv", "pll_presence.sv", "pll_counter.sv")]
 CORNERS = ("tt_0p70v_25c", "ss_0p665v_125c", "ff_0p735v_m40c")
 TYPICAL = CORNERS[0]
 SLOW = CORNERS[1]
@@ -26,6 +26,13 @@ HOLD_WINDOWS = 100
 JITTER_PS = 30
 SWEEP_TARGETS = 8
 SWEEP_SEED = 11
+OFFSETS = (0.002, 0.01, 0.03)
+WINDOW_SETTINGS = (0, 1, 2)
+LOSS_SLIP = 2
+BEYOND_BAND = 1.005
+WRITE_WINDOWS = 40
+REFERENCE_STOP_US = 2.0
+TRIP_CYCLES = 20
 NEEDED = ([f"ring_volts_{n}" for n in range(5)] + [f"ring_hz_{b}_{n}" for b in range(8) for n in range(5)]
           + [f"pump_amps_{t}" for t in range(8)] + [f"tap_volts_{k}" for k in range(3)] + ["r1_ohm", "cal_ohm"])
 
@@ -141,7 +148,7 @@ def within_one_step(products, step):
 # cases: each returns a list of reasons, empty when it passes
 def cold_start(params_path, fref):
     values = run_model(params_path, "coldstart", fref=fref)
-    return need(values, locked=1, search_fail=0)
+    return need(values, locked=1, search_fail=0, lol=0)
 
 
 def write_variant(params_path, changed, name, what):
@@ -293,11 +300,75 @@ def calibration_zero_step(params_path, params):
     return need(values, search_fail=1, locked=0, band=found.get("band", -1))
 
 
+def window_cycles(setting):
+    return 32 << setting
+
+
+def offset_lol_bound_us(offset, setting, fref):
+    """Latest lol after the count clock moves off by the offset: the slip of LOSS_SLIP counts that sets it, plus
+    the count that the phase of the grid may take, plus the window in which it is found."""
+    if offset == 0:
+        raise ValueError("no offset, no bound")
+    reference_cycles = (LOSS_SLIP + 0.5) * 4 / abs(offset) + window_cycles(setting)
+    return reference_cycles / fref * 1e6
+
+
+def offset_after_lock(params_path):
+    fref = 437.5e6
+    reasons = []
+    for setting in WINDOW_SETTINGS:
+        for offset in OFFSETS:
+            for signed in (-offset, offset):
+                bound = offset_lol_bound_us(signed, setting, fref)
+                values = run_model(params_path, "offset", fref=fref, window=setting, offset=signed,
+                                   limit_us=30.0 + 2 * bound)
+                name = f"window {window_cycles(setting)}, {signed * 100:+g} %"
+                problems = need(values, locked=1, offset_lol=1, offset_search_fail=0)
+                late = values.get("lol_after_offset_us", math.inf)
+                if not problems and late > bound:
+                    problems.append(f"lol {late:.2f} us after the offset, bound {bound:.2f} us")
+                reasons += [f"{name}: {problem}" for problem in problems]
+    return reasons
+
+
+def offset_beyond_band(params_path, params):
+    # as unreachable, with the target only 0.5 % beyond band 0, run until search_fail: lock must never rise
+    fref = 500e6
+    scale = DIVIDE * fref / (BEYOND_BAND * ring_frequency(params, 0, regulator_volts(params, PUMP_LIMIT_VOLTS)))
+    slow = write_slow_ring(params_path, params, scale)
+    values = run_model(slow, "unreachable", fref=fref, limit_us=60.0)
+    return need(values, search_fail=1, locked=0, band=0, lock_rises=0)
+
+
+def window_write_locked(params_path):
+    # 128 cycles at the start, 64 written in lock
+    values = run_model(params_path, "window_write", fref=437.5e6, windows=WRITE_WINDOWS, limit_us=60.0)
+    return need(values, locked=1, written_windows=WRITE_WINDOWS, written_lock_drops=0, written_lol=0,
+                written_window_length=128)
+
+
+def reference_loss(params_path):
+    fref = 437.5e6
+    values = run_model(params_path, "reference_loss", fref=fref, stop_ref_us=REFERENCE_STOP_US, limit_us=60.0)
+    reasons = need(values, locked=1, preset_at_return=1, relocked=1, search_fail_after_return=0)
+    for name in ("lol_cnt_cycles", "lock_low_cnt_cycles"):
+        cycles = values.get(name, -1)
+        if not 0 <= cycles <= TRIP_CYCLES:
+            reasons.append(f"{name} = {cycles:g}, expected 0 to {TRIP_CYCLES}")
+    # the ring must keep running on the preset tap, near the loop's own frequency
+    least = 0.5 * REFERENCE_STOP_US * 1e-6 * fref * DIVIDE / 32
+    if values.get("absent_cnt_cycles", 0) < least:
+        reasons.append(f"only {values.get('absent_cnt_cycles', 0):g} cnt_clk cycles while the reference was away")
+    if values.get("cold_starts_after_return", 0) < 1:
+        reasons.append("no cold start after the reference returned")
+    return reasons
+
+
 def locked_jitter(params_path):
     values = run_model(params_path, "hold", fref=500e6, jitter_ps=float(JITTER_PS), seed=7, windows=HOLD_WINDOWS,
                        limit_us=60.0)
     return need(values, hold_windows=HOLD_WINDOWS, hold_off_target=0, hold_lock_drops=0, capture_violations=0,
-                locked_after_hold=1)
+                locked_after_hold=1, lol_after_hold=0)
 
 
 def reference_step(params_path):
@@ -340,18 +411,25 @@ def target_sweep(params_path):
 
 
 def reset_test():
-    """Icarus takes pll_ctrl through reset and counts the output bits left unknown."""
+    """Icarus takes pll_ctrl through three resets; the register and output bits left unknown, where its
+    behaviour checks all passed."""
     folder = ROOT / "build" / "rtl" / "reset"
     folder.mkdir(parents=True, exist_ok=True)
     image = folder / "pll_ctrl_reset.vvp"
     compiled = subprocess.run(["iverilog", "-g2012", "-o", str(image), str(RESET_BENCH)] + [str(p) for p in RTL],
                               capture_output=True, text=True)
     if compiled.returncode != 0:
-        raise BenchError("iverilog failed: " + compiled.stderr.strip().splitlines()[0])
+        raise BenchError("iverilog failed: " + (compiled.stderr.strip().splitlines() or ["no message"])[0])
     done = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True)
     values = parse_output(done.stdout)
-    if done.returncode != 0 or not isinstance(values.get("reset_unknown_bits"), float):
-        raise BenchError("the reset test did not report its unknown bits")
+    if done.returncode != 0:
+        raise BenchError(f"the reset test exited with {done.returncode}")
+    for name in ("reset_unknown_bits", "reset_errors"):
+        if not isinstance(values.get(name), float):
+            raise BenchError(f"the reset test did not report {name}")
+    if values["reset_errors"] > 0:
+        found = [line for line in done.stdout.splitlines() if line.startswith("reset_error:")]
+        raise BenchError(f"the reset test found {int(values['reset_errors'])} errors: " + "; ".join(found[:3]))
     return int(values["reset_unknown_bits"])
 
 
@@ -380,6 +458,10 @@ def cases(params_dir):
         ("registers", lambda: registers(typical)),
         ("reset_search", lambda: reset_search(typical)),
         ("target_sweep", lambda: target_sweep(typical)),
+        ("offset_after_lock", lambda: offset_after_lock(typical)),
+        ("offset_beyond_band", lambda: offset_beyond_band(typical, params[TYPICAL])),
+        ("window_write_locked", lambda: window_write_locked(typical)),
+        ("reference_loss", lambda: reference_loss(typical)),
     ]
     return found
 

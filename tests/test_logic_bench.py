@@ -114,3 +114,58 @@ def test_pump_variant(tmp_path, monkeypatch):
     slow = logic_bench.read_params(logic_bench.write_slow_ring(tmp_path / "p.txt", params, 0.5))
     assert slow["ring_hz_2_2"] == pytest.approx(1.65e9)
     assert slow["pump_amps_3"] == params["pump_amps_3"]
+
+
+def test_offset_lol_bound():
+    # 2.5 counts of slip at 0.2 % is 1250 cnt_clk cycles, 5000 reference cycles, and one window of 128 more
+    assert logic_bench.offset_lol_bound_us(0.002, 2, 437.5e6) == pytest.approx(5128 / 437.5, rel=1e-9)
+    assert logic_bench.offset_lol_bound_us(-0.002, 2, 437.5e6) == logic_bench.offset_lol_bound_us(0.002, 2, 437.5e6)
+    assert logic_bench.offset_lol_bound_us(0.03, 0, 500e6) == pytest.approx((10 / 0.03 + 32) / 500, rel=1e-9)
+    with pytest.raises(ValueError):
+        logic_bench.offset_lol_bound_us(0.0, 2, 437.5e6)
+
+
+LOSS = {"locked": 1.0, "preset_at_return": 1.0, "relocked": 1.0, "search_fail_after_return": 0.0,
+        "lol_cnt_cycles": 19.0, "lock_low_cnt_cycles": 19.0, "absent_cnt_cycles": 232.0,
+        "cold_starts_after_return": 1.0}
+
+
+@pytest.mark.parametrize("changed, reason", [
+    ({}, None),
+    ({"lol_cnt_cycles": 21.0}, "lol_cnt_cycles = 21"),
+    ({"lock_low_cnt_cycles": -1.0}, "lock_low_cnt_cycles = -1"),
+    ({"absent_cnt_cycles": 100.0}, "only 100 cnt_clk cycles"),
+    ({"cold_starts_after_return": 0.0}, "no cold start"),
+    ({"relocked": 0.0}, "relocked = 0"),
+    ({"lol_cnt_cycles": None}, "lol_cnt_cycles = -1"),
+])
+def test_reference_loss_reasons(monkeypatch, changed, reason):
+    values = {key: value for key, value in {**LOSS, **changed}.items() if value is not None}
+    monkeypatch.setattr(logic_bench, "run_model", lambda *arguments, **options: values)
+    reasons = logic_bench.reference_loss("unused")
+    if reason is None:
+        assert reasons == []
+    else:
+        assert any(reason in text for text in reasons), reasons
+
+
+def test_offset_after_lock_reasons(monkeypatch):
+    # lol at the bound passes, past it fails, and a missing lol is named with its window and offset
+    bound = logic_bench.offset_lol_bound_us
+    answers = {}
+
+    def model(path, case, **options):
+        late = bound(options["offset"], options["window"], options["fref"])
+        if options["window"] == 1 and options["offset"] == -0.01:
+            return {"locked": 1.0, "offset_lol": 0.0, "offset_search_fail": 0.0}
+        if options["window"] == 2 and options["offset"] == 0.002:
+            late *= 1.01
+        answers[(options["window"], options["offset"])] = late
+        return {"locked": 1.0, "offset_lol": 1.0, "offset_search_fail": 0.0, "lol_after_offset_us": late}
+
+    monkeypatch.setattr(logic_bench, "run_model", model)
+    reasons = logic_bench.offset_after_lock("unused")
+    assert len(reasons) == 2
+    assert reasons[0].startswith("window 64, -1 %: offset_lol = 0")
+    assert reasons[1].startswith("window 128, +0.2 %: lol")
+    assert len(answers) == 17

@@ -2,9 +2,13 @@
 
 `pll_ctrl` (`rtl/pll_ctrl.sv`) runs on the reference clock. At a cold start it enables the current reference and the
 regulator, holds `vctrl` at a preset tap, picks the ring band by counting the divided output against the reference,
-measures the loop gain with the pump's own currents to choose the pump code, releases the loop and reports lock. The
-count itself runs in the `cnt_clk` domain (`rtl/pll_window.sv`, `rtl/pll_counter.sv`). Every flip-flop has an
-asynchronous reset, and the release of `rst_n` is synchronised to `ref_clk` by two flip-flops.
+measures the loop gain with the pump's own currents to choose the pump code, releases the loop and reports lock. A
+free-running count of `cnt_clk` (`rtl/pll_counter.sv`) is read in the reference domain (`rtl/pll_window.sv`), and a
+detector in the `cnt_clk` domain watches for the reference (`rtl/pll_presence.sv`). Every flip-flop has an
+asynchronous reset. The release of `rst_n` reaches the sequencer through two flip-flops on `ref_clk`, and every other
+flip-flop is released directly. That is safe because none of them changes state after the release until the
+sequencer starts it, except the free count, the reference divider of the detector and the first stages of the
+synchronisers, where a late release moves a count by one edge or delays a sample by one cycle.
 
 ## Ports
 
@@ -40,14 +44,16 @@ that a reset of the logic alone leaves a running loop closed on its regulator; `
 | 3 | trim | read and write | 0 | read: `trim`. write: the forced trim |
 | 4 | reference | read and write | 175 | reference frequency in steps of 2.5 MHz (175 is 437.5 MHz) |
 | 5 | window | read and write | 2 | search and lock window of 32, 64 or 128 reference cycles for 0, 1, 2 (3 is taken as 2) |
-| 6 | lock timeout | read and write | 32 | windows of lock wait before `search_fail` (0 means 256) |
+| 6 | lock timeout | read and write | 32 | windows of lock wait after which a missed window sets `search_fail` (0 means 256) |
 | 7 | count | read | 0 | last count, 255 when it is larger |
 
 A forced band or trim drives the output at once and stays until the force bit is cleared. With the band forced the
 band search is skipped and the calibration runs in the forced band. With the trim forced the calibration is skipped,
 and a force set while it runs ends it at its next decision without a failure. Restart begins a cold start from the preset at the middle tap, and clears `lock` and `search_fail`.
 Software must write the reference register whenever the reference frequency differs from 437.5 MHz, because the
-calibration scales by it.
+calibration scales by it. The window and reference registers are latched when a sequence starts (a cold start, a
+restart, the search after a loss of lock, and the release with `warm` high), so a write takes effect at the next
+sequence and never splits a calibration or a lock window. Their read value is the written one.
 
 ## Sequence
 
@@ -57,18 +63,20 @@ calibration scales by it.
 | band search: trial band, settle then count | 1, 1 | 16 + W for each window |
 | loop-gain calibration, three counts at each measured code | 0, 1 with `cal` high | 128 + C for each count |
 | return to the middle tap | 1, 1 | 128 |
-| lock wait and lock monitor, back-to-back windows | 0 | W + about 5 for each window |
+| lock wait and lock monitor, back-to-back windows | 0 | W for each window, at least 2048 to lock |
 
 W is the window of register 5, 128 reference cycles after reset. C is the calibration window, 512 reference cycles
 at codes 0 to 2 and 256 at the others. The target count is W/4 (32), because `cnt_clk` runs at eight times the
-reference over 32, so one count is 3.1 % of the output frequency against a band step near 12 %. A search window
-lasts 293 ns at 437.5 MHz.
+reference over 32, so one count is 3.1 % of the output frequency. The band steps at the middle tap are 9 to 27 %
+in the three model parameter files, largest between bands 0 and 1. A search window lasts 293 ns at 437.5 MHz.
 
 The band search is binary over the three bits, starting at band 4. A trial band whose count reaches the target is
 fast enough, so its bit is kept and the search moves to slower bands. The result is the slowest band that still
-reaches the target at the middle tap. The result and the next slower band are then counted if they were not counted
-during the search, and the band whose count is nearest the target is kept. Of two bands equally far from the
-target, the one further towards it is kept. A kept band other than 0 and 7 whose count is more than W/32 (12.5 %)
+reaches the target at the middle tap. Of the result and the next slower band, the search has counted both, except
+when no trial band reached the target, and then band 0 is counted in one more window. The band whose count is
+nearest the target is kept. Of two bands equally far from the target, one above and one below it, the faster is
+kept, because its loop settles below the middle tap, where the regulator has more headroom. A band forced during
+the search ends it at its next window, and the calibration runs in the forced band. A kept band other than 0 and 7 whose count is more than W/32 (12.5 %)
 from the target sets `search_fail`. In the end bands 0 and 7 this test is not made, because the target may still be
 reached away from the middle tap, and the lock timeout decides.
 
@@ -111,48 +119,96 @@ then lowers `cal`, raises `preset` at the middle tap for 128 cycles and releases
 The counter has 10 bits, so that no count saturates even in a forced band at the top of the ring's points (693
 counts for band 0 at 0.50 V at the fast corner over 512 cycles at 375 MHz). One count step of the product is the
 reference code, 150 to 200, so the quantisation of a step of 8 to 10 counts near the target is 10 to 12 % for each
-count. Each count takes 128 + C cycles and about 13 more for the start and the stop acknowledgement through the
-`cnt_clk` domain. In the model's cold starts (`build/rtl/pll_model`, case
-`coldstart`, the three committed parameter files at 375 and 500 MHz) `cal` was high for the cycles below. The
-two-tap gain count that the calibration replaces took about 790 cycles at the default window (two counts of
-128 + 256 and the same overhead), so a cold start is longer by about 400 to 2350 cycles, 1.1 to 6.3 us at 375 MHz
-and 0.8 to 4.7 us at 500 MHz.
+count. Each count takes 128 + C cycles and about 3 more for the start and the end of its window and the decision.
+In the model's cold starts (`build/rtl/pll_model`, case `coldstart`, the three committed parameter files at 375 and
+500 MHz) `cal` was high for the cycles below. None of those six runs kept code 4 alone, so its row is the same
+overhead applied to three counts. The two-tap gain count that the calibration replaces took about 775 cycles at
+the default window (two counts of 128 + 256 and the same overhead), so a cold start is longer by about 390 to 2320
+cycles, 1.0 to 6.2 us at 375 MHz and 0.8 to 4.6 us at 500 MHz.
 
 | Measured codes | Cycles with `cal` high | At 375 MHz | At 500 MHz |
 |---|---|---|---|
-| code 4 alone | 1190 | 3.2 us | 2.4 us |
-| code 4 and a code of 3 to 7 | 2374 to 2375 | 6.3 us | 4.7 us |
-| code 4 and a code of 0 to 2 (512 cycles) | 3139 to 3147 | 8.4 us | 6.3 us |
+| code 4 alone | about 1162 | 3.1 us | 2.3 us |
+| code 4 and a code of 3 to 7 | 2324 | 6.2 us | 4.6 us |
+| code 4 and a code of 0 to 2 (512 cycles) | 3092 | 8.2 us | 6.2 us |
 
-Lock is reported after four successive windows whose count equals the target. In lock a window that is off by 2 or
-more clears `lock`, sets `lol` and restarts from the band search. `lol` stays set until it is cleared through the
-status register. If lock is not reached within the lock timeout, `search_fail` is set.
+### Lock monitor
+
+The lock monitor's windows run back to back on one grid of reference cycles, and each window's count is the
+difference of two samples of the free count, so the counts of successive windows add up to the whole count and no
+gap between windows hides a drift. The monitor adds each window's count minus the target to an accumulated slip.
+
+| Quantity | Value |
+|---|---|
+| lock | slip 0 for 2048 reference cycles: 16 windows of 128, 32 of 64 or 64 of 32 |
+| loss of lock | slip of 2 or more counts either way |
+| least error that prevents lock | 0.2 %, one count of slip in 2048 cycles |
+| lock timeout | register 6, in windows from the start of the lock wait |
+
+During the lock wait a window with any slip sets the slip and the run of windows back to 0. Lock is reported once the
+slip has stayed at 0 for 2048 reference cycles, so an error of 0.2 % (one count in 512 counts) slips a count before
+lock. In lock the slip carries over from window to window, and when it reaches 2 counts either way `lock` falls,
+`lol` is set and the sequencer restarts from the band search with `preset` at the middle tap. The margin of one
+count covers the sampling of the count, which can put one edge into the next window. An error e then sets `lol`
+within about 10/e reference cycles plus one window (11.7 us at 0.2 % and 437.5 MHz). A second loss within the lock
+timeout of the lock that followed the first sets `search_fail` instead of another search. `lol` stays set until it
+is cleared through the status register.
+
+If the lock wait has lasted the lock timeout, the next window with any slip sets `search_fail`. A lock being
+qualified when the timeout passes can still finish, so every timeout value allows lock, and a timeout written below
+the windows already counted takes effect at the next window.
 
 With `warm` high, `preset` stays low and `ldo_en` high through the reset and its release, and the sequencer goes
 straight to the lock wait with the strap codes, so the transistor loop runs can start locked. The logic bench's
 warm case counts every reference edge at which `preset` was high or `ldo_en` low (`warm_disturbed_cycles`, 0 to
 pass).
 
-## Count and its timeouts
+## Count and clock crossings
 
-The sequencer raises a run request for exactly W (or C) reference cycles. A flip-flop on the falling edge of
-`ref_clk` launches it into the `cnt_clk` domain, half a reference period away from both edges of `cnt_clk`, which in
-lock follow the rising reference edges by the divider delays. Two flip-flops on `cnt_clk` synchronise it, and the
-counter counts the `cnt_clk` cycles for which the synchronised request is high, so start and stop see the same
-latency. The synchronised request returns as the acknowledgement, sampled first on the falling edge of `ref_clk` and
-then on the rising edge. The count is read only after the acknowledgement has been seen high and then low, so it no
-longer changes. If the acknowledgement does not come back low within 256 reference cycles of the stop (a stopped
-`cnt_clk`), `search_fail` is set and the best band measured so far is kept.
+The count of `cnt_clk` runs free in a 12-bit counter on `cnt_clk` and is never stopped. A register beside it holds
+the count in Gray code, so exactly one bit changes on each `cnt_clk` edge. The reference domain samples the Gray
+copy on the falling edge of `ref_clk` and again on the rising edge, and converts it to binary. A window starts and
+ends on rising edges exactly W (or C) reference cycles apart, and its count is the difference of the two samples,
+saturated at 1023. In lock the `cnt_clk` edges follow the rising reference edges by the divider delays, so the
+falling edge samples half a reference period from them. Out of lock an edge can fall on the sample, and then the
+Gray code resolves to the count before or after it, which moves one count between two windows and never loses it.
+A window whose count is 0 is a stopped `cnt_clk`. During the band search and the calibration it sets `search_fail`
+and keeps the best band measured so far, and in lock it is a slip of the whole target, so it sets `lol`.
 
-| Timeout | Value |
-|---|---|
-| stop acknowledgement | 256 reference cycles after the stop |
-| lock wait | 32 windows (register 6) |
+| Crossing | Launched on | Sampled on |
+|---|---|---|
+| free count, Gray code | `cnt_clk` rising | `ref_clk` falling, then rising |
+| reference toggle of the presence detector | `ref_clk` falling | `cnt_clk` rising, two more stages |
+| reference missing | `cnt_clk` rising | `ref_clk` falling, then rising |
+| missing taken (acknowledgement) | `ref_clk` rising | `cnt_clk` rising, then rising |
+| `hold_ref`, `hold_fb` | `ref_clk` falling | phase detector |
+
+## Reference presence
+
+A flip-flop toggles on every eighth falling edge of `ref_clk`, and the `cnt_clk` domain samples it through two
+flip-flops. In lock the toggle changes every two `cnt_clk` cycles, half a reference period from their edges, so the
+two never alias. When the toggle has not changed for 16 `cnt_clk` cycles, `missing` is set. With the reference
+stopped in lock, `missing` is set 18 to 20 `cnt_clk` cycles after its last falling edge, by the count of the
+synchroniser stages and the toggle's spacing (19 in the bench's
+`reference_loss` case at 437.5 MHz), and `lock` falls and `lol` rises in the same cycle. With `preset` at the middle
+tap `cnt_clk` lies between the reference over 9.6 and 0.84 times the reference in the three model parameter files,
+so the toggle changes every 7 `cnt_clk` cycles at most. At the top of the ring's points (band 0 at 0.50 V, 1.35
+times the reference at 375 MHz) it would be every 11 cycles, still under the 16 that trip. A `cnt_clk` of exactly
+the reference over 16, or over a multiple of 16, aliases with the toggle and would trip the detector. No band runs
+that slowly at the middle tap or in lock, so only the first ramp of the regulator passes through it. In the bench's
+nine cold starts `lol` stayed low.
+
+`missing` acts without `ref_clk`. It forces `preset` high at the middle tap so that the ring keeps running, masks
+`lock` and sets `lol` at the outputs and in the status register. It stays set until the reference domain has seen
+it through its own synchroniser and taken it. When the reference returns, the sequencer takes it from any state,
+including failure, and makes a cold start as a restart does, with `lol` set and `search_fail` cleared. The cold start
+then lets `missing` go. A reset clears the detector to present.
 
 ## Failure
 
-`search_fail` is set by the one-step test in a middle band, by a calibration step under 2 counts, by a stop that
-is not acknowledged, or by the lock timeout. The sequencer then releases `preset`, keeps the band nearest the target of those counted, and waits for a
+`search_fail` is set by the one-step test in a middle band, by a calibration step under 2 counts, by a count of 0
+during the search or the calibration, by a missed window after the lock timeout, or by a second loss of lock within
+the lock timeout. The sequencer then releases `preset`, keeps the band nearest the target of those counted, and waits for a
 restart or a reset.
 
 ## Model
@@ -162,7 +218,7 @@ read the model parameter file of a corner. Each block is one module.
 
 | Module | Equation |
 |---|---|
-| `reference_clock` | phase accumulator at the reference frequency |
+| `reference_clock` | phase accumulator at the reference frequency, which stops low at its next falling edge while `run` is low |
 | `phase_detector` | up and dn set by the rising edges after `pfd_delay_s`, both cleared `pfd_reset_s` after both are high. `hold_ref` and `hold_fb` gate their input low, and the flip-flops keep their state meanwhile |
 | `charge_pump` | `pump_amps_T` up, `pump_dn_amps_T` down, or `(1 - pump_mismatch)` of the up current where that key is absent. Up fades to zero from 0.50 to 0.56 V and down from 0.10 to 0.04 V. With `preset` both ends of R1 go to `tap_volts_N` through `preset_ohm`. With `cal` (and `preset` low) `vmid` goes to `tap_volts_1` through `cal_ohm` and the currents reach `vctrl` as in normal operation |
 | `loop_filter` | C2 dvctrl/dt = i - (vctrl - vmid)/R1, C1 dvmid/dt = (vctrl - vmid)/R1 |
@@ -170,14 +226,18 @@ read the model parameter file of a corner. Each block is one module.
 | `ring_oscillator` | `ring_hz_B_N` interpolated linearly over `ring_volts_N`, along the end segments outside them |
 | `clock_divider` | by 8 to the phase detector after 3 `div_delay_s`, by 4 more to `cnt_clk` after 2 `div_delay_s` and an optional uniform jitter |
 
+In the `offset` case `cnt_clk` is taken over, at one of its rising edges, by a clock of the reference over 4 times
+1 plus `--offset`, which stands in for a loop that runs off frequency while the phase detector sees it locked.
+
 The parameter file must hold `cal_ohm` as well as the keys of the blocks above. `pump_dn_amps_T`, `ldo_gain_N` and
 the regulator's points are optional, and `ldo_gain_N` is read but not used, because the map's slope is the gain.
 
 Its assertions, each of which makes `build/rtl/pll_model` exit with 1: up and dn both high for longer than the reset
 delay and two steps, `vctrl` outside 0.30 to 0.50 V in lock, `vreg` outside the fitted points of the ring while a
 count runs at a tap, in the calibration or in lock, and, during a calibration count, `up` and `dn` other than the
-holds demand (`calibration_hold_errors`). In lock it also counts the launches of the run request that fall within 50 ps of a
-rising edge of `cnt_clk` (`capture_violations`).
+holds demand (`calibration_hold_errors`). In lock it also counts the falling reference edges, on which the count is
+sampled and the presence toggle launched, that fall within 50 ps of a rising edge of `cnt_clk`
+(`capture_violations`), and it prints every rise of `lock` (`lock_rises`).
 
 `make rtl` builds the model into `build/rtl/pll_model` and the co-simulation library into
 `build/rtl/pll_ctrl_cosim.so`:
@@ -190,7 +250,8 @@ The `calibrate` case forces the band and prints the kept `trim`, `search_fail`, 
 `target_product` and, at the kept code from the parameters, `true_product` (Imin (R1 + Rtap) Kvco with Kvco over the
 span of the two steps, in the product's units) and `step_product` (the smaller exact step), with
 `calibration_cycles`. The `coldstart` case prints the same lines for the band it found. Other cases of the model
-serve the bench (`hold`, `step`, `warm`, `reset`, `registers`, `count_stop`). `--trace 1` prints every change of the
+serve the bench (`hold`, `step`, `warm`, `reset`, `registers`, `count_stop`, `offset`, `unreachable`,
+`window_write`, `reference_loss`). `--window N` writes the window register before the sequence starts. `--trace 1` prints every change of the
 sequencer state.
 
 ### Stand-in
@@ -285,16 +346,20 @@ The logic bench (`scripts/logic_bench.py`, bench `logic`, also `make logic`) bui
 
 | Case | Run | Passes when |
 |---|---|---|
-| `coldstart_<f>ghz_<corner>` | cold start at 3.0, 3.5 and 4.0 GHz (375, 437.5, 500 MHz) at each corner | locked, no `search_fail` |
+| `coldstart_<f>ghz_<corner>` | cold start at 3.0, 3.5 and 4.0 GHz (375, 437.5, 500 MHz) at each corner | locked, no `search_fail`, no `lol` |
 | `unreachable_far`, `unreachable_near` | typical, ring slowed until 4.0 GHz lies 25 % and 2 % beyond band 0 at 0.56 V | `search_fail`, no lock, band 0 kept |
 | `count_stop` | `cnt_clk` stopped 1 us after the start, during the band search | `search_fail` within 2 us of the stop |
+| `offset_beyond_band` | typical, ring slowed until 4.0 GHz lies 0.5 % beyond band 0 at 0.56 V, run until `search_fail` | `search_fail`, band 0, `lock` never high |
 | `end_band` | slow corner, target at band 0 and 0.47 V | lock in band 0 without `search_fail` |
 | `reference_scale` | calibration in band 3 at 375 and 500 MHz | `true_product` of the two kept codes within one trim step of each other |
 | `calibration_codes` | calibration at 437.5 MHz in band 0 at the fast corner (high gain) and band 7 at the slow corner (low gain) | a code under 4 and over 4, with `true_product` within one trim step of `target_product`, or beyond it at code 0 or 7 in the direction that code can't correct |
 | `calibration_pump` | typical, band 3, the pump's up and down currents scaled by 1.6, 1 and 1/1.6 | the code falls as the current rises, each `true_product` in the window as above |
 | `calibration_weak_down` | typical, band 3, every down current 30 % under its up current | a higher code than with the file's own currents, `true_product` of the down current in the window |
 | `calibration_zero_step` | typical cold start at 437.5 MHz with no down current | `search_fail`, no lock, the band of the cold start with the file's own currents |
-| `locked_jitter` | 500 MHz, `cnt_clk` edges delayed by a uniform 0 to 60 ps (seed 7) | 100 locked windows at the target, no capture violation |
+| `locked_jitter` | 500 MHz, `cnt_clk` edges delayed by a uniform 0 to 60 ps (seed 7) | 100 locked windows at the target, no capture violation, no `lol` |
+| `offset_after_lock` | typical, 437.5 MHz, at each window setting lock and then `cnt_clk` 0.2, 1 and 3 % slow and fast | `lol` within (2.5 x 4/e + W) reference cycles of the offset e |
+| `window_write_locked` | typical, window 128 at the start, 64 written two windows after lock | 40 more windows in lock, no `lol`, window still 128 |
+| `reference_loss` | typical, reference stopped two windows after lock for 2 us, then back | `lock` low and `lol` high within 20 `cnt_clk` cycles, `preset` high and `cnt_clk` at least half its locked rate while away, a cold start and lock again |
 | `reference_step` | lock at 375 MHz, reference stepped to 500 MHz | `lol` and lock again |
 | `warm_start` | straps at the band nearest 3.5 GHz and trim 3 | `preset` released, lock, codes unchanged |
 | `registers` | writes, reads, forcing and restart | no register error, lock after the restart |
