@@ -31,7 +31,8 @@ SEARCH_WINDOWS = 5
 SEARCH_SETTLE = 16
 SEARCH_WINDOW = 128
 TAP_SETTLE = 128
-WINDOW_OVERHEAD = 5
+WINDOW_OVERHEAD = 3
+LOCK_CYCLES = 2048
 
 
 class CodeError(Exception):
@@ -250,6 +251,6 @@ class StandIn:
         if settled >= len(errors):
             return {"band": band, "trim": trim, "locked": 0, "search_fail": 0, "coldstart_us": 0.0}
 
-        # lock is declared after four equal count windows
-        cycles += settled + 4 * COUNT_WINDOW
+        # lock is declared after 2048 reference cycles with no slip
+        cycles += settled + LOCK_CYCLES
         return {"band": band, "trim": trim, "locked": 1, "search_fail": 0, "coldstart_us": cycles / fref_hz * 1e6}

@@ -50,9 +50,9 @@ def test_codes_and_warm_release_through_the_drivers(tmp_path):
     assert round(values["preset_run"], 2) == 0
     assert round(values["en_run"], 2) == 1
 
-    # the modelled count clock runs at the reference over 4, and the logic locks after four windows
+    # the modelled count clock runs at the reference over 4, and the logic locks after 2048 reference cycles of no slip
     assert abs(values["cnt_period"] - 4 / 437.5e6) < 10e-12
-    assert 1.2e-6 < values["lock_rise"] < 1.35e-6
+    assert 4.6e-6 < values["lock_rise"] < 4.8e-6
     assert round(values["lock_end"], 2) == 1
     assert round(values["lol_end"], 2) == 0
     assert round(values["fail_end"], 2) == 0

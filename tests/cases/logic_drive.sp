@@ -37,7 +37,7 @@ chold_fb hold_fb 0 1f
 .include ../../benches/lock/cnt_model.sp
 
 .control
-tran 50p 1.45u
+tran 50p 5u
 let band_value = (4*v(band2) + 2*v(band1) + v(band0))/0.7
 let trim_value = (4*v(trim2) + 2*v(trim1) + v(trim0))/0.7
 let sel_value = (2*v(sel1) + v(sel0))/0.7
@@ -61,12 +61,12 @@ meas tran preset_run find preset_value at=10n
 meas tran en_run find en_value at=10n
 meas tran lock_rise when v(lock)=0.35 rise=1
 meas tran cnt_period trig v(cnt) val=0.35 rise=10 targ v(cnt) val=0.35 rise=11
-meas tran band_end find band_value at=1.44u
-meas tran trim_end find trim_value at=1.44u
-meas tran lock_end find lock_value at=1.44u
-meas tran lol_end find lol_value at=1.44u
-meas tran fail_end find fail_value at=1.44u
-meas tran holds_high max holds_value from=1.2n to=1.44u
+meas tran band_end find band_value at=4.99u
+meas tran trim_end find trim_value at=4.99u
+meas tran lock_end find lock_value at=4.99u
+meas tran lol_end find lol_value at=4.99u
+meas tran fail_end find fail_value at=4.99u
+meas tran holds_high max holds_value from=1.2n to=4.99u
 rusage totcputime
 echo logic drive done
 .endc
