@@ -67,7 +67,8 @@ are listed in `signoff/pending`.
 | supply power of every transistor block | 1.60 mW | 1.29 mW | 1.92 mW | at most 12 mW at typical | lock, transistor run |
 
 Every figure of the table comes from the CI run of 2026-12-22 on 504d75a (`.ci/run` on a clean clone, empty
-HOME, 8 cores), with the regulator at k = 0.3. Lock is met at every corner, with `pll_ctrl` co-simulated in both
+HOME, 8 cores), with the regulator at k = 0.3. The CI run on 6eadbc9, which moved the loop rows of the pump samples
+to the pump mismatch bench, gave the same figures. Lock is met at every corner, with `pll_ctrl` co-simulated in both
 runs and holding its codes. The model agreement is met at every corner, with the transistor loop's fitted
 loop-gain scale at 1.03 to 1.04 of the model's (doc/attempts/model_agreement.md).
 
@@ -131,14 +132,14 @@ of its running current and the replica no longer matches it. Each row takes the 
 | `make lock-full` | the whole loop on transistors at typical until settled (over an hour), writing `doc/runs/` and `doc/lock_full_transient.png` |
 
 `.ci/run` installs the Python packages of `requirements.txt`, and Verilator and Icarus Verilog where they are
-missing, and calls `make test`, which ends by printing the CPU of its sign-off runs. The CI run of 2026-12-21 on
-6749ca4 (`.ci/run` on a clean clone, empty HOME, 8 cores) took 13.9 minutes and 52.5 minutes of CPU (user and
-system, the whole `.ci/run`), 51.7 of them in `signoff run`, against 120 minutes for a 2-core machine. The lock
-bench took 26.7 minutes of it (506, 609 and 488 s at typical, slow and fast), the duty bench 2.1 minutes, and the
-model bench's noise runs 26 to 42 s a corner. The machine of this session ran the same benches about twice as fast
-as that of the earlier runs: on 46e5715 the lock bench took 1027, 1262 and 980 s and the duty bench 4.6 minutes, in
-a run of 102.1 minutes in `signoff run`. Scaled by those ratios (2.0 to 2.2) the run on 6749ca4 would take about
-105 to 114 minutes there, a margin of 5 to 12 % to the 120 minutes on a slow machine (doc/attempts/ci_cpu.md).
+missing, and calls `make test`, which ends by printing the CPU of its sign-off runs. The CI run of 2026-12-22 on
+6eadbc9 (`.ci/run` on a clean clone, empty HOME, 8 cores) took 27.4 minutes and 103.8 minutes of CPU (user and
+system, the whole `.ci/run`), 101.8 of them in `signoff run`, against 120 minutes for a 2-core machine. The lock
+bench took 43.8 minutes of it (838, 988 and 803 s at typical, slow and fast), the pump mismatch bench 10.5 minutes
+(210, 177 and 241 s, of which the 25 samples took 132, 113 and 156 s) and the model bench 50 to 54 s a corner. The
+speed of the machines that CI gets varies: the same lock bench took 506 to 609 s a corner on 6749ca4 and 980 to
+1262 s on 46e5715, so on the slowest machine met so far this run would take about 125 minutes, over the budget
+(doc/attempts/ci_cpu.md).
 
 ## Sign-off
 
