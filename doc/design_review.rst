@@ -344,3 +344,61 @@ repair and the bench, test or run that now covers it.
      - Row ``cal_settle`` of the cp bench (settled step within 1 % at the end of the settling) and row
        ``pfd_hold`` of the pfd bench, at every corner. The cp bench prints the hold's source resistance
        (``cal_ohm``).
+
+Review of the control logic
+---------------------------
+
+The control logic was run in Icarus against its own rules, with the count clock offset after lock, register writes
+in lock and in the search, a reference that stops, and each reset assignment deleted in turn. Each entry gives the
+fault, the repair and the case that now covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 34 30 22
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - L1
+     - serious
+     - Each lock-monitor window was re-armed from the stop acknowledgement, so every window started at the same
+       ``cnt_clk`` phase: 0.5 % slow locked, and 1 to 3.1 % after lock never set ``lol``.
+     - The count of ``cnt_clk`` runs free and is sampled through a Gray copy on a fixed grid of reference cycles,
+       and the signed error accumulates over back-to-back windows.
+     - Logic bench cases ``offset_after_lock`` (0.2, 1 and 3 % slow and fast at every window setting) and
+       ``offset_beyond_band``.
+   * - L2
+     - serious
+     - A write of the window register in lock set ``lol`` and started a full search, and one during a search could
+       set ``search_fail`` in a middle band.
+     - Window length, target and reference code are latched at the start of each sequence.
+     - Logic bench case ``window_write_locked``.
+   * - L3
+     - serious
+     - Every status flip-flop ran on ``ref_clk``, so a reference that stopped left ``lock`` high.
+     - A reference-presence detector in the ``cnt_clk`` domain (``rtl/pll_presence.sv``) clears ``lock``, sets
+       ``lol`` and asserts ``preset`` without ``ref_clk``.
+     - Logic bench case ``reference_loss``.
+   * - L4
+     - serious
+     - 36 of 46 single deleted resets still gave ``reset_unknown_bits = 0``, and a gate netlist without the state
+       reset kept ``ldo_en`` low and passed.
+     - The reset test checks every reset register for unknown bits and the behaviour over three resets (cold start
+       from power-up, warm start, cold start from lock), past the first window, and counts ``reset_errors``.
+     - ``make reset-mutations`` (``doc/reset_mutations.rst``: every deleted reset caught on the RTL, fewer with
+       the outputs alone). The flow bench runs the same test on the routed netlist.
+   * - CR3
+     - serious
+     - Lock after four exact windows rejected only errors above 1/W, and gaps between windows hid a drift.
+     - Lock once the accumulated error has stayed at 0 for 2048 reference cycles (16 windows of 128), ``lol`` when it
+       reaches 2, and two losses within the lock timeout set ``search_fail``.
+     - Logic bench cases ``offset_beyond_band`` and ``offset_after_lock`` at every window setting.
+   * - CR4
+     - serious
+     - A stopped reference let ``vctrl`` fall out of the window and could stop ``cnt_clk``; on its return the stop
+       timeout sent the sequencer to failure with no restart.
+     - The detector samples a toggle of ``ref_clk`` over 8, launched on its falling edge; on a trip ``preset`` is
+       asserted, and a cold start is forced once the reference returns.
+     - Logic bench case ``reference_loss``, with the return and a new lock.

@@ -6,6 +6,7 @@ export DESIGN_NAME = pll_ctrl
 
 export VERILOG_FILES = $(PROJECT_ROOT)/rtl/pll_counter.sv \
                        $(PROJECT_ROOT)/rtl/pll_window.sv \
+                       $(PROJECT_ROOT)/rtl/pll_presence.sv \
                        $(PROJECT_ROOT)/rtl/pll_ctrl.sv
 export SDC_FILE = $(FLOW_DESIGN_DIR)/constraint.sdc
 
@@ -24,4 +25,4 @@ export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN = 2
 export PLACE_DENSITY = 0.60
 
-export NUM_CORES ?= 2
+export NUM_CORES ?= 1

@@ -27,12 +27,17 @@ set_output_delay -clock ref_clk -max $io_delay [all_outputs]
 set_output_delay -clock ref_clk -min 0 [all_outputs]
 set_load 2 [all_outputs]
 
-# The two clocks are asynchronous. Every path between them is a start or stop through the run_meta and
-# ack_meta synchronisers, the count read once stopped, or the release of rst_n at the count registers, so
-# each keeps a data-path bound and no hold check.
+# The two clocks are asynchronous. Every path between them enters a two-stage synchroniser (the Gray count and
+# the missing flag into gray_meta and missing_meta, the presence toggle and missing_taken into toggle_meta and
+# acknowledge_meta), or is the release of rst_n at the cnt_clk registers, or missing on its way to the status
+# outputs, so each keeps a data-path bound and no hold check. The bound also keeps the skew between the Gray
+# bits far below a cnt_clk period.
 set_max_delay -ignore_clock_latency -from [get_clocks ref_clk] -to [get_clocks cnt_clk] $crossing_delay
 set_max_delay -ignore_clock_latency -from [get_clocks cnt_clk] -to [get_clocks ref_clk] $crossing_delay
-# rst_n is timed against ref_clk, so its release at the count registers gets the port budget on top
+# rst_n is timed against ref_clk, so its release at the cnt_clk registers gets the port budget on top
 set_max_delay -ignore_clock_latency -from [get_ports rst_n] -to [get_clocks cnt_clk] [expr {$io_delay + $crossing_delay}]
+# missing drives preset, lock, lol and the status read without ref_clk. The outputs are timed against ref_clk,
+# so this path gets the port budget on top as well
+set_max_delay -ignore_clock_latency -from [get_clocks cnt_clk] -to [all_outputs] [expr {$io_delay + $crossing_delay}]
 set_false_path -hold -from [get_clocks ref_clk] -to [get_clocks cnt_clk]
 set_false_path -hold -from [get_clocks cnt_clk] -to [get_clocks ref_clk]

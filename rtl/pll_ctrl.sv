@@ -49,6 +49,9 @@ module pll_ctrl (
     localparam logic [2:0] CAL_START_CODE = 3'd4;
     localparam logic [9:0] CAL_MIN_STEP = 10'd2;
 
+    // cycles that the decision waits for the step, the product and the comparisons, one register each
+    localparam logic [8:0] CAL_STAGES = 9'd3;
+
     // boundaries T 1.25^(k - 6.5) for k = 0 to 13 in 16-bit fixed point, round(65536 * 1.25^(k - 6.5)).
     // k = 6 and 7 bound the window around T, the others count the codes beyond it
     function automatic logic [19:0] boundary_ratio(input int k);
@@ -262,6 +265,8 @@ module pll_ctrl (
     logic [17:0] cal_product;
     logic        cal_long;
     logic        cal_retry;
+    logic [3:0]  passed_above;
+    logic [3:0]  passed_below;
     logic [3:0]  codes_above;
     logic [3:0]  codes_below;
     logic [2:0]  cal_candidate;
@@ -270,8 +275,6 @@ module pll_ctrl (
 
     assign step_up = count_up > count_zero ? count_up - count_zero : '0;
     assign step_down = count_zero > count_down ? count_zero - count_down : '0;
-    assign cal_step = step_up < step_down ? step_up : step_down;
-    assign cal_product = cal_step * reference_run;
 
     // codes 0 to 2 count over 512 cycles, so their products are compared with twice the boundaries
     assign cal_long = trim_q <= 3'd2;
@@ -281,15 +284,30 @@ module pll_ctrl (
     assign cal_scaled = {2'd0, cal_product, 16'd0};
 
     always_comb begin
-        codes_above = '0;
-        codes_below = '0;
+        passed_above = '0;
+        passed_below = '0;
         for (int k = 0; k < 7; k++)
             if (cal_scaled < (boundary(k) << cal_long))
-                codes_below = codes_below + 4'd1;
+                passed_below = passed_below + 4'd1;
         for (int k = 7; k < 14; k++)
             if (cal_scaled > (boundary(k) << cal_long))
-                codes_above = codes_above + 4'd1;
+                passed_above = passed_above + 4'd1;
     end
+
+    // step, product and comparisons run free, one stage a reference cycle, because together they take longer
+    // than a cycle at 500 MHz. The counts, trim_q and reference_run stay put while the decision waits for them.
+    always_ff @(posedge ref_clk or negedge rst_n)
+        if (!rst_n) begin
+            cal_step <= '0;
+            cal_product <= '0;
+            codes_above <= '0;
+            codes_below <= '0;
+        end else begin
+            cal_step <= step_up < step_down ? step_up : step_down;
+            cal_product <= cal_step * reference_run;
+            codes_above <= passed_above;
+            codes_below <= passed_below;
+        end
 
     always_comb begin
         int code;
@@ -565,7 +583,7 @@ module pll_ctrl (
                         STEP_CAL_ZERO: begin
                             count_zero <= count;
                             step <= STEP_CAL_DECIDE;
-                            timer <= '0;
+                            timer <= CAL_STAGES;
                         end
 
                         default: ;

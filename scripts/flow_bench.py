@@ -15,7 +15,7 @@ RESULTS = WORK / "results" / "asap7" / "pll_ctrl" / "base"
 REPORTS = WORK / "reports" / "asap7" / "pll_ctrl" / "base"
 LOGS = WORK / "logs" / "asap7" / "pll_ctrl" / "base"
 RESET_BENCH = ROOT / "benches" / "logic" / "pll_ctrl_reset.sv"
-CORES = 2
+CORES = 1
 CORNERS = ("slow", "fast")
 
 
@@ -117,7 +117,7 @@ def reset_test(netlist, folder):
     image = folder / "pll_ctrl_reset_routed.vvp"
     # the cell models' specify blocks hold edge paths with ifnone, which Icarus skips with a message;
     # the test is functional, so nothing is lost
-    compiled = subprocess.run(["iverilog", "-g2012", "-o", str(image), str(RESET_BENCH), str(netlist),
+    compiled = subprocess.run(["iverilog", "-g2012", "-DGATE", "-o", str(image), str(RESET_BENCH), str(netlist),
                                *map(str, cell_models())], capture_output=True, text=True)
     errors = [line for line in compiled.stderr.splitlines() if "sorry: ifnone" not in line]
     if compiled.returncode != 0 or not image.exists():

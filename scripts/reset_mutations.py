@@ -9,24 +9,36 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCH = ROOT / "benches" / "logic" / "pll_ctrl_reset.sv"
-RTL = [ROOT / "rtl" / name for name in ("pll_ctrl.sv", "pll_window.sv", "pll_counter.sv")]
+RTL = [ROOT / "rtl" / name for name in ("pll_ctrl.sv", "pll_window.sv", "pll_counter.sv", "pll_presence.sv")]
 WORK = ROOT / "build" / "reset_mutations"
 
 # hierarchical path of each module's instance in the reset test
-INSTANCES = {"pll_ctrl": "dut", "pll_window": "dut.window", "pll_counter": "dut.window.counter"}
+INSTANCES = {"pll_ctrl": "dut", "pll_window": "dut.window", "pll_counter": "dut.window.counter",
+             "pll_presence": "dut.presence"}
 
 # why a deleted reset does not show at the outputs, from a reading of the RTL; only registers that were read for
 # this are listed, and the report says "not analysed" for any other
 SEQUENCER_LATE = "Written on every reference edge after the release; the sequencer reads it only from its third edge on."
 STRAPPED = "Loaded from the straps or from warm while the release is synchronised; until then the outputs show the straps."
 SEARCH_START = "Written at the start of the band search, before any window of the search reads it."
-SYNCHRONISER = ("Written on every cnt_clk edge; the unknown leaves the synchroniser within three edges, long before the "
-                "first count starts, which reloads the count.")
+SYNCHRONISER = ("Written on every cnt_clk edge from a register with a reset, so it is known within three cnt_clk "
+                "edges of the release; the quiet count that follows it reaches its limit only after 16 edges without "
+                "a change of the toggle.")
+LATCHED = "Latched at the start of every sequence (the warm start and the search's first step), before any window reads it."
+PIPELINE = ("Written on every reference edge from the counts, which have a reset, so it is known within three edges; "
+            "only the calibration's decision reads it.")
 REASONS = {
     ("pll_ctrl", "restart"): SEQUENCER_LATE,
     ("pll_ctrl", "clear_lol"): SEQUENCER_LATE,
     ("pll_ctrl", "band_forced"): "Read only while force band is set, which takes a register write; the test writes none.",
     ("pll_ctrl", "trim_forced"): "Read only while force trim is set, which takes a register write; the test writes none.",
+    ("pll_ctrl", "missing_meta"): ("Written on every falling reference edge after the release, and read by the sequencer "
+                                   "through missing_sync only from its third rising edge on."),
+    ("pll_ctrl", "missing_sync"): SEQUENCER_LATE,
+    ("pll_ctrl", "cal_step"): PIPELINE,
+    ("pll_ctrl", "cal_product"): PIPELINE,
+    ("pll_ctrl", "codes_above"): PIPELINE,
+    ("pll_ctrl", "codes_below"): PIPELINE,
     ("pll_ctrl", "step"): "Written on every path into the states that read it (settle, window and decide).",
     ("pll_ctrl", "timer"): "Written on every path into the settle state, the only state that reads it.",
     ("pll_ctrl", "result"): SEARCH_START,
@@ -35,10 +47,18 @@ REASONS = {
     ("pll_ctrl", "best_error"): SEARCH_START,
     ("pll_ctrl", "best_band"): ("Read where best_valid is set, and written wherever best_valid is set; the search's "
                                   "compare ignores it while best_valid is low."),
-    ("pll_ctrl", "best_valid"): ("Read in the failure state, which a warm start reaches before any search through the "
-                                 "lock timeout or a count stall. The test's warm start locks, so that path is not run."),
+    ("pll_ctrl", "best_valid"): ("Read in the failure state, which a warm start reaches before any search only through "
+                                 "the lock timeout. The test's warm start locks, so that path is not run."),
     ("pll_ctrl", "hits"): "Cleared on both entries to the lock wait, the warm start and the end of the calibration.",
     ("pll_ctrl", "windows"): "Cleared on both entries to the lock wait, the warm start and the end of the calibration.",
+    ("pll_ctrl", "slip"): "Cleared on both entries to the lock wait, the warm start and the end of the calibration.",
+    ("pll_ctrl", "lost_recently"): ("Read only at a loss of lock, which the test does not make. Neither a cold nor a warm "
+                                    "start clears it, so without its reset a loss within the lock timeout after a reset "
+                                    "could set search_fail instead of starting a search."),
+    ("pll_ctrl", "missing_taken"): ("Cleared on the sequencer's first edge, because missing_sync is low. Until then the "
+                                    "detector takes it only to clear missing, which a reset has cleared already."),
+    ("pll_ctrl", "window_run"): LATCHED,
+    ("pll_ctrl", "reference_run"): LATCHED,
     ("pll_ctrl", "count_up"): "Written by its own count before the calibration's decision reads it.",
     ("pll_ctrl", "count_down"): "Written by its own count before the calibration's decision reads it.",
     ("pll_ctrl", "count_zero"): "Written by its own count before the calibration's decision reads it.",
@@ -51,20 +71,25 @@ REASONS = {
     ("pll_ctrl", "trim_q"): STRAPPED,
     ("pll_ctrl", "preset_q"): STRAPPED,
     ("pll_ctrl", "ldo_en_q"): STRAPPED,
-    ("pll_window", "run_launch"): ("Written on the first falling reference edge after the release. The first release "
-                                   "of the test comes just before a cnt_clk edge, so the counter's synchroniser samples "
-                                   "the unknown, which then leaves it as for run_meta."),
-    ("pll_window", "ack_meta"): "Written on every falling reference edge; ack, which follows it, is read only while counting.",
-    ("pll_window", "timer"): "Loaded at every start, before the count state reads it.",
-    ("pll_window", "stop_timer"): "Cleared on the way into the stop state, the only state that reads it.",
-    ("pll_window", "ack"): "Written on every reference edge, and read only while counting.",
-    ("pll_window", "ack_seen"): "Cleared at every start, before it is read.",
+    ("pll_window", "gray_meta"): ("Written on every falling reference edge after the release from the Gray count; the "
+                                  "first window takes its sample no earlier than the fifth rising edge."),
+    ("pll_window", "gray_sync"): ("Written on every reference edge after the release; the first window takes its sample "
+                                  "no earlier than the fifth rising edge."),
     ("pll_window", "done"): SEQUENCER_LATE,
-    ("pll_window", "stall"): SEQUENCER_LATE,
-    ("pll_counter", "run_meta"): SYNCHRONISER,
-    ("pll_counter", "running"): SYNCHRONISER,
-    ("pll_counter", "running_last"): SYNCHRONISER,
-    ("pll_counter", "count"): "Reloaded with 1 at every start, before the window takes it at the stop.",
+    ("pll_window", "timer"): "Loaded at every start, before a running window reads it.",
+    ("pll_window", "base"): "Loaded at every start, before a running window reads it.",
+    ("pll_counter", "gray"): ("Written on every cnt_clk edge from the binary count, which has a reset, so it is right "
+                              "from the first cnt_clk edge after the release."),
+    ("pll_presence", "toggle_meta"): SYNCHRONISER,
+    ("pll_presence", "toggle_sync"): SYNCHRONISER,
+    ("pll_presence", "toggle_last"): SYNCHRONISER,
+    ("pll_presence", "acknowledge_meta"): ("Written on every cnt_clk edge from missing_taken, which has a reset; it only "
+                                           "clears missing, which a reset has cleared already."),
+    ("pll_presence", "acknowledge_sync"): ("Written on every cnt_clk edge from acknowledge_meta; it only clears missing, "
+                                           "which a reset has cleared already."),
+    ("pll_presence", "quiet"): ("Cleared at the first change of the toggle, within 8 reference cycles and the "
+                                "synchroniser after the release. Until then RTL simulation takes its unknown compare with "
+                                "the limit as false, so missing stays clear."),
 }
 
 
@@ -303,9 +328,9 @@ def report(assignments, results):
         "=" * len(title),
         "",
         "Each nonblocking assignment in the reset branch of an always block with an asynchronous reset in",
-        "``pll_ctrl``, ``pll_window`` and ``pll_counter`` was replaced by an empty statement, one at a time, in a copy",
-        "of the RTL, and the reset test (``benches/logic/pll_ctrl_reset.sv``) was run on each copy in Icarus. The",
-        "test takes the logic through three resets: a cold start from power-up, with the reset asserted before the",
+        "``pll_ctrl``, ``pll_window``, ``pll_counter`` and ``pll_presence`` was replaced by an empty statement, one at a",
+        "time, in a copy of the RTL, and the reset test (``benches/logic/pll_ctrl_reset.sv``) was run on each copy in",
+        "Icarus. The test takes the logic through three resets: a cold start from power-up, with the reset asserted before the",
         "first clock edge and released just ahead of a ``cnt_clk`` edge, a warm start from the band search, and a",
         "cold start from lock. It checks every register with a reset for unknown bits at every sample, and the",
         "outputs, the register reads and the start sequence at every falling reference edge.",

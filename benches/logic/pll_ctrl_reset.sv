@@ -26,24 +26,26 @@ module pll_ctrl_reset;
 
     pll_ctrl dut (.*);
 
-    // 437.5 MHz reference, cnt_clk a quarter of it and 40 ps late as in lock, so every count is the target
+    // 437.5 MHz reference, cnt_clk a quarter of it and 40 ps after a rising reference edge as in lock, so every
+    // count is the target
     always #1143 ref_clk = !ref_clk;
     initial begin
-        #40;
+        #1183;
         forever #4572 cnt_clk = !cnt_clk;
     end
 
-    // cycles after the release
+    // cycles after the release. The search windows of 128 cycles start after the release synchroniser (2), the
+    // settling at the middle tap (256) and each band's settling (16), and the decision takes two cycles
     localparam int COLD_CYCLES = 700;
     localparam int WARM_CYCLES = 2600;
-    localparam int FIRST_WINDOW = 280;
-    localparam int FIRST_WINDOW_END = 400;
-    localparam int FIRST_COUNT = 440;
-    localparam int SECOND_TRIAL = 450;
-    localparam int SECOND_TRIAL_END = 560;
+    localparam int FIRST_WINDOW = 274;
+    localparam int FIRST_WINDOW_END = 403;
+    localparam int FIRST_COUNT = 404;
+    localparam int SECOND_TRIAL = 421;
+    localparam int SECOND_TRIAL_END = 550;
 
-    // no lock rule declares lock before four windows of the reset window length (128)
-    localparam int EARLIEST_LOCK = 512;
+    // lock needs 2048 reference cycles without slip, 16 windows of the reset window length (128)
+    localparam int EARLIEST_LOCK = 2048;
 
     localparam logic [1:0] TAP_MIDDLE = 2'd1;
 
@@ -107,6 +109,12 @@ module pll_ctrl_reset;
         `REGISTER(dut.window_select)
         `REGISTER(dut.lock_timeout)
         `REGISTER(dut.clear_lol)
+        `REGISTER(dut.missing_meta)
+        `REGISTER(dut.missing_sync)
+        `REGISTER(dut.cal_step)
+        `REGISTER(dut.cal_product)
+        `REGISTER(dut.codes_above)
+        `REGISTER(dut.codes_below)
         `REGISTER(dut.state)
         `REGISTER(dut.step)
         `REGISTER(dut.timer)
@@ -118,6 +126,11 @@ module pll_ctrl_reset;
         `REGISTER(dut.best_valid)
         `REGISTER(dut.hits)
         `REGISTER(dut.windows)
+        `REGISTER(dut.slip)
+        `REGISTER(dut.lost_recently)
+        `REGISTER(dut.missing_taken)
+        `REGISTER(dut.window_run)
+        `REGISTER(dut.reference_run)
         `REGISTER(dut.count_up)
         `REGISTER(dut.count_down)
         `REGISTER(dut.count_zero)
@@ -137,21 +150,24 @@ module pll_ctrl_reset;
         `REGISTER(dut.fail_q)
         `REGISTER(dut.hold_ref_q)
         `REGISTER(dut.hold_fb_q)
-        `REGISTER(dut.window.run_launch)
-        `REGISTER(dut.window.ack_meta)
-        `REGISTER(dut.window.state)
-        `REGISTER(dut.window.timer)
-        `REGISTER(dut.window.stop_timer)
-        `REGISTER(dut.window.run_request)
-        `REGISTER(dut.window.ack)
-        `REGISTER(dut.window.ack_seen)
+        `REGISTER(dut.window.gray_meta)
+        `REGISTER(dut.window.gray_sync)
+        `REGISTER(dut.window.busy)
         `REGISTER(dut.window.done)
-        `REGISTER(dut.window.stall)
+        `REGISTER(dut.window.timer)
+        `REGISTER(dut.window.base)
         `REGISTER(dut.window.count)
-        `REGISTER(dut.window.counter.run_meta)
-        `REGISTER(dut.window.counter.running)
-        `REGISTER(dut.window.counter.running_last)
-        `REGISTER(dut.window.counter.count)
+        `REGISTER(dut.window.counter.binary)
+        `REGISTER(dut.window.counter.gray)
+        `REGISTER(dut.presence.divider)
+        `REGISTER(dut.presence.toggle)
+        `REGISTER(dut.presence.toggle_meta)
+        `REGISTER(dut.presence.toggle_sync)
+        `REGISTER(dut.presence.toggle_last)
+        `REGISTER(dut.presence.acknowledge_meta)
+        `REGISTER(dut.presence.acknowledge_sync)
+        `REGISTER(dut.presence.quiet)
+        `REGISTER(dut.presence.missing)
     endtask
 `endif
 
@@ -237,8 +253,8 @@ module pll_ctrl_reset;
     endtask
 
     // reset from wherever the last phase left the logic, read every address in reset, release, and check the
-    // outputs at every falling edge. a release just ahead of a cnt_clk edge lets the counter's synchroniser sample
-    // the launch flip-flop before any reference edge has written it
+    // outputs at every falling edge. a release just ahead of a cnt_clk edge lets the presence detector's
+    // synchroniser sample the toggle before any reference edge has written it
     task automatic run_phase(input string name, input bit warm_start, input bit before_cnt_edge, input int cycles);
         phase = name;
         cycle = 0;

@@ -1,7 +1,7 @@
 # Logic flow on ASAP7
 
-`pll_ctrl` and its submodules (`rtl/pll_ctrl.sv`, `rtl/pll_window.sv`, `rtl/pll_counter.sv`) are taken through the
-stock OpenROAD flow scripts on the ASAP7 platform, from synthesis to a routed, filled design with its extracted
+`pll_ctrl` and its submodules (`rtl/pll_ctrl.sv`, `rtl/pll_window.sv`, `rtl/pll_counter.sv`, `rtl/pll_presence.sv`)
+are taken through the stock OpenROAD flow scripts on the ASAP7 platform, from synthesis to a routed, filled design with its extracted
 parasitics. The flow's own design files are in `flow/`: `config.mk` for the flow, `constraint.sdc` for timing and
 `report.tcl` for the figures read after routing. `make flow` runs the flow bench (`scripts/flow_bench.py`) and then
 draws `doc/flow_routed.png`.
@@ -20,7 +20,7 @@ It shows M1 in grey, M2 blue, M3 green, M4 yellow, M5 orange, M6 red and M7 viol
 | timing corners | `CORNERS = slow fast`, the platform's `WC` and `BC` NLDM lists | the flow repairs setup and hold at both corners in one session |
 | hold margin | 20 ps | hold is repaired on estimated parasitics, before the routed ones are extracted |
 | floorplan | 40 % core utilisation, square, 2 um margin, placement density 0.60 | |
-| threads | `NUM_CORES = 2` | CI may have two cores |
+| threads | `NUM_CORES = 1` | one thread, as every other bench of the sign-off run, which runs them side by side |
 | work folders | `WORK_HOME = build/flow` | nothing is written under the flow's installation |
 
 The platform's libraries are RVT only. Synthesis maps to the slow library (SS, 0.63 V, 100 C), and the fast library
@@ -40,6 +40,7 @@ Times are in ps and capacitances in fF, the units of the ASAP7 libraries.
 | input drive | `BUFx2_ASAP7_75t_R` | |
 | crossings | 400 ps data-path bound, no hold check | see below |
 | `rst_n` at the `cnt_clk` registers | 800 ps data-path bound, no removal check | see below |
+| `missing` to the outputs | 800 ps data-path bound less the 400 ps output delay, no hold check | see below |
 
 The `cnt_clk` period comes from the vco bench at the fast corner and -40 C (`signoff sim signoff/pll.toml vco --corner
 ff_0p735v_m40c --at temp=-40`, schematic), which gives band 0 at the middle tap (0.40 V) 8.42 GHz. Over 32 this is
@@ -47,36 +48,46 @@ ff_0p735v_m40c --at temp=-40`, schematic), which gives band 0 at the middle tap 
 
 The two clocks are asynchronous. Every path between them is one of the following:
 
-- the count's start and stop, launched on the falling edge of `ref_clk` (`run_launch`) and sampled by the `run_meta`
-  synchroniser on `cnt_clk`,
-- the acknowledge (`running`) sampled by the `ack_meta` synchroniser on the falling edge of `ref_clk`,
-- the count (`counted`), read into `ref_clk` registers only after the stop has come back through both synchronisers,
+- the free count's Gray copy (`window.counter.gray`), sampled by `window.gray_meta` on the falling edge of `ref_clk`,
+- the presence detector's `missing`, sampled by `missing_meta` on the falling edge of `ref_clk`,
+- the presence toggle (`presence.toggle`), launched on the falling edge of `ref_clk` and sampled by
+  `presence.toggle_meta` on `cnt_clk`,
+- the acknowledgement `missing_taken`, launched on the rising edge of `ref_clk` and sampled by
+  `presence.acknowledge_meta` on `cnt_clk`,
+- `missing` through the output logic to `preset`, `lock`, `lol` and the status read on `reg_rdata`, without `ref_clk`,
 - the release of `rst_n` at the `cnt_clk` registers.
 
 Each keeps a bound with `set_max_delay -ignore_clock_latency` and has its hold check removed with `set_false_path
 -hold`. The bound of 400 ps is a fifth of the reference period. In lock the rising edges of `cnt_clk` nearly coincide
-with the rising edges of `ref_clk`, so a start launched on the falling edge reaches the synchroniser half a reference
-period away from the sampling edge, and the bound keeps it there. The count domain's registers hold their reset values
-until a run is launched, so the release of `rst_n` at those registers changes nothing whenever it comes. Its bound is
-the port budget plus the crossing bound (800 ps), and it has no removal check. At the `ref_clk` registers the recovery
-and removal of `rst_n` are timed against the port budget like any other input.
+with the rising edges of `ref_clk`, so the Gray count reaches its falling-edge sample, and the toggle its `cnt_clk`
+sample, half a reference period away from the sampling edge, and the bound keeps them there. The same bound keeps the
+skew between the Gray bits far below a `cnt_clk` period, so a sample sees at most the one bit that is changing.
+
+The outputs are timed against `ref_clk` with the 400 ps output delay, so the path from `missing` to them has the port
+budget plus the crossing bound (800 ps), which leaves the same 400 ps for the path itself. The release of `rst_n` at
+the `cnt_clk` registers also has 800 ps and no removal check. At the first `cnt_clk` edge after the release only the
+lowest bit of the free count, of its Gray copy and of the detector's quiet count can change, so a release too close
+to that edge delays each of them by one edge, which moves the free count by one before any window has started. At
+the `ref_clk` registers the recovery and removal of `rst_n` are timed against the port budget like any other input.
 
 ## Figures
 
-The run was made on the RTL of commit 6eadbc9 with the flow of this change. All figures are from the routed design,
-with parasitics extracted by OpenRCX from the routed layout (`6_final.spef`).
+The run was made on the lock-monitor branch after 698113a, with the pipelined calibration decision, and the flow
+settings above. All figures are from the routed design, with parasitics extracted by OpenRCX from the routed layout
+(`6_final.spef`).
 
 | Figure | Slow | Fast | Worst | Row |
 |---|---|---|---|---|
-| setup slack | -0.737 ns | 0.305 ns | -0.737 ns | at least 0 (missed) |
-| hold slack | 0.058 ns | 0.027 ns | 0.027 ns | at least 0 |
+| setup slack | 0.082 ns | 0.251 ns | 0.082 ns | at least 0 |
+| hold slack | 0.051 ns | 0.021 ns | 0.021 ns | at least 0 |
 | routing and DRC violations left | | | 0 | at most 0 |
-| power at the typical corner | | | 0.422 mW | none (stretch) |
+| power at the typical corner | | | 0.487 mW | none (stretch) |
 | unknown output bits of the reset test, routed netlist | | | 0 | none |
 
-The design has 6437 instances with fill and taps, and 326 um² of cells at 49 % of the core. The routed `ref_clk`
-period is 2737 ps at the slow corner (365 MHz), and `cnt_clk` needs 698 ps. The crossings meet their bound with 190 ps
-to spare.
+The design has 7112 instances with fill and taps, and 367 um² of cells at 45 % of the core. The worst setup path is
+`missing` of the presence detector to the status read (`reg_rdata[4]`), which meets its 400 ps bound with 82 ps to
+spare. The routed `ref_clk` period is 1421 ps at the slow corner (704 MHz), and `cnt_clk` needs 748 ps. The other
+crossings meet their bound with at least 197 ps to spare.
 
 Power is reported by OpenSTA with the typical library (TT, 0.70 V) on the routed netlist and its parasitics, with
 `ref_clk` at 500 MHz and `cnt_clk` at 125 MHz (eight reference periods over 32, as in lock). Every input other than
@@ -84,27 +95,28 @@ the clocks toggles 0.1 times a reference period with a duty of 0.5, and the acti
 there, so the figure is an estimate.
 
 The reset test (`benches/logic/pll_ctrl_reset.sv`) is run on the routed netlist (`6_final.v`) in Icarus with the
-platform's cell models (`platforms/asap7/verilog/stdcell`). Icarus reports "sorry: ifnone with an edge-sensitive path
-is not supported" for the sequential cells' specify blocks and ignores those paths, so the test is functional, with
-no cell delays.
+platform's cell models (`platforms/asap7/verilog/stdcell`), with `GATE` defined, because the netlist has no RTL
+register names. Icarus reports "sorry: ifnone with an edge-sensitive path is not supported" for the sequential cells'
+specify blocks and ignores those paths, so the test is functional, with no cell delays.
 
 ### Setup at the slow corner
 
-The setup miss is one path class, the gain calibration's decision into `trim_q`. In one reference cycle it forms the
-up and down steps from `count_zero`, `count_up` and `count_down`, takes the smaller, multiplies it by the reference
-code, compares the product with 14 boundaries and adds the counts of boundaries passed to the current code. This is
-about 2.7 ns at the slow corner, and the flow's timing repair changes it by less than 25 ps. The RTL has to split the
-decision over two cycles (for example a register on `cal_product`) to meet 500 MHz at the slow corner.
+The gain calibration's decision runs over four reference cycles. The smaller of the up and down steps, its product
+with the reference code and the counts of boundaries passed are each registered (`cal_step`, `cal_product`,
+`codes_below` and `codes_above`), and the sequencer waits for them before it writes `trim_q`. In one cycle, in the
+run on the RTL of 6eadbc9, the decision took about 2.7 ns at the slow corner. Split up, each stage meets the 2 ns period with at least 748 ps to
+spare (`cal_product`), and the slowest register-to-register path of `ref_clk` is the window count, from `gray_sync`
+through the Gray decode and the subtraction into `window.count`, with 579 ps to spare. These slacks come from
+`report_checks` on the routed design at the slow corner, outside the bench.
 
-With the platform's LVT cells allowed beside the RVT ones (`ASAP7_USE_VT = RVT LVT`), a run to the end of clock tree
-synthesis reached -11 ps of setup slack at the slow corner (a `ref_clk` period of 2011 ps). The platform has no
-Verilog models of the LVT cells, so such a netlist cannot run the reset test, and the flow keeps RVT.
+The flow keeps the platform's RVT cells. The platform has no Verilog models of its LVT cells, so a netlist with them
+could not run the reset test.
 
 ## CPU time
 
-One run of the flow bench (`python3 scripts/flow_bench.py`, the flow from an empty work folder, the timing and power
-run and the reset test) printed `cpu_s = 758.2`, user and system time of all its children, in 7.8 minutes of wall time
-with two threads. Detailed routing took about half of the wall time.
+One run of the flow bench (`make flow`, the flow from an empty work folder, the timing and power run and the reset
+test) printed `cpu_s = 667.9`, user and system time of all its children, in 7.2 minutes of wall time with two
+threads. Detailed routing took 408 CPU seconds and 3.7 minutes of the wall time.
 
 ## Tool messages
 

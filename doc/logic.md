@@ -7,8 +7,9 @@ free-running count of `cnt_clk` (`rtl/pll_counter.sv`) is read in the reference 
 detector in the `cnt_clk` domain watches for the reference (`rtl/pll_presence.sv`). Every flip-flop has an
 asynchronous reset. The release of `rst_n` reaches the sequencer through two flip-flops on `ref_clk`, and every other
 flip-flop is released directly. That is safe because none of them changes state after the release until the
-sequencer starts it, except the free count, the reference divider of the detector and the first stages of the
-synchronisers, where a late release moves a count by one edge or delays a sample by one cycle.
+sequencer starts it, except the free count, the reference divider of the detector, the registered stages of the
+calibration's decision and the first stages of the synchronisers, where a late release moves a count by one edge or
+delays a value by one cycle.
 
 ## Ports
 
@@ -102,7 +103,9 @@ Imin (R1 + Rtap) Kvco whatever the reference frequency. The target T is this pro
 (157 uA GHz/V times 2.6 kOhm) over a 256-cycle window, 408.2 MHz x 256 / (32 x 2.5 MHz) = 1306, with (R1 + Rtap)/R1
 taken as 1.0 until Rtap is measured. The pump codes are geometric in steps of 1.25, so the boundaries lie at
 T 1.25^(k - 6.5) for k = 0 to 13. `pll_ctrl` holds them as T times round(65536 x 1.25^(k - 6.5)) and compares the
-product times 65536 with them, doubled for the 512-cycle window of codes 0 to 2.
+product times 65536 with them, doubled for the 512-cycle window of codes 0 to 2. The smaller step, the product and
+the two counts of boundaries passed are registered one after the other, because together they take longer than a
+reference cycle at 500 MHz, so the decision comes four cycles after the zero count.
 
 | k | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 | 12 | 13 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
@@ -119,7 +122,8 @@ then lowers `cal`, raises `preset` at the middle tap for 128 cycles and releases
 The counter has 10 bits, so that no count saturates even in a forced band at the top of the ring's points (693
 counts for band 0 at 0.50 V at the fast corner over 512 cycles at 375 MHz). One count step of the product is the
 reference code, 150 to 200, so the quantisation of a step of 8 to 10 counts near the target is 10 to 12 % for each
-count. Each count takes 128 + C cycles and about 3 more for the start and the end of its window and the decision.
+count. Each count takes 128 + C cycles and about 3 more for the start and the end of its window, and each decision
+3 more for its registered stages.
 In the model's cold starts (`build/rtl/pll_model`, case `coldstart`, the three committed parameter files at 375 and
 500 MHz) `cal` was high for the cycles below. None of those six runs kept code 4 alone, so its row is the same
 overhead applied to three counts. The two-tap gain count that the calibration replaces took about 775 cycles at
@@ -128,9 +132,9 @@ cycles, 1.0 to 6.2 us at 375 MHz and 0.8 to 4.6 us at 500 MHz.
 
 | Measured codes | Cycles with `cal` high | At 375 MHz | At 500 MHz |
 |---|---|---|---|
-| code 4 alone | about 1162 | 3.1 us | 2.3 us |
-| code 4 and a code of 3 to 7 | 2324 | 6.2 us | 4.6 us |
-| code 4 and a code of 0 to 2 (512 cycles) | 3092 | 8.2 us | 6.2 us |
+| code 4 alone | about 1165 | 3.1 us | 2.3 us |
+| code 4 and a code of 3 to 7 | 2330 | 6.2 us | 4.7 us |
+| code 4 and a code of 0 to 2 (512 cycles) | 3098 | 8.3 us | 6.2 us |
 
 ### Lock monitor
 
