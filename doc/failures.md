@@ -813,3 +813,36 @@ those points (seed 5 at the slow corner stops at 50 and at 150 but not at 100), 
 500. Sweeps that ramp every state change over ten sub-steps, or change one quantity at a time, stopped more often.
 The model bench drew the same samples a second time, and again in the fault runs of its rows, so the loop rows of
 the samples moved to the pump mismatch bench.
+
+## Reset test that passed without resets
+
+Deleting one reset assignment at a time, 36 of 46 still gave `reset_unknown_bits = 0`, and a gate netlist without
+the state reset kept `ldo_en` low and still passed. The test looked at the outputs for unknown bits only, and in RTL
+simulation an unknown `if` takes its else branch and an unknown `case` its default. It also ended before the first
+count and never ran `warm = 1`. It now checks every reset register, and behaviour over three resets past the first
+window, and counts `reset_errors`, which fail the logic bench.
+
+## Lock monitor's count clock started on the wrong level
+
+In the first model runs of the offset case, `lol` came 0.65 us after a 0.2 % offset, about ten times too early. The
+stand-in count clock that takes over at the offset started low, which added one edge. It now takes over high, at
+phase 0, on a rising edge of the divided clock.
+
+## Calibration decision too slow for the slow corner
+
+The stock flow missed setup by 737 ps at the slow library corner with the 5 % derate, into `trim_q`. The
+calibration subtracted the steps, took the smaller, multiplied it by the reference code, compared it with 14
+boundaries, added the counts and clamped, all in one 2 ns reference cycle. The decision is now three registered
+stages, so it comes three cycles later, and the routed design meets setup with 82 ps to spare.
+
+## Reset test's windows after the lock-monitor rewrite
+
+With the timing constants of the old logic the reset test reported 14 errors ("band 6 or 2 at the second search
+window"). The windows of the new monitor start sooner, so band 7 was already in place at cycle 552 against a window
+end of 560. The constants were derived again from the new RTL.
+
+## Crossing to the outputs without a bound
+
+The presence detector's `missing` reaches `preset`, `lock`, `lol` and the status read without `ref_clk`, and its only
+bound was the 400 ps between the clocks less the 400 ps output delay, which left nothing. It now has its own 800 ps
+bound to the outputs, as the reset's release has.

@@ -119,7 +119,7 @@ and the band found by the search is kept, with `trim` left at the code that was 
 count of quantisation, so a step of one count can't tell a working pump and ring from a dead one. The calibration
 then lowers `cal`, raises `preset` at the middle tap for 128 cycles and releases the loop.
 
-The counter has 10 bits, so that no count saturates even in a forced band at the top of the ring's points (693
+The free count has 12 bits and each window's count 10 bits, so that no count saturates even in a forced band at the top of the ring's points (693
 counts for band 0 at 0.50 V at the fast corner over 512 cycles at 375 MHz). One count step of the product is the
 reference code, 150 to 200, so the quantisation of a step of 8 to 10 counts near the target is 10 to 12 % for each
 count. Each count takes 128 + C cycles and about 3 more for the start and the end of its window, and each decision
