@@ -5,8 +5,10 @@
 * more newton iterations: with the pump bias rising with temperature, the preset taps' operating points at the
 * fast corner and -40 C ran out of the default 100 and failed through gmin and source stepping
 .options itl1=1000 itl6=1000
-* the reference's core steered to its running state, as in the pump mismatch bench's sample deck
-.nodeset v(xiref.vn)=0.25 v(xiref.pb)={vdd-0.31}
+* the reference steered to its running state. with only its core set, the first tap's operating point failed at
+* the slow corner at -40 C in every stepping method, with the gate-source branch (vg, vg_d) going to nan
+.nodeset v(xiref.vn)=0.25 v(xiref.pb)={vdd-0.31} v(xiref.vg)=0.17 v(xiref.vg_d)=0.4 v(xiref.ctat)={vdd-0.28}
++ v(ibias_cp)=0.27
 vsup vdd 0 {vdd}
 ven en 0 {vdd}
 vup up 0 0

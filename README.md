@@ -81,10 +81,11 @@ the calibration change; it was not drawn again.
 The loop-gain calibration measures the pump's own current times R1 times the ring's gain, with the pump holding
 only the C1 end of R1 at the middle tap (`cal`) and the phase detector holding one input (doc/logic.md). So the
 pump's bias branch is mostly PTAT and the pump current rises about 1.6 times from -40 to 125 C, against the ring
-gain's fall of about 1.4 times at a fixed supply. `make drift` (doc/drift.md, model) still misses in 4 of 18 cases,
-codes found at 125 C and judged at -40 C (20.1 to 21.3 MHz). Over the pump's 25 mismatch samples the calibrated
-loop leaves 8 to 20 MHz at typical and fast, and the pump's random up/down mismatch is far over its own 15 % row
-(doc/attempts/pump_mismatch.md); all three are open in `signoff/pending`.
+gain's fall of about 1.4 times at a fixed supply. `make drift` (doc/drift.md, model, on ad45b81 with the pump
+deck's present starting points) holds 8 to 20 MHz in 18 of 18 cases, codes found at one temperature end and judged at
+the other: 10.2 to 16.7 MHz, with at least 62.1 deg. Over the pump's 25 mismatch samples the calibrated loop leaves
+8 to 20 MHz at typical and fast, and the pump's random up/down mismatch is far over its own 15 % row
+(doc/attempts/pump_mismatch.md); both are open in `signoff/pending`.
 
 `doc/margins.rst` holds every row at normal and doubled wire loads (`make margins` on 6749ca4 against the CI run on
 the same commit, schematic), from before the calibration change; it was not run again. With the loads doubled, the phase detector's reset delay at the slow corner reaches

@@ -846,3 +846,11 @@ end of 560. The constants were derived again from the new RTL.
 The presence detector's `missing` reaches `preset`, `lock`, `lol` and the status read without `ref_clk`, and its only
 bound was the 400 ps between the clocks less the 400 ps output delay, which left nothing. It now has its own 800 ps
 bound to the outputs, as the reset's release has.
+
+## Pump deck of the model bench at the slow process and -40 C
+
+The model bench stopped at the slow process and -40 C ("Transient op failed, timestep too small", trouble with node
+`xiref.vg_d`), so `make drift` could not finish. Every `op` of the deck starts afresh from the nodeset, which held
+only the reference's core, and this one failed in every stepping method. The nodeset now also sets the reference's
+gate nodes and the pump branch near their running values, and the deck converges at every process corner at -40, 25
+and 125 C with the same figures within 0.1 %.
