@@ -1,4 +1,4 @@
-cp: preset hold with the pump active, preset taps and source resistance, calibration hold and step
+cp: preset hold with the pump active, preset taps and source resistance, calibration hold
 .include cp/fixture.sp
 .tran 1p 54n 0 2p
 
@@ -79,32 +79,4 @@ let cal_ohm = (v(vmid) - $m0)/10u
 let cal_state_v = abs(v(up) + v(dn) - $u0)
 print cal_ohm cal_state_v
 
-* calibration step: a reference edge at tup (20 ns) with no feedback edge leaves up on from then. vctrl at
-* 64, 96 and 128 reference periods of 500 MHz after it; the last two differences give the remaining tail
-* of a single exponential. steps of 5 ps are kept: at 10 ps and above the kit inverters' parasitics ring
-* under trap integration and the run stalls at the fast corner
-alterparam idc=0
-alterparam one=1
-alterparam tpre=1u
-alterparam tup=20n
-alterparam vic=$m0
-reset
-tran 1p 278n 0 5p
-meas tran vstart avg v(vctrl) from=15n to=19.9n
-meas tran mstart avg v(vmid) from=15n to=19.9n
-meas tran v64 find v(vctrl) at=148n
-meas tran v96 find v(vctrl) at=212n
-meas tran v128 find v(vctrl) at=276n
-meas tran m128 find v(vmid) at=276n
-meas tran ustep avg v(up) from=20.2n to=276n
-let first = v96 - v64
-let second = v128 - v96
-let ratio = second/(first + 1e-12*(first eq 0))
-let kept = ratio*(ratio gt 0)*(ratio lt 0.95) + 0.95*(ratio ge 0.95)
-let tail = abs(second)*kept/(1 - kept) + abs(second)*(ratio le 0)
-let cal_settle_pct = tail/abs(v128 - vstart)*100
-let cal_step_mv = (v128 - vstart)*1e3
-let cal_up_duty = ustep/v(vdd)[0]
-let cal_vmid_shift_mv = (m128 - mstart)*1e3
-print cal_settle_pct cal_step_mv cal_up_duty cal_vmid_shift_mv
 .endc

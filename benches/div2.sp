@@ -36,7 +36,9 @@ let ok_all = 1
 * input cycles, one period at 300 MHz.
 * 0.83 GHz is the ring's lowest clock (band 7 at 0.30 V, slow corner and 125 C), used at every
 * corner. stage k then sees its lowest clock in the loop, 0.83 GHz over 2^(k-1), down to 52 MHz at
-* the fifth, and all five are judged in a window of 2 periods of the fifth after 32 input cycles.
+* the fifth, and all five are judged in a window of 2 periods of the fifth after the same 8 input
+* cycles. the lead-in only clears the start from uic, and any of it left in the window would fail
+* the run, so a longer one would only cost steps.
 * the step grows with the clock period, from 1 ps at 6 GHz to 1.5 ps below 1 GHz. a 4 ps step at
 * 300 MHz stopped the run with a time step too small at the driver at the fast corner, and 2 ps did
 * the same at 300 MHz at the fast corner and at 0.83 GHz at the typical corner with five stages
@@ -52,7 +54,6 @@ foreach f 6e9 300e6 0.83e9
   if $f eq 0.83e9
     let stages = 5
     let cycles = 64
-    let settle = 32
   end
   let tstart = settle/$f
   let tstop = tstart + cycles/$f

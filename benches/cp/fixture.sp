@@ -1,16 +1,13 @@
 .param fref=437.5meg t1=6n t2=30n
 .param ena=1 seq=1 tpre=2n pon=0 vic=0.30 rf=1e12 vf=0.40 idc=0
-.param b0=0 b1=0 b2=1 s0=0 s1=1 cal=0 one=0 tup=2n
+.param b0=0 b1=0 b2=1 s0=0 s1=1 cal=0
 vdd vdd 0 {vdd}
 
 * clocks: fb equal to ref, then 10 % slow from t1, then 10 % fast from t2
 * fb starts 0.3 rad late so that no driver sits at its trip point when the transient starts
 vrefp refp 0 pulse({vdd} 0 {1/fref-10p} 20p 20p {0.5/fref-20p} {1/fref})
-bref refs 0 v = {ena}*v(refp) + (1-{ena})*({seq}*v(seqr) + (1-{seq})*({vdd} - {one}*v(oner)))
+bref refs 0 v = {ena}*v(refp) + (1-{ena})*({seq}*v(seqr) + (1-{seq})*{vdd})
 bfb fbs 0 v = {ena}*{vdd}*(0.5 - 0.5*tanh(20*sin(-0.3+6.2831853*{fref}*(time < {t1} ? time : (time < {t2} ? {t1} + 0.9*(time-{t1}) : {t1} + 0.9*({t2}-{t1}) + 1.1*(time-{t2})))))) + (1-{ena})*({seq}*v(seqf) + (1-{seq})*{vdd})
-
-* one reference edge at tup and none on fb, which leaves up on, for the calibration step
-voner oner 0 pwl(0 0 {tup} 0 {tup+20p} {vdd})
 
 * single edges for the current runs (inverted): both, then ref alone, then fb alone
 vseqr seqr 0 pwl(0 {vdd} 0.5n {vdd} 0.52n 0 1.5n 0 1.52n {vdd} 2.5n {vdd} 2.52n 0 6.5n 0 6.52n {vdd} 10.5n {vdd} 10.52n 0)

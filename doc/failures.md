@@ -854,3 +854,13 @@ The model bench stopped at the slow process and -40 C ("Transient op failed, tim
 only the reference's core, and this one failed in every stepping method. The nodeset now also sets the reference's
 gate nodes and the pump branch near their running values, and the deck converges at every process corner at -40, 25
 and 125 C with the same figures within 0.1 %.
+
+## Calibration step that stopped at its edge
+
+The calibration step had to run at 5 ps steps (about 120 CPU-seconds a corner), because at larger steps the kit
+inverter that drove the reference stopped the run with a time step too small. In a deck of its own (bench cp_cal),
+with the phase detector's inputs driven by sources, it still stopped, first before any edge and then about 40 ps
+after the reference edge. The phase detector's latches started from a metastable operating point (up and dn near
+0.62 V), and the default truncation tolerance let the steps grow into the latches' switching. The latches are now
+steered to reset by `.nodeset` and `.ic`, the run uses `trtol=1` with steps up to 100 ps, and it takes 7 to 14
+CPU-seconds a corner with the same figures.
