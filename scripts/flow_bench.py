@@ -111,7 +111,8 @@ def read_figure(text, name):
 
 
 def reset_test(netlist, folder):
-    """Unknown output bits of the reset test on the routed netlist with the cells' own models."""
+    """Unknown output bits and behaviour errors of the reset test on the routed netlist with the cells' own
+    models."""
     if not netlist.exists():
         raise FlowError(f"missing routed netlist {netlist}")
     image = folder / "pll_ctrl_reset_routed.vvp"
@@ -127,7 +128,7 @@ def reset_test(netlist, folder):
     if done.returncode != 0:
         raise FlowError("vvp failed on the routed netlist")
     read_figure(done.stdout, "reset_samples")
-    return read_figure(done.stdout, "reset_unknown_bits")
+    return read_figure(done.stdout, "reset_unknown_bits"), read_figure(done.stdout, "reset_errors")
 
 
 def run_flow():
@@ -158,7 +159,7 @@ def main():
         route_text = route_log.read_text(errors="replace")
         violations = route_violations(route_text) + antenna_violations(route_text)
 
-        unknown = reset_test(RESULTS / "6_final.v", WORK)
+        unknown, errors = reset_test(RESULTS / "6_final.v", WORK)
     except FlowError as error:
         print(f"flow bench failed: {error}", file=sys.stderr)
         return 1
@@ -167,6 +168,7 @@ def main():
         print(f"{name} = {value:.4f}")
     print(f"route_violations = {violations}")
     print(f"reset_unknown_bits_routed = {unknown}")
+    print(f"reset_errors_routed = {errors}")
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
     return 0

@@ -72,8 +72,11 @@ def test_unfinished_route_fails():
 
 
 def test_reset_output():
-    text = "reset_samples = 416\nreset_unknown_bits = 5\n"
+    text = "reset_samples = 416\nreset_unknown_bits = 5\nreset_errors = 12\n"
     assert flow_bench.read_figure(text, "reset_unknown_bits") == 5
+    assert flow_bench.read_figure(text, "reset_errors") == 12
+    with pytest.raises(flow_bench.FlowError):
+        flow_bench.read_figure("reset_unknown_bits = 5\n", "reset_errors")
     with pytest.raises(flow_bench.FlowError):
         flow_bench.read_figure("reset_unknown_bits = x\n", "reset_unknown_bits")
 
