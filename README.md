@@ -33,13 +33,16 @@ are listed in `signoff/pending`.
 | regulator bandwidth, least of 0.30 / 0.40 / 0.50 V, ring running | 265 MHz | 182 MHz | 372 MHz | at least 100 MHz | ldo, schematic |
 | regulator peaking, greatest of the three points | 0 dB | 0.063 dB | 0.052 dB | under 1 dB | ldo, schematic |
 | regulator supply rejection, DC to 1 GHz, greatest of the three points | -30.0 dB | -25.3 dB | -31.4 dB | at most -12 dB | ldo, schematic |
-| loop bandwidth, least over every band, code and reference, nominal die | 9.15 MHz | 10.0 MHz | 9.44 MHz | at least 8 MHz | model |
-| loop bandwidth, greatest, nominal die | 14.2 MHz | 14.7 MHz | 14.1 MHz | at most 20 MHz | model |
+| loop bandwidth, least over every band, code and reference, nominal die | 9.15 MHz | 10.0 MHz | 9.75 MHz | at least 8 MHz | model |
+| loop bandwidth, greatest, nominal die | 15.7 MHz | 14.7 MHz | 13.0 MHz | at most 20 MHz | model |
 | phase margin, least, nominal die | 64.4 deg | 63.1 deg | 60.9 deg | at least 50 deg | model |
 | loop bandwidth least / greatest and phase margin least over the pump's 25 mismatch samples, each calibrated by the logic's rule | 7.35 / 17.5 MHz, 62.8 deg | 8.33 / 18.0 MHz, 61.0 deg | 6.63 / 24.9 MHz, 55.8 deg | 8 to 20 MHz, at least 50 deg (open, `loop-over-pump-samples` in `signoff/pending`) | model, pump currents from the schematic with threshold offsets |
-| integrated random jitter, 10 kHz to 1 GHz, worst loop row, an estimate | 10.2 ps | 8.73 ps | 9.66 ps | at most 5 ps (missed, in `signoff/pending`) | model, from `.noise` and ring kicks on the schematic |
-| cold start, band search and calibration included, longest of 375, 437.5 and 500 MHz | 8.68 us | 10.1 us | 12.5 us | at most 2 us (stretch) | model |
-| logic bench: failed cases / cases / output bits unknown after reset | 0 / 24 / 0 | | | 0 / at least 5 / 0 | logic (model and Icarus) |
+| integrated random jitter, 10 kHz to 1 GHz, worst loop row, an estimate | 10.2 ps | 8.73 ps | 9.87 ps | at most 5 ps (missed, in `signoff/pending`) | model, from `.noise` and ring kicks on the schematic |
+| cold start, band search and calibration included, longest of 375, 437.5 and 500 MHz | 13.7 us | 14.3 us | 16.3 us | at most 2 us (stretch) | model |
+| logic bench: failed cases / cases / output bits unknown after reset | 0 / 28 / 0 | | | 0 / at least 5 / 0 | logic (model and Icarus) |
+| logic setup / hold slack, worst of the slow and fast library corners with a 5 % derate | 0.083 / 0.021 ns | | | at least 0 / 0 ns | flow, routed with extracted parasitics |
+| routing and design-rule violations / logic power at the typical library corner | 0 / 0.49 mW | | | 0 / (stretch) | flow, routed |
+| reset test on the routed netlist: unknown output bits / behaviour errors | 0 / 0 | | | 0 / 0 (own rows) | flow, routed netlist in Icarus |
 | net leak onto the filter, pump idle, at -40 / 125 C | 0.23 / 0.09 nA | 0.17 / 0.20 nA | 0.33 / 0.17 nA | at most 5 nA (own row) | leak, schematic |
 | phase detector reset delay, at -40 / 125 C | 30.3 / 31.8 ps | 42.7 / 41.4 ps | 23.4 / 25.7 ps | at most 50 ps (own row) | pfd, schematic |
 | reset delay over the slower pump switch turn-on, at -40 / 125 C | 1.91 / 1.70 | 2.38 / 1.94 | 1.73 / 1.60 | at least 1.5 (own row) | pfd, schematic |
@@ -56,21 +59,22 @@ are listed in `signoff/pending`.
 | duty cycle of clkp and clkn, least / greatest over 25 mismatch samples | 49.32 / 51.14 % | 49.02 / 51.56 % | 49.40 / 51.05 % | 47 to 53 % | duty, schematic with threshold offsets |
 | current reference start-up | 0.58 ns | 0.83 ns | 0.41 ns | at most 2 ns (own row) | iref, schematic |
 | current of the pump's bias branch | 11.0 uA | 11.0 uA | 12.3 uA | 8 to 13 uA (own row) | iref, schematic |
-| band / pump code chosen by the logic's cold start in the model | 4 / 3 | 2 / 3 | 7 / 2 | | lock, model |
+| band / pump code chosen by the logic's cold start in the model | 3 / 3 | 1 / 2 | 7 / 2 | | lock, model |
 | locked (settling run and transistor run of the lock bench) | 1 | 1 | 1 | 1 | lock, schematic |
-| band / pump code, `lock` / `lol` as the co-simulated logic drove them at the end of the transistor run; codes held in both runs | 4 / 3, 0 / 0 | 2 / 3, 0 / 0 | 7 / 2, 0 / 0 | codes held, `lol` low | lock, schematic with `pll_ctrl` in d_cosim |
-| settled static phase error / drift, settling run | 3.86 / -0.41 ps | 2.26 / -0.45 ps | 2.97 / 0.26 ps | within 25 ps / 5 ps | lock, settling run (phase-domain ring) |
-| reference cycles until the settling run was flat (mean of the last 16 within 1 ps of the 16 before) | 262 | 396 | 214 | | lock, settling run (phase-domain ring) |
-| largest offset from the settled error, ten judged cycles with a 20 ps reference step | 22.2 ps | 21.0 ps | 22.5 ps | within 25 ps | lock, transistor run |
-| model and transistor loop after the 20 ps step, larger of the largest difference as a share of the step and the fitted loop-gain scale's distance from 1 (scale) | 4.04 % (1.040) | 3.86 % (1.039) | 3.41 % (1.034) | at most 20 % | lock, transistor run less its unstepped twin, and model |
-| reference spur, last eight cycles | -68.0 dBc | -76.4 dBc | -61.5 dBc | at most -32 dBc | lock, transistor run |
-| supply power of every transistor block | 1.60 mW | 1.29 mW | 1.92 mW | at most 12 mW at typical | lock, transistor run |
+| band / pump code, `lock` / `lol` as the co-simulated logic drove them at the end of the transistor run; codes held in both runs | 3 / 3, 0 / 0 | 1 / 2, 0 / 0 | 7 / 2, 0 / 0 | codes held, `lol` low | lock, schematic with `pll_ctrl` in d_cosim |
+| settled static phase error / drift, settling run | 0.38 / 0.30 ps | -3.97 / 0.44 ps | 2.97 / 0.26 ps | within 25 ps / 5 ps | lock, settling run (phase-domain ring) |
+| reference cycles until the settling run was flat (mean of the last 16 within 1 ps of the 16 before) | 302 | 407 | 214 | | lock, settling run (phase-domain ring) |
+| largest offset from the settled error, ten judged cycles with a 20 ps reference step | 22.5 ps | 22.6 ps | 22.5 ps | within 25 ps | lock, transistor run |
+| model and transistor loop after the 20 ps step, larger of the largest difference as a share of the step and the fitted loop-gain scale's distance from 1 (scale) | 1.25 % (1.013) | 0.79 % (1.008) | 3.41 % (1.034) | at most 20 % | lock, transistor run less its unstepped twin, and model |
+| reference spur, last eight cycles | -65.7 dBc | -77.9 dBc | -61.5 dBc | at most -32 dBc | lock, transistor run |
+| supply power of every transistor block | 1.38 mW | 1.03 mW | 1.92 mW | at most 12 mW at typical | lock, transistor run |
 
-Every figure of the table comes from the CI run of 2026-12-22 on 504d75a (`.ci/run` on a clean clone, empty
-HOME, 8 cores), with the regulator at k = 0.3. The CI run on 6eadbc9, which moved the loop rows of the pump samples
-to the pump mismatch bench, gave the same figures. Lock is met at every corner, with `pll_ctrl` co-simulated in both
+Every figure of the table comes from the CI run of 2026-12-22 on 2cc6aac (`.ci/run` on a clean clone, empty
+HOME, 8 cores), with the regulator at k = 0.3. Lock is met at every corner, with `pll_ctrl` co-simulated in both
 runs and holding its codes. The model agreement is met at every corner, with the transistor loop's fitted
-loop-gain scale at 1.03 to 1.04 of the model's (doc/attempts/model_agreement.md).
+loop-gain scale at 1.01 to 1.03 of the model's (doc/attempts/model_agreement.md). The new lock monitor's tie rule
+picks a faster band at typical and slow than before (3 and 1 against 4 and 2), which moves the lock bench's figures,
+and its lock after 2048 reference cycles without slip adds about 5 us to the cold start.
 
 Random jitter is an estimate (doc/model.md, Random jitter) and misses the specification's 5 ps at every corner. The
 filter resistor gives 5.9 to 7.2 ps and the regulator's own noise 6.0 to 7.0 ps, against 0.95 to 1.7 ps from the
@@ -122,6 +126,8 @@ of its running current and the replica no longer matches it. Each row takes the 
 | `make` | runs the lock bench at the typical corner and prints its figures |
 | `make rtl` | builds the control logic's co-simulation library and the closed-loop model `build/rtl/pll_model` with Verilator |
 | `make logic` | runs the logic bench: every case of the control logic around the model, then the Icarus reset test |
+| `make flow` | takes `pll_ctrl` through the stock OpenROAD flow on ASAP7 (the flow bench, `doc/flow.md`) and draws `doc/flow_routed.png` |
+| `make reset-mutations` | deletes each reset assignment of the RTL in turn and runs the reset test on each copy, writing `doc/reset_mutations.rst` |
 | `make test` | the check that CI runs: builds the logic, runs the script tests, then `signoff run` whole on each configuration in `signoff/` |
 | `make model-params` | runs the model bench at the three corners and writes the parameter files `tests/cases/model_params_*.txt` that the logic bench reads |
 | `make drift` | codes found at one temperature end of each process corner, the loop judged at the other, written to `doc/drift.md` (three model bench runs at a time) |
@@ -133,14 +139,14 @@ of its running current and the replica no longer matches it. Each row takes the 
 | `make lock-full` | the whole loop on transistors at typical until settled (over an hour), writing `doc/runs/` and `doc/lock_full_transient.png` |
 
 `.ci/run` installs the Python packages of `requirements.txt`, and Verilator and Icarus Verilog where they are
-missing, and calls `make test`, which ends by printing the CPU of its sign-off runs. The CI run of 2026-12-22 on
-6eadbc9 (`.ci/run` on a clean clone, empty HOME, 8 cores) took 27.4 minutes and 103.8 minutes of CPU (user and
-system, the whole `.ci/run`), 101.8 of them in `signoff run`, against 120 minutes for a 2-core machine. The lock
-bench took 43.8 minutes of it (838, 988 and 803 s at typical, slow and fast), the pump mismatch bench 10.5 minutes
-(210, 177 and 241 s, of which the 25 samples took 132, 113 and 156 s) and the model bench 50 to 54 s a corner. The
-speed of the machines that CI gets varies: the same lock bench took 506 to 609 s a corner on 6749ca4 and 980 to
-1262 s on 46e5715, so on the slowest machine met so far this run would take about 125 minutes, over the budget
-(doc/attempts/ci_cpu.md).
+missing, checks for the OpenROAD flow scripts (`FLOW_HOME`, default `/opt/orfs/flow`), and calls `make test`, which
+ends by printing the CPU of its sign-off runs. The CI run of 2026-12-22 on 2cc6aac (`.ci/run` on a clean clone, empty
+HOME, 8 cores) took 23.3 minutes and 109.3 minutes of CPU (user and system, the whole `.ci/run`), 106.5 of them in
+`signoff run`, against 120 minutes for a 2-core machine. The lock bench took 42.4 minutes of it (833, 951 and 757 s
+at typical, slow and fast), the flow bench 10.7 minutes (642 s, one thread), the pump mismatch bench 10.6 minutes
+and the logic bench 2.6 minutes. The speed of the machines that CI gets varies: the lock bench took 506 to 609 s a
+corner on 6749ca4 and 980 to 1262 s on 46e5715, so on the slowest machine met so far this run would take about 130
+minutes, over the budget (doc/attempts/ci_cpu.md).
 
 ## Sign-off
 
@@ -230,8 +236,8 @@ gives those cycles a correction to show. In both runs the co-simulated logic mus
 ramp, hold band and trim at its straps, `preset`, `cal`, `hold_ref` and `hold_fb` low and the regulator enabled,
 and keep `lol` and `search_fail` low (`settle_logic_held`, `cycles_logic_held`). The bench prints the codes and status as the logic drove them 10 ns
 after the start and at the end of each run (`*_logic_*_start`, `*_logic_*_end`), and `logic_band`, `logic_trim`,
-`logic_lock` and `logic_lol` at the end of the transistor run. The runs are far shorter than the logic's four lock
-windows of 128 reference cycles, so `lock` stays low in them; its timing is proven in the logic bench. The reference
+`logic_lock` and `logic_lol` at the end of the transistor run. The runs are far shorter than the 2048 reference
+cycles without a slip after which the logic declares lock, so `lock` stays low in them; its timing is proven in the logic bench. The reference
 spur and the power come from the last eight judged cycles.
 
 The judged run is made a second time from the same start with the reference left unstepped, because the run
