@@ -189,3 +189,28 @@ took 289, 412 and 265 s for 264, 391 and 217 cycles against 604, 858 and 585 s f
 (2.1 times per cycle), the lock bench 506, 609 and 488 s against 1027, 1262 and 980 s, and the duty bench 42 s a
 corner against 91 to 96 s. Scaled by 2.0 to 2.2 the run would take about 105 to 114 minutes on the earlier machine,
 under the 120 minutes by 5 to 12 %.
+
+## The calibration, the pump samples and the logic flow added
+
+The calibration brought the pump mismatch bench (25 fixed-seed DC sweeps a corner), the model rows over those
+samples, a calibration-step run and phase detector hold runs. On a clean clone of 504d75a the whole `.ci/run` took
+148.5 minutes of user CPU: the model bench drew the samples a second time, and again at three corners in the model
+runs of the fault `filter_c1_decade_low`, and each sweep spent 500 Newton iterations at every code change before
+gmin stepping. Three changes brought it back:
+
+| Change | Saving |
+|---|---|
+| loop rows of the samples in the pump mismatch bench, which draws them once a corner | the model bench's 287 to 440 s a corner, and its fault reruns |
+| sample sweeps at `itl2` 100, a stopped sweep run again at 500 | about two thirds of each sweep's Newton iterations |
+| calibration step in the cp_cal bench, inputs from sources, steps to 100 ps | about 105 s a corner |
+
+`.ci/run` on a clean clone of 6eadbc9 (calibration, samples in the pump mismatch bench), 2026-12-22, 8 cores, empty
+HOME: SIGNOFF OPEN, exit 0, faults 4 of 4, 27.4 minutes and 103.8 minutes of CPU for the whole `.ci/run`, 101.8 in
+`signoff run`. The lock bench took 838, 988 and 803 s, between the two machines above.
+
+The stock OpenROAD flow of the control logic (bench flow) then added 642 CPU-seconds on one thread, and the logic
+bench's new cases about 100 s. `.ci/run` on a clean clone of 2cc6aac, 2026-12-22, 8 cores, empty HOME: SIGNOFF OPEN,
+exit 0, spec 44 of 47 with every failure pending, goals 1 of 1, faults 4 of 4, 23.3 minutes and 109.3 minutes of CPU
+for the whole `.ci/run`, 106.5 in `signoff run`, with the cp_cal and div2 savings. The lock bench took 833, 951 and
+757 s. Scaled to the slowest machine met so far (the lock bench 1.2 to 1.3 times slower there) the run would take
+about 130 minutes, over the 120.
