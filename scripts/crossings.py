@@ -16,6 +16,7 @@ BENCHES = [
     ("vco", "ring"),
     ("ldo", "ldo"),
     ("cp", "cp, cp_amp"),
+    ("cp_cal", "cp, cp_amp"),
     ("cp_currents", "cp, cp_amp"),
     ("pfd", "pfd"),
     ("div2", "div2"),

@@ -370,5 +370,7 @@ The logic bench (`scripts/logic_bench.py`, bench `logic`, also `make logic`) bui
 | `reset_search` | reset 1 us after the start, during the band search | outputs at their reset values, then lock |
 | `target_sweep` | 8 targets drawn over 3.0 to 4.0 GHz (seed 11) | lock at every target |
 
-The bench prints `failures`, `cases`, `reset_unknown_bits` (output bits left X or Z at any sample, in reset and for
-400 cycles after it, with every register address read) and its CPU seconds.
+The bench prints `failures`, `cases`, `reset_unknown_bits` (register and output bits left X or Z at any sample of
+the reset test, over three resets: a cold start from power-up, a warm start and a cold start from lock, with every
+register address read) and its CPU seconds. It fails when the reset test reports `reset_errors` above 0, a failed
+check of the release sequence, the codes, `preset`, `ldo_en` or the lock of the warm start.
