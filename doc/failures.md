@@ -814,6 +814,13 @@ those points (seed 5 at the slow corner stops at 50 and at 150 but not at 100), 
 The model bench drew the same samples a second time, and again in the fault runs of its rows, so the loop rows of
 the samples moved to the pump mismatch bench.
 
+About 90 % of a sweep's Newton iterations still go into the recovery at trim-code changes, even where one trim bit
+alone changes with the level and the switches unchanged, so the cause lies in the code change itself, which is not
+found. A Gray order of the codes, one bit at a time, one block a code (which stopped most sweeps) and the stock
+options `noopiter` (23 % fewer iterations over all 78 sweeps), `gminfactor` and lower `itl2` (two sweeps stopped at
+25) were tried. None reached the third of today's cost that the bench's 5 CPU-minutes need, and each moved the
+figures slightly (the fast corner's `updown_max_pct` from 116.855 to 116.852 with `noopiter`), so none was taken.
+
 ## Reset test that passed without resets
 
 Deleting one reset assignment at a time, 36 of 46 still gave `reset_unknown_bits = 0`, and a gate netlist without
