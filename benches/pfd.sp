@@ -1,4 +1,4 @@
-pfd: reset pulse, output alignment, pump switch turn-on, dead zone, the charge of an aligned cycle and the input holds
+pfd: reset pulse, output alignment, pump switch turn-on, dead zone and the charge of an aligned cycle
 .param tper=1n
 .param e0=0.5n
 .param vic=0.4
@@ -6,24 +6,23 @@ vdd vdd 0 {vdd}
 
 * fb is regular. ref is aligned for one cycle, then leads by 5 ps, lags by 5 ps, leads by 300 ps and
 * lags by 300 ps, one cycle each; both are inverted by kit inverters. the period is 1 ns because the
-* pump settles within 200 ps of an edge and the rest of a reference period would only cost steps.
-* the pattern repeats from 5.015 ns for the hold runs
+* pump settles within 200 ps of an edge and the rest of a reference period would only cost steps
 vfs fbs 0 pulse({vdd} 0 {e0} 15p 15p {tper/2} {tper})
 vrs refs 0 pwl(0 {vdd}
 + {e0} {vdd} {e0+15p} 0 {e0+tper/2} 0 {e0+tper/2+15p} {vdd}
 + {e0+tper-5p} {vdd} {e0+tper+10p} 0 {e0+1.5*tper} 0 {e0+1.5*tper+15p} {vdd}
 + {e0+2*tper+5p} {vdd} {e0+2*tper+20p} 0 {e0+2.5*tper} 0 {e0+2.5*tper+15p} {vdd}
 + {e0+3*tper-300p} {vdd} {e0+3*tper-285p} 0 {e0+3.5*tper} 0 {e0+3.5*tper+15p} {vdd}
-+ {e0+4*tper+300p} {vdd} {e0+4*tper+315p} 0 {e0+4.5*tper} 0 {e0+4.5*tper+15p} {vdd}) r=0
++ {e0+4*tper+300p} {vdd} {e0+4*tper+315p} 0 {e0+4.5*tper} 0 {e0+4.5*tper+15p} {vdd})
 xir 0 vdd refs ref INVx2_ASAP7_75t_L
 xif 0 vdd fbs fb INVx2_ASAP7_75t_L
 cwr ref 0 {1f*wscale}
 cwf fb 0 {1f*wscale}
 
-* holds, asserted at 1.1 ns once the aligned first cycle has reset both latches and both inputs are low
-.param ref_held=0 fb_held=0 thold={e0+0.6*tper}
-vhr hold_ref 0 pwl(0 0 {thold} 0 {thold+15p} {ref_held*vdd})
-vhf hold_fb 0 pwl(0 0 {thold} 0 {thold+15p} {fb_held*vdd})
+* holds released. the hold inputs stay on sources of their own, because with them tied to ground
+* the operating point at 0.50 V failed at the slow corner and -40 C
+vhr hold_ref 0 0
+vhf hold_fb 0 0
 
 xdut ref fb hold_ref hold_fb up upb dn dnb vdd 0 pfd
 cw1 up 0 {1f*wscale}
@@ -128,59 +127,5 @@ let zero_charge_30_ps = $zero_charge_30_ps
 let zero_charge_40_ps = $zero_charge_ps
 let aligned_charge_ps = max(max(abs(zero_charge_30_ps), abs(zero_charge_40_ps)), abs(zero_charge_50_ps))
 print zero_charge_30_ps zero_charge_50_ps aligned_charge_ps
-
-* holds: feedback held leaves up on, reference held leaves dn on, both held neither. judged from
-* 1.7 ns, after the first edge that follows the hold, to 7 ns, which spans 5 more cycles of each input
-option maxstep=2p
-alterparam vic=0.4
-set hold_ok = 1
-foreach held 1 2 3
-  let r = $held ge 2
-  let f = $held ne 2
-  set r = "$&r"
-  set f = "$&f"
-  alterparam ref_held = $r
-  alterparam fb_held = $f
-  reset
-  tran 2p 7n
-  let vs = v(vdd)[0]
-  let win = time ge 1.7e-9
-  let up_hi = vecmax(v(up)*win)
-  let up_lo = -vecmax(-v(up)*win - vs*(1 - win))
-  let upb_hi = vecmax(v(upb)*win)
-  let upb_lo = -vecmax(-v(upb)*win - vs*(1 - win))
-  let dn_hi = vecmax(v(dn)*win)
-  let dn_lo = -vecmax(-v(dn)*win - vs*(1 - win))
-  let dnb_hi = vecmax(v(dnb)*win)
-  let dnb_lo = -vecmax(-v(dnb)*win - vs*(1 - win))
-  * an aborted run leaves the window empty, which would read as held
-  let ok = 1
-  if time[length(time) - 1] lt 6.99e-9
-    let ok = 0
-  end
-  if $held eq 1
-    if up_lo lt 0.9*vs | upb_hi gt 0.1*vs
-      let ok = 0
-    end
-  else
-    if up_hi gt 0.1*vs | upb_lo lt 0.9*vs
-      let ok = 0
-    end
-  end
-  if $held eq 2
-    if dn_lo lt 0.9*vs | dnb_hi gt 0.1*vs
-      let ok = 0
-    end
-  else
-    if dn_hi gt 0.1*vs | dnb_lo lt 0.9*vs
-      let ok = 0
-    end
-  end
-  echo "holds ref $r fb $f: up $&up_lo to $&up_hi, dn $&dn_lo to $&dn_hi, ok $&ok"
-  let hold_ok = $hold_ok*ok
-  set hold_ok = "$&hold_ok"
-end
-let hold_ok = $hold_ok
-print hold_ok
 .endc
 .end

@@ -342,7 +342,7 @@ repair and the bench, test or run that now covers it.
      - Ports ``cal``, ``hold_ref`` and ``hold_fb``, reset inactive, and 128 reference cycles of settling before
        each count.
      - Row ``cal_settle`` of the cp_cal bench (settled step within 1 % at the end of the settling) and row
-       ``pfd_hold`` of the pfd bench, at every corner. The cp bench prints the hold's source resistance
+       ``pfd_hold`` of the pfd_hold bench, at every corner. The cp bench prints the hold's source resistance
        (``cal_ohm``).
 
 Review of the control logic

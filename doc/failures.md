@@ -871,3 +871,12 @@ after the reference edge. The phase detector's latches started from a metastable
 0.62 V), and the default truncation tolerance let the steps grow into the latches' switching. The latches are now
 steered to reset by `.nodeset` and `.ic`, the run uses `trtol=1` with steps up to 100 ps, and it takes 7 to 14
 CPU-seconds a corner with the same figures.
+
+## Phase detector holds at small steps
+
+The hold runs of the pfd bench took about 25 CPU-seconds a corner and temperature at 4 ps steps. In a deck of their
+own (bench pfd_hold), with the inputs from sources and the latches started in reset, the run with the reference held
+still stops at the fast corner and -40 C with a time step too small at the hold gate (`xref.holdb`) for most largest
+steps of 6 ps and above, whatever the tolerances; the cause is not found, and the deck keeps 4 ps. In the pfd bench,
+hold inputs tied straight to ground made the slow corner's operating point at -40 C fail in every stepping method,
+while 0 V sources on the same nodes converge, so the sources stay.
