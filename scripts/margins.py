@@ -17,7 +17,7 @@ SCALE = 2
 BENCH_BLOCKS = {
     "vco": "ring and buffer", "ldo": "regulator", "cp": "pump", "cp_cal": "pump", "cp_currents": "pump", "leak": "pump",
     "pump_mismatch": "pump", "flow": "control logic",
-    "pfd": "phase detector", "div2": "divider", "buf": "buffer", "duty": "buffer", "iref": "current reference",
+    "pfd": "phase detector", "pfd_hold": "phase detector", "div2": "divider", "buf": "buffer", "duty": "buffer", "iref": "current reference",
     "model": "loop (model fitted to the blocks)", "lock": "whole loop", "logic": "control logic",
 }
 
