@@ -214,3 +214,20 @@ exit 0, spec 44 of 47 with every failure pending, goals 1 of 1, faults 4 of 4, 2
 for the whole `.ci/run`, 106.5 in `signoff run`, with the cp_cal and div2 savings. The lock bench took 833, 951 and
 757 s. Scaled to the slowest machine met so far (the lock bench 1.2 to 1.3 times slower there) the run would take
 about 130 minutes, over the 120.
+
+## Pump mismatch bench against 5 CPU-minutes
+
+The calibration's design asks the pump mismatch bench to stay under 5 CPU-minutes over the three corners. On
+2cc6aac it takes 10.6 (213, 186 and 236 s): the 25 sample sweeps 132, 113 and 156 s, the nominal sweep and the pulse
+run about 20 s, and the corner's characterisation for the loop rows about 50 s. About 90 % of a sweep's Newton
+iterations are spent recovering at trim-code changes (doc/failures.md).
+
+| Attempt | Iterations of a sweep | Result |
+|---|---|---|
+| `itl2` 100 in place of 500, a stopped sweep run again at 500 | about 9 300 against 30 000 | taken; currents within 1.1e-7 of the run at 500 over all 78 sweeps |
+| every state change ramped over ten sub-steps (pwl tables on the state, steps 0.05 to 0.25) | 4 600 to 51 800 at the nominal, more at the samples | one sweep of 78 stopped at 0.1; not taken |
+| switches off, then code, then level, then switches on, inside each state change | 13 800 to 126 000 | not taken |
+| Gray order of the codes, one trim bit at a time, one block a code | 80 500 to 84 200 over 9 sweeps against 86 500 | one block a code stopped most sweeps; not taken |
+| stock options `noopiter`, `gminfactor`, `itl2` 25 to 40 | `noopiter` 23 % fewer over all 78 sweeps | moved `updown_max_pct` at fast from 116.855 to 116.852; `itl2` 25 stopped two sweeps; not taken |
+
+The bench stays at about twice the figure asked, and the item is in `signoff/pending` (`pump-mismatch-cpu`).
