@@ -47,9 +47,9 @@ are listed in `signoff/pending`.
 | phase detector reset delay, at -40 / 125 C | 30.3 / 31.8 ps | 42.7 / 41.4 ps | 23.4 / 25.7 ps | at most 50 ps (own row) | pfd, schematic |
 | reset delay over the slower pump switch turn-on, at -40 / 125 C | 1.91 / 1.70 | 2.38 / 1.94 | 1.73 / 1.60 | at least 1.5 (own row) | pfd, schematic |
 | charge of an aligned cycle, as time at the pump current, worst of 0.30 / 0.40 / 0.50 V, at -40 / 125 C | 2.30 / 3.46 ps | 1.77 / 2.44 ps | 2.92 / 4.21 ps | at most 5 ps (own row) | pfd, schematic |
-| phase detector holds: `up` held on with the feedback held, `dn` with the reference held, neither with both, at -40 and 125 C | 1 | 1 | 1 | 1 (own row) | pfd, schematic |
+| phase detector holds: `up` held on with the feedback held, `dn` with the reference held, neither with both, at -40 and 125 C | 1 | 1 | 1 | 1 (own row) | pfd_hold, schematic |
 | shift of `vctrl` while preset holds it, feedback 10 % slow then fast | 0.0049 mV | 0.0032 mV | 0.0085 mV | at most 3 mV (own row) | cp, schematic |
-| calibration hold: step of `vctrl` with up on / source resistance at `vmid` / part of the step still to come after 128 periods at 500 MHz | 20.0 mV / 62 ohm / 0 % | 25.6 mV / 109 ohm / 0 % | 17.8 mV / 43 ohm / 0 % | at most 1 % (own row) | cp, schematic |
+| calibration hold: step of `vctrl` with up on / source resistance at `vmid` / part of the step still to come after 128 periods at 500 MHz | 20.0 mV / 62 ohm / 0 % | 25.6 mV / 109 ohm / 0 % | 17.8 mV / 43 ohm / 0 % | at most 1 % (own row) | cp_cal (step) and cp (resistance), schematic |
 | preset source resistance at the 0.40 V tap | 659 ohm | 893 ohm | 469 ohm | | cp, schematic |
 | pump up/down mismatch over 0.30 to 0.50 V, middle code | 0.82 % | 2.37 % | 0.67 % | at most 5 % (own row) | cp_currents, schematic |
 | pump up/down mismatch / static phase error, worst of 25 mismatch samples, every code and level | 97.2 % / 117 ps | 74.2 % / 100 ps | 117 % / 132 ps | at most 15 % / 12.5 ps (own rows, open in `signoff/pending`) | pump_mismatch, schematic with threshold offsets |
@@ -70,7 +70,7 @@ are listed in `signoff/pending`.
 | supply power of every transistor block | 1.38 mW | 1.03 mW | 1.92 mW | at most 12 mW at typical | lock, transistor run |
 
 Every figure of the table comes from the CI run of 2026-12-22 on 2cc6aac (`.ci/run` on a clean clone, empty
-HOME, 8 cores), with the regulator at k = 0.3. Lock is met at every corner, with `pll_ctrl` co-simulated in both
+HOME, 8 cores; the run on 615064e gave the same figures), with the regulator at k = 0.3. Lock is met at every corner, with `pll_ctrl` co-simulated in both
 runs and holding its codes. The model agreement is met at every corner, with the transistor loop's fitted
 loop-gain scale at 1.01 to 1.03 of the model's (doc/attempts/model_agreement.md). The new lock monitor's tie rule
 picks a faster band at typical and slow than before (3 and 1 against 4 and 2), which moves the lock bench's figures,
@@ -140,13 +140,14 @@ of its running current and the replica no longer matches it. Each row takes the 
 
 `.ci/run` installs the Python packages of `requirements.txt`, and Verilator and Icarus Verilog where they are
 missing, checks for the OpenROAD flow scripts (`FLOW_HOME`, default `/opt/orfs/flow`), and calls `make test`, which
-ends by printing the CPU of its sign-off runs. The CI run of 2026-12-22 on 2cc6aac (`.ci/run` on a clean clone, empty
-HOME, 8 cores) took 23.3 minutes and 109.3 minutes of CPU (user and system, the whole `.ci/run`), 106.5 of them in
-`signoff run`, against 120 minutes for a 2-core machine. The lock bench took 42.4 minutes of it (833, 951 and 757 s
-at typical, slow and fast), the flow bench 10.7 minutes (642 s, one thread), the pump mismatch bench 10.6 minutes
-and the logic bench 2.6 minutes. The speed of the machines that CI gets varies: the lock bench took 506 to 609 s a
-corner on 6749ca4 and 980 to 1262 s on 46e5715, so on the slowest machine met so far this run would take about 130
-minutes, over the budget (doc/attempts/ci_cpu.md).
+ends by printing the CPU of its sign-off runs. The CI run of 2026-12-22 on 615064e (`.ci/run` on a clean clone, empty
+HOME, 8 cores) took 25.9 minutes and 115.2 minutes of CPU (user and system, the whole `.ci/run`), 112.2 of them in
+`signoff run`, against 120 minutes for a 2-core machine. The lock bench took 47.2 minutes of it (922, 1074 and 833 s
+at typical, slow and fast), the flow bench 10.9 minutes (657 s, one thread), the pump mismatch bench 10.3 minutes
+and the logic bench 2.6 minutes. The run on 2cc6aac, with the same benches but for the phase detector's holds, took
+106.5 minutes in `signoff run`, its lock bench 833, 951 and 757 s: the machine's load and speed move the figure by
+5 % or more. The lock bench took 506 to 609 s a corner on 6749ca4 and 980 to 1262 s on 46e5715, so on the slowest
+machine met so far this run would take about 130 minutes, over the budget (doc/attempts/ci_cpu.md).
 
 ## Sign-off
 
