@@ -231,3 +231,8 @@ iterations are spent recovering at trim-code changes (doc/failures.md).
 | stock options `noopiter`, `gminfactor`, `itl2` 25 to 40 | `noopiter` 23 % fewer over all 78 sweeps | moved `updown_max_pct` at fast from 116.855 to 116.852; `itl2` 25 stopped two sweeps; not taken |
 
 The bench stays at about twice the figure asked, and the item is in `signoff/pending` (`pump-mismatch-cpu`).
+
+`.ci/run` on a clean clone of 615064e (the phase detector's holds in the pfd_hold bench), 2026-12-22, 8 cores, empty
+HOME: SIGNOFF OPEN, exit 0, spec 44 of 47 with every failure pending, goals 1 of 1, faults 4 of 4, 25.9 minutes and
+115.2 minutes of CPU for the whole `.ci/run`, 112.2 in `signoff run`. The lock bench took 922, 1074 and 833 s, 10 to
+13 % more than on 2cc6aac for the same decks, which is the machine and not the change.
