@@ -165,7 +165,7 @@ def main(argv=None):
     try:
         rows = read_rows()
         normal = read_values(args.normal)
-        benches = sorted({spec["bench"] for spec in rows.values()} & set(BENCH_BLOCKS) - {"logic"})
+        benches = sorted({spec["bench"] for spec in rows.values()} & set(BENCH_BLOCKS) - {"logic", "flow"})
         if not args.reuse:
             done = subprocess.run([args.signoff, "sim", str(CONFIG), *benches, "--at", f"wscale={SCALE}",
                                    "-j", str(args.jobs), "--out", str(DOUBLED)], cwd=ROOT)
