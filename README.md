@@ -98,8 +98,10 @@ figures there (the typical and slow runs printed 27.5 and 20 GHz). Every other r
 the regulator's least bandwidth stays at 182 MHz and the model agreement at the slow corner reaches 17.4 %.
 
 `doc/tuning_curves.png` shows the bands over the control window at 25, -40 and 125 C (vco bench, typical,
-schematic). `doc/lock_transient.png` shows `vctrl` and the phase error of the settling run of the lock bench at
-typical, drawn by its generator from the CI run named above. Both come from `make plots`.
+schematic, drawn on f245d6f, before the output capacitor, the regulator at k = 0.3 and the calibration).
+`doc/lock_transient.png` shows `vctrl` and the phase error of the settling run of the lock bench at typical, from
+the CI run on 46e5715 (band 4), before the calibration and the new lock monitor. Both come from `make plots` and
+were not drawn again.
 
 ## Regulator
 
@@ -301,3 +303,4 @@ hold voltages within 1e-6 over all 78 sweeps of the three corners, and 100 takes
 | `signoff/` | the sign-off configuration, the specification's locked limits and the pending list |
 | `tests/` | tests of the scripts on synthetic waveforms, test inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `doc/` | design review, design failures, logic and model descriptions, crossings, plots and recorded long runs |
+| `doc/datasheet.rst` | the datasheet: pins, registers, start-up, figures by corner with their runs, and known limits |
