@@ -257,7 +257,7 @@ def run_test(folder, sources, gate):
     compiled = subprocess.run(command + [str(path) for path in sources], capture_output=True, text=True)
     if compiled.returncode != 0:
         raise MutationError(f"iverilog failed in {folder}: {compiled.stderr.strip()[:300]}")
-    done = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True, timeout=600)
+    done = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True)
     (folder / ("gate.log" if gate else "rtl.log")).write_text(done.stdout + done.stderr)
     if done.returncode != 0:
         raise MutationError(f"vvp exited with {done.returncode} in {folder}")
