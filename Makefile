@@ -74,7 +74,9 @@ model-params: rtl
 		rm -f $$run/model_params.txt; \
 		$(SIGNOFF) sim signoff/pll.toml model --corner $$corner --out build/model_params/$$corner; \
 		test -s $$run/model_params.txt || { echo "no parameter file from the model bench at $$corner"; exit 1; }; \
-		cp $$run/model_params.txt tests/cases/model_params_$$corner.txt; \
+		{ head -1 $$run/model_params.txt; \
+		  echo "# run: make model-params on $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD || echo ' with uncommitted changes'), $$(date +%F)"; \
+		  tail -n +2 $$run/model_params.txt; } > tests/cases/model_params_$$corner.txt; \
 	done
 
 # codes from a cold start at one temperature end, the loop judged at the other; writes doc/drift.md
