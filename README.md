@@ -144,7 +144,8 @@ of its running current and the replica no longer matches it. Each row takes the 
 missing, checks for the OpenROAD flow scripts (`FLOW_HOME`, default `/opt/orfs/flow`), and calls `make test`, which
 ends by printing the CPU of its sign-off runs. The CI run of 2026-12-22 on 615064e (`.ci/run` on a clean clone, empty
 HOME, 8 cores) took 25.9 minutes and 115.2 minutes of CPU (user and system, the whole `.ci/run`), 112.2 of them in
-`signoff run`, against 120 minutes for a 2-core machine. The lock bench took 47.2 minutes of it (922, 1074 and 833 s
+`signoff run`, against 120 minutes for a 2-core machine. The CI run of 2026-12-22 on d66c1a7, with the same
+benches, took 19.1 minutes and 88.2 minutes of CPU, 85.9 of them in `signoff run`. On 615064e the lock bench took 47.2 minutes of it (922, 1074 and 833 s
 at typical, slow and fast), the flow bench 10.9 minutes (657 s, one thread), the pump mismatch bench 10.3 minutes
 and the logic bench 2.6 minutes. The run on 2cc6aac, with the same benches but for the phase detector's holds, took
 106.5 minutes in `signoff run`, its lock bench 833, 951 and 757 s: the machine's load and speed move the figure by

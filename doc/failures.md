@@ -880,3 +880,12 @@ still stops at the fast corner and -40 C with a time step too small at the hold 
 steps of 6 ps and above, whatever the tolerances; the cause is not found, and the deck keeps 4 ps. In the pfd bench,
 hold inputs tied straight to ground made the slow corner's operating point at -40 C fail in every stepping method,
 while 0 V sources on the same nodes converge, so the sources stay.
+
+## The reference's pump current over its range at the fast-hot-low crossing
+
+make crossings on 19cf349 (schematic) reads `iref_pump_current` 16.2 uA at the fast corner's process with 0.665 V and
+125 C, against 13 uA at most. Cause: the pump current's temperature slope was raised so that codes found at one
+temperature end still hold the bandwidth at the other (make drift), and the row's range was set for the flatter
+reference before it; the sign-off corners (fast at -40 C, slow at 125 C) never meet fast process and heat together.
+Not mended yet: the row stays missed at that crossing (signoff/pending, crossings), and the pump amplifier's tail
+is not yet checked at the current that code 7 carries there.

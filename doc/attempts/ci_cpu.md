@@ -236,3 +236,10 @@ The bench stays at about twice the figure asked, and the item is in `signoff/pen
 HOME: SIGNOFF OPEN, exit 0, spec 44 of 47 with every failure pending, goals 1 of 1, faults 4 of 4, 25.9 minutes and
 115.2 minutes of CPU for the whole `.ci/run`, 112.2 in `signoff run`. The lock bench took 922, 1074 and 833 s, 10 to
 13 % more than on 2cc6aac for the same decks, which is the machine and not the change.
+
+## CI run on d66c1a7 (2026-12-22)
+
+`.ci/run` on a clean clone, empty HOME, 8 cores: 19.1 minutes wall, 88.2 CPU-minutes for the whole `.ci/run`
+(user 87.1, system 1.2), 85.9 of them in `signoff run` (user 84.8, system 1.1). The benches are those of 615064e;
+only documents and the reset mutation script changed. The 26 minutes less than on 615064e are the machine's load and
+speed, so the margin to the 120-minute budget on the slowest machine met so far stays the one estimated above.
