@@ -241,5 +241,5 @@ HOME: SIGNOFF OPEN, exit 0, spec 44 of 47 with every failure pending, goals 1 of
 
 `.ci/run` on a clean clone, empty HOME, 8 cores: 19.1 minutes wall, 88.2 CPU-minutes for the whole `.ci/run`
 (user 87.1, system 1.2), 85.9 of them in `signoff run` (user 84.8, system 1.1). The benches are those of 615064e;
-only documents and the reset mutation script changed. The 26 minutes less than on 615064e are the machine's load and
+only documents, the reset mutation script and one line of scripts/margins.py changed. The 26 minutes less than on 615064e are the machine's load and
 speed, so the margin to the 120-minute budget on the slowest machine met so far stays the one estimated above.
