@@ -21,8 +21,10 @@ module pll_model (
     int    band_strap;
     int    trim_strap;
     real   offset;
+    real   drift;
     int    window_setting;
     real   stop_ref_us;
+    int    stop_ref_cycles;
 
     // time
     longint steps = 0;
@@ -174,7 +176,21 @@ module pll_model (
             offset_clk <= offset_phase < 0.5;
         end
 
-    assign cnt_clk = offset_on ? offset_clk : divided_cnt;
+    // a lasting error from the start: the count clock follows the ring's own phase over 32 times 1 plus the drift,
+    // through every search and calibration, so the loop locks on the reference while the count slips
+    logic drift_on = 1'b0;
+    logic drift_clk = 1'b0;
+    real  drift_phase = 0.0;
+
+    always @(step)
+        if (drift_on) begin
+            drift_phase = drift_phase + (1.0 + drift) * ring_hz / 32.0 * STEP_S;
+            if (drift_phase >= 1.0)
+                drift_phase = drift_phase - 1.0;
+            drift_clk <= drift_phase < 0.5;
+        end
+
+    assign cnt_clk = offset_on ? offset_clk : drift_on ? drift_clk : divided_cnt;
 
     pll_ctrl control (
         .ref_clk    (ref_clk),
@@ -423,6 +439,14 @@ module pll_model (
     int     lock_low_cycles = -1;
     int     cold_starts;
     real    return_us;
+    int     losses;
+    longint loss_cycle;
+    longint fail_cycle;
+    longint reference_rises = 0;
+    real    loss_us [2];
+
+    always @(posedge ref_clk)
+        reference_rises++;
 
     // count clock cycles from the reference's last falling edge to lol and to lock low
     always @(posedge cnt_clk)
@@ -486,11 +510,16 @@ module pll_model (
             trim_strap = 3;
         if (!$value$plusargs("offset=%f", offset))
             offset = 0.0;
+        if (!$value$plusargs("drift=%f", drift))
+            drift = 0.0;
         if (!$value$plusargs("window=%d", window_setting))
             window_setting = -1;
         if (!$value$plusargs("stop_ref_us=%f", stop_ref_us))
             stop_ref_us = 2.0;
+        if (!$value$plusargs("stop_ref_cycles=%d", stop_ref_cycles))
+            stop_ref_cycles = 0;
         warm_start = test_case == "warm" ? 1 : 0;
+        drift_on = test_case == "drift";
         trace = $test$plusargs("trace");
 
         found = load(params_path);
@@ -589,6 +618,35 @@ module pll_model (
                 end
             end
 
+            // a lasting error held until search_fail: each loss of lock is counted, and the reference cycles from
+            // the last one to search_fail
+            "drift": begin
+                losses = 0;
+                loss_cycle = -1;
+                fork
+                    begin
+                        wait (search_fail || timed_out);
+                    end
+                    begin
+                        forever begin
+                            @(negedge lock);
+                            if (losses < 2)
+                                loss_us[losses] = now_us();
+                            losses++;
+                            loss_cycle = reference_rises;
+                        end
+                    end
+                join_any
+                disable fork;
+                fail_cycle = reference_rises;
+                report_common();
+                $display("drift_losses = %0d", losses);
+                if (search_fail && loss_cycle >= 0)
+                    $display("fail_after_loss_cycles = %0d", fail_cycle - loss_cycle);
+                for (int n = 0; n < losses && n < 2; n++)
+                    $display("loss_%0d_us = %.4f", n + 1, loss_us[n]);
+            end
+
             // cold start that can't reach the target: it must end in search_fail without lock
             "unreachable": begin
                 wait (search_fail || timed_out);
@@ -620,12 +678,13 @@ module pll_model (
                 end
             end
 
-            // lock, then the reference stops for stop_ref_us and returns
+            // lock, then the reference stops stop_ref_cycles into the second window for stop_ref_us and returns
             "reference_loss": begin
                 wait_done();
                 report_common();
                 if (lock) begin
                     wait_windows(2);
+                    wait_reference(stop_ref_cycles);
                     ref_run = 1'b0;
                     @(negedge ref_clk);
                     stop_fall_step = steps;
@@ -659,6 +718,7 @@ module pll_model (
                     $display("relock_us = %.4f", now_us() - return_us);
                     $display("lol_after_return = %0d", lol);
                     $display("search_fail_after_return = %0d", search_fail);
+                    $display("loss_remembered_after_return = %0d", control.loss_remembered);
                 end
             end
 

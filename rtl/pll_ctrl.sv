@@ -339,7 +339,8 @@ module pll_ctrl (
     logic [8:0] window_number;
     logic [8:0] timeout_windows;
     logic       timeout_over;
-    logic       lost_recently;
+    logic [11:0] loss_age;
+    logic       loss_remembered;
 
     logic       keep;
     logic [2:0] decided;
@@ -359,6 +360,11 @@ module pll_ctrl (
     assign timeout_over = window_number >= timeout_windows;
     assign window_chain = state == LOCK_WAIT || state == LOCKED;
 
+    // a loss of lock is remembered for 65536 reference cycles of lock-monitor windows, 512 windows of 128, counted
+    // in windows of 32 so that every window setting remembers it as long
+    localparam logic [11:0] LOSS_FORGOTTEN = 12'h800;
+    assign loss_remembered = !loss_age[11];
+
     always_ff @(posedge ref_clk or negedge rst_n) begin
         if (!rst_n) begin
             state <= IDLE;
@@ -373,7 +379,7 @@ module pll_ctrl (
             hits <= '0;
             windows <= '0;
             slip <= '0;
-            lost_recently <= 1'b0;
+            loss_age <= LOSS_FORGOTTEN;
             missing_taken <= 1'b0;
             window_run <= 2'd2;
             reference_run <= 8'd175;
@@ -590,22 +596,23 @@ module pll_ctrl (
                     endcase
                 end
 
-                // the windows run back to back on one grid. A second loss within the lock timeout of the last
-                // lock is a failure
+                // the windows run back to back on one grid. A second loss while the first is remembered is a failure
                 LOCK_WAIT, LOCKED:
                     if (!window_busy && !window_done && !window_start) begin
                         window_start <= 1'b1;
                         window_cycles <= window_length;
                     end else if (window_done) begin
                         windows <= window_number;
+                        if (loss_remembered)
+                            loss_age <= loss_age + (12'd1 << window_run);
                         if (state == LOCKED) begin
                             if (slipped) begin
                                 lock_q <= 1'b0;
                                 lol_q <= 1'b1;
-                                lost_recently <= 1'b1;
-                                if (lost_recently) begin
+                                if (loss_remembered) begin
                                     state <= FAILED;
                                 end else begin
+                                    loss_age <= '0;
                                     preset_q <= 1'b1;
                                     sel_q <= TAP_MIDDLE;
                                     state <= SETTLE;
@@ -614,8 +621,6 @@ module pll_ctrl (
                                 end
                             end else begin
                                 slip <= slip_next;
-                                if (timeout_over)
-                                    lost_recently <= 1'b0;
                             end
                         end else if (slip_next == '0) begin
                             hits <= hits + 7'd1;
@@ -668,9 +673,14 @@ module pll_ctrl (
                 hold_fb_request <= 1'b0;
                 lock_q <= 1'b0;
                 fail_q <= 1'b0;
-                lost_recently <= 1'b0;
                 window_start <= 1'b0;
             end
+            if (restart)
+                loss_age <= LOSS_FORGOTTEN;
+
+            // a presence trip is not a loss of lock and leaves the memory of losses as it is. The count of the
+            // window that spans the reference's absence passes the same two stages as the trip, so it is never
+            // judged before the trip is taken
             if (missing_sync && !missing_taken) begin
                 lol_q <= 1'b1;
                 missing_taken <= 1'b1;

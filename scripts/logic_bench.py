@@ -32,6 +32,11 @@ LOSS_SLIP = 2
 BEYOND_BAND = 1.005
 WRITE_WINDOWS = 40
 REFERENCE_STOP_US = 2.0
+# the reference stops 125 cycles into the second window after lock, so that the window spanning its absence ends on
+# the cycle in which the presence trip is taken
+REFERENCE_STOP_CYCLES = 125
+SLOW_DRIFT = -0.0005
+DRIFT_LIMIT_US = 300.0
 TRIP_CYCLES = 20
 NEEDED = ([f"ring_volts_{n}" for n in range(5)] + [f"ring_hz_{b}_{n}" for b in range(8) for n in range(5)]
           + [f"pump_amps_{t}" for t in range(8)] + [f"tap_volts_{k}" for k in range(3)] + ["r1_ohm", "cal_ohm"])
@@ -340,6 +345,17 @@ def offset_beyond_band(params_path, params):
     return need(values, search_fail=1, locked=0, band=0, lock_rises=0)
 
 
+def slow_drift_second_loss(params_path):
+    # a count 0.05 % slow from the start locks, slips by 2 counts in about 125 windows and loses lock; the loss
+    # must be remembered through the search and the next lock, so that search_fail comes at the second loss
+    values = run_model(params_path, "drift", fref=500e6, drift=SLOW_DRIFT, limit_us=DRIFT_LIMIT_US)
+    reasons = need(values, search_fail=1, drift_losses=2, lock_rises=2)
+    late = values.get("fail_after_loss_cycles", math.inf)
+    if not reasons and late > 2:
+        reasons.append(f"search_fail {late:g} reference cycles after the second loss")
+    return reasons
+
+
 def window_write_locked(params_path):
     # 128 cycles at the start, 64 written in lock
     values = run_model(params_path, "window_write", fref=437.5e6, windows=WRITE_WINDOWS, limit_us=60.0)
@@ -349,8 +365,10 @@ def window_write_locked(params_path):
 
 def reference_loss(params_path):
     fref = 437.5e6
-    values = run_model(params_path, "reference_loss", fref=fref, stop_ref_us=REFERENCE_STOP_US, limit_us=60.0)
-    reasons = need(values, locked=1, preset_at_return=1, relocked=1, search_fail_after_return=0)
+    values = run_model(params_path, "reference_loss", fref=fref, stop_ref_us=REFERENCE_STOP_US,
+                       stop_ref_cycles=REFERENCE_STOP_CYCLES, limit_us=60.0)
+    reasons = need(values, locked=1, preset_at_return=1, relocked=1, search_fail_after_return=0,
+                   loss_remembered_after_return=0)
     for name in ("lol_cnt_cycles", "lock_low_cnt_cycles"):
         cycles = values.get(name, -1)
         if not 0 <= cycles <= TRIP_CYCLES:
@@ -460,6 +478,7 @@ def cases(params_dir):
         ("target_sweep", lambda: target_sweep(typical)),
         ("offset_after_lock", lambda: offset_after_lock(typical)),
         ("offset_beyond_band", lambda: offset_beyond_band(typical, params[TYPICAL])),
+        ("slow_drift_second_loss", lambda: slow_drift_second_loss(typical)),
         ("window_write_locked", lambda: window_write_locked(typical)),
         ("reference_loss", lambda: reference_loss(typical)),
     ]

@@ -52,9 +52,10 @@ REASONS = {
     ("pll_ctrl", "hits"): "Cleared on both entries to the lock wait, the warm start and the end of the calibration.",
     ("pll_ctrl", "windows"): "Cleared on both entries to the lock wait, the warm start and the end of the calibration.",
     ("pll_ctrl", "slip"): "Cleared on both entries to the lock wait, the warm start and the end of the calibration.",
-    ("pll_ctrl", "lost_recently"): ("Read only at a loss of lock, which the test does not make. Neither a cold nor a warm "
-                                    "start clears it, so without its reset a loss within the lock timeout after a reset "
-                                    "could set search_fail instead of starting a search."),
+    ("pll_ctrl", "loss_age"): ("Read at the end of each lock-monitor window and at a loss of lock, and only a loss "
+                               "writes it outright, which the test does not make. Neither a cold nor a warm start "
+                               "clears it, so without its reset the first loss after a reset could set search_fail "
+                               "instead of starting a search."),
     ("pll_ctrl", "missing_taken"): ("Cleared on the sequencer's first edge, because missing_sync is low. Until then the "
                                     "detector takes it only to clear missing, which a reset has cleared already."),
     ("pll_ctrl", "window_run"): LATCHED,

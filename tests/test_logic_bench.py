@@ -127,7 +127,7 @@ def test_offset_lol_bound():
 
 LOSS = {"locked": 1.0, "preset_at_return": 1.0, "relocked": 1.0, "search_fail_after_return": 0.0,
         "lol_cnt_cycles": 19.0, "lock_low_cnt_cycles": 19.0, "absent_cnt_cycles": 232.0,
-        "cold_starts_after_return": 1.0}
+        "cold_starts_after_return": 1.0, "loss_remembered_after_return": 0.0}
 
 
 @pytest.mark.parametrize("changed, reason", [
@@ -137,6 +137,7 @@ LOSS = {"locked": 1.0, "preset_at_return": 1.0, "relocked": 1.0, "search_fail_af
     ({"absent_cnt_cycles": 100.0}, "only 100 cnt_clk cycles"),
     ({"cold_starts_after_return": 0.0}, "no cold start"),
     ({"relocked": 0.0}, "relocked = 0"),
+    ({"loss_remembered_after_return": 1.0}, "loss_remembered_after_return = 1"),
     ({"lol_cnt_cycles": None}, "lol_cnt_cycles = -1"),
 ])
 def test_reference_loss_reasons(monkeypatch, changed, reason):
@@ -169,3 +170,31 @@ def test_offset_after_lock_reasons(monkeypatch):
     assert reasons[0].startswith("window 64, -1 %: offset_lol = 0")
     assert reasons[1].startswith("window 128, +0.2 %: lol")
     assert len(answers) == 17
+
+
+DRIFT = {"search_fail": 1.0, "drift_losses": 2.0, "lock_rises": 2.0, "fail_after_loss_cycles": 1.0}
+
+
+@pytest.mark.parametrize("changed, reason", [
+    ({}, None),
+    ({"fail_after_loss_cycles": 2.0}, None),
+    ({"fail_after_loss_cycles": 3.0}, "3 reference cycles after the second loss"),
+    ({"fail_after_loss_cycles": None}, "inf reference cycles"),
+    ({"drift_losses": 3.0, "lock_rises": 3.0}, "drift_losses = 3"),
+    ({"search_fail": 0.0}, "search_fail = 0"),
+    ({"drift_losses": None}, "no drift_losses"),
+])
+def test_slow_drift_reasons(monkeypatch, changed, reason):
+    asked = {}
+
+    def model(path, case, **options):
+        asked.update(options, case=case)
+        return {key: value for key, value in {**DRIFT, **changed}.items() if value is not None}
+
+    monkeypatch.setattr(logic_bench, "run_model", model)
+    reasons = logic_bench.slow_drift_second_loss("unused")
+    assert asked["case"] == "drift" and asked["drift"] == pytest.approx(-0.0005)
+    if reason is None:
+        assert reasons == []
+    else:
+        assert any(reason in text for text in reasons), reasons

@@ -127,7 +127,7 @@ module pll_ctrl_reset;
         `REGISTER(dut.hits)
         `REGISTER(dut.windows)
         `REGISTER(dut.slip)
-        `REGISTER(dut.lost_recently)
+        `REGISTER(dut.loss_age)
         `REGISTER(dut.missing_taken)
         `REGISTER(dut.window_run)
         `REGISTER(dut.reference_run)
