@@ -16,6 +16,9 @@ module pll_model (
     real   reset_at_us;
     int    seed;
     int    calibrate_band;
+    int    down_band;
+    int    zero_band;
+    int    forced_trim;
     int    hold_windows;
     int    warm_start;
     int    band_strap;
@@ -176,15 +179,16 @@ module pll_model (
             offset_clk <= offset_phase < 0.5;
         end
 
-    // a lasting error from the start: the count clock follows the ring's own phase over 32 times 1 plus the drift,
-    // through every search and calibration, so the loop locks on the reference while the count slips
+    // a lasting error from the start: the count clock follows the feedback edges over 4 times 1 plus the drift,
+    // through every search and calibration, so the loop locks on the reference while the count slips. It moves on
+    // feedback edges rather than on every step, which would slow every case of the model by a quarter
     logic drift_on = 1'b0;
     logic drift_clk = 1'b0;
     real  drift_phase = 0.0;
 
-    always @(step)
+    always @(posedge fb_clk)
         if (drift_on) begin
-            drift_phase = drift_phase + (1.0 + drift) * ring_hz / 32.0 * STEP_S;
+            drift_phase = drift_phase + (1.0 + drift) / 4.0;
             if (drift_phase >= 1.0)
                 drift_phase = drift_phase - 1.0;
             drift_clk <= drift_phase < 0.5;
@@ -311,6 +315,45 @@ module pll_model (
                 measured_codes++;
             end
         end
+
+    // a restart of the calibration starts its record again
+    int calibration_starts = 0;
+
+    always @(control.step)
+        if (int'(control.step) == 4) begin
+            measured_codes = 0;
+            calibration_starts++;
+        end
+
+    // band and trim of each kind of count, sampled between the edges, or 64 where either changed during the count.
+    // A decision of the calibration (step 8 left for another count, the return or a failure) must rest on three
+    // counts taken at one band and trim
+    int         calibration_decisions = 0;
+    int         mixed_decisions = 0;
+    logic [5:0] count_codes;
+    logic       count_steady;
+    int         counted_codes [3] = '{-1, -1, -1};
+    int         step_last = 0;
+    int         state_last = 0;
+
+    always @(negedge ref_clk) begin
+        if (control.window_start && cal) begin
+            count_codes = {band, trim};
+            count_steady = 1'b1;
+        end
+        if (control.window.busy && {band, trim} != count_codes)
+            count_steady = 1'b0;
+        if (control.window.done && cal)
+            counted_codes[hold_fb && !hold_ref ? 0 : hold_ref && !hold_fb ? 1 : 2] = count_steady ? int'(count_codes) : 64;
+        if (step_last == 8 && state_last != 6
+                && (int'(control.step) == 5 || int'(control.step) == 9 || int'(control.state) == 6)) begin
+            calibration_decisions++;
+            if (counted_codes[0] != counted_codes[1] || counted_codes[1] != counted_codes[2] || counted_codes[0] > 63)
+                mixed_decisions++;
+        end
+        step_last = int'(control.step);
+        state_last = int'(control.state);
+    end
 
     function automatic int measured_product(int n);
         int up_step;
@@ -502,6 +545,12 @@ module pll_model (
             seed = 1;
         if (!$value$plusargs("band=%d", calibrate_band))
             calibrate_band = 3;
+        if (!$value$plusargs("down_band=%d", down_band))
+            down_band = 0;
+        if (!$value$plusargs("zero_band=%d", zero_band))
+            zero_band = 3;
+        if (!$value$plusargs("forced_trim=%d", forced_trim))
+            forced_trim = -1;
         if (!$value$plusargs("windows=%d", hold_windows))
             hold_windows = 100;
         if (!$value$plusargs("band_reset=%d", band_strap))
@@ -734,6 +783,29 @@ module pll_model (
                 report_calibration(calibrate_band);
             end
 
+            // a calibration in a forced band, and a band forced during its down count and again during the zero
+            // count of the calibration that follows; with forced_trim a trim forced during the first up count instead
+            "force_calibration": begin
+                write_register(3'd2, 8'(calibrate_band));
+                write_register(3'd1, 8'd1);
+                if (forced_trim >= 0) begin
+                    wait ((int'(control.step) == 5 && control.window.busy) || search_fail || timed_out);
+                    wait_reference(100);
+                    write_register(3'd3, 8'(forced_trim));
+                    write_register(3'd1, 8'd3);
+                end else begin
+                    wait ((int'(control.step) == 6 && control.window.busy) || search_fail || timed_out);
+                    wait_reference(100);
+                    write_register(3'd2, 8'(down_band));
+                    wait ((int'(control.step) == 7 && control.window.busy) || search_fail || timed_out);
+                    wait_reference(100);
+                    write_register(3'd2, 8'(zero_band));
+                end
+                wait_done();
+                report_common();
+                report_calibration(int'(band));
+            end
+
             "count_stop": begin
                 wait (now_us() >= stop_count_us || timed_out);
                 cnt_freeze = 1'b1;
@@ -835,6 +907,9 @@ module pll_model (
         $display("vctrl_window_errors = %0d", window_errors);
         $display("ring_range_errors = %0d", range_errors);
         $display("calibration_hold_errors = %0d", hold_errors);
+        $display("calibration_starts = %0d", calibration_starts);
+        $display("calibration_decisions = %0d", calibration_decisions);
+        $display("mixed_decisions = %0d", mixed_decisions);
         $display("lock_rises = %0d", lock_rises);
         if (vctrl_high > 0.0) begin
             $display("vctrl_locked_low = %.4f", vctrl_low);

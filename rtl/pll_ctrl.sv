@@ -344,6 +344,7 @@ module pll_ctrl (
 
     logic       keep;
     logic [2:0] decided;
+    logic       forced_change;
 
     assign keep = count >= {1'b0, target};
     assign decided = keep ? result | trial_bit : result;
@@ -359,6 +360,7 @@ module pll_ctrl (
     assign timeout_windows = lock_timeout == 8'd0 ? 9'd256 : {1'b0, lock_timeout};
     assign timeout_over = window_number >= timeout_windows;
     assign window_chain = state == LOCK_WAIT || state == LOCKED;
+    assign forced_change = (force_band && band_forced != band_q) || (force_trim && trim_forced != trim_q);
 
     // a loss of lock is remembered for 65536 reference cycles of lock-monitor windows, 512 windows of 128, counted
     // in windows of 32 so that every window setting remembers it as long
@@ -651,6 +653,19 @@ module pll_ctrl (
                 default:
                     state <= IDLE;
             endcase
+
+            // a band or trim forced during the calibration starts it again in the forced band from the middle tap, as
+            // after the search, so that no decision mixes counts of two bands or codes. A forced trim then skips it
+            if (cal_q && state != FAILED && forced_change) begin
+                state <= SETTLE;
+                step <= STEP_CAL_START;
+                timer <= '0;
+                cal_q <= 1'b0;
+                hold_ref_request <= 1'b0;
+                hold_fb_request <= 1'b0;
+                preset_q <= 1'b1;
+                sel_q <= TAP_MIDDLE;
+            end
 
             // forcing
             if (force_band)

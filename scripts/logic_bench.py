@@ -36,6 +36,8 @@ REFERENCE_STOP_US = 2.0
 # the cycle in which the presence trip is taken
 REFERENCE_STOP_CYCLES = 125
 SLOW_DRIFT = -0.0005
+FORCED_TRIM = 2
+FORCED_LIMIT_US = 60.0
 DRIFT_LIMIT_US = 300.0
 TRIP_CYCLES = 20
 NEEDED = ([f"ring_volts_{n}" for n in range(5)] + [f"ring_hz_{b}_{n}" for b in range(8) for n in range(5)]
@@ -356,6 +358,30 @@ def slow_drift_second_loss(params_path):
     return reasons
 
 
+def band_forced_calibration(params_path, params):
+    # calibration in band 6, band 0 written during its down count and band 3 during the zero count of the next one:
+    # each write restarts the calibration, and the kept code rests on three counts of band 3 alone
+    values = run_model(params_path, "force_calibration", fref=437.5e6, band=6, down_band=0, zero_band=3,
+                       limit_us=FORCED_LIMIT_US)
+    reasons = need(values, search_fail=0, locked=1, band=3, calibration_starts=3, mixed_decisions=0)
+    if values.get("calibration_decisions", 0) < 1:
+        reasons.append("no decision of the calibration")
+    if not reasons:
+        step = params["pump_amps_4"] / params["pump_amps_3"]
+        ratio = values["true_product"] / values["target_product"]
+        if not product_in_window(ratio, step, int(values["trim"])):
+            reasons.append(f"code {int(values['trim'])} gives {ratio:.3f} of the target in band 3")
+    return reasons
+
+
+def trim_forced_calibration(params_path):
+    # a trim forced during the first up count ends the calibration with that trim, without a decision
+    values = run_model(params_path, "force_calibration", fref=437.5e6, band=3, forced_trim=FORCED_TRIM,
+                       limit_us=FORCED_LIMIT_US)
+    return need(values, search_fail=0, locked=1, band=3, trim=FORCED_TRIM, calibration_starts=2,
+                calibration_decisions=0)
+
+
 def window_write_locked(params_path):
     # 128 cycles at the start, 64 written in lock
     values = run_model(params_path, "window_write", fref=437.5e6, windows=WRITE_WINDOWS, limit_us=60.0)
@@ -479,6 +505,8 @@ def cases(params_dir):
         ("offset_after_lock", lambda: offset_after_lock(typical)),
         ("offset_beyond_band", lambda: offset_beyond_band(typical, params[TYPICAL])),
         ("slow_drift_second_loss", lambda: slow_drift_second_loss(typical)),
+        ("band_forced_calibration", lambda: band_forced_calibration(typical, params[TYPICAL])),
+        ("trim_forced_calibration", lambda: trim_forced_calibration(typical)),
         ("window_write_locked", lambda: window_write_locked(typical)),
         ("reference_loss", lambda: reference_loss(typical)),
     ]

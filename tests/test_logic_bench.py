@@ -198,3 +198,50 @@ def test_slow_drift_reasons(monkeypatch, changed, reason):
         assert reasons == []
     else:
         assert any(reason in text for text in reasons), reasons
+
+
+FORCED = {"search_fail": 0.0, "locked": 1.0, "band": 3.0, "trim": 4.0, "calibration_starts": 3.0,
+          "calibration_decisions": 1.0, "mixed_decisions": 0.0, "true_product": 5300.0, "target_product": 5225.0}
+
+
+@pytest.mark.parametrize("changed, reason", [
+    ({}, None),
+    ({"mixed_decisions": 1.0}, "mixed_decisions = 1"),
+    ({"calibration_starts": 1.0}, "calibration_starts = 1"),
+    ({"calibration_decisions": 0.0}, "no decision"),
+    ({"band": 0.0}, "band = 0"),
+    ({"true_product": 5225.0 * 1.3}, "code 4 gives 1.300 of the target"),
+    ({"true_product": 5225.0 / 1.3}, "code 4 gives 0.769 of the target"),
+    ({"search_fail": 1.0, "locked": 0.0}, "search_fail = 1"),
+])
+def test_band_forced_calibration_reasons(monkeypatch, changed, reason):
+    asked = {}
+
+    def model(path, case, **options):
+        asked.update(options, case=case)
+        return {**FORCED, **changed}
+
+    monkeypatch.setattr(logic_bench, "run_model", model)
+    reasons = logic_bench.band_forced_calibration("unused", {"pump_amps_3": 4e-6, "pump_amps_4": 5e-6})
+    assert asked["case"] == "force_calibration" and (asked["band"], asked["down_band"], asked["zero_band"]) == (6, 0, 3)
+    if reason is None:
+        assert reasons == []
+    else:
+        assert any(reason in text for text in reasons), reasons
+
+
+@pytest.mark.parametrize("changed, reason", [
+    ({}, None),
+    ({"trim": 4.0}, "trim = 4"),
+    ({"calibration_decisions": 1.0}, "calibration_decisions = 1"),
+    ({"calibration_starts": 1.0}, "calibration_starts = 1"),
+])
+def test_trim_forced_calibration_reasons(monkeypatch, changed, reason):
+    values = {**FORCED, "trim": float(logic_bench.FORCED_TRIM), "calibration_starts": 2.0,
+              "calibration_decisions": 0.0, **changed}
+    monkeypatch.setattr(logic_bench, "run_model", lambda *arguments, **options: values)
+    reasons = logic_bench.trim_forced_calibration("unused")
+    if reason is None:
+        assert reasons == []
+    else:
+        assert any(reason in text for text in reasons), reasons
