@@ -167,12 +167,38 @@ def row_jitter(params, row, sources):
     return jitter.budget(model, JITTER_GRID, ring_ssb, pump_psd, resistor_psd, regulator_psd, edges)
 
 
+def budget_seconds(budget, name=None):
+    """The total of one row's budget, or one source's share of it, checked to be a finite figure."""
+    try:
+        value = budget["total_s"] if name is None else budget["jitter_s"][name]
+    except (KeyError, TypeError):
+        raise BenchError(f"a jitter budget lacks {'its total' if name is None else 'the ' + name + ' share'}") from None
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value < 0:
+        raise BenchError(f"a jitter budget holds {value!r} for {'its total' if name is None else 'the ' + name}")
+    return float(value)
+
+
 def worst_jitter(rows, budgets):
     """The row with the greatest total jitter and its budget; the first of equals."""
     if not rows or len(rows) != len(budgets):
         raise BenchError("no jitter budgets to judge")
-    index = max(range(len(rows)), key=lambda n: budgets[n]["total_s"])
+    totals = [budget_seconds(budget) for budget in budgets]
+    index = max(range(len(rows)), key=lambda n: totals[n])
     return rows[index], budgets[index]
+
+
+def worst_shares(rows, budgets):
+    """Each source's largest share over the rows, with its row; the first of equals.
+
+    A source is budgeted at its own worst row, which need not be the row of the greatest total."""
+    if not rows or len(rows) != len(budgets):
+        raise BenchError("no jitter budgets to judge")
+    shares = {}
+    for name in jitter.SOURCES:
+        values = [budget_seconds(budget, name) for budget in budgets]
+        index = max(range(len(rows)), key=lambda n: values[n])
+        shares[name] = (rows[index], values[index])
+    return shares
 
 
 def write_phase_noise(path, row, result, run):
@@ -192,7 +218,7 @@ def write_phase_noise(path, row, result, run):
     Path(path).write_text("\n".join(lines) + "\n")
 
 
-def print_jitter(sources, worst_row, worst, measured):
+def print_jitter(sources, worst_row, worst, measured, shares):
     ring = sources["ring"]
     row = sources["row"]
     print(f"noise_band = {row['band']}")
@@ -210,7 +236,14 @@ def print_jitter(sources, worst_row, worst, measured):
     print(f"rj_fref_mhz = {worst_row['fref'] / 1e6:g}")
     print(f"rj_vctrl_v = {worst_row['vctrl']:.4f}")
     for name in jitter.SOURCES:
-        print(f"rj_{name.replace(' ', '_')}_ps = {worst['jitter_s'][name] * 1e12:.4f}")
+        print(f"rj_worst_row_{name.replace(' ', '_')}_ps = {worst['jitter_s'][name] * 1e12:.4f}")
+    for name in jitter.SOURCES:
+        row, seconds = shares[name]
+        label = name.replace(" ", "_")
+        print(f"rj_{label}_ps = {seconds * 1e12:.4f}")
+        print(f"rj_{label}_band = {row['band']}")
+        print(f"rj_{label}_trim = {row['trim']}")
+        print(f"rj_{label}_fref_mhz = {row['fref'] / 1e6:g}")
     print(f"cpu_noise_s = {sources['cpu_s']:.1f}")
 
 
@@ -323,7 +356,8 @@ def main(argv=None):
         budgets = [row_jitter(params, row, sources) for row in rows]
         worst_row, worst_budget = worst_jitter(rows, budgets)
         write_phase_noise(folder / "phase_noise.txt", worst_row, worst_budget, f"model bench at {corner}")
-        print_jitter(sources, worst_row, worst_budget, budgets[rows.index(nominal["bw_min"])])
+        print_jitter(sources, worst_row, worst_budget, budgets[rows.index(nominal["bw_min"])],
+                     worst_shares(rows, budgets))
     except (characterise.CharacterisationError, loop.ParameterError, codes.CodeError, BenchError,
             jitter.JitterError) as error:
         print(f"model_bench: {corner}: {error}", file=sys.stderr)

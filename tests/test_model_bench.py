@@ -11,6 +11,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
 
 import characterise  # noqa: E402
 import codes  # noqa: E402
+import loop_noise  # noqa: E402
 import model_bench  # noqa: E402
 from codes import loop  # noqa: E402
 from test_loop import parameters, regulator_keys, write  # noqa: E402
@@ -281,6 +282,8 @@ def test_bench_needs_the_control_model(tmp_path, monkeypatch, capsys, stand_in):
         assert code == 0
         assert "bw_min_mhz = " in captured.out and "coldstart_us = " in captured.out
         assert "rj_ps = " in captured.out and "rj_ring_ps = " in captured.out
+        assert "rj_resistor_ps = " in captured.out and "rj_resistor_fref_mhz = " in captured.out
+        assert "rj_worst_row_resistor_ps = " in captured.out
         assert (tmp_path / "phase_noise.txt").exists()
         assert "samples_bw_min_mhz" not in captured.out
     else:
@@ -469,6 +472,94 @@ def test_worst_jitter_in_both_orders():
         model_bench.worst_jitter([], [])
     with pytest.raises(model_bench.BenchError):
         model_bench.worst_jitter(rows, budgets[:2])
+
+
+def budget_of(**shares):
+    jitter_s = {name: shares.get(name.replace(" ", "_"), 1e-13) for name in model_bench.jitter.SOURCES}
+    return {"total_s": math.sqrt(sum(value ** 2 for value in jitter_s.values())), "jitter_s": jitter_s}
+
+
+def test_worst_shares_in_both_orders():
+    """R1's worst row, the regulator's and the greatest total are three different rows."""
+    rows = [loop_row(band=1), loop_row(band=4), loop_row(band=6)]
+    budgets = [budget_of(resistor=2.1e-12, regulator=1.0e-12), budget_of(resistor=1.5e-12, regulator=2.2e-12),
+               budget_of(resistor=2.0e-12, regulator=2.0e-12)]
+    for order in ((0, 1, 2), (2, 1, 0), (1, 2, 0)):
+        shares = model_bench.worst_shares([rows[n] for n in order], [budgets[n] for n in order])
+        assert shares["resistor"][0]["band"] == 1 and shares["resistor"][1] == 2.1e-12
+        assert shares["regulator"][0]["band"] == 4 and shares["regulator"][1] == 2.2e-12
+        assert model_bench.worst_jitter([rows[n] for n in order], [budgets[n] for n in order])[0]["band"] == 6
+
+
+@pytest.mark.parametrize("garble", ["missing", "nan", "negative", "text"])
+def test_garbled_shares_fail(garble):
+    rows = [loop_row(band=1), loop_row(band=4)]
+    budgets = [budget_of(resistor=2e-12), budget_of(resistor=1e-12)]
+    shares = budgets[1]["jitter_s"]
+    if garble == "missing":
+        del shares["resistor"]
+    else:
+        shares["regulator"] = {"nan": float("nan"), "negative": -1e-13, "text": "1e-13"}[garble]
+    with pytest.raises(model_bench.BenchError):
+        model_bench.worst_shares(rows, budgets)
+
+
+@pytest.mark.parametrize("garble", ["missing", "nan"])
+def test_garbled_totals_fail(garble):
+    rows = [loop_row(band=1), loop_row(band=4)]
+    budgets = [budget_of(resistor=2e-12), budget_of(resistor=1e-12)]
+    if garble == "missing":
+        del budgets[0]["total_s"]
+    else:
+        budgets[1]["total_s"] = float("nan")
+    with pytest.raises(model_bench.BenchError):
+        model_bench.worst_jitter(rows, budgets)
+
+
+def test_shares_of_no_rows_or_unpaired_rows_fail():
+    rows = [loop_row(band=1), loop_row(band=4)]
+    with pytest.raises(model_bench.BenchError):
+        model_bench.worst_shares(rows, [budget_of()])
+    with pytest.raises(model_bench.BenchError):
+        model_bench.worst_shares([], [])
+
+
+# R1's share against 4 pi^2 k T N Kv / Icp, the output phase variance of a type-2 loop at any damping
+def resistor_share(params, row, temp_c=25.0):
+    """R1's share of the estimate through the bench's own path, and the closed form, both in seconds."""
+    sources = synthetic_sources(row, ring_level=1e-30, pump_level=1e-40, f0=loop.DIVIDE * row["fref"])
+    sources["pump"]["resistor_psd"] = loop_noise.resistor_norton(NOISE_GRID, params["r1_ohm"], params["c1_farad"],
+                                                                 temp_c + 273.15)
+    estimate = model_bench.row_jitter(params, row, sources)["jitter_s"]["resistor"]
+    model = loop.Loop(params, row["band"], row["trim"], row["fref"], row["vctrl"])
+    variance = 4 * math.pi ** 2 * loop_noise.BOLTZMANN * (temp_c + 273.15) * loop.DIVIDE * model.gain / model.pump
+    return estimate, math.sqrt(variance) / (2 * math.pi * loop.DIVIDE * row["fref"])
+
+
+@pytest.mark.parametrize("damping", [0.35, 1.0, 4.0])
+def test_resistor_share_of_an_ideal_loop_is_the_closed_form(damping):
+    """R1 and C1 alone, no regulator pole and no sampling delay: damping 0.35 to 4 by R1 alone, the same share."""
+    pump, gain, c1, fref = 6.28e-6, 25e9, 40e-12, 1e12 / loop.DIVIDE
+    natural = math.sqrt(pump * gain / (loop.DIVIDE * c1))
+    r1 = damping * 2 * loop.DIVIDE * natural / (pump * gain)
+    params = parameters(gain=gain, pump=pump, r1=r1, c1=c1, c2=1e-21, ldo_bw=1e15, centre=loop.DIVIDE * fref)
+    params["pfd_reset_s"] = 1e-15
+    estimate, closed = resistor_share(params, loop_row(fref=fref))
+    assert estimate == pytest.approx(closed, rel=0.02)
+
+
+@pytest.mark.parametrize("gain, fref", [(39e9, 375e6), (26e9, 437.5e6)])
+def test_resistor_share_of_the_real_filter_sits_a_little_above_the_closed_form(gain, fref):
+    """The filter at 185 ohm, 560 pF and 18.6 pF with its C2 pole, a 250 MHz regulator and the sampling delay: the
+    loop's peaking puts the estimate 0 to 12 % above the closed form, far inside a factor of 2 in power."""
+    params = parameters(gain=gain, pump=14 * 3.04e-6 * 1.25 ** 2, r1=185, c1=560e-12, c2=18.6e-12, ldo_bw=250e6,
+                        centre=loop.DIVIDE * fref)
+    params["pfd_reset_s"] = 60e-12
+    estimate, closed = resistor_share(params, loop_row(trim=1, fref=fref), temp_c=25.0)
+    assert closed < estimate < 1.12 * closed
+    warm, closed_warm = resistor_share(params, loop_row(trim=1, fref=fref), temp_c=125.0)
+    assert warm / estimate == pytest.approx(math.sqrt(398.15 / 298.15), rel=1e-6)
+    assert warm / closed_warm == pytest.approx(estimate / closed, rel=1e-6)
 
 
 def test_phase_noise_table(tmp_path):
