@@ -27,6 +27,11 @@ RING_WINDOW = 1.5e-9
 RING_RAMP = 100e-12
 RING_OFFSET = 5
 
+# a window in which the ring swings but shows no whole period is run again, lengthened this many times each
+# time; the slow corner at -40 C needs it at the two lowest points
+RING_LONGER = 4
+RING_RERUNS = 2
+
 LDO_START = 8e-9
 LDO_WINDOW = 25e-9
 LDO_TONES_MHZ = (40, 120, 200, 280, 440, 600, 760, 1000)
@@ -126,58 +131,109 @@ def logged(text, name):
 
 
 # ring
-def ring_windows(band):
-    """Start and stop of the measuring window at each ring supply point of one band."""
+def ring_windows(band, scales=(1, 1, 1, 1, 1)):
+    """Start and stop of the measuring window at each ring supply point of one band, each lengthened by its
+    scale."""
     stretch = (RING_OFFSET + band) / (RING_OFFSET + BANDS - 1)
-    windows = [(RING_SETTLE, RING_SETTLE + RING_FIRST)]
+    windows = [(RING_SETTLE, RING_SETTLE + RING_FIRST * scales[0])]
     for n in range(1, len(RING_VOLTS)):
         start = windows[-1][1] + RING_DWELL
-        windows.append((start, start + RING_WINDOW * (stretch if n >= 2 else 1)))
+        windows.append((start, start + RING_WINDOW * (stretch if n >= 2 else 1) * scales[n]))
     return windows
 
 
 def ring_point(time, output, supply_current, start, stop, vdd):
-    """Frequency at the output and mean ring current over whole periods in the window; 0, 0 where it does not run."""
+    """Frequency at the output and mean ring current over whole periods in the window, and what the window
+    showed: "runs", "stopped" where the output does not swing from rail to rail, or "short" where it swings but
+    the window holds no whole period. Frequency and current are 0 unless the ring runs."""
     inside = (time >= start) & (time <= stop)
     if not np.any(inside):
         raise CharacterisationError(f"no data between {start * 1e9:.2f} and {stop * 1e9:.2f} ns")
     swing = output[inside]
     if swing.max() < 0.9 * vdd or swing.min() > 0.1 * vdd:
-        return 0.0, 0.0
+        return 0.0, 0.0, "stopped"
     edges = crossings(time, output, vdd / 2)
     edges = edges[(edges >= start) & (edges <= stop)]
     if len(edges) < 2:
-        return 0.0, 0.0
+        return 0.0, 0.0, "short"
     first, last = edges[0], edges[-1]
     frequency = (len(edges) - 1) / (last - first)
     span = (time > first) & (time < last)
     t = np.concatenate(([first], time[span], [last]))
     i = np.interp(t, time, supply_current)
     current = float(np.sum((i[1:] + i[:-1]) * np.diff(t)) / 2 / (last - first))
-    return float(frequency), current
+    return float(frequency), current, "runs"
+
+
+def ring_points(path, band, scales, vdd):
+    """Frequency, current and state at each supply point of one band's run."""
+    time, output, current = read_columns(path, 3)
+    windows = ring_windows(band, scales)
+    if time[-1] < windows[-1][1] * (1 - 1e-6):
+        raise CharacterisationError(f"ring band {band} ends at {time[-1] * 1e9:.2f} ns")
+    return [ring_point(time, output, current, start, stop, vdd) for start, stop in windows]
+
+
+def ring_run(folder, name, vdd, bands, scales=(1, 1, 1, 1, 1)):
+    """Run the ring deck over a range of bands with the windows lengthened by scales; the points of each band and
+    the CPU seconds."""
+    parameters = {"settle": RING_SETTLE, "first": RING_FIRST, "dwell": RING_DWELL, "window": RING_WINDOW,
+                  "tstep": RING_RAMP, "offset": RING_OFFSET, "first_band": bands[0], "last_band": bands[-1]}
+    for n, volts in enumerate(RING_VOLTS):
+        parameters[f"v{n}"] = volts
+        parameters[f"k{n}"] = scales[n]
+    outputs = [f"ring_b{band}.dat" for band in bands]
+    _, seconds = simulate(folder, name, "ring.sp", parameters, outputs)
+    return {band: ring_points(folder / f"ring_b{band}.dat", band, scales, vdd) for band in bands}, seconds
 
 
 def ring_figures(folder, vdd):
-    parameters = {"settle": RING_SETTLE, "first": RING_FIRST, "dwell": RING_DWELL, "window": RING_WINDOW,
-                  "tstep": RING_RAMP, "offset": RING_OFFSET}
-    for n, volts in enumerate(RING_VOLTS):
-        parameters[f"v{n}"] = volts
-    outputs = [f"ring_b{band}.dat" for band in range(BANDS)]
-    _, seconds = simulate(folder, "ring", "ring.sp", parameters, outputs)
+    """Frequency at each band and supply point, the ring current of one band, and the bands run again with a
+    longer window.
+
+    A point where the ring stops is taken as 0 Hz, which the tuning curve leaves out, and is listed. A point
+    where it swings but the window held no whole period is run again longer; one still without a period, or a
+    stop above a supply where the band runs, ends the characterisation, because the logic's model would read
+    0 Hz there."""
+    folder = Path(folder)
+    points, seconds = ring_run(folder, "ring", vdd, list(range(BANDS)))
+    reruns = []
+    for band in range(BANDS):
+        scales = [1] * len(RING_VOLTS)
+        for attempt in range(1, RING_RERUNS + 1):
+            short = [n for n, (_, _, state) in enumerate(points[band]) if state == "short"]
+            if not short:
+                break
+            scales = [scale * RING_LONGER if n in short else scale for n, scale in enumerate(scales)]
+            kept = folder / f"ring_b{band}.dat"
+            kept.replace(folder / f"ring_b{band}_first.dat")
+            longer, cpu = ring_run(folder, f"ring_b{band}_longer{attempt}", vdd, [band], scales)
+            seconds += cpu
+            (folder / f"ring_b{band}.dat").replace(folder / f"ring_b{band}_longer{attempt}.dat")
+            (folder / f"ring_b{band}_first.dat").replace(kept)
+            for n in short:
+                points[band][n] = longer[band][n]
+            reruns.append((band, [RING_VOLTS[n] for n in short], max(scales)))
 
     figures = {f"ring_volts_{n}": volts for n, volts in enumerate(RING_VOLTS)}
+    stopped = []
     for band in range(BANDS):
-        time, output, current = read_columns(folder / f"ring_b{band}.dat", 3)
-        windows = ring_windows(band)
-        if time[-1] < windows[-1][1] * (1 - 1e-6):
-            raise CharacterisationError(f"ring band {band} ends at {time[-1] * 1e9:.2f} ns")
-        for n, (start, stop) in enumerate(windows):
-            hertz, amps = ring_point(time, output, current, start, stop, vdd)
+        running = False
+        for n, (hertz, amps, state) in enumerate(points[band]):
+            if state == "short":
+                raise CharacterisationError(f"ring band {band} swings at {RING_VOLTS[n]:.2f} V but shows no whole "
+                                            f"period in a window {RING_LONGER ** RING_RERUNS} times the first")
+            if state == "stopped":
+                if running:
+                    raise CharacterisationError(f"ring band {band} stops at {RING_VOLTS[n]:.2f} V but runs at a "
+                                                f"lower supply")
+                stopped.append((band, RING_VOLTS[n]))
+            running = running or state == "runs"
             figures[f"ring_hz_{band}_{n}"] = hertz
             # the source's current flows into the ring with a negative sign
             if band == CURRENT_BAND:
                 figures[f"ring_amps_{n}"] = -amps
-    return figures, seconds
+    return figures, seconds, {"reruns": reruns, "stopped": stopped}
 
 
 # pump and taps
@@ -437,8 +493,10 @@ def characterise(folder):
     params.update(figures)
     figures, extra, cpu["ldo"] = ldo_figures(folder)
     params.update(figures)
-    figures, cpu["ring"] = ring_figures(folder, vdd)
+    figures, cpu["ring"], ring = ring_figures(folder, vdd)
     params.update(figures)
+    extra["ring_reruns"] = ring["reruns"]
+    extra["ring_stopped"] = ring["stopped"]
     params["vdd_volts"] = vdd
     params["temp_c"] = temp
     return params, extra, cpu

@@ -266,6 +266,13 @@ def print_characterisation(params, extra, cpu):
             continue
         print(f"kvco_b{band}_ghz_per_v = {gain / 1e9:.3f}")
     print(f"ring_ma = {params['ring_amps_2'] * 1e3:.4f}")
+    print(f"ring_reruns = {len(extra['ring_reruns'])}")
+    for band, volts, scale in extra["ring_reruns"]:
+        print(f"ring_b{band}: run again at {', '.join(f'{value:.2f}' for value in volts)} V with windows up to "
+              f"{scale} times as long")
+    print(f"ring_stopped_points = {len(extra['ring_stopped'])}")
+    for band, volts in extra["ring_stopped"]:
+        print(f"ring_b{band}: stops at {volts:.2f} V, taken as 0 Hz and left out of its curve")
     for trim in range(loop.TRIMS):
         print(f"pump_code{trim}_ua = {params[f'pump_amps_{trim}'] * 1e6:.4f}")
     print(f"pump_mismatch_pct = {params['pump_mismatch'] * 100:.3f}")

@@ -29,16 +29,26 @@ def test_ring_point_frequency_and_current(frequency):
     time, output = square_wave(frequency)
     # the current of the ring's source is negative, and rises with the output
     current = -1.5e-3 - 0.2e-3 * output / 0.7
-    hertz, amps = characterise.ring_point(time, output, current, 4e-9, 7e-9, 0.7)
+    hertz, amps, state = characterise.ring_point(time, output, current, 4e-9, 7e-9, 0.7)
+    assert state == "runs"
     assert hertz == pytest.approx(frequency, rel=1e-3)
     assert amps == pytest.approx(-1.6e-3, rel=2e-3)
 
 
 def test_ring_point_stopped_or_small_swing():
     time = np.arange(0, 10e-9, 1e-12)
-    assert characterise.ring_point(time, np.full(len(time), 0.35), -np.ones(len(time)), 4e-9, 7e-9, 0.7) == (0, 0)
+    assert characterise.ring_point(time, np.full(len(time), 0.35), -np.ones(len(time)), 4e-9, 7e-9, 0.7) == \
+        (0, 0, "stopped")
     _, output = square_wave(3e9)
-    assert characterise.ring_point(time, 0.3 + output / 7, -np.ones(len(time)), 4e-9, 7e-9, 0.7) == (0, 0)
+    assert characterise.ring_point(time, 0.3 + output / 7, -np.ones(len(time)), 4e-9, 7e-9, 0.7) == (0, 0, "stopped")
+
+
+def test_ring_point_without_a_whole_period_is_short_not_stopped():
+    # 0.4 GHz: one rising edge in a 1.5 ns window, two in a 6 ns one
+    time, output = square_wave(0.4e9, stop=20e-9)
+    assert characterise.ring_point(time, output, -np.ones(len(time)), 4.1e-9, 5.6e-9, 0.7) == (0, 0, "short")
+    hertz, _, state = characterise.ring_point(time, output, -np.ones(len(time)), 4.1e-9, 10.1e-9, 0.7)
+    assert state == "runs" and hertz == pytest.approx(0.4e9, rel=1e-3)
 
 
 def test_ring_windows_follow_the_deck():
@@ -47,6 +57,17 @@ def test_ring_windows_follow_the_deck():
     assert windows[0] == pytest.approx((2e-9, 5e-9))
     assert windows[1] == pytest.approx((5.5e-9, 7e-9))
     assert windows[4][1] == pytest.approx(13e-9)
+
+
+def test_ring_windows_lengthen_one_point_and_move_the_later_ones():
+    plain = characterise.ring_windows(5)
+    longer = characterise.ring_windows(5, (1, 4, 1, 1, 1))
+    assert longer[0] == pytest.approx(plain[0])
+    assert longer[1][1] - longer[1][0] == pytest.approx(4 * (plain[1][1] - plain[1][0]))
+    shift = 3 * (plain[1][1] - plain[1][0])
+    for n in (2, 3, 4):
+        assert longer[n][0] == pytest.approx(plain[n][0] + shift)
+        assert longer[n][1] - longer[n][0] == pytest.approx(plain[n][1] - plain[n][0])
 
 
 def test_ring_windows_shrink_with_the_band_period_from_the_third_point():
@@ -58,6 +79,66 @@ def test_ring_windows_shrink_with_the_band_period_from_the_third_point():
     assert fast[4][1] - fast[4][0] == pytest.approx(1.5e-9 * 5 / 12)
     assert fast[2][0] - fast[1][1] == pytest.approx(slow[2][0] - slow[1][1])
     assert fast[4][1] < characterise.ring_windows(3)[4][1] < slow[4][1]
+
+
+# ring runs again where a window held no whole period
+def fake_ring(monkeypatch, tmp_path, first, longer=None):
+    """ring_run that gives `first` for the whole first run and `longer` (band to points) for a band run again,
+    and touches the files the real one writes."""
+    calls = []
+
+    def run(folder, name, vdd, bands, scales=(1, 1, 1, 1, 1)):
+        calls.append((name, list(bands), list(scales)))
+        for band in bands:
+            (folder / f"ring_b{band}.dat").write_text(name)
+        if len(bands) > 1:
+            return {band: list(first[band]) for band in bands}, 10.0
+        return {band: list((longer or {})[band][len(calls) - 2]) for band in bands}, 2.0
+
+    monkeypatch.setattr(characterise, "ring_run", run)
+    return calls
+
+
+def running_band(hertz=3e9, amps=1e-3):
+    return [(hertz, amps, "runs")] * 5
+
+
+def test_a_short_window_is_run_again_longer(monkeypatch, tmp_path):
+    first = {band: running_band() for band in range(8)}
+    first[2] = [(1e9, 1e-3, "runs"), (0.0, 0.0, "short")] + running_band()[2:]
+    longer = {2: [[(0.0, 0.0, "stopped"), (1.4e9, 1.1e-3, "runs")] + running_band(9e9)[2:]]}
+    calls = fake_ring(monkeypatch, tmp_path, first, longer)
+    figures, seconds, ring = characterise.ring_figures(tmp_path, 0.7)
+    assert calls[1] == ("ring_b2_longer1", [2], [1, 4, 1, 1, 1])
+    # only the short point is taken from the longer run
+    assert figures["ring_hz_2_1"] == 1.4e9
+    assert figures["ring_hz_2_0"] == 1e9 and figures["ring_hz_2_4"] == 3e9
+    assert seconds == 12.0
+    assert ring["reruns"] == [(2, [0.34], 4)] and ring["stopped"] == []
+    assert (tmp_path / "ring_b2.dat").read_text() == "ring" and (tmp_path / "ring_b2_longer1.dat").exists()
+
+
+def test_a_window_still_short_after_the_reruns_fails(monkeypatch, tmp_path):
+    first = {band: running_band() for band in range(8)}
+    first[6] = [(0.0, 0.0, "short")] + running_band()[1:]
+    longer = {6: [[(0.0, 0.0, "short")] + running_band()[1:]] * 2}
+    calls = fake_ring(monkeypatch, tmp_path, first, longer)
+    with pytest.raises(characterise.CharacterisationError, match="band 6 swings at 0.30 V"):
+        characterise.ring_figures(tmp_path, 0.7)
+    assert [call[2][0] for call in calls[1:]] == [4, 16]
+
+
+def test_a_stop_below_the_running_points_is_listed_and_one_above_fails(monkeypatch, tmp_path):
+    first = {band: running_band() for band in range(8)}
+    first[7] = [(0.0, 0.0, "stopped")] + running_band()[1:]
+    fake_ring(monkeypatch, tmp_path, first)
+    figures, _, ring = characterise.ring_figures(tmp_path, 0.7)
+    assert figures["ring_hz_7_0"] == 0.0 and ring["stopped"] == [(7, 0.30)]
+
+    first[7] = running_band()[:2] + [(0.0, 0.0, "stopped")] + running_band()[3:]
+    fake_ring(monkeypatch, tmp_path, first)
+    with pytest.raises(characterise.CharacterisationError, match="band 7 stops at 0.40 V"):
+        characterise.ring_figures(tmp_path, 0.7)
 
 
 # regulator
@@ -272,7 +353,8 @@ def test_bench_needs_the_control_model(tmp_path, monkeypatch, capsys, stand_in):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_CORNER", "tt_0p70v_25c")
     monkeypatch.setattr(characterise, "characterise",
-                        lambda folder: (bench_params(), {"ldo_gain_db": 0, "ldo_vreg_v": 0.4}, {"ring": 1.0}))
+                        lambda folder: (bench_params(), {"ldo_gain_db": 0, "ldo_vreg_v": 0.4, "ring_reruns": [],
+                                                         "ring_stopped": []}, {"ring": 1.0}))
     monkeypatch.setattr(model_bench, "noise_sources", lambda folder, params, row, vdd: synthetic_sources(row))
     arguments = ["--pll-model", str(tmp_path / "absent")] + (["--stand-in"] if stand_in else [])
     code = model_bench.main(arguments)

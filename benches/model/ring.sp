@@ -2,11 +2,15 @@
 * from 0.40 V up the windows are band 7's, shortened for the faster bands in proportion to their period.
 * the two lowest points keep band 7's windows in every band, because a cold run of the slow corner leaves
 * the faster bands fewer than two periods there otherwise
+* a band whose window held no whole period is run again alone with that window lengthened by k0 to k4
 .param band=0 settle=2n first=3n dwell=0.5n window=1.5n tstep=100p offset=5
+.param first_band=0 last_band=7 k0=1 k1=1 k2=1 k3=1 k4=1
 .param v0=0.30 v1=0.34 v2=0.40 v3=0.46 v4=0.50
 .param stretch={(offset+band)/(offset+7)}
-.param t1={settle+first} t2={t1+dwell+window} t3={t2+dwell+window*stretch}
-.param t4={t3+dwell+window*stretch} tstop={t4+dwell+window*stretch}
+.param t1={settle+first*k0} t2={t1+dwell+window*k1} t3={t2+dwell+window*stretch*k2}
+.param t4={t3+dwell+window*stretch*k3} tstop={t4+dwell+window*stretch*k4}
+.csparam first_band={first_band}
+.csparam last_band={last_band}
 
 * ring supply held at each point in turn, the macro supply ramped because nothing here has an operating point
 vring vreg 0 pwl(0 {v0} {t1} {v0} {t1+tstep} {v1} {t2} {v1} {t2+tstep} {v2} {t3} {v2} {t3+tstep} {v3}
@@ -38,10 +42,12 @@ cclkn clkn 0 10f
 .control
 set wr_singlescale
 set wr_vecnames
-foreach b 0 1 2 3 4 5 6 7
-  alterparam band = $b
+let b = first_band
+while b <= last_band
+  alterparam band = $&b
   reset
   run
-  wrdata ring_b{$b}.dat v(clkp) i(vring)
+  wrdata ring_b{$&b}.dat v(clkp) i(vring)
+  let b = b + 1
 end
 .endc
