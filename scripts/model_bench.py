@@ -40,8 +40,11 @@ def locking_bands(params):
     return bands
 
 
-def loop_rows(params, calibrate):
-    """Bandwidth and margin of every band at each reference whose target it reaches, with the calibrated trim."""
+def loop_rows(params, calibrate, failures=None):
+    """Bandwidth and margin of every band at each reference whose target it reaches, with the calibrated trim.
+
+    With a failures list given, a calibration that fails is listed there as (band, reference, reason) and the other
+    rows go on; without it, the failure ends the run."""
     rows = []
     for band in locking_bands(params):
         volts = [params[f"ring_volts_{n}"] for n in range(loop.RING_POINTS)]
@@ -50,12 +53,18 @@ def loop_rows(params, calibrate):
             vlock = loop.lock_volts(params, band, fref, low=min(running), high=max(running))
             if vlock is None:
                 continue
-            trim = calibrate(band, fref)
+            try:
+                trim = calibrate(band, fref)
+            except codes.CalibrationFailure as error:
+                if failures is None:
+                    raise
+                failures.append((band, fref, str(error)))
+                continue
             model = loop.Loop(params, band, trim, fref, vlock)
             rows.append({"band": band, "trim": trim, "fref": fref, "vctrl": vlock, "vreg": model.vreg,
                          "ring_gain": model.ring_gain, "regulator_gain": model.regulator_gain,
                          "bw": model.bandwidth_hz(), "pm": model.phase_margin_deg()})
-    if not rows:
+    if not rows and not failures:
         raise BenchError("no band reaches eight times any of the references")
     return rows
 
@@ -76,41 +85,69 @@ def sample_params(params, sample):
 
 def sample_rows(params, samples):
     """Loop rows of every sample with the code that the logic's rule chooses from that sample's own counts, and the
-    samples whose calibration fails somewhere, as the logic would fail them with search_fail."""
+    calibrations that fail, as the logic would fail them with search_fail: seed to a list of (band, reference,
+    reason)."""
     if not samples:
         raise BenchError("no pump samples")
     rows = []
     failed = {}
     for seed, sample in samples.items():
         changed = sample_params(params, sample)
-        try:
-            own = loop_rows(changed, codes.StandIn(changed).calibrate)
-        except codes.CalibrationFailure as error:
-            failed[seed] = str(error)
-            continue
-        for row in own:
+        failures = []
+        for row in loop_rows(changed, codes.StandIn(changed).calibrate, failures):
             row["sample"] = seed
             rows.append(row)
-    if not rows:
-        raise BenchError(f"the calibration fails in every pump sample ({len(failed)})")
+        if failures:
+            failed[seed] = failures
     return rows, failed
 
 
-def print_samples(rows, worst):
-    seeds = sorted({row["sample"] for row in rows})
-    for seed in seeds:
+def sample_extremes(rows, failed):
+    """Least and greatest bandwidth and least margin over the samples, each as (value, row).
+
+    A die whose calibration fails sets search_fail and has no loop, so the first such sample gives a least bandwidth
+    and a least margin of zero. The greatest bandwidth is taken over the rows that calibrate, and is None where no
+    row does, so that no figure stands for it."""
+    if not rows and not failed:
+        raise BenchError("no loop rows to judge")
+    worst = {"bw_max": (None, None)}
+    if rows:
+        judged = extremes(rows)
+        for name, key in (("bw_min", "bw"), ("bw_max", "bw"), ("pm_min", "pm")):
+            worst[name] = (judged[name][key], judged[name])
+    if failed:
+        seed = min(failed)
+        band, fref, _ = failed[seed][0]
+        row = {"sample": seed, "band": band, "trim": None, "fref": fref}
+        worst["bw_min"] = (0.0, row)
+        worst["pm_min"] = (0.0, row)
+    return worst
+
+
+def print_samples(rows, failed):
+    for seed in sorted({row["sample"] for row in rows} | set(failed)):
         own = [row for row in rows if row["sample"] == seed]
-        print(f"sample_{seed}: trims {min(row['trim'] for row in own)} to {max(row['trim'] for row in own)}, "
-              f"bandwidth {min(row['bw'] for row in own) / 1e6:.2f} to {max(row['bw'] for row in own) / 1e6:.2f} MHz, "
-              f"margin {min(row['pm'] for row in own):.1f} deg")
-    for name, key, scale, unit in (("bw_min", "bw", 1e-6, "mhz"), ("bw_max", "bw", 1e-6, "mhz"),
-                                   ("pm_min", "pm", 1.0, "deg")):
-        row = worst[name]
-        print(f"samples_{name}_{unit} = {row[key] * scale:.3f}")
+        if own:
+            print(f"sample_{seed}: trims {min(row['trim'] for row in own)} to {max(row['trim'] for row in own)}, "
+                  f"bandwidth {min(row['bw'] for row in own) / 1e6:.2f} to {max(row['bw'] for row in own) / 1e6:.2f} "
+                  f"MHz, margin {min(row['pm'] for row in own):.1f} deg")
+        for band, fref, reason in failed.get(seed, []):
+            print(f"sample_{seed}: calibration fails in band {band} at {fref / 1e6:g} MHz, {reason}")
+    worst = sample_extremes(rows, failed)
+    for name, scale, unit in (("bw_min", 1e-6, "mhz"), ("bw_max", 1e-6, "mhz"), ("pm_min", 1.0, "deg")):
+        value, row = worst[name]
+        if value is None:
+            print(f"samples_{name}: no sample calibrates, so no figure is given")
+            continue
+        print(f"samples_{name}_{unit} = {value * scale:.3f}")
         print(f"samples_{name}_seed = {row['sample']}")
         print(f"samples_{name}_band = {row['band']}")
-        print(f"samples_{name}_trim = {row['trim']}")
+        if row["trim"] is None:
+            print(f"samples_{name}_calibration_failed = 1")
+        else:
+            print(f"samples_{name}_trim = {row['trim']}")
         print(f"samples_{name}_fref_mhz = {row['fref'] / 1e6:g}")
+    print(f"samples_calibration_failed = {len(failed)}")
 
 
 def extremes(rows):

@@ -174,6 +174,22 @@ def current_spread_pct(sample, nominal):
     return float(max(abs(sample[kind][CODE_NOMINAL, MIDDLE] / reference - 1) for kind in ("up", "down")) * 100)
 
 
+def code_sigma_pct(samples, kind="weaker"):
+    """Standard deviation over the samples of the code-4 current at 0.40 V, as a share of its mean, in %: the up or
+    the down current, or the weaker of the two, which sets the loop's gain in lock."""
+    if len(samples) < 2:
+        raise BenchError(f"{len(samples)} samples give no spread")
+    try:
+        up = np.array([sample["up"][CODE_NOMINAL, MIDDLE] for sample in samples.values()], dtype=float)
+        down = np.array([sample["down"][CODE_NOMINAL, MIDDLE] for sample in samples.values()], dtype=float)
+    except (KeyError, IndexError, TypeError, ValueError) as error:
+        raise BenchError(f"a sample lacks its code-4 currents: {error}") from None
+    currents = {"up": up, "down": down, "weaker": np.minimum(up, down)}[kind]
+    if not np.all(np.isfinite(currents)) or np.any(currents <= 0):
+        raise BenchError("a code-4 current is not a positive number")
+    return float(np.std(currents, ddof=1) / np.mean(currents) * 100)
+
+
 def worst(values):
     """Largest value of a mapping from seed to value, with its seed."""
     if not values:
@@ -226,6 +242,7 @@ def main():
         characterise.write_params(path, params, f"pump mismatch bench at {corner}, {params['temp_c']:g} C, schematic")
         params = loop.read_params(path)
         sampled, failed = model_bench.sample_rows(params, samples)
+        sigma = {kind: code_sigma_pct(samples, kind) for kind in ("weaker", "up", "down")}
     except (BenchError, model_bench.BenchError, characterise.CharacterisationError, loop.ParameterError, OSError,
             ValueError) as error:
         print(f"pump_mismatch: {corner}: {error}", file=sys.stderr)
@@ -249,6 +266,9 @@ def main():
               f"down {sample['down'][CODE_NOMINAL, MIDDLE] * 1e6:.3f} uA, spread {spread[seed]:.2f} %, "
               f"up/down {updown[seed]:.2f} %, static error {static[seed]:.2f} ps, "
               f"leak {np.max(np.abs(sample['leak'])) * 1e9:.3f} nA")
+    print(f"code4_sigma_pct = {sigma['weaker']:.3f}")
+    print(f"code4_up_sigma_pct = {sigma['up']:.3f}")
+    print(f"code4_down_sigma_pct = {sigma['down']:.3f}")
     value, seed = worst(spread)
     print(f"current_spread_pct = {value:.3f}")
     print(f"current_spread_seed = {seed}")
@@ -260,10 +280,7 @@ def main():
     print(f"static_error_max_seed = {seed}")
     print(f"samples = {len(samples)}")
     print(f"samples_run_again = {len(retried)}")
-    model_bench.print_samples(sampled, model_bench.extremes(sampled))
-    for seed, reason in failed.items():
-        print(f"sample_{seed}: calibration fails, {reason}")
-    print(f"samples_calibration_failed = {len(failed)}")
+    model_bench.print_samples(sampled, failed)
     for name, seconds in cpu.items():
         print(f"cpu_{name}_s = {seconds:.1f}")
     print(f"cpu_s = {sum(cpu.values()):.1f}")

@@ -415,19 +415,45 @@ def test_sample_rows_carry_their_seed_and_the_worst_takes_every_row():
         assert worst["bw_min"]["bw"] == min(row["bw"] for row in nominal + weak)
 
 
-def test_a_sample_whose_calibration_fails_is_listed_not_judged():
+def test_a_sample_whose_calibration_fails_is_listed_and_sets_the_least_bandwidth():
+    params = bench_params()
+    dead = synthetic_sample(params, 0.0, 1.0)
+    for order in ((3, 4), (4, 3)):
+        samples = {seed: dead if seed == 3 else synthetic_sample(params, 1.0, 1.0) for seed in order}
+        rows, failed = model_bench.sample_rows(params, samples)
+        assert list(failed) == [3] and failed[3]
+        assert all(band in range(8) and fref in model_bench.REFERENCES_HZ for band, fref, _ in failed[3])
+        assert rows and all(row["sample"] == 4 for row in rows)
+        worst = model_bench.sample_extremes(rows, failed)
+        assert worst["bw_min"][0] == 0.0 and worst["bw_min"][1]["sample"] == 3
+        assert worst["pm_min"][0] == 0.0 and worst["pm_min"][1]["sample"] == 3
+        assert worst["bw_max"][0] == max(row["bw"] for row in rows)
+
+
+def test_samples_print_every_figure_or_say_why_not(capsys):
     params = bench_params()
     dead = synthetic_sample(params, 0.0, 1.0)
     rows, failed = model_bench.sample_rows(params, {3: dead, 4: synthetic_sample(params, 1.0, 1.0)})
-    assert list(failed) == [3]
-    assert rows and all(row["sample"] == 4 for row in rows)
-    with pytest.raises(model_bench.BenchError):
-        model_bench.sample_rows(params, {3: dead})
+    model_bench.print_samples(rows, failed)
+    out = capsys.readouterr().out
+    assert "samples_bw_min_mhz = 0.000" in out and "samples_pm_min_deg = 0.000" in out
+    assert "samples_bw_min_seed = 3" in out and "samples_bw_min_calibration_failed = 1" in out
+    assert "samples_bw_max_mhz = " in out and "samples_calibration_failed = 1" in out
+    assert "sample_3: calibration fails in band" in out
+
+    rows, failed = model_bench.sample_rows(params, {3: dead})
+    assert rows == [] and list(failed) == [3]
+    model_bench.print_samples(rows, failed)
+    out = capsys.readouterr().out
+    assert "samples_bw_min_mhz = 0.000" in out and "samples_pm_min_deg = 0.000" in out
+    assert "samples_bw_max_mhz" not in out.replace("samples_bw_max: no sample calibrates", "")
 
 
 def test_no_samples_fail():
     with pytest.raises(model_bench.BenchError):
         model_bench.sample_rows(bench_params(), {})
+    with pytest.raises(model_bench.BenchError):
+        model_bench.sample_extremes([], {})
 
 
 # loop rows

@@ -200,3 +200,50 @@ def test_a_sweep_that_stops_twice_fails(monkeypatch, tmp_path):
     monkeypatch.setattr(pump_mismatch, "run_sample", run)
     with pytest.raises(pump_mismatch.BenchError, match="run again with itl2=500"):
         pump_mismatch.run_sample_retried(tmp_path, "sample_5", "h", "n")
+
+
+# spread of the code-4 current
+def samples_with_code4(ups, downs):
+    samples = {}
+    for seed, (up, down) in enumerate(zip(ups, downs), start=1):
+        one = sample()
+        one["up"][pump_mismatch.CODE_NOMINAL, pump_mismatch.MIDDLE] = up
+        one["down"][pump_mismatch.CODE_NOMINAL, pump_mismatch.MIDDLE] = down
+        samples[seed] = one
+    return samples
+
+
+def test_code4_sigma_of_known_currents():
+    # 9, 10 and 11 uA: mean 10, sample standard deviation 1, so 10 %
+    samples = samples_with_code4([9e-6, 10e-6, 11e-6], [9e-6, 10e-6, 11e-6])
+    assert pump_mismatch.code_sigma_pct(samples) == pytest.approx(10.0, rel=1e-9)
+    # the other codes and levels do not enter
+    samples[2]["up"][3, 0] = 1e-3
+    samples[2]["down"][pump_mismatch.CODE_NOMINAL, 0] = 1e-9
+    assert pump_mismatch.code_sigma_pct(samples) == pytest.approx(10.0, rel=1e-9)
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_code4_sigma_takes_the_weaker_current_of_each_sample(swap):
+    ups, downs = [9e-6, 12e-6, 11e-6], [10e-6, 10e-6, 14e-6]
+    if swap:
+        ups, downs = downs, ups
+    samples = samples_with_code4(ups, downs)
+    assert pump_mismatch.code_sigma_pct(samples) == pytest.approx(10.0, rel=1e-9)
+    assert pump_mismatch.code_sigma_pct(samples, "up") == pytest.approx(np.std(ups, ddof=1) / np.mean(ups) * 100)
+    assert pump_mismatch.code_sigma_pct(samples, "down") == pytest.approx(np.std(downs, ddof=1) / np.mean(downs) * 100)
+
+
+@pytest.mark.parametrize("garble", ["one sample", "zero", "nan", "no down"])
+def test_code4_sigma_of_garbled_samples_fails(garble):
+    samples = samples_with_code4([9e-6, 10e-6, 11e-6], [9e-6, 10e-6, 11e-6])
+    if garble == "one sample":
+        samples = {1: samples[1]}
+    elif garble == "zero":
+        samples[3]["down"][pump_mismatch.CODE_NOMINAL, pump_mismatch.MIDDLE] = 0.0
+    elif garble == "nan":
+        samples[2]["up"][pump_mismatch.CODE_NOMINAL, pump_mismatch.MIDDLE] = float("nan")
+    else:
+        del samples[2]["down"]
+    with pytest.raises(pump_mismatch.BenchError):
+        pump_mismatch.code_sigma_pct(samples)
