@@ -40,8 +40,11 @@ def locking_bands(params):
     return bands
 
 
-def loop_rows(params, calibrate):
-    """Bandwidth and margin of every band at each reference whose target it reaches, with the calibrated trim."""
+def loop_rows(params, calibrate, failures=None):
+    """Bandwidth and margin of every band at each reference whose target it reaches, with the calibrated trim.
+
+    With a failures list given, a calibration that fails is listed there as (band, reference, reason) and the other
+    rows go on; without it, the failure ends the run."""
     rows = []
     for band in locking_bands(params):
         volts = [params[f"ring_volts_{n}"] for n in range(loop.RING_POINTS)]
@@ -50,12 +53,18 @@ def loop_rows(params, calibrate):
             vlock = loop.lock_volts(params, band, fref, low=min(running), high=max(running))
             if vlock is None:
                 continue
-            trim = calibrate(band, fref)
+            try:
+                trim = calibrate(band, fref)
+            except codes.CalibrationFailure as error:
+                if failures is None:
+                    raise
+                failures.append((band, fref, str(error)))
+                continue
             model = loop.Loop(params, band, trim, fref, vlock)
             rows.append({"band": band, "trim": trim, "fref": fref, "vctrl": vlock, "vreg": model.vreg,
                          "ring_gain": model.ring_gain, "regulator_gain": model.regulator_gain,
                          "bw": model.bandwidth_hz(), "pm": model.phase_margin_deg()})
-    if not rows:
+    if not rows and not failures:
         raise BenchError("no band reaches eight times any of the references")
     return rows
 
@@ -76,41 +85,69 @@ def sample_params(params, sample):
 
 def sample_rows(params, samples):
     """Loop rows of every sample with the code that the logic's rule chooses from that sample's own counts, and the
-    samples whose calibration fails somewhere, as the logic would fail them with search_fail."""
+    calibrations that fail, as the logic would fail them with search_fail: seed to a list of (band, reference,
+    reason)."""
     if not samples:
         raise BenchError("no pump samples")
     rows = []
     failed = {}
     for seed, sample in samples.items():
         changed = sample_params(params, sample)
-        try:
-            own = loop_rows(changed, codes.StandIn(changed).calibrate)
-        except codes.CalibrationFailure as error:
-            failed[seed] = str(error)
-            continue
-        for row in own:
+        failures = []
+        for row in loop_rows(changed, codes.StandIn(changed).calibrate, failures):
             row["sample"] = seed
             rows.append(row)
-    if not rows:
-        raise BenchError(f"the calibration fails in every pump sample ({len(failed)})")
+        if failures:
+            failed[seed] = failures
     return rows, failed
 
 
-def print_samples(rows, worst):
-    seeds = sorted({row["sample"] for row in rows})
-    for seed in seeds:
+def sample_extremes(rows, failed):
+    """Least and greatest bandwidth and least margin over the samples, each as (value, row).
+
+    A die whose calibration fails sets search_fail and has no loop, so the first such sample gives a least bandwidth
+    and a least margin of zero. The greatest bandwidth is taken over the rows that calibrate, and is None where no
+    row does, so that no figure stands for it."""
+    if not rows and not failed:
+        raise BenchError("no loop rows to judge")
+    worst = {"bw_max": (None, None)}
+    if rows:
+        judged = extremes(rows)
+        for name, key in (("bw_min", "bw"), ("bw_max", "bw"), ("pm_min", "pm")):
+            worst[name] = (judged[name][key], judged[name])
+    if failed:
+        seed = min(failed)
+        band, fref, _ = failed[seed][0]
+        row = {"sample": seed, "band": band, "trim": None, "fref": fref}
+        worst["bw_min"] = (0.0, row)
+        worst["pm_min"] = (0.0, row)
+    return worst
+
+
+def print_samples(rows, failed):
+    for seed in sorted({row["sample"] for row in rows} | set(failed)):
         own = [row for row in rows if row["sample"] == seed]
-        print(f"sample_{seed}: trims {min(row['trim'] for row in own)} to {max(row['trim'] for row in own)}, "
-              f"bandwidth {min(row['bw'] for row in own) / 1e6:.2f} to {max(row['bw'] for row in own) / 1e6:.2f} MHz, "
-              f"margin {min(row['pm'] for row in own):.1f} deg")
-    for name, key, scale, unit in (("bw_min", "bw", 1e-6, "mhz"), ("bw_max", "bw", 1e-6, "mhz"),
-                                   ("pm_min", "pm", 1.0, "deg")):
-        row = worst[name]
-        print(f"samples_{name}_{unit} = {row[key] * scale:.3f}")
+        if own:
+            print(f"sample_{seed}: trims {min(row['trim'] for row in own)} to {max(row['trim'] for row in own)}, "
+                  f"bandwidth {min(row['bw'] for row in own) / 1e6:.2f} to {max(row['bw'] for row in own) / 1e6:.2f} "
+                  f"MHz, margin {min(row['pm'] for row in own):.1f} deg")
+        for band, fref, reason in failed.get(seed, []):
+            print(f"sample_{seed}: calibration fails in band {band} at {fref / 1e6:g} MHz, {reason}")
+    worst = sample_extremes(rows, failed)
+    for name, scale, unit in (("bw_min", 1e-6, "mhz"), ("bw_max", 1e-6, "mhz"), ("pm_min", 1.0, "deg")):
+        value, row = worst[name]
+        if value is None:
+            print(f"samples_{name}: no sample calibrates, so no figure is given")
+            continue
+        print(f"samples_{name}_{unit} = {value * scale:.3f}")
         print(f"samples_{name}_seed = {row['sample']}")
         print(f"samples_{name}_band = {row['band']}")
-        print(f"samples_{name}_trim = {row['trim']}")
+        if row["trim"] is None:
+            print(f"samples_{name}_calibration_failed = 1")
+        else:
+            print(f"samples_{name}_trim = {row['trim']}")
         print(f"samples_{name}_fref_mhz = {row['fref'] / 1e6:g}")
+    print(f"samples_calibration_failed = {len(failed)}")
 
 
 def extremes(rows):
@@ -167,12 +204,38 @@ def row_jitter(params, row, sources):
     return jitter.budget(model, JITTER_GRID, ring_ssb, pump_psd, resistor_psd, regulator_psd, edges)
 
 
+def budget_seconds(budget, name=None):
+    """The total of one row's budget, or one source's share of it, checked to be a finite figure."""
+    try:
+        value = budget["total_s"] if name is None else budget["jitter_s"][name]
+    except (KeyError, TypeError):
+        raise BenchError(f"a jitter budget lacks {'its total' if name is None else 'the ' + name + ' share'}") from None
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value < 0:
+        raise BenchError(f"a jitter budget holds {value!r} for {'its total' if name is None else 'the ' + name}")
+    return float(value)
+
+
 def worst_jitter(rows, budgets):
     """The row with the greatest total jitter and its budget; the first of equals."""
     if not rows or len(rows) != len(budgets):
         raise BenchError("no jitter budgets to judge")
-    index = max(range(len(rows)), key=lambda n: budgets[n]["total_s"])
+    totals = [budget_seconds(budget) for budget in budgets]
+    index = max(range(len(rows)), key=lambda n: totals[n])
     return rows[index], budgets[index]
+
+
+def worst_shares(rows, budgets):
+    """Each source's largest share over the rows, with its row; the first of equals.
+
+    A source is budgeted at its own worst row, which need not be the row of the greatest total."""
+    if not rows or len(rows) != len(budgets):
+        raise BenchError("no jitter budgets to judge")
+    shares = {}
+    for name in jitter.SOURCES:
+        values = [budget_seconds(budget, name) for budget in budgets]
+        index = max(range(len(rows)), key=lambda n: values[n])
+        shares[name] = (rows[index], values[index])
+    return shares
 
 
 def write_phase_noise(path, row, result, run):
@@ -192,7 +255,7 @@ def write_phase_noise(path, row, result, run):
     Path(path).write_text("\n".join(lines) + "\n")
 
 
-def print_jitter(sources, worst_row, worst, measured):
+def print_jitter(sources, worst_row, worst, measured, shares):
     ring = sources["ring"]
     row = sources["row"]
     print(f"noise_band = {row['band']}")
@@ -210,7 +273,14 @@ def print_jitter(sources, worst_row, worst, measured):
     print(f"rj_fref_mhz = {worst_row['fref'] / 1e6:g}")
     print(f"rj_vctrl_v = {worst_row['vctrl']:.4f}")
     for name in jitter.SOURCES:
-        print(f"rj_{name.replace(' ', '_')}_ps = {worst['jitter_s'][name] * 1e12:.4f}")
+        print(f"rj_worst_row_{name.replace(' ', '_')}_ps = {worst['jitter_s'][name] * 1e12:.4f}")
+    for name in jitter.SOURCES:
+        row, seconds = shares[name]
+        label = name.replace(" ", "_")
+        print(f"rj_{label}_ps = {seconds * 1e12:.4f}")
+        print(f"rj_{label}_band = {row['band']}")
+        print(f"rj_{label}_trim = {row['trim']}")
+        print(f"rj_{label}_fref_mhz = {row['fref'] / 1e6:g}")
     print(f"cpu_noise_s = {sources['cpu_s']:.1f}")
 
 
@@ -233,6 +303,13 @@ def print_characterisation(params, extra, cpu):
             continue
         print(f"kvco_b{band}_ghz_per_v = {gain / 1e9:.3f}")
     print(f"ring_ma = {params['ring_amps_2'] * 1e3:.4f}")
+    print(f"ring_reruns = {len(extra['ring_reruns'])}")
+    for band, volts, scale in extra["ring_reruns"]:
+        print(f"ring_b{band}: run again at {', '.join(f'{value:.2f}' for value in volts)} V with windows up to "
+              f"{scale} times as long")
+    print(f"ring_stopped_points = {len(extra['ring_stopped'])}")
+    for band, volts in extra["ring_stopped"]:
+        print(f"ring_b{band}: stops at {volts:.2f} V, taken as 0 Hz and left out of its curve")
     for trim in range(loop.TRIMS):
         print(f"pump_code{trim}_ua = {params[f'pump_amps_{trim}'] * 1e6:.4f}")
     print(f"pump_mismatch_pct = {params['pump_mismatch'] * 100:.3f}")
@@ -323,7 +400,8 @@ def main(argv=None):
         budgets = [row_jitter(params, row, sources) for row in rows]
         worst_row, worst_budget = worst_jitter(rows, budgets)
         write_phase_noise(folder / "phase_noise.txt", worst_row, worst_budget, f"model bench at {corner}")
-        print_jitter(sources, worst_row, worst_budget, budgets[rows.index(nominal["bw_min"])])
+        print_jitter(sources, worst_row, worst_budget, budgets[rows.index(nominal["bw_min"])],
+                     worst_shares(rows, budgets))
     except (characterise.CharacterisationError, loop.ParameterError, codes.CodeError, BenchError,
             jitter.JitterError) as error:
         print(f"model_bench: {corner}: {error}", file=sys.stderr)

@@ -11,6 +11,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
 
 import characterise  # noqa: E402
 import codes  # noqa: E402
+import loop_noise  # noqa: E402
 import model_bench  # noqa: E402
 from codes import loop  # noqa: E402
 from test_loop import parameters, regulator_keys, write  # noqa: E402
@@ -28,16 +29,26 @@ def test_ring_point_frequency_and_current(frequency):
     time, output = square_wave(frequency)
     # the current of the ring's source is negative, and rises with the output
     current = -1.5e-3 - 0.2e-3 * output / 0.7
-    hertz, amps = characterise.ring_point(time, output, current, 4e-9, 7e-9, 0.7)
+    hertz, amps, state = characterise.ring_point(time, output, current, 4e-9, 7e-9, 0.7)
+    assert state == "runs"
     assert hertz == pytest.approx(frequency, rel=1e-3)
     assert amps == pytest.approx(-1.6e-3, rel=2e-3)
 
 
 def test_ring_point_stopped_or_small_swing():
     time = np.arange(0, 10e-9, 1e-12)
-    assert characterise.ring_point(time, np.full(len(time), 0.35), -np.ones(len(time)), 4e-9, 7e-9, 0.7) == (0, 0)
+    assert characterise.ring_point(time, np.full(len(time), 0.35), -np.ones(len(time)), 4e-9, 7e-9, 0.7) == \
+        (0, 0, "stopped")
     _, output = square_wave(3e9)
-    assert characterise.ring_point(time, 0.3 + output / 7, -np.ones(len(time)), 4e-9, 7e-9, 0.7) == (0, 0)
+    assert characterise.ring_point(time, 0.3 + output / 7, -np.ones(len(time)), 4e-9, 7e-9, 0.7) == (0, 0, "stopped")
+
+
+def test_ring_point_without_a_whole_period_is_short_not_stopped():
+    # 0.4 GHz: one rising edge in a 1.5 ns window, two in a 6 ns one
+    time, output = square_wave(0.4e9, stop=20e-9)
+    assert characterise.ring_point(time, output, -np.ones(len(time)), 4.1e-9, 5.6e-9, 0.7) == (0, 0, "short")
+    hertz, _, state = characterise.ring_point(time, output, -np.ones(len(time)), 4.1e-9, 10.1e-9, 0.7)
+    assert state == "runs" and hertz == pytest.approx(0.4e9, rel=1e-3)
 
 
 def test_ring_windows_follow_the_deck():
@@ -46,6 +57,17 @@ def test_ring_windows_follow_the_deck():
     assert windows[0] == pytest.approx((2e-9, 5e-9))
     assert windows[1] == pytest.approx((5.5e-9, 7e-9))
     assert windows[4][1] == pytest.approx(13e-9)
+
+
+def test_ring_windows_lengthen_one_point_and_move_the_later_ones():
+    plain = characterise.ring_windows(5)
+    longer = characterise.ring_windows(5, (1, 4, 1, 1, 1))
+    assert longer[0] == pytest.approx(plain[0])
+    assert longer[1][1] - longer[1][0] == pytest.approx(4 * (plain[1][1] - plain[1][0]))
+    shift = 3 * (plain[1][1] - plain[1][0])
+    for n in (2, 3, 4):
+        assert longer[n][0] == pytest.approx(plain[n][0] + shift)
+        assert longer[n][1] - longer[n][0] == pytest.approx(plain[n][1] - plain[n][0])
 
 
 def test_ring_windows_shrink_with_the_band_period_from_the_third_point():
@@ -57,6 +79,66 @@ def test_ring_windows_shrink_with_the_band_period_from_the_third_point():
     assert fast[4][1] - fast[4][0] == pytest.approx(1.5e-9 * 5 / 12)
     assert fast[2][0] - fast[1][1] == pytest.approx(slow[2][0] - slow[1][1])
     assert fast[4][1] < characterise.ring_windows(3)[4][1] < slow[4][1]
+
+
+# ring runs again where a window held no whole period
+def fake_ring(monkeypatch, tmp_path, first, longer=None):
+    """ring_run that gives `first` for the whole first run and `longer` (band to points) for a band run again,
+    and touches the files the real one writes."""
+    calls = []
+
+    def run(folder, name, vdd, bands, scales=(1, 1, 1, 1, 1)):
+        calls.append((name, list(bands), list(scales)))
+        for band in bands:
+            (folder / f"ring_b{band}.dat").write_text(name)
+        if len(bands) > 1:
+            return {band: list(first[band]) for band in bands}, 10.0
+        return {band: list((longer or {})[band][len(calls) - 2]) for band in bands}, 2.0
+
+    monkeypatch.setattr(characterise, "ring_run", run)
+    return calls
+
+
+def running_band(hertz=3e9, amps=1e-3):
+    return [(hertz, amps, "runs")] * 5
+
+
+def test_a_short_window_is_run_again_longer(monkeypatch, tmp_path):
+    first = {band: running_band() for band in range(8)}
+    first[2] = [(1e9, 1e-3, "runs"), (0.0, 0.0, "short")] + running_band()[2:]
+    longer = {2: [[(0.0, 0.0, "stopped"), (1.4e9, 1.1e-3, "runs")] + running_band(9e9)[2:]]}
+    calls = fake_ring(monkeypatch, tmp_path, first, longer)
+    figures, seconds, ring = characterise.ring_figures(tmp_path, 0.7)
+    assert calls[1] == ("ring_b2_longer1", [2], [1, 4, 1, 1, 1])
+    # only the short point is taken from the longer run
+    assert figures["ring_hz_2_1"] == 1.4e9
+    assert figures["ring_hz_2_0"] == 1e9 and figures["ring_hz_2_4"] == 3e9
+    assert seconds == 12.0
+    assert ring["reruns"] == [(2, [0.34], 4)] and ring["stopped"] == []
+    assert (tmp_path / "ring_b2.dat").read_text() == "ring" and (tmp_path / "ring_b2_longer1.dat").exists()
+
+
+def test_a_window_still_short_after_the_reruns_fails(monkeypatch, tmp_path):
+    first = {band: running_band() for band in range(8)}
+    first[6] = [(0.0, 0.0, "short")] + running_band()[1:]
+    longer = {6: [[(0.0, 0.0, "short")] + running_band()[1:]] * 2}
+    calls = fake_ring(monkeypatch, tmp_path, first, longer)
+    with pytest.raises(characterise.CharacterisationError, match="band 6 swings at 0.30 V"):
+        characterise.ring_figures(tmp_path, 0.7)
+    assert [call[2][0] for call in calls[1:]] == [4, 16]
+
+
+def test_a_stop_below_the_running_points_is_listed_and_one_above_fails(monkeypatch, tmp_path):
+    first = {band: running_band() for band in range(8)}
+    first[7] = [(0.0, 0.0, "stopped")] + running_band()[1:]
+    fake_ring(monkeypatch, tmp_path, first)
+    figures, _, ring = characterise.ring_figures(tmp_path, 0.7)
+    assert figures["ring_hz_7_0"] == 0.0 and ring["stopped"] == [(7, 0.30)]
+
+    first[7] = running_band()[:2] + [(0.0, 0.0, "stopped")] + running_band()[3:]
+    fake_ring(monkeypatch, tmp_path, first)
+    with pytest.raises(characterise.CharacterisationError, match="band 7 stops at 0.40 V"):
+        characterise.ring_figures(tmp_path, 0.7)
 
 
 # regulator
@@ -271,7 +353,8 @@ def test_bench_needs_the_control_model(tmp_path, monkeypatch, capsys, stand_in):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_CORNER", "tt_0p70v_25c")
     monkeypatch.setattr(characterise, "characterise",
-                        lambda folder: (bench_params(), {"ldo_gain_db": 0, "ldo_vreg_v": 0.4}, {"ring": 1.0}))
+                        lambda folder: (bench_params(), {"ldo_gain_db": 0, "ldo_vreg_v": 0.4, "ring_reruns": [],
+                                                         "ring_stopped": []}, {"ring": 1.0}))
     monkeypatch.setattr(model_bench, "noise_sources", lambda folder, params, row, vdd: synthetic_sources(row))
     arguments = ["--pll-model", str(tmp_path / "absent")] + (["--stand-in"] if stand_in else [])
     code = model_bench.main(arguments)
@@ -281,6 +364,8 @@ def test_bench_needs_the_control_model(tmp_path, monkeypatch, capsys, stand_in):
         assert code == 0
         assert "bw_min_mhz = " in captured.out and "coldstart_us = " in captured.out
         assert "rj_ps = " in captured.out and "rj_ring_ps = " in captured.out
+        assert "rj_resistor_ps = " in captured.out and "rj_resistor_fref_mhz = " in captured.out
+        assert "rj_worst_row_resistor_ps = " in captured.out
         assert (tmp_path / "phase_noise.txt").exists()
         assert "samples_bw_min_mhz" not in captured.out
     else:
@@ -330,19 +415,45 @@ def test_sample_rows_carry_their_seed_and_the_worst_takes_every_row():
         assert worst["bw_min"]["bw"] == min(row["bw"] for row in nominal + weak)
 
 
-def test_a_sample_whose_calibration_fails_is_listed_not_judged():
+def test_a_sample_whose_calibration_fails_is_listed_and_sets_the_least_bandwidth():
+    params = bench_params()
+    dead = synthetic_sample(params, 0.0, 1.0)
+    for order in ((3, 4), (4, 3)):
+        samples = {seed: dead if seed == 3 else synthetic_sample(params, 1.0, 1.0) for seed in order}
+        rows, failed = model_bench.sample_rows(params, samples)
+        assert list(failed) == [3] and failed[3]
+        assert all(band in range(8) and fref in model_bench.REFERENCES_HZ for band, fref, _ in failed[3])
+        assert rows and all(row["sample"] == 4 for row in rows)
+        worst = model_bench.sample_extremes(rows, failed)
+        assert worst["bw_min"][0] == 0.0 and worst["bw_min"][1]["sample"] == 3
+        assert worst["pm_min"][0] == 0.0 and worst["pm_min"][1]["sample"] == 3
+        assert worst["bw_max"][0] == max(row["bw"] for row in rows)
+
+
+def test_samples_print_every_figure_or_say_why_not(capsys):
     params = bench_params()
     dead = synthetic_sample(params, 0.0, 1.0)
     rows, failed = model_bench.sample_rows(params, {3: dead, 4: synthetic_sample(params, 1.0, 1.0)})
-    assert list(failed) == [3]
-    assert rows and all(row["sample"] == 4 for row in rows)
-    with pytest.raises(model_bench.BenchError):
-        model_bench.sample_rows(params, {3: dead})
+    model_bench.print_samples(rows, failed)
+    out = capsys.readouterr().out
+    assert "samples_bw_min_mhz = 0.000" in out and "samples_pm_min_deg = 0.000" in out
+    assert "samples_bw_min_seed = 3" in out and "samples_bw_min_calibration_failed = 1" in out
+    assert "samples_bw_max_mhz = " in out and "samples_calibration_failed = 1" in out
+    assert "sample_3: calibration fails in band" in out
+
+    rows, failed = model_bench.sample_rows(params, {3: dead})
+    assert rows == [] and list(failed) == [3]
+    model_bench.print_samples(rows, failed)
+    out = capsys.readouterr().out
+    assert "samples_bw_min_mhz = 0.000" in out and "samples_pm_min_deg = 0.000" in out
+    assert "samples_bw_max_mhz" not in out.replace("samples_bw_max: no sample calibrates", "")
 
 
 def test_no_samples_fail():
     with pytest.raises(model_bench.BenchError):
         model_bench.sample_rows(bench_params(), {})
+    with pytest.raises(model_bench.BenchError):
+        model_bench.sample_extremes([], {})
 
 
 # loop rows
@@ -469,6 +580,94 @@ def test_worst_jitter_in_both_orders():
         model_bench.worst_jitter([], [])
     with pytest.raises(model_bench.BenchError):
         model_bench.worst_jitter(rows, budgets[:2])
+
+
+def budget_of(**shares):
+    jitter_s = {name: shares.get(name.replace(" ", "_"), 1e-13) for name in model_bench.jitter.SOURCES}
+    return {"total_s": math.sqrt(sum(value ** 2 for value in jitter_s.values())), "jitter_s": jitter_s}
+
+
+def test_worst_shares_in_both_orders():
+    """R1's worst row, the regulator's and the greatest total are three different rows."""
+    rows = [loop_row(band=1), loop_row(band=4), loop_row(band=6)]
+    budgets = [budget_of(resistor=2.1e-12, regulator=1.0e-12), budget_of(resistor=1.5e-12, regulator=2.2e-12),
+               budget_of(resistor=2.0e-12, regulator=2.0e-12)]
+    for order in ((0, 1, 2), (2, 1, 0), (1, 2, 0)):
+        shares = model_bench.worst_shares([rows[n] for n in order], [budgets[n] for n in order])
+        assert shares["resistor"][0]["band"] == 1 and shares["resistor"][1] == 2.1e-12
+        assert shares["regulator"][0]["band"] == 4 and shares["regulator"][1] == 2.2e-12
+        assert model_bench.worst_jitter([rows[n] for n in order], [budgets[n] for n in order])[0]["band"] == 6
+
+
+@pytest.mark.parametrize("garble", ["missing", "nan", "negative", "text"])
+def test_garbled_shares_fail(garble):
+    rows = [loop_row(band=1), loop_row(band=4)]
+    budgets = [budget_of(resistor=2e-12), budget_of(resistor=1e-12)]
+    shares = budgets[1]["jitter_s"]
+    if garble == "missing":
+        del shares["resistor"]
+    else:
+        shares["regulator"] = {"nan": float("nan"), "negative": -1e-13, "text": "1e-13"}[garble]
+    with pytest.raises(model_bench.BenchError):
+        model_bench.worst_shares(rows, budgets)
+
+
+@pytest.mark.parametrize("garble", ["missing", "nan"])
+def test_garbled_totals_fail(garble):
+    rows = [loop_row(band=1), loop_row(band=4)]
+    budgets = [budget_of(resistor=2e-12), budget_of(resistor=1e-12)]
+    if garble == "missing":
+        del budgets[0]["total_s"]
+    else:
+        budgets[1]["total_s"] = float("nan")
+    with pytest.raises(model_bench.BenchError):
+        model_bench.worst_jitter(rows, budgets)
+
+
+def test_shares_of_no_rows_or_unpaired_rows_fail():
+    rows = [loop_row(band=1), loop_row(band=4)]
+    with pytest.raises(model_bench.BenchError):
+        model_bench.worst_shares(rows, [budget_of()])
+    with pytest.raises(model_bench.BenchError):
+        model_bench.worst_shares([], [])
+
+
+# R1's share against 4 pi^2 k T N Kv / Icp, the output phase variance of a type-2 loop at any damping
+def resistor_share(params, row, temp_c=25.0):
+    """R1's share of the estimate through the bench's own path, and the closed form, both in seconds."""
+    sources = synthetic_sources(row, ring_level=1e-30, pump_level=1e-40, f0=loop.DIVIDE * row["fref"])
+    sources["pump"]["resistor_psd"] = loop_noise.resistor_norton(NOISE_GRID, params["r1_ohm"], params["c1_farad"],
+                                                                 temp_c + 273.15)
+    estimate = model_bench.row_jitter(params, row, sources)["jitter_s"]["resistor"]
+    model = loop.Loop(params, row["band"], row["trim"], row["fref"], row["vctrl"])
+    variance = 4 * math.pi ** 2 * loop_noise.BOLTZMANN * (temp_c + 273.15) * loop.DIVIDE * model.gain / model.pump
+    return estimate, math.sqrt(variance) / (2 * math.pi * loop.DIVIDE * row["fref"])
+
+
+@pytest.mark.parametrize("damping", [0.35, 1.0, 4.0])
+def test_resistor_share_of_an_ideal_loop_is_the_closed_form(damping):
+    """R1 and C1 alone, no regulator pole and no sampling delay: damping 0.35 to 4 by R1 alone, the same share."""
+    pump, gain, c1, fref = 6.28e-6, 25e9, 40e-12, 1e12 / loop.DIVIDE
+    natural = math.sqrt(pump * gain / (loop.DIVIDE * c1))
+    r1 = damping * 2 * loop.DIVIDE * natural / (pump * gain)
+    params = parameters(gain=gain, pump=pump, r1=r1, c1=c1, c2=1e-21, ldo_bw=1e15, centre=loop.DIVIDE * fref)
+    params["pfd_reset_s"] = 1e-15
+    estimate, closed = resistor_share(params, loop_row(fref=fref))
+    assert estimate == pytest.approx(closed, rel=0.02)
+
+
+@pytest.mark.parametrize("gain, fref", [(39e9, 375e6), (26e9, 437.5e6)])
+def test_resistor_share_of_the_real_filter_sits_a_little_above_the_closed_form(gain, fref):
+    """The filter at 185 ohm, 560 pF and 18.6 pF with its C2 pole, a 250 MHz regulator and the sampling delay: the
+    loop's peaking puts the estimate 0 to 12 % above the closed form, far inside a factor of 2 in power."""
+    params = parameters(gain=gain, pump=14 * 3.04e-6 * 1.25 ** 2, r1=185, c1=560e-12, c2=18.6e-12, ldo_bw=250e6,
+                        centre=loop.DIVIDE * fref)
+    params["pfd_reset_s"] = 60e-12
+    estimate, closed = resistor_share(params, loop_row(trim=1, fref=fref), temp_c=25.0)
+    assert closed < estimate < 1.12 * closed
+    warm, closed_warm = resistor_share(params, loop_row(trim=1, fref=fref), temp_c=125.0)
+    assert warm / estimate == pytest.approx(math.sqrt(398.15 / 298.15), rel=1e-6)
+    assert warm / closed_warm == pytest.approx(estimate / closed, rel=1e-6)
 
 
 def test_phase_noise_table(tmp_path):
