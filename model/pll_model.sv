@@ -19,6 +19,8 @@ module pll_model (
     int    down_band;
     int    zero_band;
     int    forced_trim;
+    int    start_band;
+    int    start_trim;
     int    hold_windows;
     int    warm_start;
     int    band_strap;
@@ -394,8 +396,8 @@ module pll_model (
             step_hz = output_hz(band, tap_volts[1]) - output_hz(band, down_volts);
         $display("target_product = %0d", control.TARGET);
         $display("true_product_hz = %.6g", product_hz);
-        $display("true_product = %.2f", product_hz * 256.0 / (32.0 * 2.5e6));
-        $display("step_product = %.2f", step_hz * 256.0 / (32.0 * 2.5e6));
+        $display("true_product = %.2f", product_hz * real'(control.CAL_WINDOW) / (32.0 * 2.5e6));
+        $display("step_product = %.2f", step_hz * real'(control.CAL_WINDOW) / (32.0 * 2.5e6));
         $display("calibration_cycles = %0d", cal_cycles);
     endtask
 
@@ -439,6 +441,15 @@ module pll_model (
         write_register(3'd4, reference_code(fref_hz));
         if (window_setting >= 0)
             write_register(3'd5, 8'(window_setting));
+
+        // band or trim forced before the sequence starts: a forced band skips the search, a forced trim the
+        // calibration
+        if (start_band >= 0)
+            write_register(3'd2, 8'(start_band));
+        if (start_trim >= 0)
+            write_register(3'd3, 8'(start_trim));
+        if (start_band >= 0 || start_trim >= 0)
+            write_register(3'd1, {6'd0, start_trim >= 0, start_band >= 0});
     endtask
 
     task automatic wait_windows(input int windows);
@@ -534,7 +545,7 @@ module pll_model (
         if (!$value$plusargs("fref_after=%f", fref_after_hz))
             fref_after_hz = fref_hz;
         if (!$value$plusargs("limit_us=%f", limit_us))
-            limit_us = 40.0;
+            limit_us = 80.0;
         if (!$value$plusargs("jitter_ps=%f", jitter_ps))
             jitter_ps = 0.0;
         if (!$value$plusargs("stop_count_us=%f", stop_count_us))
@@ -551,6 +562,10 @@ module pll_model (
             zero_band = 3;
         if (!$value$plusargs("forced_trim=%d", forced_trim))
             forced_trim = -1;
+        if (!$value$plusargs("start_band=%d", start_band))
+            start_band = -1;
+        if (!$value$plusargs("start_trim=%d", start_trim))
+            start_trim = -1;
         if (!$value$plusargs("windows=%d", hold_windows))
             hold_windows = 100;
         if (!$value$plusargs("band_reset=%d", band_strap))
@@ -888,7 +903,7 @@ module pll_model (
                 wait_reference(2);
                 check_output(preset && sel == 2'd1, "restart presets the middle tap");
                 wait_done();
-                check_register(3'd7, control.count[9:8] != 2'd0 ? 8'hff : control.count[7:0], "count");
+                check_register(3'd7, control.count[11:8] != 4'd0 ? 8'hff : control.count[7:0], "count");
                 check_register(3'd2, {5'd0, band}, "band after the search");
                 report_common();
                 $display("register_errors = %0d", errors);

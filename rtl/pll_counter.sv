@@ -1,13 +1,13 @@
 module pll_counter (
     input  logic        cnt_clk,
     input  logic        rst_n,
-    output logic [11:0] gray
+    output logic [13:0] gray
 );
 
-    logic [11:0] binary;
-    logic [11:0] next;
+    logic [13:0] binary;
+    logic [13:0] next;
 
-    assign next = binary + 12'd1;
+    assign next = binary + 14'd1;
 
     // free-running count, read in the reference domain through its Gray copy, which changes one bit an edge
     always_ff @(posedge cnt_clk or negedge rst_n) begin

@@ -35,19 +35,21 @@ module pll_ctrl (
     // preset taps
     localparam logic [1:0] TAP_MIDDLE = 2'd1;
 
-    // settling times in reference cycles
+    // settling times in reference cycles. A tap change settles on C1 through the tap's 100 Ohm, 67 ns at the slow
+    // corner, and five time constants take 168 cycles at 500 MHz
     localparam logic [8:0] SETTLE_START = 9'd255;
-    localparam logic [8:0] SETTLE_TAP = 9'd127;
+    localparam logic [8:0] SETTLE_TAP = 9'd191;
     localparam logic [8:0] SETTLE_BAND = 9'd15;
     localparam logic [8:0] SETTLE_CAL = 9'd127;
 
-    // loop-gain target as count step times reference code over 256 cycles. the output frequency step of
-    // Imin R1 Kvco is 157 uA GHz/V times 2.6 kOhm, 408 MHz, and (R1 + Rtap) / R1 is taken as 1.0 (the hold's
-    // resistance is 2 to 3 % of R1 at every corner), so
-    // T = 408.2 MHz * 256 / (32 * 2.5 MHz) = 1306
-    localparam logic [15:0] TARGET = 16'd1306;
+    // loop-gain target as count step times reference code over a count of 1024 cycles. The output frequency step
+    // Imin R1 Kvco is 157 uA GHz/V times 2.6 kOhm, 408 MHz, and stays so with the pump at 14 times and R1 at a
+    // fourteenth, since only their product enters. (R1 + Rtap) / R1 is taken as 1.0, so the hold's resistance
+    // must stay within 3 % of R1. T = 408.2 MHz * 1024 / (32 * 2.5 MHz) = 5225
+    localparam logic [15:0] TARGET = 16'd5225;
+    localparam logic [11:0] CAL_WINDOW = 12'd1024;
     localparam logic [2:0] CAL_START_CODE = 3'd4;
-    localparam logic [9:0] CAL_MIN_STEP = 10'd2;
+    localparam logic [11:0] CAL_MIN_STEP = 12'd2;
 
     // cycles that the decision waits for the step, the product and the comparisons, one register each
     localparam logic [8:0] CAL_STAGES = 9'd3;
@@ -182,12 +184,12 @@ module pll_ctrl (
     logic [7:0] reference_run;
 
     // window of 32, 64 or 128 reference cycles; the target is a quarter of it
-    logic [9:0] window_length;
+    logic [11:0] window_length;
     logic [8:0] target;
     logic [8:0] tolerance;
     logic [6:0] lock_windows;
 
-    assign window_length = 10'd32 << window_run;
+    assign window_length = 12'd32 << window_run;
     assign target = 9'd8 << window_run;
     assign tolerance = 9'd1 << window_run;
 
@@ -195,12 +197,12 @@ module pll_ctrl (
     assign lock_windows = 7'd64 >> window_run;
 
     // count window
-    logic       window_start;
-    logic [9:0] window_cycles;
-    logic       window_chain;
-    logic       window_busy;
-    logic       window_done;
-    logic [9:0] count;
+    logic        window_start;
+    logic [11:0] window_cycles;
+    logic        window_chain;
+    logic        window_busy;
+    logic        window_done;
+    logic [11:0] count;
 
     pll_window window (
         .ref_clk  (ref_clk),
@@ -243,26 +245,26 @@ module pll_ctrl (
             missing_sync <= missing_meta;
 
     // accumulated slip of the lock monitor in counts
-    logic signed [11:0] slip;
-    logic signed [11:0] slip_next;
+    logic signed [13:0] slip;
+    logic signed [13:0] slip_next;
     logic               slipped;
-    assign slip_next = slip + $signed({2'd0, count}) - $signed({3'd0, target});
-    assign slipped = slip_next >= 12'sd2 || slip_next <= -12'sd2;
+    assign slip_next = slip + $signed({2'd0, count}) - $signed({5'd0, target});
+    assign slipped = slip_next >= 14'sd2 || slip_next <= -14'sd2;
 
     // distance from the target, held at 511 above it
-    logic [9:0] distance;
-    logic [8:0] error;
-    assign distance = count > {1'b0, target} ? count - {1'b0, target} : {1'b0, target} - count;
-    assign error = distance[9] ? '1 : distance[8:0];
+    logic [11:0] distance;
+    logic [8:0]  error;
+    assign distance = count > {3'd0, target} ? count - {3'd0, target} : {3'd0, target} - count;
+    assign error = distance[11:9] != 3'd0 ? '1 : distance[8:0];
 
     // loop-gain calibration: smaller of the up and down steps times the reference code
-    logic [9:0]  count_up;
-    logic [9:0]  count_down;
-    logic [9:0]  count_zero;
-    logic [9:0]  step_up;
-    logic [9:0]  step_down;
-    logic [9:0]  cal_step;
-    logic [17:0] cal_product;
+    logic [11:0] count_up;
+    logic [11:0] count_down;
+    logic [11:0] count_zero;
+    logic [11:0] step_up;
+    logic [11:0] step_down;
+    logic [11:0] cal_step;
+    logic [19:0] cal_product;
     logic        cal_long;
     logic        cal_retry;
     logic [3:0]  passed_above;
@@ -271,17 +273,17 @@ module pll_ctrl (
     logic [3:0]  codes_below;
     logic [2:0]  cal_candidate;
     logic [2:0]  cal_kept;
-    logic [9:0]  cal_length;
+    logic [11:0] cal_length;
 
     assign step_up = count_up > count_zero ? count_up - count_zero : '0;
     assign step_down = count_zero > count_down ? count_zero - count_down : '0;
 
-    // codes 0 to 2 count over 512 cycles, so their products are compared with twice the boundaries
+    // codes 0 to 2 count over twice the cycles, so their products are compared with twice the boundaries
     assign cal_long = trim_q <= 3'd2;
-    assign cal_length = cal_long ? 10'd512 : 10'd256;
+    assign cal_length = cal_long ? CAL_WINDOW << 1 : CAL_WINDOW;
 
     logic [35:0] cal_scaled;
-    assign cal_scaled = {2'd0, cal_product, 16'd0};
+    assign cal_scaled = {cal_product, 16'd0};
 
     always_comb begin
         passed_above = '0;
@@ -346,13 +348,13 @@ module pll_ctrl (
     logic [2:0] decided;
     logic       forced_change;
 
-    assign keep = count >= {1'b0, target};
+    assign keep = count >= {3'd0, target};
     assign decided = keep ? result | trial_bit : result;
 
     // of two bands equally far from the target, one above and one below it, keep the faster one, whose loop
     // settles below the middle tap, where the regulator has more headroom
     logic better_tie;
-    assign better_tie = count > {1'b0, target};
+    assign better_tie = count > {3'd0, target};
 
     // the lock wait ends on the first missed window from the timeout on, so that a short timeout never rules out
     // a lock already being qualified
@@ -732,7 +734,7 @@ module pll_ctrl (
 
     // register read
     logic [7:0] count_byte;
-    assign count_byte = count[9:8] != 2'd0 ? 8'hff : count[7:0];
+    assign count_byte = count[11:8] != 4'd0 ? 8'hff : count[7:0];
 
     always_comb begin
         case (reg_addr)

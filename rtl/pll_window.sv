@@ -1,23 +1,23 @@
 module pll_window (
-    input  logic       ref_clk,
-    input  logic       rst_n,
-    input  logic       cnt_clk,
-    input  logic       cnt_rst_n,
-    input  logic       start,
-    input  logic       chain,
-    input  logic [9:0] length,
-    output logic       busy,
-    output logic       done,
-    output logic [9:0] count
+    input  logic        ref_clk,
+    input  logic        rst_n,
+    input  logic        cnt_clk,
+    input  logic        cnt_rst_n,
+    input  logic        start,
+    input  logic        chain,
+    input  logic [11:0] length,
+    output logic        busy,
+    output logic        done,
+    output logic [11:0] count
 );
 
-    logic [11:0] gray;
-    logic [11:0] gray_meta;
-    logic [11:0] gray_sync;
-    logic [11:0] sample;
-    logic [11:0] base;
-    logic [11:0] counted;
-    logic [9:0]  timer;
+    logic [13:0] gray;
+    logic [13:0] gray_meta;
+    logic [13:0] gray_sync;
+    logic [13:0] sample;
+    logic [13:0] base;
+    logic [13:0] counted;
+    logic [10:0] timer;
 
     pll_counter counter (
         .cnt_clk(cnt_clk),
@@ -39,7 +39,7 @@ module pll_window (
             gray_sync <= gray_meta;
 
     always_comb
-        for (int i = 0; i < 12; i++)
+        for (int i = 0; i < 14; i++)
             sample[i] = ^(gray_sync >> i);
 
     assign counted = sample - base;
@@ -58,16 +58,16 @@ module pll_window (
             if (start) begin
                 busy <= 1'b1;
                 base <= sample;
-                timer <= length - 10'd1;
+                timer <= 11'(length - 12'd1);
             end else if (busy) begin
                 if (timer == '0) begin
                     done <= 1'b1;
-                    count <= counted[11:10] != 2'd0 ? '1 : counted[9:0];
+                    count <= counted[13:12] != 2'd0 ? '1 : counted[11:0];
                     base <= sample;
-                    timer <= length - 10'd1;
+                    timer <= 11'(length - 12'd1);
                     busy <= chain;
                 end else begin
-                    timer <= timer - 10'd1;
+                    timer <= timer - 11'd1;
                 end
             end
         end

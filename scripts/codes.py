@@ -12,13 +12,14 @@ import loop  # noqa: E402
 PLL_MODEL = ROOT / "build" / "rtl" / "pll_model"
 
 COUNT_DIVIDE = 32
-COUNT_WINDOW = 256
+SEARCH_COUNT_WINDOW = 256
 LOCK_ERROR = 25e-12
 REFERENCE_STEP_HZ = 2.5e6
 LDO_POINTS = 3
 
 # loop-gain calibration of pll_ctrl, in its own integers
-CAL_TARGET = 1306
+CAL_TARGET = 5225
+CAL_WINDOW = 1024
 CAL_START_CODE = 4
 CAL_MIN_STEP = 2
 CAL_LONG_CODES = (0, 1, 2)
@@ -30,7 +31,7 @@ START_SETTLE = 256
 SEARCH_WINDOWS = 5
 SEARCH_SETTLE = 16
 SEARCH_WINDOW = 128
-TAP_SETTLE = 128
+TAP_SETTLE = 192
 WINDOW_OVERHEAD = 3
 LOCK_CYCLES = 2048
 
@@ -73,7 +74,23 @@ def reference_code(fref_hz):
 
 
 def calibration_window(code):
-    return 2 * COUNT_WINDOW if code in CAL_LONG_CODES else COUNT_WINDOW
+    return 2 * CAL_WINDOW if code in CAL_LONG_CODES else CAL_WINDOW
+
+
+def start_phases(start_phase):
+    """The start phases of the zero, up and down counts from one phase or three, each at least 0 and under 1."""
+    try:
+        if isinstance(start_phase, str):
+            raise ValueError
+        try:
+            phases = tuple(float(phase) for phase in start_phase)
+        except TypeError:
+            phases = (float(start_phase),) * 3
+    except (TypeError, ValueError):
+        raise CodeError(f"start phase {start_phase!r} is not a number") from None
+    if len(phases) != 3 or not all(0.0 <= phase < 1.0 for phase in phases):
+        raise CodeError(f"start phase {start_phase!r}: one phase or three, each at least 0 and under 1")
+    return phases
 
 
 def calibration_product(zero, up, down, reference):
@@ -179,16 +196,21 @@ class StandIn:
     """Calibration rule of the control logic in Python, for development and the script tests only.
 
     The three counts at a code come from the ring's points through the regulator's dc map, with vctrl at the middle
-    tap, and at the tap plus and minus the up and down currents of the code times R1 and cal_ohm. Each count is
-    rounded down, where the logic's count may be one higher with the phase of cnt_clk.
+    tap, and at the tap plus and minus the up and down currents of the code times R1 and cal_ohm. Each count is taken
+    as the free counter makes it, the whole cnt_clk cycles at the window's end less those at its start. The phase of
+    cnt_clk at the start, in cycles, is start_phase: one value for the three counts or one each for the zero, up and
+    down counts. At 0 an edge has just passed and the count is rounded down; near 1 it is rounded up.
     """
 
-    def __init__(self, params):
+    def __init__(self, params, start_phase=0.0):
         self.params = params
+        self.phases = start_phases(start_phase)
 
-    def count(self, band, vctrl_volts, fref_hz, window=COUNT_WINDOW):
+    def count(self, band, vctrl_volts, fref_hz, window=SEARCH_COUNT_WINDOW, start_phase=None):
+        phase = self.phases[0] if start_phase is None else start_phases(start_phase)[0]
         hertz = ring_hz(self.params, band, regulator_volts(self.params, vctrl_volts))
-        return math.floor(hertz / COUNT_DIVIDE * window / fref_hz)
+        cycles = hertz / COUNT_DIVIDE * window / fref_hz
+        return math.floor(phase + cycles) - math.floor(phase)
 
     def counts(self, band, code, fref_hz):
         """Zero, up and down counts at a pump code. A mismatch sample gives the control voltages that it settled at
@@ -202,7 +224,7 @@ class StandIn:
             resistance = loop.need(self.params, "r1_ohm") + loop.need(self.params, "cal_ohm")
             volts = [tap, tap + loop.need(self.params, f"pump_amps_{code}") * resistance,
                      tap - down_amps(self.params, code) * resistance]
-        return tuple(self.count(band, value, fref_hz, window) for value in volts)
+        return tuple(self.count(band, value, fref_hz, window, phase) for value, phase in zip(volts, self.phases))
 
     def calibration(self, band, fref_hz):
         trim, measured = calibration_rule(lambda code: self.counts(band, code, fref_hz), reference_code(fref_hz))
@@ -213,7 +235,7 @@ class StandIn:
 
     def search(self, fref_hz):
         """Band whose count at the middle tap lies nearest the target, and whether it can reach the target at all."""
-        target = loop.DIVIDE * fref_hz / COUNT_DIVIDE * COUNT_WINDOW / fref_hz
+        target = loop.DIVIDE * fref_hz / COUNT_DIVIDE * SEARCH_COUNT_WINDOW / fref_hz
         middle = loop.need(self.params, "tap_volts_1")
         misses = {}
         for band in range(loop.BANDS):

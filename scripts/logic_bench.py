@@ -7,6 +7,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+import codes
+
 ROOT = Path(__file__).resolve().parent.parent
 MODEL = ROOT / "build" / "rtl" / "pll_model"
 RESET_BENCH = ROOT / "benches" / "logic" / "pll_ctrl_reset.sv"
@@ -37,9 +39,12 @@ REFERENCE_STOP_US = 2.0
 REFERENCE_STOP_CYCLES = 125
 SLOW_DRIFT = -0.0005
 FORCED_TRIM = 2
-FORCED_LIMIT_US = 60.0
+START_TRIM = 3
+FORCED_LIMIT_US = 80.0
 DRIFT_LIMIT_US = 300.0
 TRIP_CYCLES = 20
+# a cold start takes up to about 35 us at 375 MHz, most of it in the calibration's counts
+COLD_START_US = 40.0
 NEEDED = ([f"ring_volts_{n}" for n in range(5)] + [f"ring_hz_{b}_{n}" for b in range(8) for n in range(5)]
           + [f"pump_amps_{t}" for t in range(8)] + [f"tap_volts_{k}" for k in range(3)] + ["r1_ohm", "cal_ohm"])
 
@@ -191,7 +196,7 @@ def unreachable(params_path, params, margin):
     fref = 500e6
     scale = DIVIDE * fref / (margin * ring_frequency(params, 0, regulator_volts(params, PUMP_LIMIT_VOLTS)))
     slow = write_slow_ring(params_path, params, scale)
-    values = run_model(slow, "coldstart", fref=fref, limit_us=60.0)
+    values = run_model(slow, "coldstart", fref=fref, limit_us=COLD_START_US + 20.0)
     return need(values, search_fail=1, locked=0, band=0)
 
 
@@ -282,6 +287,46 @@ def calibration_pump(params_path, params):
     return reasons
 
 
+def true_product(params, band, code, up_scale, down_scale):
+    """The product that the calibration aims at, in the logic's units, for a pump whose up currents are scaled and
+    whose down currents are a share of them, as the model prints it: the smaller current times R1 and cal_ohm times
+    the ring gain over the span of the up and down steps."""
+    resistance = params["r1_ohm"] + params["cal_ohm"]
+    up_amps = params[f"pump_amps_{code}"] * up_scale
+    down_amps = up_amps * down_scale
+    tap = params["tap_volts_1"]
+    up_volts = tap + up_amps * resistance
+    down_volts = tap - down_amps * resistance
+    gain = ((ring_frequency(params, band, regulator_volts(params, up_volts))
+             - ring_frequency(params, band, regulator_volts(params, down_volts))) / (up_volts - down_volts))
+    return min(up_amps, down_amps) * resistance * gain * codes.CAL_WINDOW / (32 * codes.REFERENCE_STEP_HZ)
+
+
+def centred_scale(params, band, code, down_scale):
+    """The scale of the up currents that puts the code's product at the target, found by a few fixed-point steps
+    because the gain is taken over a span that grows with the current."""
+    scale = 1.0
+    for _ in range(8):
+        scale *= codes.CAL_TARGET / true_product(params, band, code, scale, down_scale)
+    return scale
+
+
+def calibration_every_code(params_path, params):
+    # a pump scaled so that each code in turn lies at the middle of its window must be kept at that code
+    reasons = []
+    step = params["pump_amps_4"] / params["pump_amps_3"]
+    down_scale = 1 - params["pump_mismatch"]
+    for code in range(8):
+        scale = centred_scale(params, CALIBRATION_BAND, code, down_scale)
+        path = write_pump(params_path, params, scale, down_scale, f"pump_code_{code}")
+        kept, ratio, problems = calibrate(path, CALIBRATION_BAND)
+        if problems:
+            reasons += [f"code {code}: {problem}" for problem in problems]
+        elif kept != code or not product_in_window(ratio, step, kept):
+            reasons.append(f"pump at {scale:.3f} times for code {code}: code {kept} gives {ratio:.3f} of the target")
+    return reasons
+
+
 def calibration_weak_down(params_path, params):
     # down current 30 % under the up current: the loop's gain is the down current's, so the code must rise
     nominal, _, problems = calibrate(params_path, CALIBRATION_BAND)
@@ -320,15 +365,23 @@ def offset_lol_bound_us(offset, setting, fref):
     return reference_cycles / fref * 1e6
 
 
-def offset_after_lock(params_path):
+def middle_band(params, fref):
+    """The band whose ring runs nearest eight times the reference at the middle tap."""
+    return min(range(8), key=lambda b: abs(ring_frequency(params, b, params["tap_volts_1"]) - DIVIDE * fref))
+
+
+def offset_after_lock(params_path, params):
+    # the lock monitor alone is judged here, so each run starts with band and trim forced, without the search and
+    # the calibration, which the cold-start cases cover
     fref = 437.5e6
+    band = middle_band(params, fref)
     reasons = []
     for setting in WINDOW_SETTINGS:
         for offset in OFFSETS:
             for signed in (-offset, offset):
                 bound = offset_lol_bound_us(signed, setting, fref)
-                values = run_model(params_path, "offset", fref=fref, window=setting, offset=signed,
-                                   limit_us=30.0 + 2 * bound)
+                values = run_model(params_path, "offset", fref=fref, window=setting, offset=signed, start_band=band,
+                                   start_trim=START_TRIM, limit_us=30.0 + 2 * bound)
                 name = f"window {window_cycles(setting)}, {signed * 100:+g} %"
                 problems = need(values, locked=1, offset_lol=1, offset_search_fail=0)
                 late = values.get("lol_after_offset_us", math.inf)
@@ -343,7 +396,7 @@ def offset_beyond_band(params_path, params):
     fref = 500e6
     scale = DIVIDE * fref / (BEYOND_BAND * ring_frequency(params, 0, regulator_volts(params, PUMP_LIMIT_VOLTS)))
     slow = write_slow_ring(params_path, params, scale)
-    values = run_model(slow, "unreachable", fref=fref, limit_us=60.0)
+    values = run_model(slow, "unreachable", fref=fref, limit_us=COLD_START_US + 20.0)
     return need(values, search_fail=1, locked=0, band=0, lock_rises=0)
 
 
@@ -384,7 +437,8 @@ def trim_forced_calibration(params_path):
 
 def window_write_locked(params_path):
     # 128 cycles at the start, 64 written in lock
-    values = run_model(params_path, "window_write", fref=437.5e6, windows=WRITE_WINDOWS, limit_us=60.0)
+    values = run_model(params_path, "window_write", fref=437.5e6, windows=WRITE_WINDOWS,
+                       limit_us=COLD_START_US + 20.0)
     return need(values, locked=1, written_windows=WRITE_WINDOWS, written_lock_drops=0, written_lol=0,
                 written_window_length=128)
 
@@ -392,7 +446,7 @@ def window_write_locked(params_path):
 def reference_loss(params_path):
     fref = 437.5e6
     values = run_model(params_path, "reference_loss", fref=fref, stop_ref_us=REFERENCE_STOP_US,
-                       stop_ref_cycles=REFERENCE_STOP_CYCLES, limit_us=60.0)
+                       stop_ref_cycles=REFERENCE_STOP_CYCLES, limit_us=2 * COLD_START_US + 10.0)
     reasons = need(values, locked=1, preset_at_return=1, relocked=1, search_fail_after_return=0,
                    loss_remembered_after_return=0)
     for name in ("lol_cnt_cycles", "lock_low_cnt_cycles"):
@@ -410,13 +464,13 @@ def reference_loss(params_path):
 
 def locked_jitter(params_path):
     values = run_model(params_path, "hold", fref=500e6, jitter_ps=float(JITTER_PS), seed=7, windows=HOLD_WINDOWS,
-                       limit_us=60.0)
+                       limit_us=COLD_START_US + 40.0)
     return need(values, hold_windows=HOLD_WINDOWS, hold_off_target=0, hold_lock_drops=0, capture_violations=0,
                 locked_after_hold=1, lol_after_hold=0)
 
 
 def reference_step(params_path):
-    values = run_model(params_path, "step", fref=375e6, fref_after=500e6, limit_us=40.0)
+    values = run_model(params_path, "step", fref=375e6, fref_after=500e6, limit_us=2 * COLD_START_US + 10.0)
     reasons = need(values, relocked=1)
     if "lol_us" not in values:
         reasons.append("no loss of lock")
@@ -425,9 +479,10 @@ def reference_step(params_path):
 
 def warm_start(params_path, params):
     fref = 437.5e6
-    band = min(range(8), key=lambda b: abs(ring_frequency(params, b, params["tap_volts_1"]) - DIVIDE * fref))
-    values = run_model(params_path, "warm", fref=fref, band_reset=band, trim_reset=3, limit_us=20.0)
-    return need(values, locked=1, preset_after_release=0, codes_changed=0, warm_disturbed_cycles=0, band=band, trim=3)
+    band = middle_band(params, fref)
+    values = run_model(params_path, "warm", fref=fref, band_reset=band, trim_reset=START_TRIM, limit_us=20.0)
+    return need(values, locked=1, preset_after_release=0, codes_changed=0, warm_disturbed_cycles=0, band=band,
+                trim=START_TRIM)
 
 
 def registers(params_path):
@@ -444,11 +499,12 @@ def reset_search(params_path):
 
 
 def target_sweep(params_path):
+    # the band search and the lock are swept; the trim is forced, which skips the calibration's counts
     generator = random.Random(SWEEP_SEED)
     missed = []
     for _ in range(SWEEP_TARGETS):
         target = generator.uniform(3.0e9, 4.0e9)
-        values = run_model(params_path, "coldstart", fref=target / DIVIDE)
+        values = run_model(params_path, "coldstart", fref=target / DIVIDE, start_trim=START_TRIM)
         if values.get("locked") != 1 or values.get("search_fail") != 0:
             missed.append(f"{target * 1e-9:.4f} GHz")
     return [f"no lock at {', '.join(missed)}"] if missed else []
@@ -494,6 +550,7 @@ def cases(params_dir):
         ("reference_scale", lambda: reference_scale(typical, params[TYPICAL])),
         ("calibration_codes", lambda: calibration_codes(paths, params)),
         ("calibration_pump", lambda: calibration_pump(typical, params[TYPICAL])),
+        ("calibration_every_code", lambda: calibration_every_code(typical, params[TYPICAL])),
         ("calibration_weak_down", lambda: calibration_weak_down(typical, params[TYPICAL])),
         ("calibration_zero_step", lambda: calibration_zero_step(typical, params[TYPICAL])),
         ("locked_jitter", lambda: locked_jitter(typical)),
@@ -502,7 +559,7 @@ def cases(params_dir):
         ("registers", lambda: registers(typical)),
         ("reset_search", lambda: reset_search(typical)),
         ("target_sweep", lambda: target_sweep(typical)),
-        ("offset_after_lock", lambda: offset_after_lock(typical)),
+        ("offset_after_lock", lambda: offset_after_lock(typical, params[TYPICAL])),
         ("offset_beyond_band", lambda: offset_beyond_band(typical, params[TYPICAL])),
         ("slow_drift_second_loss", lambda: slow_drift_second_loss(typical)),
         ("band_forced_calibration", lambda: band_forced_calibration(typical, params[TYPICAL])),

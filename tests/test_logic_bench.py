@@ -156,6 +156,7 @@ def test_offset_after_lock_reasons(monkeypatch):
     answers = {}
 
     def model(path, case, **options):
+        assert (options["start_band"], options["start_trim"]) == (1, logic_bench.START_TRIM)
         late = bound(options["offset"], options["window"], options["fref"])
         if options["window"] == 1 and options["offset"] == -0.01:
             return {"locked": 1.0, "offset_lol": 0.0, "offset_search_fail": 0.0}
@@ -165,7 +166,12 @@ def test_offset_after_lock_reasons(monkeypatch):
         return {"locked": 1.0, "offset_lol": 1.0, "offset_search_fail": 0.0, "lol_after_offset_us": late}
 
     monkeypatch.setattr(logic_bench, "run_model", model)
-    reasons = logic_bench.offset_after_lock("unused")
+    # band 1 runs nearest 3.5 GHz at the middle tap
+    params = {"tap_volts_1": 0.40, **{f"ring_volts_{n}": v for n, v in enumerate((0.30, 0.34, 0.40, 0.46, 0.50))}}
+    for band in range(8):
+        params.update({f"ring_hz_{band}_{n}": 4.0e9 - 0.4e9 * band + 10e9 * (v - 0.40)
+                       for n, v in enumerate((0.30, 0.34, 0.40, 0.46, 0.50))})
+    reasons = logic_bench.offset_after_lock("unused", params)
     assert len(reasons) == 2
     assert reasons[0].startswith("window 64, -1 %: offset_lol = 0")
     assert reasons[1].startswith("window 128, +0.2 %: lol")
@@ -245,3 +251,29 @@ def test_trim_forced_calibration_reasons(monkeypatch, changed, reason):
         assert reasons == []
     else:
         assert any(reason in text for text in reasons), reasons
+
+
+def test_true_product_and_centred_scale(tmp_path):
+    # 5.5 uA at code 3 through 2600 + 680 Ohm at 20 GHz/V over a 1024-cycle count, in steps of 2.5 MHz
+    params = logic_bench.read_params(write_params(tmp_path / "p.txt"))
+    expected = 5.5e-6 * 3280 * 20e9 * 1024 / (32 * 2.5e6)
+    assert logic_bench.true_product(params, 0, 3, 1.0, 1.0) == pytest.approx(expected, rel=1e-6)
+    assert logic_bench.true_product(params, 0, 3, 1.0, 0.5) == pytest.approx(expected / 2, rel=1e-6)
+    assert logic_bench.true_product(params, 0, 4, 2.0, 1.0) == pytest.approx(expected * 2.5, rel=1e-3)
+    assert logic_bench.centred_scale(params, 0, 3, 1.0) == pytest.approx(5225 / expected, rel=1e-6)
+    assert logic_bench.centred_scale(params, 0, 4, 1.0) == pytest.approx(5225 / expected / 1.25, rel=1e-3)
+
+
+def test_calibration_every_code_reasons(tmp_path, monkeypatch):
+    # code 5 kept one code low, and code 2 beyond its window, are both named
+    params = logic_bench.read_params(write_params(tmp_path / "p.txt"))
+    params["pump_mismatch"] = 0.0
+    monkeypatch.setattr(logic_bench, "write_pump", lambda path, params, up, down, name: int(name.split("_")[-1]))
+    answers = {code: (code, 1.0, []) for code in range(8)}
+    answers[5] = (4, 1.0, [])
+    answers[2] = (2, 1.3, [])
+    monkeypatch.setattr(logic_bench, "calibrate", lambda code, band: answers[code])
+    reasons = logic_bench.calibration_every_code("unused", params)
+    assert len(reasons) == 2
+    assert "for code 2: code 2 gives 1.300" in reasons[0]
+    assert "for code 5: code 4 gives 1.000" in reasons[1]
