@@ -296,21 +296,6 @@ module pll_ctrl (
                 passed_above = passed_above + 4'd1;
     end
 
-    // step, product and comparisons run free, one stage a reference cycle, because together they take longer
-    // than a cycle at 500 MHz. The counts, trim_q and reference_run stay put while the decision waits for them.
-    always_ff @(posedge ref_clk or negedge rst_n)
-        if (!rst_n) begin
-            cal_step <= '0;
-            cal_product <= '0;
-            codes_above <= '0;
-            codes_below <= '0;
-        end else begin
-            cal_step <= step_up < step_down ? step_up : step_down;
-            cal_product <= cal_step * reference_run;
-            codes_above <= passed_above;
-            codes_below <= passed_below;
-        end
-
     always_comb begin
         int code;
         code = int'(trim_q) + int'(codes_below) - int'(codes_above);
@@ -343,6 +328,22 @@ module pll_ctrl (
     logic       timeout_over;
     logic [11:0] loss_age;
     logic       loss_remembered;
+
+    // step, product and comparisons are loaded one stage a reference cycle in the decision step, because together
+    // they take longer than a cycle at 500 MHz. The counts, trim_q and reference_run stay put meanwhile, and the
+    // stages hold still at other times
+    always_ff @(posedge ref_clk or negedge rst_n)
+        if (!rst_n) begin
+            cal_step <= '0;
+            cal_product <= '0;
+            codes_above <= '0;
+            codes_below <= '0;
+        end else if (step == STEP_CAL_DECIDE) begin
+            cal_step <= step_up < step_down ? step_up : step_down;
+            cal_product <= cal_step * reference_run;
+            codes_above <= passed_above;
+            codes_below <= passed_below;
+        end
 
     logic       keep;
     logic [2:0] decided;

@@ -25,8 +25,8 @@ SYNCHRONISER = ("Written on every cnt_clk edge from a register with a reset, so 
                 "edges of the release; the quiet count that follows it reaches its limit only after 16 edges without "
                 "a change of the toggle.")
 LATCHED = "Latched at the start of every sequence (the warm start and the search's first step), before any window reads it."
-PIPELINE = ("Written on every reference edge from the counts, which have a reset, so it is known within three edges; "
-            "only the calibration's decision reads it.")
+PIPELINE = ("Loaded only in the calibration's decision step, from the counts, which have a reset, three edges before "
+            "the decision reads it; nothing else reads it.")
 REASONS = {
     ("pll_ctrl", "restart"): SEQUENCER_LATE,
     ("pll_ctrl", "clear_lol"): SEQUENCER_LATE,
