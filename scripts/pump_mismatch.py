@@ -16,10 +16,11 @@ ROOT = Path(__file__).resolve().parent.parent
 DECKS = ROOT / "benches" / "pump_mismatch"
 
 # mismatch as in the duty bench: a threshold offset of 20 mV for one fin, over the root of the fin count, on
-# every device of the blocks in the pump's current and calibration path
+# every device of the blocks in the pump's current and calibration path, and of the phase detector, whose
+# skew between its up and down pulses enters the static error
 SIGMA_ONE_FIN_V = 0.020
 SEEDS = tuple(range(1, 26))
-CELLS = ("cp", "cp_amp", "iref")
+CELLS = ("pfd", "cp", "cp_amp", "iref")
 
 CODES = 8
 LEVELS = (0.30, 0.40, 0.50)
@@ -35,15 +36,43 @@ STATES = CURRENT_STATES + LEAK_STATES + CAL_STATES
 
 
 # netlist and header of one sample
-def offset_netlist(text, cells=CELLS, sigma=SIGMA_ONE_FIN_V):
-    """The cells netlist with a threshold offset on every device line inside the named subcircuits."""
-    lines = []
-    counts = {cell: 0 for cell in cells}
+def subcircuits(text):
+    """Each subcircuit's name and the names of the subcircuits that it instantiates."""
+    children = {}
     inside = None
     for line in text.splitlines():
         opening = re.match(r"^\.subckt\s+(\S+)", line, re.IGNORECASE)
         if opening:
-            inside = opening.group(1) if opening.group(1) in counts else None
+            inside = opening.group(1)
+            children.setdefault(inside, set())
+        elif re.match(r"^\.ends\b", line, re.IGNORECASE):
+            inside = None
+        elif inside and re.match(r"^[xX]\S*\s", line):
+            fields = [field for field in line.split("$")[0].split() if "=" not in field]
+            children[inside].add(fields[-1])
+    return children
+
+
+def offset_netlist(text, cells=CELLS, sigma=SIGMA_ONE_FIN_V):
+    """The cells netlist with a threshold offset on every device line inside the named subcircuits and the
+    subcircuits that they instantiate."""
+    children = subcircuits(text)
+    owner = {cell: cell for cell in cells if cell in children}
+    for cell in cells:
+        queue = list(children.get(cell, ()))
+        while queue:
+            name = queue.pop()
+            if name in owner or name not in children:
+                continue
+            owner[name] = cell
+            queue.extend(children[name])
+    counts = {cell: 0 for cell in cells}
+    lines = []
+    inside = None
+    for line in text.splitlines():
+        opening = re.match(r"^\.subckt\s+(\S+)", line, re.IGNORECASE)
+        if opening:
+            inside = owner.get(opening.group(1))
         elif re.match(r"^\.ends\b", line, re.IGNORECASE):
             inside = None
         elif inside and re.match(r"^[nNmM]\S*\s", line):
@@ -114,9 +143,24 @@ def run_sample_retried(folder, name, header, netlist):
         return figures, seconds, True
 
 
+def pfd_skew(folder, name, header, netlist):
+    """The phase detector's up pulse less its down pulse for aligned inputs, and the CPU seconds."""
+    try:
+        text, seconds = characterise.simulate(folder, name, "pfd_skew.sp", None, (), characterise.DECKS, header,
+                                              netlist, "pump mismatch bench")
+        up = characterise.logged(text, "up_width")
+        down = characterise.logged(text, "dn_width")
+    except characterise.CharacterisationError as error:
+        raise BenchError(str(error)) from None
+    if up <= 0 or down <= 0:
+        raise BenchError(f"{name}: the phase detector's pulses last {up * 1e12:.3g} and {down * 1e12:.3g} ps")
+    return up - down, seconds
+
+
 def draw_samples(folder, seeds=SEEDS, header=None, netlist=None):
-    """Figures of every seed's sample at the corner of the run, the CPU seconds they took, and the seeds whose
-    sweep was run again."""
+    """Figures of every seed's sample at the corner of the run, the CPU seconds of the pump's sweeps and of the
+    phase detector's runs, and the seeds whose sweep was run again. Each seed's header draws the offsets of
+    both runs, in the cells' order of each deck."""
     folder = Path(folder)
     header = Path(header or os.environ["SIGNOFF_HEADER"])
     netlist = Path(netlist or os.environ["SIGNOFF_NETLIST"])
@@ -124,27 +168,32 @@ def draw_samples(folder, seeds=SEEDS, header=None, netlist=None):
     offset_path = folder / "cells_offset.spice"
     offset_path.write_text(offsets)
     samples = {}
-    seconds = 0.0
+    seconds = {"samples": 0.0, "pfd": 0.0}
     retried = []
     for seed in seeds:
         sample_header = folder / f"header_{seed}.spice"
         sample_header.write_text(seeded_header(header.read_text(), seed))
         samples[seed], cpu, again = run_sample_retried(folder, f"sample_{seed}", sample_header, offset_path)
-        seconds += cpu
+        seconds["samples"] += cpu
         if again:
             retried.append(seed)
+        samples[seed]["skew"], cpu = pfd_skew(folder, f"pfd_skew_{seed}", sample_header, offset_path)
+        seconds["pfd"] += cpu
     return samples, seconds, retried
 
 
 def write_samples(path, samples):
-    """One line a seed: up and down amps of each code at 0.40 V, then the idle, up and down vctrl of each code."""
+    """One line a seed: up and down amps of each code at 0.40 V, the idle, up and down vctrl of each code, then
+    the phase detector's up pulse less its down pulse in seconds."""
     head = ["seed"] + [f"{kind}{code}" for code in range(CODES) for kind in ("up", "down")]
     head += [f"cal_{kind}{code}" for code in range(CODES) for kind in ("idle", "up", "down")]
+    head += ["pfd_skew"]
     lines = ["# " + " ".join(head)]
     for seed, sample in samples.items():
         values = [value for code in range(CODES)
                   for value in (sample["up"][code, MIDDLE], sample["down"][code, MIDDLE])]
         values += list(sample["cal"].reshape(-1))
+        values.append(sample["skew"])
         lines.append(" ".join([str(seed)] + [f"{value:.6e}" for value in values]))
     Path(path).write_text("\n".join(lines) + "\n")
 
@@ -166,6 +215,13 @@ def static_error(sample, both_on, aligned):
     error = (np.abs(up - down) / weaker * both_on + np.abs(sample["leak"])[np.newaxis, :] * REFERENCE_PERIOD / weaker
              + np.abs(np.asarray(aligned))[np.newaxis, :])
     return float(np.max(error))
+
+
+def sample_aligned(aligned, skew, nominal_skew):
+    """The aligned cycle's charge as time at each level for one sample: the nominal's, which holds the phase
+    detector's own skew and the switches' charge, moved by the sample's skew less the nominal's. A wider up
+    pulse adds up charge, so the loop settles that much later, as a positive aligned charge does."""
+    return [value + skew - nominal_skew for value in aligned]
 
 
 def current_spread_pct(sample, nominal):
@@ -226,13 +282,15 @@ def main():
                                                    "pump mismatch bench")
         both_on, charge = pulse_figures(text)
         nominal, cpu["nominal"], _ = run_sample_retried(folder, "nominal", header, netlist)
+        nominal["skew"], cpu["pfd_nominal"] = pfd_skew(folder, "pfd_skew_nominal", header, netlist)
 
         # the aligned charge comes mostly from the switches and does not scale with the code, so as time at the
         # lowest code's current it bounds every code
         lowest = (nominal["up"][0] + nominal["down"][0]) / 2
         aligned = [value / current for value, current in zip(charge, lowest)]
 
-        samples, cpu["samples"], retried = draw_samples(folder, SEEDS, header, netlist)
+        samples, seconds, retried = draw_samples(folder, SEEDS, header, netlist)
+        cpu.update(seconds)
         write_samples(folder / "pump_samples.txt", samples)
 
         # the loop rows of every sample, each with the code that the logic's rule picks from its own counts
@@ -250,7 +308,9 @@ def main():
 
     spread = {seed: current_spread_pct(sample, nominal) for seed, sample in samples.items()}
     updown = {seed: updown_pct(sample) for seed, sample in samples.items()}
-    static = {seed: static_error(sample, both_on, aligned) * 1e12 for seed, sample in samples.items()}
+    static = {seed: static_error(sample, both_on, sample_aligned(aligned, sample["skew"], nominal["skew"])) * 1e12
+              for seed, sample in samples.items()}
+    skew = {seed: abs(sample["skew"] - nominal["skew"]) * 1e12 for seed, sample in samples.items()}
 
     print(f"sigma_one_fin_mv = {SIGMA_ONE_FIN_V * 1e3:g}")
     print(f"both_on_ps = {both_on * 1e12:.3f}")
@@ -261,10 +321,12 @@ def main():
         print(f"nominal_down_{code}_ua = {nominal['down'][code, MIDDLE] * 1e6:.4f}")
     print(f"nominal_updown_pct = {updown_pct(nominal):.3f}")
     print(f"nominal_static_error_ps = {static_error(nominal, both_on, aligned) * 1e12:.3f}")
+    print(f"nominal_pfd_skew_ps = {nominal['skew'] * 1e12:.3f}")
     for seed, sample in samples.items():
         print(f"sample_{seed}: code 4 up {sample['up'][CODE_NOMINAL, MIDDLE] * 1e6:.3f} uA, "
               f"down {sample['down'][CODE_NOMINAL, MIDDLE] * 1e6:.3f} uA, spread {spread[seed]:.2f} %, "
-              f"up/down {updown[seed]:.2f} %, static error {static[seed]:.2f} ps, "
+              f"up/down {updown[seed]:.2f} %, phase detector skew "
+              f"{(sample['skew'] - nominal['skew']) * 1e12:+.2f} ps, static error {static[seed]:.2f} ps, "
               f"leak {np.max(np.abs(sample['leak'])) * 1e9:.3f} nA")
     print(f"code4_sigma_pct = {sigma['weaker']:.3f}")
     print(f"code4_up_sigma_pct = {sigma['up']:.3f}")
@@ -275,6 +337,9 @@ def main():
     value, seed = worst(updown)
     print(f"updown_max_pct = {value:.3f}")
     print(f"updown_max_seed = {seed}")
+    value, seed = worst(skew)
+    print(f"pfd_skew_max_ps = {value:.3f}")
+    print(f"pfd_skew_max_seed = {seed}")
     value, seed = worst(static)
     print(f"static_error_max_ps = {value:.3f}")
     print(f"static_error_max_seed = {seed}")

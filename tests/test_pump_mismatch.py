@@ -11,9 +11,9 @@ CODES = pump_mismatch.CODES
 LEVELS = len(pump_mismatch.LEVELS)
 
 
-def sample(up=6e-6, down=6e-6, leak=0.0):
+def sample(up=6e-6, down=6e-6, leak=0.0, skew=0.0):
     return {"up": np.full((CODES, LEVELS), up), "down": np.full((CODES, LEVELS), down),
-            "leak": np.full(LEVELS, leak), "cal": np.full((CODES, 3), 0.4)}
+            "leak": np.full(LEVELS, leak), "cal": np.full((CODES, 3), 0.4), "skew": skew}
 
 
 def table(path, rows):
@@ -148,17 +148,32 @@ def test_pulse_log_missing_or_garbled_line_fails():
 
 # netlist and samples file
 def test_offsets_only_inside_the_named_cells():
-    text = (".subckt pfd a b\nNm1 a b 0 0 nmos_lvt l=20n nfin=2\n.ends\n"
+    text = (".subckt ldo a b\nNm1 a b 0 0 nmos_lvt l=20n nfin=2\n.ends\n"
             ".subckt cp a b\nNm1 a b 0 0 nmos_lvt l=20n nfin=4\n.ends\n"
             ".subckt cp_amp a b\nNm1 a b 0 0 nmos_lvt l=20n nfin=16\n.ends\n"
-            ".subckt iref a b\nNm1 a b 0 0 nmos_lvt l=20n nfin=1\n.ends\n")
+            ".subckt iref a b\nNm1 a b 0 0 nmos_lvt l=20n nfin=1\n.ends\n"
+            ".subckt pfd a b\nNm1 a b 0 0 nmos_lvt l=20n nfin=9\n.ends\n")
     changed, count = pump_mismatch.offset_netlist(text)
-    assert count == 3
+    assert count == 4
     lines = changed.splitlines()
     assert "delvtrand" not in lines[1]
     assert "agauss(0, 0.01, 1)" in lines[4]
     assert "agauss(0, 0.005, 1)" in lines[7]
     assert "agauss(0, 0.02, 1)" in lines[10]
+    assert "agauss(0, 0.00666667, 1)" in lines[13]
+
+
+def test_offsets_reach_the_subcircuits_of_a_named_cell():
+    text = (".subckt half in out vdd vss\nNm1 out in vss vss nmos_lvt l=20n nfin=4\n.ends\n"
+            ".subckt other a b\nNm1 a b 0 0 nmos_lvt l=20n nfin=4\n.ends\n"
+            ".subckt pfd ref fb up dn vdd vss\nxref ref up vdd vss half\nxfb fb dn vdd vss half\n"
+            "Nmr up dn vss vss nmos_lvt l=20n nfin=1\n.ends\n")
+    changed, count = pump_mismatch.offset_netlist(text, cells=("pfd",))
+    lines = changed.splitlines()
+    assert count == 2
+    assert "delvtrand" in lines[1] and "delvtrand" not in lines[4] and "delvtrand" in lines[9]
+    with pytest.raises(pump_mismatch.BenchError):
+        pump_mismatch.offset_netlist(text, cells=("pfd", "cp"))
 
 
 def test_offsets_without_a_cell_fail():
@@ -173,7 +188,7 @@ def test_samples_file_one_line_a_seed(tmp_path):
     assert len(lines) == 3
     values = lines[1].split()
     assert values[0] == "5"
-    assert len(values) == 1 + 2 * CODES + 3 * CODES
+    assert len(values) == 1 + 2 * CODES + 3 * CODES + 1
     assert float(values[1]) == pytest.approx(6e-6)
     assert float(values[2]) == pytest.approx(5e-6)
 
@@ -247,3 +262,35 @@ def test_code4_sigma_of_garbled_samples_fails(garble):
         del samples[2]["down"]
     with pytest.raises(pump_mismatch.BenchError):
         pump_mismatch.code_sigma_pct(samples)
+
+
+# phase detector in the sample
+def test_a_wider_up_pulse_moves_the_aligned_charge_up():
+    aligned = [1e-12, -2e-12, 0.5e-12]
+    moved = pump_mismatch.sample_aligned(aligned, 3.5e-12, 0.5e-12)
+    assert moved == pytest.approx([4e-12, 1e-12, 3.5e-12])
+    # a narrower up pulse than the nominal's moves it the other way, and the static error sees its size
+    narrow = pump_mismatch.sample_aligned(aligned, -2.5e-12, 0.5e-12)
+    assert narrow == pytest.approx([-2e-12, -5e-12, -2.5e-12])
+    figures = sample(5e-6, 5e-6)
+    assert pump_mismatch.static_error(figures, 60e-12, narrow) == pytest.approx(5e-12)
+    assert pump_mismatch.static_error(figures, 60e-12, moved) == pytest.approx(4e-12)
+
+
+@pytest.mark.parametrize("up, down, expected", [(61.2e-12, 55.6e-12, 5.6e-12), (55.6e-12, 61.2e-12, -5.6e-12)])
+def test_pfd_skew_from_the_log(monkeypatch, tmp_path, up, down, expected):
+    def simulate(folder, name, deck, parameters, outputs, decks, header, netlist, bench):
+        assert deck == "pfd_skew.sp" and header == "h" and netlist == "n"
+        return f"up_width = {up:.6e}\ndn_width = {down:.6e}\n", 0.5
+
+    monkeypatch.setattr(pump_mismatch.characterise, "simulate", simulate)
+    skew, seconds = pump_mismatch.pfd_skew(tmp_path, "pfd_skew_3", "h", "n")
+    assert skew == pytest.approx(expected) and seconds == 0.5
+
+
+@pytest.mark.parametrize("log", ["up_width = 6e-11\n", "up_width = 6e-11\ndn_width = 5.9e-1x\n",
+                                 "up_width = -1e-11\ndn_width = 6e-11\n"])
+def test_pfd_skew_missing_garbled_or_backwards_fails(monkeypatch, tmp_path, log):
+    monkeypatch.setattr(pump_mismatch.characterise, "simulate", lambda *args: (log, 0.5))
+    with pytest.raises(pump_mismatch.BenchError):
+        pump_mismatch.pfd_skew(tmp_path, "pfd_skew_3", "h", "n")
