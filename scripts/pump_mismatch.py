@@ -33,6 +33,10 @@ CURRENT_STATES = 2 * len(LEVELS) * CODES
 LEAK_STATES = len(LEVELS)
 CAL_STATES = 3 * CODES
 STATES = CURRENT_STATES + LEAK_STATES + CAL_STATES
+SWEEP_OPTIONS = ".options noopiter gminfactor=3"
+
+# the loop rows need the ring's curves and the regulator; the pump's currents and holds come from each sample
+LOOP_BLOCKS = ("ldo", "ring")
 
 
 # netlist and header of one sample
@@ -129,18 +133,21 @@ def run_sample(folder, name, header, netlist, lines_after=()):
 def run_sample_retried(folder, name, header, netlist):
     """One sample's figures, CPU seconds and whether its sweep had to be run again.
 
-    A sweep that stops at a code change is run once more with the Newton limit of every point at 500 in place of
-    100. Both limits give the same currents within 1e-6 where both finish; the lower one finds most points
-    sooner."""
-    try:
-        figures, seconds = run_sample(folder, name, header, netlist)
-        return figures, seconds, False
-    except BenchError as first:
+    Newton from the last point fails where the trim code changes, and ngspice then finds the point again by gmin
+    stepping, which takes most of a sweep's iterations. The sweep first skips the Newton try that opens each such
+    recovery and lowers gmin by 3 a step in place of 10, which takes about a quarter fewer iterations but stops
+    about one sweep in 40. A sweep that stops is run again with ngspice's own recovery, and then once more with
+    the Newton limit of every point at 500 in place of 100."""
+    attempts = ([SWEEP_OPTIONS], [], [".options itl2=500"])
+    errors = []
+    for number, lines in enumerate(attempts):
         try:
-            figures, seconds = run_sample(folder, name, header, netlist, [".options itl2=500"])
-        except BenchError as second:
-            raise BenchError(f"{first}; run again with itl2=500: {second}") from None
-        return figures, seconds, True
+            figures, seconds = run_sample(folder, name, header, netlist, lines)
+        except BenchError as error:
+            errors.append(f"{' '.join(lines) or 'the deck as it is'}: {error}")
+            continue
+        return figures, seconds, number > 0
+    raise BenchError("; ".join(errors))
 
 
 def pfd_skew(folder, name, header, netlist):
@@ -294,10 +301,12 @@ def main():
         write_samples(folder / "pump_samples.txt", samples)
 
         # the loop rows of every sample, each with the code that the logic's rule picks from its own counts
-        params, _, cpu_model = characterise.characterise(folder)
+        params, _, cpu_model = characterise.characterise(folder, LOOP_BLOCKS)
         cpu["model"] = sum(cpu_model.values())
         path = folder / "model_params.txt"
-        characterise.write_params(path, params, f"pump mismatch bench at {corner}, {params['temp_c']:g} C, schematic")
+        keys = [key for key in characterise.PARAM_ORDER if key in params]
+        characterise.write_params(path, params, f"pump mismatch bench at {corner}, {params['temp_c']:g} C, schematic, "
+                                  f"ring and regulator only", keys)
         params = loop.read_params(path)
         sampled, failed = model_bench.sample_rows(params, samples)
         sigma = {kind: code_sigma_pct(samples, kind) for kind in ("weaker", "up", "down")}

@@ -276,6 +276,21 @@ def test_written_params_read_back(tmp_path):
         characterise.write_params(path, params, "run")
 
 
+def test_written_params_of_some_blocks(tmp_path, monkeypatch):
+    params = parameters()
+    params.update(regulator_keys(), vdd_volts=0.7, temp_c=25)
+    keys = [key for key in characterise.PARAM_ORDER if key in params]
+    path = tmp_path / "model_params.txt"
+    characterise.write_params(path, params, "pump mismatch bench, ring and regulator only", keys)
+    read = loop.read_params(path)
+    assert set(read) == set(keys) and "pfd_reset_s" not in read
+    monkeypatch.setenv("SIGNOFF_VDD", "0.7")
+    monkeypatch.setenv("SIGNOFF_TEMP", "25")
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    with pytest.raises(characterise.CharacterisationError, match="no block pll"):
+        characterise.characterise(tmp_path, ("ring", "pll"))
+
+
 # codes
 def calibration_params():
     params = parameters(gain=25e9, centre=3.5e9)

@@ -193,27 +193,29 @@ def test_samples_file_one_line_a_seed(tmp_path):
     assert float(values[2]) == pytest.approx(5e-6)
 
 
-def test_a_stopped_sweep_runs_again_at_the_higher_newton_limit(monkeypatch, tmp_path):
+@pytest.mark.parametrize("stops", [1, 2])
+def test_a_stopped_sweep_runs_again_with_the_stock_recovery_then_the_higher_newton_limit(monkeypatch, tmp_path,
+                                                                                       stops):
     calls = []
 
     def run(folder, name, header, netlist, lines_after=()):
         calls.append(list(lines_after))
-        if not lines_after:
+        if len(calls) <= stops:
             raise pump_mismatch.BenchError("sample_5.dat holds 36 states, 75 expected in order")
         return {"up": 1}, 2.0
 
     monkeypatch.setattr(pump_mismatch, "run_sample", run)
     figures, seconds, again = pump_mismatch.run_sample_retried(tmp_path, "sample_5", "h", "n")
     assert (figures, seconds, again) == ({"up": 1}, 2.0, True)
-    assert calls == [[], [".options itl2=500"]]
+    assert calls == [[pump_mismatch.SWEEP_OPTIONS], [], [".options itl2=500"]][:stops + 1]
 
 
-def test_a_sweep_that_stops_twice_fails(monkeypatch, tmp_path):
+def test_a_sweep_that_stops_every_time_fails(monkeypatch, tmp_path):
     def run(folder, name, header, netlist, lines_after=()):
         raise pump_mismatch.BenchError("stopped")
 
     monkeypatch.setattr(pump_mismatch, "run_sample", run)
-    with pytest.raises(pump_mismatch.BenchError, match="run again with itl2=500"):
+    with pytest.raises(pump_mismatch.BenchError, match="itl2=500: stopped"):
         pump_mismatch.run_sample_retried(tmp_path, "sample_5", "h", "n")
 
 
