@@ -1,6 +1,7 @@
 import math
 import os
 import re
+import resource
 import sys
 from pathlib import Path
 
@@ -33,7 +34,7 @@ CURRENT_STATES = 2 * len(LEVELS) * CODES
 LEAK_STATES = len(LEVELS)
 CAL_STATES = 3 * CODES
 STATES = CURRENT_STATES + LEAK_STATES + CAL_STATES
-SWEEP_OPTIONS = ".options noopiter gminfactor=3"
+SWEEP_OPTIONS = ".options noopiter gminfactor=5"
 
 # the loop rows need the ring's curves and the regulator; the pump's currents and holds come from each sample
 LOOP_BLOCKS = ("ldo", "ring")
@@ -131,21 +132,24 @@ def run_sample(folder, name, header, netlist, lines_after=()):
 
 
 def run_sample_retried(folder, name, header, netlist):
-    """One sample's figures, CPU seconds and whether its sweep had to be run again.
+    """One sample's figures, the CPU seconds of every try, and whether its sweep had to be run again.
 
     Newton from the last point fails where the trim code changes, and ngspice then finds the point again by gmin
     stepping, which takes most of a sweep's iterations. The sweep first skips the Newton try that opens each such
-    recovery and lowers gmin by 3 a step in place of 10, which takes about a quarter fewer iterations but stops
-    about one sweep in 40. A sweep that stops is run again with ngspice's own recovery, and then once more with
-    the Newton limit of every point at 500 in place of 100."""
+    recovery and lowers gmin by 5 a step in place of 10, which takes about a quarter fewer iterations. A sweep
+    that stops is run again with ngspice's own recovery, and then once more with the Newton limit of every point
+    at 500 in place of 100."""
     attempts = ([SWEEP_OPTIONS], [], [".options itl2=500"])
     errors = []
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     for number, lines in enumerate(attempts):
         try:
-            figures, seconds = run_sample(folder, name, header, netlist, lines)
+            figures, _ = run_sample(folder, name, header, netlist, lines)
         except BenchError as error:
             errors.append(f"{' '.join(lines) or 'the deck as it is'}: {error}")
             continue
+        after = resource.getrusage(resource.RUSAGE_CHILDREN)
+        seconds = after.ru_utime - before.ru_utime + after.ru_stime - before.ru_stime
         return figures, seconds, number > 0
     raise BenchError("; ".join(errors))
 

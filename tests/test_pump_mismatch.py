@@ -206,7 +206,8 @@ def test_a_stopped_sweep_runs_again_with_the_stock_recovery_then_the_higher_newt
 
     monkeypatch.setattr(pump_mismatch, "run_sample", run)
     figures, seconds, again = pump_mismatch.run_sample_retried(tmp_path, "sample_5", "h", "n")
-    assert (figures, seconds, again) == ({"up": 1}, 2.0, True)
+    # the CPU is taken around every try, the stopped ones too, so the fake's own figure does not enter
+    assert (figures, again) == ({"up": 1}, True) and seconds >= 0
     assert calls == [[pump_mismatch.SWEEP_OPTIONS], [], [".options itl2=500"]][:stops + 1]
 
 
