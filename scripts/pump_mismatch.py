@@ -34,7 +34,6 @@ CURRENT_STATES = 2 * len(LEVELS) * CODES
 LEAK_STATES = len(LEVELS)
 CAL_STATES = 3 * CODES
 STATES = CURRENT_STATES + LEAK_STATES + CAL_STATES
-SWEEP_OPTIONS = ".options noopiter gminfactor=5"
 
 # the loop rows need the ring's curves and the regulator; the pump's currents and holds come from each sample
 LOOP_BLOCKS = ("ldo", "ring")
@@ -134,12 +133,11 @@ def run_sample(folder, name, header, netlist, lines_after=()):
 def run_sample_retried(folder, name, header, netlist):
     """One sample's figures, the CPU seconds of every try, and whether its sweep had to be run again.
 
-    Newton from the last point fails where the trim code changes, and ngspice then finds the point again by gmin
-    stepping, which takes most of a sweep's iterations. The sweep first skips the Newton try that opens each such
-    recovery and lowers gmin by 5 a step in place of 10, which takes about a quarter fewer iterations. A sweep
-    that stops is run again with ngspice's own recovery, and then once more with the Newton limit of every point
-    at 500 in place of 100."""
-    attempts = ([SWEEP_OPTIONS], [], [".options itl2=500"])
+    A sweep that stops at a code change is run once more with the Newton limit of every point at 500 in place of
+    100. Both limits give the same currents within 1e-6 where both finish; the lower one finds most points
+    sooner. Options that make ngspice's recovery at the code changes cheaper move some currents by up to 7e-4
+    of themselves, more than the printed figures' last digit, so the sweep keeps ngspice's own."""
+    attempts = ([], [".options itl2=500"])
     errors = []
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     for number, lines in enumerate(attempts):

@@ -193,22 +193,20 @@ def test_samples_file_one_line_a_seed(tmp_path):
     assert float(values[2]) == pytest.approx(5e-6)
 
 
-@pytest.mark.parametrize("stops", [1, 2])
-def test_a_stopped_sweep_runs_again_with_the_stock_recovery_then_the_higher_newton_limit(monkeypatch, tmp_path,
-                                                                                       stops):
+def test_a_stopped_sweep_runs_again_at_the_higher_newton_limit(monkeypatch, tmp_path):
     calls = []
 
     def run(folder, name, header, netlist, lines_after=()):
         calls.append(list(lines_after))
-        if len(calls) <= stops:
+        if not lines_after:
             raise pump_mismatch.BenchError("sample_5.dat holds 36 states, 75 expected in order")
         return {"up": 1}, 2.0
 
     monkeypatch.setattr(pump_mismatch, "run_sample", run)
     figures, seconds, again = pump_mismatch.run_sample_retried(tmp_path, "sample_5", "h", "n")
-    # the CPU is taken around every try, the stopped ones too, so the fake's own figure does not enter
+    # the CPU is taken around every try, the stopped one too, so the fake's own figure does not enter
     assert (figures, again) == ({"up": 1}, True) and seconds >= 0
-    assert calls == [[pump_mismatch.SWEEP_OPTIONS], [], [".options itl2=500"]][:stops + 1]
+    assert calls == [[], [".options itl2=500"]]
 
 
 def test_a_sweep_that_stops_every_time_fails(monkeypatch, tmp_path):
