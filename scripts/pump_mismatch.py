@@ -229,7 +229,7 @@ def static_error(sample, both_on, aligned):
 def sample_aligned(aligned, skew, nominal_skew):
     """The aligned cycle's charge as time at each level for one sample: the nominal's, which holds the phase
     detector's own skew and the switches' charge, moved by the sample's skew less the nominal's. A wider up
-    pulse adds up charge, so the loop settles that much later, as a positive aligned charge does."""
+    pulse adds charge as a positive aligned charge does, and the loop offsets its phase by that time."""
     return [value + skew - nominal_skew for value in aligned]
 
 

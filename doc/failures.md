@@ -889,3 +889,34 @@ temperature end still hold the bandwidth at the other (make drift), and the row'
 reference before it; the sign-off corners (fast at -40 C, slow at 125 C) never meet fast process and heat together.
 Not mended yet: the row stays missed at that crossing (signoff/pending, crossings), and the pump amplifier's tail
 is not yet checked at the current that code 7 carries there.
+
+## Ring windows without a whole period
+
+At the slow corner and -40 C (`signoff sim signoff/pll.toml model --corner ss_0p665v_125c --at temp=-40`) the model
+bench read `loop_bw_low` 6.78 MHz on a665311 (6.59 MHz on ad45b81). The ring deck's windows at 0.30 and 0.34 V are
+3 and 1.5 ns in every band, and there the slower bands run at 0.4 to 1.2 GHz, so five bands held one rising edge or
+none in a window. The frequency was then written as 0 Hz, as for a ring that does not swing, and the calibration's
+counts near the middle tap (0.38 V) interpolated through that zero: band 2 took code 1 at 437.5 MHz. Fix: the
+characterisation tells a stopped ring from a window that is too short, and runs a band with a short window again
+alone with that window four times as long (sixteen if need be); a window still short, or a stop above a supply where
+the band runs, ends the bench with the band and supply named. At that crossing five bands run again and
+`loop_bw_low` reads 11.875 MHz (model, schematic, c6a622e); at the three sign-off corners no band needs it.
+
+## Phase detector's skew run started in a latched state
+
+The first deck for the phase detector's skew in the pump samples computed an operating point with both inputs low,
+and the latches came up with `up` or `dn` already high, so the first pulse had no rising edge. The deck now ramps the
+supply with the inputs low and starts without an operating point, resets the detector with a first pair of edges,
+and measures the second (benches/model/pfd_skew.sp, about 0.5 CPU-seconds a sample).
+
+## Pump sample sweeps recovering at every code change
+
+In the pump mismatch bench's sample sweep, most changes of state within one pump code converge in about 4 Newton
+iterations, but every change of the trim code and the entry into the calibration hold fail Newton within the
+sweep's limit, and ngspice finds the point again by gmin stepping from scratch, about 490 iterations each: 19 such
+points take about 9 300 of a sweep's 10 400 iterations (seed 5, typical). A shunt of 10 Gohm or 100 Mohm on every
+node changes nothing, so no node floats. Entering the hold with `vctrl` still held costs 600 iterations and opening
+the hold afterwards 3, so the hold amplifier's start, not the free `vctrl`, is the hard part there. Not mended: a
+cheaper recovery (`noopiter`, `gminfactor`) or a start from the nominal die's solution moves some currents within the
+sweep's tolerance, and with `noopiter gminfactor=5` a printed figure moved with them (doc/attempts/ci_cpu.md), so the
+sweep keeps ngspice's own recovery and the bench stays near 9 CPU-minutes over the three corners.

@@ -243,3 +243,63 @@ HOME: SIGNOFF OPEN, exit 0, spec 44 of 47 with every failure pending, goals 1 of
 (user 87.1, system 1.2), 85.9 of them in `signoff run` (user 84.8, system 1.1). The benches are those of 615064e;
 only documents, the reset mutation script and one line of scripts/margins.py changed. The 26 minutes less than on 615064e are the machine's load and
 speed, so the margin to the 120-minute budget on the slowest machine met so far stays the one estimated above.
+
+## Pump mismatch bench: the cause of the recovery
+
+Runs of this section: `signoff sim signoff/pll.toml pump_mismatch --corner NAME -j 1`, schematic, two runs side by
+side on a machine shared with other work, so CPU seconds move by up to a third between runs of the same work (the
+model bench's pump deck took 11.9 and 14.4 s at typical in two runs of one commit); the iteration counts below do
+not move. Single sweeps were run on copies in a scratch folder with the run folders' headers and cells.
+
+Where the iterations go (seed 5 at typical, 10 448 iterations a sweep): most changes of state within one trim code
+converge in about 4 Newton iterations, while the first point, every trim-code change and the entry into the
+calibration hold fail Newton within the sweep's limit. ngspice then solves the point again from scratch, first by
+Newton with `itl1` and then by gmin stepping, about 490 iterations each, 19 times in this sweep (the first point,
+16 code changes and two state changes of codes 2 to 7). Sweeps of two states alone show the same: a trim change
+from code 0 to 1 or 3 to 4 costs about 490 iterations with `vctrl` held and 590 inside the calibration hold, and
+switching the hold on with `vctrl` still held costs 600, while opening the hold afterwards costs 3. A shunt of
+10 Gohm or 100 Mohm on every node (the deck has 1 Tohm) leaves the 19 recoveries, so no node floats.
+
+| Attempt on the sweep | Iterations | Result |
+|---|---|---|
+| trim bits ramped over 2, 4 or 10 sub-steps at each code change, the other inputs switched at the first | every change still recovered at 2 and 4 sub-steps; at 10, two of four converged | not taken |
+| states in a snake order (levels up then down, codes alternating), so that a code change moves no other input | 47 039 against 10 448 | not taken |
+| the same with the trims ramped over 4 or 9 sub-steps | 11 131 and 7 793 | not taken |
+| each state from an operating point with every node set (`.nodeset`) to the nominal die's solution at that state, taken from the nominal's own sweep without naming a node | 6 to 9 at the held states of codes 0 to 5, about 500 at the first state of code 6 or 7 in some samples, 5 to 600 in the calibration hold | taken into the prototype below |
+| the same with the nodesets moved by the sample's own offset at the previous state or at the same code's held states | 4 to 600 in the calibration hold | not taken |
+| prototype on a copy of the deck: each code's six held states one sweep started from the nominal's nodesets, the hold's 24 states one sweep with `noopiter gminfactor=3` | 4 470 a sweep against 10 450 (three seeds at typical); currents within 5e-5 of themselves | needs the deck's sweep in blocks; offered to the deck's owner |
+| `noopiter` | 196 068 against 243 009 over the 25 sweeps at typical | moves currents, see below |
+| `itl2=20` | 223 239 at typical | moves currents by up to 5.7e-4 of themselves |
+| `noopiter gminfactor=3` | 189 010 at typical and 325 160 at slow and fast, not counting 2 of the 75 sweeps that stopped after 16 to 21 CPU-seconds of source stepping and a transient operating point each | not taken |
+| `noopiter gminfactor=5`, then the deck as it is, then `itl2=500` | 510 520 against 700 452 over the 75 sweeps of the three corners, none stopped | run whole (ce24d5a): `updown_max_pct` at fast 116.852 against 116.855; not taken |
+| `reltol=1e-5` | 293 962 at typical, one sweep stopped | not taken |
+
+Every change of the recovery moves some currents: a point that ngspice reaches by gmin stepping is settled only to
+the default tolerance, and two recovery paths gave currents up to 6.8e-4 of themselves apart (seed 8, state 6 at
+typical). A run at `reltol=1e-5` agreed with the old value there and with the new one at another such point (seed
+4, state 36); for seed 1 at fast, which sets `updown_max_pct`, runs at `reltol` of 1e-5 and 1e-6 stopped. So the
+printed digits of `updown_max_pct` and the static error lie below the sweep's own accuracy, and no cheaper recovery
+keeps them. The sweeps keep ngspice's own recovery.
+
+Taken: the loop rows over the samples read only the ring's curves and the regulator's points, because each sample
+brings its own currents and hold voltages, so the bench characterises the ring and the regulator alone: 32 to 37 CPU-seconds a corner in the runs
+below against 47 to 56. Every figure stays the same to the bit. The phase detector's 25 skew runs that the mismatch
+sample now includes add 13 to 17 CPU-seconds a corner, so the two about cancel.
+
+| Corner | Before (a665311) | After (76ebeac) | Of which, after: samples' sweeps, phase detector runs, characterisation |
+|---|---|---|---|
+| typical | 202 s | 197 s | 130, 15, 33 s |
+| slow | 170 s | 173 s | 107, 17, 32 s |
+| fast | 191 s | 190 s | 124, 13, 37 s |
+
+The seconds are the user CPU of the whole `signoff sim` run, before and after run side by side at each corner (the
+run before from a copy of a665311), so that both saw the same load; alone on a quieter machine the run before took
+186, 160 and 219 s. Against the run before, every printed figure and every sweep table is the same to the bit at all
+three corners but the static error, which now holds the phase detector's skew: 116.808, 101.003 and 131.514 ps
+against 116.906, 100.062 and 131.552 ps; the pump's own part, recomputed from the same sweeps without the skew, is
+unchanged.
+
+The bench stays near 9 CPU-minutes over the three corners against the 5 asked (`pump-mismatch-cpu` stays open).
+What would bring it down: the held states from the nominal's nodesets, about 3 500 iterations less a sweep, once the
+deck runs each code's states as a sweep of their own, and a start for the calibration hold's states, for which none
+was found here; both move the currents within the sweep's tolerance, as any change of the recovery does.
