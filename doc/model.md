@@ -147,8 +147,11 @@ part of their noise keeps d of its power and the flicker part d squared. Inside 
 The sources are measured once, at the loop row of least bandwidth. Every loop row is then judged with them: the
 ring keeps its timing noise, so its L scales with the square of the output frequency, the pump's noise scales with
 its code's current, and the filter's and regulator's are taken as measured. The bench prints `rj_ps` for the worst
-row, its band, code and reference, and each source's share (`rj_ring_ps`, `rj_resistor_ps`, `rj_regulator_ps`,
-`rj_pump_ps`, `rj_buffer_and_dividers_ps`). The reference clock's own noise and the phase detector's timing noise
+row, its band, code and reference, with each source's share at that row (`rj_worst_row_ring_ps` and the like).
+Each source's own largest share over every loop row is printed apart, with its band, code and reference
+(`rj_ring_ps`, `rj_resistor_ps`, `rj_regulator_ps`, `rj_pump_ps`, `rj_buffer_and_dividers_ps`), because each
+source is budgeted at its own worst row. A test holds R1's share to the closed form 4π²kTN·Kv/Icp of a type-2 loop,
+which it must exceed by 0 to 12 % with the sampling delay and the regulator's poles. The reference clock's own noise and the phase detector's timing noise
 are not counted. The ring's small-signal conductance is 3 to 8 times its mean current over `vreg`, which moves the
 regulator's output pole but not its noise below the regulator bandwidth, where its input-referred noise sets it.
 
