@@ -889,3 +889,45 @@ temperature end still hold the bandwidth at the other (make drift), and the row'
 reference before it; the sign-off corners (fast at -40 C, slow at 125 C) never meet fast process and heat together.
 Not mended yet: the row stays missed at that crossing (signoff/pending, crossings), and the pump amplifier's tail
 is not yet checked at the current that code 7 carries there.
+
+## Loss of lock forgotten at the lock timeout
+
+A count 0.05 % slow from the start (logic bench case `slow_drift_second_loss`, model case `drift`, on 61d3a29's
+parent) locked, lost lock after about 28 us and locked again, ten times in 300 us at 500 MHz, and never set
+`search_fail`. The memory of the first loss was cleared once the next lock had lasted the lock timeout of 32
+windows, while the slip of 2 counts took about 125 windows. The loss is now remembered for 65536 reference cycles
+of lock-monitor windows, 512 windows of 128, and the same run sets `search_fail` one reference cycle after the
+second loss, at 56.7 us. A presence trip neither sets nor clears the memory.
+
+## Band forced during the calibration
+
+With band 6 forced for a calibration, band 0 written during its down count and band 3 during its zero count (logic
+bench case `band_forced_calibration`, on 61d3a29), the one decision took its up count in band 6, its down count
+across bands 6 and 0 and its zero count across bands 0 and 3, and set `search_fail`. A trim forced during the up
+count let the counts run on at the forced code until the decision. A band or trim forced while `cal` is high now starts the calibration again from the middle tap in the
+forced band, or skips it with the trim forced, and no decision mixes counts of two bands or codes.
+
+## Calibration counts coarser than a code
+
+With counts of 256 reference cycles the step at the target was 6.5 to 8.7 counts, so one count was 11 to 15 % of it,
+wider than the plus or minus 11.8 % of one code, and the code could be off by one on the count's phase alone. The
+counts are now 1024 cycles, 2048 at codes 0 to 2, and one count is at most 4.3 % of the step at the window's lower
+edge at 500 MHz. The 10-bit window timer would have wrapped a 2048-cycle count to 1024, so the timer has 11 bits,
+the counts 12 and the free count 14. The target becomes 5225, and the model's cold starts on the committed parameter
+files take 17.1 to 34.9 us against 10.4 to 16.3 us (model runs on 2b8e376 and a665311).
+
+## Model slowed by a count clock on every step
+
+The first count clock of the model's `drift` case was a phase accumulator stepped on every 2 ps step. That one more
+process per step made every case of the model about 25 % slower (a cold start at 375 MHz on the typical file took
+2.2 to 2.7 CPU-seconds against 1.7), because the simulator's scheduling per process dominates the model's time. The
+clock now moves on the feedback edges, and the same run takes 1.8 to 1.9 s.
+
+## Logic power after the counts were widened
+
+The flow bench on 2b8e376, with the wider counts, routed without violation but estimated the logic's power at
+0.85 mW against 0.49 mW on a665311, with 14 % more cell area. An OpenSTA estimate of the synthesised netlists with
+the flow bench's activities put most of the rise in the combinational logic (0.18 to 0.43 mW), behind the
+calibration's decision stages, which reloaded the step, the product and the boundary comparisons from the counts on
+every reference edge. They now load only in the decision step: the synthesised estimate falls from 0.66 to 0.44 mW,
+and the flow bench on 5dc38e7 gives 0.61 mW.
