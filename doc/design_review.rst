@@ -287,8 +287,8 @@ repair and the bench, test or run that now covers it.
        the 0.120 V that the logic assumed, and the Python stand-in used the measured spacing, so it was not the
        logic's rule.
      - The calibration no longer uses the taps' spacing. The stand-in applies the logic's integer rule.
-     - ``tests/test_codes.py`` compares the stand-in with the logic's model for every band at three references
-       on the three corner parameter files and lists each count-quantisation difference. Logic bench cases
+     - ``tests/test_codes.py`` compares the stand-in with the logic's model for every band at one reference
+       on each of the three corner parameter files and lists each count-quantisation difference. Logic bench cases
        ``calibration_codes``, ``calibration_pump`` and ``calibration_weak_down``.
    * - C3
      - serious
@@ -402,3 +402,106 @@ fault, the repair and the case that now covers it.
      - The detector samples a toggle of ``ref_clk`` over 8, launched on its falling edge; on a trip ``preset`` is
        asserted, and a cold start is forced once the reference returns.
      - Logic bench case ``reference_loss``, with the return and a new lock.
+
+Review of the loop for noise and matching
+-----------------------------------------
+
+The landed loop was read for its jitter estimate, recomputed from its own code and by closed form, for the
+pump's matching, taken apart pair by pair with operating points and seeded offsets, and for the control logic,
+run in small Icarus benches. The plan for a larger pump, a lower-impedance filter and a quieter regulator was then
+worked by arithmetic and short pole-zero runs. "Pending" names the open item in ``signoff/pending`` that carries
+the test while its part is not built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 34 30 22
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - N1
+     - serious
+     - Random jitter 10.2 / 8.73 / 9.87 ps at typical, slow and fast, of which R1 gives 7.17 / 5.91 / 7.21 ps at the
+       worst rows (band 0, 375 MHz, ring gain 39 / 26 / 55 GHz/V, pump 3.0 to 4.1 uA). For a type-2 loop R1's
+       variance is 4π²kTN·Kv/Icp at any damping, so only the pump current lowers it.
+     - Pump at about 14 times with R1 near 185 Ohm, C1 560 pF and C2 18.6 pF, so the zero, pole and bandwidth
+       stay. R1 is budgeted at 2.0 ps.
+     - The model bench prints each source's share at its own worst row; a script test holds R1's share within
+       0 to 12 % above the closed form. The row on ``model.rj_resistor_ps`` comes with the rebuilt pump
+       (pending ``pump-rebuild``).
+   * - N2
+     - serious
+     - The regulator's own noise gives 6.0 to 7.0 ps, as if a 2.2 kOhm resistor sat at the ring's input; three
+       quarters of it lies at 3 to 30 MHz and is white.
+     - Amplifier at about 12 times its transconductance, k near 0.15 and M near 5, poles redone; regulator
+       budgeted at 2.3 ps.
+     - Pending ``pll:spec:random_jitter``; the regulator is the next block to be rebuilt.
+   * - N3
+     - serious
+     - The code-4 current passes six weak-inversion pairs (sigma 36.5 % at slow and 60 % at fast over 25 unused
+       seeds), and the up/down ratio rests on half-size replicas (74 to 117 % worst in CI).
+     - One mirror of stacked devices for the down path, a stacked reference, the up source and an equal replica in
+       weak inversion with 150 fins or more.
+     - The pump mismatch bench prints ``code4_sigma_pct`` (39.3 % at typical on 8954f4d) beside
+       ``pump_updown_random`` and ``pump_static_error``; pending ``pump-rebuild`` and
+       ``pll:spec:pump_updown_random``.
+   * - N4
+     - serious
+     - With counts of 256 cycles one count is 13 to 15 % of the calibration step, wider than one code; the
+       stand-in rounded f·T down where the counter takes the end phase less the start phase; the hold's resistance
+       (39 to 104 Ohm) was taken as zero.
+     - Counts of 1024 cycles at code 4 and 2048 at codes 0 to 2 (target 5225), a 12-bit count and a 14-bit free
+       count; the stand-in counts the end phase less the start phase, with the start phase a parameter. The hold's
+       resistance is to be brought under 3 % of R1 with the rebuilt pump.
+     - Logic bench case ``calibration_every_code`` and the script tests of the stand-in; the hold's resistance
+       in pending ``pump-rebuild``.
+   * - N5
+     - moderate
+     - A lasting error of 0.05 to 0.10 % locked and lost lock 9 to 16 times in 300 us and never set
+       ``search_fail``, because the first loss was forgotten after the lock timeout.
+     - A loss is remembered for 512 windows; a trip of the presence detector is not counted.
+     - Logic bench case ``slow_drift_second_loss``.
+   * - N6
+     - moderate
+     - A band forced through the registers during the calibration's down or zero count mixed counts from two
+       bands and ended in ``search_fail``.
+     - A band or trim forced during the calibration restarts it in the forced band.
+     - Logic bench cases ``band_forced_calibration`` and ``trim_forced_calibration``.
+   * - N7
+     - moderate
+     - At the slow-and-cold crossing the model bench read ``loop_bw_low`` 6.59 MHz, since its ring deck found no
+       whole period at 0.34 V in a band that runs at 0.30 V.
+     - A window without a whole period is run again 4 and then 16 times as long; one still without a period stops
+       the bench with the band and voltage named.
+     - Model bench at that crossing (own run on 8954f4d: 11.9 MHz); script tests of the ring windows.
+   * - V1
+     - serious
+     - A servo frozen through preset and the whole calibration first runs after ``trim`` is chosen, and one
+       powered up at the rail gives a zero up step.
+     - The up current is set by an output device and a replica of equal size, so no servo needs freezing.
+     - Pending ``pump-rebuild``.
+   * - V2
+     - serious
+     - Taps from 1 kOhm onto 560 pF settle in 672 ns at the slow corner against a 540 ns wait.
+     - Taps from 100 Ohm or less; every counted wait after a tap change is 192 reference cycles or more.
+     - The logic's waits in the logic bench; the taps in pending ``pump-rebuild``.
+   * - V3
+     - serious
+     - Scaling the calibration's target with the pump pegs every die at code 7; a 2048-cycle window wraps a 10-bit
+       timer.
+     - The target scales with the count length alone (1306 to 5225 at four times the cycles); timer and counts
+       widened.
+     - Logic bench case ``calibration_every_code``.
+   * - V4
+     - serious
+     - A weaker regulator mirror leaves ``vreg`` at 0.546 V for ``vin`` 0.50 V and the supply rejection at +4.9 dB.
+     - Mirror density kept, at most about 40 mV of degeneration, k near 0.15 and M near 5.
+     - Pending ``pll:spec:random_jitter``, with the regulator's rebuild.
+   * - V5
+     - serious
+     - A stacked up source in moderate inversion needs about 180 mV at 125 C against the 150 mV left at 0.665 V
+       with ``vctrl`` at 0.50 V.
+     - Up source and replica in weak inversion with 150 fins or more; stacks only in the down path.
+     - Pending ``pump-rebuild`` and ``pll:spec:pump_updown_random``.
