@@ -33,15 +33,15 @@ are listed in `signoff/pending`.
 | regulator bandwidth, least of 0.30 / 0.40 / 0.50 V, ring running | 265 MHz | 182 MHz | 372 MHz | at least 100 MHz | ldo, schematic |
 | regulator peaking, greatest of the three points | 0 dB | 0.063 dB | 0.052 dB | under 1 dB | ldo, schematic |
 | regulator supply rejection, DC to 1 GHz, greatest of the three points | -30.0 dB | -25.3 dB | -31.4 dB | at most -12 dB | ldo, schematic |
-| loop bandwidth, least over every band, code and reference, nominal die | 9.15 MHz | 10.0 MHz | 9.75 MHz | at least 8 MHz | model |
-| loop bandwidth, greatest, nominal die | 15.7 MHz | 14.7 MHz | 13.0 MHz | at most 20 MHz | model |
-| phase margin, least, nominal die | 64.4 deg | 63.1 deg | 60.9 deg | at least 50 deg | model |
-| loop bandwidth least / greatest and phase margin least over the pump's 25 mismatch samples, each calibrated by the logic's rule | 7.35 / 17.5 MHz, 62.8 deg | 8.33 / 18.0 MHz, 61.0 deg | 6.63 / 24.9 MHz, 55.8 deg | 8 to 20 MHz, at least 50 deg (open, `loop-over-pump-samples` in `signoff/pending`) | model, pump currents from the schematic with threshold offsets |
-| integrated random jitter, 10 kHz to 1 GHz, worst loop row, an estimate | 10.2 ps | 8.73 ps | 9.87 ps | at most 5 ps (missed, in `signoff/pending`) | model, from `.noise` and ring kicks on the schematic |
-| cold start, band search and calibration included, longest of 375, 437.5 and 500 MHz | 13.7 us | 14.3 us | 16.3 us | at most 2 us (stretch) | model |
-| logic bench: failed cases / cases / output bits unknown after reset | 0 / 28 / 0 | | | 0 / at least 5 / 0 | logic (model and Icarus) |
-| logic setup / hold slack, worst of the slow and fast library corners with a 5 % derate | 0.083 / 0.021 ns | | | at least 0 / 0 ns | flow, routed with extracted parasitics |
-| routing and design-rule violations / logic power at the typical library corner | 0 / 0.49 mW | | | 0 / (stretch) | flow, routed |
+| loop bandwidth, least over every band, code and reference, nominal die | 9.15 MHz | 10.0 MHz | 9.04 MHz | at least 8 MHz | model |
+| loop bandwidth, greatest, nominal die | 14.9 MHz | 14.4 MHz | 13.0 MHz | at most 20 MHz | model |
+| phase margin, least, nominal die | 64.2 deg | 63.1 deg | 60.2 deg | at least 50 deg | model |
+| loop bandwidth least / greatest and phase margin least over the pump's 25 mismatch samples, each calibrated by the logic's rule | 7.35 / 17.5 MHz, 62.8 deg | 8.33 / 16.5 MHz, 61.2 deg | 6.98 / 24.9 MHz, 56.7 deg | 8 to 20 MHz, at least 50 deg (open, `loop-over-pump-samples` in `signoff/pending`) | model, pump currents from the schematic with threshold offsets |
+| integrated random jitter, 10 kHz to 1 GHz, worst loop row, an estimate | 10.2 ps | 8.73 ps | 9.76 ps | at most 5 ps (missed, in `signoff/pending`) | model, from `.noise` and ring kicks on the schematic |
+| cold start, band search and calibration included, longest of 375, 437.5 and 500 MHz | 22.6 us | 29.6 us | 34.9 us | at most 2 us (stretch) | model |
+| logic bench: failed cases / cases / output bits unknown after reset | 0 / 32 / 0 | | | 0 / at least 5 / 0 | logic (model and Icarus) |
+| logic setup / hold slack, worst of the slow and fast library corners with a 5 % derate | 0.068 / 0.024 ns | | | at least 0 / 0 ns | flow, routed with extracted parasitics |
+| routing and design-rule violations / logic power at the typical library corner | 0 / 0.61 mW | | | 0 / (stretch) | flow, routed |
 | reset test on the routed netlist: unknown output bits / behaviour errors | 0 / 0 | | | 0 / 0 (own rows) | flow, routed netlist in Icarus |
 | net leak onto the filter, pump idle, at -40 / 125 C | 0.23 / 0.09 nA | 0.17 / 0.20 nA | 0.33 / 0.17 nA | at most 5 nA (own row) | leak, schematic |
 | phase detector reset delay, at -40 / 125 C | 30.3 / 31.8 ps | 42.7 / 41.4 ps | 23.4 / 25.7 ps | at most 50 ps (own row) | pfd, schematic |
@@ -52,7 +52,7 @@ are listed in `signoff/pending`.
 | calibration hold: step of `vctrl` with up on / source resistance at `vmid` / part of the step still to come after 128 periods at 500 MHz | 20.0 mV / 62 ohm / 0 % | 25.6 mV / 109 ohm / 0 % | 17.8 mV / 43 ohm / 0 % | at most 1 % (own row) | cp_cal (step) and cp (resistance), schematic |
 | preset source resistance at the 0.40 V tap | 659 ohm | 893 ohm | 469 ohm | | cp, schematic |
 | pump up/down mismatch over 0.30 to 0.50 V, middle code | 0.82 % | 2.37 % | 0.67 % | at most 5 % (own row) | cp_currents, schematic |
-| pump up/down mismatch / static phase error, worst of 25 mismatch samples, every code and level | 97.2 % / 117 ps | 74.2 % / 100 ps | 117 % / 132 ps | at most 15 % / 12.5 ps (own rows, open in `signoff/pending`) | pump_mismatch, schematic with threshold offsets |
+| pump up/down mismatch / static phase error, worst of 25 mismatch samples, every code and level | 97.2 % / 117 ps | 74.2 % / 101 ps | 117 % / 132 ps | at most 15 % / 12.5 ps (own rows, open in `signoff/pending`) | pump_mismatch, schematic with threshold offsets |
 | divider top speed | 38.8 GHz | 28.1 GHz | 39.4 GHz | at least 20 GHz (own row) | div2, schematic |
 | every divider stage holds its state at the lowest clock it can see (ring at 0.83 GHz, stage 5 at 52 MHz) | 1 | 1 | 1 | 1 (own row) | div2, schematic |
 | buffer duty error / swing | 0.64 % / 103 % | 0.74 % / 102 % | 0.73 % / 103 % | at most 1.5 % / at least 90 % (own rows) | buf, schematic |
@@ -69,12 +69,17 @@ are listed in `signoff/pending`.
 | reference spur, last eight cycles | -65.7 dBc | -77.9 dBc | -61.5 dBc | at most -32 dBc | lock, transistor run |
 | supply power of every transistor block | 1.38 mW | 1.03 mW | 1.92 mW | at most 12 mW at typical | lock, transistor run |
 
-Every figure of the table comes from the CI run of 2026-12-22 on 2cc6aac (`.ci/run` on a clean clone, empty
-HOME, 8 cores; the run on 615064e gave the same figures), with the regulator at k = 0.3. Lock is met at every corner, with `pll_ctrl` co-simulated in both
+Every figure of the table comes from the CI run of 2026-12-22 on 0650b2a (`.ci/run` on a clean clone, empty
+HOME, 8 cores), with the regulator at k = 0.3. The figures of the vco, ldo, pump, phase detector, divider, buffer,
+duty, reference and lock benches are those of the run on 2cc6aac to the printed digit. Lock is met at every corner, with `pll_ctrl` co-simulated in both
 runs and holding its codes. The model agreement is met at every corner, with the transistor loop's fitted
 loop-gain scale at 1.01 to 1.03 of the model's (doc/attempts/model_agreement.md). The new lock monitor's tie rule
 picks a faster band at typical and slow than before (3 and 1 against 4 and 2), which moves the lock bench's figures,
-and its lock after 2048 reference cycles without slip adds about 5 us to the cold start.
+and its lock after 2048 reference cycles without slip adds about 5 us to the cold start. The calibration's counts of 1024 reference cycles (2048 at
+codes 0 to 2) keep one count within 4.3 % of the smallest step that it resolves, and take the cold start from 13.7 to
+16.3 us to 22.6 to 34.9 us. The pump's 25 mismatch samples print the code-4 current's sigma, 39.3, 28.4 and 48.9 %
+at typical, slow and fast, against the 8 % that the rebuilt pump is designed for (`pump-rebuild` in
+`signoff/pending`).
 
 Random jitter is an estimate (doc/model.md, Random jitter) and misses the specification's 5 ps at every corner. The
 filter resistor gives 5.9 to 7.2 ps and the regulator's own noise 6.0 to 7.0 ps, against 0.95 to 1.7 ps from the
@@ -142,7 +147,11 @@ of its running current and the replica no longer matches it. Each row takes the 
 
 `.ci/run` installs the Python packages of `requirements.txt`, and Verilator and Icarus Verilog where they are
 missing, checks for the OpenROAD flow scripts (`FLOW_HOME`, default `/opt/orfs/flow`), and calls `make test`, which
-ends by printing the CPU of its sign-off runs. The CI run of 2026-12-22 on 615064e (`.ci/run` on a clean clone, empty
+ends by printing the CPU of its sign-off runs. The CI run of 2026-12-22 on 0650b2a (`.ci/run` on a clean clone,
+empty HOME, 8 cores) took 27.1 minutes and 110.7 minutes of CPU, 107.6 of them in `signoff run`; its lock bench
+counted 764, 861 and 690 CPU-seconds at typical, slow and fast. The longer calibration counts make the logic model's
+calibrations in the model bench 302 CPU-seconds over the three corners against 116 before (own runs of those
+calibrations on the committed parameter files), and the fault `filter_c1_decade_low` runs them again. The CI run of 2026-12-22 on 615064e (`.ci/run` on a clean clone, empty
 HOME, 8 cores) took 25.9 minutes and 115.2 minutes of CPU (user and system, the whole `.ci/run`), 112.2 of them in
 `signoff run`, against 120 minutes for a 2-core machine. The CI run of 2026-12-22 on d66c1a7, with the same
 benches, took 19.1 minutes and 88.2 minutes of CPU, 85.9 of them in `signoff run`. On 615064e the lock bench took 47.2 minutes of it (922, 1074 and 833 s

@@ -72,17 +72,22 @@ the `ref_clk` registers the recovery and removal of `rst_n` are timed against th
 
 ## Figures
 
-The run was made on the lock-monitor branch after 698113a, with the pipelined calibration decision, and the flow
-settings above. All figures are from the routed design, with parasitics extracted by OpenRCX from the routed layout
-(`6_final.spef`).
+The figures below come from the flow bench in the CI run of 2026-12-22 on 0650b2a, with the calibration's counts of
+1024 and 2048 cycles and the decision stages loaded only in the decision step, and the flow settings above. All
+figures are from the routed design, with parasitics extracted by OpenRCX from the routed layout (`6_final.spef`).
 
 | Figure | Slow | Fast | Worst | Row |
 |---|---|---|---|---|
-| setup slack | 0.082 ns | 0.251 ns | 0.082 ns | at least 0 |
-| hold slack | 0.051 ns | 0.021 ns | 0.021 ns | at least 0 |
+| setup slack | 0.068 ns | 0.248 ns | 0.068 ns | at least 0 |
+| hold slack | 0.055 ns | 0.024 ns | 0.024 ns | at least 0 |
 | routing and DRC violations left | | | 0 | at most 0 |
-| power at the typical corner | | | 0.487 mW | none (stretch) |
+| power at the typical corner | | | 0.614 mW | none (stretch) |
 | unknown output bits of the reset test, routed netlist | | | 0 | none |
+
+The wider counts raised the logic's power from 0.487 mW (run on the lock-monitor branch after 698113a) to 0.85 mW
+while the decision stages reloaded on every reference edge (flow bench on 2b8e376, own run), and the load enable of
+the decision step brought it back to 0.614 mW. The instance count, area and path figures in the next paragraph are
+those of the run after 698113a and were not read again from the new run.
 
 The design has 7112 instances with fill and taps, and 367 um² of cells at 45 % of the core. The worst setup path is
 `missing` of the presence detector to the status read (`reg_rdata[4]`), which meets its 400 ps bound with 82 ps to

@@ -303,3 +303,15 @@ The bench stays near 9 CPU-minutes over the three corners against the 5 asked (`
 What would bring it down: the held states from the nominal's nodesets, about 3 500 iterations less a sweep, once the
 deck runs each code's states as a sweep of their own, and a start for the calibration hold's states, for which none
 was found here; both move the currents within the sweep's tolerance, as any change of the recovery does.
+
+## CI run on 0650b2a
+
+The CI run of 2026-12-22 on 0650b2a (`.ci/run` on a clean clone, empty HOME, 8 cores, with a pump design running
+three ngspice jobs beside it for part of the time) took 27.1 minutes and 110.7 CPU-minutes, 107.6 of them in
+`signoff run`, against 112.2 on 615064e and 85.9 on d66c1a7. Against f193d11 the calibration's counts are four times
+longer (1024 cycles, 2048 at codes 0 to 2), so the logic model's calibrations in the model bench take about 100
+CPU-seconds a corner against about 40, and the fault `filter_c1_decade_low` runs them again at every corner; the logic
+bench has four more cases. The pump mismatch bench counted 172, 147 and 181 CPU-seconds (`cpu_s`), the lock bench
+764, 861 and 690. The figure is 10 % under the 120-minute budget of a 2-core machine, so the next bench that grows
+needs a saving first; the pump mismatch bench (about 4 CPU-minutes over its budget) and the model's step of 2 ps in
+the logic model's calibrations are where it can come from.
