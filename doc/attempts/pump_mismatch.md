@@ -68,3 +68,36 @@ slaves the up current to the down current does not hold under these offsets. Bot
 with these figures. A mismatch this small needs output sources of several
 hundred fins behind a stage that keeps their drain capacitance off the switched nodes, which the 165 mV of headroom
 for the up source at 0.50 V does not leave room for as drawn.
+
+## Attempt 5: the pump at fourteen times, stacked down path and equal up replica (not landed)
+
+A rebuild of the pump along the lines of the noise-and-matching plan was drawn on a copy of the design and run
+bench by bench at the three corners (schematic, `signoff sim` of single benches). It is not on main yet, because its
+phase detector rows were not met again before the end of the work, and the lock bench was not run on it.
+
+| Part | As drawn on the copy |
+|---|---|
+| filter | R1 185 Ohm, C1 560 pF, C2 18.6 pF |
+| code reference | the 10 uA of the reference into columns of six-high stacks, 125 fins a device at code 0; `trim0` and `trim1` take columns away at their gates, `trim2` adds an output column of 1.25^4 - 1 |
+| down source | one mirror of six-high stacks, 503 fins a device (725 for the `trim2` column), 43 uA at code 0 and 105 uA at code 4 (typical) |
+| up source | 2400 fins at l=40n in weak inversion, with a replica of the same size; a replica loop holds both drains at `vctrl`, so the up current equals the replica of the down source |
+| current reference | its core in six-high stacks |
+| switches | transmission gates of 112 fins a side |
+| holds | one amplifier sensed at `vmid` drives `vmid` in either hold and `vctrl` as well in preset: preset source 17.9, 25.5 and 11.6 Ohm, calibration hold 2.3, 5.6 and 1.4 Ohm (1.3, 2.5 and 0.9 % of R1) at typical, slow and fast |
+
+Figures of those runs, typical / slow / fast:
+- cp_currents: code 4 at 0.40 V 107 / 108 / 120 uA, code span 4.70 / 4.62 / 4.73, largest step 1.257 / 1.259 /
+  1.257, systematic up/down 1.07 / 1.02 / 0.89 %.
+- Model bench with the 14 times pump: loop bandwidth 9.38 to 14.5 / 10.4 to 16.7 / 9.31 to 13.4 MHz, phase margin
+  64.4 / 61.5 / 60.4 deg, R1's share of the jitter estimate 1.88 / 1.59 / 1.89 ps against its 2.0 ps budget (an
+  estimate, at the old counts).
+- Pump mismatch bench (25 samples, before the phase detector joined the sample): worst up/down mismatch 5.0 to 8.0 %
+  and static error 13.3 to 19.8 ps over the corner runs made, against 15 % and 12.5 ps.
+- cp_cal step 20.1 / 26.4 / 16.6 mV with `cal_settle` 0 %, leak 2.03 / 1.51 / 2.90 nA, preset hold 0.03 to 0.04 mV.
+- Phase detector with the 14 times switches, typical: reset margin 0.88, dead zone 34.6 %, skew 10.7 ps and aligned
+  charge 7.3 ps, against 1.5, 20 %, 5 ps and 5 ps. The switches need the matched buffers of the plan between the
+  phase detector and the pump before this pump can land.
+
+The up/down mismatch of this attempt is within its row, so the replica of equal size in weak inversion answers the
+mismatch of the landed pump. The static error is still over 12.5 ps, mostly from the both-on time and the aligned
+charge of the larger switches, which the buffers are to bring down.
