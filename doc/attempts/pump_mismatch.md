@@ -99,5 +99,5 @@ Figures of those runs, typical / slow / fast:
   phase detector and the pump before this pump can land.
 
 The up/down mismatch of this attempt is within its row, so the replica of equal size in weak inversion answers the
-mismatch of the landed pump. The static error is still over 12.5 ps, mostly from the both-on time and the aligned
-charge of the larger switches, which the buffers are to bring down.
+mismatch of the landed pump. The static error is still over 12.5 ps: 6 % of a 60 ps both-on time is under 4 ps, so
+most of it is the aligned cycle's charge of the larger switches, which the buffers are to bring down.
