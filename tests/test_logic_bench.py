@@ -125,6 +125,14 @@ def test_offset_lol_bound():
         logic_bench.offset_lol_bound_us(0.0, 2, 437.5e6)
 
 
+
+def assert_reason(reasons, reason):
+    if reason is None:
+        assert reasons == []
+    else:
+        assert any(reason in text for text in reasons), reasons
+
+
 LOSS = {"locked": 1.0, "preset_at_return": 1.0, "relocked": 1.0, "search_fail_after_return": 0.0,
         "lol_cnt_cycles": 19.0, "lock_low_cnt_cycles": 19.0, "absent_cnt_cycles": 232.0,
         "cold_starts_after_return": 1.0, "loss_remembered_after_return": 0.0}
@@ -144,10 +152,7 @@ def test_reference_loss_reasons(monkeypatch, changed, reason):
     values = {key: value for key, value in {**LOSS, **changed}.items() if value is not None}
     monkeypatch.setattr(logic_bench, "run_model", lambda *arguments, **options: values)
     reasons = logic_bench.reference_loss("unused")
-    if reason is None:
-        assert reasons == []
-    else:
-        assert any(reason in text for text in reasons), reasons
+    assert_reason(reasons, reason)
 
 
 def test_offset_after_lock_reasons(monkeypatch):
@@ -200,10 +205,7 @@ def test_slow_drift_reasons(monkeypatch, changed, reason):
     monkeypatch.setattr(logic_bench, "run_model", model)
     reasons = logic_bench.slow_drift_second_loss("unused")
     assert asked["case"] == "drift" and asked["drift"] == pytest.approx(-0.0005)
-    if reason is None:
-        assert reasons == []
-    else:
-        assert any(reason in text for text in reasons), reasons
+    assert_reason(reasons, reason)
 
 
 FORCED = {"search_fail": 0.0, "locked": 1.0, "band": 3.0, "trim": 4.0, "calibration_starts": 3.0,
@@ -230,10 +232,7 @@ def test_band_forced_calibration_reasons(monkeypatch, changed, reason):
     monkeypatch.setattr(logic_bench, "run_model", model)
     reasons = logic_bench.band_forced_calibration("unused", {"pump_amps_3": 4e-6, "pump_amps_4": 5e-6})
     assert asked["case"] == "force_calibration" and (asked["band"], asked["down_band"], asked["zero_band"]) == (6, 0, 3)
-    if reason is None:
-        assert reasons == []
-    else:
-        assert any(reason in text for text in reasons), reasons
+    assert_reason(reasons, reason)
 
 
 @pytest.mark.parametrize("changed, reason", [
@@ -247,10 +246,7 @@ def test_trim_forced_calibration_reasons(monkeypatch, changed, reason):
               "calibration_decisions": 0.0, **changed}
     monkeypatch.setattr(logic_bench, "run_model", lambda *arguments, **options: values)
     reasons = logic_bench.trim_forced_calibration("unused")
-    if reason is None:
-        assert reasons == []
-    else:
-        assert any(reason in text for text in reasons), reasons
+    assert_reason(reasons, reason)
 
 
 def test_true_product_and_centred_scale(tmp_path):
