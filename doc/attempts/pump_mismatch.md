@@ -101,3 +101,9 @@ Figures of those runs, typical / slow / fast:
 The up/down mismatch of this attempt is within its row, so the replica of equal size in weak inversion answers the
 mismatch of the landed pump. The static error is still over 12.5 ps: 6 % of a 60 ps both-on time is under 4 ps, so
 most of it is the aligned cycle's charge of the larger switches, which the buffers are to bring down.
+
+Two more points of those runs must be settled before it lands. The cp bench, which now also runs the settling onto
+the middle tap from 0.60 V for 170 reference periods at 500 MHz, took 111 to 114 CPU-seconds a corner. The fault
+`tap_node_floating`, redrawn on the new hold lines, read 45.7 nA at typical and 5.94 nA at fast (125 C) against
+5 nA, but its faulted run at the slow corner and -40 C found no operating point, which the sign-off counts as a
+failure to run, not as a caught fault.
