@@ -105,5 +105,5 @@ most of it is the aligned cycle's charge of the larger switches, which the buffe
 Two more points of those runs must be settled before it lands. The cp bench, which now also runs the settling onto
 the middle tap from 0.60 V for 170 reference periods at 500 MHz, took 111 to 114 CPU-seconds a corner. The fault
 `tap_node_floating`, redrawn on the new hold lines, read 45.7 nA at typical and 5.94 nA at fast (125 C) against
-5 nA, but its faulted run at the slow corner and -40 C found no operating point, which the sign-off counts as a
-failure to run, not as a caught fault.
+5 nA, but its faulted run at the slow corner and -40 C found no operating point, and a run that stops is a
+failure to run, not a caught fault.
