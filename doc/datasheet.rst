@@ -213,14 +213,15 @@ Software must write the reference register whenever the reference differs from 4
 scales its measurement by it. The reference and window registers are latched when a sequence starts, so a write
 takes effect at the next cold start, restart, search after a loss of lock or warm release. A forced band skips the
 band search and the calibration runs in that band. A forced trim skips the calibration. Restart begins a cold start
-from the middle tap and clears ``lock`` and ``search_fail``.
+from the middle tap and clears ``lock``, ``search_fail`` and the memory of a loss of lock.
 
 Start-up and calibration
 ------------------------
 
 After the reset release, which reaches the sequencer through two flip-flops on ``ref_clk``, the logic steps through
 the sequence below. The cycle counts are those of doc/logic.md (Sequence) at the default window of 128 reference
-cycles, and the times are those counts at each reference frequency.
+cycles, the calibration's from its model runs on 2b8e376, and the times are those counts at each reference
+frequency.
 
 .. list-table::
    :header-rows: 1
@@ -245,16 +246,16 @@ cycles, and the times are those counts at each reference frequency.
      - 0.86 or 1.15 us
    * - loop-gain calibration, code 4 alone, code 4 and one of 3 to 7, or code 4 and one of 0 to 2
      - 0, with ``cal`` high
-     - about 1165, 2330 or 3098
-     - 3.1, 6.2 or 8.3 us
-     - 2.7, 5.3 or 7.1 us
-     - 2.3, 4.7 or 6.2 us
+     - 3469, 6938 or 10010
+     - 9.3, 18.5 or 26.7 us
+     - 7.9, 15.9 or 22.9 us
+     - 6.9, 13.9 or 20.0 us
    * - return to the middle tap
      - 1
-     - 128
-     - 0.34 us
-     - 0.29 us
-     - 0.26 us
+     - 192
+     - 0.51 us
+     - 0.44 us
+     - 0.38 us
    * - lock wait, until the accumulated slip has stayed at 0
      - 0
      - at least 2048
@@ -262,11 +263,11 @@ cycles, and the times are those counts at each reference frequency.
      - 4.68 us
      - 4.10 us
 
-The steps take about 4030 reference cycles at the least, 10.7 us at 375 MHz and 8.1 us at 500 MHz, and longer
-where the calibration measures a second code or a window of the lock wait slips. In the model's cold starts of the
-CI run the longest of 375, 437.5 and 500 MHz reaches lock after 13.7, 14.3 and 16.3 us at the typical, slow and fast
-corners (model). The specification's stretch row of 2 us is missed. The 2048 slip-free cycles that the lock monitor
-asks for make up about 5 us of these times.
+The steps take about 6400 reference cycles at the least, 17.1 us at 375 MHz and 12.8 us at 500 MHz, and longer where
+the calibration measures a second code or a window of the lock wait slips. In the model's cold starts of the CI run of
+2026-12-22 on 0650b2a the longest of 375, 437.5 and 500 MHz reaches lock after 22.6, 29.6 and 34.9 us at the typical,
+slow and fast corners (model). The specification's stretch row of 2 us is missed. The 2048 slip-free cycles that the
+lock monitor asks for make up about 5 us of these times.
 
 The band search is binary over the three band bits, starting at band 4, and counts ``cnt_clk`` against a target of
 a quarter of the window (32 counts at the default), so one count is 3.1 % of the output frequency. It keeps the band
@@ -300,8 +301,8 @@ to an accumulated slip.
    * - loss of lock
      - slip of 2 or more counts either way while locked
      - ``lock`` falls, ``lol`` is set, and the band search restarts with ``preset`` at the middle tap
-   * - second loss within the lock timeout
-     - as above, within register 6 of the lock that followed the first loss
+   * - second loss while a loss is remembered
+     - a loss of lock within 65536 reference cycles of lock-monitor windows of the one before
      - ``search_fail`` instead of another search
    * - lock timeout
      - a window with slip after the lock wait has lasted register 6
@@ -314,7 +315,8 @@ to an accumulated slip.
      - ``preset`` forced high at the middle tap, ``lock`` masked, ``lol`` set, without ``ref_clk``
    * - reference back
      - the reference domain has taken ``missing``
-     - a cold start as on restart, with ``lol`` set and ``search_fail`` cleared
+     - a cold start as on restart, with ``lol`` set and ``search_fail`` cleared, but the memory of a loss of lock
+       kept
 
 An error of 0.2 % in output frequency, one count of slip in 2048 cycles, is the least that prevents lock. A frequency
 error e sets ``lol`` within about 10/e reference cycles plus one window, 11.7 us at 0.2 % and 437.5 MHz. ``lol``
@@ -503,11 +505,11 @@ column names another.
      - at most 5 ps (missed)
      - model, from ``.noise`` and ring kicks on the schematic
    * - cold start to lock, longest of the three references
-     - 13.7 us
-     - 14.3 us
-     - 16.3 us
+     - 22.6 us
+     - 29.6 us
+     - 34.9 us
      - at most 2 us (stretch, missed)
-     - model
+     - model, CI run of 2026-12-22 on 0650b2a
    * - band / pump code chosen by the cold start
      - 3 / 3
      - 1 / 2
@@ -959,5 +961,5 @@ The items below stand in ``signoff/pending``. Rows that are missed are printed a
      - The pump mismatch bench takes about twice the CPU that the calibration's design planned for it.
      - 10.6 CPU-minutes over the three corners in the CI run on 2cc6aac against 5, and 10.3 minutes in the CI run
 
-Of the stretch rows, the cold start (13.7 to 16.3 us against 2 us, model) is missed and the supply pushing is met.
-Stretch rows gate nothing.
+Of the stretch rows, the cold start (22.6 to 34.9 us against 2 us, model, CI run of 2026-12-22 on 0650b2a) is missed
+and the supply pushing is met. Stretch rows gate nothing.
